@@ -10,8 +10,7 @@ all: channel
 # The route's ladders are generated from channel/route.toml and committed; rebuilding must
 # reproduce the committed files exactly.
 channel:
-	$(PYTHON) channel/gen_ladder.py
-	git diff --exit-code -- channel/route3.sp channel/route1.sp
+	$(PYTHON) channel/gen_ladder.py --check
 
 # The lane at the typical corner: every block as transistors, PRBS7 through pads and channel.
 lane: channel

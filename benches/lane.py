@@ -196,24 +196,33 @@ def measure(data, src, vdd, t_start_ns, args):
     edges = edges[edges > t_start_ns * 1e-9]
     # keep edges with at least 1 ns of settled data after them, inside the run
     edges = edges[edges < t[-1] - 1.2e-9]
-    rx_eo, rx_oe = [], []
+    # each bank's samples in time order: at every edge q0..q3, q0 the earliest
+    stream = {"e": [], "o": []}
     for te in edges:
         k = np.searchsorted(t, te)
-        lv = {}
         for b in "eo":
             for i in range(4):
-                bits = [int(g(f"q_{b}{l}_{i}")[k] > half) for l in range(3)]
-                lv[(b, i)] = thermo(bits)
-        for i in range(4):
-            rx_eo += [lv[("e", i)], lv[("o", i)]]
-            rx_oe += [lv[("o", i)], lv[("e", i)]]
+                stream[b].append(thermo([int(g(f"q_{b}{l}_{i}")[k] > half) for l in range(3)]))
     need = args.symbols
-    if len(rx_eo) < need:
-        fail(f"only {len(rx_eo)} symbols decoded after start-up; {need} wanted")
-    rx_eo, rx_oe = rx_eo[:need], rx_oe[:need]
-    e1, o1 = lock(rx_eo, sent, period)
-    e2, o2 = lock(rx_oe, sent, period)
-    errors, order = (e1, "e first") if e1 <= e2 else (e2, "o first")
+    # interleave the banks: which bank holds the earlier symbol of a pair, and whether the other
+    # bank's window is shifted by one of its samples, follow from the clock path's delay and the
+    # demultiplexers' phase; the checker locks on all six and keeps the one with fewest errors
+    best = None
+    for first in "eo":
+        other = "o" if first == "e" else "e"
+        for shift in (-1, 0, 1):
+            rx = []
+            for j in range(1, len(stream[first]) - 1):
+                if 0 <= j + shift < len(stream[other]):
+                    rx += [stream[first][j], stream[other][j + shift]]
+            if len(rx) < need:
+                continue
+            err, off = lock(rx[:need], sent, period)
+            if best is None or err < best[0]:
+                best = (err, f"{first} first, {other} shifted {shift:+d}")
+    if best is None:
+        fail(f"only {len(stream['e'])} samples a bank decoded after start-up; {need} symbols wanted")
+    errors, order = best
 
     # -- sampling instants and the eye at the slicer input ------------------------------------------
     vd = g("xs.outp") - g("xs.outn")
@@ -279,7 +288,7 @@ def measure(data, src, vdd, t_start_ns, args):
     data_ps = 1e12 * float(np.median(dd))
 
     # -- energy over the compared window -----------------------------------------------------------
-    t0 = edges[0] - 4e-9 * 0   # window: from the first compared ck250 edge over the symbols
+    t0 = edges[0]                  # window: from the first compared ck250 edge over the symbols
     t1 = t0 + need * UI_PS * 1e-12
     ivdd = -g("i(vdd)")            # current out of the supply's + terminal into the slice
     m = (t >= t0) & (t <= t1)
@@ -323,6 +332,7 @@ def main():
     ap.add_argument("--startup-ns", type=float, default=24.0)
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
+    ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
     # make lane-quiet and make plots pass options through signoff in ANDEYE_LANE_OPTS
     args = ap.parse_args(sys.argv[1:] + shlex.split(os.environ.get("ANDEYE_LANE_OPTS", "")))
 
@@ -360,6 +370,9 @@ def main():
     spiceinit(rundir)
     deck = os.path.join(rundir, "lane.sp")
     write_deck(deck, args, vdd, src, dac, dcode, header, tstop_ns)
+    if args.deck_only:
+        print(f"lane: deck written to {deck}")
+        return
 
     print(f"lane: corner {args.corner}, vdd {vdd} V, {nsym} symbols driven, {tstop_ns:.1f} ns, "
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")

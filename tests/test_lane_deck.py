@@ -1,0 +1,61 @@
+"""The lane deck holds no receiving-die capacitance besides pad_esd (design-review R2).
+
+The route's ladder ends at the bumps; the receiving die is the slice's own pad_esd. A second
+die capacitor at the far bump would count the die's 200 fF twice (about 4.2 dB instead of 3 dB)
+while channel_loss, which uses its own ideal die caps, would still pass.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def elements(path):
+    """Element lines of a netlist with '+' continuations joined: (name, nodes and values)."""
+    out, cur = [], None
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if cur is not None:
+                cur += " " + line[1:]
+            continue
+        if cur is not None:
+            out.append(cur)
+        cur = line
+    if cur is not None:
+        out.append(cur)
+    return [l.split() for l in out]
+
+
+def lane_deck(tmp_path):
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "lane.py"), "--behavioural",
+                        "--deck-only", "--out", str(tmp_path)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return os.path.join(tmp_path, "lane.sp")
+
+
+def test_far_bumps_reach_only_route_and_slice(tmp_path):
+    deck = lane_deck(tmp_path)
+    for node in ("far_v", "far_c"):
+        users = [e[0].lower() for e in elements(deck) if node in e[1:]]
+        assert sorted(users) == ["xch1" if node == "far_c" else "xch3", "xs"], (node, users)
+
+
+def test_slice_pads_are_pad_esd_alone():
+    el = elements(os.path.join(ROOT, "ip", "rx_slice.sp"))
+    body = [e for e in el if not e[0].startswith(".")]
+    for port, pad in (("din_pad", "xpad_d"), ("clk_pad", "xpad_c")):
+        users = [e for e in body if port in e[1:]]
+        assert [e[0].lower() for e in users] == [pad], users
+        assert users[0][-1] == "pad_esd"
+
+
+def test_ladder_far_ports_carry_no_die_capacitor():
+    for f, ports in (("route3.sp", ("a_f", "v_f", "b_f")), ("route1.sp", ("f",))):
+        for e in elements(os.path.join(ROOT, "channel", f)):
+            if e[0][0].lower() == "c":
+                assert not set(e[1:3]) & set(ports), (f, e)
