@@ -146,6 +146,32 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
         f.write("\n".join(L) + "\n")
 
 
+def behavioural_blocks(rundir, real):
+    """The stand-ins, less the leaves named in `real`, which come from ip/ with the kit at tt."""
+    real = [c for c in real.split(",") if c]
+    out, keep = [], True
+    for line in open(os.path.join(HERE, "behav", "blocks.sp")):
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and w[1] in real:
+            keep = False
+        if keep:
+            out.append(line)
+        if w and w[0].lower() == ".ends" and not keep:
+            keep = True
+    if real:
+        models = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice",
+                              "models")
+        for lib, sec in (("cornerMOSlv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
+                         ("cornerCAP.lib", "cap_typ"), ("cornerDIO.lib", "dio_tt")):
+            out.append(f".lib {os.path.join(models, lib)} {sec}\n")
+        for c in real:
+            out.append(f".include {os.path.join(ROOT, 'ip', c + '.sp')}\n")
+    path = os.path.join(rundir, "blocks.sp")
+    with open(path, "w") as f:
+        f.writelines(out)
+    return path
+
+
 def spiceinit(rundir):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isdir(pdk):
@@ -333,6 +359,8 @@ def main():
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
     ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
+    ap.add_argument("--real", default="", help="with --behavioural: comma-separated leaves taken "
+                    "from ip/ as transistors at tt (integration while designing; never signed off)")
     # make lane-quiet and make plots pass options through signoff in ANDEYE_LANE_OPTS
     args = ap.parse_args(sys.argv[1:] + shlex.split(os.environ.get("ANDEYE_LANE_OPTS", "")))
 
@@ -363,7 +391,7 @@ def main():
     if args.behavioural:
         header = [f".param vdd={vdd}", ".temp 27",
                   f".param beh_dline_ps={p['excess_ps'] - 20 + steps * p['dline_step_ps']}",
-                  f".include {os.path.join(HERE, 'behav', 'blocks.sp')}"]
+                  f".include {behavioural_blocks(rundir, args.real)}"]
     else:
         header = [f".include {os.environ['SIGNOFF_HEADER']}",
                   f".include {os.environ['SIGNOFF_NETLIST']}"]
