@@ -125,6 +125,9 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
     qn = [f"q_{s}_{i}" for s in SLICERS for i in range(4)]
     A("Xs far_v far_c ibias_ctle ibias_clk " + " ".join(tnets) + " "
       + " ".join(f"dly_c{i}" for i in range(6)) + " " + " ".join(qn) + " ck250 vdd 0 rx_slice")
+    if args.clkgen_real:
+        A("* power-on state of the clock generator's dividers (ip/clkgen.sp: no reset port)")
+        A(".ic v(xs.xclkgen.c2)=0 v(xs.xclkgen.c4)=0")
     A("* the logic's inputs: flip-flop pins and a short wire")
     for q in qn:
         A(f"Cl_{q} {q} 0 5f")
@@ -291,15 +294,16 @@ def measure(data, src, vdd, t_start_ns, args):
         widths.append(best * 1.0 / UI_PS)
 
     # -- dtau: clock pad to ck_e, less data pad to outp - outn ------------------------------------
+    # The clock path is longer than a clock period, so edges are paired by their count from the
+    # start: the pad's clock is low until its first rising edge and ck_e follows it in phase.
     vcm = 0.75 * vdd
     cp = crossings(t, g("far_c"), vcm)
     ce = crossings(t, g("xs.ck_e"), half)
-    cp = cp[cp > t_start_ns * 1e-9]
-    dck = []
-    for tp in cp:
-        nxt = ce[ce > tp]
-        if len(nxt):
-            dck.append(nxt[0] - tp)
+    n = min(len(cp), len(ce))
+    if n < 10 or abs(len(cp) - len(ce)) > 3:
+        fail(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; cannot pair them")
+    pairs = [(cp[k], ce[k]) for k in range(len(ce)) if cp[k] > t_start_ns * 1e-9]
+    dck = [b - a for a, b in pairs]
     # data: pad crossings of vcm and the next zero crossing of outp - outn, both directions
     dd = []
     for rising in (True, False):
@@ -310,6 +314,8 @@ def measure(data, src, vdd, t_start_ns, args):
             nxt = oo[oo > tp]
             if len(nxt) and nxt[0] - tp < 0.3e-9:
                 dd.append(nxt[0] - tp)
+    if max(dck) - min(dck) > 200e-12:
+        fail(f"clock path delay spreads over {1e12 * (max(dck) - min(dck)):.0f} ps: edges mispaired")
     clock_ps = 1e12 * float(np.median(dck))
     data_ps = 1e12 * float(np.median(dd))
 
@@ -355,7 +361,7 @@ def main():
     ap.add_argument("--behavioural", action="store_true", help="stand-ins of benches/behav/")
     ap.add_argument("--quiet-aggressors", action="store_true")
     ap.add_argument("--symbols", type=int, default=128, help="symbols compared (>= 127)")
-    ap.add_argument("--startup-ns", type=float, default=24.0)
+    ap.add_argument("--startup-ns", type=float, default=12.0)
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
     ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
@@ -378,11 +384,12 @@ def main():
         corner_key = args.corner
         vdd = float(os.environ["SIGNOFF_VDD"])
         rundir = os.environ["SIGNOFF_DIR"]
+    args.clkgen_real = not args.behavioural or "clkgen" in args.real.split(",")
     p = load_design(corner_key)
     dac, steps, dcode, th_mv = design_codes(p)
 
     ncycles = args.symbols
-    tstop_ns = args.startup_ns + ncycles * UI_PS * 1e-3 + 14.0
+    tstop_ns = args.startup_ns + ncycles * UI_PS * 1e-3 + 10.0
     nsym = int(math.ceil(tstop_ns / (UI_PS * 1e-3))) + 4
     src = stimulus.lane_sources(vdd=vdd, symbols=nsym, quiet_aggressors=args.quiet_aggressors,
                                 nodes={"a": "tx_a_oc", "v": "tx_v_oc", "b": "tx_b_oc",

@@ -2,24 +2,33 @@
 *
 * Rows: dac_step (thdac.step_mv), dac_reach_up (thdac.reach_up_mv), dac_reach_down
 * (thdac.reach_down_mv), at every corner. Also printed: step_min_mv, zero_mv, power_uw.
+* Only these six are printed as 'name = number'; every other line is worded without '='.
 *
 * What is measured, exactly (all 128 codes at the slicer input do not fit in a minute):
 * 1. DC: the DAC's thp - thn at all 128 codes, loaded by the slicer's threshold gates and the
 *    5 fF wires (operating point of this whole deck with the slicer in precharge).
-* 2. Transient: the slicer clocked at 1 GHz (50 ps edges, 100 ohm driver), data through 500 ohm
-*    at 0.625 vdd common mode, at the codes in 'tcodes' below. The differential data input
-*    ramps slowly (0.2 mV a clock cycle) across a window of +-1.2 mV near the DAC's DC value;
-*    the trip point is the mean of the data at the last decision 0 and the first decision 1.
-*    The threshold at the slicer input is that trip point.
+* 2. Trip points at the slicer input, at the codes in 'tcodes' below: the slicer clocked at
+*    1 GHz (50 ps edges, 100 ohm driver), data through 500 ohm (the CTLE's output impedance)
+*    into 20 fF of wire, common mode 0.625 vdd. Each run of four decisions holds the data
+*    for one decision each at: a value 'frc' below the search bracket (the slicer must
+*    decide 0), the up-search's probe (decided after a 0), a value 'frc' above the bracket
+*    (must decide 1), the down-search's probe (decided after a 1). Two bisections run side by
+*    side, one on each probe, from a bracket of +-brk (3.2 mV) around the expected trip (the
+*    DC value plus the referral error predicted from the codes already measured) down to
+*    2 brk / 2^nbis (0.025 mV). The trip point is the mean of the two; their difference (the
+*    slicer's memory of its last decision) is echoed per code. A search that ends at an edge
+*    of its bracket, or a forcing decision that comes out wrong, moves the bracket by 1.5 brk
+*    towards the trip and starts again (at most 4 brackets per code).
 * 3. Referral: e(code) = trip - (thp - thn) at the measured codes; between them e is
 *    interpolated linearly. The slicer-input threshold of every other code is
 *    (thp - thn) + e(code). step_mv and step_min_mv are the largest and smallest differences of
 *    adjacent codes of that table; reach_up_mv is the trip at code 127, reach_down_mv the
 *    magnitude of the trip at code 0, zero_mv the trip at code 64 (all measured, not
-*    interpolated). The codes 63/64, 31/32 and 95/96 (the carries of the binary ladder) are
-*    measured at the slicer input directly.
+*    interpolated). The step 63/64 (the MSB carry of the binary ladder) is measured at the
+*    slicer input directly; the carries 31/32 and 95/96 are the DC table's step plus the
+*    interpolated referral.
 * 4. power_uw: the DAC's own supply, mean over the 128 codes at DC (its only current).
-* A trip outside its window, or a slicer that does not start at 0, fails the run.
+* A trip point not found in 4 brackets fails the run at once (exit code 1, no figures printed).
 * Writes thdac_table.txt (code, thp - thn, threshold at the slicer input, in mV) in the run folder.
 .param vcm = {0.625*vdd}
 .csparam vddv = {vdd}
@@ -47,17 +56,14 @@ cwn thn 0 5f
 xs inp inn thp thn clk q qb vdds 0 slicer
 cq q 0 8f
 cqb qb 0 8f
-* 1 GHz clock, 50 ps edges, rising (decision) edges at 0.525 ns + k ns (50 %)
+* 1 GHz clock, 50 ps edges; decision (rising) edges at 0.5 ns + k ns
 vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ckx clk 100
-* data: inp - inn = 2 (vcp + ramp), common mode vcm, through 500 ohm (the CTLE's output
-* impedance) into 20 fF of wire each (the CTLE output net's wire)
+* data: inp - inn = 2 h, common mode vcm, h stepped in the clock's low phase (k ns + 50 ps)
+* by the control section; through 500 ohm into 20 fF of wire each
 vcm cm 0 {vcm}
-vcp cp cm dc 0
-vcn cn cm dc 0
-* ramp across the window (its ends are set per attempt by the control section)
-vrp ipx cp pwl(0 0 2.5n 0 14.5n 0.6m)
-vrn cn inx pwl(0 0 2.5n 0 14.5n 0.6m)
+vhp ipx cm pwl(0 0 1 0)
+vhn cm inx pwl(0 0 1 0)
 rip ipx inp 500
 rin inx inn 500
 cwi inp 0 20f
@@ -85,25 +91,21 @@ while c < 128
   let c = c + 1
 end
 * ---- 2. trip points at the slicer input
-* Each attempt: 2 cycles at the window's bottom (cen - w), then a ramp to its top (cen + w)
-* in nramp = 12 cycles (w = 1.2 mV, 0.2 mV a cycle, so the trip is known to +-0.1 mV). The
-* first window at a code is centred on the DAC value plus the referral error predicted from
-* the codes already measured; a trip outside it moves the window by 2w (at most 10 attempts).
-* The slicer's decisions near a large threshold carry a memory of the previous decisions of
-* about 1 mV, so a trip is taken from the first window that holds it, always ramping up.
-let nramp = 12
-compose tcodes values 64 63 127 0 96 32
+let brk = 3.2e-3
+let nbis = 8
+let frc = 10e-3
+let tstp = 25e-12
+compose tcodes values 64 63 96 127 32 0
 let ntc = length(tcodes)
 let trip = vector(ntc) * 0
+let hyst = vector(ntc) * 0
 let kick = vector(ntc) * 0
-let natt = vector(ntc) * 0
+let qs = vector(4)
+let kks = vector(2)
 let bad = 0
 let e64 = 0
 let rho = 0
-let nrho = 0
-let ts = 2.5e-9
-let te = ts + nramp * 1e-9
-let tstop = te + 1e-9
+let rhod = 0
 let j = 0
 while j < ntc
   let c = tcodes[j]
@@ -116,79 +118,97 @@ while j < ntc
     let k = k + 1
   end
   let cen = dth[c] + e64 + rho * dth[c]
-  let w = 1.2e-3
   let done = 0
   let att = 0
   while done < 1
-    let lo = cen - w
-    let half = lo / 2
-    let mhalf = -half
-    alter vcp dc = $&half
-    alter vcn dc = $&mhalf
-    alter @vrp[pwl] = [ 0 0 $&ts 0 $&te $&w ]
-    alter @vrn[pwl] = [ 0 0 $&ts 0 $&te $&w ]
-    tran 25p $&tstop
-    meas tran q0 find v(q) at=2.4e-9
-    * a rise of q is looked for only when q starts low and ends high, so no measure is left unfound
-    let tq = tstop - 0.05e-9
-    meas tran qend find v(q) at=$&tq
-    let tx = 1
-    if q0 < hv
-      if qend > hv
-        meas tran tx when v(q)=$&hv rise=1
+    let lou = cen - brk
+    let hiu = cen + brk
+    let lod = cen - brk
+    let hid = cen + brk
+    let flo = (cen - brk - frc) / 2
+    let fhi = (cen + brk + frc) / 2
+    let wrong = 0
+    let it = 0
+    while it < nbis
+      let hu = (lou + hiu) / 4
+      let hd = (lod + hid) / 4
+      alter @vhp[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
+      alter @vhn[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
+      tran $&tstp 4.5e-9
+      linearize v(q) v(thp) v(thn)
+      let qs[0] = v(q)[floor(1.45e-9 / tstp + 0.5)]
+      let qs[1] = v(q)[floor(2.45e-9 / tstp + 0.5)]
+      let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
+      let qs[3] = v(q)[floor(4.45e-9 / tstp + 0.5)]
+      let ik = floor(1.5e-9 / tstp + 0.5)
+      let kks[0] = v(thp)[ik] - v(thn)[ik] - dth[c]
+      destroy all
+      if qs[0] > hv
+        let wrong = -1
       end
+      if qs[2] < hv
+        let wrong = 1
+      end
+      * a forcing decision came out wrong: this bracket is void, stop its search now
+      if wrong <> 0
+        let it = nbis
+      end
+      if qs[1] > hv
+        let hiu = 2 * hu
+      else
+        let lou = 2 * hu
+      end
+      if qs[3] > hv
+        let hid = 2 * hd
+      else
+        let lod = 2 * hd
+      end
+      let it = it + 1
     end
     let att = att + 1
-    if q0 > hv
-      * trip below the window
-      let cen = cen - 2 * w
+    * a search that ended at an edge of its bracket: the trip is beyond that edge
+    let eps = 3 * brk / 2^nbis
+    if hiu < cen - brk + eps
+      let wrong = -1
+    end
+    if hid < cen - brk + eps
+      let wrong = -1
+    end
+    if lou > cen + brk - eps
+      let wrong = 1
+    end
+    if lod > cen + brk - eps
+      let wrong = 1
+    end
+    if wrong = 0
+      let tu = (lou + hiu) / 2
+      let td = (lod + hid) / 2
+      let trip[j] = (tu + td) / 2
+      let hyst[j] = tu - td
+      let kick[j] = kks[0]
+      let done = 1
     else
-      if tx > tstop
-        * trip above the window
-        let cen = cen + 2 * w
-      else
-        * decision edge before the rise of q (clock-to-q is under 1 ns)
-        let kk = floor((tx - 0.525e-9) / 1e-9)
-        let tk = 0.525e-9 + kk * 1e-9
-        let tk0 = tk - 1e-9
-        let f1 = (tk - ts) / (te - ts)
-        let f0 = (tk0 - ts) / (te - ts)
-        if f1 < 0
-          let f1 = 0
-        end
-        if f0 < 0
-          let f0 = 0
-        end
-        let found = lo + w * (f0 + f1)
-        let trip[j] = found
-        meas tran thk find v(thp) at=$&tk
-        meas tran tnk find v(thn) at=$&tk
-        let kick[j] = thk - tnk - dth[c]
-        let done = 1
+      let cen = cen + 1.5 * brk * wrong
+      if att >= 4
+        echo thdac bench: ERROR code $&c no trip point found in 4 brackets; no figures printed
+        quit 1
       end
     end
-    if att >= 10
-      if done < 1
-        echo thdac bench: ERROR code $&c no trip point found in 10 windows
-        let bad = 1
-        let done = 1
-      end
-    end
-    destroy all
   end
-  let natt[j] = att
+  * the referral error's slope, from the largest threshold measured so far
   if c = 64
     let e64 = trip[j] - dth[c]
   else
-    if abs(dth[c]) > 0.1
-      let rho = (rho * nrho + (trip[j] - dth[c] - e64) / dth[c]) / (nrho + 1)
-      let nrho = nrho + 1
+    if abs(dth[c]) > rhod
+      let rho = (trip[j] - dth[c] - e64) / dth[c]
+      let rhod = abs(dth[c])
     end
   end
   let e1 = dth[c] * 1e3
   let e2 = trip[j] * 1e3
   let e3 = kick[j] * 1e3
-  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, thp - thn at the deciding edge off its DC value by $&e3 mV, $&att windows
+  let e4 = hyst[j] * 1e3
+  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&att brackets
   let j = j + 1
 end
 if bad > 0
@@ -196,9 +216,9 @@ if bad > 0
   quit 1
 end
 * ---- 3. referral error interpolated between measured codes, table at the slicer input
-* measured codes in ascending order
+* measured codes in ascending order, and their places in tcodes
 compose ac values 0 32 63 64 96 127
-compose ai values 3 5 1 0 4 2
+compose ai values 5 4 1 0 2 3
 let na = length(ac)
 let atrip = vector(na)
 let j = 0
@@ -233,11 +253,13 @@ while c < 127
 end
 let step_mv = maximum(st) * 1e3
 let step_min_mv = minimum(st) * 1e3
-let reach_up_mv = trip[2] * 1e3
-let reach_down_mv = -trip[3] * 1e3
+let reach_up_mv = trip[3] * 1e3
+let reach_down_mv = -trip[5] * 1e3
 let zero_mv = trip[0] * 1e3
 let kick_max_mv = maximum(abs(kick)) * 1e3
-echo thdac: largest move of thp - thn from its DC value at a trip decision: $&kick_max_mv mV
+let hyst_max_mv = maximum(abs(hyst)) * 1e3
+echo thdac: largest move of thp - thn from its DC value at a deciding edge $&kick_max_mv mV
+echo thdac: largest memory of the last decision at a trip $&hyst_max_mv mV
 let power_uw = mean(pdac) * 1e6
 print step_mv
 print reach_up_mv
