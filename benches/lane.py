@@ -10,7 +10,8 @@ $SIGNOFF_DIR, runs ngspice on one thread, and prints:
                        a thermometer bubble counts as an error)
     symbols            symbols compared (at least 127: one whole PRBS7 period of symbols)
     eye_height_mv      worst of the three inner eye heights at the slicer input (outp - outn)
-                       at the sampling instants (the bank clocks' rising crossings of vdd/2)
+                       at the sampling instants (the bank clocks' rising crossings of vdd/2 plus
+                       the slicer's aperture delay from the slicer bench, benches/lane_design.toml)
     eye_width_ui       worst of the three inner eye widths at the thresholds in use, timed from
                        each sample's own clock edge
     energy_pj_per_bit  vdd energy of the slice (and its bias currents) over the compared window,
@@ -82,7 +83,11 @@ def design_codes(p):
     for s in SLICERS:
         code = 64 + round(th_mv[s[1]] / p["dac_step_mv"])
         dac[s] = min(127, max(0, code))
-    steps = round((p["dtau_target_ps"] - p["excess_ps"]) / p["dline_step_ps"])
+    # the centred sampling points are whole numbers of UI (centre-aligned launch); take the first
+    # one the line reaches: at least excess + aperture + two steps, so the code is not at its end
+    target = UI_PS * math.ceil((p["excess_ps"] + p["aperture_ps"] + 2 * p["dline_step_ps"]) / UI_PS)
+    p["dtau_target_ps"] = target
+    steps = round((target - p["aperture_ps"] - p["excess_ps"]) / p["dline_step_ps"])
     steps = min(63, max(0, steps))
     dcode = gray(steps) if p["dline_format"] == "gray" else steps
     return dac, steps, dcode, th_mv
@@ -213,7 +218,7 @@ def thermo(bits):
     return s if list(bits) == [1] * s + [0] * (3 - s) else None
 
 
-def measure(data, src, vdd, t_start_ns, args):
+def measure(data, src, vdd, t_start_ns, args, aperture):
     t = data["time"]
     g = lambda n: data[n]
     half = 0.5 * vdd
@@ -260,11 +265,12 @@ def measure(data, src, vdd, t_start_ns, args):
         for tc in crossings(t, g(f"xs.ck_{b}"), half):
             inst.append((tc, b))
     inst.sort()
-    inst = [(tc, b) for tc, b in inst if t_start_ns * 1e-9 < tc < t[-1] - 1e-9]
+    # the sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay
+    inst = [(tc + aperture, b) for tc, b in inst if t_start_ns * 1e-9 < tc < t[-1] - 1e-9]
     # each instant's decision straight from its slicers' SR latches, 0.7 ns after the edge
     dec = []
     for tc, b in inst:
-        k = np.searchsorted(t, tc + 0.7e-9)
+        k = np.searchsorted(t, tc - aperture + 0.7e-9)
         dec.append(thermo([int(g(f"xs.sq_{b}{l}")[k] > half) for l in range(3)]))
     ierr, ioff = lock(dec, sent, period)
     levels = [sent[(j + ioff) % period] for j in range(len(inst))]
@@ -344,7 +350,7 @@ def plot_eye(path, res, corner, note):
     for s in ("e0", "e1", "e2"):
         ax.axhline(1e3 * res["th"][s], color="tab:red", lw=0.8, ls="--")
     ax.axvline(0, color="k", lw=0.6)
-    ax.set_xlabel("time from the sampling clock edge (ps)")
+    ax.set_xlabel("time from the sampling instant (clock crossing + aperture), ps")
     ax.set_ylabel("outp - outn at the slicer input (mV)")
     h = min(res["heights"])
     w = min(res["widths"])
@@ -354,6 +360,9 @@ def plot_eye(path, res, corner, note):
     fig.text(0.01, 0.01, note, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path)
+    # a small file for docs/: 64-colour palette
+    from PIL import Image
+    Image.open(path).convert("RGB").quantize(64).save(path, optimize=True)
 
 
 def main():
@@ -365,12 +374,20 @@ def main():
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
     ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
+    ap.add_argument("--from-raw", help="measure an earlier run's lane.raw in this folder again "
+                    "(no simulation; for plots), with --corner and --vdd of that run")
+    ap.add_argument("--corner", default="tt", help="with --from-raw")
+    ap.add_argument("--vdd", type=float, default=1.2, help="with --from-raw")
     ap.add_argument("--real", default="", help="with --behavioural: comma-separated leaves taken "
                     "from ip/ as transistors at tt (integration while designing; never signed off)")
     # make lane-quiet and make plots pass options through signoff in ANDEYE_LANE_OPTS
     args = ap.parse_args(sys.argv[1:] + shlex.split(os.environ.get("ANDEYE_LANE_OPTS", "")))
 
-    if args.behavioural:
+    if args.from_raw:
+        vdd = args.vdd
+        rundir = os.path.abspath(args.from_raw)
+        corner_key = args.corner
+    elif args.behavioural:
         args.corner = "tt (behavioural stand-ins)"
         vdd = 1.2
         rundir = os.path.abspath(args.out or os.path.join(ROOT, "build", "lane-behav"))
@@ -395,16 +412,19 @@ def main():
                                 nodes={"a": "tx_a_oc", "v": "tx_v_oc", "b": "tx_b_oc",
                                        "c": "tx_c_oc"})
 
-    if args.behavioural:
+    if args.from_raw:
+        header = []
+    elif args.behavioural:
         header = [f".param vdd={vdd}", ".temp 27",
                   f".param beh_dline_ps={p['excess_ps'] - 20 + steps * p['dline_step_ps']}",
                   f".include {behavioural_blocks(rundir, args.real)}"]
     else:
         header = [f".include {os.environ['SIGNOFF_HEADER']}",
                   f".include {os.environ['SIGNOFF_NETLIST']}"]
-    spiceinit(rundir)
     deck = os.path.join(rundir, "lane.sp")
-    write_deck(deck, args, vdd, src, dac, dcode, header, tstop_ns)
+    if not args.from_raw:
+        spiceinit(rundir)
+        write_deck(deck, args, vdd, src, dac, dcode, header, tstop_ns)
     if args.deck_only:
         print(f"lane: deck written to {deck}")
         return
@@ -413,12 +433,20 @@ def main():
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")
     print("lane: design calculation (benches/lane_design.toml): "
           + ", ".join(f"{k} {v}" for k, v in p.items()))
-    print("lane: threshold codes " + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
-          + f"; delay {steps} steps, code {dcode} ({p['dline_format']})")
+    if args.from_raw:
+        print(f"lane: codes as in that run's deck ({deck}) and log")
+    else:
+        print("lane: threshold codes " + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
+              + f"; delay {steps} steps, code {dcode} ({p['dline_format']})")
     log = os.path.join(rundir, "lane.log")
-    with open(log, "w") as lf:
-        r = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=lf, stderr=subprocess.STDOUT)
     raw = os.path.join(rundir, "lane.raw")
+    if args.from_raw:
+        print(f"lane: measuring {raw} again, no simulation")
+        r = subprocess.CompletedProcess([], 0 if os.path.exists(raw) else 1)
+    else:
+        with open(log, "w") as lf:
+            r = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=lf,
+                               stderr=subprocess.STDOUT)
     if r.returncode != 0 or not os.path.exists(raw):
         os.system(f"tail -20 {log} >&2")
         fail(f"ngspice failed (exit {r.returncode}); see {log}")
@@ -433,7 +461,7 @@ def main():
         for k in list(data):
             if k in ("vdd#branch", "i(vdd)"):
                 data["i(vdd)"] = data[k]
-    res = measure(data, src, vdd, args.startup_ns, args)
+    res = measure(data, src, vdd, args.startup_ns, args, p["aperture_ps"] * 1e-12)
 
     print(f"lane: compare locked with {res['order']}; slicer-level decisions at the sampling "
           f"instants: {res['ierr']} errors")
@@ -450,8 +478,9 @@ def main():
     print(f"energy_pj_per_bit = {res['epb']:.4f}")
     print(f"dtau_ps = {res['clock_ps'] - res['data_ps']:.1f}")
     if args.plot:
-        note = (f"benches/lane.py at {args.corner}; {res['symbols']} symbols compared, "
-                f"{res['errors']} errors; jitter 10 ps rms common (100 MHz) + 5 ps rms per wire")
+        how = "replotted from lane.raw of " if args.from_raw else ""
+        note = (f"{how}make lane ({args.corner.split(' ')[0]}): {res['symbols']} symbols, "
+                f"{res['errors']} errors; jitter 10 ps rms common (100 MHz) + 5 ps rms a wire")
         plot_eye(args.plot, res, args.corner, note)
 
 

@@ -60,3 +60,51 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   dropped. The demux4 retimes on the next bank edge (1 ns), so the lane still works; the budget
   miss stays open.
 - **Bench printed measure results as figures** (thdac). Fix: no `.meas` in the bench.
+- **Raw offset about 22 mV sigma against the 8 mV budget** (offset, six fixed-seed samples at tt,
+  ss and ff; open). Cause: 2u/0.13u input pairs (about 15 mV by Pelgrom for the four input
+  devices) and the latch; the DAC's own offset at code 64 is 0.78 mV rms (scratch, 20 seeds).
+  The trim absorbs it (threshold error after trim at most 2.41 mV against 12 mV), but the DAC's
+  reach margin for trim shrinks: 171 mV of outer threshold + 3 x 22 mV + 10 mV of reference
+  error = 247 mV against 275 mV of reach at ss. Larger pairs (about 4u/0.26u) would meet the
+  budget at four times the CTLE's load; left open for the next issue on the slicer.
+- **Aperture bisection moved the wrong end of its bracket** (slicer bench, first version). Cause:
+  a decision with the new value means the step came before the sampling instant. Fix: the
+  update swapped.
+
+## Clock generator and demultiplexer (ip/clkgen.sp, ip/demux4.sp)
+
+- **First splitter too slow and unbalanced** (scratch, tt): four stages with a small first stage,
+  260 ps and 23 ps of duty error. Fix: three stages sized for equal rise and fall.
+- **ck4 too early** (demux, tt): dividers clocked straight from the splitter's first node left
+  the load flip-flops 80 ps of setup slack. Fix: two buffer inverters on the dividers' clock;
+  129 / 157 / 100 ps at tt / ss / ff.
+- **TSPC output at mid-rail when d changes inside the hold window** (demux, ss): a change 36 ps
+  after the edge left the dynamic node at 0.54 V for a cycle, and a bench measurement failed on
+  it. The slicer's q changes at least 80 ps after the edge, so the lane is clear of it; the
+  bench counts only levels below 0.3 vdd or above 0.7 vdd.
+- **Bench too slow** (demux): 6.5 minutes for 60 ns with six transistor demux4s. Fix: four
+  transistor demux4s and gate loads for the rest, 32 ns; about 45 s a corner.
+- **Clock skew 5.5 ps at ss against 5 ps** (demux, ss; open). Cause: the slicer's clock pin is
+  about 20 fF, twice the first estimate, and the splitter was trimmed on lumped loads. A 14 um
+  pmos on the ck_o driver gave 3.9 / 5.0 / 3.2 ps in a scratch run; not adopted yet.
+
+## Forwarded-clock receiver and delay line (ip/clkrx.sp, ip/dline.sp)
+
+- **Minimum inverters with 8 loads a node took 130 ps a stage at code 0** (scratch, tt). Fix:
+  1.2u/2.55u inverters and smaller loads.
+- **A node-side NMOS switch with a floating capacitor plate failed the operating point.** Fix:
+  the switch on the bottom plate.
+- **MOS-gate loads gave 28 ps of rise/fall difference a stage pair** (scratch, ss). Cause: the
+  gate capacitance's non-linearity. Fix: cap_cmim loads.
+- **With 8 to 16 loaded nodes the clock collapsed at ss with every load on.** Fix: at most four
+  loads a node.
+- **Inverters with P/N 2.3 or 3.1 gave 25 to 30 ps of duty error at ss, code 63.** Fix: 2.55.
+- **A series switch with g5 at the plate jumped 183 ps at code 32 at ss.** Fix: the g5 device at
+  vss.
+- **The parallel g5 branch still jumps 58 ps (ff) and 155 ps (ss) at code 31 to 32** (scratch
+  runs of the dline bench; open at the time of writing). Cause: when g5 rises, the g5 branch of
+  the 31 lower loads, already on, doubles their switch conductance.
+- **A single-stage clock receiver changed the duty by -29 / +18 ps at ss / ff.** Fix: two stages;
+  still 8.8 / 18.3 ps against 5 ps (open).
+- **The delay line simulates at about 6 s per ns** (570 devices, most of them the static
+  decoder); a 64-code bench took 35 minutes a corner.

@@ -1,0 +1,76 @@
+# andeye
+
+andeye is a PAM4 receive slice for chiplet-to-chiplet links across a silicon interposer. It runs
+single-ended at 2 GBd (4 Gb/s a wire) with a half-rate forwarded clock, in IHP SG13G2 1.2 V CMOS.
+A module is eight data wires and one clock wire over about 5 mm of interposer route. The
+forwarded clock rides its own copy of the route, so it carries most of the data's common jitter;
+the slice samples each data eye with that clock after a trimmed delay, and the correlated jitter
+cancels in the eye. This first lane carries that technique: the bench drivers put the same
+seeded low-pass jitter on the data and the clock, and the lane prints the clock-to-data delay
+difference (dtau) it measures.
+
+```
+ din_pad --[pad_esd]--+--[ctle]--outp/outn--+--[slicer e0]--[demux4]--q_e0[3:0]
+                      |     ^ ref (rppd     |--[slicer e1]--[demux4]--q_e1[3:0]    (6 slicers:
+                      |       divider+cmim) |--[slicer e2]--[demux4]--q_e2[3:0]     e0 e1 e2 on ck_e,
+                      |                     |--[slicer o0..o2]--[demux4]--q_o*      o0 o1 o2 on ck_o)
+                      |      [thdac] x6 -- thp/thn into each slicer (code 7 bits each, from logic)
+ clk_pad --[pad_esd]--[clkrx]--[dline]--[clkgen]--ck_e, ck_o, divided clocks, ck250
+                                  ^ code 6 bits (Gray), from logic
+ q_*[23:0] + ck250 --> logic (not built yet)
+```
+
+Every leaf is a hand-written SPICE subcircuit in `ip/` on the kit's devices (sg13_lv MOS,
+rppd, cap_cmim, ESD diodes), with the reason for each size beside it; `ip/rx_slice.sp` wires
+them. The route is the project's own coupled RLGC ladder (`channel/`). The contract between the
+blocks (levels, common modes, timing, loads) is `docs/interfaces.md`.
+
+## Results
+
+Schematic figures (transistors with junction areas and estimated wire loads; no block is drawn
+yet). Each names its run: `signoff sim signoff/andeye.toml BENCH --corner C`, or the lane,
+`make lane`. The model is not built, so no figure here is from the model.
+
+RESULTS_TABLE
+
+The lane is a short run: 128 symbols (256 bits) compared at one corner; it proves no low error
+rate. Its jitter is the bench's: 10 ps rms common with a 100 MHz first-order low-pass on every
+wire and the clock, 5 ps rms independent on each, clock duty 48/52.
+
+What is not met or not built yet stands in `signoff/pending`, which CI prints: among others the
+model, the logic, the firmware, the logic's flow, the slicer's layout, and the rows that need
+them. Design failures met on the way are in `docs/failures.md`; the design reviews' findings and
+the runs that answer them are in `docs/review.md`.
+
+## Commands
+
+    make lane      # the lane at the typical corner: every block as transistors, PRBS7 through pads and channel
+    make test      # what CI runs: the ladders rebuilt and checked, own tests, the whole sign-off, the pending list
+
+`.ci/run` installs the Python packages the scripts import (`requirements.txt`: NumPy, SciPy,
+scikit-rf, matplotlib, pytest) and runs `make test`. Other targets: `make lane-quiet` (the same
+lane with both neighbours still, design-review R5), `make lane-behav` (the lane on the
+behavioural stand-ins of `benches/behav/`, for the deck, decode and compare alone), `make plots`.
+
+The project needs, on the machine: `signoff` (the project's sign-off), ngspice 45 with OSDI, the
+IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make and git.
+
+## Sign-off
+
+`signoff run signoff/andeye.toml` judges every row of the specification's locked limits
+(`signoff/andeye.limits.toml`, an equal copy of the lock) at the typical, slow and fast corners,
+plus the planted faults of `tests/faults/`. Its last line is the verdict: only **SIGNOFF PASS** is
+signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`; `make test`
+accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
+
+## Files
+
+| folder | what |
+|---|---|
+| `ip/` | the leaf blocks, one subcircuit a file, and `rx_slice.sp` |
+| `channel/` | the route's per-unit-length table, the ladder generator and its generated ladders, the loss plot script |
+| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, dline, dline_step, demux), the lane script, the bench drivers, behavioural stand-ins |
+| `tools/` | generators of netlists (the delay line's) |
+| `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
+| `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
+| `docs/` | interfaces, review table, failure notes, plots |
