@@ -308,7 +308,7 @@ def measure(data, src, vdd, t_start_ns, args, aperture):
     n = min(len(cp), len(ce))
     if n < 10 or abs(len(cp) - len(ce)) > 3:
         fail(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; cannot pair them")
-    pairs = [(cp[k], ce[k]) for k in range(len(ce)) if cp[k] > t_start_ns * 1e-9]
+    pairs = [(cp[k], ce[k]) for k in range(n) if cp[k] > t_start_ns * 1e-9]
     dck = [b - a for a, b in pairs]
     # data: pad crossings of vcm and the next zero crossing of outp - outn, both directions
     dd = []

@@ -31,7 +31,31 @@ Schematic figures (transistors with junction areas and estimated wire loads; no 
 yet). Each names its run: `signoff sim signoff/andeye.toml BENCH --corner C`, or the lane,
 `make lane`. The model is not built, so no figure here is from the model.
 
-RESULTS_TABLE
+| row (locked limit) | tt | ss | ff | run | from |
+|---|---|---|---|---|---|
+| lane symbol errors, 127 symbols or more (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.9 mV | 79.6 mV | 85.6 mV | lane | transistors |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.594 UI | 0.546 UI | 0.618 UI | lane | transistors |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.30 pJ/bit | 1.10 | 1.50 | lane | transistors |
+| dtau, clock path less data path (printed) | 1441 ps | 1936 ps | 973 ps | lane | transistors |
+| channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel | route model |
+| channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel | route model |
+| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 198.0 fF | pad | transistors |
+| DAC step at the slicer input (<= 5 mV) | 4.627 mV | 4.378 mV | 4.859 mV | thdac | transistors |
+| DAC reach up / down (>= 150 mV) | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | thdac | transistors |
+| delay step (<= 40 ps) | 18.9 ps | 39.2 ps | 12.6 ps | dline | transistors |
+| delay range (>= 500 ps) | 942 ps | 1384 ps | 577 ps | dline | transistors |
+| threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | transistors |
+| raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | transistors |
+| model rows (opening, agreement), logic, firmware, flow | pending | | | | not built |
+
+The lane's codes come from a design calculation (`benches/lane_design.toml`), not yet from the
+logic, so row lane_prbs is met in figure only; the part that trains them stands in
+`signoff/pending`. Block figures against their architecture budgets, with every run, are in
+`docs/datasheet.md`; the eye at tt is `docs/lane_eye_tt.png`, the route's loss
+`docs/channel_loss.png`.
+
+![eye at the slicer input, tt](docs/lane_eye_tt.png)
 
 The lane is a short run: 128 symbols (256 bits) compared at one corner; it proves no low error
 rate. Its jitter is the bench's: 10 ps rms common with a 100 MHz first-order low-pass on every

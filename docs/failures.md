@@ -101,10 +101,49 @@ Each failure met while designing, with its cause and its fix. Figures name the b
 - **Inverters with P/N 2.3 or 3.1 gave 25 to 30 ps of duty error at ss, code 63.** Fix: 2.55.
 - **A series switch with g5 at the plate jumped 183 ps at code 32 at ss.** Fix: the g5 device at
   vss.
-- **The parallel g5 branch still jumps 58 ps (ff) and 155 ps (ss) at code 31 to 32** (scratch
-  runs of the dline bench; open at the time of writing). Cause: when g5 rises, the g5 branch of
-  the 31 lower loads, already on, doubles their switch conductance.
+- **The parallel g5 branch jumped 58 ps (ff) and 155 ps (ss) at code 31 to 32** (scratch runs of
+  the dline bench). Cause: when g5 rises, the g5 branch of the 31 lower loads, already on through
+  S5(k), doubled their switch conductance at once. Fix: each lower load's switch is T(k) =
+  S5(k) or (g5 and not S5(k)), a single NMOS on S5(k) beside a series pair (g5, not S5(k)): the
+  two branches never conduct together (31 more devices; the decoder stays read-once). The step
+  at 31 to 32 is now 17.9 ps tt and 31.5 ps ss.
+- **20 nodes with up to four loads gave a 71 ps step and 128 ps of duty error at ss, codes 61 to
+  63** (scratch, ss). Fix: 21 nodes with three loads each (an odd count keeps the line
+  non-inverting without the old buffer).
+- **A per-code bench starting each code from its operating point read 100 ps of duty error at
+  tt.** Cause: the off loads' bottom plates settle only after the first cycle. Fix: one
+  continuous transient with four lead-in cycles.
+- **Duty error of the line 109 ps at ss** (dline bench, ss; open, design-review R9). Cause: above
+  code 40 the nodes with three loads are too slow at ss for a 480 ps high time, and the rising
+  edge pulls ahead of the falling one (98 ps apart at code 62). Candidate fixes: stronger chain
+  inverters or P/N retuned at ss, or more nodes. 8.0 ps tt, 6.6 ps ff against 5 ps.
+- **Clock path at code 0 far above R6's 450 ps** (dline bench: pad to ck_e 1273 / 1770 / 962 ps at
+  tt / ss / ff; open). Cause: 21 loaded inverter stages of intrinsic delay plus the off loads'
+  plates, clkrx (205 to 246 ps) and clkgen (131 to 243 ps). The sampling point is therefore
+  the third or fourth centred one (dtau 1.5 ns at tt, 2 ns at ss) instead of the first; the
+  correlated jitter then cancels less (the model, not built yet, is to say by how much).
 - **A single-stage clock receiver changed the duty by -29 / +18 ps at ss / ff.** Fix: two stages;
   still 8.8 / 18.3 ps against 5 ps (open).
 - **The delay line simulates at about 6 s per ns** (570 devices, most of them the static
-  decoder); a 64-code bench took 35 minutes a corner.
+  decoder); a 64-code bench took 35 minutes a corner. Fix in the bench: one transient that
+  counts through the codes with 4 ns windows and a 20 ps print step, checking that each code
+  change clears the measured edge (9 to 11 minutes a corner); the decoder (310 of 536
+  transistors) stays the main cost, of the lane too.
+- **Clock receiver delay 205 / 246 / 181 ps and duty change 6.3 / 9.2 / 19.4 ps at tt / ss / ff**
+  against 150 ps and 5 ps (dline bench; open).
+
+## The lane (benches/lane.py)
+
+- **Eye height read at the clock's crossing came out negative while every symbol was right**
+  (first transistor lane, tt). Cause: the StrongARM samples after its clock crosses vdd/2, and
+  the delay code from a first guess put the crossing 150 ps ahead of the eye centre. Fix: the
+  slicer bench measures the aperture delay (35.6 / 49.5 / 25.5 ps), the lane reads the eye at
+  the crossing plus that delay, and the delay code aims there.
+- **dtau read 335 ps when it was 1335 ps** (first transistor lane, tt). Cause: the clock path is
+  longer than a clock period and each pad edge was paired with the next ck_e edge. Fix: edges
+  paired by their count from the start, and the run fails if the pairing spreads.
+- **A transistor lane takes 20 to 40 minutes a corner** against the architecture's 10 minutes.
+  Cause: the kit's PSP model costs about 15 us a transistor an iteration here, and about half of
+  the slice's 1,300 transistors are static in the lane (the DAC drivers and the delay line's
+  decoder) yet evaluated at every step. Open; the bench's `minutes` allows 60.
+
