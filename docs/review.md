@@ -27,6 +27,6 @@ the row says otherwise; `signoff run signoff/andeye.toml` runs them all at every
 
 | case | finding | test or run | last result |
 |---|---|---|---|
-| 1 | DAC reach covers the outer threshold but not the eye edge that training must find | the DAC's step was set to 4.3 to 4.9 mV at the slicer input at every corner (63 steps reach at least 270 mV); `thdac` bench prints step and reach per corner | fixed: step 4.36 to 4.86 mV over all codes and corners, reach at least 275 mV each way (thdac, tt / ss / ff) |
+| 1 | DAC reach covers the outer threshold but not the eye edge that training must find | the DAC's step was set to 4.3 to 4.9 mV at the slicer input at every corner (63 steps reach at least 270 mV); `thdac` bench prints step and reach per corner; the project's own goals in signoff/andeye.toml hold both reaches at 270 mV or more at every corner | fixed: step 4.36 to 4.86 mV over all codes and corners, reach at least 275 mV each way (thdac, tt / ss / ff) |
 | 2 | a binary delay code glitches through the thermometer decoder and cuts the running clock | the delay code is Gray-coded and each thermometer output is a read-once chain of the code bits, so a one-bit change travels one path of gates that each switch at most once; `dline_step` steps every adjacent code up and down with the bits skewed by up to 100 ps while the clock runs | fixed: 0 extra, 0 missing, 0 runt edges at every corner (dline_step, as for R10); the decoder decodes all 64 codes right at switch level (`make generated`, tools/check_dline_decoder.py) |
 | 3 | the mission-mode loop has no error signal inside an open eye | rule for the logic: each burst probes above and below the working code by about the trained half-opening, steps away from the side with more errors and restores the code before payload; a bench case checks centring after drift | not built yet: the logic does not exist (signoff/pending: logic_mission_centring) |
