@@ -18,15 +18,15 @@
 *         trip point (0.9u/3.3u) is set so that the rising and the falling edge are delayed
 *         alike at tt.
 * Budget (architecture): delay <= 150 ps; duty error added <= 5 ps; <= 1.5 mW; input small.
-* Measured (schematic): clkrx.in at 0.75 vdd to clkrx.out at vdd/2; source 40 ohm, 300 mV,
-*         200 ps edges, duty 48/52, through pad_esd.
-*         tt, scratch deck (load: one inverter 1.2u/2.7u, about dline's input): rise 201 ps,
-*           fall 206 ps, duty change (fall - rise) +4.9 ps, 0.62 mW with the 50 uA bias.
-*         ss and ff, benches/dline.sp in a scratch copy (dline as the load; worst over 64 codes):
-*           ss: delay 245 ps (mean of edges), duty change 8.8 ps; 0.57 mW
-*           ff: delay 180 ps, duty change 18.3 ps; 0.78 mW
-*         MISSES: delay 180 to 245 ps against 150 ps; duty change 8.8 ps ss and 18.3 ps ff
-*         against 5 ps.
+* Measured (schematic): clkrx.in at 0.75 vdd to clkrx.out at vdd/2, the mean over the 64 delay
+*         codes and both edges; source 40 ohm, 300 mV, 200 ps edges, duty 48/52, through
+*         pad_esd, dline as the load (benches/dline.sp: clkrx_delay_ps, clkrx_duty_ps):
+*           tt: delay 205 ps, duty change 6.3 ps   (signoff sim signoff/andeye.toml dline --corner tt)
+*           ss: delay 246 ps, duty change 9.2 ps   (the same, --corner ss)
+*           ff: delay 181 ps, duty change 19.4 ps  (the same, --corner ff)
+*         power with its 50 uA bias about 0.6 to 0.8 mW (scratch decks, tt to ff).
+*         MISSES: delay 181 to 246 ps against 150 ps; duty change 6.3 to 19.4 ps against 5 ps
+*         (signoff/pending: budget_clkrx).
 .subckt clkrx in out ibias vdd vss
 * ---- reference 0.75 vdd: four equal rppd in series (the ratio is a count of equal parts, so it
 *      holds at every corner), tap after the top one; 21 kohm, 57 uA at tt

@@ -73,8 +73,8 @@ MEASURED = """\
 *           tt       18.9      942       8.0          889 / 1827 ps                       1.27 mW
 *           ss       39.2     1384     109.4         1267 / 2694 ps                       1.16 mW
 *           ff       12.6      577       6.6          645 / 1219 ps                       1.34 mW
-*         ff: `signoff sim signoff/andeye.toml dline --corner ff`; tt and ss: the same bench deck
-*         in a scratch copy with the kit's corner libraries (a signoff run of each is open).
+*         runs: `signoff sim signoff/andeye.toml dline --corner tt` (and --corner ss, ff); the tt
+*         and ss runs repeat the figures of the bench's first scratch copies to the digit.
 *         Per-code delay at tt, clkrx.in -> ck_e, rise / fall (ps): code 0 1272 / 1271, 1 1272 /
 *         1276, 31 1677 / 1680, 32 1695 / 1698, 62 2197 / 2199, 63 2214 / 2215.
 *         benches/dline_step.sp (128 steps with skewed bits, signoff runs): no extra, missing or

@@ -47,7 +47,7 @@ clock path's about 2.8 mW, dline bench at code 63 and demux bench, tt).
 
 | block | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|---|
-| pad_esd | capacitance at 1 GHz | 199.7 fF | 202.1 fF | 198.0 fF | row 180 to 220 | pad |
+| pad_esd | capacitance at 1 GHz, seen from the pad with the CTLE's input on core | 199.7 fF | 202.1 fF | 198.0 fF | row 180 to 220 | pad |
 | pad_esd | series R x whole C | 6.9 ps | 7.3 ps | 6.6 ps | < 10 ps | pad |
 | ctle | DC gain | 0.96 (-0.35 dB) | 0.96 | 0.95 | 0.8 to 1.2 | ctle |
 | ctle | peaking at 1 GHz | 3.27 dB | 3.32 dB | 2.91 dB | 2.5 to 3.5 dB | ctle |
@@ -68,6 +68,7 @@ clock path's about 2.8 mW, dline bench at code 63 and demux bench, tt).
 | dline | worst duty error over codes | 8.0 ps | 109.4 ps | 6.6 ps | 5 ps | dline |
 | dline | pad to ck_e at code 0 | 1273 ps | 1770 ps | 962 ps | excess <= 450 ps at ss (R6) | dline |
 | dline | code steps up and down, bits skewed: extra / missing / runt edges | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
+| clkrx | delay, pad core to out (mean over codes) / duty change | 205 ps / 6.3 ps | 246 ps / 9.2 ps | 181 ps / 19.4 ps | 150 ps / 5 ps | dline |
 | clkgen | ck_e against ck_o skew | 3.5 ps | 5.5 ps | 2.0 ps | 5 ps | demux |
 | clkgen | insertion delay in to ck_e | 176 ps | 243 ps | 131 ps | | demux |
 | demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 657 ps | 0 / 622 ps | 0 / 666 ps | 0 / >= 100 ps | demux |

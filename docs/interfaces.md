@@ -37,13 +37,14 @@ of one sample is (q0, q1, q2) = (0,0,0) L0, (1,0,0) L1, (1,1,0) L2, (1,1,1) L3, 
 |---|---|---|---|
 | clk_pad | channel's clock wire (its own copy of the route) | 1 GHz, same driver and levels as data, about 300 mV peak-to-peak at the pad, duty 48/52; launched centre-aligned: each edge at a data-eye centre | pad_esd |
 | clkrx.out | clkrx | CMOS, <= 150 ps, duty error added <= 5 ps; clkrx makes its own 0.75 vdd reference inside (its ports carry none) | dline input |
-| dline.out | dline, 6 code bits c0 (LSB) .. c5 | delay grows with code, 63 equal loads in thermometer order; step <= 25 ps tt; range >= 600 ps every corner; duty error <= 5 ps | clkgen input |
+| dline.out | dline, 6 code bits c0 (LSB) .. c5, Gray-coded: step count k gives c = k xor (k >> 1), so one step changes one bit (second review, case 2) | delay grows with k, 63 equal loads in thermometer order, hazard-free decoder; step <= 25 ps tt; range >= 600 ps every corner; duty error <= 5 ps | clkgen input |
 | ck_e | clkgen | in phase with dline.out; its rising edge is bank E's sampling edge | 3 slicers + 3 demux4 clk + wire 20 fF |
 | ck_o | clkgen | complement of ck_e, skew <= 5 ps; its rising edge is bank O's sampling edge | the same |
 | ck2_e, ck2_o, ck4 | clkgen | divided clocks for the demux4s (500 and 250 MHz), phases as `ip/clkgen.sp` and `ip/demux4.sp` state | demux4s |
-| ck250 | clkgen | 250 MHz to the logic; every q_* is stable from 1 ns before to 1 ns after each ck250 rising edge | logic input + 20 fF |
+| ck250 | clkgen (dividers start from `.ic v(xs.xclkgen.c2)=0 v(xs.xclkgen.c4)=0` in the lane: the block has no reset port) | 250 MHz to the logic; every q_* is stable from 1 ns before to 1 ns after each ck250 rising edge | logic input + 20 fF |
 
-Slicers evaluate while their clock is high and reset while it is low. Bank E's slicers take
+Slicers evaluate while their clock is high and reset while it is low; a slicer's clock pin is
+about 22 fF (slicer bench, tt). Bank E's slicers take
 ck_e, bank O's take ck_o.
 
 ## Demultiplexed outputs
