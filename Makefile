@@ -31,17 +31,17 @@ lane-behav: channel
 	$(PYTHON) benches/lane.py --behavioural --out build/lane-behav
 
 # The block benches that carry no locked row (they answer design-review findings R1, R5, R9,
-# R10 and the slicer's timing), at every corner; their figures are recorded in docs/review.md.
+# R10 and the slicer's timing), at every corner; their figures are recorded in doc/design_review.rst.
 BLOCK_BENCHES := ctle slicer demux dline_step
 blocks:
 	for b in $(BLOCK_BENCHES); do for c in tt ss ff; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/blocks/$$b-$$c || exit 1; done; done
 
-# Small PNG plots for docs/ (each names the run that made it).
+# Small PNG plots for doc/ (each names the run that made it).
 plots: channel
 	$(PYTHON) channel/plot_loss.py
 	test -f build/signoff/andeye.sim.lane/spec/lane/tt/lane.raw || $(MAKE) lane
-	$(PYTHON) benches/lane.py --from-raw build/signoff/andeye.sim.lane/spec/lane/tt --plot docs/lane_eye_tt.png
+	$(PYTHON) benches/lane.py --from-raw build/signoff/andeye.sim.lane/spec/lane/tt --plot doc/lane_eye_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

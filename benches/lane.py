@@ -20,7 +20,7 @@ $SIGNOFF_DIR, runs ngspice on one thread, and prints:
                        outp - outn), means over the window
 
 Decisions: the 24 demux outputs are read at each ck250 rising edge; the eight samples of a
-level at one edge are eight consecutive symbols (docs/interfaces.md). As a PRBS checker does,
+level at one edge are eight consecutive symbols (doc/interfaces.md). As a PRBS checker does,
 the compare locks on the symbol offset and bank order with the fewest errors; a wrong lock
 gives about 95 errors in 127 symbols, so the lock is unambiguous.
 
@@ -360,7 +360,7 @@ def plot_eye(path, res, corner, note):
     fig.text(0.01, 0.01, note, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path)
-    # a small file for docs/: 64-colour palette
+    # a small file for doc/: 64-colour palette
     from PIL import Image
     Image.open(path).convert("RGB").quantize(64).save(path, optimize=True)
 

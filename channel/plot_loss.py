@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draw the route's loss and far-end crosstalk against frequency: docs/channel_loss.png.
+"""Draw the route's loss and far-end crosstalk against frequency: doc/channel_loss.png.
 
-    python3 channel/plot_loss.py [--out docs/channel_loss.png]
+    python3 channel/plot_loss.py [--out doc/channel_loss.png]
 
 Runs ngspice (.ac, 1 MHz to 10 GHz, 50 points a decade, and 1 Hz for the DC reference) on the
 circuit of benches/channel.sp with the ideal die capacitors: the driver's open-circuit source
@@ -89,8 +89,8 @@ def sweep(workdir):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="Draw docs/channel_loss.png from an ngspice sweep.")
-    ap.add_argument("--out", default=os.path.join(ROOT, "docs", "channel_loss.png"))
+    ap = argparse.ArgumentParser(description="Draw doc/channel_loss.png from an ngspice sweep.")
+    ap.add_argument("--out", default=os.path.join(ROOT, "doc", "channel_loss.png"))
     a = ap.parse_args(argv)
     import matplotlib
     matplotlib.use("Agg")

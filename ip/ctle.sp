@@ -17,7 +17,7 @@
 *         amplifier with 0.625 vdd from the same rppd divider as ref, and the amplifier drives
 *         the bleeders' gates. The output common mode is thus a ratio of rppd (0.625 vdd) at every
 *         corner, while the pair's own bias (and so its gm, peaking and input range) stays fixed.
-* Budget (architecture, docs/interfaces.md): input range L0..L3 at every corner, G 0.8 to 1.2,
+* Budget (architecture, doc/interfaces.md): input range L0..L3 at every corner, G 0.8 to 1.2,
 *         peaking 2.5 to 3.5 dB at 1 GHz, eye compression <= 10 %, <= 3 mW, input <= 20 fF,
 *         output common mode 0.625 vdd +-25 mV at every corner.
 * Measured (schematic, `signoff sim signoff/andeye.toml ctle --corner X`, slicer load as six

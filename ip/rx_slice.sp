@@ -6,7 +6,7 @@
 * Ports: din_pad clk_pad ibias_ctle ibias_clk, t<k>_d<i> (k = 0..5 for slicers e0 e1 e2 o0 o1 o2,
 * i = 0..6, d0 the LSB), dly_c<i> (i = 0..5, c0 the LSB, Gray-coded as ip/dline.sp states),
 * q_<bank><level>_<i> (bank e/o, level 0..2, i = 0..3, q0 the earliest sample), ck250 vdd vss.
-* Levels, common modes and timing: docs/interfaces.md.
+* Levels, common modes and timing: doc/interfaces.md.
 *
 * Wire loads (estimates, about 0.2 fF/um): CTLE outputs run to six slicers, about 100 um: 20 fF each;
 * bank clocks run to three slicers and three demux4s: 20 fF each; divided clocks 20 fF;

@@ -23,7 +23,7 @@ difference (dtau) it measures.
 Every leaf is a hand-written SPICE subcircuit in `ip/` on the kit's devices (sg13_lv MOS,
 rppd, cap_cmim, ESD diodes), with the reason for each size beside it; `ip/rx_slice.sp` wires
 them. The route is the project's own coupled RLGC ladder (`channel/`). The contract between the
-blocks (levels, common modes, timing, loads) is `docs/interfaces.md`.
+blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 
 ## Results
 
@@ -52,10 +52,10 @@ yet). Each names its run: `signoff sim signoff/andeye.toml BENCH --corner C`, or
 The lane's codes come from a design calculation (`benches/lane_design.toml`), not yet from the
 logic, so row lane_prbs is met in figure only; the part that trains them stands in
 `signoff/pending`. Block figures against their architecture budgets, with every run, are in
-`docs/datasheet.md`; the eye at tt is `docs/lane_eye_tt.png`, the route's loss
-`docs/channel_loss.png`.
+`doc/datasheet.md`; the eye at tt is `doc/lane_eye_tt.png`, the route's loss
+`doc/channel_loss.png`.
 
-![eye at the slicer input, tt](docs/lane_eye_tt.png)
+![eye at the slicer input, tt](doc/lane_eye_tt.png)
 
 The lane is a short run: 128 symbols (256 bits) compared at one corner; it proves no low error
 rate. Its jitter is the bench's: 10 ps rms common with a 100 MHz first-order low-pass on every
@@ -63,8 +63,8 @@ wire and the clock, 5 ps rms independent on each, clock duty 48/52.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints: among others the
 model, the logic, the firmware, the logic's flow, the slicer's layout, and the rows that need
-them. Design failures met on the way are in `docs/failures.md`; the design reviews' findings and
-the runs that answer them are in `docs/review.md`.
+them. Design failures met on the way are in `doc/failures.md`; the design reviews' findings and
+the runs that answer them are in `doc/design_review.rst`.
 
 ## Commands
 
@@ -97,4 +97,4 @@ accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
 | `tools/` | generators of netlists (the delay line's) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
-| `docs/` | interfaces, review table, failure notes, plots |
+| `doc/` | interfaces, review table, failure notes, plots |
