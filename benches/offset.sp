@@ -1,42 +1,10 @@
-* offset bench: one slicer with its thdac in a mismatch sample, offset before and after trim
-*
-* Rows: raw_offset (offset.raw_mv, reported), trim_error (offset.trim_error_mv, max 12 mV),
-* six fixed-seed mismatch samples each: signoff runs this deck once a sample with the kit's
-* mismatch sections (mos, res, cap) and the sample's seed, so every transistor and rppd of the
-* slicer and of its DAC carries its own draw, the same in every analysis of one run.
-* Also printed: code_lo, code_mid, code_hi (the trimmed codes for the thresholds -130, 0 and
-* +130 mV at the slicer input) and err_lo_mv, err_mid_mv, err_hi_mv (trip at that code less the
-* target, signed). Only these eight are printed as 'name = number'.
-*
-* Set-up as in the lane: data at 0.625 vdd common mode through 500 ohm (the CTLE's output
-* impedance) into 20 fF of wire each side; the 1 GHz clock with 50 ps edges through 100 ohm;
-* the DAC's code bits through 1 kohm; thp/thn with 5 fF of wire; q and qb loaded by one demux4
-* input and 5 fF each.
-*
-* Trip point of a code (the method of benches/thdac.sp): runs of four decisions hold the data,
-* one decision each, at a value 'frc' below the search bracket (must decide 0), the
-* up-search's probe (decided after a 0), a value 'frc' above the bracket (must decide 1) and
-* the down-search's probe (decided after a 1). Two bisections run side by side; the trip is
-* the mean of the two (their difference, the slicer's memory of its last decision, is echoed).
-* A search that ends at an edge of its bracket, or a forcing decision that comes out wrong,
-* moves the bracket by 1.5 brackets towards the trip and starts again (at most 4 brackets).
-*
-* raw_mv: the trip of inp - inn at code 64, from a bracket of +-80 mV about zero (10
-*   bisections, 0.16 mV).
-* trim_error_mv: for each target T in (-130, 0, +130) mV: the code predicted from the raw trip
-*   and the DAC's DC slope (ops at codes 0 and 127, times 0.987, the referral of the threshold
-*   pair to the data pair in benches/thdac.sp), its trip measured (bracket +-8 mV, 7
-*   bisections, 0.13 mV), then codes stepped one at a time towards T (bracket +-3.2 mV about
-*   the last trip plus one DC step, 6 bisections, 0.1 mV) until two adjacent codes' trips lie
-*   on either side of T; the trimmed code is the one of the two whose trip is nearer T.
-*   trim_error_mv is the largest |trip - T| of the three.
-* A trip not found in 4 brackets, or no straddling pair within 6 steps, fails the run at once
-* (exit code 1, no figures printed).
+andeye offset bench
 .param vcm = {0.625*vdd}
 .csparam vddv = {vdd}
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
-* code bits from the logic: CMOS levels through 1 kohm
+
+* code bits through 1 kohm
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -51,18 +19,22 @@ rb3 b3 d3 1k
 rb4 b4 d4 1k
 rb5 b5 d5 1k
 rb6 b6 d6 1k
+
+* DAC
 xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
 cwp thp 0 5f
 cwn thn 0 5f
-* the slicer: its own supply; q and qb: one demux4 input (3 fF) + 5 fF wire each
+
+* slicer on its own supply, q and qb loaded as by a demux4
 xs inp inn thp thn clk q qb vdds 0 slicer
 cq q 0 8f
 cqb qb 0 8f
-* 1 GHz clock, 50 ps edges, through 100 ohm; decision (rising) edges at 0.5 ns + k ns
+
+* clock, decisions at 0.5 ns + k ns
 vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ckx clk 100
-* data: inp - inn = 2 h, common mode vcm, h stepped in the clock's low phase (k ns + 50 ps)
-* by the control section; through 500 ohm into 20 fF of wire each
+
+* data through 500 ohm, set by the control section
 vcm cm 0 {vcm}
 vhp ipx cm pwl(0 0 1 0)
 vhn cm inx pwl(0 0 1 0)
@@ -75,8 +47,10 @@ set noaskquit
 let hv = vddv/2
 let tstp = 25e-12
 let frc = 10e-3
+* Refer the threshold pair to the data pair as the thdac bench measures it.
 let g0 = 0.987
-* ---- DC slope of the DAC: thp - thn at codes 0, 64 and 127 (slicer in precharge)
+
+* Measure thp - thn at codes 0, 64 and 127
 let dth3 = vector(3)
 compose dcodes values 0 64 127
 let j = 0
@@ -95,17 +69,20 @@ while j < 3
   let j = j + 1
 end
 let dth64 = dth3[1]
-* one code's step at the slicer input, as predicted from DC
+
+* Predict one code's step at the slicer input
 let st = g0 * (dth3[2] - dth3[0]) / 127
-* ---- trips; trip[c] = 9 marks a code not measured yet
+
+* Mark every trip not measured yet with 9
 let trip = vector(128) * 0 + 9
 let hyst = vector(128) * 0
 compose targets values -130e-3 0 130e-3
 let tcode = vector(3)
 let terr = vector(3)
 let qs = vector(4)
-* the job: stage 0 is code 64 (raw); stages 1..3 the targets; sub 0 the predicted code, sub 1
-* the codes stepped towards the target
+
+* Measure code 64 (stage 0), then each target (stages 1 to 3) at its predicted code (sub 0)
+* and at codes stepped towards it (sub 1)
 let stage = 0
 let sub = 0
 let c = 64
@@ -117,7 +94,7 @@ let dir = 0
 let nstep = 0
 let fail = 0
 while stage < 4
-  * -- set the code bits of c
+  * Set the code bits
   let bb = c
   let k = 0
   while k < 7
@@ -126,7 +103,8 @@ while stage < 4
     let bb = floor(bb / 2)
     let k = k + 1
   end
-  * -- trip of code c, unless measured already
+
+  * Find the trip of a code not measured yet
   if trip[c] > 1
     let done = 0
     let att = 0
@@ -142,6 +120,8 @@ while stage < 4
       while it < nbis
         let hu = (lou + hiu) / 4
         let hd = (lod + hid) / 4
+
+        * Hold a forced 0, the up probe, a forced 1 and the down probe
         alter @vhp[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
         alter @vhn[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
         tran $&tstp 4.5e-9
@@ -151,16 +131,20 @@ while stage < 4
         let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
         let qs[3] = v(q)[floor(4.45e-9 / tstp + 0.5)]
         destroy all
+
         if qs[0] > hv
           let wrong = -1
         end
         if qs[2] < hv
           let wrong = 1
         end
-        * a forcing decision came out wrong: this bracket is void, stop its search now
+
+        * Stop the search when a forcing decision comes out wrong
         if wrong <> 0
           let it = nbis
         end
+
+        * Narrow each bracket by its probe's decision
         if qs[1] > hv
           let hiu = 2 * hu
         else
@@ -174,7 +158,8 @@ while stage < 4
         let it = it + 1
       end
       let att = att + 1
-      * a search that ended at an edge of its bracket: the trip is beyond that edge
+
+      * Move the bracket when a search ends at its edge
       let eps = 3 * brk / 2^nbis
       if hiu < cen - brk + eps
         let wrong = -1
@@ -188,6 +173,8 @@ while stage < 4
       if lod > cen + brk - eps
         let wrong = 1
       end
+
+      * Keep the mean of both searches, or try the next bracket
       if wrong = 0
         let tu = (lou + hiu) / 2
         let td = (lod + hid) / 2
@@ -202,18 +189,21 @@ while stage < 4
         end
       end
     end
+
+    * Echo the code's trip
     let e1 = trip[c] * 1e3
     let e2 = hyst[c] * 1e3
     echo offset code $&c: trip at the slicer input $&e1 mV, after a 0 less after a 1 by $&e2 mV, $&att brackets
   end
-  * -- next job
+
+  * Choose the next job
   if stage = 0
     let stage = 1
     let sub = 0
   else
     let tg = targets[stage - 1]
     if sub = 0
-      * the predicted code measured: step towards the target
+      * Step from the predicted code towards the target
       let sub = 1
       let nstep = 0
       if trip[c] > tg
@@ -223,7 +213,7 @@ while stage < 4
       end
     else
       let nstep = nstep + 1
-      * two adjacent codes on either side of the target (or on it): take the nearer
+      * Take the nearer of two adjacent codes that straddle the target
       if (trip[c] - tg) * (trip[cprev] - tg) <= 0
         let tcode[stage - 1] = c
         if abs(trip[cprev] - tg) < abs(trip[c] - tg)
@@ -241,7 +231,8 @@ while stage < 4
       end
     end
   end
-  * -- the code and bracket of the next measurement
+
+  * Set the next code and its bracket
   if stage < 4
     let tg = targets[stage - 1]
     if sub = 0
@@ -272,6 +263,8 @@ while stage < 4
     end
   end
 end
+
+* Print the figures
 let raw_mv = trip[64] * 1e3
 let trim_error_mv = maximum(abs(terr)) * 1e3
 let code_lo = tcode[0]

@@ -1,14 +1,10 @@
-"""Read an ngspice raw file (binary or ASCII, real transient data) into NumPy arrays.
+"""Reader of ngspice raw files."""
 
-    data = read_raw("lane.raw")      # {"time": array, "v(outp)": array, ...}
-
-Names are lower-cased as ngspice writes them. Only real (not complex) plots are read: the lane
-writes one transient plot.
-"""
 import numpy as np
 
 
 def read_raw(path):
+    """Real plots of a binary or ASCII raw file as {lower-case name: array}."""
     with open(path, "rb") as f:
         blob = f.read()
     names = []

@@ -1,68 +1,5 @@
 #!/usr/bin/env python3
-"""The lane's bench drivers: PAM4 data on the victim and its two neighbours, and the forwarded
-clock, as ngspice PWL voltage sources, as the architecture's "Signals at the pins" table says.
-
-Each source is the driver's open-circuit voltage; the bench puts the 40 ohm source resistor and
-the transmitting die's 200 fF behind it.
-
-Data: PRBS7 (x^7 + x^6 + 1) bits, two a symbol, first bit the MSB, Gray-coded 00, 01, 11, 10 =
-levels L0..L3 = vcm + (-200, -66.7, +66.7, +200) mV, vcm = 0.75 vdd. UI 500 ps; 50 ps linear
-edges (0-100 %) centred on the symbol boundary. Symbol n occupies t0 + n UI .. t0 + (n+1) UI,
-t0 = 1 ns; before t0 every data line sits at vcm, and the pattern then runs on (it repeats every
-127 symbols), so the channel and the slice settle on real data. The victim and the aggressors
-run the same PRBS from the named start states of tests/cases/lane_stimulus.toml. With
-quiet_aggressors both neighbours are held at vcm (design-review R5).
-
-Clock: 1 GHz, low vcm - 200 mV, high vcm + 200 mV, 50 ps edges, launched centre-aligned:
-rising edges at the centres of the even symbols (t0 + (2m + 0.5) UI), falling edges at the
-centres of the odd symbols less 20 ps (duty 48/52: high 480 ps, low 520 ps). Low before its
-first rising edge.
-
-Jitter (seeded, numpy PCG64, seeds named in tests/cases/lane_stimulus.toml):
-- common: one sequence J(t), 10 ps rms, first-order low-pass at 100 MHz, evaluated at every
-  symbol boundary and every nominal clock-edge time, in time order, by the first-order
-  recursion J_k = a_k J_(k-1) + sqrt(1 - a_k^2) sigma w_k, a_k = exp(-2 pi f_c (t_k - t_(k-1))),
-  started from its stationary distribution, so its stationary rms is 10 ps exactly (an exact
-  sampling of the low-pass process at those times). The same J(t) moves every data wire and
-  the clock at each edge's time.
-- independent: 5 ps rms white, one value per symbol boundary of each data wire and per clock
-  edge, each wire its own stream.
-An edge at nominal time t is centred at t + J(t) + w. jitter=False turns both off.
-
-API (benches/lane.py imports it):
-
-    lane_sources(vdd=1.2, symbols=300, nodes=None, quiet_aggressors=False, jitter=True,
-                 t0=1e-9, cases=CASES) -> dict
-        nodes: {"a": node, "v": node, "b": node, "c": node}, default tx_a, tx_v, tx_b, tx_c;
-        the sources are named Vtx_a, Vtx_v, Vtx_b, Vtx_c, from the node to ground.
-        Returns:
-          netlist         the four source lines (PWL, with '+' continuations), one string
-          lines           {wire: its source line(s)}
-          vdd, vcm        V;  level_volts: the four levels L0..L3 in V
-          ui, t0, edge    s (500 ps, 1 ns, 50 ps);  symbols: symbols driven on each data wire
-          period_symbols  127
-          levels          the victim's levels 0..3 of symbols n = 0..126 (periodic: symbol n is
-                          levels[n % 127])
-          wires           {"a"|"v"|"b": {"start_state", "bits", "levels", "quiet", "edges"}},
-                          edges = [(t_centre_s, level_from, level_to)]; level_from of the first
-                          edge is None (vcm)
-          clock           {"period", "high", "rise", "fall" (nominal times, s),
-                           "edges": [(t_centre_s, 0|1 from, 0|1 to)]}
-          jitter          {"on", "common_rms", "common_bandwidth", "independent_rms", "seeds",
-                           "common": [(t_nominal_s, J_s)], "independent": {wire: [w_s per edge]}}
-    prbs7(start, nbits) -> [bits];  gray_levels(bits) -> [levels];  load_cases(path) -> dict
-    to_json(src) -> dict (the JSON's content: no netlist; times in ps to 0.001 ps; each
-                     wire's bits and levels as strings of digits, symbol 0 first)
-    write(src, out_dir) -> (path of stimulus.sp, path of stimulus.json)
-
-Command line:
-
-    python3 benches/stimulus.py --vdd 1.2 --symbols 300 --out DIR [--quiet-aggressors]
-                                [--no-jitter] [--nodes a=tx_a,v=tx_v,b=tx_b,c=tx_c]
-
-writes DIR/stimulus.sp (the source lines, to .include) and DIR/stimulus.json (symbols, bits,
-edge timeline, jitter, seeds). The same arguments give the same bytes.
-"""
+"""Lane bench drivers as ngspice PWL sources."""
 
 import argparse
 import json
@@ -94,6 +31,7 @@ GRAY_TO_LEVEL = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 
 
 def load_cases(path=CASES):
+    """The named PRBS start states and jitter seeds."""
     with open(path, "rb") as f:
         c = tomllib.load(f)
     for w in DATA_WIRES:
@@ -121,6 +59,7 @@ def gray_levels(bits):
 
 
 def level_volts(vdd):
+    """Open-circuit levels L0..L3 in V."""
     vcm = VCM_FRACTION * vdd
     return [vcm - SWING + k * (2 * SWING / 3) for k in range(4)]
 
@@ -138,6 +77,7 @@ def common_jitter(times, seed, rms=COMMON_RMS, bw=COMMON_BW):
 
 
 def white_jitter(n, seed, rms=INDEP_RMS):
+    """n independent edge displacements."""
     rng = np.random.Generator(np.random.PCG64(seed))
     return rms * rng.standard_normal(n)
 
@@ -166,7 +106,15 @@ def _points(v_start, edges):
 
 def lane_sources(vdd=1.2, symbols=300, nodes=None, quiet_aggressors=False, jitter=True,
                  t0=T0, cases=CASES):
-    """The four bench drivers of the lane; see the module's docstring for what it returns."""
+    """The four drivers of the lane: aggressor a, victim v, aggressor b and clock c.
+
+    nodes maps a wire to its node (default tx_a, tx_v, tx_b, tx_c); each source Vtx_<wire>
+    runs from its node to ground. Returns a dict: netlist (the four source lines), lines (per
+    wire), vdd, vcm, level_volts, ui, t0, edge, symbols, period_symbols, levels (the victim's
+    levels over one period of 127 symbols), wires (per data wire its start_state, bits, levels,
+    quiet flag and edges as (t, level_from, level_to)), clock (period, high, nominal rise and
+    fall times, edges) and jitter (settings, seeds and every value drawn).
+    """
     symbols = int(symbols)
     if symbols < 1:
         raise ValueError("symbols must be at least 1")
@@ -177,13 +125,13 @@ def lane_sources(vdd=1.2, symbols=300, nodes=None, quiet_aggressors=False, jitte
     seeds = {WIRE_KEY[w]: c["jitter_seeds"][WIRE_KEY[w] + "_white"] for w in WIRE_KEY}
     seeds["common"] = c["jitter_seeds"]["common_lowpass"]
 
-    # nominal times: symbol boundaries n = 0..symbols-1, clock edges at the symbol centres
+    # nominal times
     bounds = [t0 + n * UI for n in range(symbols)]
     rise = [t0 + (n + 0.5) * UI for n in range(0, symbols, 2)]
     fall = [t0 + (n + 0.5) * UI - (CLOCK_PERIOD / 2 - CLOCK_HIGH) for n in range(1, symbols, 2)]
     ck_nom = sorted([(t, 1) for t in rise] + [(t, 0) for t in fall])
 
-    # jitter: the common process at every boundary and clock edge, white per wire and edge
+    # jitter at every boundary and clock edge
     all_t = sorted(set(bounds) | set(t for t, _ in ck_nom))
     if jitter:
         jc = common_jitter(np.array(all_t), seeds["common"])
@@ -282,6 +230,7 @@ def to_json(src):
 
 
 def write(src, out_dir):
+    """Write stimulus.sp and stimulus.json into out_dir and return their paths."""
     os.makedirs(out_dir, exist_ok=True)
     sp = os.path.join(out_dir, "stimulus.sp")
     js = os.path.join(out_dir, "stimulus.json")

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the route's loss and far-end crosstalk against frequency: doc/channel_loss.png.
-
-    python3 channel/plot_loss.py [--out doc/channel_loss.png]
-
-Runs ngspice (.ac, 1 MHz to 10 GHz, 50 points a decade, and 1 Hz for the DC reference) on the
-circuit of benches/channel.sp with the ideal die capacitors: the driver's open-circuit source
-behind 40 ohm into the near bump, 200 fF at each die, the generated ladder channel/route3.sp
-(from channel/route.toml). Through: the victim driven, H = V(far pad) / V(source), drawn as
-20 log10 |H(f) / H(DC)| (the loss is its negative). FEXT: aggressor a driven, the victim's far
-pad, on the same reference. The 1 GHz values are marked; they are the figures that
-`signoff sim signoff/andeye.toml channel` prints (loss_db, fext_db), computed here again from
-this sweep. The pad_esd variant needs the kit's models and is not drawn.
-"""
+"""Plot of the route's loss and far-end crosstalk against frequency."""
 import argparse
 import os
 import subprocess

@@ -1,9 +1,4 @@
-"""The lane deck holds no receiving-die capacitance besides pad_esd (design-review R2).
-
-The route's ladder ends at the bumps; the receiving die is the slice's own pad_esd. A second
-die capacitor at the far bump would count the die's 200 fF twice (about 4.2 dB instead of 3 dB)
-while channel_loss, which uses its own ideal die caps, would still pass.
-"""
+"""Lane deck: no receiving-die capacitance besides pad_esd."""
 import os
 import re
 import subprocess
@@ -38,6 +33,8 @@ def lane_deck(tmp_path):
     return os.path.join(tmp_path, "lane.sp")
 
 
+# A second die capacitor at a far bump would count the receiving die's 200 fF twice (about
+# 4.2 dB of loss instead of 3 dB), which the channel bench, with its own ideal dies, would miss.
 def test_far_bumps_reach_only_route_and_slice(tmp_path):
     deck = lane_deck(tmp_path)
     for node in ("far_v", "far_c"):

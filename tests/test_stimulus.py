@@ -1,9 +1,4 @@
-"""Self-check of the lane's bench drivers (benches/stimulus.py), read back from the PWL text it
-writes: the symbols at the eye centres with jitter off, the clock's edges and duty, and the
-common and independent jitter measured from the written edges. Not a sign-off check.
-
-    python3 -m pytest -q tests/test_stimulus.py
-"""
+"""Lane bench drivers, read back from the PWL text they write."""
 import json
 import math
 import os

@@ -1,25 +1,24 @@
-* Behavioural stand-ins for the eight leaf blocks of ip/, same names and ports.
-* They exist only to close the lane's deck, decode and compare before the transistors go in
-* (make lane-behav). They are never in ip/ and never in a signed-off bench.
-* The delay line's delay is the parameter beh_dline_ps, which the lane script sets from the code.
+* Behavioural stand-ins of the leaf blocks
 
+* digital bridges and gates
 .model beh_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model beh_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 .model beh_dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p rise_delay=1p fall_delay=1p ic=0)
 .model beh_buf d_buffer(rise_delay=1p fall_delay=1p)
 .model beh_inv d_inverter(rise_delay=1p fall_delay=1p)
 
+* pad, ideal 200 fF and 20 ohm
 .subckt pad_esd pad core vdd vss
 Cp pad vss 200f
 Rs pad core 20
 .ends pad_esd
 
+* CTLE, gain 1.0 at DC and +3 dB above a 500 MHz zero
 .subckt ctle in ref outp outn ibias vdd vss
 Rb ibias vss 10k
 Rr1 vdd ref 25k
 Rr2 ref vss 75k
 Cr ref vss 1p
-* peaking: DC 0.71 of high frequency (+3 dB), zero at 500 MHz; gain 1.0 at DC
 Bx nx vss V = v(in) - v(ref)
 R1 nx ny 410
 C1 nx ny 0.78p
@@ -32,6 +31,7 @@ Cop outp vss 50f
 Con outn vss 50f
 .ends ctle
 
+* DAC, 4.6 mV a code
 .subckt thdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd vss
 Bc code vss V = u(v(d0)-0.5*v(vdd)) + 2*u(v(d1)-0.5*v(vdd)) + 4*u(v(d2)-0.5*v(vdd))
 + + 8*u(v(d3)-0.5*v(vdd)) + 16*u(v(d4)-0.5*v(vdd)) + 32*u(v(d5)-0.5*v(vdd)) + 64*u(v(d6)-0.5*v(vdd))
@@ -39,6 +39,7 @@ Bp thp vss V = 0.625*v(vdd) + 0.5*4.6e-3*(v(code)-64)
 Bn thn vss V = 0.625*v(vdd) - 0.5*4.6e-3*(v(code)-64)
 .ends thdac
 
+* slicer, a flip-flop on the threshold's sign
 .subckt slicer inp inn thp thn clk q qb vdd vss
 Bd nd vss V = (v(inp) - v(inn) - v(thp) + v(thn)) > 0 ? v(vdd) : 0
 Aadc [nd clk] [dd dclk] beh_adc
@@ -46,8 +47,9 @@ Aff dd dclk NULL NULL dq dqb beh_dff
 Adac [dq dqb] [q qb] beh_dac
 .ends slicer
 
+* demultiplexer
 .subckt demux4 d clk clk2 clk4 q0 q1 q2 q3 vdd vss
-* shift register on the bank clock, parallel load on clk4 (clk2 unused by the stand-in)
+* Shift on the bank clock and load on clk4, leaving clk2 unused
 Aadc [d clk clk4] [dd dclk dclk4] beh_adc
 Ar dd dclk NULL NULL s0 NULL beh_dff
 A1 s0 dclk NULL NULL s1 NULL beh_dff
@@ -61,12 +63,14 @@ Ao3 s1 dclk4 NULL NULL o3 NULL beh_dff
 Adac [o0 o1 o2 o3] [q0 q1 q2 q3] beh_dac
 .ends demux4
 
+* clock receiver, a tanh comparator
 .subckt clkrx in out ibias vdd vss
 Rb ibias vss 10k
 Bo out vss V = 0.5*v(vdd)*(1 + tanh((v(in) - 0.75*v(vdd))/0.02))
 Co out vss 5f
 .ends clkrx
 
+* delay line, its delay set by the lane script
 .subckt dline in out c0 c1 c2 c3 c4 c5 vdd vss
 .model beh_dly d_buffer(rise_delay={beh_dline_ps*1e-12} fall_delay={beh_dline_ps*1e-12})
 Aadc [in] [din] beh_adc
@@ -74,6 +78,7 @@ Ad din dout beh_dly
 Adac [dout] [out] beh_dac
 .ends dline
 
+* clock generator, bank clocks and dividers
 .subckt clkgen in ck_e ck_o ck2_e ck2_o ck4 ck250 vdd vss
 Aadc [in] [din] beh_adc
 Ab din de beh_buf

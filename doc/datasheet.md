@@ -42,25 +42,45 @@ clock path's about 2.8 mW, dline bench at code 63 and demux bench, tt).
 | far-end crosstalk from one neighbour at 1 GHz | -30.00 dB | -30.5 to -29.5 |
 | the same loss with pad_esd as the receiving die (design-review R2) | 2.990 dB tt, 3.009 ss, 2.975 ff | none |
 | per wire: L, C, R at DC, Z0, delay | 3.125 nH, 0.855 pF, 245.7 ohm, 60.5 ohm, 51.7 ps | |
+| per wire: R at 1 GHz and at 10 GHz (skin branch), loss tangent at 1 GHz | 245.7 ohm, 253.3 ohm, 0.0080 | |
+| mutual capacitance a-v and v-b, a-b | 60.6 fF (7.1 % of c), none (the victim screens them) | |
+| ladder | 25 sections of 0.200 mm; micro-bump 15 pH, 30 mohm, 10 fF at each end | |
+
+The per-wire values are the table's totals (`totals` in `channel/gen_ladder.py`). The loss and
+crosstalk against frequency are drawn in `doc/channel_loss.png` by `python3
+channel/plot_loss.py` (part of `make plots`). It runs ngspice `.ac` from 1 MHz to 10 GHz, 50
+points a decade, on the circuit of the channel bench with the ideal dies, and takes the DC
+reference at 1 Hz. The through curve is 20 log10 |H(f) / H(DC)| of the victim's far pad over its
+source, and the crosstalk curve is the victim's far pad with aggressor a driven, on the same
+reference. The plot marks the 1 GHz values, which it computes again from its own sweep. It
+leaves out the pad_esd copy, which needs the kit's models.
 
 ## Blocks
 
 | block | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|---|
 | pad_esd | capacitance at 1 GHz, seen from the pad with the CTLE's input on core | 199.7 fF | 202.1 fF | 198.0 fF | row 180 to 220 | pad |
+| pad_esd | series resistor, pad to core at DC | 34.8 ohm | 36.1 ohm | 33.2 ohm | | pad |
 | pad_esd | series R x whole C | 6.9 ps | 7.3 ps | 6.6 ps | < 10 ps | pad |
 | ctle | DC gain | 0.96 (-0.35 dB) | 0.96 | 0.95 | 0.8 to 1.2 | ctle |
 | ctle | peaking at 1 GHz | 3.27 dB | 3.32 dB | 2.91 dB | 2.5 to 3.5 dB | ctle |
 | ctle | eye compression low / mid / high | 5.6 / 0.3 / 3.3 % | 6.1 / 0.3 / 3.4 % | 5.7 / 0.3 / 4.3 % | <= 10 % | ctle |
 | ctle | output common mode (target 0.625 vdd) | 0.7505 V | 0.7199 V | 0.7820 V | +-25 mV | ctle |
+| ctle | delay, L1 to L2 step | 15.0 ps | 17.2 ps | 13.9 ps | | ctle |
 | ctle | power, input capacitance | 1.57 mW, 16.3 fF | 1.27 mW, 16.0 fF | 1.93 mW, 16.7 fF | 3 mW, 20 fF | ctle |
 | thdac | largest step at the slicer input | 4.627 mV | 4.378 mV | 4.859 mV | row <= 5 mV (design 4.3 to 4.9) | thdac |
-| thdac | reach up / down at the slicer input | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | row >= 150 mV | thdac |
+| thdac | smallest step at the slicer input | 4.589 mV | 4.358 mV | 4.813 mV | design 4.3 to 4.9 | thdac |
+| thdac | reach up / down at the slicer input | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | row >= 150 mV, goal 270 mV | thdac |
+| thdac | threshold at code 64 | +0.003 mV | -0.008 mV | +0.008 mV | | thdac |
 | thdac | power | 80 uW | 65 uW | 99 uW | 150 uW | thdac |
+| thdac | DAC alone at DC, step of thp - thn over all 128 codes | 4.659 to 4.665 mV | 4.410 to 4.426 mV | 4.892 to 4.909 mV | | scratch DC deck |
+| thdac | DAC alone at DC, common mode over all 128 codes | 0.62497 vdd | 0.62502 vdd | 0.62493 vdd | 0.625 vdd | scratch DC deck |
 | slicer | clock-to-q rise / fall | 320 / 307 ps | 463 / 445 ps | 220 / 211 ps | 300 ps at ss | slicer |
 | slicer | resolve 5 mV | 272 ps | 392 ps | 190 ps | 250 ps at ss | slicer |
 | slicer | aperture delay after the clock's crossing | 35.6 ps | 49.5 ps | 25.5 ps | | slicer |
 | slicer | power at 1 GHz (own supply) | 108 uW | 94 uW | 124 uW | 150 uW | slicer |
+| slicer | clock pin load, and its power from the clock path at 1 GHz | 22.7 fF, 33 uW | 21.5 fF, 28 uW | 24.0 fF, 38 uW | | slicer |
+| slicer | memory of the last decision near the trip point, largest | 0.28 mV | 1.03 mV | 0.40 mV | | thdac |
 | slicer + thdac | threshold error after trim, worst of six samples | 2.15 mV | 2.02 mV | 2.41 mV | row <= 12 mV | offset |
 | slicer + thdac | raw offset, six samples (sigma) | -30.7 to +31.0 mV (22.2) | -31.2 to +30.4 mV (21.9) | -32.4 to +32.3 mV (23.4) | 8 mV sigma (budget) | offset |
 | dline | largest step between adjacent codes | 18.9 ps | 39.2 ps | 12.6 ps | row <= 40 ps | dline |
@@ -77,6 +97,81 @@ clock path's about 2.8 mW, dline bench at code 63 and demux bench, tt).
 The delay code is Gray-coded (c = k xor (k >> 1), c0 the least significant bit); the threshold
 code is binary, threshold = (code - 64) x step at the slicer input.
 
-Device count: pad_esd 3 (and a pad-metal capacitor), ctle 12 MOS + 13 rppd + 4 cmim, thdac 30 MOS +
-34 rppd + 2 cmim (x6), slicer 29 MOS (x6), demux4 84 MOS (x6), clkrx 13 MOS + 6 rppd + 1 cmim,
-dline 536 MOS + 63 cmim, clkgen 52 MOS.
+Device count: pad_esd 3 (and a pad-metal capacitor), ctle 12 MOS + 13 rppd + 4 cmim, thdac 30
+MOS + 50 rppd + 2 cmim (x6), slicer 29 MOS (x6), demux4 84 MOS (x6), clkrx 13 MOS + 6 rppd + 1
+cmim, dline 536 MOS + 63 cmim, clkgen 52 MOS.
+
+The budget for the whole slice is about 1,500 devices.
+
+## demux4 timing (demux bench)
+
+These figures come from `signoff sim signoff/andeye.toml demux --corner C` with one demux4 on
+ck_e and one on ck_o, the pattern's d changing 225 / 152 / 274 ps after the edge at tt / ss /
+ff.
+
+| figure | tt | ss | ff | budget |
+|---|---|---|---|---|
+| errors at the checked ck250 edges (48 samples, t > 8 ns) | 0 | 0 | 0 | 0 |
+| samples that differ 1 ns before or after those edges | 0 | 0 | 0 | 0 |
+| retiming flip-flop setup time (110 % of clock-to-q) | 43 ps | 78 ps | 34 ps | |
+| hold time (a change of d later than this after the edge is ignored) | 37 ps | 39 ps | 5 ps | |
+| clock-to-s0 | 128 ps | 164 ps | 88 ps | |
+| load flip-flops on ck4, setup slack / hold margin | 129 / 235 ps | 157 / 133 ps | 100 / 300 ps | >= 100 ps setup slack at ss |
+| power of the two demux4s | 0.159 mW | 0.141 mW | 0.181 mW | 1.5 mW for six |
+
+One demux4 takes about 0.08 mW, so six take about 0.48 mW at tt.
+
+## What the block benches print
+
+Each block bench prints its figures as `name = number`. The thdac, slicer and offset benches
+print no figures and exit with code 1 when a search fails or a decision comes out wrong. The drive and load of each bench are in the interface document,
+under Block benches.
+
+| bench | stimulus | figures and their definitions | rows |
+|---|---|---|---|
+| channel | `.ac` at 1 Hz (the DC reference, where the die capacitors and the dielectric branch are open) and at 1 GHz, from the open-circuit source to the far pad | `loss_db` = -20 log10 \|H(1 GHz) / H(DC)\| with the victim driven; `fext_db` = 20 log10 (\|V_far,victim(1 GHz)\| / \|H(DC)\|) with aggressor a driven and the other sources at 0 behind their 40 ohm; `loss_pad_esd_db` as `loss_db` with pad_esd at the receiving dies | channel_loss, channel_fext |
+| pad | operating point, then `.ac` at 1 GHz | `cap_ff` = Im(Y_pad) / (2 pi f) at 1 GHz; `series_r_ohm` = 10 mV over the current of the second pad; `rc_ps` = the two multiplied, the strictest reading of the 10 ps limit | pad_cap |
+| ctle | operating point at vcm; DC sweep over the seven level offsets from -200 to +200 mV; `.ac` at 1 kHz and 1 GHz; transient L1 to L2 step | `cm_v` output common mode at vcm; `power_mw` from vdd, bias included; `gain_db` small-signal (outp - outn) / (in - ref) at DC; `peaking_db` = \|H(1 GHz)\| / \|H(DC)\|; `cin_ff` CTLE input at 1 GHz; `comp_low_pct`, `comp_mid_pct`, `comp_high_pct` = 100 (1 - output eye step / (G_small x input eye step)); `delay_ps` from the pad's 50 % to the zero crossing of outp - outn | none |
+| thdac | DC table of all 128 codes, then trip points at six codes by transient bisection | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` trip at code 127; `reach_down_mv` magnitude of the trip at code 0; `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
+| slicer | code 64, data 5 mV each side of the threshold toggling every cycle; an aperture search | `ckq_rise_ps`, `ckq_fall_ps` from clk at vdd/2 to q at vdd/2; `ckq_ps` the larger; `resolve_ps` from clk at vdd/2 to on and op apart by vdd/2, the slower of two decisions; `power_uw` own supply at 1 GHz; `clk_cap_ff` charge from the clock over a rising half cycle over vdd; `clk_power_uw` = clk_cap_ff x vdd^2 x 1 GHz; `errors` wrong decisions among eight (must be 0); `aperture_ps` the effective sampling instant after clk crosses vdd/2 at the pin | none (datasheet and the slicer's budget) |
+| offset | six fixed-seed mismatch samples, one run each | `raw_mv` trip of inp - inn at code 64; `trim_error_mv` largest \|trip - target\| of the three trimmed codes; `code_lo`, `code_mid`, `code_hi` trimmed codes for -130, 0 and +130 mV; `err_lo_mv`, `err_mid_mv`, `err_hi_mv` trip less target, signed | trim_error (at most 12 mV), raw_offset (reported) |
+
+The thdac bench first tabulates thp - thn at all 128 codes at DC, loaded by the slicer's
+threshold gates in precharge. It then finds the trip at the slicer input at codes 64, 63, 96,
+127, 32 and 0 only, because a transient search of all 128 codes does not fit in a minute. Each
+transient holds four decisions: a value 10 mV below the search bracket (which must decide 0),
+the up-search's probe, a value 10 mV above the bracket (which must decide 1) and the
+down-search's probe. The two bisections run side by side from a bracket of +-3.2 mV about the
+expected trip (the DC value plus the referral error predicted from the codes already measured)
+down to 0.025 mV. The trip is the mean of the two, and their difference, the slicer's memory of
+its last decision, is echoed per code. A search that ends at an edge of its bracket, or a
+forcing decision that comes out wrong, moves the bracket by 1.5 brackets towards the trip and
+starts again, at most four times. Between the measured codes the referral error trip - (thp -
+thn) is interpolated linearly, which gives the table at the slicer input. The step 63 to 64 (the
+MSB carry) is measured directly, and the carries 31 to 32 and 95 to 96 are the DC step plus the
+interpolated referral. The bench writes `thdac_table.txt` (code, thp - thn and threshold at the
+slicer input, in mV) in its run folder.
+
+The slicer bench's aperture search steps the data at the slicer input by 40 mV, from 20 mV below
+the DAC's DC threshold to 20 mV above it, with a 20 ps linear edge at the source, at a time dr
+relative to a rising clock crossing. The cycle before is a whole cycle at the old value, so the
+slicer decides old. A step that comes early enough is decided new, and the flip point is
+bisected over dr in eight runs from a bracket of -100 to +150 ps, down to 0.98 ps. Each run of
+four cycles holds old 0, a rising-step probe, new 1 and a falling-step probe with its own
+bisection. The instant runs from clk at vdd/2 at the slicer's pin to the step's midpoint (inp -
+inn at the threshold) at the slicer's pins, both measured in the last run, and `aperture_ps` is
+the mean of the rising and falling steps, each echoed. The bench's clock is a 50 ps edge through
+100 ohm, and a slower clock edge in the lane moves the instant relative to the vdd/2 crossing.
+The lane reads the eye height at the clock's crossing plus this delay, and the model (not built
+yet) is to take it as the slicer's aperture.
+
+The offset bench runs once per mismatch sample, with the kit's mismatch sections (mos, res and
+cap) and the sample's seed, so every transistor and rppd of the slicer and its DAC carries its
+own draw in every analysis of one run. `raw_mv` comes from a bracket of +-80 mV about zero in
+ten bisections (0.16 mV). For each target T of -130, 0 and +130 mV the bench predicts a code
+from the raw trip and the DAC's DC slope (codes 0 and 127, times the referral 0.987) and
+measures its trip (bracket +-8 mV, seven bisections, 0.13 mV). It then steps one code at a time
+towards T (bracket +-3.2 mV about the last trip plus one DC step, six bisections, 0.1 mV) until
+two adjacent codes' trips lie on either side of T, and keeps the one nearer T. The trip search
+is the thdac bench's. A trip not found in four brackets, or no straddling pair within six
+steps, fails the run.

@@ -1,9 +1,9 @@
 # andeye block interfaces
 
-The contract between the leaf blocks of `ip/`, the lane deck and (later) the logic and the model.
-The architecture's port lists hold; this page adds the levels, timing and loads that each block
-may count on and must deliver. A block that changes any of this records it here and in its own
-header.
+This page is the contract between the leaf blocks of `ip/`, the lane deck and, later, the logic
+and the model. The architecture's port lists hold, and this page adds the levels, timing and
+loads that each block can count on and must deliver. When you change any of them in a block,
+record the change here.
 
 ## Supplies, corners, bias
 
@@ -24,7 +24,7 @@ header.
 | ctle.ref | inside ctle: rppd divider at 0.75 vdd with cap_cmim | DC | brought out for probing only |
 | ctle.outp/outn | ctle | outp - outn = G (in - ref), G 0.8 to 1.2 at DC, +2.5 to +3.5 dB at 1 GHz; **common mode 0.625 vdd +-25 mV at every corner** (it must equal the thdac's, see below) | six slicer data gates each side + 20 fF wire each |
 | thp/thn | thdac | thp - thn sets the threshold: the slicer decides 1 when (inp - inn) > threshold, threshold = (code - 64) x step at the slicer input; **common mode 0.625 vdd**, the same as the data's, so that the threshold pair and the data pair refer 1:1; step 4.3 to 4.9 mV at every corner (second review, case 1: reach >= 270 mV; the row is <= 5 mV) | one slicer's threshold gates + 5 fF wire |
-| slicer.q/qb | slicer (NAND SR latch) | full CMOS; q = 1 when inp - inn > threshold at the rising edge of clk; valid <= 300 ps after the clk rising edge at ss, held until the next decision | one demux4 input + 5 fF |
+| slicer.q/qb | slicer (output stage driven one gate per edge, with a weak keeper) | full CMOS; q = 1 when inp - inn > threshold at the rising edge of clk; valid one clock-to-q after the clk rising edge (budget 300 ps at ss), held until the next decision | one demux4 input + 5 fF |
 
 Thresholds in the lane: slicers e0/o0 sit between L0 and L1 (code below 64), e1/o1 between L1
 and L2 (code near 64), e2/o2 between L2 and L3 (code above 64). The slice's thermometer output
@@ -55,6 +55,261 @@ of four consecutive samples of that slicer. At a ck250 rising edge the eight sam
 `din_pad clk_pad ibias_ctle ibias_clk`, `t<k>_d<i>` for k = 0..5 (slicers e0 e1 e2 o0 o1 o2) and
 i = 0..6 (d0 the LSB), `dly_c<i>` i = 0..5, `q_<bank><level>_<i>` (e0_0..e0_3, e1_0.., e2_.., o0_..,
 o1_.., o2_..), `ck250 vdd vss`.
+
+## Blocks
+
+### pad_esd
+
+pad_esd is the receiving die's capacitance at the end of the interposer route. The route's
+ladder ends at the bump, so this block carries the whole 200 fF of the die.
+
+| port | connects to | level |
+|---|---|---|
+| pad | micro-bump, driven by the route's far end | as din_pad above |
+| core | ctle.in, or clkrx.in on the clock wire | as pad, with no DC current from pad to core |
+| vdd | supply | the rail of the upper ESD clamp |
+| vss | ground | |
+
+Pad and core sit between 0.655 and 1.145 V over the corners. The block contains the pad metal as
+an explicit capacitor, because the kit's bondpad model is empty. Beside it are one diodevdd_2kv
+(pad to vdd) and one diodevss_2kv (vss to pad), about 52 fF together at 0.75 vdd, a 35 ohm rppd
+from pad to core and 5 fF of wire on core. The pad metal (125 fF) brings the total to 200 fF at
+tt with the CTLE's input (about 17 fF) on core. The series R x C limit of 10 ps is read with the
+whole pad's capacitance, the strictest reading, which gives 35 ohm x 200 fF = 7 ps at tt and 7.4
+ps at ss.
+
+### ctle
+
+The CTLE equalises the route's single-pole tail with 2.5 to 3.5 dB of peaking at 1 GHz, and
+turns the single-ended PAM4 pad signal into a differential pair for the six slicers.
+
+| port | connects to | level / timing | load |
+|---|---|---|---|
+| in | pad_esd core | vcm = 0.75 vdd, levels vcm + (-200, -66.7, +66.7, +200) mV, whole range L0..L3 at every corner | input <= 20 fF |
+| ref | inside: rppd divider with cap_cmim | 0.75 vdd | brought out for probing only |
+| outp, outn | six slicers' data gates | outp - outn = G (in - ref), rising when in rises, common mode 0.625 vdd | six data gates a side + 20 fF of wire |
+| ibias | bench current source from vdd | 50 uA, sunk into a diode-connected sg13_lv_nmos | |
+| vdd, vss | supply | 1.2 V +-5 % | |
+
+The NMOS pair xm1 (in) and xm2 (ref) each sit on their own mirrored tail of 7 x 50 uA. Each tail
+carries 0.30 mA at tt rather than 0.35 mA, because it runs at a lower drain voltage than the
+mirror's diode. Source degeneration is an rppd in parallel with a cap_cmim between the two
+sources, and the loads are rppd. The loads also carry a bleeder current (xm7, xm8) set by a
+common-mode feedback. Two 15 kohm rppd sense the output common mode, a five-transistor amplifier
+compares it with 0.625 vdd from the same rppd divider as ref, and the amplifier drives the
+bleeders' gates. The output common mode is therefore a ratio of rppd at every corner, while the
+pair's own bias (and so its gm, peaking and input range) stays fixed.
+
+### thdac
+
+Each slicer has its own thdac. It sets the slicer's threshold thp - thn = (code - 64) x step,
+where code = d6..d0 and d0 is the LSB. Code 64 is a zero threshold. Both thp and thn stay
+centred on 0.625 vdd, the data's common mode, at every code, and the DAC is monotonic by
+construction.
+
+| port | connects to | level / timing | load |
+|---|---|---|---|
+| d0..d6 | the logic | CMOS code bits, static during a decision | one driver inverter each, 12 um nmos and 64 um pmos of gate |
+| thp, thn | one slicer's threshold gates | common mode 0.625 vdd, source 12.4 kohm with 1.1 pF, then 500 ohm | threshold gates + 5 fF of wire each |
+| vdd, vss | supply | | |
+
+Two voltage-mode R-2R ladders of 50 kohm rppd units are driven rail to rail by the code bits'
+own inverters, so their references are vdd and vss themselves. Ladder A takes the code, with its
+terminating leg to vss, and ladder B takes the complement, with its terminating leg to vdd:
+
+    VA = vdd x code / 128
+    VB = vdd x (128 - code) / 128
+    VA - VB = vdd (code - 64) / 64,   (VA + VB) / 2 = vdd / 2
+
+Each ladder output (a Thevenin resistance of 50 kohm at every code) meets a divider of Rb to vdd
+and Rc to vss at thp, and likewise at thn. The conductances G_ladder : G_b : G_c are 0.2485 :
+0.5008 : 0.2508, which gives
+
+    thp - thn = 0.2485 (VA - VB) = (code - 64) x 4.66 mV at 1.2 V
+    (thp + thn) / 2 = 0.2485 x vdd / 2 + 0.5008 vdd = 0.625 vdd
+
+Every value is a ratio of rppd of equal width and of vdd, so the step scales with vdd (4.42 mV
+at 1.14 V, 4.89 mV at 1.26 V) and not with the sheet resistance. At the slicer input the
+threshold is 0.987 of thp - thn at every corner (thdac bench), because the clock edge's kickback
+reaches the data gates and the threshold gates through different networks. The ratio 0.2485 is
+1.3 % above the 0.2453 that would give exactly 4.60 mV at 1.2 V. It places the step at the
+slicer input in the middle of the 4.3 to 4.9 mV window between ss (1.14 V) and ff (1.26 V),
+where the supply alone spans 10.5 % of the 14 % window.
+
+Every 2R is a unit in series with a unit less 57 ohm, so that legs and series resistors carry
+heads and contacts in the ratio 2:1 at every corner. The 57 ohm are the driver's on-resistance
+(49 ohm at tt) and 8 ohm that centre the MSB carry's error between ss and ff (-0.4 % and +0.3
+%). The drivers' nmos has 64 ohm at ss and 43 ohm at ff, and the 64 um pmos matches it at 68 and
+35 ohm. The 1.1 pF on each ladder output holds one decision's kickback, and a code change
+settles with a time constant of about 14 ns. The 500 ohm output resistors give the threshold
+gates the source impedance that the data gates see from the CTLE, so that the kickback moves
+data and threshold alike.
+
+### slicer
+
+The slicer decides q = 1 when (inp - inn) > (thp - thn) at the rising edge of clk. It evaluates
+while clk is high and precharges while clk is low, and q and qb are full CMOS, held until the
+next decision.
+
+| port | connects to | level / timing | load |
+|---|---|---|---|
+| inp, inn | ctle outp, outn | common mode 0.625 vdd, 500 ohm source | |
+| thp, thn | its thdac | common mode 0.625 vdd | |
+| clk | ck_e (bank E) or ck_o (bank O) | CMOS, 1 GHz | about 22 fF at the pin |
+| q, qb | q to one demux4 input, qb open in the slice | full CMOS | one flip-flop input (about 3 fF) + 5 fF of wire |
+| vdd, vss | supply | | |
+
+Four equal NMOS inputs share one tail. inp and thn pull node xn (under output on), inn and thp
+pull node xp (under op). The side with the larger gate sum discharges first, so on falls when
+inp + thn > inn + thp, that is when inp - inn > thp - thn. The two pairs are equal and share the
+common mode, so at DC the threshold refers 1:1 to the input at any amplitude. on and op each
+drive one equal inverter (sn, rn), whose loads do not depend on the held state and which reset
+to 0 in precharge, and a second inverter (snb, rnb) follows each. q is pulled up by snb and down
+by rn, qb up by rnb and down by sn, each directly, and a weak keeper holds both outputs while
+the drives are off in precharge.
+
+The slicer misses its clock-to-q budget of 300 ps at ss (see the datasheet). The demux4 retimes
+q at the next rising edge of its bank clock, 1 ns after the sampling edge, so a clock-to-q up to
+about 800 ps still works in the slice.
+
+### demux4
+
+The demux4 retimes one slicer on its own bank clock and demultiplexes it 1:4 to 250 MHz.
+
+| port | connects to | level / timing | load |
+|---|---|---|---|
+| d | slicer q | full CMOS, changes once a bank-clock period and holds | one flip-flop input, 1.5 um of gate (about 2.5 fF) |
+| clk | ck_e or ck_o | 1 GHz | four flip-flops, 16 um of gate |
+| clk2 | ck2_e or ck2_o | unused by this structure, kept for the architecture's port order | none |
+| clk4 | ck4 | 250 MHz, its rising edge loads the outputs | four flip-flops, 16 um of gate |
+| q0..q3 | the logic | four consecutive samples of d, q0 the earliest, static CMOS | the logic's input + 20 fF of wire |
+| vdd, vss | supply | | |
+
+A four-stage shift register runs on clk. FF0 retimes d at the next rising edge of clk after the
+one that made it, and FF1 to FF3 shift. Four load flip-flops take the register in parallel on
+the rising edge of clk4, each followed by a static output inverter. All eight flip-flops are
+nine-transistor true single-phase clock (TSPC) positive-edge flip-flops, inverting (out = not in
+at the edge). Stage 1 is a p-latch, transparent while the clock is low (x = not d). Stage 2 is
+precharged high while the clock is low and evaluates when it is high (y = not x). Stage 3 is an
+n-latch, transparent while the clock is high (out = not y). The shift chain alternates polarity
+(s0 = not d, s1 = d, s2 = not d, s3 = d), and inverters i0 = not s0 and i2 = not s2 give the
+load flip-flops true-polarity inputs. All four load flip-flops therefore hold not d, and the
+output inverters give q = d. Each net between flip-flops (s0..s3, i0, i2) carries 5 fF of wire.
+
+| timing | rule |
+|---|---|
+| retiming | d is sampled at the clk rising edge after the one that made it, so the setup slack is 1 ns less the slicer's clock-to-q less the flip-flop's setup time |
+| load | the clk4 rising edge must come after bank O's shift register has settled (ck_o rising + clock-to-i0 + setup) and before bank E's changes (next ck_e rising + clock-to-s); clkgen places it about 380 ps after ck_o rises (tt) |
+| outputs | q0..q3 change just after the clk4 rising edge and hold for 4 ns; ck250 (not ck4) rises about 1.85 ns after clk4 rises (tt) |
+
+At a ck250 rising edge, q0, q1, q2 and q3 hold d as retimed at the 6th, 5th, 4th and 3rd rising
+edges of the bank clock before that ck250 edge, counting the latest edge before it as the 1st.
+These are the slicer decisions made at the 7th, 6th, 5th and 4th edges before it. Bank E's and
+bank O's q0..q3 together are eight consecutive symbols in the order e0 o0 e1 o1 e2 o2 e3 o3,
+bank E's sample first. The relation is the same for both banks (demux bench at tt, ss and ff).
+
+The block has no state to set at power-on. Its outputs are valid from the first clk4 rising edge
+that follows four clk rising edges with valid d.
+
+### rx_slice
+
+`ip/rx_slice.sp` wires the eight leaf blocks as the architecture's block diagram. It has no
+device of its own besides the estimated wire loads of the nets that run between blocks. Decks
+`.include` it, and it is not listed in the sign-off's library, because a listed parent would
+hide its leaves. Its port order is given under Demultiplexed outputs above. Each slicer's qb is
+left open.
+
+| net | wire load | route |
+|---|---|---|
+| outp, outn | 20 fF each | CTLE to six slicers, about 100 um |
+| ck_e, ck_o | 20 fF each | bank clock to three slicers and three demux4s |
+| ck2_e, ck2_o | 20 fF each | to three demux4s |
+| ck4 | 20 fF | to six demux4s |
+| thp, thn of each slicer | 5 fF each | DAC to slicer |
+| slicer q | 5 fF | slicer to demux4 |
+
+## Channel
+
+`channel/gen_ladder.py` writes two ngspice ladders from the per-unit-length table
+`channel/route.toml`. Both end at the bumps with no die capacitance inside, because the lane
+puts pad_esd at the receiving die and the channel bench an ideal 200 fF.
+
+| subcircuit | ports | wires |
+|---|---|---|
+| route3 (`channel/route3.sp`) | a_n v_n b_n a_f v_f b_f gnd | three coupled data wires, aggressor a, victim v, aggressor b |
+| route1 (`channel/route1.sp`) | n f gnd | one uncoupled wire with the same values, for the forwarded clock |
+
+Near ends (`_n`, `n`) are the transmitting die's bumps and far ends (`_f`, `f`) the receiving
+die's. Each wire is a micro-bump (series R and L with the landing pad's C), `sections`
+pi-sections of the route, and a second micro-bump. A section of length dl is, in series, r dl,
+then r_skin dl in parallel with l_skin dl (the skin branch), then (l - l_skin) dl. At each node
+there is a capacitor to ground, a dielectric branch of r_diel / dl in series with c_diel dl to
+ground, and the mutual capacitor cm dl to each neighbour, with halves at the two end nodes. A
+wire's capacitance with its neighbours grounded is c at every node, so every wire of route3 and
+the clock wire of route1 have the same totals. The ladders hold R, L and C elements only.
+
+When you change the table, run `python3 channel/gen_ladder.py` from the project's root and
+commit both ladders. The generator is deterministic. `make channel` runs it with `--check`,
+which writes nothing and fails when a committed ladder differs from what the table gives.
+
+## Bench drivers
+
+`benches/stimulus.py` writes the lane's four drivers as ngspice PWL sources: the victim v, its
+neighbours a and b, and the clock c. Each source is the driver's open-circuit voltage, and the
+lane puts the 40 ohm source resistor and the transmitting die's 200 fF behind it.
+
+| item | value |
+|---|---|
+| data | PRBS7 (x^7 + x^6 + 1), two bits a symbol, first bit the MSB, Gray 00, 01, 11, 10 = L0..L3 |
+| levels | vcm + (-200, -66.7, +66.7, +200) mV, vcm = 0.75 vdd |
+| symbols | UI 500 ps, symbol n from t0 + n UI to t0 + (n + 1) UI, t0 = 1 ns, 50 ps linear edges (0-100 %) centred on the boundary |
+| start | every data line at vcm before t0, then the pattern runs on and repeats every 127 symbols |
+| start states and seeds | named in `tests/cases/lane_stimulus.toml` |
+| quiet aggressors | both neighbours held at vcm (design-review R5) |
+| clock | 1 GHz, low vcm - 200 mV, high vcm + 200 mV, 50 ps edges, low before its first rising edge |
+| clock edges | rising at the centres of the even symbols, t0 + (2m + 0.5) UI, falling at the centres of the odd symbols less 20 ps (high 480 ps, low 520 ps) |
+| common jitter | one sequence J(t), 10 ps rms, first-order low-pass at 100 MHz, shared by every data wire and the clock |
+| independent jitter | 5 ps rms white, one value per symbol boundary of each data wire and per clock edge, one stream each |
+
+An edge at nominal time t is centred at t + J(t) + w, where w is the wire's own white value. J
+is evaluated at every symbol boundary and every nominal clock-edge time, in time order, by the
+recursion J_k = a_k J_(k-1) + sqrt(1 - a_k^2) sigma w_k with a_k = exp(-2 pi f_c (t_k -
+t_(k-1))). It starts from its stationary distribution, so it is an exact sampling of the
+low-pass process and its rms is exactly 10 ps. The streams are numpy PCG64 generators.
+
+You can also run the drivers alone:
+
+    python3 benches/stimulus.py --vdd 1.2 --symbols 300 --out DIR [--quiet-aggressors]
+                                [--no-jitter] [--nodes a=tx_a,v=tx_v,b=tx_b,c=tx_c]
+
+This writes `DIR/stimulus.sp`, the source lines to `.include`, and `DIR/stimulus.json`, which
+holds the symbols, bits, edge timeline, jitter and seeds. The JSON has no netlist, gives times
+in ps to 0.001 ps, and gives each wire's bits and levels as strings of digits, symbol 0 first.
+The same arguments give the same bytes.
+
+## Behavioural stand-ins
+
+`benches/behav/blocks.sp` holds behavioural stand-ins of the eight leaf blocks, with the same
+names and ports. They exist only to close the lane's deck, decode and compare before the
+transistors go in (`make lane-behav`), and they are never in `ip/` or in a signed-off bench. The
+delay line's delay is the parameter `beh_dline_ps`, which the lane script sets from the code.
+
+## Block benches
+
+Each block bench loads its block with its next stage and drives it through a real source
+impedance as the lane does. The pad bench alone drives the pad from an ideal AC source, because
+its figure is the pad's own admittance. The slicer load of the CTLE is six data-pair gates a
+side, each an sg13_lv_nmos of W 2 um and L 0.13 um with source and drain at 0.1 V and bulk at
+vss, plus 20 fF of wire.
+
+| bench | block | drive | load |
+|---|---|---|---|
+| channel | route3, three copies | each wire from an open-circuit source at vcm (which matters only to pad_esd's diodes) behind 40 ohm, with an ideal 200 fF for the transmitting die; copies L and P drive the victim (ac 1), copy X aggressor a | copies L and X an ideal 200 fF at each receiving die, the only bench with ideal dies; copy P pad_esd at each far bump with its clamps on vdd, 15 fF for the CTLE's input on the victim's core and the neighbours' cores open |
+| pad | pad_esd | ideal AC source at 0.75 vdd on the pad; a second pad held 10 mV above its core, which sits at 0.75 vdd | the CTLE on core (50 uA bias) with the slicer load on its outputs |
+| ctle | pad_esd and ctle | vcm = 0.75 vdd plus a source holding the level offsets (-200, -66.7, +66.7, +200 mV open circuit) behind 40 ohm, through pad_esd; 50 ps linear edge for the delay run; 50 uA bias from vdd | the slicer load |
+| thdac | thdac and slicer | code bits through 1 kohm; 1 GHz clock with 50 ps edges through 100 ohm; data at 0.625 vdd through 500 ohm into 20 fF a side, changed in the clock's low phase | thp, thn with 5 fF each into the slicer; q and qb 8 fF each (a demux4 input and 5 fF of wire); the slicer on its own supply |
+| slicer | slicer and thdac | as the thdac bench at code 64 | as the thdac bench |
+| offset | slicer and thdac in a mismatch sample | as the thdac bench | as the thdac bench |
 
 ## Bench conventions
 
