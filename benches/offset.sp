@@ -92,7 +92,6 @@ let nbis = 10
 let cprev = 0
 let dir = 0
 let nstep = 0
-let fail = 0
 while stage < 4
   * Set the code bits
   let bb = c

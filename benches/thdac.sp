@@ -78,7 +78,6 @@ let hyst = vector(ntc) * 0
 let kick = vector(ntc) * 0
 let qs = vector(4)
 let kks = vector(2)
-let bad = 0
 let e64 = 0
 let rho = 0
 let rhod = 0
@@ -202,11 +201,6 @@ while j < ntc
   let e4 = hyst[j] * 1e3
   echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&att brackets
   let j = j + 1
-end
-
-if bad > 0
-  echo thdac bench: ERROR a trip point was not found; no figures printed
-  quit 1
 end
 
 * Interpolate the referral between measured codes

@@ -40,6 +40,10 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   resistors so that legs and series resistors carry the same contacts (their own temperature
   coefficient had made the MSB step 1.4 % short at ss and 1.6 % long at ff), and drivers of
   matched on-resistance (12u/64u, 49 ohm).
+- **DAC step 4.26 to 4.32 mV at ss, below the 4.3 mV design step at the MSB carry** (thdac, ss,
+  first cut with one-resistor 2R legs and 4u/11.4u drivers; ff up to 4.85 mV). Cause: the
+  drivers' on-resistance and the legs' contacts, as above. Fix: the two-resistor legs and the
+  12u/64u drivers above; 4.358 to 4.378 mV at ss.
 - **Threshold beyond thp - thn by 25 to 35 mV at code 127** (thdac, tt, first cut). Cause: a 500 ohm
   data source against a stiff threshold: the strongly driven gate sees more kickback. Fix: 500 ohm
   output resistors in the DAC; the threshold at the slicer input is then 0.987 of thp - thn at
@@ -50,7 +54,7 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   and a forced 1 and reports the mean (the difference is the memory), takes its referral slope
   from the largest threshold measured, and stops with exit 1 when a trip is not bracketed; the
   faster output stage below cut the memory to 1.03 mV at ss.
-- **Slicer q fell 606 ps after the clock at ss** (slicer timing, ss). Cause: the SR latch needed two
+- **Slicer q 485 ps (rising) and 608 ps (falling) after the clock at ss** (slicer, ss, the first cut with a NAND SR latch). Cause: the SR latch needed two
   gate delays in turn. Fix: each output pulled up by one inverter chain and down by the other,
   with a weak keeper: 445 to 463 ps. Still above the 300 ps budget (see the slicer's open items).
 - **Slicer clock-to-q 463 ps and resolve 392 ps at ss against 300 and 250 ps** (slicer, ss; open).
