@@ -1,0 +1,154 @@
+"""Block-run parameters"""
+
+import json
+import math
+
+import numpy as np
+
+UI_PS = 500.0
+DAC_CODES = 128
+DELAY_STEPS = 64
+CTLE_POINTS_MIN = 200
+
+SCALARS = {
+    "corner": ["vdd", "temp"],
+    "pad": ["cap_ff", "series_r_ohm"],
+    "ctle": ["gain_dc", "peaking_db", "delay_ps", "noise_mv_rms"],
+    "thdac": ["step_mv_max", "tau_ns"],
+    "slicer": ["aperture_ps", "memory_mv"],
+    "clock": ["duty_err_ps", "ps_per_mv"],
+}
+NAMES = {"corner": ["name", "process", "res", "cap"]}
+POSITIVE = [("pad", "cap_ff"), ("ctle", "gain_dc"), ("thdac", "step_mv_max"),
+            ("thdac", "tau_ns"), ("corner", "vdd")]
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def _section(raw, name):
+    if name not in raw or not isinstance(raw[name], dict):
+        raise ParamsError(f"params: section '{name}' is missing")
+    return raw[name]
+
+
+def _number(section, key, where):
+    if key not in section:
+        raise ParamsError(f"params: {where}.{key} is missing")
+    value = section[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"params: {where}.{key} is not a finite number ({value!r})")
+    return float(value)
+
+
+def _array(section, key, where, length=None, min_length=None):
+    if key not in section:
+        raise ParamsError(f"params: {where}.{key} is missing")
+    value = section[key]
+    if not isinstance(value, list) or not all(
+            isinstance(x, (int, float)) and not isinstance(x, bool) for x in value):
+        raise ParamsError(f"params: {where}.{key} is not a list of numbers")
+    array = np.array(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ParamsError(f"params: {where}.{key} holds a value that is not finite")
+    if length is not None and len(array) != length:
+        raise ParamsError(f"params: {where}.{key} has {len(array)} values, {length} wanted")
+    if min_length is not None and len(array) < min_length:
+        raise ParamsError(f"params: {where}.{key} has {len(array)} values, at least "
+                          f"{min_length} wanted")
+    return array
+
+
+def _increasing(array, where):
+    step = np.diff(array)
+    if np.any(step <= 0):
+        k = int(np.argmax(step <= 0))
+        raise ParamsError(f"params: {where} is not increasing at index {k} "
+                          f"({array[k]:g} then {array[k + 1]:g})")
+
+
+def check(raw):
+    """The contract's keys, checked; lists become float arrays."""
+    if not isinstance(raw, dict):
+        raise ParamsError("params: the file does not hold a JSON object")
+    out = {}
+
+    # scalars and names
+    for name, keys in SCALARS.items():
+        section = _section(raw, name)
+        out[name] = dict(section)
+        for key in keys:
+            out[name][key] = _number(section, key, name)
+    for name, keys in NAMES.items():
+        for key in keys:
+            if not isinstance(raw[name].get(key), str):
+                raise ParamsError(f"params: {name}.{key} is missing or not a string")
+    for name, key in POSITIVE:
+        if out[name][key] <= 0:
+            raise ParamsError(f"params: {name}.{key} must be positive, is {out[name][key]:g}")
+
+    # CTLE transfer
+    ctle = raw["ctle"]
+    freq = _array(ctle, "freq_hz", "ctle", min_length=CTLE_POINTS_MIN)
+    _increasing(freq, "ctle.freq_hz")
+    if freq[0] > 1.01e6 or freq[-1] < 0.99 * 50e9:
+        raise ParamsError(f"params: ctle.freq_hz spans {freq[0]:g} to {freq[-1]:g} Hz, "
+                          "1 MHz to 50 GHz wanted")
+    out["ctle"]["freq_hz"] = freq
+    out["ctle"]["h_re"] = _array(ctle, "h_re", "ctle", length=len(freq))
+    out["ctle"]["h_im"] = _array(ctle, "h_im", "ctle", length=len(freq))
+
+    # DAC table
+    thdac = raw["thdac"]
+    codes = _array(thdac, "codes", "thdac", length=DAC_CODES)
+    if not np.array_equal(codes, np.arange(DAC_CODES)):
+        raise ParamsError("params: thdac.codes must be 0 .. 127 in order")
+    out["thdac"]["codes"] = codes.astype(int)
+    out["thdac"]["threshold_mv"] = _array(thdac, "threshold_mv", "thdac", length=DAC_CODES)
+    _increasing(out["thdac"]["threshold_mv"], "thdac.threshold_mv")
+
+    # clock-path table
+    clock = raw["clock"]
+    steps = _array(clock, "steps", "clock", length=DELAY_STEPS)
+    if not np.array_equal(steps, np.arange(DELAY_STEPS)):
+        raise ParamsError("params: clock.steps must be 0 .. 63 in order")
+    out["clock"]["steps"] = steps.astype(int)
+    for key in ("rise_ps", "fall_ps"):
+        out["clock"][key] = _array(clock, key, "clock", length=DELAY_STEPS)
+        _increasing(out["clock"][key], f"clock.{key}")
+
+    # runs
+    if not isinstance(raw.get("runs"), dict):
+        raise ParamsError("params: section 'runs' is missing")
+    out["runs"] = raw["runs"]
+    return out
+
+
+def load(path):
+    """params.json of a block run, checked."""
+    try:
+        with open(path) as f:
+            raw = json.load(f)
+    except FileNotFoundError:
+        raise ParamsError(f"params: {path} does not exist") from None
+    except json.JSONDecodeError as e:
+        raise ParamsError(f"params: {path} is not JSON ({e})") from None
+    return check(raw)
+
+
+def dac_step(params, code):
+    """Local DAC step at a code (mV), the larger of its two neighbours' steps."""
+    table = params["thdac"]["threshold_mv"]
+    steps = np.diff(table)
+    return float(max(steps[max(code - 1, 0)], steps[min(code, len(steps) - 1)]))
+
+
+def delay_step(params, step):
+    """Local delay step at a step count (ps), the largest adjacent step of either edge."""
+    worst = 0.0
+    for key in ("rise_ps", "fall_ps"):
+        table = params["clock"][key]
+        gaps = np.diff(table)
+        worst = max(worst, gaps[max(step - 1, 0)], gaps[min(step, len(gaps) - 1)])
+    return float(worst)

@@ -1,0 +1,114 @@
+"""Replay of the transistor lane's stimulus"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from model import centre, channel, eye, response
+from model.response import DT_PS, LEAD_PS, POINTS, UI_PS
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import stimulus  # noqa: E402
+
+STARTUP_NS = 12.0
+SYMBOLS = 128
+
+
+def superpose(length, edges, steps):
+    """A waveform on the 1 ps grid (V) from edges [(t_s, step V)] through step responses
+    [steps, each per volt, its edge centred at LEAD_PS]; before its edge a response is zero,
+    after its window it holds its final value."""
+    wave = np.zeros(length)
+    grid = np.arange(POINTS, dtype=float)
+    for (time_s, delta), step in zip(edges, steps):
+        centre_ps = time_s * 1e12
+        first = int(math.floor(centre_ps)) - LEAD_PS
+        index = np.arange(max(first, 0), min(first + POINTS, length))
+        wave[index] += delta * np.interp(index - centre_ps + LEAD_PS, grid, step)
+        if first + POINTS < length:
+            wave[first + POINTS:] += delta * step[-1]
+    return wave
+
+
+def waveforms(src, data, clock, vcm):
+    """The victim's pad node and slicer input and the clock's pad node, relative to vcm (V),
+    and the time axis (s)."""
+    t_end = src["t0"] + src["symbols"] * src["ui"]
+    length = int(t_end * 1e12 / DT_PS) + 1
+    t = np.arange(length) * DT_PS * 1e-12
+    levels = np.array(src["level_volts"]) - vcm
+    v = data.names.index("v")
+    pad_edges, pad_steps, slicer_steps = [], [], []
+    for wire in channel.LANE:
+        w = data.names.index(wire)
+        for time_s, before, after in src["wires"][wire]["edges"]:
+            delta = levels[after] - (0.0 if before is None else levels[before])
+            pad_edges.append((time_s, delta))
+            pad_steps.append(data.pad_step[v, w])
+            slicer_steps.append(data.slicer_step[v, w])
+    pad = superpose(length, pad_edges, pad_steps)
+    slicer = superpose(length, pad_edges, slicer_steps)
+    swing = levels[3] - levels[0]
+    clock_edges = [(time_s, swing if after else -swing)
+                   for time_s, before, after in src["clock"]["edges"]]
+    clock_pad = levels[0] + superpose(length, clock_edges,
+                                      [clock.pad_step[0, 0]] * len(clock_edges))
+    return t, pad, slicer, clock_pad
+
+
+def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_NS,
+           quiet_aggressors=False, responses=None, log=print):
+    """The lane's run rebuilt from the model's step responses and measured as the lane
+    measures: heights at the sampling instants, widths at the DAC table's thresholds, and
+    dtau. thresholds: six codes e0 e1 e2 o0 o1 o2."""
+    vdd = params["corner"]["vdd"]
+    vcm = stimulus.VCM_FRACTION * vdd
+
+    # the lane's own stimulus: its run length, seeds and start states
+    tstop_ns = startup_ns + symbols * UI_PS * 1e-3 + 10.0
+    driven = int(math.ceil(tstop_ns / (UI_PS * 1e-3))) + 4
+    src = stimulus.lane_sources(vdd=vdd, symbols=driven, quiet_aggressors=quiet_aggressors)
+    data, clock = responses or response.lane_responses(params)
+    t, pad, vd, clock_pad = waveforms(src, data, clock, vcm)
+    log(f"replay: {driven} symbols on three wires and the clock, {t[-1] * 1e9:.1f} ns, "
+        f"delay step {delay_step}, thresholds {list(thresholds)}")
+
+    # sampling instants: the clock's pad crossings plus the clock path and the aperture
+    start, stop = startup_ns * 1e-9, t[-1] - 1e-9
+    path = {"e": params["clock"]["rise_ps"][delay_step] * 1e-12,
+            "o": params["clock"]["fall_ps"][delay_step] * 1e-12}
+    aperture = params["slicer"]["aperture_ps"] * 1e-12
+    instants = []
+    for bank, rising in (("e", True), ("o", False)):
+        for crossing in eye.crossings(t, clock_pad, 0.0, rising):
+            tc = crossing + path[bank]
+            if start < tc < stop:
+                instants.append((tc + aperture, bank))
+    instants.sort()
+
+    # decisions at the DAC table's trip points, locked to the sent pattern as the lane does
+    trips = centre.trips(params, list(thresholds))
+    volts = {name: trips[s] * 1e-3 for s, name in enumerate(eye.SLICERS)}
+    samples = np.interp([tc for tc, _ in instants], t, vd)
+    decisions = [eye.thermo([int(v > volts[f"{b}{k}"]) for k in range(3)])
+                 for v, (_, b) in zip(samples, instants)]
+    period = src["period_symbols"]
+    errors, offset = eye.lock(decisions, src["levels"], period)
+    levels = [src["levels"][(j + offset) % period] for j in range(len(instants))]
+
+    heights = eye.heights(t, vd, instants, levels)
+    widths = eye.widths(t, vd, instants, levels, volts)
+    data_ps = 1e12 * eye.data_delay(t, pad, vd, 0.0, start)
+    clock_ps = float(path["e"] * 1e12)
+    result = {"heights_mv": heights, "widths_ui": widths, "eye_height_mv": min(heights),
+              "eye_width_ui": min(widths), "errors": errors, "instants": len(instants),
+              "clock_ps": clock_ps, "data_ps": data_ps, "dtau_ps": clock_ps - data_ps,
+              "thresholds_mv": trips}
+    log("replay: inner eye heights " + ", ".join(f"{h:.1f}" for h in heights) + " mV; widths "
+        + ", ".join(f"{w:.3f}" for w in widths) + f" UI; {errors} errors in {len(instants)} "
+        f"samples; dtau {result['dtau_ps']:.1f} ps (clock path {clock_ps:.1f}, data path "
+        f"{data_ps:.1f})")
+    return result

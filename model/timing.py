@@ -1,0 +1,43 @@
+"""Sampling instants"""
+
+import numpy as np
+
+from model.response import UI_PS, CLOCK_PERIOD_PS, CLOCK_HIGH_PS
+
+BENCH_DUTY_PS = CLOCK_PERIOD_PS / 2 - CLOCK_HIGH_PS     # falling edges 20 ps early (48/52)
+
+
+def gray(step):
+    return step ^ (step >> 1)
+
+
+def supply_shift(params, supply_mv):
+    """Clock-path change for a supply offset: a higher supply shortens the path."""
+    return -abs(params["clock"]["ps_per_mv"]) * supply_mv
+
+
+def instants(params, step, wire, table=None, supply_mv=0.0):
+    """Sampling instants of banks E and O (ps), each after the launch of the symbol boundary
+    that precedes its clock edge: a rising edge is launched UI/2 after an even boundary, a
+    falling edge UI/2 less the bench's 20 ps after an odd one. wire = the clock wire's
+    (rise, fall) delay to the pad's crossing; table = the clock path's (rise_ps, fall_ps)."""
+    rise, fall = table if table is not None else (params["clock"]["rise_ps"],
+                                                  params["clock"]["fall_ps"])
+    common = params["slicer"]["aperture_ps"] + supply_shift(params, supply_mv)
+    bank_e = UI_PS / 2 + wire[0] + rise[step] + common
+    bank_o = UI_PS / 2 - BENCH_DUTY_PS + wire[1] + fall[step] + common
+    return float(bank_e), float(bank_o)
+
+
+def mean_instants(params, wire, table=None, supply_mv=0.0):
+    """Mean of the two banks' instants at every step count."""
+    rise, fall = table if table is not None else (params["clock"]["rise_ps"],
+                                                  params["clock"]["fall_ps"])
+    return np.array([np.mean(instants(params, k, wire, (rise, fall), supply_mv))
+                     for k in range(len(rise))])
+
+
+def dtau(params, step, table=None):
+    """Clock pad to ck_e less data pad to outp - outn."""
+    rise = table[0] if table is not None else params["clock"]["rise_ps"]
+    return float(rise[step] - params["ctle"]["delay_ps"])

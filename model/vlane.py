@@ -1,0 +1,281 @@
+"""Virtual lane"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from model import centre, response, timing
+from model.distribution import SLICER_NOISE_MV
+from model.jitter import CLOCK_WHITE_PS, COMMON_BANDWIDTH_HZ, COMMON_PS, DATA_WHITE_PS
+from model.response import LEAD_PS, SWING_MV, UI_PS
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import stimulus  # noqa: E402
+
+WIRES = ("a", "v", "b")
+LEVEL_MV = SWING_MV * np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0])
+PAIRS_A_CYCLE = 4                   # clock periods (two symbols each) in one ck250 cycle
+FIRST_PAIR = 16                     # 32 symbols of data before the first cycle's samples
+SETTLED_MARGIN_PS = 2000.0
+CHUNK_PAIRS = 32                    # clock periods of stimulus made at a time
+FINE = 10                           # step responses looked up at 0.1 ps
+RESET_CODE = 64
+
+# one clock period: boundary, rising edge, boundary, falling edge (48/52)
+EVENT_OFFSETS_PS = (0.0, UI_PS / 2, UI_PS, 1.5 * UI_PS - timing.BENCH_DUTY_PS)
+
+
+def line_table(params, range_ui):
+    """The clock table stretched about step 0 to a line of range_ui over its 63 steps."""
+    out = []
+    for key in ("rise_ps", "fall_ps"):
+        table = params["clock"][key]
+        out.append(table[0] + (table - table[0]) * range_ui * UI_PS / (table[-1] - table[0]))
+    return tuple(out)
+
+
+class VirtualLane:
+    """Decisions of the six slicers, one ck250 cycle (eight symbols) at a time, from the
+    model's step responses of the lane's channel: the victim and two PRBS7 aggressors with
+    the bench's jitter processes, voltage noise, each slicer's own offset and memory, each
+    DAC's settling after a code write and the clock path's table at the delay step."""
+
+    def __init__(self, params, seed=1, offsets_mv=None, gain_scale=1.0, clock_table=None,
+                 supply_mv=0.0, divider_state=0, first_bank="e", jitter=True, noise=True,
+                 slicer_noise_mv=SLICER_NOISE_MV, responses=None, cases=stimulus.CASES):
+        if divider_state not in range(4):
+            raise ValueError("divider_state must be 0 .. 3")
+        if first_bank not in ("e", "o"):
+            raise ValueError("first_bank must be 'e' or 'o'")
+        self.params = params
+        self.table = clock_table if clock_table is not None else (params["clock"]["rise_ps"],
+                                                                  params["clock"]["fall_ps"])
+        self.offsets = np.zeros(6) if offsets_mv is None else np.asarray(offsets_mv, float)
+        if self.offsets.shape != (6,):
+            raise ValueError("offsets_mv must hold six values, e0 e1 e2 o0 o1 o2")
+        self.supply_mv = supply_mv
+        self.jitter = jitter
+        self.noise = noise
+        self.ctle_noise_mv = params["ctle"]["noise_mv_rms"]
+        self.slicer_noise_mv = slicer_noise_mv
+        self.memory_mv = params["slicer"]["memory_mv"]
+        self.tau_ps = params["thdac"]["tau_ns"] * 1e3
+        self.dac = params["thdac"]["threshold_mv"]
+
+        # channel: step responses at the slicer input, cut where they have settled
+        data, clock = responses or response.lane_responses(params, gain_scale)
+        self.responses = (data, clock)
+        v = data.names.index("v")
+        order = [data.names.index(w) for w in WIRES]
+        span = data.span(data.slicer_step[v])
+        coarse = data.slicer_step[v, order, :span]
+        fine_grid = np.arange((span - 1) * FINE + 1) / FINE
+        self.fine_steps = np.concatenate([np.interp(fine_grid, np.arange(span), row)
+                                          for row in coarse])
+        self.fine_length = len(fine_grid)
+        self.wire_base = (np.arange(3) * self.fine_length)[None, :, None]
+        self.final = data.slicer_step[v, order, -1].copy()
+        self.reach_ps = span - LEAD_PS
+        self.wire_ps = response.clock_crossings(clock.pad_step[0, 0])
+        peak = int(np.argmax(data.slicer_pulse[v, v])) - LEAD_PS
+        self.eye_start_ps = peak - UI_PS / 2
+
+        # patterns: PRBS7 from the named start states, one period of levels each
+        start = stimulus.load_cases(cases)["prbs"]
+        self.patterns = np.array([stimulus.gray_levels(stimulus.prbs7(
+            start[stimulus.WIRE_KEY[w] + "_start"], 254)) for w in WIRES])
+
+        # random streams: jitter and noise apart, so that one can be off without moving the other
+        jitter_seed, noise_seed = np.random.SeedSequence(seed).spawn(2)
+        self.jitter_random = np.random.Generator(np.random.PCG64(jitter_seed))
+        self.noise_random = np.random.Generator(np.random.PCG64(noise_seed))
+        gaps = np.diff(EVENT_OFFSETS_PS + (2 * UI_PS,))
+        decay = np.exp(-2 * math.pi * COMMON_BANDWIDTH_HZ * gaps * 1e-12)
+        self.recursion = [(a, math.sqrt(1 - a * a) * COMMON_PS) for a in decay.tolist()]
+        self.common = COMMON_PS * self.jitter_random.standard_normal() if jitter else 0.0
+
+        # edges of the three wires (one at every boundary) and the clock's launches
+        self.edge_times = np.zeros((3, 0))
+        self.edge_steps = np.zeros((3, 0))
+        self.settled = np.zeros(3)
+        self.rises, self.falls = np.zeros(0), np.zeros(0)
+        self.clock_base = 0
+        self.pairs = 0
+        self.last_levels = np.full(3, -1)
+
+        # slicer state: codes at reset, settled; no decision yet
+        self.first_pair = FIRST_PAIR + divider_state
+        self.first_bank = first_bank
+        self.cycles = 0
+        self.now_ps = 0.0
+        self.delay_step = 0
+        self.codes = [RESET_CODE] * 6
+        self.start_mv = np.array([self.dac[RESET_CODE]] * 6, float)
+        self.target_mv = self.start_mv.copy()
+        self.write_ps = 0.0
+        self.previous = [False] * 6
+        self.last_instants = None
+
+    # ---- stimulus -----------------------------------------------------------------------
+
+    def _generate(self, pairs):
+        """Add clock periods: two boundaries on every wire and a rising and a falling clock
+        edge each, the common jitter run through them in time order."""
+        count = 4 * pairs
+        if self.jitter:
+            normal = self.jitter_random.standard_normal(count + 3 * 2 * pairs + 2 * pairs)
+        else:
+            normal = np.zeros(count + 8 * pairs)
+        common = []
+        value = self.common
+        draws = normal[:count].tolist()
+        for k in range(count):
+            a, b = self.recursion[(k - 1) % 4]
+            value = a * value + b * draws[k]
+            common.append(value)
+        self.common = value
+        common = np.array(common)
+        white = normal[count:count + 6 * pairs].reshape(3, 2 * pairs) * DATA_WHITE_PS
+        clock_white = normal[count + 6 * pairs:].reshape(2, pairs) * CLOCK_WHITE_PS
+
+        first = self.pairs
+        base = (first + np.arange(pairs)) * 2 * UI_PS
+        nominal = base[:, None] + np.array(EVENT_OFFSETS_PS)[None, :]
+        jittered = nominal + common.reshape(pairs, 4)
+        times = np.empty((3, 2 * pairs))
+        times[:, 0::2] = jittered[:, 0][None, :] + white[:, 0::2]
+        times[:, 1::2] = jittered[:, 2][None, :] + white[:, 1::2]
+        symbols = 2 * first + np.arange(2 * pairs)
+        levels = self.patterns[:, symbols % 127]
+        previous = np.concatenate([self.last_levels[:, None], levels[:, :-1]], axis=1)
+        before = np.where(previous < 0, 0.0, LEVEL_MV[np.maximum(previous, 0)])
+        steps = LEVEL_MV[levels] - before
+        self.last_levels = levels[:, -1].copy()
+        self.edge_times = np.concatenate([self.edge_times, times], axis=1)
+        self.edge_steps = np.concatenate([self.edge_steps, steps], axis=1)
+        # keep the clock launches from two periods before the present cycle on
+        keep = max(0, self.first_pair + PAIRS_A_CYCLE * self.cycles - 2 - self.clock_base)
+        self.rises = np.concatenate([self.rises[keep:], jittered[:, 1] + clock_white[0]])
+        self.falls = np.concatenate([self.falls[keep:], jittered[:, 3] + clock_white[1]])
+        self.clock_base += keep
+        self.pairs += pairs
+
+    def _retire(self, earliest_ps):
+        """Fold edges that have settled at every coming instant into a constant."""
+        count = int(np.searchsorted(self.edge_times[1],
+                                    earliest_ps - self.reach_ps - SETTLED_MARGIN_PS))
+        if count:
+            self.settled += self.edge_steps[:, :count].sum(axis=1) * self.final
+            self.edge_times = self.edge_times[:, count:]
+            self.edge_steps = self.edge_steps[:, count:]
+
+    # ---- codes ---------------------------------------------------------------------------
+
+    def thresholds_mv(self, at_ps):
+        """Each DAC's output at the slicer input at a time, settling first order after the
+        last write."""
+        decay = np.exp(-np.maximum(np.asarray(at_ps)[..., None] - self.write_ps, 0) / self.tau_ps)
+        return self.target_mv + (self.start_mv - self.target_mv) * decay
+
+    def set_codes(self, thresholds, delay_step):
+        """Write six threshold codes (e0 e1 e2 o0 o1 o2) and the delay step count; both take
+        effect from the next cycle, the thresholds settling from their present values."""
+        codes = [int(c) for c in thresholds]
+        if len(codes) != 6 or min(codes) < 0 or max(codes) > 127:
+            raise ValueError("six threshold codes 0 .. 127 wanted")
+        if not 0 <= int(delay_step) <= 63:
+            raise ValueError("delay step count 0 .. 63 wanted")
+        self.start_mv = self.thresholds_mv(self.now_ps)
+        self.target_mv = self.dac[codes].astype(float)
+        self.write_ps = self.now_ps
+        self.codes = codes
+        self.delay_step = int(delay_step)
+
+    # ---- one ck250 cycle -----------------------------------------------------------------
+
+    def _instants(self):
+        """The cycle's eight sampling instants in time order and their banks."""
+        first = self.first_pair + PAIRS_A_CYCLE * self.cycles
+        need = first + PAIRS_A_CYCLE + 1
+        if need > self.pairs:
+            self._generate(need - self.pairs + CHUNK_PAIRS)
+        rise, fall = self.table
+        common = (self.params["slicer"]["aperture_ps"]
+                  + timing.supply_shift(self.params, self.supply_mv))
+        k = first - self.clock_base
+        at_rise = self.rises[k:k + 4] + self.wire_ps[0] + rise[self.delay_step]
+        k = k - 1 if self.first_bank == "o" else k
+        at_fall = self.falls[k:k + 4] + self.wire_ps[1] + fall[self.delay_step]
+        return at_rise + common, at_fall + common
+
+    def cycle(self):
+        """The 24 demultiplexed bits of one ck250 cycle: q_e0_0..3, q_e1_*, q_e2_*, q_o0_*,
+        q_o1_*, q_o2_*, q0 the earliest sample of each slicer."""
+        at_e, at_o = self._instants()
+        instants = np.concatenate([at_e, at_o])
+        latest = instants.max() + LEAD_PS + UI_PS
+        while self.edge_times.shape[1] == 0 or self.edge_times[1, -1] < latest:
+            self._generate(CHUNK_PAIRS)
+        if self.cycles % 16 == 0:
+            self._retire(instants.min())
+        active = int(np.searchsorted(self.edge_times[1], latest))
+
+        # slicer input: every active edge's step response at every instant
+        delay = instants[:, None, None] - self.edge_times[None, :, :active] + LEAD_PS
+        index = np.rint(np.clip(delay, 0.0, self.reach_ps + LEAD_PS - 1) * FINE).astype(int)
+        value = np.take(self.fine_steps, index + self.wire_base)
+        volts = (value * self.edge_steps[None, :, :active]).sum(axis=(1, 2)) + self.settled.sum()
+
+        # decisions of the three slicers of each sample's bank
+        trips = self.thresholds_mv(instants) + self.offsets[None, :]
+        if self.noise:
+            draw = self.noise_random.standard_normal((8, 4))
+            volts = volts + self.ctle_noise_mv * draw[:, 0]
+            noise = self.slicer_noise_mv * draw[:, 1:]
+        else:
+            noise = np.zeros((8, 3))
+        volts, trips, noise = volts.tolist(), trips.tolist(), noise.tolist()
+        previous = self.previous
+        half_memory = self.memory_mv / 2
+        bits = [0] * 24
+        for row in range(8):
+            bank, i = divmod(row, 4)
+            for level in range(3):
+                s = 3 * bank + level
+
+                # a slicer leans towards repeating its last decision by half its memory
+                lean = half_memory if previous[s] else -half_memory
+                decision = volts[row] + noise[row][level] > trips[row][s] - lean
+                previous[s] = decision
+                bits[12 * bank + 4 * level + i] = int(decision)
+        self.last_instants = (at_e, at_o)
+        self.now_ps = float(instants.max())
+        self.cycles += 1
+        return np.array(bits, np.uint8)
+
+    # ---- checking ------------------------------------------------------------------------
+
+    def sent_levels(self):
+        """Levels sent on the victim for the last cycle's samples, as {'e': [4], 'o': [4]}: the
+        symbol whose eye (one UI about the main cursor's peak) holds each instant."""
+        out = {}
+        for bank, at in zip("eo", self.last_instants):
+            symbols = np.floor((at - self.eye_start_ps) / UI_PS).astype(int)
+            out[bank] = [int(self.patterns[1, n % 127]) for n in symbols]
+        return out
+
+    def expected_bits(self):
+        """The 24 bits that the last cycle's samples should give: slicer k decides level > k."""
+        levels = self.sent_levels()
+        return np.array([int(levels[bank][i] > level) for bank in "eo" for level in range(3)
+                         for i in range(4)], np.uint8)
+
+
+def centred_codes(params, gain_scale=1.0, offsets_mv=None, clock_table=None, responses=None):
+    """The model's codes for the lane's victim (centre.choose on the lane's own channel)."""
+    data, clock = responses or response.lane_responses(params, gain_scale)
+    wire = response.clock_crossings(clock.pad_step[0, 0])
+    return centre.choose(params, data, "v", wire, offsets_mv, clock_table)
