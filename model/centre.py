@@ -1,8 +1,10 @@
 """Choice of codes"""
 
+import argparse
+
 import numpy as np
 
-from model import jitter, timing
+from model import jitter, params as params_file, response, timing
 from model.distribution import RESIDUAL_OFFSET_MV, TARGET_BER, VictimEye
 from model.response import UI_PS
 
@@ -106,3 +108,29 @@ def choose(params, responses, victim, wire, offsets_mv=None, table=None, supply_
             "delay_code": timing.gray(step), "dtau_ps": timing.dtau(params, step, table),
             "centre_phase_ps": centre, "window_ps": window, "target_ps": target,
             "mean_instant_ps": mean, "vertical": vertical}
+
+
+def lane_codes(params, gain_scale=1.0, offsets_mv=None, table=None, responses=None):
+    """Codes for the transistor lane's victim, on the lane's own channel (three wires and the
+    clock on its own route)."""
+    data, clock = responses or response.lane_responses(params, gain_scale)
+    wire = response.clock_crossings(clock.pad_step[0, 0])
+    return choose(params, data, "v", wire, offsets_mv, table)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Codes for the lane's victim from the model.")
+    parser.add_argument("params", help="params.json of the block runs")
+    args = parser.parse_args()
+    p = params_file.load(args.params)
+    codes = lane_codes(p)
+    print("centre: thresholds " + ", ".join(f"{name} {code}" for name, code in
+                                            zip(SLICERS, codes["thresholds"])))
+    print(f"centre: delay step {codes['delay_step']} (pins {codes['delay_code']}, Gray), "
+          f"expected dtau {codes['dtau_ps']:.1f} ps, eye window "
+          f"{codes['window_ps'][0]:.1f} to {codes['window_ps'][1]:.1f} ps after the launch"
+          if codes["window_ps"] else "centre: the jittered eye is closed at 1e-12")
+
+
+if __name__ == "__main__":
+    main()

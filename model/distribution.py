@@ -17,6 +17,24 @@ SYMBOLS = np.array([-1.0, -1.0 / 3, 1.0 / 3, 1.0])
 BINARY_PARTS = (2.0 / 3, 1.0 / 3)
 
 
+def _segments(pdf):
+    """Probability between neighbouring bins, from the bins' probabilities (density x bin):
+    (a - b) / ln(a / b) for an exponential between them, the mean where they are equal."""
+    a, b = pdf[:, :-1], pdf[:, 1:]
+    tiny = 1e-300
+    ratio = np.log(np.maximum(a, tiny) / np.maximum(b, tiny))
+    flat = np.abs(ratio) < 1e-6
+    return np.where(flat, (a + b) / 2, (a - b) / np.where(flat, 1.0, ratio))
+
+
+def window(pulse):
+    """One UI of phases after the launch (ps), centred between the pulse's half-maximum
+    points."""
+    high = np.nonzero(pulse >= np.max(pulse) / 2)[0]
+    middle = (high[0] + high[-1]) // 2 - LEAD_PS
+    return np.arange(middle - int(UI_PS) // 2, middle + int(UI_PS) // 2)
+
+
 class VictimEye:
     """The statistical eye of one victim at the slicer input: at each phase of one UI on the
     1 ps grid, the distribution of its own cursors (the main one excluded) and of every
@@ -35,9 +53,8 @@ class VictimEye:
             noise_mv = math.hypot(params["ctle"]["noise_mv_rms"], SLICER_NOISE_MV)
         self.noise_mv = noise_mv
 
-        # phases: one UI centred on the main cursor's peak, after the launch
-        peak = int(np.argmax(pulses[v, v])) - LEAD_PS
-        self.phases = np.arange(peak - int(UI_PS) // 2, peak + int(UI_PS) // 2)
+        # phases: one UI centred between the main pulse's half-maximum points
+        self.phases = window(pulses[v, v])
         self.main = SWING_MV * pulses[v, v, LEAD_PS + self.phases]
 
         # cursors: every whole UI from each phase inside the window
@@ -61,25 +78,37 @@ class VictimEye:
         bins = 1 << int(math.ceil(math.log2(2 * reach / BIN_MV + 1)))
         self.voltages = (np.arange(bins) - bins // 2) * BIN_MV
         omega = 2 * np.pi * np.fft.rfftfreq(bins, BIN_MV)
-        characteristic = np.tile(np.exp(-0.5 * (omega * noise_mv) ** 2), (len(self.phases), 1))
+        noise = np.exp(-0.5 * (omega * noise_mv) ** 2)
+
+        # above the frequency where the noise leaves 1e-30 the product is left at zero
+        band = noise > 1e-30
+        characteristic = np.zeros((len(self.phases), len(omega)))
+        characteristic[:, band] = noise[band]
         for cursor in self.cursors:
             for part in BINARY_PARTS:
-                characteristic *= np.cos(np.outer(part * cursor, omega))
+                characteristic[:, band] *= np.cos(np.outer(part * cursor, omega[band]))
         pdf = np.fft.fftshift(np.fft.irfft(characteristic, n=bins, axis=1), axes=1)
         pdf = np.maximum(pdf, 0.0)
 
-        # tails, each summed from its own end
-        self.below = np.cumsum(pdf, axis=1)
-        self.above = np.cumsum(pdf[:, ::-1], axis=1)[:, ::-1]
+        # tails, each summed from its own end over segments between bins, the density taken
+        # as exponential across each segment (exact for an exponential tail) and the whole
+        # scaled to one
+        segments = _segments(pdf)
+        segments /= segments.sum(axis=1, keepdims=True)
+        self.below = np.concatenate([np.zeros((len(pdf), 1)), np.cumsum(segments, axis=1)],
+                                    axis=1)
+        self.above = np.concatenate([np.cumsum(segments[:, ::-1], axis=1)[:, ::-1],
+                                     np.zeros((len(pdf), 1))], axis=1)
+        self.log_below = np.log(np.maximum(self.below, 1e-300))
+        self.log_above = np.log(np.maximum(self.above, 1e-300))
 
-    def _tail(self, tail, x):
-        """A tail at voltages x[p, ...] per phase row, interpolated in log between bins."""
+    def _tail(self, log_tail, x):
+        """A tail (its log) at voltages x[p, ...] per phase row, interpolated between bins."""
         position = (x - self.voltages[0]) / BIN_MV
         position = np.clip(position, 0, len(self.voltages) - 1.000001)
         low = np.floor(position).astype(int)
         fraction = position - low
-        rows = np.arange(tail.shape[0]).reshape((-1,) + (1,) * (x.ndim - 1))
-        log_tail = np.log(np.maximum(tail, 1e-300))
+        rows = np.arange(log_tail.shape[0]).reshape((-1,) + (1,) * (x.ndim - 1))
         return np.exp((1 - fraction) * log_tail[rows, low] + fraction * log_tail[rows, low + 1])
 
     def ber(self, eye, trip_mv, adverse_mv=0.0):
@@ -95,9 +124,9 @@ class VictimEye:
         total = 0.0
         for level, value in enumerate(SYMBOLS):
             if level <= eye:
-                total = total + self._tail(self.above, trip - adverse - main * value)
+                total = total + self._tail(self.log_above, trip - adverse - main * value)
             else:
-                total = total + self._tail(self.below, trip + adverse - main * value)
+                total = total + self._tail(self.log_below, trip + adverse - main * value)
         return total / len(SYMBOLS)
 
     def vertical(self, eye, adverse_mv=0.0):

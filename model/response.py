@@ -35,8 +35,9 @@ def symbol_shape():
 
 
 def edge_slope():
-    """Derivative of one 0-to-1 edge, per sample (it sums to 1)."""
-    t = np.arange(POINTS + 1) * DT_PS
+    """Derivative of one 0-to-1 edge, per sample (it sums to 1): sample k is the rise from
+    k - 1 to k, so that its running sum is the edge itself."""
+    t = np.arange(-1, POINTS) * DT_PS
     return np.diff(ramp(t, LEAD_PS))
 
 
@@ -61,11 +62,18 @@ def ctle(params, freq, gain_scale=1.0):
 
 
 def _to_time(h, spectrum):
-    """Responses h[f, i, j] x spectrum[f], back to time: [i, j, t]."""
+    """Responses h[f, i, j] x spectrum[f] (h on the evaluated bins), back to time: [i, j, t]."""
     freq, used = frequencies()
     full = np.zeros((len(freq),) + h.shape[1:], complex)
     full[used] = h * spectrum[used][:, None, None]
     return np.moveaxis(np.fft.irfft(full, n=POINTS, axis=0), 0, -1)
+
+
+def pulse_and_step(h):
+    """Pulse and step responses [i, j, t] of transfers h[f, i, j] on the evaluated bins."""
+    pulse = _to_time(h, np.fft.rfft(symbol_shape()))
+    step = np.cumsum(_to_time(h, np.fft.rfft(edge_slope())), axis=-1)
+    return pulse, step
 
 
 def settled(responses, what, final=None):
@@ -93,12 +101,9 @@ class Responses:
         freq, used = frequencies()
         pad_f = channel.BENCH_PAD_F if params is None else params["pad"]["cap_ff"] * 1e-15
         far, _ = channel.transfer(route, freq[used], pad_f=pad_f)
-        symbol = np.fft.rfft(symbol_shape())
-        slope = np.fft.rfft(edge_slope()[:POINTS])
 
         # at the pad node
-        self.pad_pulse = _to_time(far, symbol)
-        self.pad_step = np.cumsum(_to_time(far, slope), axis=-1)
+        self.pad_pulse, self.pad_step = pulse_and_step(far)
         self.residual = {"pad pulse": settled(self.pad_pulse, "pad pulse"),
                          "pad step": settled(self.pad_step, "pad step",
                                              self.pad_step[..., -1])}
@@ -107,8 +112,7 @@ class Responses:
         self.slicer_pulse = self.slicer_step = None
         if params is not None:
             h = far * ctle(params, freq[used], gain_scale)[:, None, None]
-            self.slicer_pulse = _to_time(h, symbol)
-            self.slicer_step = np.cumsum(_to_time(h, slope), axis=-1)
+            self.slicer_pulse, self.slicer_step = pulse_and_step(h)
             self.residual["slicer pulse"] = settled(self.slicer_pulse, "slicer pulse")
             self.residual["slicer step"] = settled(self.slicer_step, "slicer step",
                                                    self.slicer_step[..., -1])

@@ -59,6 +59,7 @@ def victim_figures(params, eye, codes, offsets_mv=None, table=None):
         entry = {"wire": eye.victim, "slicer": name, "bank": bank, "eye": EYES[s % 3],
                  "code": codes["thresholds"][s], "trip_mv": trips[s],
                  "instant_ps": instant, "width_still_ps": width0,
+                 "bank_shift_ps": displacement / 2, "step_ps": quantisation,
                  "sigma_early_ps": sigmas[bank][0], "sigma_late_ps": sigmas[bank][1]}
         centre_index = centre._centre_index(eye.phases, ber0)
         for case, table_sigmas in cases.items():
@@ -110,6 +111,7 @@ def evaluate(params, route=None, victims=None, offsets_mv=None, table=None, log=
         "assumptions": assumptions(params),
         "dac_table": compact(params["thdac"]["threshold_mv"], 16),
         "clock_table": {key: compact(params["clock"][key], 8) for key in ("rise_ps", "fall_ps")},
+        "runs": params.get("runs", {}),
         "seconds": time.time() - start,
     }
     return result
@@ -170,19 +172,27 @@ def report(result):
     for name, wire in result["wires"].items():
         c = wire["codes"]
         sig = {s["bank"]: (s["sigma_early_ps"], s["sigma_late_ps"]) for s in wire["slicers"]}
-        lines.append(f"{name:4s}  {c['delay_step']:4d}  {c['dtau_ps']:7.1f}  "
+        whole = int(round(c["dtau_ps"] / UI_PS))
+        lines.append(f"{name:4s}  {c['delay_step']:4d}  {c['dtau_ps']:7.1f} "
+                     f"({whole} UI {c['dtau_ps'] - whole * UI_PS:+5.0f})  "
                      f"{sig['e'][0]:6.2f} / {sig['e'][1]:5.2f}      "
                      f"{sig['o'][0]:6.2f} / {sig['o'][1]:5.2f}      {c['thresholds']}")
     lines.append("The banks' mean instant is placed at the centre of the six slicers' jittered "
                  "window; the chosen step's own mean lies "
                  + ", ".join(f"{name} {wire['codes']['mean_instant_ps'] - wire['codes']['target_ps']:+.1f}"
                              for name, wire in result["wires"].items()) + " ps from it.")
-    lines.append("wire  slicer  trip_mv  still_ps  jittered_ps  opening_ui  independent  "
-                 "dtau_1ui")
+    lines.append("Time in one UI per slicer (ps): ISI and crosstalk close the eye without jitter, "
+                 "random jitter closes it further at 1e-12, the bank's shift and half a step "
+                 "come off one side and each side; openings in UI with the jitter as specified, "
+                 "as independent and at dtau = 1 UI.")
+    lines.append("wire  slicer  trip_mv  isi_xtalk  random  bank_shift  step  opening_ui  "
+                 "independent  dtau_1ui")
     for name, wire in result["wires"].items():
         for s in wire["slicers"]:
             lines.append(f"{name:4s}  {s['slicer']:6s}  {s['trip_mv']:7.1f}  "
-                         f"{s['width_still_ps']:8.1f}  {s['width_jittered_ps']:11.1f}  "
+                         f"{UI_PS - s['width_still_ps']:9.1f}  "
+                         f"{s['width_still_ps'] - s['width_jittered_ps']:6.1f}  "
+                         f"{s['bank_shift_ps']:10.1f}  {s['step_ps']:4.1f}  "
                          f"{s['correlated_ui']:10.3f}  {s['independent_ui']:11.3f}  "
                          f"{s['dtau_1ui_ui']:8.3f}")
     lines.append("DAC table (code: mV at the slicer input): " + ", ".join(
@@ -190,6 +200,9 @@ def report(result):
     for key in ("rise_ps", "fall_ps"):
         lines.append(f"clock path {key} (step: ps): " + ", ".join(
             f"{k}: {v:.0f}" for k, v in result["clock_table"][key]))
+    lines.append("block runs: " + ", ".join(
+        f"{name} ({run.get('deck', '?')}, {run.get('seconds', 0):.0f} s)" if isinstance(run, dict)
+        else f"{name} ({run})" for name, run in result["runs"].items()))
     lines.append(f"stateye: {result['seconds']:.1f} s")
     return lines
 

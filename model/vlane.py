@@ -6,8 +6,10 @@ import sys
 
 import numpy as np
 
-from model import centre, response, timing
-from model.distribution import SLICER_NOISE_MV
+import tomllib
+
+from model import response, timing
+from model.distribution import SLICER_NOISE_MV, window
 from model.jitter import CLOCK_WHITE_PS, COMMON_BANDWIDTH_HZ, COMMON_PS, DATA_WHITE_PS
 from model.response import LEAD_PS, SWING_MV, UI_PS
 
@@ -26,6 +28,29 @@ RESET_CODE = 64
 
 # one clock period: boundary, rising edge, boundary, falling edge (48/52)
 EVENT_OFFSETS_PS = (0.0, UI_PS / 2, UI_PS, 1.5 * UI_PS - timing.BENCH_DUTY_PS)
+
+
+def load_offsets(path, case):
+    """Six raw slicer offsets (mV, e0 e1 e2 o0 o1 o2) of a named case in a TOML file: a table
+    with a value per slicer, or a list of six, under the case's name."""
+    with open(path, "rb") as f:
+        cases = tomllib.load(f)
+    if case not in cases:
+        raise ValueError(f"{path}: no case '{case}' (cases: {', '.join(cases)})")
+    entry = cases[case]
+    if isinstance(entry, dict):
+        names = ("e0", "e1", "e2", "o0", "o1", "o2")
+        if all(n in entry for n in names):
+            entry = [entry[n] for n in names]
+        else:
+            lists = [v for v in entry.values() if isinstance(v, list)]
+            if len(lists) != 1:
+                raise ValueError(f"{path}: case '{case}' holds no six offsets")
+            entry = lists[0]
+    values = np.array(entry, float)
+    if values.shape != (6,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{path}: case '{case}' must give six finite offsets")
+    return values
 
 
 def line_table(params, range_ui):
@@ -80,8 +105,7 @@ class VirtualLane:
         self.final = data.slicer_step[v, order, -1].copy()
         self.reach_ps = span - LEAD_PS
         self.wire_ps = response.clock_crossings(clock.pad_step[0, 0])
-        peak = int(np.argmax(data.slicer_pulse[v, v])) - LEAD_PS
-        self.eye_start_ps = peak - UI_PS / 2
+        self.eye_start_ps = float(window(data.slicer_pulse[v, v])[0])
 
         # patterns: PRBS7 from the named start states, one period of levels each
         start = stimulus.load_cases(cases)["prbs"]
@@ -260,7 +284,7 @@ class VirtualLane:
 
     def sent_levels(self):
         """Levels sent on the victim for the last cycle's samples, as {'e': [4], 'o': [4]}: the
-        symbol whose eye (one UI about the main cursor's peak) holds each instant."""
+        symbol whose eye (the statistical eye's window of one UI) holds each instant."""
         out = {}
         for bank, at in zip("eo", self.last_instants):
             symbols = np.floor((at - self.eye_start_ps) / UI_PS).astype(int)
@@ -272,10 +296,3 @@ class VirtualLane:
         levels = self.sent_levels()
         return np.array([int(levels[bank][i] > level) for bank in "eo" for level in range(3)
                          for i in range(4)], np.uint8)
-
-
-def centred_codes(params, gain_scale=1.0, offsets_mv=None, clock_table=None, responses=None):
-    """The model's codes for the lane's victim (centre.choose on the lane's own channel)."""
-    data, clock = responses or response.lane_responses(params, gain_scale)
-    wire = response.clock_crossings(clock.pad_step[0, 0])
-    return centre.choose(params, data, "v", wire, offsets_mv, clock_table)
