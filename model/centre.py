@@ -46,13 +46,14 @@ def smeared(eye, ber0, sigmas):
     """Each slicer's error probability against phase, with its bank's jitter."""
     out = []
     for s, curve in enumerate(ber0):
-        centre = _centre_index(eye.phases, curve)
+        centre = centre_index(eye.phases, curve)
         early, late = sigmas["e" if s < 3 else "o"]
         out.append(jitter.smear(curve, centre, early, late))
     return out
 
 
-def _centre_index(phases, curve):
+def centre_index(phases, curve):
+    """Index of the middle of a curve's longest 1e-12 run, or of its lowest value."""
     run = jitter.longest_open(phases, curve, TARGET_BER)
     if run is None:
         return int(np.argmin(curve))

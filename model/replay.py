@@ -1,12 +1,13 @@
 """Replay of the transistor lane's stimulus"""
 
+import argparse
 import math
 import os
 import sys
 
 import numpy as np
 
-from model import centre, channel, eye, response
+from model import centre, channel, eye, params as params_file, response
 from model.response import DT_PS, LEAD_PS, POINTS, UI_PS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -112,3 +113,24 @@ def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_N
         f"samples; dtau {result['dtau_ps']:.1f} ps (clock path {clock_ps:.1f}, data path "
         f"{data_ps:.1f})")
     return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Replay the transistor lane on the model.")
+    parser.add_argument("params", help="params.json of the block runs")
+    parser.add_argument("--thresholds", help="six codes e0,e1,e2,o0,o1,o2 (default: the "
+                        "model's own choice)")
+    parser.add_argument("--step", type=int, help="delay step count 0..63 (binary)")
+    parser.add_argument("--symbols", type=int, default=SYMBOLS)
+    parser.add_argument("--quiet-aggressors", action="store_true")
+    args = parser.parse_args()
+    p = params_file.load(args.params)
+    codes = centre.lane_codes(p)
+    thresholds = ([int(c) for c in args.thresholds.split(",")] if args.thresholds
+                  else codes["thresholds"])
+    step = codes["delay_step"] if args.step is None else args.step
+    replay(p, thresholds, step, args.symbols, quiet_aggressors=args.quiet_aggressors)
+
+
+if __name__ == "__main__":
+    main()

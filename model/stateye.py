@@ -61,7 +61,7 @@ def victim_figures(params, eye, codes, offsets_mv=None, table=None):
                  "instant_ps": instant, "width_still_ps": width0,
                  "bank_shift_ps": displacement / 2, "step_ps": quantisation,
                  "sigma_early_ps": sigmas[bank][0], "sigma_late_ps": sigmas[bank][1]}
-        centre_index = centre._centre_index(eye.phases, ber0)
+        centre_index = centre.centre_index(eye.phases, ber0)
         for case, table_sigmas in cases.items():
             early, late = table_sigmas[bank]
             curve = jitter.smear(ber0, centre_index, early, late)

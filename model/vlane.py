@@ -3,10 +3,9 @@
 import math
 import os
 import sys
+import tomllib
 
 import numpy as np
-
-import tomllib
 
 from model import response, timing
 from model.distribution import SLICER_NOISE_MV, window
@@ -91,8 +90,8 @@ class VirtualLane:
         self.dac = params["thdac"]["threshold_mv"]
 
         # channel: step responses at the slicer input, cut where they have settled
+        # (responses handed in must have been made with the same gain scale)
         data, clock = responses or response.lane_responses(params, gain_scale)
-        self.responses = (data, clock)
         v = data.names.index("v")
         order = [data.names.index(w) for w in WIRES]
         span = data.span(data.slicer_step[v])

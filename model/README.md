@@ -1,0 +1,136 @@
+# andeye model
+
+The model is a statistical eye of the eight coupled data wires and the forwarded clock, built
+from the route's per-unit-length table and the block runs of one corner. It also gives the
+codes that centre a slice, a virtual lane that the logic trains on one ck250 cycle at a time,
+and a replay of the transistor lane's exact stimulus, measured as the lane measures it. Every
+rate it prints is an estimate under the noise and jitter listed below.
+
+## Channel and responses
+
+`channel.py` reads `channel/route.toml` through `channel/gen_ladder.py` and places the wires
+in a row (d0 d1 d2 d3 ck d4 d5 d6 d7). Neighbouring data wires couple through cm, and the
+clock is screened, so it couples to nothing. Each wire has c to ground with its neighbours
+grounded, as in the ladder. The line is solved exactly per frequency in its modes. Because
+there is no mutual inductance, the real eigenvectors of the Maxwell matrix are the modes at
+every frequency. The micro-bumps (series R and L, then the landing pad's C on the route side)
+and the line are scikit-rf Networks, cascaded into one 2N-port. Any number of wires and any
+row with screened wires can be built with `channel.row(names=..., screened=...)`.
+
+`response.py` terminates each near end with a 40 ohm open-circuit driver and the
+transmitting die's 200 fF, and each far end with `pad.cap_ff` (200 fF without params). It
+returns the pulse and step responses of every wire to every driver, at the pad and at the
+slicer input, on a 1 ps grid. The window is 16.384 ns. The channel is evaluated up to
+100 GHz and set to zero above. The run fails when a response has not settled to 1e-4 of
+its peak in the window's last tenth. The CTLE's transfer is interpolated in dB and
+unwrapped phase against log f. It is `gain_dc` at DC and falls as one pole placed at its
+last frequency above that. The driver's symbol is one UI with 50 ps linear edges.
+
+## Statistical eye
+
+Run it on a block run's parameters:
+
+    python3 -m model.stateye RUN/params.json
+
+For each data wire, `distribution.py` builds the distribution of the victim's own cursors
+(the main one excluded) and of every aggressor's cursors at each 1 ps phase of one UI. Each
+cursor multiplies an independent equiprobable PAM4 symbol (two binary parts of 2/3 and 1/3).
+The distribution is formed as the product of cosines in the characteristic function, with
+the Gaussian noise exact. The thresholds sit at each eye's vertical 1e-12 centre at its
+best phase, quantised through the DAC table. `centre.py` places the mean of the two banks'
+sampling instants at the centre of the six slicers' jittered 1e-12 window. It uses the
+first centred point that the line reaches with two steps to spare at either end.
+`stateye.py` reports each slicer's opening: twice the smaller side of the 1e-12 run about
+its bank's instant, less half a delay step on each side. The bank's instant is the mean
+moved by half the bank-to-bank displacement.
+
+| assumption | value |
+|---|---|
+| target | BER 1e-12 |
+| noise | `ctle.noise_mv_rms`, and 1.0 mV rms for a slicer (assumed), added in power |
+| trip error against every eye | 2.5 mV residual offset after trim (offset bench worst 2.41 mV at ff), and half of `slicer.memory_mv` |
+| jitter | 5 ps rms white on data, 5 ps rms on clock, 10 ps rms common with a 100 MHz first-order spectrum |
+| edge sigma | sigma^2 = 5^2 + 5^2 + 2 x 10^2 x (1 - exp(-2 pi 100 MHz s)), s = abs(dtau - UI/2) before the instant and dtau + UI/2 after it, dtau = `rise_ps[k]` (bank E) or `fall_ps[k]` (bank O) less `ctle.delay_ps` |
+| bank displacement | 20 ps (the bench's 48/52) plus `clock.duty_err_ps`, bank O early |
+| delay quantisation | half the larger adjacent step of either clock table at the chosen step, each side |
+| cursors below 5 uV | summed and charged against the eye |
+
+The report also gives the opening with the two 10 ps terms taken as independent (15.8 ps an
+edge) and with the spacings of dtau = 1 UI. The time in one UI is split per slicer into
+ISI and crosstalk, random jitter, bank shift and step. The DAC and clock-path tables are
+printed compactly. `stateye.evaluate()` returns all of it as a dict, with the worst
+opening in `opening_ui` and its place in `worst`.
+
+## Codes
+
+    python3 -m model.centre RUN/params.json
+
+This command prints the six threshold codes and the delay step (binary, and its Gray code
+for the pins) for the transistor lane's victim. They come from the lane's own channel:
+three coupled wires and the clock on its own route. `centre.lane_codes()` returns the same
+as a dict with the expected dtau. An `offsets_mv` argument moves each slicer's code by its
+own offset.
+
+## Virtual lane
+
+```python
+from model import centre, params, vlane
+p = params.load("RUN/params.json")
+codes = centre.lane_codes(p)
+lane = vlane.VirtualLane(p, seed=1, offsets_mv=None, gain_scale=1.0, clock_table=None,
+                         supply_mv=0.0, divider_state=0, first_bank="e")
+lane.set_codes(codes["thresholds"], codes["delay_step"])
+bits = lane.cycle()            # 24 bits: q_e0_0..3, q_e1_*, q_e2_*, q_o0_*, q_o1_*, q_o2_*
+lane.sent_levels(), lane.expected_bits()
+```
+
+Each cycle samples eight consecutive symbols, two a clock period. Bank E's sample comes
+first, as in demux4, unless `first_bank="o"`. `divider_state` 0 to 3 moves the cycle by
+two symbols a state. The slicer input is the sum of the step responses of every edge on
+the victim and its two PRBS7 aggressors. The aggressors start from the states in
+`tests/cases/lane_stimulus.toml`. The jitter follows the processes of
+`benches/stimulus.py` (the common low-pass recursion through every boundary and clock edge
+in time order, and white jitter per edge), drawn from `seed`. The CTLE noise is common to a
+sample's three slicers, and each slicer adds its own noise. A sampling instant is the clock
+edge's launch plus the clock wire's delay to the pad, `rise_ps[k]` or `fall_ps[k]`, and
+`aperture_ps`. A supply offset shortens the path by `ps_per_mv` a millivolt. A code write
+takes effect at the next cycle, and each DAC then settles first order with `thdac.tau_ns`.
+A slicer leans towards its last decision by half of `slicer.memory_mv`.
+`vlane.load_offsets(path, case)` reads six offsets of a named case from a TOML file.
+`vlane.line_table(params, range_ui)` stretches the clock table to a line of 1.2 or 2.5 UI.
+A cycle must take well under a millisecond. `tests/test_model_vlane.py` measures it and
+prints the time.
+
+## Replay
+
+    python3 -m model.replay RUN/params.json [--thresholds 36,64,92,36,64,92 --step 14]
+
+The replay rebuilds the lane's run from `benches/stimulus.py` with the lane's seeds, symbol
+count and start-up, and measures it with `eye.py`. `eye.py` holds the lane's measurement as
+plain functions. Sampling instants are the clock's pad crossings plus the clock table and
+the aperture. Decisions at the DAC table's trip points lock to the sent pattern, and the
+eye heights, widths and dtau follow as in `benches/lane.py`.
+
+## Tests
+
+`python3 -m pytest -q tests/test_model_*.py` runs them in about 25 s. They check the
+following:
+
+- a single-pole channel's pulse and step against their closed form;
+- the route's loss and crosstalk at 1 GHz;
+- ngspice on `channel/route3.sp` against the 3-wire network, within 0.3 % of the victim's
+  peak and 1.5 % of the crosstalk's peak;
+- Q = 7.034 against 1e-12;
+- the edge sigma at zero and at long spacing;
+- a main-cursor eye opened by jitter alone;
+- worst picks in both orders;
+- every way that a params.json can be garbled;
+- the eye measurement on known waveforms;
+- the virtual lane's decisions, settling, delay, offsets and cycle time;
+- the replay's superposition.
+
+The whole module's eye must finish within 30 s.
+
+`model/standin.py` writes a params.json from the datasheet's tt figures with a one-zero,
+two-pole CTLE. The tests use it, and you can use it to try the model before the block runs
+exist. It is not a block run.
