@@ -1,54 +1,24 @@
 #!/usr/bin/env python3
-"""The andeye lane: one victim wire, its two neighbours and the forwarded clock, through the
-project's route, into the receive slice (ip/rx_slice.sp, every leaf as transistors), in ngspice.
-
-signoff runs it as the command bench `lane` once a corner: it includes $SIGNOFF_HEADER (the
-kit's models at the corner) and $SIGNOFF_NETLIST (the leaf blocks), writes the deck into
-$SIGNOFF_DIR, runs ngspice on one thread, and prints:
-
-    symbol_errors      symbols of the compared window decoded wrong (bits against those sent,
-                       a thermometer bubble counts as an error)
-    symbols            symbols compared (at least 127: one whole PRBS7 period of symbols)
-    eye_height_mv      worst of the three inner eye heights at the slicer input (outp - outn)
-                       at the sampling instants (the bank clocks' rising crossings of vdd/2 plus
-                       the slicer's aperture delay from the slicer bench, benches/lane_design.toml)
-    eye_width_ui       worst of the three inner eye widths at the thresholds in use, timed from
-                       each sample's own clock edge
-    energy_pj_per_bit  vdd energy of the slice (and its bias currents) over the compared window,
-                       per bit of the 4 Gb/s wire; the clock path charged to this one wire
-    dtau_ps            clock-path delay (clock pad to ck_e) less data-path delay (data pad to
-                       outp - outn), means over the window
-
-Decisions: the 24 demux outputs are read at each ck250 rising edge; the eight samples of a
-level at one edge are eight consecutive symbols (doc/interfaces.md). As a PRBS checker does,
-the compare locks on the symbol offset and bank order with the fewest errors; a wrong lock
-gives about 95 errors in 127 symbols, so the lock is unambiguous.
-
-The DAC and delay codes come from the design calculation in benches/lane_design.toml (printed
-with the run) until the logic trains them on the model.
-
-Outside signoff: `python3 benches/lane.py --behavioural` closes the lane on the stand-ins of
-benches/behav/ (never in a signed-off bench); `--quiet-aggressors` holds both neighbours still
-(design-review R5); `--plot FILE` draws the eye at the slicer input.
-"""
+"""The andeye transistor lane"""
 import argparse
 import json
 import math
-import shlex
 import os
-import shutil
+import shlex
 import subprocess
 import sys
-import tomllib
+import time
 
 import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 
 from rawfile import read_raw  # noqa: E402
 import stimulus  # noqa: E402
+from model import centre, eye, params as params_file, replay, standin  # noqa: E402
 
 UI_PS = 500.0
 SLICERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
@@ -60,42 +30,14 @@ def fail(msg):
     sys.exit(1)
 
 
-# ---- design calculation of the codes ----------------------------------------------------------
-
-def load_design(corner):
-    with open(os.path.join(HERE, "lane_design.toml"), "rb") as f:
-        d = tomllib.load(f)
-    p = dict(d["defaults"])
-    p.update(d.get("corner", {}).get(corner, {}))
-    return p
-
-
 def gray(n):
     return n ^ (n >> 1)
-
-
-def design_codes(p):
-    """Threshold codes midway between the levels at the slicer input, and the delay code that
-    puts dtau at its target."""
-    level_step_mv = 2 * 200.0 / 3 * p["ctle_gain"] * p["main_cursor"]   # 133 mV x G x h0
-    th_mv = {"0": -level_step_mv, "1": 0.0, "2": level_step_mv}
-    dac = {}
-    for s in SLICERS:
-        code = 64 + round(th_mv[s[1]] / p["dac_step_mv"])
-        dac[s] = min(127, max(0, code))
-    # the centred sampling points are whole numbers of UI (centre-aligned launch); take the first
-    # one the line reaches: at least excess + aperture + two steps, so the code is not at its end
-    target = UI_PS * math.ceil((p["excess_ps"] + p["aperture_ps"] + 2 * p["dline_step_ps"]) / UI_PS)
-    p["dtau_target_ps"] = target
-    steps = round((target - p["aperture_ps"] - p["excess_ps"]) / p["dline_step_ps"])
-    steps = min(63, max(0, steps))
-    dcode = gray(steps) if p["dline_format"] == "gray" else steps
-    return dac, steps, dcode, th_mv
 
 
 # ---- the deck --------------------------------------------------------------------------------
 
 def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
+    """Write the lane's ngspice deck: drivers, route, slice, held codes and loads."""
     L = []
     A = L.append
     A(f"* andeye lane at {args.corner}, written by benches/lane.py")
@@ -118,7 +60,7 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
     A("* bias currents from the bench, sunk by the slice")
     A("Ibias_ctle vdd ibias_ctle 50u")
     A("Ibias_clk vdd ibias_clk 50u")
-    A("* codes: the logic's register outputs, held (design calculation, printed with the run)")
+    A("* codes: the logic's register outputs, held (the model's centring, printed with the run)")
     tnets = []
     for k, s in enumerate(SLICERS):
         for i in range(7):
@@ -181,6 +123,7 @@ def behavioural_blocks(rundir, real):
 
 
 def spiceinit(rundir):
+    """Write the run folder's .spiceinit: one thread and the kit's OSDI models."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isdir(pdk):
         fail("PDK_ROOT is not set to the kit's folder")
@@ -193,152 +136,76 @@ def spiceinit(rundir):
 
 # ---- waveform measurements -------------------------------------------------------------------
 
-def crossings(t, v, level, rising=True):
-    """Interpolated times at which v crosses level (rising or falling)."""
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
-
-
-def lock(received, sent, max_offset):
-    """Offset of the received symbol stream in the periodic sent stream with the fewest errors.
-    received: list of levels (None for a bubble). Returns (errors, offset)."""
-    n = len(sent)
-    best = None
-    for off in range(max_offset):
-        err = sum(1 for j, r in enumerate(received) if r is None or r != sent[(j + off) % n])
-        if best is None or err < best[0]:
-            best = (err, off)
-    return best
-
-
-def thermo(bits):
-    """(q0, q1, q2) of one sample to a level 0..3, or None for a bubble."""
-    s = sum(bits)
-    return s if list(bits) == [1] * s + [0] * (3 - s) else None
-
-
-def measure(data, src, vdd, t_start_ns, args, aperture):
+def measure(data, src, vdd, t_start_ns, symbols, aperture):
+    """Decisions at ck250, eye heights and widths at the slicer input, dtau and energy."""
     t = data["time"]
     g = lambda n: data[n]
     half = 0.5 * vdd
-    period = src["period_symbols"]          # sent level sequence is periodic (127 symbols)
-    sent = src["levels"]                    # level 0..3 of sent symbol n, n = 0..period-1
+    period = src["period_symbols"]
+    sent = src["levels"]
 
-    # -- decisions at ck250 -----------------------------------------------------------------------
-    edges = crossings(t, g("ck250"), half)
-    edges = edges[edges > t_start_ns * 1e-9]
-    # keep edges with at least 1 ns of settled data after them, inside the run
-    edges = edges[edges < t[-1] - 1.2e-9]
-    # each bank's samples in time order: at every edge q0..q3, q0 the earliest
+    # Read each bank's samples at the ck250 edges that have settled data after them
+    edges = eye.crossings(t, g("ck250"), half)
+    edges = edges[(edges > t_start_ns * 1e-9) & (edges < t[-1] - 1.2e-9)]
     stream = {"e": [], "o": []}
     for te in edges:
         k = np.searchsorted(t, te)
         for b in "eo":
             for i in range(4):
-                stream[b].append(thermo([int(g(f"q_{b}{l}_{i}")[k] > half) for l in range(3)]))
-    need = args.symbols
-    # interleave the banks: which bank holds the earlier symbol of a pair, and whether the other
-    # bank's window is shifted by one of its samples, follow from the clock path's delay and the
-    # demultiplexers' phase; the checker locks on all six and keeps the one with fewest errors
-    best = None
-    for first in "eo":
-        other = "o" if first == "e" else "e"
-        for shift in (-1, 0, 1):
-            rx = []
-            for j in range(1, len(stream[first]) - 1):
-                if 0 <= j + shift < len(stream[other]):
-                    rx += [stream[first][j], stream[other][j + shift]]
-            if len(rx) < need:
-                continue
-            err, off = lock(rx[:need], sent, period)
-            if best is None or err < best[0]:
-                best = (err, f"{first} first, {other} shifted {shift:+d}")
+                stream[b].append(eye.thermo([int(g(f"q_{b}{l}_{i}")[k] > half) for l in range(3)]))
+
+    # Lock both banks on the sent pattern, as a PRBS checker does
+    best = eye.interleave(stream, sent, symbols)
     if best is None:
-        fail(f"only {len(stream['e'])} samples a bank decoded after start-up; {need} symbols wanted")
+        fail(f"only {len(stream['e'])} samples a bank decoded after start-up; {symbols} symbols wanted")
     errors, order = best
 
-    # -- sampling instants and the eye at the slicer input ------------------------------------------
+    # Take the sampling instants: bank clock crossings plus the slicer's aperture
     vd = g("xs.outp") - g("xs.outn")
     inst = []
     for b in "eo":
-        for tc in crossings(t, g(f"xs.ck_{b}"), half):
+        for tc in eye.crossings(t, g(f"xs.ck_{b}"), half):
             inst.append((tc, b))
     inst.sort()
-    # the sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay
     inst = [(tc + aperture, b) for tc, b in inst if t_start_ns * 1e-9 < tc < t[-1] - 1e-9]
-    # each instant's decision straight from its slicers' SR latches, 0.7 ns after the edge
+
+    # Lock each instant's latch decisions, read 0.7 ns after its edge, on the pattern
     dec = []
     for tc, b in inst:
         k = np.searchsorted(t, tc - aperture + 0.7e-9)
-        dec.append(thermo([int(g(f"xs.sq_{b}{l}")[k] > half) for l in range(3)]))
-    ierr, ioff = lock(dec, sent, period)
+        dec.append(eye.thermo([int(g(f"xs.sq_{b}{l}")[k] > half) for l in range(3)]))
+    ierr, ioff = eye.lock(dec, sent, period)
     levels = [sent[(j + ioff) % period] for j in range(len(inst))]
-    tin = np.array([tc for tc, _ in inst])
-    vs = np.interp(tin, t, vd)
-    heights = []
-    for k in range(3):
-        above = [v for v, L in zip(vs, levels) if L >= k + 1]
-        below = [v for v, L in zip(vs, levels) if L <= k]
-        heights.append(1e3 * (min(above) - max(below)))
-    # thresholds in use: DAC outputs at the slicer, thp - thn, means over the window
+
+    # Measure the eyes at the thresholds in use (thp - thn, means over the window)
+    heights = eye.heights(t, vd, inst, levels)
     win = t > t_start_ns * 1e-9
     th = {s: float(np.mean(g(f"xs.thp_{s}")[win] - g(f"xs.thn_{s}")[win])) for s in SLICERS}
-    tau = np.arange(-0.75 * UI_PS, 0.75 * UI_PS + 0.5, 1.0) * 1e-12
-    widths = []
-    for k in range(3):
-        ok = np.ones(len(tau), bool)
-        for (tc, b), L in zip(inst, levels):
-            v = np.interp(tc + tau, t, vd)
-            thr = th[f"{b}{k}"]
-            ok &= (v > thr) if L >= k + 1 else (v < thr)
-        # longest open run
-        best = run = 0
-        for o in ok:
-            run = run + 1 if o else 0
-            best = max(best, run)
-        widths.append(best * 1.0 / UI_PS)
+    widths = eye.widths(t, vd, inst, levels, th)
 
-    # -- dtau: clock pad to ck_e, less data pad to outp - outn ------------------------------------
-    # The clock path is longer than a clock period, so edges are paired by their count from the
-    # start: the pad's clock is low until its first rising edge and ck_e follows it in phase.
-    vcm = 0.75 * vdd
-    cp = crossings(t, g("far_c"), vcm)
-    ce = crossings(t, g("xs.ck_e"), half)
-    n = min(len(cp), len(ce))
-    if n < 10 or abs(len(cp) - len(ce)) > 3:
-        fail(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; cannot pair them")
-    pairs = [(cp[k], ce[k]) for k in range(n) if cp[k] > t_start_ns * 1e-9]
-    dck = [b - a for a, b in pairs]
-    # data: pad crossings of vcm and the next zero crossing of outp - outn, both directions
-    dd = []
-    for rising in (True, False):
-        pp = crossings(t, g("far_v"), vcm, rising)
-        pp = pp[pp > t_start_ns * 1e-9]
-        oo = crossings(t, vd, 0.0, rising)
-        for tp in pp:
-            nxt = oo[oo > tp]
-            if len(nxt) and nxt[0] - tp < 0.3e-9:
-                dd.append(nxt[0] - tp)
-    if max(dck) - min(dck) > 200e-12:
-        fail(f"clock path delay spreads over {1e12 * (max(dck) - min(dck)):.0f} ps: edges mispaired")
-    clock_ps = 1e12 * float(np.median(dck))
-    data_ps = 1e12 * float(np.median(dd))
+    # Measure dtau: clock pad to ck_e less data pad to outp - outn
+    vcm = stimulus.VCM_FRACTION * vdd
+    try:
+        clock_s = eye.clock_delay(t, g("far_c"), g("xs.ck_e"), vcm, half, t_start_ns * 1e-9)
+        data_s = eye.data_delay(t, g("far_v"), vd, vcm, t_start_ns * 1e-9)
+    except ValueError as e:
+        fail(str(e))
 
-    # -- energy over the compared window -----------------------------------------------------------
-    t0 = edges[0]                  # window: from the first compared ck250 edge over the symbols
-    t1 = t0 + need * UI_PS * 1e-12
-    ivdd = -g("i(vdd)")            # current out of the supply's + terminal into the slice
+    # Integrate the supply's energy over the compared window
+    t0 = edges[0]
+    t1 = t0 + symbols * UI_PS * 1e-12
+    ivdd = -g("i(vdd)")
     m = (t >= t0) & (t <= t1)
     energy = vdd * np.trapezoid(ivdd[m], t[m])
-    epb = energy / (2 * need) * 1e12
+    epb = energy / (2 * symbols) * 1e12
 
-    return dict(errors=errors, order=order, symbols=need, heights=heights, widths=widths,
-                th=th, ierr=ierr, clock_ps=clock_ps, data_ps=data_ps, epb=epb,
+    return dict(errors=errors, order=order, symbols=symbols, heights=heights, widths=widths,
+                th=th, ierr=ierr, clock_ps=1e12 * clock_s, data_ps=1e12 * data_s, epb=epb,
                 inst=inst, levels=levels, vd=vd, t=t)
 
 
 def plot_eye(path, res, corner, note):
+    """Draw the eye at the slicer input about the sampling instants."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -360,13 +227,24 @@ def plot_eye(path, res, corner, note):
     fig.text(0.01, 0.01, note, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path)
-    # a small file for doc/: 64-colour palette
+
+    # Keep the file small: 64 colours
     from PIL import Image
     Image.open(path).convert("RGB").quantize(64).save(path, optimize=True)
 
 
+# ---- the run ---------------------------------------------------------------------------------
+
+def block_params(rundir):
+    """Run the block runs at the signoff corner and load the params they wrote."""
+    from model import blocks
+    env = {k: os.environ[k] for k in os.environ if k.startswith("SIGNOFF_")}
+    blocks.run(rundir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    return params_file.load(os.path.join(rundir, "params.json"))
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = argparse.ArgumentParser(description="The andeye transistor lane.")
     ap.add_argument("--behavioural", action="store_true", help="stand-ins of benches/behav/")
     ap.add_argument("--quiet-aggressors", action="store_true")
     ap.add_argument("--symbols", type=int, default=128, help="symbols compared (>= 127)")
@@ -375,35 +253,56 @@ def main():
     ap.add_argument("--out", help="run folder outside signoff")
     ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
     ap.add_argument("--from-raw", help="measure an earlier run's lane.raw in this folder again "
-                    "(no simulation; for plots), with --corner and --vdd of that run")
+                    "(no simulation), with --corner and --vdd of that run")
     ap.add_argument("--corner", default="tt", help="with --from-raw")
     ap.add_argument("--vdd", type=float, default=1.2, help="with --from-raw")
     ap.add_argument("--real", default="", help="with --behavioural: comma-separated leaves taken "
                     "from ip/ as transistors at tt (integration while designing; never signed off)")
     # make lane-quiet and make plots pass options through signoff in ANDEYE_LANE_OPTS
     args = ap.parse_args(sys.argv[1:] + shlex.split(os.environ.get("ANDEYE_LANE_OPTS", "")))
+    clock = {"start": time.time()}
 
+    # Pick the mode: signoff's corner, the stand-ins, or an earlier run
     if args.from_raw:
         vdd = args.vdd
         rundir = os.path.abspath(args.from_raw)
-        corner_key = args.corner
     elif args.behavioural:
         args.corner = "tt (behavioural stand-ins)"
         vdd = 1.2
         rundir = os.path.abspath(args.out or os.path.join(ROOT, "build", "lane-behav"))
         os.makedirs(rundir, exist_ok=True)
-        corner_key = "tt"
     else:
         for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"):
             if v not in os.environ:
                 fail(f"{v} is not set: run through signoff (make lane) or with --behavioural")
         args.corner = os.environ["SIGNOFF_CORNER"]
-        corner_key = args.corner
         vdd = float(os.environ["SIGNOFF_VDD"])
         rundir = os.environ["SIGNOFF_DIR"]
     args.clkgen_real = not args.behavioural or "clkgen" in args.real.split(",")
-    p = load_design(corner_key)
-    dac, steps, dcode, th_mv = design_codes(p)
+
+    # Take the block parameters: block runs at the corner, or the datasheet stand-in
+    if args.from_raw:
+        p = params_file.load(os.path.join(rundir, "params.json"))
+        source = f"{rundir}/params.json of that run"
+    elif args.behavioural:
+        path = os.path.join(rundir, "params.json")
+        with open(path, "w") as f:
+            json.dump(standin.params(), f)
+        p = params_file.load(path)
+        source = "the datasheet stand-in (model/standin.py), not a block run"
+    else:
+        print(f"lane: block runs at {args.corner}")
+        p = block_params(rundir)
+        source = f"block runs at {args.corner}"
+    clock["blocks"] = time.time()
+
+    # Choose the codes from the model's own centring
+    codes = centre.lane_codes(p)
+    thresholds = codes["thresholds"]
+    dac = dict(zip(SLICERS, thresholds))
+    steps = codes["delay_step"]
+    dcode = gray(steps)
+    clock["codes"] = time.time()
 
     ncycles = args.symbols
     tstop_ns = args.startup_ns + ncycles * UI_PS * 1e-3 + 10.0
@@ -416,7 +315,7 @@ def main():
         header = []
     elif args.behavioural:
         header = [f".param vdd={vdd}", ".temp 27",
-                  f".param beh_dline_ps={p['excess_ps'] - 20 + steps * p['dline_step_ps']}",
+                  f".param beh_dline_ps={p['clock']['rise_ps'][steps] - 20}",
                   f".include {behavioural_blocks(rundir, args.real)}"]
     else:
         header = [f".include {os.environ['SIGNOFF_HEADER']}",
@@ -431,19 +330,19 @@ def main():
 
     print(f"lane: corner {args.corner}, vdd {vdd} V, {nsym} symbols driven, {tstop_ns:.1f} ns, "
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")
-    print("lane: design calculation (benches/lane_design.toml): "
-          + ", ".join(f"{k} {v}" for k, v in p.items()))
-    if args.from_raw:
-        print(f"lane: codes as in that run's deck ({deck}) and log")
-    else:
-        print("lane: threshold codes " + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
-              + f"; delay {steps} steps, code {dcode} ({p['dline_format']})")
+    print(f"lane: codes from the model's centring on {source}: thresholds "
+          + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
+          + f"; delay {steps} steps, pins {dcode} (Gray); expected dtau {codes['dtau_ps']:.1f} ps")
+
+    # Run the transistor lane
     log = os.path.join(rundir, "lane.log")
     raw = os.path.join(rundir, "lane.raw")
     if args.from_raw:
         print(f"lane: measuring {raw} again, no simulation")
         r = subprocess.CompletedProcess([], 0 if os.path.exists(raw) else 1)
     else:
+        print("lane: transistor run started")
+        sys.stdout.flush()
         with open(log, "w") as lf:
             r = subprocess.run(["ngspice", "-b", deck], cwd=rundir, stdout=lf,
                                stderr=subprocess.STDOUT)
@@ -461,7 +360,8 @@ def main():
         for k in list(data):
             if k in ("vdd#branch", "i(vdd)"):
                 data["i(vdd)"] = data[k]
-    res = measure(data, src, vdd, args.startup_ns, args, p["aperture_ps"] * 1e-12)
+    clock["lane"] = time.time()
+    res = measure(data, src, vdd, args.startup_ns, args.symbols, p["slicer"]["aperture_ps"] * 1e-12)
 
     print(f"lane: compare locked with {res['order']}; slicer-level decisions at the sampling "
           f"instants: {res['ierr']} errors")
@@ -471,12 +371,34 @@ def main():
     print("lane: thresholds in use (thp - thn) " + ", ".join(
         f"{s} {1e3 * res['th'][s]:.1f}" for s in SLICERS) + " mV")
     print(f"lane: clock path {res['clock_ps']:.1f} ps, data path {res['data_ps']:.1f} ps")
+
+    # Replay the same stimulus through the model and compare the eyes
+    rep = replay.replay(p, thresholds, steps, symbols=args.symbols, startup_ns=args.startup_ns,
+                        quiet_aggressors=args.quiet_aggressors,
+                        log=lambda line: print(f"lane: {line}"))
+    clock["replay"] = time.time()
+    height = min(res["heights"])
+    width = min(res["widths"])
+    height_error = 100 * abs(rep["eye_height_mv"] - height) / height
+    width_error = 100 * abs(rep["eye_width_ui"] - width) / width
+    print(f"lane: model replay worst eye {rep['eye_height_mv']:.1f} mV, {rep['eye_width_ui']:.3f} UI "
+          f"against the transistors' {height:.1f} mV, {width:.3f} UI")
+    print("lane: time of each step: block runs {:.0f} s, model and codes {:.0f} s, transistor "
+          "lane {:.0f} s, replay {:.0f} s".format(clock["blocks"] - clock["start"],
+                                                  clock["codes"] - clock["blocks"],
+                                                  clock["lane"] - clock["codes"],
+                                                  clock["replay"] - clock["lane"]))
     print(f"symbol_errors = {res['errors']}")
     print(f"symbols = {res['symbols']}")
-    print(f"eye_height_mv = {min(res['heights']):.2f}")
-    print(f"eye_width_ui = {min(res['widths']):.4f}")
+    print(f"eye_height_mv = {height:.2f}")
+    print(f"eye_width_ui = {width:.4f}")
     print(f"energy_pj_per_bit = {res['epb']:.4f}")
     print(f"dtau_ps = {res['clock_ps'] - res['data_ps']:.1f}")
+    print(f"model_eye_height_mv = {rep['eye_height_mv']:.2f}")
+    print(f"model_eye_width_ui = {rep['eye_width_ui']:.4f}")
+    print(f"model_dtau_ps = {rep['dtau_ps']:.1f}")
+    print(f"height_error_pct = {height_error:.2f}")
+    print(f"width_error_pct = {width_error:.2f}")
     if args.plot:
         how = "replotted from lane.raw of " if args.from_raw else ""
         note = (f"{how}make lane ({args.corner.split(' ')[0]}): {res['symbols']} symbols, "
