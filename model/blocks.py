@@ -1,0 +1,609 @@
+#!/usr/bin/env python3
+"""Block runs for the andeye model."""
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# Decks in the order they start: the longest first, so the short ones share the other slots.
+DECKS = [
+    ("clock_path", "benches/blocks/clock_path.sp"),
+    ("clock_vdd", "benches/blocks/clock_vdd.sp"),
+    ("slicer", "benches/slicer.sp"),
+    ("thdac_table", "benches/blocks/thdac_table.sp"),
+    ("thdac_tau", "benches/blocks/thdac_tau.sp"),
+    ("ctle", "benches/blocks/ctle_ac.sp"),
+    ("pad", "benches/pad.sp"),
+]
+
+# A measured clock edge enters the delay line at least this long after its code moved, so the
+# decoder has switched the new load before the edge meets it, and leaves it this long before the
+# next move.
+CODE_SETTLE_PS = 400.0
+EXIT_GUARD_PS = 50.0
+
+SUPPLY_STEP_V = 0.03
+CODES = 128
+STEPS = 64
+
+
+class BlockError(Exception):
+    pass
+
+
+# ---- raw files -------------------------------------------------------------------------------
+
+def read_raw(path):
+    """Every plot of an ngspice binary raw file, as a list of {name: array} (complex for ac)."""
+    if not os.path.exists(path):
+        raise BlockError(f"{os.path.basename(path)} was not written")
+    with open(path, "rb") as f:
+        blob = f.read()
+    plots = []
+    pos = 0
+    while pos < len(blob):
+        names, nvars, npoints, is_complex = [], None, None, False
+        while True:
+            end = blob.find(b"\n", pos)
+            if end < 0:
+                raise BlockError(f"{os.path.basename(path)}: raw header cut short")
+            line = blob[pos:end].decode("latin-1")
+            pos = end + 1
+            key, _, value = line.partition(":")
+            key = key.strip().lower()
+            if key == "flags":
+                is_complex = "complex" in value.lower()
+            elif key == "no. variables":
+                nvars = int(value)
+            elif key == "no. points":
+                npoints = int(value)
+            elif key == "variables":
+                for _ in range(nvars or 0):
+                    end = blob.index(b"\n", pos)
+                    names.append(blob[pos:end].decode("latin-1").split()[1].lower())
+                    pos = end + 1
+            elif key == "binary":
+                break
+            elif key == "values":
+                raise BlockError(f"{os.path.basename(path)}: ASCII raw files are not read")
+        if nvars is None or npoints is None or len(names) != nvars:
+            raise BlockError(f"{os.path.basename(path)}: raw header not understood")
+        width = 2 if is_complex else 1
+        count = nvars * npoints * width
+        if pos + 8 * count > len(blob):
+            raise BlockError(f"{os.path.basename(path)}: {npoints} points announced, fewer written")
+        values = np.frombuffer(blob, dtype="<f8", count=count, offset=pos)
+        pos += 8 * count
+        if is_complex:
+            values = values[0::2] + 1j * values[1::2]
+        values = values.reshape(npoints, nvars)
+        plots.append({name: values[:, k].copy() for k, name in enumerate(names)})
+    if not plots:
+        raise BlockError(f"{os.path.basename(path)}: no plot in the raw file")
+    for plot in plots:
+        for name, values in plot.items():
+            if not np.all(np.isfinite(values)):
+                raise BlockError(f"{os.path.basename(path)}: {name} holds NaN or infinity")
+    return plots
+
+
+def vector(data, name, where):
+    if name not in data:
+        raise BlockError(f"{where}: {name} is missing from the raw file")
+    return data[name]
+
+
+def crossings(t, v, level, rising):
+    """Times at which v crosses level, interpolated between points."""
+    a, b = v[:-1] - level, v[1:] - level
+    if rising:
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    else:
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-a[idx]) / (b[idx] - a[idx])
+
+
+# ---- printed figures -------------------------------------------------------------------------
+
+def number(text, name, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BlockError(f"{where}: garbled figure {name}: {text!r}") from None
+    if not math.isfinite(value):
+        raise BlockError(f"{where}: figure {name} is {text}")
+    return value
+
+
+def printed_figures(log, names, where):
+    """Figures that a bench deck prints as `name = number` (echo or print)."""
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in names:
+            continue
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BlockError(f"{where}: garbled line {line.strip()!r}")
+        value = number(match.group(2), words[0], where)
+        if words[0] in found and found[words[0]] != value:
+            raise BlockError(f"{where}: figure {words[0]} printed twice with different values")
+        found[words[0]] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BlockError(f"{where}: figure {', '.join(missing)} missing from the log")
+    return found
+
+
+def result_lines(log, names, where, count=1):
+    """Values that a block deck echoes as `result NAME VALUE`, each `count` times in order."""
+    found = {n: [] for n in names}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) < 2 or words[0] != "result" or words[1] not in found:
+            continue
+        if len(words) != 3:
+            raise BlockError(f"{where}: garbled line {line.strip()!r}")
+        found[words[1]].append(number(words[2], words[1], where))
+    for name, values in found.items():
+        if len(values) != count:
+            raise BlockError(f"{where}: result {name} printed {len(values)} times, "
+                             f"{count} expected")
+    return {n: (v[0] if count == 1 else v) for n, v in found.items()}
+
+
+def check_increasing(values, what):
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BlockError(f"{what}: a value is not a number")
+    steps = np.diff(values)
+    if np.any(steps <= 0):
+        k = int(np.nonzero(steps <= 0)[0][0])
+        raise BlockError(f"{what}: not increasing from entry {k} ({values[k]:.4g}) to entry "
+                         f"{k + 1} ({values[k + 1]:.4g})")
+
+
+# ---- pad and slicer --------------------------------------------------------------------------
+
+def pad_figures(log):
+    found = printed_figures(log, ["cap_ff", "series_r_ohm"], "pad")
+    return {"cap_ff": found["cap_ff"], "series_r_ohm": found["series_r_ohm"]}
+
+
+def aperture(log):
+    return printed_figures(log, ["aperture_ps"], "slicer")["aperture_ps"]
+
+
+# ---- CTLE ------------------------------------------------------------------------------------
+
+def ctle_transfer(ac):
+    frequency = np.real(vector(ac, "frequency", "ctle"))
+    pad = vector(ac, "v(pad)", "ctle")
+    transfer = (vector(ac, "v(outp)", "ctle") - vector(ac, "v(outn)", "ctle")) / pad
+    if len(frequency) < 200:
+        raise BlockError(f"ctle: {len(frequency)} frequencies, at least 200 wanted")
+    if frequency[0] > 1.0001e6 or frequency[-1] < 4.999e10:
+        raise BlockError(f"ctle: frequencies {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         "not 1 MHz to 50 GHz")
+    check_increasing(frequency, "ctle frequencies")
+    gain_dc = abs(transfer[0])
+    at_1ghz = np.interp(9.0, np.log10(frequency), np.abs(transfer))
+    return {"freq_hz": frequency.tolist(), "h_re": np.real(transfer).tolist(),
+            "h_im": np.imag(transfer).tolist(), "gain_dc": float(gain_dc),
+            "peaking_db": float(20 * math.log10(at_1ghz / gain_dc))}
+
+
+def ctle_delay(step, vdd):
+    """Pad (0.75 vdd) to the zero crossing of outp - outn, mean of the rising and falling step."""
+    t = vector(step, "time", "ctle")
+    pad = vector(step, "v(pad)", "ctle")
+    out = vector(step, "v(outp)", "ctle") - vector(step, "v(outn)", "ctle")
+    delays = []
+    for rising in (True, False):
+        at_pad = crossings(t, pad, 0.75 * vdd, rising)
+        at_out = crossings(t, out, 0.0, rising)
+        if len(at_pad) != 1 or len(at_out) != 1:
+            raise BlockError(f"ctle: the {'rising' if rising else 'falling'} step crosses "
+                             f"{len(at_pad)} times at the pad and {len(at_out)} at the output")
+        delays.append(1e12 * (at_out[0] - at_pad[0]))
+    return float(np.mean(delays)), delays
+
+
+# ---- DAC -------------------------------------------------------------------------------------
+
+def dac_lines(log):
+    """The DC table (`dac CODE VOLTS`) and the slicer trips (`trip CODE VOLTS MEMORY BRACKETS`)."""
+    table = {}
+    trips = {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("dac", "trip"):
+            continue
+        size = 3 if words[0] == "dac" else 5
+        if len(words) != size or not words[1].isdigit():
+            raise BlockError(f"thdac_table: garbled line {line.strip()!r}")
+        code = int(words[1])
+        values = [number(w, f"{words[0]} {code}", "thdac_table") for w in words[2:]]
+        target = table if words[0] == "dac" else trips
+        if code in target:
+            raise BlockError(f"thdac_table: code {code} printed twice")
+        target[code] = values[0] if words[0] == "dac" else values
+    missing = [c for c in range(CODES) if c not in table]
+    if missing:
+        raise BlockError(f"thdac_table: DAC value of code {missing[0]} missing "
+                         f"({len(missing)} codes missing)")
+    for code in (0, 64, 127):
+        if code not in trips:
+            raise BlockError(f"thdac_table: slicer trip at code {code} missing")
+    return [table[c] for c in range(CODES)], trips
+
+
+def dac_thresholds(table, trips):
+    """Refer thp - thn to the slicer input by the line through the measured trips."""
+    codes = sorted(trips)
+    dac = np.array([table[c] for c in codes])
+    trip = np.array([trips[c][0] for c in codes])
+    factor, offset = np.polyfit(dac, trip, 1)
+    threshold = offset + factor * np.asarray(table)
+    residual = trip - (offset + factor * dac)
+    return 1e3 * threshold, factor, 1e3 * offset, 1e3 * residual
+
+
+def settling(data, final):
+    """Time constant of thp - thn after the code step, from a first-order fit to its samples
+    just before each deciding clock edge, between 50 % and 2 % of the step left."""
+    t = vector(data, "time", "thdac_tau")
+    value = vector(data, "v(thp)", "thdac_tau") - vector(data, "v(thn)", "thdac_tau")
+    samples = np.arange(1, int(t[-1] * 1e9)) * 1e-9 + 0.45e-9
+    samples = samples[samples < t[-1]]
+    left = np.interp(samples, t, value) - final
+    start = left[0]
+    after = samples > 2.1e-9
+    share = left / start
+    use = after & (share < 0.5) & (share > 0.02)
+    if np.count_nonzero(use) < 8:
+        raise BlockError(f"thdac_tau: {np.count_nonzero(use)} samples between 50 % and 2 % of "
+                         "the step, at least 8 wanted")
+    slope, intercept = np.polyfit(samples[use], np.log(share[use]), 1)
+    if slope >= 0:
+        raise BlockError("thdac_tau: thp - thn does not settle towards the new code")
+    spread = np.std(np.log(share[use]) - (intercept + slope * samples[use]))
+    return -1e9 / slope, 1e3 * start, float(spread)
+
+
+# ---- clock path ------------------------------------------------------------------------------
+
+def gray_to_binary(gray):
+    step = 0
+    while gray:
+        step ^= gray
+        gray >>= 1
+    return step
+
+
+def code_changes(t, bits, vdd):
+    """Times at which the step count moves, decoded from the Gray code on the pins; the count
+    must run 0, 1, .. 63 in order."""
+    gray = np.zeros(len(t), dtype=int)
+    for i, v in enumerate(bits):
+        gray |= (v > 0.5 * vdd).astype(int) << i
+    steps = np.array([gray_to_binary(int(g)) for g in gray])
+    change = np.nonzero(np.diff(steps))[0] + 1
+    sequence = [int(steps[0])] + [int(steps[i]) for i in change]
+    if sequence != list(range(STEPS)):
+        raise BlockError(f"clock_path: the pins count {sequence[:6]} .. {sequence[-3:]}, "
+                         "not 0 to 63 in Gray code")
+    return t[change]
+
+
+def clock_edges(data, vdd, where):
+    """Crossings of each clock net, both directions: the pad at 0.75 vdd, the rest at vdd/2.
+    The path carries every edge, so the n-th crossing of each net is the same clock edge; a
+    pulse at the line's output or at ck_e under 150 ps or over 850 ps fails."""
+    t = vector(data, "time", where)
+    levels = {"pad": ("v(ckpad)", 0.75 * vdd), "in": ("v(ckrx)", 0.5 * vdd),
+              "out": ("v(ckdl)", 0.5 * vdd), "ck_e": ("v(ck_e)", 0.5 * vdd)}
+    edges = {}
+    for net, (name, level) in levels.items():
+        if name not in data:
+            continue
+        for rising in (True, False):
+            edges[net, rising] = crossings(t, data[name], level, rising)
+        both = np.sort(np.concatenate((edges[net, True], edges[net, False])))
+        widths = np.diff(both)
+        if len(widths) and (widths.min() < 150e-12 or widths.max() > 850e-12):
+            raise BlockError(f"{where}: a pulse of {1e12 * widths.min():.0f} to "
+                             f"{1e12 * widths.max():.0f} ps at {net}: an edge was lost or added")
+    count = {}
+    for rising in (True, False):
+        lengths = [len(v) for (net, r), v in edges.items() if r == rising]
+        if max(lengths) - min(lengths) > 6:
+            raise BlockError(f"{where}: {max(lengths)} crossings on one clock net, "
+                             f"{min(lengths)} on another: an edge was lost or added")
+        count[rising] = min(lengths)
+    return {(net, r): v[:count[r]] for (net, r), v in edges.items()}, count
+
+
+def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
+    """Pad to ck_e delay of a rising and a falling clock edge at every step count, from one run
+    that counts the code up while the clock runs. The pair taken in each code's window is the
+    last two consecutive edges that enter the line settle_ps or more after the code moved and
+    leave it EXIT_GUARD_PS or more before the next move."""
+    t = vector(data, "time", "clock_path")
+    change = code_changes(t, [vector(data, f"v(c{i})", "clock_path") for i in range(6)], vdd)
+    window_start = np.concatenate(([0.0], change + settle_ps * 1e-12))
+    window_end = np.concatenate((change - EXIT_GUARD_PS * 1e-12, [t[-1]]))
+    edges, count = clock_edges(data, vdd, "clock_path")
+    entries = sorted([(edges["in", True][n], True, n) for n in range(count[True])]
+                     + [(edges["in", False][n], False, n) for n in range(count[False])])
+
+    def delay(rising, n):
+        return 1e12 * (edges["ck_e", rising][n] - edges["pad", rising][n])
+
+    rise, fall, wait, exit_margin, repeat = [], [], [], [], []
+    for k in range(STEPS):
+        pairs = []
+        for (enter, rising, n), (_, rising_next, n_next) in zip(entries, entries[1:]):
+            if rising == rising_next:
+                raise BlockError("clock_path: two edges of one direction in a row at the line's "
+                                 "input")
+            if enter < window_start[k]:
+                continue
+            leave = max(edges["out", rising][n], edges["out", rising_next][n_next])
+            if leave > window_end[k]:
+                break
+            pairs.append({rising: n, rising_next: n_next, "enter": enter, "leave": leave})
+        if not pairs:
+            raise BlockError(f"clock_path: no edge pair passes the line inside the window of step "
+                             f"{k} ({1e9 * (window_end[k] - window_start[k]):.2f} ns after the "
+                             "settling time); the window is too short for this line")
+        last = pairs[-1]
+        for a, b in (("pad", "in"), ("out", "ck_e")):
+            for rising in (True, False):
+                stage = edges[b, rising][last[rising]] - edges[a, rising][last[rising]]
+                if not 0 < stage < 0.5e-9:
+                    raise BlockError(f"clock_path: {a} to {b} takes {1e12 * stage:.0f} ps at "
+                                     f"step {k}: edges are paired wrongly")
+        rise.append(delay(True, last[True]))
+        fall.append(delay(False, last[False]))
+        wait.append(1e12 * (last["enter"] - window_start[k]) + settle_ps)
+        exit_margin.append(1e12 * (window_end[k] - last["leave"]) + EXIT_GUARD_PS)
+        if len(pairs) > 1:
+            before = pairs[-2]
+            repeat.append(max(abs(rise[-1] - delay(True, before[True])),
+                              abs(fall[-1] - delay(False, before[False]))))
+    jumps = np.abs(np.diff(rise)).max(), np.abs(np.diff(fall)).max()
+    if max(jumps) > 200:
+        raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps between adjacent "
+                         "steps: edges are paired wrongly")
+    return {"rise_ps": rise, "fall_ps": fall, "wait_ps": min(wait[1:]),
+            "exit_ps": min(exit_margin), "repeat_ps": max(repeat) if repeat else None,
+            "repeat_count": len(repeat)}
+
+
+def clock_delay_at(data, vdd, where):
+    """Mean pad to ck_e delay of the last rising and falling edges through the path, and its
+    change from the edges before."""
+    edges, count = clock_edges(data, vdd, where)
+    if min(count.values()) < 3:
+        raise BlockError(f"{where}: {min(count.values())} clock edges through the path, at least "
+                         "3 wanted")
+    last = [1e12 * (edges["ck_e", r][-1] - edges["pad", r][-1]) for r in (True, False)]
+    before = [1e12 * (edges["ck_e", r][-2] - edges["pad", r][-2]) for r in (True, False)]
+    return float(np.mean(last)), max(abs(a - b) for a, b in zip(last, before))
+
+
+# ---- running the decks -----------------------------------------------------------------------
+
+def corner_of(env):
+    def need(key):
+        if not env.get(key):
+            raise BlockError(f"{key} is not set: run through signoff (a command bench)")
+        return env[key]
+    return {"name": need("SIGNOFF_CORNER"), "process": need("SIGNOFF_PROCESS"),
+            "vdd": float(need("SIGNOFF_VDD")), "temp": float(need("SIGNOFF_TEMP")),
+            "res": env.get("SIGNOFF_RES") or "typ", "cap": env.get("SIGNOFF_CAP") or "typ"}
+
+
+def write_decks(folder, header, netlist):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not os.path.isdir(pdk):
+        raise BlockError("PDK_ROOT is not set to the kit's folder")
+    os.makedirs(folder, exist_ok=True)
+    init = ["set num_threads=1", "set ng_nomodcheck"]
+    init += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
+    with open(os.path.join(folder, ".spiceinit"), "w") as f:
+        f.write("\n".join(init) + "\n")
+    for name, source in DECKS:
+        with open(os.path.join(ROOT, source)) as f:
+            lines = f.read().splitlines()
+        lines[1:1] = [f".include {header}", f".include {netlist}"]
+        with open(os.path.join(folder, name + ".sp"), "w") as f:
+            f.write("\n".join(lines) + "\n")
+
+
+FATAL = re.compile(r"^\s*Error\b|simulation\(s\) aborted|[Tt]imestep too small"
+                   r"|Too many iterations without convergence")
+
+
+def run_decks(folder, jobs):
+    """Run every deck in ngspice batch mode, at most `jobs` at a time; return their seconds.
+    After a failure no deck starts, and the running ones are stopped."""
+    waiting = list(DECKS)
+    running = {}
+    seconds = {}
+    failed = []
+    while running or (waiting and not failed):
+        while waiting and not failed and len(running) < jobs:
+            name, source = waiting.pop(0)
+            log = open(os.path.join(folder, name + ".log"), "w")
+            process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            running[name] = (process, log, time.monotonic())
+            print(f"blocks: started {name} ({source})", flush=True)
+        time.sleep(0.2)
+        for name in list(running):
+            process, log, started = running[name]
+            if process.poll() is None:
+                continue
+            log.close()
+            seconds[name] = time.monotonic() - started
+            del running[name]
+            if failed:
+                print(f"blocks: {name} stopped", flush=True)
+                continue
+            with open(os.path.join(folder, name + ".log"), errors="replace") as f:
+                bad = [line.strip() for line in f if FATAL.search(line)]
+            if process.returncode != 0 or bad:
+                why = f"exit {process.returncode}" + (f", {bad[0]!r}" if bad else "")
+                print(f"blocks: {name} FAILED after {seconds[name]:.1f} s ({why}); "
+                      f"see {os.path.join(folder, name + '.log')}", flush=True)
+                failed.append(name)
+                for still_running, _, _ in running.values():
+                    still_running.terminate()
+            else:
+                print(f"blocks: {name} done in {seconds[name]:.1f} s", flush=True)
+    if failed:
+        raise BlockError(f"ngspice failed in {', '.join(failed)}")
+    return seconds
+
+
+def read_log(folder, name):
+    with open(os.path.join(folder, name + ".log"), errors="replace") as f:
+        return f.read()
+
+
+def measure(folder, vdd):
+    """Every parameter of the model from the runs' logs and raw files."""
+    raw = lambda name: read_raw(os.path.join(folder, name))[0]
+
+    pad = pad_figures(read_log(folder, "pad"))
+
+    ctle = ctle_transfer(raw("ctle_ac.raw"))
+    ctle["delay_ps"], ctle_edges = ctle_delay(raw("ctle_step.raw"), vdd)
+    ctle_log = read_log(folder, "ctle")
+    if "Using KLU" in ctle_log:
+        raise BlockError("ctle: the noise ran on KLU, which breaks .noise")
+    noise = result_lines(ctle_log, ["noise_v_rms"], "ctle")["noise_v_rms"]
+    ctle["noise_mv_rms"] = 1e3 * noise
+
+    table, trips = dac_lines(read_log(folder, "thdac_table"))
+    threshold, factor, offset, residual = dac_thresholds(table, trips)
+    check_increasing(threshold, "DAC threshold table")
+    final = result_lines(read_log(folder, "thdac_tau"), ["final_v"], "thdac_tau")["final_v"]
+    tau_ns, step_mv, spread = settling(raw("thdac_tau.raw"), final)
+    thdac = {"codes": list(range(CODES)), "threshold_mv": threshold.tolist(),
+             "step_mv_max": float(np.max(np.diff(threshold))), "tau_ns": tau_ns}
+
+    slicer = {"aperture_ps": aperture(read_log(folder, "slicer")),
+              "memory_mv": abs(1e3 * trips[64][1])}
+
+    path = clock_table(raw("clock_path.raw"), vdd)
+    window = result_lines(read_log(folder, "clock_path"), ["window_ns"], "clock_path")["window_ns"]
+    check_increasing(path["rise_ps"], "clock path, rising edges")
+    check_increasing(path["fall_ps"], "clock path, falling edges")
+    supplies = result_lines(read_log(folder, "clock_vdd"), ["supply_v"], "clock_vdd", 2)
+    low, high = supplies["supply_v"]
+    if abs(low - (vdd - SUPPLY_STEP_V)) > 1e-4 or abs(high - (vdd + SUPPLY_STEP_V)) > 1e-4:
+        raise BlockError(f"clock_vdd: supplies {low} and {high} V, not vdd -+ 30 mV")
+    delay_low, moved_low = clock_delay_at(raw("clock_vdd_low.raw"), low, "clock_vdd")
+    delay_high, moved_high = clock_delay_at(raw("clock_vdd_high.raw"), high, "clock_vdd")
+    clock = {"steps": list(range(STEPS)), "rise_ps": path["rise_ps"], "fall_ps": path["fall_ps"],
+             "duty_err_ps": float(np.max(np.abs(np.subtract(path["rise_ps"], path["fall_ps"])))),
+             "ps_per_mv": (delay_low - delay_high) / (1e3 * (high - low))}
+
+    notes = {"ctle_edges": ctle_edges, "dac_factor": factor, "dac_offset_mv": offset,
+             "dac_residual_mv": residual.tolist(), "trips": trips, "tau_start_mv": step_mv,
+             "tau_spread": spread, "path": path, "supply_delays": (delay_low, delay_high),
+             "supply_moved": max(moved_low, moved_high), "window_ns": window}
+    return {"pad": pad, "ctle": ctle, "thdac": thdac, "slicer": slicer, "clock": clock}, notes
+
+
+# ---- report ----------------------------------------------------------------------------------
+
+def report(params, notes):
+    ctle, thdac, clock = params["ctle"], params["thdac"], params["clock"]
+    say = lambda text: print("blocks: " + text, flush=True)
+    say(f"pad {params['pad']['cap_ff']:.1f} fF, {params['pad']['series_r_ohm']:.1f} ohm to core")
+    say(f"CTLE gain {ctle['gain_dc']:.3f} at 1 MHz, peaking {ctle['peaking_db']:.2f} dB at 1 GHz, "
+        f"delay {ctle['delay_ps']:.1f} ps (rising {notes['ctle_edges'][0]:.1f}, falling "
+        f"{notes['ctle_edges'][1]:.1f}), noise {ctle['noise_mv_rms']:.3f} mV rms to 20 GHz")
+    residual = ", ".join(f"{r:+.3f}" for r in notes["dac_residual_mv"])
+    say(f"DAC referred to the slicer input as {notes['dac_factor']:.4f} x (thp - thn) "
+        f"{notes['dac_offset_mv']:+.3f} mV, through the trips at codes 0, 64, 127 "
+        f"(residuals {residual} mV)")
+    say(f"DAC largest step {thdac['step_mv_max']:.3f} mV, reach {thdac['threshold_mv'][-1]:.1f} "
+        f"up and {-thdac['threshold_mv'][0]:.1f} down, settling {thdac['tau_ns']:.2f} ns "
+        f"(a {notes['tau_start_mv']:.1f} mV step, fit spread {notes['tau_spread']:.3f})")
+    say("DAC threshold at the slicer input, mV, 16 codes a row:")
+    for row in range(0, CODES, 16):
+        cells = " ".join(f"{v:7.2f}" for v in thdac["threshold_mv"][row:row + 16])
+        print(f"  {row:3d}-{row + 15:3d} {cells}", flush=True)
+    say(f"slicer aperture {params['slicer']['aperture_ps']:.1f} ps after the clock's vdd/2 "
+        f"crossing, memory {params['slicer']['memory_mv']:.3f} mV (trip after a full-scale 0 "
+        "less after a full-scale 1, code 64)")
+    path = notes["path"]
+    repeat = ("no window held a second pair" if path["repeat_ps"] is None else
+              f"a second pair in {path['repeat_count']} windows agreed within "
+              f"{path['repeat_ps']:.2f} ps")
+    say(f"clock path: code windows of {notes['window_ns']:g} ns; the measured pair entered the line "
+        f"at least {path['wait_ps']:.0f} ps after its code moved and left it {path['exit_ps']:.0f} "
+        f"ps or more before the next; {repeat}")
+    say("clock path, pad to ck_e, ps, rising/falling edge, 8 steps a row:")
+    for row in range(0, STEPS, 8):
+        cells = " ".join(f"{r:7.1f}/{f:<7.1f}" for r, f in
+                         zip(clock["rise_ps"][row:row + 8], clock["fall_ps"][row:row + 8]))
+        print(f"  {row:2d}-{row + 7:2d} {cells}", flush=True)
+    low, high = notes["supply_delays"]
+    say(f"clock path duty error {clock['duty_err_ps']:.1f} ps; at step 32 {low:.1f} ps at vdd - 30 "
+        f"mV and {high:.1f} ps at vdd + 30 mV, {clock['ps_per_mv']:.3f} ps per mV of supply drop "
+        f"(last edges within {notes['supply_moved']:.2f} ps of the ones before)")
+
+
+def run(rundir, header, netlist, corner_env, jobs=3):
+    """Run the block decks at one corner through signoff's header and leaf cells, write
+    RUNDIR/params.json and return its contents. corner_env holds signoff's SIGNOFF_CORNER,
+    _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench)."""
+    corner = corner_of(corner_env)
+    folder = os.path.join(rundir, "blocks")
+    print(f"blocks: corner {corner['name']} ({corner['process']}, {corner['vdd']} V, "
+          f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}), decks in {folder}, "
+          f"{jobs} at a time", flush=True)
+    write_decks(folder, header, netlist)
+    started = time.monotonic()
+    seconds = run_decks(folder, jobs)
+    params, notes = measure(folder, corner["vdd"])
+    params = {"corner": corner, **params,
+              "runs": {name: {"deck": source, "seconds": round(seconds[name], 1)}
+                       for name, source in DECKS}}
+    with open(os.path.join(rundir, "params.json"), "w") as f:
+        json.dump(params, f, indent=1)
+    report(params, notes)
+    print(f"blocks: every run finished in {time.monotonic() - started:.0f} s wall; "
+          f"{os.path.join(rundir, 'params.json')} written", flush=True)
+    return params
+
+
+def main():
+    try:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if not os.environ.get(key):
+                raise BlockError(f"{key} is not set: run through signoff (a command bench)")
+        run(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ)
+    except BlockError as error:
+        print(f"blocks: FAILED: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

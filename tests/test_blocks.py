@@ -1,0 +1,231 @@
+"""Block-run parsers and checks"""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from model import blocks  # noqa: E402
+from model.blocks import BlockError  # noqa: E402
+
+PAD_LOG = """Circuit: andeye pad bench
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+cap_ff = 199.718
+series_r_ohm = 34.8123
+rc_ps = 6.95266
+"""
+
+SLICER_LOG = """slicer aperture: rising step 35.1 ps, falling step 36.2 ps, after clk at vdd/2 at its pin
+ckq_ps = 3.200000000e+02
+aperture_ps = 3.565000000e+01
+"""
+
+
+def dac_log(values=None, trips=((64, 0.00002, 0.000025), (0, -0.2945, 0.0003),
+                               (127, 0.2899, -0.0001))):
+    if values is None:
+        values = (np.arange(128) - 64) * 0.00466
+    lines = [f"dac {c} {v:.6g}" for c, v in enumerate(values)]
+    lines += [f"trip {c} {t:.6g} {m:.6g} 1" for c, t, m in trips]
+    return "\n".join(lines) + "\n"
+
+
+# ---- printed figures -------------------------------------------------------------------------
+
+def test_pad_figures_read():
+    pad = blocks.pad_figures(PAD_LOG)
+    assert pad == {"cap_ff": 199.718, "series_r_ohm": 34.8123}
+
+
+def test_aperture_read_from_print():
+    assert blocks.aperture(SLICER_LOG) == pytest.approx(35.65)
+
+
+def test_missing_figure_fails():
+    log = PAD_LOG.replace("series_r_ohm = 34.8123\n", "")
+    with pytest.raises(BlockError, match="series_r_ohm missing"):
+        blocks.pad_figures(log)
+
+
+@pytest.mark.parametrize("line", ["cap_ff = 19.9.7", "cap_ff = ", "cap_ff = nan",
+                                  "cap_ff 199.7", "cap_ff = 199.7 fF"])
+def test_garbled_figure_fails(line):
+    log = PAD_LOG.replace("cap_ff = 199.718", line)
+    with pytest.raises(BlockError):
+        blocks.pad_figures(log)
+
+
+def test_figure_printed_twice_differently_fails():
+    with pytest.raises(BlockError, match="twice"):
+        blocks.pad_figures(PAD_LOG + "cap_ff = 150.0\n")
+
+
+def test_result_lines_read_and_count():
+    log = "result supply_v 1.17\nnoise\nresult supply_v 1.23\n"
+    assert blocks.result_lines(log, ["supply_v"], "clock_vdd", 2) == {"supply_v": [1.17, 1.23]}
+    with pytest.raises(BlockError, match="printed 2 times"):
+        blocks.result_lines(log, ["supply_v"], "clock_vdd")
+
+
+@pytest.mark.parametrize("log", ["", "result noise_v_rms \n", "result noise_v_rms 6.4e-4 V\n",
+                                 "result noise_v_rms 6.4e-4.1\n"])
+def test_result_missing_or_garbled_fails(log):
+    with pytest.raises(BlockError):
+        blocks.result_lines(log, ["noise_v_rms"], "ctle")
+
+
+# ---- DAC table -------------------------------------------------------------------------------
+
+def test_dac_lines_read():
+    table, trips = blocks.dac_lines(dac_log())
+    assert len(table) == 128
+    assert table[64] == 0.0
+    assert trips[0] == [-0.2945, 0.0003, 1.0]
+
+
+def test_dac_code_missing_fails():
+    log = "\n".join(line for line in dac_log().splitlines() if line.split()[:2] != ["dac", "77"])
+    with pytest.raises(BlockError, match="code 77 missing"):
+        blocks.dac_lines(log)
+
+
+def test_dac_trip_missing_fails():
+    log = "\n".join(line for line in dac_log().splitlines() if not line.startswith("trip 127"))
+    with pytest.raises(BlockError, match="trip at code 127 missing"):
+        blocks.dac_lines(log)
+
+
+@pytest.mark.parametrize("bad, good", [("dac 12 -0.24232", "dac 12 -0.24.232"),
+                                       ("dac 12 -0.24232", "dac 12"),
+                                       ("trip 64 2e-05 2.5e-05 1", "trip 64 2e-05 oops 1")])
+def test_dac_garbled_line_fails(bad, good):
+    log = dac_log().replace(bad + "\n", good + "\n")
+    assert log != dac_log()
+    with pytest.raises(BlockError, match="garbled"):
+        blocks.dac_lines(log)
+
+
+def test_dac_referral_through_trips():
+    table, trips = blocks.dac_lines(dac_log())
+    threshold, factor, offset, residual = blocks.dac_thresholds(table, trips)
+    assert factor == pytest.approx((0.2899 + 0.2945) / (127 * 0.00466), rel=2e-3)
+    assert np.all(np.abs(residual) < 0.1)
+    blocks.check_increasing(threshold, "table")
+
+
+# ---- monotonic checks ------------------------------------------------------------------------
+
+def test_increasing_passes_unequal_steps():
+    blocks.check_increasing([-3.0, -1.5, 0.2, 4.0, 4.1], "table")
+
+
+def test_decreasing_fails():
+    with pytest.raises(BlockError, match="not increasing from entry 0"):
+        blocks.check_increasing([4.1, 4.0, 0.2, -1.5, -3.0], "table")
+
+
+def test_one_step_back_fails():
+    with pytest.raises(BlockError, match="entry 2"):
+        blocks.check_increasing([1.0, 2.5, 7.0, 6.9, 9.0], "table")
+
+
+def test_flat_step_fails():
+    with pytest.raises(BlockError):
+        blocks.check_increasing([1.0, 2.0, 2.0, 3.0], "table")
+
+
+def test_nan_fails():
+    with pytest.raises(BlockError):
+        blocks.check_increasing([1.0, float("nan"), 3.0], "table")
+
+
+# ---- raw files and the clock path ------------------------------------------------------------
+
+def write_raw(path, names, columns, complex_data=False, points=None):
+    columns = np.array(columns)
+    count = columns.shape[1] if points is None else points
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis",
+              f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(names)}",
+              f"No. Points: {count}", "Variables:"]
+    header += [f"\t{k}\t{n}\tvoltage" for k, n in enumerate(names)]
+    header.append("Binary:")
+    data = columns.T
+    if complex_data:
+        data = np.stack([data.real, data.imag], axis=-1)
+    with open(path, "wb") as f:
+        f.write(("\n".join(header) + "\n").encode())
+        f.write(np.ascontiguousarray(data, dtype="<f8").tobytes())
+
+
+def test_raw_real_and_complex(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(x)"], [[0, 1, 2], [0.5, 0.6, 0.7]])
+    data = blocks.read_raw(str(tmp_path / "a.raw"))[0]
+    assert list(data["v(x)"]) == [0.5, 0.6, 0.7]
+    write_raw(tmp_path / "b.raw", ["frequency", "v(x)"], [[1e6, 2e6], [1 + 2j, 3 - 1j]],
+              complex_data=True)
+    data = blocks.read_raw(str(tmp_path / "b.raw"))[0]
+    assert data["v(x)"][1] == 3 - 1j
+
+
+def test_raw_cut_short_fails(tmp_path):
+    write_raw(tmp_path / "a.raw", ["time", "v(x)"], [[0, 1, 2], [0.5, 0.6, 0.7]], points=5)
+    with pytest.raises(BlockError, match="fewer written"):
+        blocks.read_raw(str(tmp_path / "a.raw"))
+
+
+def test_raw_missing_fails(tmp_path):
+    with pytest.raises(BlockError, match="not written"):
+        blocks.read_raw(str(tmp_path / "none.raw"))
+
+
+def square(t, edges, high, low, slope=20e-12):
+    """A clock that rises at edges[0], falls at edges[1], rises at edges[2], .. (linear edges)."""
+    knots, levels, level = [t[0]], [low], low
+    for n, at in enumerate(edges):
+        new = high if n % 2 == 0 else low
+        knots += [at - slope / 2, at + slope / 2]
+        levels += [level, new]
+        level = new
+    return np.interp(t, knots + [t[-1]], levels + [level])
+
+
+def synthetic_path(step_ps=10.0, tw_ns=4.0, vdd=1.2):
+    """A clock path whose line delay is 1 ns + step_ps x k for an edge that enters at step k."""
+    t = np.arange(0, 4e-9 + 64 * tw_ns * 1e-9, 2e-12)
+    change = 4e-9 + np.arange(1, 64) * tw_ns * 1e-9
+    pad_edges = np.arange(0.3e-9, t[-1], 0.5e-9)
+    entry = pad_edges + 0.2e-9
+    step_at = np.searchsorted(change, entry, side="right")
+    leave = entry + 1e-9 + step_ps * 1e-12 * step_at
+    data = {"time": t,
+            "v(ckpad)": square(t, pad_edges, 0.75 * vdd + 0.15, 0.75 * vdd - 0.15),
+            "v(ckrx)": square(t, entry, vdd, 0.0),
+            "v(ckdl)": square(t, leave, vdd, 0.0),
+            "v(ck_e)": square(t, leave + 0.15e-9, vdd, 0.0)}
+    steps = np.searchsorted(change, t, side="right")
+    gray = steps ^ (steps >> 1)
+    for i in range(6):
+        data[f"v(c{i})"] = vdd * ((gray >> i) & 1).astype(float)
+    return data
+
+
+def test_clock_table_of_a_known_path():
+    table = blocks.clock_table(synthetic_path(), 1.2)
+    expected = 200 + 1000 + 150 + 10 * np.arange(64)
+    assert np.allclose(table["rise_ps"], expected, atol=0.5)
+    assert np.allclose(table["fall_ps"], expected, atol=0.5)
+    blocks.check_increasing(table["rise_ps"], "rise")
+
+
+def test_clock_window_too_short_fails():
+    with pytest.raises(BlockError, match="too short"):
+        blocks.clock_table(synthetic_path(step_ps=40.0, tw_ns=2.0), 1.2)
+
+
+def test_clock_code_out_of_order_fails():
+    data = synthetic_path()
+    data["v(c0)"], data["v(c1)"] = data["v(c1)"].copy(), data["v(c0)"].copy()
+    with pytest.raises(BlockError, match="Gray code"):
+        blocks.clock_table(data, 1.2)
