@@ -377,10 +377,12 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
         fall.append(delay(False, last[False]))
         wait.append(1e12 * (last["enter"] - window_start[k]) + settle_ps)
         exit_margin.append(1e12 * (window_end[k] - last["leave"]) + EXIT_GUARD_PS)
-        if len(pairs) > 1:
-            before = pairs[-2]
-            repeat.append(max(abs(rise[-1] - delay(True, before[True])),
-                              abs(fall[-1] - delay(False, before[False]))))
+        # the earliest pair, against the last, shows whether the settling time was enough (step
+        # 0 holds the run's first edges instead)
+        if k and len(pairs) > 1:
+            first = pairs[0]
+            repeat.append(max(abs(rise[-1] - delay(True, first[True])),
+                              abs(fall[-1] - delay(False, first[False]))))
     jumps = np.abs(np.diff(rise)).max(), np.abs(np.diff(fall)).max()
     if max(jumps) > 200:
         raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps between adjacent "
@@ -553,8 +555,8 @@ def report(params, notes):
         "less after a full-scale 1, code 64)")
     path = notes["path"]
     repeat = ("no window held a second pair" if path["repeat_ps"] is None else
-              f"a second pair in {path['repeat_count']} windows agreed within "
-              f"{path['repeat_ps']:.2f} ps")
+              f"in the {path['repeat_count']} windows that held more than one pair, the earliest "
+              f"agreed with the last within {path['repeat_ps']:.2f} ps")
     say(f"clock path: code windows of {notes['window_ns']:g} ns; the measured pair entered the line "
         f"at least {path['wait_ps']:.0f} ps after its code moved and left it {path['exit_ps']:.0f} "
         f"ps or more before the next; {repeat}")
