@@ -6,8 +6,8 @@ andeye block run: clock path at every delay code
 vdd vdd 0 {vdd}
 ibck vdd ibias_clk 50u
 
-* Start the forwarded clock high, 48 % high from mid-rise to mid-fall. Its first pulse is then
-* a low one, which the line widens: a first high pulse from the operating point can shrink to
+* Start the forwarded clock high (48 % high from mid-rise to mid-fall), so that its first pulse
+* is a low one, which the line widens. A first high pulse from the operating point can shrink to
 * nothing in a slow line and leave the edges miscounted.
 vck cksrc 0 pulse({0.75*vdd+0.15} {0.75*vdd-0.15} 0.2n 200p 200p 320p 1n)
 rck cksrc ckpad 40
@@ -18,7 +18,7 @@ xrx ckcore ckrx ibias_clk vdd 0 clkrx
 xdl ckrx ckdl c0 c1 c2 c3 c4 c5 vdd 0 dline
 xcg ckdl ck_e ck_o ck2_e ck2_o ck4 ck250 vdd 0 clkgen
 
-* clkgen's loads: three slicer clocks, three demux4 clocks and wire on each bank clock
+* clkgen's loads (three slicer clocks, three demux4 clocks and wire on each bank clock)
 cle ck_e 0 145f
 clo ck_o 0 145f
 cl2e ck2_e 0 20f
@@ -26,7 +26,7 @@ cl2o ck2_o 0 20f
 cl4 ck4 0 20f
 cl250 ck250 0 20f
 
-* code register outputs through 1 kohm, 50 ps edges; the control section sets their timing
+* code register outputs through 1 kohm with 50 ps edges, timed by the control section
 vg0 g0 0 pulse(0 0 0 50p 50p 1n 2n)
 vg1 g1 0 pulse(0 0 0 50p 50p 1n 2n)
 vg2 g2 0 pulse(0 0 0 50p 50p 1n 2n)
@@ -40,7 +40,7 @@ rg3 g3 c3 1k
 rg4 g4 c4 1k
 rg5 g5 c5 1k
 
-* Use KLU and a 10 ps step limit: larger steps put the line's delay tens of ps high.
+* Use KLU and a 10 ps step limit. Larger steps put the line's delay 5 to 50 ps high.
 .options klu
 .save v(ckpad) v(ckrx) v(ckdl) v(ck_e) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 

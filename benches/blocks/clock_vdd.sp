@@ -15,7 +15,7 @@ xrx ckcore ckrx ibias_clk vdd 0 clkrx
 xdl ckrx ckdl c0 c1 c2 c3 c4 c5 vdd 0 dline
 xcg ckdl ck_e ck_o ck2_e ck2_o ck4 ck250 vdd 0 clkgen
 
-* clkgen's loads: three slicer clocks, three demux4 clocks and wire on each bank clock
+* clkgen's loads (three slicer clocks, three demux4 clocks and wire on each bank clock)
 cle ck_e 0 145f
 clo ck_o 0 145f
 cl2e ck2_e 0 20f
@@ -37,7 +37,7 @@ rg3 g3 c3 1k
 rg4 g4 c4 1k
 rg5 g5 c5 1k
 
-* Use KLU and a 10 ps step limit: larger steps put the line's delay tens of ps high.
+* Use KLU and a 10 ps step limit. Larger steps put the line's delay 5 to 50 ps high.
 .options klu
 
 .control

@@ -4,7 +4,7 @@ andeye block run: CTLE transfer, delay and noise from the pad
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 50u
 
-* driver: L1 to L2 and back with 50 ps edges through 40 ohm, and the ac source
+* driver stepping L1 to L2 and back with 50 ps edges through 40 ohm, and the ac source
 vsrc src 0 dc {0.75*vdd} ac 1 pwl(0 {0.75*vdd-66.667m} 1n {0.75*vdd-66.667m} 1.05n {0.75*vdd+66.667m}
 + 3n {0.75*vdd+66.667m} 3.05n {0.75*vdd-66.667m})
 rsrc src pad 40
@@ -13,7 +13,7 @@ rsrc src pad 40
 xpad pad core vdd 0 pad_esd
 xctle core ref outp outn ibias vdd 0 ctle
 
-* load: six slicer data gates a side, source and drain at the tail's level
+* six slicer data gates a side, source and drain at the tail's level
 vsd sd 0 dc 0.1
 xlp sd outp sd 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=6
 xln sd outn sd 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=6
@@ -22,7 +22,7 @@ xln sd outn sd 0 sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 cwp outp 0 20f
 cwn outn 0 20f
 
-* Keep the Sparse solver: KLU breaks .noise.
+* Keep the Sparse solver, because KLU breaks .noise.
 .options sparse
 
 .control

@@ -3,7 +3,7 @@ andeye block run: DAC code table and slicer trips
 .csparam vddv = {vdd}
 vdd vdd 0 {vdd}
 
-* code bits from the logic: CMOS levels through 1 kohm
+* code bits from the logic, CMOS levels through 1 kohm
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -21,19 +21,20 @@ rb6 b6 d6 1k
 
 * DAC and its slicer
 xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
+* wire: thp and thn to the slicer
 cwp thp 0 5f
 cwn thn 0 5f
 xs inp inn thp thn clk q qb vdd 0 slicer
 
-* q and qb: one demux4 input and 5 fF of wire each
+* one demux4 input and 5 fF of wire on q and on qb
 cq q 0 8f
 cqb qb 0 8f
 
-* 1 GHz clock, 50 ps edges, through 100 ohm; deciding edges at 0.5 ns + k ns
+* 1 GHz clock with 50 ps edges through 100 ohm, deciding at 0.5 ns + k ns
 vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ckx clk 100
 
-* data: inp - inn = 2 h about 0.625 vdd, h set by the control section in the clock's low phase,
+* data inp - inn = 2 h about 0.625 vdd, h set by the control section in the clock's low phase,
 * through the CTLE's 500 ohm into 20 fF of wire each side
 vcm cm 0 {0.625*vdd}
 vhp ipx cm pwl(0 0 1 0)
@@ -47,7 +48,7 @@ cwn2 inn 0 20f
 set noaskquit
 let hv = vddv / 2
 
-* DC table: thp - thn at every code with the slicer in precharge
+* tabulate thp - thn at every code, the slicer in precharge
 let dth = vector(128)
 let c = 0
 while c < 128
@@ -71,10 +72,11 @@ while c < 128
   let c = c + 1
 end
 
-* Each run holds four decisions: a full-scale 0, the up-search's probe, a full-scale 1 and the
-* down-search's probe. The two bisections run side by side from a bracket about the DAC's value;
-* a search that ends at a bracket edge, or a forced decision that comes out wrong, moves the
-* bracket by 1.5 brackets towards the trip and starts again.
+* Find the slicer's trip at three codes. Each run holds four decisions (a full-scale 0, the
+* up-search's probe, a full-scale 1 and the down-search's probe), and the two bisections run side
+* by side from a bracket about the DAC's value. A search that ends at a bracket edge, or a forced
+* decision that comes out wrong, moves the bracket by 1.5 brackets towards the trip and starts
+* again.
 let fs = 0.2
 let frc = 10e-3
 let brk = 12.8e-3

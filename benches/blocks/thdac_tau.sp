@@ -3,8 +3,8 @@ andeye block run: DAC settling after a code step
 .csparam vddv = {vdd}
 vdd vdd 0 {vdd}
 
-* code bits from the logic, through 1 kohm with 50 ps edges: code 55 (0110111) steps to 73
-* (1001001) at 2 ns, so six of the seven bits move
+* code bits from the logic through 1 kohm with 50 ps edges, stepping code 55 (0110111) to 73
+* (1001001) at 2 ns, so that six of the seven bits move
 vb0 b0 0 {vdd}
 vb1 b1 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 vb2 b2 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
@@ -22,15 +22,16 @@ rb6 b6 d6 1k
 
 * DAC and its slicer
 xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
+* wire: thp and thn to the slicer
 cwp thp 0 5f
 cwn thn 0 5f
 xs inp inn thp thn clk q qb vdd 0 slicer
 
-* q and qb: one demux4 input and 5 fF of wire each
+* one demux4 input and 5 fF of wire on q and on qb
 cq q 0 8f
 cqb qb 0 8f
 
-* 1 GHz clock, 50 ps edges, through 100 ohm; deciding edges at 0.5 ns + k ns
+* 1 GHz clock with 50 ps edges through 100 ohm, deciding at 0.5 ns + k ns
 vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rck ckx clk 100
 
@@ -47,7 +48,7 @@ cwn2 inn 0 20f
 .control
 set filetype=binary
 
-* find the final value: the new code's DC operating point
+* find the final value at the new code's operating point
 alter @vb1[pwl] = [ 0 0 1 0 ]
 alter @vb2[pwl] = [ 0 0 1 0 ]
 alter @vb3[pwl] = [ 0 $&vddv 1 $&vddv ]
