@@ -136,7 +136,7 @@ def spiceinit(rundir):
 
 # ---- waveform measurements -------------------------------------------------------------------
 
-def measure(data, src, vdd, t_start_ns, symbols, aperture):
+def measure(data, src, vdd, t_start_ns, symbols, aperture, expected_clock):
     """Decisions at ck250, eye heights and widths at the slicer input, dtau and energy."""
     t = data["time"]
     g = lambda n: data[n]
@@ -186,7 +186,8 @@ def measure(data, src, vdd, t_start_ns, symbols, aperture):
     # Measure dtau: clock pad to ck_e less data pad to outp - outn
     vcm = stimulus.VCM_FRACTION * vdd
     try:
-        clock_s = eye.clock_delay(t, g("far_c"), g("xs.ck_e"), vcm, half, t_start_ns * 1e-9)
+        clock_s = eye.clock_delay(t, g("far_c"), g("xs.ck_e"), vcm, half, t_start_ns * 1e-9,
+                                  expected_clock)
         data_s = eye.data_delay(t, g("far_v"), vd, vcm, t_start_ns * 1e-9)
     except ValueError as e:
         fail(str(e))
@@ -361,7 +362,8 @@ def main():
             if k in ("vdd#branch", "i(vdd)"):
                 data["i(vdd)"] = data[k]
     clock["lane"] = time.time()
-    res = measure(data, src, vdd, args.startup_ns, args.symbols, p["slicer"]["aperture_ps"] * 1e-12)
+    res = measure(data, src, vdd, args.startup_ns, args.symbols, p["slicer"]["aperture_ps"] * 1e-12,
+                  p["clock"]["rise_ps"][steps] * 1e-12)
 
     print(f"lane: compare locked with {res['order']}; slicer-level decisions at the sampling "
           f"instants: {res['ierr']} errors")

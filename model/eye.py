@@ -90,15 +90,27 @@ def widths(t, vd, instants, levels, thresholds):
     return out
 
 
-def clock_delay(t, pad, ck_e, vcm, half, t_start):
-    """Clock path delay (s): pad crossings of vcm paired by count with ck_e crossings of half,
-    because the path is longer than a clock period; fails when the pairing spreads."""
+def clock_delay(t, pad, ck_e, vcm, half, t_start, expected=None):
+    """Clock path delay (s): each pad crossing of vcm after t_start paired with a ck_e crossing of
+    half. With an expected delay (s) the pair is the ck_e crossing nearest the pad crossing plus
+    it, so a clock pulse lost at start-up cannot shift the pairs by a period; without one the
+    crossings are paired by count. Fails when the pairs spread over more than 200 ps."""
     cp = crossings(t, pad, vcm)
     ce = crossings(t, ck_e, half)
-    n = min(len(cp), len(ce))
-    if n < 10 or abs(len(cp) - len(ce)) > 3:
-        raise ValueError(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; cannot pair them")
-    dck = [ce[k] - cp[k] for k in range(n) if cp[k] > t_start]
+    if len(cp) < 10 or len(ce) < 10:
+        raise ValueError(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; too few to pair")
+    if expected is None:
+        if abs(len(cp) - len(ce)) > 3:
+            raise ValueError(f"clock edges: {len(cp)} at the pad, {len(ce)} at ck_e; cannot pair them")
+        n = min(len(cp), len(ce))
+        dck = [ce[k] - cp[k] for k in range(n) if cp[k] > t_start]
+    else:
+        dck = []
+        for tp in cp[(cp > t_start) & (cp + expected + 0.5e-9 < ce[-1])]:
+            k = int(np.argmin(np.abs(ce - tp - expected)))
+            dck.append(ce[k] - tp)
+    if not dck:
+        raise ValueError("no clock edge at the pad after start-up has a ck_e edge to pair with")
     if max(dck) - min(dck) > 200e-12:
         raise ValueError(f"clock path delay spreads over {1e12 * (max(dck) - min(dck)):.0f} ps: "
                          "edges mispaired")

@@ -88,6 +88,16 @@ def test_path_delays():
         eye.clock_delay(t, pad, np.zeros(len(t)), 0.5, 0.5, 2e-9)
 
 
+def test_clock_delay_with_a_lost_first_pulse():
+    t = np.arange(0, 20e-9, 1e-12)
+    pad = np.where((t % 1e-9) < 0.5e-9, 0.0, 1.0)
+    lost = np.where(((t - 1.3e-9) % 1e-9) < 0.5e-9, 0.0, 1.0) * (t > 2.3e-9)
+    assert eye.clock_delay(t, pad, lost, 0.5, 0.5, 2e-9) == pytest.approx(2.3e-9, abs=2e-12)
+    for expected in (1.1e-9, 1.5e-9):
+        assert eye.clock_delay(t, pad, lost, 0.5, 0.5, 2e-9, expected) == \
+            pytest.approx(1.3e-9, abs=2e-12)
+
+
 def test_interleave_finds_the_bank_order():
     sent = [0, 1, 3, 2, 2, 0, 1, 3, 3, 1, 0, 2, 1]
     stream = [sent[n % len(sent)] for n in range(3, 60)]
