@@ -5,7 +5,7 @@ import numpy as np
 from model import channel
 
 DT_PS = 1.0
-POINTS = 16384              # 16.384 ns window at 1 ps
+POINTS = 32768              # 32.768 ns window at 1 ps
 LEAD_PS = 500               # the launching edge is centred at this index
 F_MAX_HZ = 100e9
 UI_PS = 500.0
