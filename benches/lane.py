@@ -240,7 +240,10 @@ def block_params(rundir):
     """Run the block runs at the signoff corner and load the params they wrote."""
     from model import blocks
     env = {k: os.environ[k] for k in os.environ if k.startswith("SIGNOFF_")}
-    blocks.run(rundir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    try:
+        blocks.run(rundir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    except blocks.BlockError as e:
+        fail(f"block runs failed: {e}")
     return params_file.load(os.path.join(rundir, "params.json"))
 
 

@@ -27,7 +27,10 @@ def main():
     # Run the block runs at the corner
     print(f"model: block runs at {corner}")
     env = {k: os.environ[k] for k in os.environ if k.startswith("SIGNOFF_")}
-    blocks.run(rundir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    try:
+        blocks.run(rundir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], env)
+    except blocks.BlockError as e:
+        fail(f"block runs failed: {e}")
     try:
         p = params_file.load(os.path.join(rundir, "params.json"))
     except params_file.ParamsError as e:

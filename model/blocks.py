@@ -16,7 +16,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # Decks in the order they start: the longest first, so the short ones share the other slots.
 DECKS = [
-    ("clock_path", "benches/blocks/clock_path.sp"),
+    ("clock_path_a", "benches/blocks/clock_path.sp"),
+    ("clock_path_b", "benches/blocks/clock_path.sp"),
+    ("clock_path_c", "benches/blocks/clock_path.sp"),
     ("clock_vdd", "benches/blocks/clock_vdd.sp"),
     ("slicer", "benches/slicer.sp"),
     ("thdac_table", "benches/blocks/thdac_table.sp"),
@@ -24,6 +26,10 @@ DECKS = [
     ("ctle", "benches/blocks/ctle_ac.sp"),
     ("pad", "benches/pad.sp"),
 ]
+
+# The clock path's table comes from three transients, each counting its own span of step counts
+# while the clock runs; they run side by side, so the table takes a third of one run's time.
+CLOCK_SPANS = {"clock_path_a": (0, 21), "clock_path_b": (22, 42), "clock_path_c": (43, 63)}
 
 # A measured clock edge enters the delay line at least this long after its code moved, so the
 # decoder has switched the new load before the edge meets it, and leaves it this long before the
@@ -290,19 +296,23 @@ def gray_to_binary(gray):
     return step
 
 
-def code_changes(t, bits, vdd):
-    """Times at which the step count moves, decoded from the Gray code on the pins; the count
-    must run 0, 1, .. 63 in order."""
+def code_changes(t, bits, vdd, first=0, last=STEPS - 1):
+    """Times at which the step count moves, decoded from the Gray code on the pins, and the end
+    of the last step's window: the count must run first, first + 1, .. last in order, and may
+    move on once more after last, where the last window ends."""
     gray = np.zeros(len(t), dtype=int)
     for i, v in enumerate(bits):
         gray |= (v > 0.5 * vdd).astype(int) << i
     steps = np.array([gray_to_binary(int(g)) for g in gray])
     change = np.nonzero(np.diff(steps))[0] + 1
     sequence = [int(steps[0])] + [int(steps[i]) for i in change]
-    if sequence != list(range(STEPS)):
-        raise BlockError(f"clock_path: the pins count {sequence[:6]} .. {sequence[-3:]}, "
-                         "not 0 to 63 in Gray code")
-    return t[change]
+    wanted = list(range(first, last + 1))
+    if sequence == wanted:
+        return t[change], t[-1]
+    if sequence == wanted + [last + 1]:
+        return t[change[:-1]], t[change[-1]]
+    raise BlockError(f"clock_path: the pins count {sequence[:6]} .. {sequence[-3:]}, "
+                     f"not {first} to {last} in Gray code")
 
 
 def clock_edges(data, vdd, where):
@@ -333,15 +343,18 @@ def clock_edges(data, vdd, where):
     return {(net, r): v[:count[r]] for (net, r), v in edges.items()}, count
 
 
-def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
-    """Pad to ck_e delay of a rising and a falling clock edge at every step count, from one run
-    that counts the code up while the clock runs. The pair taken in each code's window is the
-    last two consecutive edges that enter the line settle_ps or more after the code moved and
-    leave it EXIT_GUARD_PS or more before the next move."""
+def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS, first=0, last=STEPS - 1):
+    """Pad to ck_e delay of a rising and a falling clock edge at every step count from first to
+    last, from one run that counts the code up while the clock runs. The pair taken in each
+    code's window is the last two consecutive edges that enter the line settle_ps or more after
+    the code moved and leave it EXIT_GUARD_PS or more before the next move."""
     t = vector(data, "time", "clock_path")
-    change = code_changes(t, [vector(data, f"v(c{i})", "clock_path") for i in range(6)], vdd)
+    change, end = code_changes(t, [vector(data, f"v(c{i})", "clock_path") for i in range(6)],
+                               vdd, first, last)
     window_start = np.concatenate(([0.0], change + settle_ps * 1e-12))
-    window_end = np.concatenate((change - EXIT_GUARD_PS * 1e-12, [t[-1]]))
+    window_end = np.concatenate((change, [end])) - EXIT_GUARD_PS * 1e-12
+    if end == t[-1]:
+        window_end[-1] = end
     edges, count = clock_edges(data, vdd, "clock_path")
     entries = sorted([(edges["in", True][n], True, n) for n in range(count[True])]
                      + [(edges["in", False][n], False, n) for n in range(count[False])])
@@ -350,7 +363,7 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
         return 1e12 * (edges["ck_e", rising][n] - edges["pad", rising][n])
 
     rise, fall, wait, exit_margin, repeat = [], [], [], [], []
-    for k in range(STEPS):
+    for k in range(last - first + 1):
         pairs = []
         for (enter, rising, n), (_, rising_next, n_next) in zip(entries, entries[1:]):
             if rising == rising_next:
@@ -364,7 +377,7 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
             pairs.append({rising: n, rising_next: n_next, "enter": enter, "leave": leave})
         if not pairs:
             raise BlockError(f"clock_path: no edge pair passes the line inside the window of step "
-                             f"{k} ({1e9 * (window_end[k] - window_start[k]):.2f} ns after the "
+                             f"{first + k} ({1e9 * (window_end[k] - window_start[k]):.2f} ns after the "
                              "settling time); the window is too short for this line")
         last = pairs[-1]
         for a, b in (("pad", "in"), ("out", "ck_e")):
@@ -372,13 +385,13 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS):
                 stage = edges[b, rising][last[rising]] - edges[a, rising][last[rising]]
                 if not 0 < stage < 0.5e-9:
                     raise BlockError(f"clock_path: {a} to {b} takes {1e12 * stage:.0f} ps at "
-                                     f"step {k}: edges are paired wrongly")
+                                     f"step {first + k}: edges are paired wrongly")
         rise.append(delay(True, last[True]))
         fall.append(delay(False, last[False]))
         wait.append(1e12 * (last["enter"] - window_start[k]) + settle_ps)
         exit_margin.append(1e12 * (window_end[k] - last["leave"]) + EXIT_GUARD_PS)
-        # the earliest pair, against the last, shows whether the settling time was enough (step
-        # 0 holds the run's first edges instead)
+        # the earliest pair, against the last, shows whether the settling time was enough (the
+        # lead-in window holds the run's first edges instead)
         if k and len(pairs) > 1:
             first = pairs[0]
             repeat.append(max(abs(rise[-1] - delay(True, first[True])),
@@ -427,7 +440,17 @@ def write_decks(folder, header, netlist):
         f.write("\n".join(init) + "\n")
     for name, source in DECKS:
         with open(os.path.join(ROOT, source)) as f:
-            lines = f.read().splitlines()
+            text = f.read()
+
+        # Give each clock-path run its span of step counts and its own raw file
+        if name in CLOCK_SPANS:
+            first, last = CLOCK_SPANS[name]
+            spans = ".param nlead=4 kfirst=0 klast=63"
+            if spans not in text:
+                raise BlockError(f"{source}: the line '{spans}' is missing")
+            text = text.replace(spans, f".param nlead=4 kfirst={first} klast={last}")
+            text = text.replace("write clock_path.raw", f"write {name}.raw")
+        lines = text.splitlines()
         lines[1:1] = [f".include {header}", f".include {netlist}"]
         with open(os.path.join(folder, name + ".sp"), "w") as f:
             f.write("\n".join(lines) + "\n")
@@ -509,8 +532,26 @@ def measure(folder, vdd):
     slicer = {"aperture_ps": aperture(read_log(folder, "slicer")),
               "memory_mv": abs(1e3 * trips[64][1])}
 
-    path = clock_table(raw("clock_path.raw"), vdd)
-    window = result_lines(read_log(folder, "clock_path"), ["window_ns"], "clock_path")["window_ns"]
+    path = {"rise_ps": [], "fall_ps": [], "wait_ps": [], "exit_ps": [], "repeat_ps": [],
+            "repeat_count": 0}
+    window = []
+    for name, (first, last) in CLOCK_SPANS.items():
+        span = clock_table(raw(name + ".raw"), vdd, CODE_SETTLE_PS, first, last)
+        for key in ("rise_ps", "fall_ps"):
+            path[key] += span[key]
+        for key in ("wait_ps", "exit_ps", "repeat_ps"):
+            if span[key] is not None:
+                path[key].append(span[key])
+        path["repeat_count"] += span["repeat_count"]
+        window.append(result_lines(read_log(folder, name), ["window_ns"], name)["window_ns"])
+    path["wait_ps"], path["exit_ps"] = min(path["wait_ps"]), min(path["exit_ps"])
+    path["repeat_ps"] = max(path["repeat_ps"]) if path["repeat_ps"] else None
+    if len(path["rise_ps"]) != STEPS:
+        raise BlockError(f"clock_path: {len(path['rise_ps'])} step counts measured, {STEPS} wanted")
+    jumps = [abs(path["rise_ps"][k] - path["rise_ps"][k - 1]) for k in
+             (CLOCK_SPANS["clock_path_b"][0], CLOCK_SPANS["clock_path_c"][0])]
+    if max(jumps) > 200:
+        raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps where two runs meet")
     check_increasing(path["rise_ps"], "clock path, rising edges")
     check_increasing(path["fall_ps"], "clock path, falling edges")
     supplies = result_lines(read_log(folder, "clock_vdd"), ["supply_v"], "clock_vdd", 2)
@@ -557,7 +598,8 @@ def report(params, notes):
     repeat = ("no window held a second pair" if path["repeat_ps"] is None else
               f"in the {path['repeat_count']} windows that held more than one pair, the earliest "
               f"agreed with the last within {path['repeat_ps']:.2f} ps")
-    say(f"clock path: code windows of {notes['window_ns']:g} ns; the measured pair entered the line "
+    say(f"clock path: three runs with code windows of "
+        f"{', '.join(f'{w:g}' for w in notes['window_ns'])} ns; the measured pair entered the line "
         f"at least {path['wait_ps']:.0f} ps after its code moved and left it {path['exit_ps']:.0f} "
         f"ps or more before the next; {repeat}")
     say("clock path, pad to ck_e, ps, rising/falling edge, 8 steps a row:")
@@ -571,7 +613,7 @@ def report(params, notes):
         f"(last edges within {notes['supply_moved']:.2f} ps of the ones before)")
 
 
-def run(rundir, header, netlist, corner_env, jobs=3):
+def run(rundir, header, netlist, corner_env, jobs=4):
     """Run the block decks at one corner through signoff's header and leaf cells, write
     RUNDIR/params.json and return its contents. corner_env holds signoff's SIGNOFF_CORNER,
     _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench)."""

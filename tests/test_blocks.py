@@ -229,3 +229,19 @@ def test_clock_code_out_of_order_fails():
     data["v(c0)"], data["v(c1)"] = data["v(c1)"].copy(), data["v(c0)"].copy()
     with pytest.raises(BlockError, match="Gray code"):
         blocks.clock_table(data, 1.2)
+
+
+def test_code_changes_of_a_span_that_moves_on_once():
+    t = np.arange(0, 20e-9, 1e-12)
+    steps = 22 + np.searchsorted([4e-9, 7e-9, 10e-9, 13e-9], t, side="right")
+    gray = steps ^ (steps >> 1)
+    bits = [1.2 * ((gray >> i) & 1).astype(float) for i in range(6)]
+    change, end = blocks.code_changes(t, bits, 1.2, 22, 25)
+    assert np.allclose(change, [4e-9, 7e-9, 10e-9], atol=2e-12)
+    assert end == pytest.approx(13e-9, abs=2e-12)
+    change, end = blocks.code_changes(t, bits, 1.2, 22, 26)
+    assert end == t[-1]
+    with pytest.raises(BlockError, match="Gray code"):
+        blocks.code_changes(t, bits, 1.2, 22, 24)
+    with pytest.raises(BlockError, match="Gray code"):
+        blocks.code_changes(t, bits, 1.2, 21, 26)

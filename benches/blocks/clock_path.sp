@@ -1,6 +1,8 @@
 andeye block run: clock path at every delay code
 
-.param nlead=4
+.param nlead=4 kfirst=0 klast=63
+.csparam kfirst = {kfirst}
+.csparam klast = {klast}
 .csparam vddv = {vdd}
 .csparam tlead = {nlead*1n}
 vdd vdd 0 {vdd}
@@ -113,34 +115,77 @@ end
 let e1 = tw * 1e9
 echo "result window_ns $&e1"
 
-* Count the step k up by one every tw after the lead-in at step 0, at whole or half ns, where
-* the clock is between edges. In Gray code bit i is high for k in [2^i, 3 2^i) mod 2^(i+2).
-let td = tlead + tw - 25e-12
-let pw = 2 * tw - 50e-12
-let per = 4 * tw
-alter @vg0[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
-let td = tlead + 2 * tw - 25e-12
-let pw = 4 * tw - 50e-12
-let per = 8 * tw
-alter @vg1[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
-let td = tlead + 4 * tw - 25e-12
-let pw = 8 * tw - 50e-12
-let per = 16 * tw
-alter @vg2[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
-let td = tlead + 8 * tw - 25e-12
-let pw = 16 * tw - 50e-12
-let per = 32 * tw
-alter @vg3[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
-let td = tlead + 16 * tw - 25e-12
-let pw = 32 * tw - 50e-12
-let per = 64 * tw
-alter @vg4[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
-let td = tlead + 32 * tw - 25e-12
-let pw = 64 * tw - 50e-12
-let per = 128 * tw
-alter @vg5[pulse] = [ 0 $&vddv $&td 50e-12 50e-12 $&pw $&per ]
+* Count the step k up by one every tw from kfirst after the lead-in at kfirst, at whole or half
+* ns, where the clock is between edges. In Gray code bit i is high for k in [2^i, 3 2^i) mod
+* 2^(i+2); a bit that is high at kfirst starts as a falling pulse.
+let bitlow = vector(6) * 0
+let bithigh = vector(6) * 0
+let bitdelay = vector(6) * 0
+let bitwidth = vector(6) * 0
+let bitperiod = vector(6) * 0
+let bit = 0
+while bit < 6
+  let lo = 2^bit
+  let per = 4 * lo
+  let m = kfirst % per
+  let moves = (lo - m + per) % per
+  let bithigh[bit] = vddv
+  if m >= lo & m < 3 * lo
+    let moves = (3 * lo - m) % per
+    let bitlow[bit] = vddv
+    let bithigh[bit] = 0
+  end
+
+  * Find the first step after kfirst at which the bit moves
+  if moves = 0
+    let moves = per
+  end
+  let bitdelay[bit] = tlead + moves * tw - 25e-12
+  let bitwidth[bit] = 2 * lo * tw - 50e-12
+  let bitperiod[bit] = per * tw
+  let bit = bit + 1
+end
+
+* Load each bit's pulse (a device name takes no vector index, so one bit a line)
+let pv1 = bitlow[0]
+let pv2 = bithigh[0]
+let ptd = bitdelay[0]
+let ppw = bitwidth[0]
+let pper = bitperiod[0]
+alter @vg0[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+let pv1 = bitlow[1]
+let pv2 = bithigh[1]
+let ptd = bitdelay[1]
+let ppw = bitwidth[1]
+let pper = bitperiod[1]
+alter @vg1[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+let pv1 = bitlow[2]
+let pv2 = bithigh[2]
+let ptd = bitdelay[2]
+let ppw = bitwidth[2]
+let pper = bitperiod[2]
+alter @vg2[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+let pv1 = bitlow[3]
+let pv2 = bithigh[3]
+let ptd = bitdelay[3]
+let ppw = bitwidth[3]
+let pper = bitperiod[3]
+alter @vg3[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+let pv1 = bitlow[4]
+let pv2 = bithigh[4]
+let ptd = bitdelay[4]
+let ppw = bitwidth[4]
+let pper = bitperiod[4]
+alter @vg4[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+let pv1 = bitlow[5]
+let pv2 = bithigh[5]
+let ptd = bitdelay[5]
+let ppw = bitwidth[5]
+let pper = bitperiod[5]
+alter @vg5[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
+
 * run 1 ns past the last window, so the last pair reaches ck_e
-let tstop = tlead + 64 * tw + 1e-9
+let tstop = tlead + (klast - kfirst + 1) * tw + 1e-9
 tran 10p $&tstop 0 10p
 write clock_path.raw
 .endc
