@@ -1,81 +1,102 @@
 #!/usr/bin/env python3
-"""Switch-level check of ip/dline.sp's decoder: for every code 0..63 (Gray-coded, c = k xor (k >> 1))
-load k's bottom plate b<k> must be tied to vss exactly when k <= the step count.
-
-Usage (from the project's root): python3 tools/check_dline_decoder.py [ip/dline.sp]
-Each transistor is an ideal switch (NMOS on at a high gate, PMOS at a low gate); the static gates
-are iterated to a fixed point. Prints the number of mismatches and exits non-zero on any mismatch,
-on a contention, or when the netlist holds no transistors.
-"""
+"""Delay line decoder check at switch level"""
 import re
 import sys
 
-path = sys.argv[1] if len(sys.argv) > 1 else "ip/dline.sp"
-devs = []
-for line in open(path):
-    m = re.match(r"X\S+ (\S+) (\S+) (\S+) (\S+) sg13_lv_(nmos|pmos)", line)
-    if m:
-        devs.append((m.group(5), m.group(1), m.group(2), m.group(3)))
-if not devs:
-    print("no transistors found in", path)
-    sys.exit(2)
-contentions = 0
+RAILS = "ab"
+LOADS = 63
 
 
-def evaluate(code):
-    global contentions
-    g = code ^ (code >> 1)
-    val = {"vdd": 1, "vss": 0}
-    for i in range(6):
-        val[f"c{i}"] = (g >> i) & 1
-    nodes = set(d[1] for d in devs) | set(d[3] for d in devs)
-
-    def on(d):
-        gv = val.get(d[2])
-        return gv is not None and ((d[0] == "nmos" and gv == 1) or (d[0] == "pmos" and gv == 0))
-
-    for _ in range(40):  # static gates: iterate to a fixed point
-        changed = False
-        for nd in nodes:
-            if nd in ("vdd", "vss") or (nd.startswith("c") and nd[1:].isdigit()):
-                continue
-
-            def reach(target):
-                seen = {nd}
-                stack = [nd]
-                while stack:
-                    x = stack.pop()
-                    if x == target:
-                        return True
-                    for d in devs:
-                        if on(d) and (d[1] == x or d[3] == x):
-                            y = d[3] if d[1] == x else d[1]
-                            if y in ("vdd", "vss") and y != target:
-                                continue
-                            if y not in seen:
-                                seen.add(y)
-                                stack.append(y)
-                return False
-            up, dn = reach("vdd"), reach("vss")
-            if up and dn:
-                print("contention at code", code, "node", nd)
-                contentions += 1
-                continue
-            v = 1 if up else 0 if dn else None
-            if v is not None and val.get(nd) != v:
-                val[nd] = v
-                changed = True
-        if not changed:
-            break
-    return val
+def read_netlist(path):
+    devices, plates = [], set()
+    for line in open(path):
+        device = re.match(r"X\S+ (\S+) (\S+) (\S+) \S+ sg13_lv_(nmos|pmos)", line)
+        if device:
+            drain, gate, source, kind = device.groups()
+            devices.append((kind, drain, gate, source))
+        capacitor = re.match(r"X\S+ \S+ (p[ab]\d+) cap_cmim", line)
+        if capacitor:
+            plates.add(capacitor.group(1))
+    return devices, plates
 
 
-bad = 0
-for code in range(64):
-    val = evaluate(code)
-    for k in range(1, 64):
-        if (val.get(f"b{k}") == 0) != (code >= k):
-            bad += 1
-            print(f"code {code}: load {k} {'on' if val.get(f'b{k}') == 0 else 'off'}")
-print("mismatches", bad, "contentions", contentions)
-sys.exit(1 if bad or contentions else 0)
+class Nets:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, net):
+        self.parent.setdefault(net, net)
+        while self.parent[net] != net:
+            self.parent[net] = self.parent[self.parent[net]]
+            net = self.parent[net]
+        return net
+
+    def join(self, first, second):
+        self.parent[self.find(first)] = self.find(second)
+
+
+def evaluate(devices, step):
+    """Levels of every net at a step count; None for a floating net. Returns (levels, shorted)."""
+    gray = step ^ (step >> 1)
+    fixed = {"vdd": 1, "vss": 0}
+    for bit in range(6):
+        fixed[f"c{bit}"] = (gray >> bit) & 1
+    levels = dict(fixed)
+
+    # Iterate the static gates to a fixed point
+    for _ in range(60):
+        nets = Nets()
+        for kind, drain, gate, source in devices:
+            level = levels.get(gate)
+            if level is not None and level == (1 if kind == "nmos" else 0):
+                nets.join(drain, source)
+        high, low = nets.find("vdd"), nets.find("vss")
+        if high == low:
+            return levels, True
+        updated = dict(fixed)
+        for kind, drain, gate, source in devices:
+            for net in (drain, source):
+                if net in fixed:
+                    continue
+                root = nets.find(net)
+                if root == high:
+                    updated[net] = 1
+                elif root == low:
+                    updated[net] = 0
+        if updated == levels:
+            return levels, False
+        levels = updated
+    return levels, True
+
+
+def main():
+    path = sys.argv[1] if len(sys.argv) > 1 else "ip/dline.sp"
+    devices, plates = read_netlist(path)
+    expected = {f"p{rail}{k}" for rail in RAILS for k in range(1, LOADS + 1)}
+    if not devices or plates != expected:
+        print(f"check_dline_decoder: {path}: {len(devices)} transistors, {len(plates)} load plates "
+              f"(want {len(expected)}); nothing checked")
+        sys.exit(2)
+
+    print(f"check_dline_decoder: {path}: {len(devices)} transistors, {len(plates)} load plates")
+    mismatches = shorts = 0
+    for step in range(64):
+        levels, shorted = evaluate(devices, step)
+        if shorted:
+            shorts += 1
+            print(f"step {step}: vdd and vss joined, or no fixed point")
+            continue
+        for plate in sorted(expected):
+            load = int(plate[2:])
+            tied = levels.get(plate) == 0
+            if tied != (load <= step):
+                mismatches += 1
+                print(f"step {step}: load {plate} {'on' if tied else 'off'}")
+        if step % 16 == 15:
+            print(f"steps 0 to {step} checked")
+    print(f"check_dline_decoder: mismatches {mismatches}, shorts {shorts}")
+    sys.exit(1 if mismatches or shorts else 0)
+
+
+if __name__ == "__main__":
+    main()

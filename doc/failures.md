@@ -147,3 +147,87 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   the slice's 1,300 transistors are static in the lane (the DAC drivers and the delay line's
   decoder) yet evaluated at every step. Open; the bench's `minutes` allows 60.
 
+
+## The rebuilt delay line (ip/dline.sp, tools/gen_dline.py)
+
+The rebuild aimed at a short path at code 0 (180 ps at tt) with at least 600 ps of range at every
+corner and at most 5 ps of duty error. Scratch decks named below ran one block with the kit's
+corner models; the benches are `signoff sim signoff/andeye.toml BENCH --corner C`.
+
+- **Fewer, heavier stages: 6 loaded inverters of 2u/4.4u** (scratch chain deck, tt / ss / ff).
+  Code 0 came to 285 ps at tt, but the range at ff was 448 ps and at ss the clock stopped above
+  code 40. Cause: a loaded node must finish its swing within the 480 ps half period, which holds
+  a stage to about 150 to 180 ps at ss, and the range at ss is 2.5 times the range at ff
+  (transistor drive and cap_cmim both slow at ss). Not a fix on its own.
+- **Stages that drive their loads through rppd (2 kohm after a 3u/6.6u inverter)** (scratch, tt
+  and ff). Code 0 rose to 550 ps (the resistor times the next driver's gate) and the duty error
+  reached 83 ps at tt, code 63: an RC node settles on an exponential tail, so an edge after the
+  480 ps half period starts farther from the rail than one after the 520 ps half period.
+  Dropped.
+- **rppd in the inverters' sources** (scratch, six-stage chain). The spread ss / ff fell from 2.5
+  to 1.9, but the delay a stage at code 0 doubled (62 against 31 ps at tt). Dropped.
+- **MOS-gate loads in place of cap_cmim** (scratch, tt / ss / ff). Spread 1.7, but an off load
+  still costs 2 ps at code 0 (its depletion capacitance), four times a cap_cmim's. No gain.
+- **A plain chain sized for 600 ps at ff** (scratch, ideal load gates). 15 loaded nodes: 567 ps at
+  code 0 (tt), 541 ps of range at ff, 17 ps of duty error at ss, code 63; 19 nodes: 710 ps, 610 ps
+  and 13 ps. Cause: the clock's shorter half shrinks at every stage whose node has not settled
+  (with a 50/50 clock the 15-node figure is 7.5 ps); meeting 5 ps at ss needs about 25 nodes,
+  longer than the old line. Fix: the two-rail line below.
+- **Two rails at half rate.** A toggle sends the rising edges down rail a and the falling edges
+  down rail b, each a 500 MHz square wave, so every rail node has a whole nanosecond to settle and
+  sees the same waveform whatever the clock's duty; an xnor of the rails rebuilds the clock. Six
+  loaded nodes a rail carry the range. First cut: 400 to 520 ps at code 0 (tt), with the delay of
+  one cycle differing from the next by up to 44 ps. Cause: the rising and falling paths through
+  the latches, the first node, the back split (an always-on pass gate against an inverter) and
+  the output stage are not alike.
+- **Output stage from two tristate inverters, data at the rail** (scratch, tt). 21 ps from cycle
+  to cycle. Cause: the firing device sat away from the output and first charged the stack node.
+  Fix: the data PMOS and the enable NMOS next to the output.
+- **A complementary xor and an inverter in place of the tristates** (scratch). 150 against 110 ps
+  and 14 to 17 ps from cycle to cycle. The tristates were kept.
+- **Rail P/N 2.0** (scratch rail deck). The rail's own cycle-to-cycle difference grew with the
+  code: -39 ps at ss, code 63, and -103 ps at P/N 1.7. Fix: P/N 2.3 (3.95/1.7); within +-5 ps
+  at every corner and code. Each split (front and back) was then sized on its own deck at the
+  three corners.
+- **The first rising edge lost at power-up** (scratch, tt, every code). With the clock low the
+  slave latch's node floats, and the latches' leakage closes an inverting loop whose operating
+  point is mid-rail; the output started high and missed its first rising edge, which would
+  mispair the lane's clock edges (it pairs them by count). A weak pull-down gated by vdd (L 8u)
+  loaded and drooped the node (11 to 17 ps from cycle to cycle); one gated by b0 fought the latch
+  (52 ps at ss). Fix: a half keeper, an NMOS of 0.15u/2u gated by the node's complement, and the
+  slave's driver widened (P 3.9u) to even the edges it slows.
+- **A failed meas prints as a figure.** The bench finds its crossings with vector windows instead
+  of `.meas`, whose results print as `name = value`. In `let`, `>` redirects to a file (`gt`
+  compares), and `vector(n)` counts 0 to n-1.
+- **The supply runs failed their operating point at vdd + 30 mV** (dline, tt; alterparam and
+  reset). The CTLE's rppd nodes went singular. Fix: after the code sweep, `alter` the supply,
+  clock and code sources and start each short run from the last solution.
+- **The CTLE's delay was not found at tt and ff** (dline). The peaking CTLE crosses zero 2 ps
+  before its pad core crosses 0.75 vdd. Fix: the nearest crossing on either side.
+- **Code 63 had no ck_e edge at ss** (dline, ss). The last window ended before the falling edge
+  left clkgen. Fix: 1.2 ns more of transient.
+- **A 3 ns window per code measured alternate cycles** (dline, tt). Consecutive codes fell on
+  different phases of the toggle and of clkgen's dividers, and the steps to ck_e alternated
+  between about 9 and 18 ps (step_ps 25.1 at tt). Fix: 4 ns windows, an even count of cycles;
+  16.6 ps at tt.
+- **Loads on the first node came in late at ss** (dline, ss). At codes 1, 7, 13 and every sixth
+  after, where the new load sits on node 1 and c0 changes, the rising delay barely moved and the
+  next step was up to 46 ps, with 20 ps of duty error. Cause: the decoder's path from c0 had not
+  settled when the rising edge reached node 1, 660 ps after the change (its last gate crosses
+  vdd/2 500 ps after c0 at ss). Fix: the code changes
+  500 ps earlier in its window, and the bench requires 800 ps.
+- **Duty error 7.0 ps at ss** (dline, ss; open against 5 ps, design-review R9). The line's edges
+  differ by 3 to 7 ps at ss, about 5 ps at every code, against 3.7 ps at tt and 2.9 ps at ff.
+  Cause: the output stage's rise against fall and the two splits drift apart at ss; trimming
+  them for ss moves tt and ff the other way.
+- **From one cycle to the next the line's delay differs by up to 5 ps** (scratch, ss, code 63;
+  up to 4 ps at tt and ff). The two rails toggle, so a rail's rising and falling paths take
+  turns at each output edge. Not a figure of the bench; open.
+- **Code 0 at 501 ps at tt against the 180 ps aimed at** (dline; 705 ps at ss, 365 ps at ff;
+  open). A stage at code 0 costs 30 to 45 ps here (an inverter into the next one already takes
+  26 ps at tt), and the line needs six loaded stages a rail, the toggle and the recombiner.
+  The old line took 889 ps.
+- **The dline bench takes 11 minutes a corner against about 3** (dline, three corners side by
+  side; open). Each code needs a clean rising and falling edge through the whole line, 4 ns with
+  its settling, and the transient runs at about 2.5 s a nanosecond, most of it the 540 static
+  transistors of the decoder and the code buffers.
