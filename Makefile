@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/andeye.toml
 
-.PHONY: all channel generated lane lane-quiet lane-behav blocks plots test pytest signoff pending clean
+.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean
 
 all: channel
 
@@ -36,6 +36,14 @@ BLOCK_BENCHES := ctle slicer demux dline_step
 blocks:
 	for b in $(BLOCK_BENCHES); do for c in tt ss ff; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/blocks/$$b-$$c || exit 1; done; done
+
+# Each block's shortest bench at the crossed corners of benches/crossed.toml (slow and cold,
+# fast and hot at low supply, passives against transistors, skewed NMOS and PMOS), outside CI;
+# the results are recorded in doc/datasheet.md.
+CROSSED_CORNERS := ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc,sf_hot_low,fs_hot_low
+CROSSED_BENCHES := pad ctle thdac slicer clkrx dline demux
+crossed:
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/crossed
 
 # Small PNG plots for doc/ (each names the run that made it).
 plots: channel
