@@ -31,8 +31,9 @@ lane-behav: channel
 	$(PYTHON) benches/lane.py --behavioural --out build/lane-behav
 
 # The block benches that carry no locked row (they answer design-review findings R1, R5, R9,
-# R10 and the slicer's timing), at every corner; their figures are recorded in doc/design_review.rst.
-BLOCK_BENCHES := ctle slicer demux dline_step
+# R10, the slicer's timing and the clock receiver's budget), at every corner; their figures are
+# recorded in doc/design_review.rst and doc/datasheet.md.
+BLOCK_BENCHES := ctle slicer demux dline_step clkrx
 blocks:
 	for b in $(BLOCK_BENCHES); do for c in tt ss ff; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/blocks/$$b-$$c || exit 1; done; done
