@@ -25,8 +25,8 @@ cwrx ckrx 0 5f
 * delay line at code 0 as the load
 xdl ckrx ckdl 0 0 0 0 0 0 vdd 0 dline
 * the clock generator's input inverter
-xlgp lg ckdl vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xlgn lg ckdl 0 0 sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xlgp lg ckdl vdd vdd sg13_lv_pmos w=7.5u l=0.13u ng=2 ad=1.425p as=2.55p pd=8.26u ps=16.36u
+xlgn lg ckdl 0 0 sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 * wire: delay line to the clock generator
 cwdl ckdl 0 5f
 

@@ -147,3 +147,47 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   the slice's 1,300 transistors are static in the lane (the DAC drivers and the delay line's
   decoder) yet evaluated at every step. Open; the bench's `minutes` allows 60.
 
+
+## Clock receiver and clock generator, second pass (ip/clkrx.sp, ip/clkgen.sp)
+
+Scratch runs below used copies of the clkrx bench (the delay line's input inverter and 10 fF in
+place of the line, for speed) and a clkgen deck with the demux bench's clock loads; each kept
+design was then run on its own bench.
+
+- **A comparator on the pad signal alone was slow on one edge** (scratch, tt): rising 80 ps,
+  falling 190 ps. Cause: with the pad at 0.75 vdd the pair's tail sat at 0.2 V, so the pair never
+  steered the whole current and the mirror's pull-up lagged. Fix: a preamplifier ahead of it.
+- **A resistive preamplifier cost 55 ps** (scratch, tt, pad crossing to its outputs' crossing).
+  Cause: the pad edge is slow (about 1.3 mV/ps at the crossing) and each gain stage adds its RC.
+  Fix: source degeneration with 14 kohm of rppd bypassed by 90 fF of cap_cmim; its phase lead at
+  1 GHz puts the preamplifier's crossing about 60 ps ahead of the pad's.
+- **A resistive-feedback inverter as the converter was too weak** (scratch, tt). Cause: an
+  inverter biased at its trip point has about 0.1 V of overdrive in this kit, so it could not sink
+  the pair's current. Dropped.
+- **The comparator driving the line directly gave 20 ps of duty change at ss and 1 ps at ff**
+  (scratch). Cause: nothing followed the mirror's drift over corners. Fix: an output inverter
+  whose P/N drifts the other way, trimmed with the mirror's sizes.
+- **Two complementary comparators with a latch** (scratch): 40 to 50 ps slower and no better at ss.
+  Dropped.
+- **At ss the tails fell into triode and the duty change grew** (scratch, ss). Cause: the first
+  loads dropped too much, leaving the comparator's pair too little headroom. Fix: 1.35 kohm loads.
+- **Peaking makes the duty change depend on the input's duty** (clkrx bench copies at 48/52, 50/50
+  and 52/48). Cause: the preamplifier passes the 1 GHz fundamental 2.4 times more than DC, so part of
+  the input's duty offset is removed. Fix: trimmed for both 48/52 and 50/50; a 52/48 input reaches
+  5.2 ps at ff.
+- **Two-finger tails changed the current** (scratch, tt): the same total width with ng=2 carried
+  about 70 uA less in the kit's model. Fix: single fingers as sized.
+- **Mismatch: duty change up to 23 ps in eight fixed-seed samples** (clkrx bench, tt, sigma
+  6.6 ps; the first receiver gives sigma 7.5 ps on the same bench). Cause: offsets of the
+  comparator pair and mirror, against a preamplifier output slope of about 3.5 mV/ps. Open.
+- **The demux bench's 50 ps time step read skew 2 ps high** (demux, ss): 5.3 ps at a 50 ps step,
+  3.5 ps at 20 ps for the same clkgen. Fix: the bench steps at 20 ps; its run time did not grow.
+- **Splitter without cross-coupled pairs**: 15 ps faster, and its skew depends steeply on the pass
+  gate (about 40 ps per um of its nmos) (scratch with transistor demux4 loads). Fix: pass gate and
+  O inverter sized together at tt, ss and ff on transistor loads.
+- **clkgen insertion delay 161 ps at tt against 100 ps** (demux, tt; open). Cause: with about
+  16 fF of input on the delay line's 1u/2.2u output stage and 145 fF on each bank clock, the path
+  needs about three inverter stages, and an inverter costs about 25 ps plus 10 ps per unit of
+  fanout here (fanout-of-4 chain: 65 ps at tt). Two stages would need about 40 fF of input.
+- **Load flip-flops' setup slack 98 ps at ff** after the splitter became faster (demux, ff).
+  Fix: a larger divider clock buffer (3.5u/1.75u) moves ck4 later; 109 ps at ff, hold 109 ps at ss.
