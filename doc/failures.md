@@ -172,9 +172,9 @@ design was then run on its own bench.
 - **At ss the tails fell into triode and the duty change grew** (scratch, ss). Cause: the first
   loads dropped too much, leaving the comparator's pair too little headroom. Fix: 1.35 kohm loads.
 - **Peaking makes the duty change depend on the input's duty** (clkrx bench copies at 48/52, 50/50
-  and 52/48). Cause: the preamplifier passes the 1 GHz fundamental 2.4 times more than DC, so part of
-  the input's duty offset is removed. Fix: trimmed for both 48/52 and 50/50; a 52/48 input reaches
-  5.2 ps at ff.
+  and 52/48). Cause: the preamplifier passes the 1 GHz fundamental 2.4 times more than DC, so
+  part of the input's duty offset is removed. Fix: trimmed for both 48/52 and 50/50; a 52/48 input
+  reaches 5.2 ps at ff.
 - **Two-finger tails changed the current** (scratch, tt): the same total width with ng=2 carried
   about 70 uA less in the kit's model. Fix: single fingers as sized.
 - **Mismatch: duty change up to 23 ps in eight fixed-seed samples** (clkrx bench, tt, sigma
