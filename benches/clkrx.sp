@@ -63,6 +63,21 @@ while k < 4
   let k = k + 1
 end
 
+* take the output's 20 to 80 % edges in the last cycle
+let v20 = 0.2*vdc
+let v80 = 0.8*vdc
+let tr20 = -1
+let tr80 = -1
+let tf80 = -1
+let tf20 = -1
+meas tran tr20 when v(ckrx)=$&v20 rise=1 td=$&twr > /dev/null
+meas tran tr80 when v(ckrx)=$&v80 rise=1 td=$&tr20 > /dev/null
+meas tran tf80 when v(ckrx)=$&v80 fall=1 td=$&twf > /dev/null
+meas tran tf20 when v(ckrx)=$&v20 fall=1 td=$&tf80 > /dev/null
+if tr20 < 0 | tr80 < 0 | tf80 < 0 | tf20 < 0
+  let nfail = nfail + 1
+end
+
 * take the input charge over one rising edge
 let t1 = tir - 250p
 let t2 = tir + 250p
@@ -76,18 +91,20 @@ let tb = 7n
 meas tran irx avg i(vrx) from=$&ta to=$&tb > /dev/null
 
 if nfail > 0
-  echo "clkrx bench: $&nfail cycle(s) without an edge; figures withheld"
+  echo "clkrx bench: $&nfail measurement(s) failed; figures withheld"
 else
   let delay_ps = 0.5*(mean(drise) + mean(dfall))
   let duty_change_ps = vecmax(abs(dfall - drise))
   let power_mw = irx*vdc*1e3
   let cin_ff = qin/(v2 - v1)*1e15
+  let edge_ps = 0.5*((tr80 - tr20) + (tf20 - tf80))*1e12
   echo "clkrx bench: rising edge delays (ps) $&drise"
   echo "clkrx bench: falling edge delays (ps) $&dfall"
   echo "delay_ps = $&delay_ps"
   echo "duty_change_ps = $&duty_change_ps"
   echo "power_mw = $&power_mw"
   echo "cin_ff = $&cin_ff"
+  echo "edge_ps = $&edge_ps"
 end
 .endc
 .end

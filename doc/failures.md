@@ -191,3 +191,10 @@ design was then run on its own bench.
   fanout here (fanout-of-4 chain: 65 ps at tt). Two stages would need about 40 fF of input.
 - **Load flip-flops' setup slack 98 ps at ff** after the splitter became faster (demux, ff).
   Fix: a larger divider clock buffer (3.5u/1.75u) moves ck4 later; 109 ps at ff, hold 109 ps at ss.
+- **The dline bench withheld its figures at tt with the faster receiver** (dline, tt): the measured
+  rising edge reached n1 371 ps after a code change, against the bench's 400 ps check. In scratch
+  copies of that bench with the code changes moved earlier, 100 ps earlier read a step of 42.2 ps
+  at ss and 250 ps earlier read 33.1 ps (the first receiver: 36.4 ps on the same copy), so the
+  line's decoder needs more than about 540 ps at ss to settle after a change. The receiver's
+  softer edge (61 ps 20 to 80 % at ss, against about 36 ps before) did not cause it. Open in the
+  dline bench.
