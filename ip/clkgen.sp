@@ -19,7 +19,7 @@ xp4o ck_o g_o vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=2 ad=2.375p as=4.25p pd=13
 xn4o ck_o g_o vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u  $ equal to the ck_e driver
 
 * divider clock
-* Two small inverters from n0 give ckd the ck_o phase and place ck4 inside the load window of the
+* Two inverters from n0 give ckd the ck_o phase and place ck4 inside the load window of the
 * demux4s.
 xpd1 e1 n0 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ small, a light load on n0
 xnd1 e1 n0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ small, a light load on n0
