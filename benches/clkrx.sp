@@ -31,6 +31,8 @@ xlgn lg ckdl 0 0 sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 cwdl ckdl 0 5f
 
 .csparam vdc={vdd}
+* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
+.options rshunt=1e12
 .tran 10p 8n
 
 .control

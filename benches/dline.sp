@@ -55,6 +55,8 @@ cwn outn 0 20f
 .csparam vd={vdd}
 .csparam tcs={tc0}
 .csparam tws={tw}
+* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
+.options rshunt=1e12
 .tran 2p 263.6n 0 20p
 
 .control

@@ -42,6 +42,8 @@ rg5 cs5 c5 1k
 .csparam vd={vdd}
 .csparam t_first={tlead}
 .csparam t_last={tlead+128*tw+3n}
+* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
+.options rshunt=1e12
 .tran 2p 105.5n 0 20p
 
 .control

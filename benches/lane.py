@@ -83,7 +83,8 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
     for s in SLICERS:
         saves += [f"xs.thp_{s}", f"xs.thn_{s}", f"xs.sq_{s}"]
     A(".save " + " ".join(f"v({n})" for n in saves) + " i(vdd)")
-    A(".options method=gear")
+    A("* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.")
+    A(".options method=gear rshunt=1e12")
     A(f".tran 1p {tstop_ns}n 0 10p")
     A(".control")
     A("set filetype=binary")

@@ -379,23 +379,23 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS, first=0, last=STEPS - 1):
             raise BlockError(f"clock_path: no edge pair passes the line inside the window of step "
                              f"{first + k} ({1e9 * (window_end[k] - window_start[k]):.2f} ns after the "
                              "settling time); the window is too short for this line")
-        last = pairs[-1]
+        kept = pairs[-1]
         for a, b in (("pad", "in"), ("out", "ck_e")):
             for rising in (True, False):
-                stage = edges[b, rising][last[rising]] - edges[a, rising][last[rising]]
+                stage = edges[b, rising][kept[rising]] - edges[a, rising][kept[rising]]
                 if not 0 < stage < 0.5e-9:
                     raise BlockError(f"clock_path: {a} to {b} takes {1e12 * stage:.0f} ps at "
                                      f"step {first + k}: edges are paired wrongly")
-        rise.append(delay(True, last[True]))
-        fall.append(delay(False, last[False]))
-        wait.append(1e12 * (last["enter"] - window_start[k]) + settle_ps)
-        exit_margin.append(1e12 * (window_end[k] - last["leave"]) + EXIT_GUARD_PS)
+        rise.append(delay(True, kept[True]))
+        fall.append(delay(False, kept[False]))
+        wait.append(1e12 * (kept["enter"] - window_start[k]) + settle_ps)
+        exit_margin.append(1e12 * (window_end[k] - kept["leave"]) + EXIT_GUARD_PS)
         # the earliest pair, against the last, shows whether the settling time was enough (the
         # lead-in window holds the run's first edges instead)
         if k and len(pairs) > 1:
-            first = pairs[0]
-            repeat.append(max(abs(rise[-1] - delay(True, first[True])),
-                              abs(fall[-1] - delay(False, first[False]))))
+            early = pairs[0]
+            repeat.append(max(abs(rise[-1] - delay(True, early[True])),
+                              abs(fall[-1] - delay(False, early[False]))))
     jumps = np.abs(np.diff(rise)).max(), np.abs(np.diff(fall)).max()
     if max(jumps) > 200:
         raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps between adjacent "

@@ -169,9 +169,11 @@ def generate():
     inverter("Ll", "b0", "loop1", P["loop_n"], P["loop_p"], "loop, also loads b0 as Lr loads a0")
     inverter("Lm", "loop1", "loop2", P["loop_n"], P["drive_a_p"], "drives a0 through La; its P/N evens the two edges of a0")
     inverter("Lr", "a0", "back", P["loop_n"], P["drive_b_p"], "drives b0 through Lb; its P/N evens the two edges of b0")
-    emit("* Lk holds a0 low while it is low. At power-up the clock is low and a0 floats, and the")
-    emit("* latches' leakage would settle it mid-rail, which loses the first edge.")
+    emit("* Lk holds a0 low while it is low, and Lkb b0. Each floats while its latch is shut, and")
+    emit("* the latches' leakage would settle it mid-rail: at power-up that loses the first edge,")
+    emit("* and at the operating point ngspice finds no solution.")
     mos("Lk", "nmos", "a0", "back", "vss", 0.15, "weak: slows the rise of a0 a little", P["leak_l"])
+    mos("Lkb", "nmos", "b0", "loop1", "vss", 0.15, "the same on b0", P["leak_l"])
     for rail in "ab":
         emit()
         emit(f"* rail {rail}")

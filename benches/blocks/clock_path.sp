@@ -44,6 +44,8 @@ rg5 g5 c5 1k
 
 * Use KLU and a 10 ps step limit. Larger steps put the line's delay 5 to 50 ps high.
 .options klu
+* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
+.options rshunt=1e12
 .save v(ckpad) v(ckrx) v(ckdl) v(ck_e) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5)
 
 .control
@@ -52,10 +54,11 @@ let vhalf = vddv / 2
 
 * Run step 63 (Gray 100000, every load on) to size the code window. A measured pair enters the
 * line 400 ps or more after its code moved (model/blocks.py checks the same), so the window holds
-* that wait and the pair's passage through the line, plus 100 ps.
+* that wait and the pair's passage through the line, plus 100 ps. Size it for 425 ps: the edges
+* move a few ps between this run and the stepping one.
 alter @vg5[pulse] = [ $&vddv $&vddv 0 50e-12 50e-12 1e-9 2e-9 ]
 tran 10p 7n 0 10p
-let settle = 400e-12
+let settle = 425e-12
 let rin = 0
 let rout = 0
 let fin = 0

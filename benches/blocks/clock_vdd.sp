@@ -39,6 +39,8 @@ rg5 g5 c5 1k
 
 * Use KLU and a 10 ps step limit. Larger steps put the line's delay 5 to 50 ps high.
 .options klu
+* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
+.options rshunt=1e12
 
 .control
 set filetype=binary
