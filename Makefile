@@ -51,6 +51,8 @@ plots: channel
 	$(PYTHON) channel/plot_loss.py
 	test -f build/signoff/andeye.sim.lane/spec/lane/tt/lane.raw || $(MAKE) lane
 	$(PYTHON) benches/lane.py --from-raw build/signoff/andeye.sim.lane/spec/lane/tt --plot doc/lane_eye_tt.png
+	test -f build/model/spec/model/ff/params.json || signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/model
+	$(PYTHON) -m model.plot --runs build/model/spec/model --pulses doc/channel_pulses.png --bathtub doc/bathtub.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -34,7 +34,7 @@ Review of the architecture (R1 to R13)
      - ``ctle`` bench prints gain and each eye's compression at every corner; lane
        ``eye_height_mv`` at every corner
      - compression low / mid / high 5.6 / 0.3 / 3.3 % tt, 6.1 / 0.3 / 3.4 % ss, 5.7 / 0.3 /
-       4.3 % ff (budget 10 %); lane worst eye height 81.9 / 79.6 / 85.6 mV (lane, tt / ss / ff)
+       4.3 % ff (budget 10 %); lane worst eye height 81.0 / 79.5 / 85.5 mV (lane, tt / ss / ff)
    * - R2
      - the receiving die's 200 fF counted twice
      - pad_esd behind a ladder that already ends in 200 fF gives about 4.2 dB instead of 3 dB,
@@ -52,7 +52,8 @@ Review of the architecture (R1 to R13)
      - the model reads clkrx, dline (every code, both edges) and clkgen delays and the CTLE's
        delay from block runs at the corner
      - ``model`` bench prints the clock-path table it used; lane agreement rows
-     - pending: the model is being built
+     - met: the lane's dtau is 977 / 1489 / 992 ps against the model's 976 / 1482 / 991 ps;
+       height error 14.5 / 11.6 / 17.2 %, width error 6.1 / 0.4 / 7.1 % (lane, tt / ss / ff)
    * - R4
      - the correlated-jitter formula ignored the half-UI launch offset
      - with a centre-aligned launch the eye edges are UI/2 from the clock edge even at
@@ -61,7 +62,9 @@ Review of the architecture (R1 to R13)
      - per-edge spacing abs(dtau - UI/2) and dtau + UI/2, centred point at dtau = 1 UI
      - ``model`` bench prints dtau, both edge sigmas and both openings; lane prints
        ``dtau_ps``
-     - lane dtau 1441 / 1936 / 973 ps (lane, tt / ss / ff); the model's part is pending
+     - dtau 976 / 1482 / 991 ps, edge sigmas 11.1 / 12.6 / 11.2 ps early and 12.6 / 13.5 /
+       12.6 ps late, opening 0.240 / 0.167 / 0.275 UI, at dtau = 1 UI 0.276 / 0.227 / 0.311 UI
+       (model, tt / ss / ff)
    * - R5
      - crosstalk charged at the pad, not after CTLE peaking
      - two neighbours close 36 to 39 mV at the slicer with 3 dB of peaking against 12 mV in
@@ -78,8 +81,8 @@ Review of the architecture (R1 to R13)
      - high
      - the clock path's fixed excess over the data path is at most 450 ps at ss
      - ``dline`` bench prints ``excess_ps`` per corner
-     - open: 1259 / 1753 / 948 ps (dline, tt / ss / ff), so the lane samples at 3 UI (tt) and
-       4 UI (ss)
+     - open: 776 / 1099 / 567 ps (dline, tt / ss / ff), so the lane samples at 2 UI (tt, ff)
+       and 3 UI (ss); three attempts in doc/failures.md
    * - R7
      - DAC reach short of the plan's own need
      - 3 mV x 63 = 189 mV against about 205 mV needed, so outer searches time out
@@ -101,8 +104,8 @@ Review of the architecture (R1 to R13)
      - medium
      - bench clock at 48/52; clkrx, dline (every code and corner) and clkgen 5 ps each
      - ``dline`` bench prints ``duty_err_ps``; ``demux`` bench prints clkgen's ``skew_ps``
-     - open at ss: 8.0 / 109 / 6.6 ps (dline, tt / ss / ff); clkgen skew 3.5 / 5.5 / 2.0 ps
-       (demux)
+     - open: line 6.6 / 10.3 / 6.7 ps, path 7.6 / 13.7 / 2.4 ps (dline, tt / ss / ff);
+       clkgen skew 2.0 / 1.8 / 1.7 ps (demux)
    * - R10
      - the logic's clock rides the delay line
      - a binary step such as 31 to 32 switches half the loads at once and can put a runt on
@@ -126,15 +129,16 @@ Review of the architecture (R1 to R13)
      - high
      - the model reads each DAC's code-to-threshold table at the slicer input at the corner
      - ``model`` bench prints the DAC table it used; lane_prbs at every corner
-     - pending: the model is being built
+     - met: the lane on the model's codes makes 0 errors in 128 symbols at tt, ss and ff
+       (lane)
    * - R13
      - the ISI jitter budget covered only the middle eye
      - with crosstalk and the outer eyes the ISI jitter is 160 ps at 3 dB of peaking
      - medium
      - 130 ps on the worst outer eye with peaking held to 2.5 to 3.5 dB
      - ``model`` bench prints the jitter terms per eye; lane ``eye_width_ui`` at every corner
-     - lane worst eye width 0.594 / 0.546 / 0.618 UI (lane, tt / ss / ff); the model's part
-       is pending
+     - lane worst eye width 0.554 / 0.552 / 0.562 UI (lane, tt / ss / ff); ISI and crosstalk
+       take 209 / 223 / 199 ps of the worst outer eye's UI (model)
 
 Second review: the plan against the specification (cases 1 to 3)
 -----------------------------------------------------------------
@@ -244,7 +248,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - the clock-path table from one transient that steps the code; block runs in minutes;
        faults aim at short benches
      - the CI log's time; the ``lane`` bench prints the time of each step
-     - pending: the model and its block runs are being built
+     - open: block runs 357 / 533 / 337 s (model, tt / ss / ff, corners side by side), lane
+       25 to 26 minutes of transistors; CI's time is in the closing note of this work
    * - R20
      - the long clock path costs the opening row at ss
      - dtau = 4 UI at ss gives 195 ps of random jitter at 1e-12 against 141 ps at 1 UI, and the
@@ -252,7 +257,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - shorten the clock path toward R6
      - ``dline`` bench prints the code-0 excess per corner; ``model`` bench row opening at ss
-     - open: the clock path is being rebuilt
+     - open: the rebuilt path samples at 3 UI at ss and the opening there is 0.167 UI
+       (model, ss); 0.240 tt, 0.275 ff
    * - R21
      - the clock path drifts with supply and mission mode left the delay alone
      - at tt and code 14 the path moves 155 ps from 1.20 to 1.14 V (2.6 ps/mV) while the data
@@ -261,8 +267,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - a shorter path, and the delay follows the mission bursts on the middle slicers
      - ``dline`` bench prints ps/mV at vdd +- 30 mV; logic bench case: a supply step after
        training is re-centred
-     - open: the clock path is being rebuilt; the logic's part is a rule for the logic
-       (signoff/pending: logic)
+     - open: 2.23 / 3.69 / 1.32 ps/mV (dline, tt / ss / ff); the logic's part is a rule for
+       the logic (signoff/pending: logic)
    * - R22
      - mission-mode probing corrupts what follows
      - the thdac settles with 12.4 kohm into 1.1 pF (14 to 16 ns), so a count right after a

@@ -32,9 +32,10 @@ DECKS = [
 CLOCK_SPANS = {"clock_path_a": (0, 21), "clock_path_b": (22, 42), "clock_path_c": (43, 63)}
 
 # A measured clock edge enters the delay line at least this long after its code moved, so the
-# decoder has switched the new load before the edge meets it, and leaves it this long before the
-# next move.
-CODE_SETTLE_PS = 400.0
+# decoder has switched the new load before the edge meets it (its slowest path, from c0, takes
+# about 500 ps at ss; at 400 ps the ss table read steps of up to 46 ps), and leaves it this long
+# before the next move.
+CODE_SETTLE_PS = 650.0
 EXIT_GUARD_PS = 50.0
 
 SUPPLY_STEP_V = 0.03

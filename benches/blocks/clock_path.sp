@@ -53,12 +53,12 @@ set filetype=binary
 let vhalf = vddv / 2
 
 * Run step 63 (Gray 100000, every load on) to size the code window. A measured pair enters the
-* line 400 ps or more after its code moved (model/blocks.py checks the same), so the window holds
-* that wait and the pair's passage through the line, plus 100 ps. Size it for 425 ps: the edges
+* line 650 ps or more after its code moved (model/blocks.py checks the same), so the window holds
+* that wait and the pair's passage through the line, plus 100 ps. Size it for 675 ps: the edges
 * move a few ps between this run and the stepping one.
 alter @vg5[pulse] = [ $&vddv $&vddv 0 50e-12 50e-12 1e-9 2e-9 ]
 tran 10p 7n 0 10p
-let settle = 425e-12
+let settle = 675e-12
 let rin = 0
 let rout = 0
 let fin = 0

@@ -27,54 +27,74 @@ blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 
 ## Results
 
-Schematic figures (transistors with junction areas and estimated wire loads; no block is drawn
-yet). Each names its run: `signoff sim signoff/andeye.toml BENCH --corner C`, or the lane,
-`make lane`. The model is not built, so no figure here is from the model.
+Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`) and says where
+it comes from: the transistors (the schematic blocks with junction areas and estimated wire
+loads; no block is drawn yet), the route model, or the model (`model/`, a statistical eye built
+from block runs of the same corner; its rates are estimates under the specification's noise and
+jitter, listed in `doc/model.md`).
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | lane symbol errors, 127 symbols or more (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.9 mV | 79.6 mV | 85.6 mV | lane | transistors |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.594 UI | 0.546 UI | 0.618 UI | lane | transistors |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.30 pJ/bit | 1.10 | 1.50 | lane | transistors |
-| dtau, clock path less data path (printed) | 1441 ps | 1936 ps | 973 ps | lane | transistors |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.0 mV | 79.5 mV | 85.5 mV | lane | transistors |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.554 UI | 0.552 UI | 0.562 UI | lane | transistors |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.41 pJ/bit | 1.20 | 1.77 | lane | transistors |
+| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.240 UI | **0.167 UI, unmet** | 0.275 UI | model | model |
+| model against transistors, eye height (<= 20 %) | 14.5 % | 11.6 % | 17.2 % | lane | model and transistors |
+| model against transistors, eye width (<= 20 %) | 6.1 % | 0.4 % | 7.1 % | lane | model and transistors |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 198.0 fF | pad | transistors |
 | DAC step at the slicer input (<= 5 mV) | 4.627 mV | 4.378 mV | 4.859 mV | thdac | transistors |
 | DAC reach up / down (>= 150 mV) | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | thdac | transistors |
-| delay step (<= 40 ps) | 18.9 ps | 39.2 ps | 12.6 ps | dline | transistors |
-| delay range (>= 500 ps) | 942 ps | 1384 ps | 577 ps | dline | transistors |
+| delay step (<= 40 ps) | 16.6 ps | 26.4 ps | 11.3 ps | dline | transistors |
+| delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | transistors |
 | threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | transistors |
 | raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | transistors |
-| model rows (opening, agreement), logic, firmware, flow | pending | | | | not built |
+| logic, firmware, flow rows | pending | | | | not built |
 
-The lane's codes come from a design calculation (`benches/lane_design.toml`), not yet from the
-logic, so row lane_prbs is met in figure only; the part that trains them stands in
-`signoff/pending`. Block figures against their architecture budgets, with every run, are in
-`doc/datasheet.md`; the eye at tt is `doc/lane_eye_tt.png`, the route's loss
-`doc/channel_loss.png`.
+The forwarded clock's path, which sets how much of the common jitter cancels:
 
-![eye at the slicer input, tt](doc/lane_eye_tt.png)
+| figure (no locked row) | tt | ss | ff | run | from |
+|---|---|---|---|---|---|
+| dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model | model (block runs) |
+| dtau measured in the lane | 977 ps | 1489 ps | 992 ps | lane | transistors |
+| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.132 / 0.276 UI | 0.091 / 0.227 UI | 0.167 / 0.311 UI | model | model |
+| clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | transistors |
+| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | transistors |
+
+The target was dtau = 1 UI at tt and ff and at most 2 UI at ss; the path reaches 2 / 3 / 2 UI.
+At ss this costs the opening row: the model gives 0.227 UI there at dtau = 1 UI. The attempts
+and what the row needs are in `doc/failures.md` (The opening at ss). The lane's codes come from
+the model's centring, not yet from the logic. Block figures against their architecture budgets
+are in `doc/datasheet.md`, with the crossed corners. Plots: the route's loss
+`doc/channel_loss.png`, its pulse responses `doc/channel_pulses.png`, the bathtub of the worst
+slicer at each corner `doc/bathtub.png`, the eye at tt `doc/lane_eye_tt.png` (an earlier lane).
+
+![bathtub of the worst slicer, tt / ss / ff](doc/bathtub.png)
 
 The lane is a short run: 128 symbols (256 bits) compared at one corner; it proves no low error
 rate. Its jitter is the bench's: 10 ps rms common with a 100 MHz first-order low-pass on every
-wire and the clock, 5 ps rms independent on each, clock duty 48/52.
+wire and the clock, 5 ps rms independent on each, clock duty 48/52. The model's error rates are
+estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 10 ps rms
+common with a 100 MHz first-order spectrum, 2 % duty) and the noise it prints.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: among others the
-model, the logic, the firmware, the logic's flow, the slicer's layout, and the rows that need
-them. Design failures met on the way are in `doc/failures.md`; the design reviews' findings and
-the runs that answer them are in `doc/design_review.rst`.
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the opening at
+ss, the logic, the firmware, the logic's flow, the slicer's layout, the rows that need them, and
+the architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
+the design reviews' findings and the runs that answer them are in `doc/design_review.rst`.
 
 ## Commands
 
-    make lane      # the lane at the typical corner: every block as transistors, PRBS7 through pads and channel
+    make lane      # the lane at the typical corner: block runs, model and codes, every block as transistors, replay
     make test      # what CI runs: the ladders rebuilt and checked, own tests, the whole sign-off, the pending list
 
 `.ci/run` installs the Python packages the scripts import (`requirements.txt`: NumPy, SciPy,
 scikit-rf, matplotlib, pytest) and runs `make test`. Other targets: `make lane-quiet` (the same
 lane with both neighbours still, design-review R5), `make lane-behav` (the lane on the
-behavioural stand-ins of `benches/behav/`, for the deck, decode and compare alone), `make plots`.
+behavioural stand-ins of `benches/behav/`, for the deck, decode and compare alone), `make plots`,
+`make blocks` (the benches with no locked row, at every corner) and `make crossed` (each
+block's shortest bench at the crossed corners of `benches/crossed.toml`, outside CI).
 
 The project needs, on the machine: `signoff` (the project's sign-off), ngspice 45 with OSDI, the
 IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make and git.
@@ -92,9 +112,10 @@ accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
 | folder | what |
 |---|---|
 | `ip/` | the leaf blocks, one subcircuit a file, and `rx_slice.sp` |
+| `model/` | the statistical eye, virtual lane and replay (Python, NumPy, scikit-rf); `doc/model.md` |
 | `channel/` | the route's per-unit-length table, the ladder generator and its generated ladders, the loss plot script |
-| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, dline, dline_step, demux), the lane script, the bench drivers, behavioural stand-ins |
+| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model and lane scripts, the bench drivers, behavioural stand-ins, the crossed corners |
 | `tools/` | generators of netlists (the delay line's) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
-| `doc/` | interfaces, review table, failure notes, plots |
+| `doc/` | datasheet, interfaces, the model's guide, review table, failure notes, plots |

@@ -1,38 +1,116 @@
-# andeye datasheet (first lane)
+# andeye datasheet
 
-Every figure is from the schematic blocks (transistors with junction areas and estimated wire
-loads; nothing is drawn yet) unless it says otherwise, and names its run:
-`signoff sim signoff/andeye.toml BENCH --corner C` (written BENCH, C below). The model is not
-built: no figure here is a model estimate. Corners: tt 1.20 V 27 C; ss 1.14 V 105 C, res and cap
-wcs; ff 1.26 V -20 C, res and cap bcs.
+Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` (written BENCH,
+C below). A figure from the transistors is from the schematic blocks (junction areas and
+estimated wire loads; nothing is drawn yet). A figure from the model (`model/`, described in
+`doc/model.md`) is an estimate from the block runs of that corner, under the noise and jitter it
+states. Corners: tt 1.20 V 27 C; ss 1.14 V 105 C, res and cap wcs; ff 1.26 V -20 C, res and cap
+bcs.
+
+## Summary
+
+| figure | tt | ss | ff | row | from |
+|---|---|---|---|---|---|
+| lane symbol errors | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | transistors (lane) |
+| worst inner eye height / width | 81.0 mV / 0.554 UI | 79.5 mV / 0.552 UI | 85.5 mV / 0.562 UI | >= 35 mV / >= 0.45 UI | transistors (lane) |
+| opening of the worst eye at an estimated 1e-12 | 0.240 UI | 0.167 UI (unmet) | 0.275 UI | >= 0.2 UI (stretch 0.3) | model (model) |
+| model against transistors, height / width | 14.5 / 6.1 % | 11.6 / 0.4 % | 17.2 / 7.1 % | <= 20 % each | model replay (lane) |
+| dtau at the centred point | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | target 1 / <= 2 / 1 UI | model (model) |
+| clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | transistors (dline) |
+| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | transistors (dline) |
+| energy per bit, the clock path charged to one wire | 1.41 pJ | 1.20 pJ | 1.77 pJ | <= 4 pJ at tt | transistors (lane) |
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
+
+The lane makes the block runs of its corner, builds the model, takes its codes from the model's
+centring, runs every leaf as transistors, and then replays the same stimulus through the model.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 87.7 / 94.5 / 81.9 mV | 79.6 / 96.7 / 81.0 mV | 89.0 / 98.3 / 85.6 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.594 / 0.624 / 0.640 UI | 0.546 / 0.598 / 0.560 UI | 0.618 / 0.654 / 0.658 UI | worst >= 0.45 UI |
-| energy per bit, clock path charged to this wire | 1.299 pJ | 1.101 pJ | 1.502 pJ | <= 4 pJ at tt |
-| clock path (pad to ck_e) / data path (pad to outp - outn) | 1455.0 / 13.6 ps | 1951.8 / 15.4 ps | 984.9 / 11.8 ps | |
-| dtau | 1441 ps (3 UI less 59 ps) | 1936 ps (4 UI less 64 ps) | 973 ps (2 UI less 27 ps) | centred point: whole UI less the aperture |
-| codes: thresholds e0/e1/e2 (o the same) ; delay steps (Gray code) | 36 / 64 / 92 ; 14 (9) | 35 / 64 / 93 ; 9 (13) | 38 / 64 / 90 ; 3 (2) | |
-| the same lane, both neighbours still (`make lane-quiet`) | eye height 95.9 mV, width 0.598 UI (earlier line version, 22 steps) | | | |
+| inner eye heights low / mid / high at the sampling instant | 85.8 / 92.9 / 81.0 mV | 84.6 / 91.4 / 79.5 mV | 89.4 / 97.7 / 85.5 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.554 / 0.648 / 0.592 UI | 0.552 / 0.602 / 0.570 UI | 0.562 / 0.660 / 0.608 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 88.7 mV / 0.554 UI | 100.2 mV / 0.602 UI | |
+| height / width error of the replay against the transistors | 14.5 / 6.1 % | 11.6 / 0.4 % | 17.2 / 7.1 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.407 pJ | 1.196 pJ | 1.769 pJ | <= 4 pJ at tt |
+| dtau measured / expected by the model | 977.2 / 976.1 ps | 1488.6 / 1481.7 ps | 992.3 / 990.6 ps | |
+| codes: thresholds e0 / e1 / e2 (o the same); delay steps (Gray pins) | 33 / 64 / 95; 15 (8) | 31 / 64 / 97; 17 (25) | 36 / 64 / 92; 46 (57) | |
+| time: block runs, model and codes, transistor lane, replay | 452, 5, 1514, 1 s | 461, 5, 1558, 1 s | 416, 5, 1568, 1 s | |
 
-Runs: `signoff sim signoff/andeye.toml lane --corner C` (tt by `make lane`), each about 22
-minutes of one core with five runs side by side. The quiet-neighbour run was made with the
-delay line before its last change (20 loaded nodes, code 22 steps); beside it, the same line with
-both neighbours on gave 88.1 mV at the clock's crossing: crosstalk cost about 8 mV there.
+Runs: `signoff sim signoff/andeye.toml lane --corner C`, three corners side by side on eight
+cores, with the clock path's block runs waiting 400 ps after a code change. They now wait 650 ps
+(doc/failures.md), which changed the ss clock table; the model runs below, made with 650 ps,
+choose the same codes at every corner, so the transistor lanes are the same. The codes come from the model's centring, not yet from the logic (signoff/pending:
+lane_logic_codes).
 
 Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
 clock, 5 ps rms independent on each; clock duty 48/52. A lane run compares 128 symbols (256 bits)
-after 12 ns of start-up: it shows a working lane, not an error rate. Codes come from the design
-calculation of `benches/lane_design.toml` (the logic that trains them is not built). The eye is
-read at the sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay
-(slicer bench). Energy counts the slice's supply and both 50 uA bias currents over the compared
-window, the whole clock path charged to this one wire; with the clock path (clkrx, dline,
-clkgen: about 3.2 mW at tt) shared by eight wires it is about 0.7 pJ/bit (an estimate: the lane's 5.2 mW at tt less seven eighths of the
-clock path's about 2.8 mW, dline bench at code 63 and demux bench, tt).
+after 12 ns of start-up: it shows a working lane, not an error rate. The eye is read at the
+sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer
+bench). Energy counts the slice's supply and both 50 uA bias currents over the compared window,
+the whole clock path charged to this one wire; with the clock path shared by eight wires it is
+lower. The eye at tt is `doc/lane_eye_tt.png` (an earlier run, drawn by `make plots`).
+
+## Model (model/, the `model` bench)
+
+The statistical eye of the eight data wires and the clock at an estimated 1e-12, from the block
+runs of each corner. Jitter as the specification sets it: 5 ps rms white on data and on clock,
+10 ps rms common with a 100 MHz first-order spectrum, correlated through each edge's spacing from
+dtau, and a 2 % duty error (48/52) to which the clock path's own duty error is added. Noise:
+the CTLE's (from its block run) and 1 mV rms assumed for the slicer; 2.5 mV of residual offset
+after trim and half the slicer's memory come off each eye.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| opening of the worst of the three eyes over both banks | 0.240 UI | 0.167 UI | 0.275 UI | >= 0.2 UI (stretch 0.3) |
+| worst slicer | d1 e0 (low eye) | d1 e0 | d1 e0 | |
+| the same with the two 10 ps terms independent (15.8 ps an edge) | 0.132 UI | 0.091 UI | 0.167 UI | printed |
+| the same at dtau = 1 UI | 0.276 UI | 0.227 UI | 0.311 UI | printed |
+| dtau at the chosen step | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | |
+| edge sigma early / late, bank E | 11.10 / 12.55 ps | 12.56 / 13.51 ps | 11.15 / 12.58 ps | |
+| chosen delay step / thresholds of the worst wire | 15; 33 / 64 / 95 | 17; 31 / 64 / 97 | 46; 36 / 64 / 92 | |
+| worst slicer at ss: ISI and crosstalk, random jitter, duty shift a side, delay step | | 223, 139, 14.6, 25.5 ps | | |
+| block runs / statistical eye | 357 s / 33 s | 533 s / 28 s | 337 s / 30 s | 5 min aimed at |
+
+Runs: `signoff sim signoff/andeye.toml model --corner C`. The block run times were taken with
+two or three corners running side by side on eight cores. The bathtub of the worst slicer at
+each corner is `doc/bathtub.png`; the pulse responses of an inner wire to itself and to its
+neighbours are `doc/channel_pulses.png` (both from `python3 -m model.plot`, part of `make
+plots`). The opening at ss misses its row; `doc/failures.md` (The opening at ss) records three
+attempts, and the model shows that the row at ss needs the clock path 250 ps shorter and its
+duty error at 5 ps together (0.203 UI).
+
+The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
+430 MHz) moves the opening at tt from 0.240 to 0.055 UI (model, tt, on a patched copy).
+
+## Clock path (clkrx, dline, clkgen)
+
+| figure | tt | ss | ff | budget or row | run |
+|---|---|---|---|---|---|
+| pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | | dline |
+| the same less the data path (pad to CTLE output): excess | 776 ps | 1099 ps | 567 ps | <= 450 ps at ss (R6) | dline |
+| delay line alone at code 0 / code 63 | 506 / 1469 ps | 712 / 2223 ps | 372 / 982 ps | | dline |
+| largest step between adjacent codes | 16.6 ps | 26.4 ps | 11.3 ps | row <= 40 ps; 25 ps at tt | dline |
+| range, code 0 to 63 | 960 ps | 1511 ps | 610 ps | row >= 500 ps; 600 ps | dline |
+| line's worst duty error over codes | 6.6 ps | 10.3 ps | 6.7 ps | 5 ps (R9) | dline |
+| path's duty error (pad to ck_e), worst over codes | 7.6 ps | 13.7 ps | 2.4 ps | | dline |
+| the same from the model's block runs | 6.1 ps | 9.1 ps | 2.3 ps | | model |
+| sensitivity to supply at vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | dline |
+| the same from the model's block runs (code 32) | 2.24 ps/mV | 3.68 ps/mV | 1.31 ps/mV | | model |
+| line power at code 63 | 1.45 mW | 1.36 mW | 1.51 mW | | dline |
+| code steps up and down, bits skewed: extra / missing / runt edges | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
+| clkrx delay, pad core to out / duty change | 101 ps / 1.9 ps | 165 ps / 3.2 ps | 67 ps / 2.0 ps | 150 ps / 5 ps | clkrx |
+| clkrx power / input capacitance at 1 GHz / 20 to 80 % edge | 1.16 mW / 10.5 fF / 75 ps | 0.94 mW / 11.5 fF / 99 ps | 1.38 mW / 9.9 fF / 65 ps | 1.5 mW | clkrx |
+| clkgen insertion, in to ck_e | 161 ps | 222 ps | 121 ps | 100 ps | demux |
+| clkgen ck_e against ck_o skew / duty error | 2.0 / 2.4 ps | 1.8 / 2.5 ps | 1.7 / 1.7 ps | 5 ps | demux |
+
+Runs: `signoff sim signoff/andeye.toml dline dline_step clkrx demux --corner tt,ss,ff -j 4`
+and the model runs above. The dline bench steps the code through all 64 values while the clock
+runs (4 ns a code), measures the rising and falling edges through the path at each code, and
+then runs the path at code 32 at vdd - 30 mV and vdd + 30 mV. The path's sensitivity is about
+1.3 to 3.7 ps per mV: a supply that drifts 10 mV after training moves the sample 22 ps at tt.
+Design-review R21 takes the data path as still against it; the logic's mission loop is to follow
+the drift.
 
 ## Channel (channel/route.toml, benches/channel.sp; the project's own model, tt)
 
@@ -83,40 +161,33 @@ leaves out the pad_esd copy, which needs the kit's models.
 | slicer | memory of the last decision near the trip point, largest | 0.28 mV | 1.03 mV | 0.40 mV | | thdac |
 | slicer + thdac | threshold error after trim, worst of six samples | 2.15 mV | 2.02 mV | 2.41 mV | row <= 12 mV | offset |
 | slicer + thdac | raw offset, six samples (sigma) | -30.7 to +31.0 mV (22.2) | -31.2 to +30.4 mV (21.9) | -32.4 to +32.3 mV (23.4) | 8 mV sigma (budget) | offset |
-| dline | largest step between adjacent codes | 18.9 ps | 39.2 ps | 12.6 ps | row <= 40 ps | dline |
-| dline | range, code 0 to 63 | 942 ps | 1384 ps | 577 ps | row >= 500 ps | dline |
-| dline | worst duty error over codes | 8.0 ps | 109.4 ps | 6.6 ps | 5 ps | dline |
-| dline | pad to ck_e at code 0 | 1273 ps | 1770 ps | 962 ps | excess <= 450 ps at ss (R6) | dline |
-| dline | code steps up and down, bits skewed: extra / missing / runt edges | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
-| clkrx | delay, pad core to out (mean over codes) / duty change | 205 ps / 6.3 ps | 246 ps / 9.2 ps | 181 ps / 19.4 ps | 150 ps / 5 ps | dline |
-| clkgen | ck_e against ck_o skew | 3.5 ps | 5.5 ps | 2.0 ps | 5 ps | demux |
-| clkgen | insertion delay in to ck_e | 176 ps | 243 ps | 131 ps | | demux |
-| demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 657 ps | 0 / 622 ps | 0 / 666 ps | 0 / >= 100 ps | demux |
-| clkgen + 2 demux4 | power | 1.04 mW | 0.90 mW | 1.20 mW | | demux |
+| demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 659 ps | 0 / 628 ps | 0 / 663 ps | 0 / >= 100 ps | demux |
+| clkgen + 2 demux4 | power | 0.98 mW | 0.85 mW | 1.12 mW | | demux |
+| clkrx, dline, clkgen | see Clock path above | | | | | |
 
 The delay code is Gray-coded (c = k xor (k >> 1), c0 the least significant bit); the threshold
 code is binary, threshold = (code - 64) x step at the slicer input.
 
 Device count: pad_esd 3 (and a pad-metal capacitor), ctle 12 MOS + 13 rppd + 4 cmim, thdac 30
-MOS + 50 rppd + 2 cmim (x6), slicer 29 MOS (x6), demux4 84 MOS (x6), clkrx 13 MOS + 6 rppd + 1
-cmim, dline 536 MOS + 63 cmim, clkgen 52 MOS.
-
-The budget for the whole slice is about 1,500 devices.
+MOS + 50 rppd + 2 cmim (x6), slicer 29 MOS (x6), demux4 84 MOS (x6), clkrx 12 MOS + 7 rppd + 2
+cmim, dline 726 MOS + 126 cmim, clkgen 44 MOS: about 2,120 devices with both pads, against the
+architecture's budget of about 1,500. The delay line's decoder and code buffers take 540 of its
+MOS (signoff/pending: budget_device_count).
 
 ## demux4 timing (demux bench)
 
 These figures come from `signoff sim signoff/andeye.toml demux --corner C` with one demux4 on
-ck_e and one on ck_o, the pattern's d changing 225 / 152 / 274 ps after the edge at tt / ss /
-ff.
+ck_e and one on ck_o, the pattern's d changing 225 / 159 / 270 ps after the edge at tt / ss /
+ff, behind the present clkgen.
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
 | errors at the checked ck250 edges (48 samples, t > 8 ns) | 0 | 0 | 0 | 0 |
 | samples that differ 1 ns before or after those edges | 0 | 0 | 0 | 0 |
-| retiming flip-flop setup time (110 % of clock-to-q) | 43 ps | 78 ps | 34 ps | |
-| hold time (a change of d later than this after the edge is ignored) | 37 ps | 39 ps | 5 ps | |
-| clock-to-s0 | 128 ps | 164 ps | 88 ps | |
-| load flip-flops on ck4, setup slack / hold margin | 129 / 235 ps | 157 / 133 ps | 100 / 300 ps | >= 100 ps setup slack at ss |
+| retiming flip-flop setup time (110 % of clock-to-q) | 41 ps | 72 ps | 37 ps | |
+| hold time (a change of d later than this after the edge is ignored) | 39 ps | 49 ps | 3 ps | |
+| clock-to-s0 | 120 ps | 166 ps | 87 ps | |
+| load flip-flops on ck4, setup slack / hold margin | 154 / 218 ps | 192 / 109 ps | 109 / 289 ps | >= 100 ps setup slack at ss |
 | power of the two demux4s | 0.159 mW | 0.141 mW | 0.181 mW | 1.5 mW for six |
 
 One demux4 takes about 0.08 mW, so six take about 0.48 mW at tt.
@@ -135,6 +206,12 @@ under Block benches.
 | thdac | DC table of all 128 codes, then trip points at six codes by transient bisection | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` trip at code 127; `reach_down_mv` magnitude of the trip at code 0; `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
 | slicer | code 64, data 5 mV each side of the threshold toggling every cycle; an aperture search | `ckq_rise_ps`, `ckq_fall_ps` from clk at vdd/2 to q at vdd/2; `ckq_ps` the larger; `resolve_ps` from clk at vdd/2 to on and op apart by vdd/2, the slower of two decisions; `power_uw` own supply at 1 GHz; `clk_cap_ff` charge from the clock over a rising half cycle over vdd; `clk_power_uw` = clk_cap_ff x vdd^2 x 1 GHz; `errors` wrong decisions among eight (must be 0); `aperture_ps` the effective sampling instant after clk crosses vdd/2 at the pin | none (datasheet and the slicer's budget) |
 | offset | six fixed-seed mismatch samples, one run each | `raw_mv` trip of inp - inn at code 64; `trim_error_mv` largest \|trip - target\| of the three trimmed codes; `code_lo`, `code_mid`, `code_hi` trimmed codes for -130, 0 and +130 mV; `err_lo_mv`, `err_mid_mv`, `err_hi_mv` trip less target, signed | trim_error (at most 12 mV), raw_offset (reported) |
+| dline | the forwarded clock at 48/52 through pad, clkrx, dline and clkgen (bank loads 145 fF); the code counts 0 to 63 in Gray code, one code every 4 ns after a 6 ns lead-in; a CTLE step for the data path; then code 32 at vdd -+ 30 mV | `step_ps` largest change of either edge between adjacent codes; `range_ps` code 63 less code 0; `duty_err_ps` the line's worst rising less falling delay over codes; `path_duty_ps` the same pad to ck_e; `clkrx_delay_ps`, `clkrx_duty_ps` the receiver's; `clock_path_ps` pad to ck_e at code 0; `ctle_delay_ps` pad to the CTLE output's zero crossing; `excess_ps` their difference; `delay0_ps`, `delay63_ps` the line alone; `power_mw` the line at code 63; `ps_per_mv` the path's change per mV of supply drop. Every measured edge reaches the first loaded node 800 ps or more after its code changed, or every figure is withheld | delay_step, delay_range |
+| dline_step | the code steps up and down the whole range one code at a time with its bits skewed, while the clock runs | `extra_edges`, `missing_edges`, `runt_pulses` at ck_e against the input's edges (all must be 0); `min_high_ps`, `min_low_ps`, `min_period_ps`, `max_period_ps`; `end_shift_ps` | none (design-review R10) |
+| clkrx | the forwarded clock through one route and pad_esd into clkrx, its output on the delay line | `delay_ps` pad core to out; `duty_change_ps`; `power_mw`; `cin_ff` its input at 1 GHz; `edge_ps` 20 to 80 % of out | none (the receiver's budget) |
+| demux | one demux4 on ck_e and one on ck_o behind clkgen and the delay line's output, known patterns | `demux_errors`, `window_errors`; `skew_ps`, `duty_err_ps` of ck_e against ck_o; `clk_delay_ps` clkgen's insertion; setup and hold figures of the retiming and load flip-flops; `power_mw` | none (design-review R9, clkgen's budget) |
+| model | a command (`benches/model.py`): the block runs of the corner (pad, CTLE transfer, DAC table and settling, slicer aperture and memory, the clock path's table at every code and at vdd -+ 30 mV), then the statistical eye | `opening_ui` the worst slicer's opening at an estimated 1e-12; `opening_independent_ui`, `opening_dtau_1ui_ui` the same with the jitter's two 10 ps terms independent and at dtau = 1 UI; `dtau_ps`; `sigma_early_ps`, `sigma_late_ps` of bank E; `delay_step` chosen | opening |
+| lane | a command (`benches/lane.py`): the same block runs, the model's codes, the transistor lane, the replay | `symbol_errors`, `symbols`, `eye_height_mv`, `eye_width_ui`, `energy_pj_per_bit`, `dtau_ps` from the transistors; `model_eye_height_mv`, `model_eye_width_ui`, `model_dtau_ps` from the replay; `height_error_pct`, `width_error_pct` the replay against the transistors | lane_prbs, eye_height, eye_width, energy, model_height_agreement, model_width_agreement |
 
 The thdac bench first tabulates thp - thn at all 128 codes at DC, loaded by the slicer's
 threshold gates in precharge. It then finds the trip at the slicer input at codes 64, 63, 96,

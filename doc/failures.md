@@ -286,3 +286,56 @@ design was then run on its own bench.
   line's decoder needs more than about 540 ps at ss to settle after a change. The receiver's
   softer edge (61 ps 20 to 80 % at ss, against about 36 ps before) did not cause it. Open in the
   dline bench.
+
+## The clock path in the model's block runs (benches/blocks/, model/blocks.py)
+
+- **No operating point for pad, clkrx, dline and clkgen together** (model and lane, tt and ss;
+  CI): "timestep too small", blamed on the pad's ESD diode, at 1.20 and 1.23 V but not at 1.14
+  or 1.26 V. Cause: the toggle's node b0 floats while its latch is shut, as a0 did before Lk,
+  and the operating point sits on a loop of gain through the shut latches' leakage. Options
+  alone (gmin and source stepping, no KLU, a nodeset of a0 and b0) did not converge, and 1 Tohm
+  from every node to ground (rshunt) did only at some codes. Fix: a half keeper Lkb on b0, the
+  same as Lk on a0; the clock path's decks keep rshunt for the switched-off load plates, which
+  float at DC.
+- **The clock-path table lost a pair by 5 ps** (model, tt): a falling edge entered the line
+  395 ps after its code moved, against the 400 ps that the table requires, in a window sized
+  from a run where it entered later. Fix: the deck sizes its window with 25 ps to spare.
+- **The ss table read steps of up to 46 ps and a 17.4 ps duty error** (model, ss): with 400 ps
+  between a code change and the measured edge, the decoder's slowest path (from c0, about
+  500 ps at ss) had not switched the new load at some codes, and in the windows with two pairs
+  the first differed from the last by up to 21 ps. Fix: 650 ps (windows of 4 ns at ss, 2.5 to
+  3 ns at tt and ff); the table is smooth, the two pairs agree within 8 ps, and the duty error
+  reads 9.1 ps.
+- **The block runs take 6 to 9 minutes a corner against the 5 minutes aimed at** (model, 357 /
+  533 / 337 s at tt / ss / ff with two or three corners side by side on eight cores; open). The
+  clock path's three stepping runs take most of it, the ss one longest with its 4 ns windows.
+
+## The opening at ss (row opening, model bench)
+
+The row asks 0.2 UI at every corner. Each attempt below names its run; the model figures are
+estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 10 ps rms common
+with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
+
+- **Attempt 1: the rebuilt two-rail line with the faster clkrx and clkgen** (model, tt / ss /
+  ff): 0.240 / 0.167 / 0.275 UI, dtau 976 / 1482 / 991 ps (2 / 3 / 2 UI). The worst slicer is d1
+  e0 at every corner. At ss its time in one UI goes to ISI and crosstalk 223 ps, random jitter
+  139 ps, the banks' duty shift 14.6 ps a side and a 25.5 ps delay step; at dtau = 1 UI the same
+  eye would open 0.227 UI. Cause: the clock path at code 0 is 1099 ps at ss (767 tt, 557 ff),
+  so the centred point is the third; the path's duty error over codes is 9.1 ps at ss; the
+  line's step at ss is 2.5 times its step at ff, which the row on range at ff sets. (With the
+  block runs' first 400 ps settling time, the ss table read a 17.4 ps duty error and 0.143 UI.)
+- **Attempt 2: fewer loaded stages a rail** (scratch decks of pad, clkrx, the generated line
+  and clkgen at code 0 and 63, tt / ss / ff). Five stages saved 40 / 57 / 27 ps at code 0, but
+  with an odd count of inversions a rail's rising and falling edges came out 13 to 36 ps apart.
+  Four stages saved 72 / 101 / 52 ps and kept 605 ps of range at ff, but at code 63 no edge
+  passed the line at ss (16 loads on a node). A path 100 ps shorter at ss leaves the centred
+  point at 3 UI: the model on the ss block runs with the clock table moved 100 ps still gives
+  0.167 UI. Not kept.
+- **Attempt 3: what the row needs at ss, from the model** (the ss block runs, with the clock
+  table changed in the model only, worst wire d1). The path 250 ps shorter (2 UI): 0.195 UI.
+  Duty error 5 ps: 0.175 UI. A step 0.6 times as large: 0.187 UI. The path 250 ps shorter with
+  5 ps of duty error: 0.203 UI; with the smaller step as well: 0.224 UI. So the row at ss needs
+  the architecture's budgets met together: R6 (the path's excess) and R9 (5 ps of duty error at
+  every code), best with a line whose step spreads less than 2.5 times from ff to ss. The
+  earlier rppd-load and MOS-gate-load trials (The rebuilt delay line, above) are the attempts
+  at that spread. Open: the row stands in signoff/pending with 0.167 UI at ss.

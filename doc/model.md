@@ -20,7 +20,7 @@ row with screened wires can be built with `channel.row(names=..., screened=...)`
 `response.py` terminates each near end with a 40 ohm open-circuit driver and the
 transmitting die's 200 fF, and each far end with `pad.cap_ff` (200 fF without params). It
 returns the pulse and step responses of every wire to every driver, at the pad and at the
-slicer input, on a 1 ps grid. The window is 16.384 ns. The channel is evaluated up to
+slicer input, on a 1 ps grid. The window is 32.768 ns, long enough for the CTLE's slow tail to settle. The channel is evaluated up to
 100 GHz and set to zero above. The run fails when a response has not settled to 1e-4 of
 its peak in the window's last tenth. The CTLE's transfer is interpolated in dB and
 unwrapped phase against log f. It is `gain_dc` at DC and falls as one pole placed at its
