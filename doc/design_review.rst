@@ -53,7 +53,7 @@ Review of the architecture (R1 to R13)
        delay from block runs at the corner
      - ``model`` bench prints the clock-path table it used; lane agreement rows
      - met: the lane's dtau is 977 / 1489 / 992 ps against the model's 976 / 1482 / 991 ps;
-       height error 14.5 / 11.6 / 17.2 %, width error 6.1 / 0.4 / 7.1 % (lane, tt / ss / ff)
+       height error 14.5 / 11.6 / 17.2 %, width error 6.1 / 2.5 / 7.1 % (lane, tt / ss / ff)
    * - R4
      - the correlated-jitter formula ignored the half-UI launch offset
      - with a centre-aligned launch the eye edges are UI/2 from the clock edge even at
@@ -249,7 +249,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
        faults aim at short benches
      - the CI log's time; the ``lane`` bench prints the time of each step
      - open: block runs 357 / 533 / 337 s (model, tt / ss / ff, corners side by side), lane
-       25 to 26 minutes of transistors; CI's time is in the closing note of this work
+       22 to 24 minutes of transistors; the whole CI run (``.ci/run`` on a clean clone, eight
+       cores) took 46 minutes, its spec check 37
    * - R20
      - the long clock path costs the opening row at ss
      - dtau = 4 UI at ss gives 195 ps of random jitter at 1e-12 against 141 ps at 1 UI, and the

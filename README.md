@@ -28,29 +28,29 @@ blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 ## Results
 
 Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`) and says where
-it comes from: the transistors (the schematic blocks with junction areas and estimated wire
+it comes from: the schematic (the blocks as transistors with junction areas and estimated wire
 loads; no block is drawn yet), the route model, or the model (`model/`, a statistical eye built
 from block runs of the same corner; its rates are estimates under the specification's noise and
 jitter, listed in `doc/model.md`).
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | transistors |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.0 mV | 79.5 mV | 85.5 mV | lane | transistors |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.554 UI | 0.552 UI | 0.562 UI | lane | transistors |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.41 pJ/bit | 1.20 | 1.77 | lane | transistors |
+| lane symbol errors, 127 symbols or more (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | schematic |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.0 mV | 79.5 mV | 85.5 mV | lane | schematic |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.554 UI | 0.552 UI | 0.562 UI | lane | schematic |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.41 pJ/bit | 1.20 | 1.77 | lane | schematic |
 | opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.240 UI | **0.167 UI, unmet** | 0.275 UI | model | model |
-| model against transistors, eye height (<= 20 %) | 14.5 % | 11.6 % | 17.2 % | lane | model and transistors |
-| model against transistors, eye width (<= 20 %) | 6.1 % | 0.4 % | 7.1 % | lane | model and transistors |
+| model against transistors, eye height (<= 20 %) | 14.5 % | 11.6 % | 17.2 % | lane | model and schematic |
+| model against transistors, eye width (<= 20 %) | 6.1 % | 2.5 % | 7.1 % | lane | model and schematic |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel | route model |
-| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 198.0 fF | pad | transistors |
-| DAC step at the slicer input (<= 5 mV) | 4.627 mV | 4.378 mV | 4.859 mV | thdac | transistors |
-| DAC reach up / down (>= 150 mV) | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | thdac | transistors |
-| delay step (<= 40 ps) | 16.6 ps | 26.4 ps | 11.3 ps | dline | transistors |
-| delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | transistors |
-| threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | transistors |
-| raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | transistors |
+| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 198.0 fF | pad | schematic |
+| DAC step at the slicer input (<= 5 mV) | 4.627 mV | 4.378 mV | 4.859 mV | thdac | schematic |
+| DAC reach up / down (>= 150 mV) | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | thdac | schematic |
+| delay step (<= 40 ps) | 16.6 ps | 26.4 ps | 11.3 ps | dline | schematic |
+| delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | schematic |
+| threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | schematic |
+| raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | schematic |
 | logic, firmware, flow rows | pending | | | | not built |
 
 The forwarded clock's path, which sets how much of the common jitter cancels:
@@ -58,10 +58,10 @@ The forwarded clock's path, which sets how much of the common jitter cancels:
 | figure (no locked row) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model | model (block runs) |
-| dtau measured in the lane | 977 ps | 1489 ps | 992 ps | lane | transistors |
+| dtau measured in the lane | 977 ps | 1489 ps | 992 ps | lane | schematic |
 | opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.132 / 0.276 UI | 0.091 / 0.227 UI | 0.167 / 0.311 UI | model | model |
-| clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | transistors |
-| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | transistors |
+| clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | schematic |
+| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | schematic |
 
 The target was dtau = 1 UI at tt and ff and at most 2 UI at ss; the path reaches 2 / 3 / 2 UI.
 At ss this costs the opening row: the model gives 0.227 UI there at dtau = 1 UI. The attempts

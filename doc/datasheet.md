@@ -11,14 +11,14 @@ bcs.
 
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
-| lane symbol errors | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | transistors (lane) |
-| worst inner eye height / width | 81.0 mV / 0.554 UI | 79.5 mV / 0.552 UI | 85.5 mV / 0.562 UI | >= 35 mV / >= 0.45 UI | transistors (lane) |
+| lane symbol errors | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | schematic (lane) |
+| worst inner eye height / width | 81.0 mV / 0.554 UI | 79.5 mV / 0.552 UI | 85.5 mV / 0.562 UI | >= 35 mV / >= 0.45 UI | schematic (lane) |
 | opening of the worst eye at an estimated 1e-12 | 0.240 UI | 0.167 UI (unmet) | 0.275 UI | >= 0.2 UI (stretch 0.3) | model (model) |
-| model against transistors, height / width | 14.5 / 6.1 % | 11.6 / 0.4 % | 17.2 / 7.1 % | <= 20 % each | model replay (lane) |
+| model against transistors, height / width | 14.5 / 6.1 % | 11.6 / 2.5 % | 17.2 / 7.1 % | <= 20 % each | model replay (lane) |
 | dtau at the centred point | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | target 1 / <= 2 / 1 UI | model (model) |
-| clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | transistors (dline) |
-| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | transistors (dline) |
-| energy per bit, the clock path charged to one wire | 1.41 pJ | 1.20 pJ | 1.77 pJ | <= 4 pJ at tt | transistors (lane) |
+| clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | schematic (dline) |
+| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | schematic (dline) |
+| energy per bit, the clock path charged to one wire | 1.41 pJ | 1.20 pJ | 1.77 pJ | <= 4 pJ at tt | schematic (lane) |
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
@@ -30,20 +30,17 @@ centring, runs every leaf as transistors, and then replays the same stimulus thr
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
 | inner eye heights low / mid / high at the sampling instant | 85.8 / 92.9 / 81.0 mV | 84.6 / 91.4 / 79.5 mV | 89.4 / 97.7 / 85.5 mV | worst >= 35 mV (stretch 50 at ss) |
 | inner eye widths low / mid / high at the thresholds in use | 0.554 / 0.648 / 0.592 UI | 0.552 / 0.602 / 0.570 UI | 0.562 / 0.660 / 0.608 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 88.7 mV / 0.554 UI | 100.2 mV / 0.602 UI | |
-| height / width error of the replay against the transistors | 14.5 / 6.1 % | 11.6 / 0.4 % | 17.2 / 7.1 % | <= 20 % each |
+| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 88.7 mV / 0.566 UI | 100.2 mV / 0.602 UI | |
+| height / width error of the replay against the transistors | 14.5 / 6.1 % | 11.6 / 2.5 % | 17.2 / 7.1 % | <= 20 % each |
 | energy per bit, clock path charged to this wire | 1.407 pJ | 1.196 pJ | 1.769 pJ | <= 4 pJ at tt |
 | dtau measured / expected by the model | 977.2 / 976.1 ps | 1488.6 / 1481.7 ps | 992.3 / 990.6 ps | |
 | codes: thresholds e0 / e1 / e2 (o the same); delay steps (Gray pins) | 33 / 64 / 95; 15 (8) | 31 / 64 / 97; 17 (25) | 36 / 64 / 92; 46 (57) | |
-| time: block runs, model and codes, transistor lane, replay | 452, 5, 1514, 1 s | 461, 5, 1558, 1 s | 416, 5, 1568, 1 s | |
+| time: block runs, model and codes, transistor lane, replay | 825, 11, 1326, 2 s | 913, 6, 1303, 1 s | 740, 9, 1425, 2 s | |
 
-Runs: `signoff sim signoff/andeye.toml lane --corner C`, three corners side by side on eight
-cores, with the clock path's block runs waiting 400 ps after a code change. They now wait 650 ps
-(doc/failures.md), which changed the ss clock table; the model runs below, made with 650 ps,
-choose the same codes at every corner, so the transistor lanes are the same. The codes come from the model's centring, not yet from the logic (signoff/pending:
-lane_logic_codes).
-
-Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
+Runs: the lane bench inside `signoff run signoff/andeye.toml` (`make test`, the CI run of this
+version), all three corners and the other benches side by side on eight cores, which sets the
+times. The codes come from the model's centring, not yet from the logic (signoff/pending:
+lane_logic_codes). Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
 clock, 5 ps rms independent on each; clock duty 48/52. A lane run compares 128 symbols (256 bits)
 after 12 ns of start-up: it shows a working lane, not an error rate. The eye is read at the
 sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer
@@ -71,6 +68,7 @@ after trim and half the slicer's memory come off each eye.
 | chosen delay step / thresholds of the worst wire | 15; 33 / 64 / 95 | 17; 31 / 64 / 97 | 46; 36 / 64 / 92 | |
 | worst slicer at ss: ISI and crosstalk, random jitter, duty shift a side, delay step | | 223, 139, 14.6, 25.5 ps | | |
 | block runs / statistical eye | 357 s / 33 s | 533 s / 28 s | 337 s / 30 s | 5 min aimed at |
+| the same inside the CI run, beside every other bench | 651 s / 47 s | 711 s / 53 s | 343 s / 36 s | |
 
 Runs: `signoff sim signoff/andeye.toml model --corner C`. The block run times were taken with
 two or three corners running side by side on eight cores. The bathtub of the worst slicer at
@@ -111,6 +109,57 @@ then runs the path at code 32 at vdd - 30 mV and vdd + 30 mV. The path's sensiti
 1.3 to 3.7 ps per mV: a supply that drifts 10 mV after training moves the sample 22 ps at tt.
 Design-review R21 takes the data path as still against it; the logic's mission loop is to follow
 the drift.
+
+## Crossed corners (benches/crossed.toml, `make crossed`, outside CI)
+
+Each block's shortest bench at the crossings that the specification's ranges allow. The locked
+corners stay tt, ss and ff; these runs show where a block leaves its budget between them. Run:
+`signoff sim benches/crossed.toml pad ctle thdac slicer clkrx dline demux --corner C -j 3`.
+
+| corner | process | vdd | temp | res, cap |
+|---|---|---|---|---|
+| ss_cold | ss | 1.14 V | -20 C | wcs |
+| ff_hot_low | ff | 1.14 V | 105 C | bcs |
+| ss_fast_rc | ss | 1.14 V | 105 C | bcs |
+| ff_slow_rc | ff | 1.26 V | -20 C | wcs |
+| sf_hot_low | sf | 1.14 V | 105 C | typ |
+| fs_hot_low | fs | 1.14 V | 105 C | typ |
+
+| figure | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc | sf_hot_low | fs_hot_low | row or budget |
+|---|---|---|---|---|---|---|---|
+| pad capacitance at 1 GHz | 198.8 fF | 202.0 fF | 201.0 fF | 199.3 fF | 201.8 fF | 202.3 fF | row 180 to 220 |
+| pad series R x C | 7.4 ps | 6.5 ps | 6.4 ps | 7.4 ps | 6.9 ps | 6.9 ps | < 10 ps |
+| CTLE peaking at 1 GHz | 3.55 dB | 2.68 dB | **2.46 dB** | **3.95 dB** | 2.99 dB | 3.12 dB | 2.5 to 3.5 dB |
+| CTLE DC gain | 0.25 dB | -1.18 dB | -1.34 dB | 0.42 dB | -0.81 dB | -0.72 dB | 0.8 to 1.2 (-1.9 to 1.6 dB) |
+| CTLE compression, worst eye | 8.0 % | 6.6 % | 8.4 % | 4.4 % | 6.0 % | 5.1 % | <= 10 % |
+| DAC step / reach up / reach down | **no figures** | 4.40 / 276.9 / 281.3 mV | 4.42 / 278.4 / 282.8 mV | 4.79 / 297.8 / 302.5 mV | 4.39 / 276.7 / 281.1 mV | 4.38 / 275.6 / 279.9 mV | rows <= 5 mV, >= 150 mV |
+| slicer clock-to-q / resolve 5 mV | **583 / 454 ps** | 258 / 232 ps | 463 / 392 ps | 220 / 190 ps | 345 / 302 ps | 338 / 291 ps | 300 / 250 ps at ss |
+| slicer aperture | 55.4 ps | 28.5 ps | 48.5 ps | 25.5 ps | 42.5 ps | 32.6 ps | |
+| clkrx delay / duty change | 170 / **28.7 ps** | 100 / 2.6 ps | 169 / **28.5 ps** | 68 / 1.3 ps | 134 / **6.4 ps** | 122 / 2.4 ps | 150 ps / 5 ps |
+| delay step / range | 25.2 / 1472 ps | 13.7 / 769 ps | 21.2 / 1252 ps | 13.4 / 742 ps | 19.6 / 1070 ps | 19.1 / 1101 ps | rows <= 40 ps, >= 500 ps |
+| line's duty error / path's | **7.1 / 43.5 ps** | **8.7** / 2.3 ps | **17.1 / 28.5 ps** | **5.8** / 4.6 ps | 5.0 / 8.0 ps | **17.4** / 9.4 ps | 5 ps (R9) |
+| clock path at code 0 / excess | 1091 / 1090 ps | 714 / 714 ps | 1114 / 1111 ps | 564 / 568 ps | 878 / 877 ps | 889 / 889 ps | excess <= 450 ps at ss (R6) |
+| clock path's sensitivity to supply | 4.44 ps/mV | 1.73 ps/mV | 3.45 ps/mV | 1.46 ps/mV | 2.53 ps/mV | 2.57 ps/mV | |
+| demux errors / clkgen skew | 0 / 3.7 ps | 0 / 2.0 ps | 0 / 1.8 ps | 0 / 1.7 ps | 0 / **9.1 ps** | 0 / **6.4 ps** | 0 / 5 ps |
+| clkgen insertion / load setup slack | 215 / 157 ps | 150 / 152 ps | 222 / 192 ps | 121 / 109 ps | 178 / 141 ps | 186 / 168 ps | 100 ps / >= 100 ps |
+
+Bold marks a miss. What failed:
+
+- **The thdac bench gives no figures at ss_cold.** It finds no trip at code 64 in four brackets.
+  A copy of the run that printed each decision read q between 0.2 and 0.9 V after the up probe
+  near the trip, and 1 after every down probe. This points to a slicer that does not decide
+  within its 450 ps evaluation phase near the trip (it resolves 5 mV in 454 ps there), so its
+  output latch keeps the last decision and the searches meet a dead band of a few mV. The DAC itself is unchanged; the slicer is too slow at slow and
+  cold. Listed in signoff/pending (crossed_ss_cold_slicer), with the slicer's timing budget.
+- **clkrx's duty change reaches 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (3.2 ps at ss).
+  The receiver was trimmed at tt, ss and ff only; the cause at these two corners is not found
+  yet. With it the path's duty error reaches
+  43.5 ps, against the 35 ps that R9 budgets for the whole clock. Listed (crossed_clkrx_duty).
+- The line's duty error reaches 17 ps at ss_fast_rc and fs_hot_low, clkgen's skew 9.1 ps at
+  sf_hot_low, and the CTLE's peaking leaves 2.5 to 3.5 dB at ss_fast_rc and ff_slow_rc: budgets,
+  listed with R9 and the CTLE's peaking in signoff/pending.
+- Every locked row that these benches carry holds where measured: pad capacitance, delay step
+  and range at all six, the DAC rows at five of six. The lane was not run at the crossed corners.
 
 ## Channel (channel/route.toml, benches/channel.sp; the project's own model, tt)
 
@@ -239,8 +288,8 @@ bisection. The instant runs from clk at vdd/2 at the slicer's pin to the step's 
 inn at the threshold) at the slicer's pins, both measured in the last run, and `aperture_ps` is
 the mean of the rising and falling steps, each echoed. The bench's clock is a 50 ps edge through
 100 ohm, and a slower clock edge in the lane moves the instant relative to the vdd/2 crossing.
-The lane reads the eye height at the clock's crossing plus this delay, and the model (not built
-yet) is to take it as the slicer's aperture.
+The lane reads the eye height at the clock's crossing plus this delay, and the model takes it as
+the slicer's aperture.
 
 The offset bench runs once per mismatch sample, with the kit's mismatch sections (mos, res and
 cap) and the sample's seed, so every transistor and rppd of the slicer and its DAC carries its

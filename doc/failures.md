@@ -125,7 +125,8 @@ Each failure met while designing, with its cause and its fix. Figures name the b
   tt / ss / ff; open). Cause: 21 loaded inverter stages of intrinsic delay plus the off loads'
   plates, clkrx (205 to 246 ps) and clkgen (131 to 243 ps). The sampling point is therefore
   the third or fourth centred one (dtau 1.5 ns at tt, 2 ns at ss) instead of the first; the
-  correlated jitter then cancels less (the model, not built yet, is to say by how much).
+  correlated jitter then cancels less. That line was rebuilt below; the model says by how much
+  (The opening at ss).
 - **A single-stage clock receiver changed the duty by -29 / +18 ps at ss / ff.** Fix: two stages;
   still 8.8 / 18.3 ps against 5 ps (open).
 - **The delay line simulates at about 6 s per ns** (570 devices, most of them the static
@@ -306,6 +307,9 @@ design was then run on its own bench.
   the first differed from the last by up to 21 ps. Fix: 650 ps (windows of 4 ns at ss, 2.5 to
   3 ns at tt and ff); the table is smooth, the two pairs agree within 8 ps, and the duty error
   reads 9.1 ps.
+- **CI takes 46 minutes against about 30** (`.ci/run` on a clean clone with an empty HOME, 2774
+  s; open). The spec check took 2225 s: each corner's lane makes its own block runs (12 to 15
+  minutes beside every other bench) before its 22-minute transistor lane.
 - **The block runs take 6 to 9 minutes a corner against the 5 minutes aimed at** (model, 357 /
   533 / 337 s at tt / ss / ff with two or three corners side by side on eight cores; open). The
   clock path's three stepping runs take most of it, the ss one longest with its 4 ns windows.
@@ -339,3 +343,17 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   every code), best with a line whose step spreads less than 2.5 times from ff to ss. The
   earlier rppd-load and MOS-gate-load trials (The rebuilt delay line, above) are the attempts
   at that spread. Open: the row stands in signoff/pending with 0.167 UI at ss.
+
+## Crossed corners (benches/crossed.toml, `make crossed`)
+
+- **No DAC figures at ss_cold** (thdac, ss_cold; open). The search found no trip at code 64 in
+  four brackets; a copy of the run that printed each decision read q between 0.2 and 0.9 V near
+  the trip and 1 after every down probe. The slicer resolves 5 mV in 454 ps there against a
+  450 ps evaluation phase, so near the trip it keeps its last decision. Fix needs a faster
+  slicer at slow and cold (signoff/pending: crossed_ss_cold_slicer, budget_slicer_timing).
+- **clkrx duty change 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (clkrx; 3.2 ps at ss;
+  open). The receiver was trimmed at tt, ss and ff only. Cause not found yet
+  (signoff/pending: crossed_clkrx_duty).
+- **Line duty error 17 ps at ss_fast_rc and fs_hot_low, clkgen skew 9.1 ps at sf_hot_low, CTLE
+  peaking 2.46 and 3.95 dB at ss_fast_rc and ff_slow_rc** (dline, demux, ctle; open budgets in
+  signoff/pending).
