@@ -343,6 +343,28 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   every code), best with a line whose step spreads less than 2.5 times from ff to ss. The
   earlier rppd-load and MOS-gate-load trials (The rebuilt delay line, above) are the attempts
   at that spread. Open: the row stands in signoff/pending with 0.167 UI at ss.
+- **Attempt 4: a study of the line's code-0 delay** (scratch copies of the generator, decks of
+  pad, clkrx, line and clkgen at code 0 and 63, and the dline bench on copies; 42 runs). At ss
+  the line's 710 ps at code 0 is about 11 gate delays: split 30 to 40 ps, toggle latch 63 to
+  85, six loaded stages 404 to 425, sharpener 59 to 70, back split and recombiner 133 to 147;
+  about 42 of a loaded stage's 62 ps is the inverter's own load. Six loaded stages are the
+  fewest that switch within a rail's 1 ns level at code 63 at ss (four: node b4 swung only to
+  0.78 V). Doubling the rail's drivers, caps and switches saved 37 ps at ss and 18 ps at ff on
+  the dline bench (step 28.9 ps, range 1515 ps, line duty 9.2 ps at ss) for about twice the
+  line's power, and the path's duty error at ss grew to 21.5 ps. Feeding the rails from the
+  toggle's inverted nodes without the sharpener saved 75 ps at ss but left a 22.4 ps duty error.
+  Not kept. So the line alone cannot give the 250 ps: the rest must come from clkgen, clkrx or a
+  line of another kind (four phases at quarter rate give each node 2 ns and need about three
+  loaded stages; not tried).
+- **Attempt 4, clkgen's part** (scratch copies of clkgen on the demux bench and a scratch path
+  deck; 39 runs). A stronger line output stage made the line slower by as much as clkgen got
+  faster. Two stages to each bank clock (ck_e two inverters from in, ck_o one) took clkgen to
+  122 / 167 / 90 ps (from 161 / 222 / 121) with 0 demux errors and skew 2.5 / 1.9 / 2.0 ps, but
+  the line under its larger input got 14 / 20 / 10 ps slower, so the path shrank only 31 / 44 /
+  23 ps (dline bench on the copy: 743 / 1057 ps at tt / ss). clkgen's duty error grew to 5.3 /
+  9.9 / 5.5 ps and ck_o's edges are about twice as slow as ck_e's, which moves bank O's
+  sampling instant (not measured). Not kept. With the line's best, the path gets about 80 to
+  110 ps shorter at ss, short of the 250 ps: the row at ss needs a clock path of another kind.
 
 ## Crossed corners (benches/crossed.toml, `make crossed`)
 
