@@ -173,7 +173,7 @@ def generate():
     emit("* the latches' leakage would settle it mid-rail: at power-up that loses the first edge,")
     emit("* and at the operating point ngspice finds no solution.")
     mos("Lk", "nmos", "a0", "back", "vss", 0.15, "weak: slows the rise of a0 a little", P["leak_l"])
-    mos("Lkb", "nmos", "b0", "loop1", "vss", 0.15, "the same on b0", P["leak_l"])
+    mos("Lkb", "nmos", "b0", "loop1", "vss", 0.15, "weak as Lk: slows the rise of b0 a little", P["leak_l"])
     for rail in "ab":
         emit()
         emit(f"* rail {rail}")

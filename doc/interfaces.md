@@ -247,7 +247,7 @@ The code buffers take one gate a pin; the decoder behind them is static between 
 load k on for step counts of k and above (thermometer order), so a step of one code moves each
 edge by one load with no runt pulse (dline_step bench). The decoder's slowest path, from c0,
 settles about 500 ps after a code change at ss: the logic must not expect the new delay sooner,
-and the benches measure an edge that enters the line 400 ps (block runs) or reaches the first
+and the benches measure an edge that enters the line 650 ps (block runs) or reaches the first
 loaded node 800 ps (dline bench) after the change. Two weak half keepers hold the toggle's nodes
 low while their latches are shut, which sets the line's state at power-up.
 
