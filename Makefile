@@ -3,7 +3,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/andeye.toml
 
-.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean
+.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic
 
 all: channel
 
@@ -53,6 +53,19 @@ plots: channel
 	$(PYTHON) benches/lane.py --from-raw build/signoff/andeye.sim.lane/spec/lane/tt --plot doc/lane_eye_tt.png
 	test -f build/model/spec/model/ff/params.json || signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 --out build/model
 	$(PYTHON) -m model.plot --runs build/model/spec/model --pulses doc/channel_pulses.png --bathtub doc/bathtub.png
+	test -f build/logic/trace_tt.npz || SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py --cases tt --trace build/logic/trace_tt.npz
+	$(PYTHON) benches/plot_training.py build/logic/trace_tt.npz --out doc/training_trace.png
+
+# The training logic synthesised by yosys; a latch, an unsynthesisable construct or a yosys error
+# fails it, and the cell count is printed.
+LOGIC_LATCHES := t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_* t:\$$_SR_*
+logic:
+	mkdir -p build/logic
+	yosys -q -l build/logic/yosys.log -p "read_slang logic/*.sv --top andeye_logic; \
+	  hierarchy -check -top andeye_logic; proc; select -assert-none $(LOGIC_LATCHES); \
+	  synth -top andeye_logic; select -assert-none $(LOGIC_LATCHES); check -assert; \
+	  tee -o build/logic/stat.txt stat"
+	@grep -E '^ +[0-9]+ +cells$$' build/logic/stat.txt | tail -n 1 | awk '{print "logic: " $$1 " cells"}'
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -61,8 +74,9 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# CI: build, own tests, the whole sign-off, the pending list; fails unless PASS or OPEN.
-test: generated pytest
+# CI: build, synthesis of the logic, own tests, the whole sign-off, the pending list; fails
+# unless PASS or OPEN.
+test: generated logic pytest
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -le 1
 	@$(MAKE) --no-print-directory pending

@@ -18,7 +18,7 @@ sys.path.insert(0, ROOT)
 
 from rawfile import read_raw  # noqa: E402
 import stimulus  # noqa: E402
-from model import centre, eye, params as params_file, replay, standin  # noqa: E402
+from model import centre, eye, params as params_file, replay, standin, timing, training  # noqa: E402
 
 UI_PS = 500.0
 SLICERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
@@ -60,7 +60,7 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
     A("* bias currents from the bench, sunk by the slice")
     A("Ibias_ctle vdd ibias_ctle 50u")
     A("Ibias_clk vdd ibias_clk 50u")
-    A("* codes: the logic's register outputs, held (the model's centring, printed with the run)")
+    A("* codes: the logic's register outputs, held (trained by the Verilated logic on the model)")
     tnets = []
     for k, s in enumerate(SLICERS):
         for i in range(7):
@@ -256,7 +256,9 @@ def main():
     ap.add_argument("--startup-ns", type=float, default=12.0)
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
-    ap.add_argument("--deck-only", action="store_true", help="write the deck and stop (tests)")
+    ap.add_argument("--deck-only", action="store_true",
+                    help="write the deck with the model's centred codes in place of training, "
+                    "and stop (tests)")
     ap.add_argument("--from-raw", help="measure an earlier run's lane.raw in this folder again "
                     "(no simulation), with --corner and --vdd of that run")
     ap.add_argument("--corner", default="tt", help="with --from-raw")
@@ -301,12 +303,24 @@ def main():
         source = f"block runs at {args.corner}"
     clock["blocks"] = time.time()
 
-    # Choose the codes from the model's own centring
-    codes = centre.lane_codes(p)
-    thresholds = codes["thresholds"]
+    # Train the Verilated logic on the virtual lane of the corner
+    if args.deck_only:
+        trained = dict(centre.lane_codes(p), done=True, failed=False, delay_jumps=0, status=0,
+                       cycles=0)
+        print("lane: deck only, so the model's centred codes stand in for training")
+    else:
+        trained = training.train(p, log=lambda line: print(f"lane: {line}", flush=True))
+    if not trained["done"] or trained["failed"] or trained["delay_jumps"]:
+        fail(f"training on the model did not finish cleanly (status 0x{trained['status']:08x}, "
+             f"{trained['cycles']} cycles, {trained['delay_jumps']} delay jumps)")
+    thresholds = trained["thresholds"]
     dac = dict(zip(SLICERS, thresholds))
-    steps = codes["delay_step"]
+    steps = trained["delay_step"]
     dcode = gray(steps)
+    codes = centre.lane_codes(p)
+    print("lane: the model's own centre for comparison: thresholds "
+          + ", ".join(f"{s} {c}" for s, c in zip(SLICERS, codes["thresholds"]))
+          + f"; delay {codes['delay_step']} steps")
     clock["codes"] = time.time()
 
     ncycles = args.symbols
@@ -335,9 +349,10 @@ def main():
 
     print(f"lane: corner {args.corner}, vdd {vdd} V, {nsym} symbols driven, {tstop_ns:.1f} ns, "
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")
-    print(f"lane: codes from the model's centring on {source}: thresholds "
+    print(f"lane: codes that the logic found on the model ({source}): thresholds "
           + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
-          + f"; delay {steps} steps, pins {dcode} (Gray); expected dtau {codes['dtau_ps']:.1f} ps")
+          + f"; delay {steps} steps, pins {dcode} (Gray); expected dtau "
+          + f"{timing.dtau(p, steps):.1f} ps")
 
     # Run the transistor lane
     log = os.path.join(rundir, "lane.log")

@@ -96,8 +96,9 @@ Review of the architecture (R1 to R13)
        longer than 1 UI gives two runs whose centre is a crossing
      - high
      - scan the middle slicers first, sweep each threshold outward, rescan with all slicers
-     - logic bench cases at gain 0.8 and 1.2 and lines of 1.2 and 2.5 UI
-     - pending: the logic is not built
+     - ``logic`` bench cases at gain 0.8 and 1.2 and lines of 1.2 and 2.5 UI
+     - met: each trains within 3 codes and 0.1 UI of the model's centre (logic, 24 cases,
+       0 failed)
    * - R9
      - duty-cycle budget
      - the 2 % error read as 48/52 is 20 ps at the bench alone, and the line adds more
@@ -112,16 +113,19 @@ Review of the architecture (R1 to R13)
        ck250
      - high
      - 63 equal loads in thermometer order, and the logic steps the code by one
-     - ``dline_step`` bench steps the code up and down the whole range while the clock runs
-     - 0 extra, 0 missing, 0 runt edges at tt, ss and ff (dline_step)
+     - ``dline_step`` bench steps the code up and down the whole range while the clock runs;
+       the ``logic`` bench counts delay steps of more than one code
+     - 0 extra, 0 missing, 0 runt edges at tt, ss and ff (dline_step); no jump in any logic
+       case, a functional reset included (logic)
    * - R11
      - an unreachable level is never flagged
      - a search that errs at every code ends at code 127 before any time-out, and 127 + 1
        wraps to 0 in mission mode
      - high
      - per-slicer unreachable flag; codes saturate; firmware leaves a flagged slicer alone
-     - logic and firmware cases with a level beyond reach
-     - pending: the logic and firmware are not built
+     - ``logic`` and ``firmware`` cases with a level beyond reach (400 mV on o0)
+     - met: timed_out and unreachable on o0 alone, its code held at 0, no wrap in mission mode;
+       the firmware reports it and leaves it alone (logic_unreachable 1, firmware_unreachable 1)
    * - R12
      - DAC codes trained on the model land elsewhere on transistors
      - the model assumes 3.5 mV a code and the corner's DAC gives 3.0, so the outer code
@@ -177,8 +181,10 @@ Second review: the plan against the specification (cases 1 to 3)
      - high
      - each burst probes above and below the working code by about the trained half-opening
        and steps away from the side with more errors
-     - logic bench case with drift after training
-     - pending: the logic is not built (signoff/pending: logic)
+     - ``logic`` bench cases: supply -30 and -60 mV, a drift of 40 ps and 0.97 in the DAC,
+       probes at the eye's edges
+     - met: re-centred within 16 burst periods, the delay 10 to 17 ps from the model's new
+       centre, the thresholds within 3 codes (logic)
 
 Review of the first lane as built, and of the plan's logic and model (R14 to R22)
 ---------------------------------------------------------------------------------
@@ -201,8 +207,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - a far edge beyond reach sets the threshold midway between the found edge and the end
        code and a clipped bit; unreachable stays for a level with no error-free code
-     - logic bench case: 3-sigma offset on an outer slicer at gain 1.2 trains with clipped set
-     - pending: rule for the logic (signoff/pending: logic)
+     - ``logic`` bench case: 3-sigma offset on an outer slicer at gain 1.2 trains with clipped set
+     - met: e2 at 115 against the model's 115, clipped set, unreachable clear (logic)
    * - R15
      - alignment needs a lock that only a trained delay gives
      - at tt the reset delay samples 205 ps off centre against a 156 ps half-eye, so a PRBS
@@ -210,8 +216,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - no alignment step; a checker per bank seeds at every scan point, and the bank order
        follows from the first lock
-     - logic bench at the tt, ss and ff models with the dividers in each start state
-     - pending: rule for the logic (signoff/pending: logic)
+     - ``logic`` bench at the tt, ss and ff models with the dividers in each start state
+     - met: all eight start states train and read the bank order right (logic)
    * - R16
      - a middle slicer's offset closes the first scan
      - a middle-slicer offset above half the middle eye leaves no error-free delay code at
@@ -219,9 +225,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - coarse search over middle codes 64 +- k up to 3 sigma at each delay code, per-bank
        checkers, and per-slicer offsets in the virtual lane
-     - logic bench case: 3-sigma offset on a middle slicer trains
-     - pending: rule for the logic (signoff/pending: logic); the virtual lane carries the
-       offsets
+     - ``logic`` bench case: 3-sigma offset on a middle slicer trains
+     - met: e1 at 50 against the model's 50 with 66 mV of offset (logic)
    * - R17
      - no complete error-free run at ff
      - the line's 577 ps at ff with 948 ps of excess puts the centred points at codes 3 and 57,
@@ -229,8 +234,9 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - place the sample half a UI from the middle of a closed gap, with the UI in codes from a
        register set from the model's clock-path table
-     - logic bench case with the ff clock-path table; lane_prbs at ff on trained codes
-     - pending: rule for the logic (signoff/pending: logic)
+     - ``logic`` bench case with the ff clock-path table; lane_prbs at ff on trained codes
+     - met on the model: step 45 against the model's 46 (logic); the lane at ff on trained
+       codes is in the CI run
    * - R18
      - the beyond-reach search never times out
      - a search that ends at code 127 with no error-free code stops after 36 points, long
@@ -239,7 +245,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - hold at the end code until the time-out expires, then set timed_out and unreachable;
        firmware bounds every poll by a count
      - logic_unreachable and firmware_unreachable cases read timed_out
-     - pending: rule for the logic (signoff/pending: logic)
+     - met: timed_out set no sooner than the time-out after the search began (logic); the
+       firmware's polls end at their count on a stuck logic (firmware)
    * - R19
      - CI's critical path exceeds 30 minutes
      - block runs (the clock path code by code takes 9 to 11 minutes), model, training and a
@@ -268,8 +275,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - a shorter path, and the delay follows the mission bursts on the middle slicers
      - ``dline`` bench prints ps/mV at vdd +- 30 mV; logic bench case: a supply step after
        training is re-centred
-     - open: 2.23 / 3.69 / 1.32 ps/mV (dline, tt / ss / ff); the logic's part is a rule for
-       the logic (signoff/pending: logic)
+     - open: 2.23 / 3.69 / 1.32 ps/mV (dline, tt / ss / ff); the logic's part is met: a
+       -60 mV step is re-centred to 10 ps (logic)
    * - R22
      - mission-mode probing corrupts what follows
      - the thdac settles with 12.4 kohm into 1.1 pF (14 to 16 ns), so a count right after a
@@ -277,6 +284,6 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - medium
      - at least five DAC time constants (about 20 ck250 cycles) after every threshold or delay
        write before counting; bursts end settled; the virtual lane models the settling
-     - logic bench case checks the probe counts and the first payload after a burst
-     - pending: rule for the logic (signoff/pending: logic); the virtual lane models the
-       settling
+     - ``logic`` bench case checks the probe counts and the first payload after a burst
+     - met: every probe count equals the lane's own count, and no slicer error in the cycles
+       after each burst (logic)

@@ -217,6 +217,14 @@ class VirtualLane:
         self.codes = codes
         self.delay_step = int(delay_step)
 
+    def drift(self, clock_ps=0.0, dac_scale=1.0):
+        """A slow drift (temperature) from now on: every clock-path delay later by clock_ps and
+        every DAC output scaled by dac_scale about 0 mV, settling included."""
+        self.table = tuple(np.asarray(path, float) + clock_ps for path in self.table)
+        self.dac = self.dac * dac_scale
+        self.start_mv = self.start_mv * dac_scale
+        self.target_mv = self.target_mv * dac_scale
+
     # ---- one ck250 cycle -----------------------------------------------------------------
 
     def _instants(self):

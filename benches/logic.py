@@ -1,0 +1,579 @@
+#!/usr/bin/env python3
+"""Logic bench on the virtual lane"""
+
+import argparse
+import multiprocessing
+import os
+import subprocess
+import sys
+import time
+import traceback
+
+# one thread a worker
+for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
+
+import numpy as np  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, ROOT)
+from model import centre, params as params_file, response, rtl, timing, vlane  # noqa: E402
+from model.response import UI_PS  # noqa: E402
+
+PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_{}.json")
+RESET_SCRIPT = os.path.join(HERE, "logic_reset.py")
+SLICERS = centre.SLICERS
+WORKERS = 4
+
+# tolerances
+THRESHOLD_TOLERANCE_CODES = 3       # trained threshold against the model's centred code
+DELAY_TOLERANCE_UI = 0.1            # mean sampling instant against the model's centre, modulo 1 UI
+ERROR_FREE_CYCLES = 2000            # payload cycles with no slicer bit error after training
+POST_BURST_CYCLES = 4               # first payload cycles after every burst (two words)
+RECENTRE_BURSTS = 16                # burst periods allowed to re-centre after a disturbance
+
+# cycle counts
+TRAIN_LIMIT_CYCLES = 300_000
+RESET_CYCLES = 2
+QUIET_CYCLES = 32                   # after done before any bit is counted
+BURSTS_BEFORE = 3
+BURSTS_AFTER = 4
+
+# registers
+CONTROL, STATUS, DELAY, THRESHOLD0 = 0x00, 0x04, 0x08, 0x0C
+DWELL, TIMEOUT, BURST, ERRORS0 = 0x24, 0x28, 0x2C, 0x30
+PRBS_ERRORS, UI_CODES, SETTLE = 0x48, 0x4C, 0x50
+START, MISSION_EN, SOFT_RESET, CLEAR_COUNTS = 0x1, 0x2, 0x4, 0x10
+WALK_CYCLES = 64                    # the delay's walk home after a soft reset
+RESET_THRESHOLDS = [33, 64, 95, 33, 64, 95]
+
+# disturbances in mission mode
+SUPPLY_STEP_MV = -30.0
+SUPPLY_DROP_MV = -60.0              # the review's 1.20 to 1.14 V
+DRIFT_CLOCK_PS = 40.0               # clock path later, as for a warmer die
+DRIFT_DAC_SCALE = 0.97              # DAC step 3 % smaller
+
+
+def case(name, seed, corner="tt", **options):
+    entry = {"name": name, "seed": seed, "corner": corner, "gain": 1.0, "offsets": [0.0] * 6,
+             "line_ui": None, "divider_state": 0, "first_bank": "e", "flags": {},
+             "mission": None, "reset_at": None, "reset_kind": "rst_n"}
+    entry.update(options)
+    return entry
+
+
+CASES = [
+    case("tt", 101, mission={"kind": "supply", "supply_mv": SUPPLY_STEP_MV}),
+    case("ss", 102, "ss"),
+    case("ff_own_line", 103, "ff"),
+    case("gain_0.8", 104, gain=0.8),
+    case("gain_1.2", 105, gain=1.2),
+    case("line_1.2ui", 106, line_ui=1.2),
+    case("line_2.5ui", 107, line_ui=2.5),
+    case("offset_e1_+66mv", 108, offsets=[0, 66.0, 0, 0, 0, 0]),
+    case("offset_e2_-66mv", 109, offsets=[0, 0, -66.0, 0, 0, 0]),
+    case("offset_e2_-66mv_gain_1.2", 110, gain=1.2, offsets=[0, 0, -66.0, 0, 0, 0],
+         flags={"clipped": [2]}),
+    *[case(f"dividers_{state}_{bank}", 111 + 2 * state + (bank == "o"), divider_state=state,
+           first_bank=bank) for state in range(4) for bank in "eo"],
+    case("unreachable_o0_+400mv", 120, offsets=[0, 0, 0, 400.0, 0, 0],
+         flags={"unreachable": [3], "timed_out": [3]}, mission={"kind": "none"}),
+    case("tt_drift", 121, mission={"kind": "drift", "clock_ps": DRIFT_CLOCK_PS,
+                                   "dac_scale": DRIFT_DAC_SCALE}),
+    case("reset_mid_training", 122, reset_at=6000),
+    case("soft_reset_mid_training", 125, reset_at=6000, reset_kind="soft"),
+    case("probes_at_the_edges", 123, mission={"kind": "none", "margin": 0}),
+    case("tt_supply_-60mv", 124, mission={"kind": "supply", "supply_mv": SUPPLY_DROP_MV}),
+]
+
+
+def bits_of(value, low, count=6):
+    return [k for k in range(count) if (value >> (low + k)) & 1]
+
+
+def flags_of(status):
+    return {"unreachable": bits_of(status, 5), "timed_out": bits_of(status, 11),
+            "clipped": bits_of(status, 17)}
+
+
+class BenchLoop(rtl.Loop):
+    """The harness loop with per-slicer bit errors and register reads kept every cycle."""
+
+    def __init__(self, lane, logic):
+        self.rows = []
+        self.counts = []
+        self.jumps = []
+        super().__init__(lane, logic, trace=False)
+
+    def _apply(self):
+        before = self.step
+        super()._apply()
+        if before is not None and abs(self.step - before) > 1:
+            self.jumps.append((len(self.rows), before, self.step))
+
+    def tick(self, write=None):
+        bits = self.lane.cycle()
+        wrong = (bits != self.lane.expected_bits()).reshape(6, 4).sum(axis=1).tolist()
+        self.logic.step(bits, write)
+        self._apply()
+        burst = int(self.logic.burst())
+        self.rows.append((*self.codes, self.step, self.logic.status(), burst, *wrong))
+        self.counts.append([self.logic.read(ERRORS0 + 4 * s) for s in range(6)] if burst else None)
+        self.cycles += 1
+
+    def run(self, cycles, until=None):
+        for n in range(cycles):
+            self.tick()
+            if until is not None and until(self.logic.status()):
+                return n + 1
+        return cycles
+
+    def reset(self, cycles=RESET_CYCLES, power_on=False):
+        self.logic.rst_n = 0
+        if power_on:
+            self.logic.por_n = 0
+        for _ in range(cycles):
+            self.tick()
+        self.logic.rst_n = 1
+        self.logic.por_n = 1
+
+    def table(self, start=0, stop=None):
+        return np.array(self.rows[start:stop], np.int64).reshape(-1, 15)
+
+
+class Checks:
+    def __init__(self, name):
+        self.name = name
+        self.items = []
+        self.stages = []
+
+    def add(self, what, ok, detail=""):
+        self.items.append((what, bool(ok), detail))
+        print(f"{self.name}: {'pass' if ok else 'MISS'} {what}{': ' + detail if detail else ''}",
+              flush=True)
+
+    def failed(self):
+        return [item for item in self.items if not item[1]]
+
+
+def model_centre(p, data, wire, offsets, table, supply_mv=0.0):
+    return centre.choose(p, data, "v", wire, offsets, table, supply_mv)
+
+
+def delay_error_ps(p, wire, table, supply_mv, step, want):
+    mean = timing.mean_instants(p, wire, table, supply_mv)[step]
+    return float((mean - want["centre_phase_ps"] + UI_PS / 2) % UI_PS - UI_PS / 2)
+
+
+def check_codes(checks, stage, loop, p, wire, table, supply_mv, want, skip):
+    """Thresholds and delay against the model's centre."""
+    codes = loop.logic.thresholds()
+    step = loop.logic.delay_step()
+    off = [codes[s] - want["thresholds"][s] for s in range(6)]
+    far = [f"{SLICERS[s]} {off[s]:+d}" for s in range(6)
+           if s not in skip and abs(off[s]) > THRESHOLD_TOLERANCE_CODES]
+    checks.add(f"{stage} thresholds within {THRESHOLD_TOLERANCE_CODES} codes", not far,
+               ", ".join(far) or " ".join(f"{c}" for c in codes))
+    late = delay_error_ps(p, wire, table, supply_mv, step, want)
+    checks.add(f"{stage} delay within {DELAY_TOLERANCE_UI} UI", abs(late) <= DELAY_TOLERANCE_UI *
+               UI_PS, f"step {step}, {late:+.1f} ps from the centre (model step "
+               f"{want['delay_step']})")
+    checks.stages.append({"stage": stage, "codes": codes, "step": step, "centre":
+                          list(want["thresholds"]), "centre_step": want["delay_step"],
+                          "delay_ps": late})
+
+
+def check_flags(checks, stage, status, expected):
+    got = flags_of(status)
+    for key in ("unreachable", "timed_out", "clipped"):
+        want = sorted(expected.get(key, []))
+        checks.add(f"{stage} {key} flags", got[key] == want,
+                   f"{[SLICERS[s] for s in got[key]]}, expected {[SLICERS[s] for s in want]}")
+
+
+def error_free(checks, stage, loop, cycles, skip, payload_only=False):
+    """Run `cycles` cycles (payload cycles in mission mode) and count wrong slicer bits."""
+    start = len(loop.rows)
+    counted = 0
+    while counted < cycles:
+        loop.tick()
+        counted += 1 if not (payload_only and loop.rows[-1][8]) else 0
+    rows = loop.table(start)
+    keep = [s for s in range(6) if s not in skip]
+    payload = rows[:, 8] == 0 if payload_only else np.ones(len(rows), bool)
+    errors = int(rows[payload][:, [9 + s for s in keep]].sum())
+    checks.add(f"{stage} error-free for {cycles} payload cycles", errors == 0,
+               f"{errors} wrong bits")
+    return errors
+
+
+def burst_edges(rows):
+    burst = rows[:, 8]
+    rises = np.flatnonzero((burst[1:] == 1) & (burst[:-1] == 0)) + 1
+    falls = np.flatnonzero((burst[1:] == 0) & (burst[:-1] == 1)) + 1
+    pairs = []
+    for r in rises:
+        after = falls[falls > r]
+        if len(after):
+            pairs.append((int(r), int(after[0])))
+    return pairs
+
+
+def check_bursts(checks, stage, loop, start, settle, dwell, skip):
+    """First payload after every burst, settling before every count and before the end, and
+    each probe's count against the lane's own errors over the probe."""
+    rows = loop.table(start)
+    counts = loop.counts[start:]
+    keep = [s for s in range(6) if s not in skip]
+    pairs = burst_edges(rows)
+    checks.add(f"{stage} bursts seen", len(pairs) >= 2, f"{len(pairs)} bursts")
+    after, short, late, count_miss, probes, probed = 0, [], [], [], 0, 0
+    for rise, fall in pairs:
+        after += int(rows[fall:fall + POST_BURST_CYCLES][:, [9 + s for s in keep]].sum())
+
+        # restore before the end
+        changed = np.flatnonzero(np.any(rows[rise:fall, :7] != rows[rise - 1:fall - 1, :7],
+                                        axis=1))
+        if len(changed) and fall - (rise + changed[-1]) < settle:
+            late.append(fall - (rise + changed[-1]))
+
+        # probes: a threshold held away from its working code, then moved inside the burst
+        for s in keep:
+            code = rows[rise - 1:fall + 1, s]
+            moves = np.flatnonzero(code[1:] != code[:-1]) + rise
+            for a, b in zip(moves[:-1], moves[1:]):
+                if rows[a, s] == rows[rise - 1, s]:
+                    continue
+                probes += 1
+                if b - a < settle + dwell // 4:
+                    short.append((SLICERS[s], int(b - a)))
+                # compare the count at the point's last cycle with the lane's last dwell,
+                # ending on that cycle or one before it (the logic's word pipeline)
+                window = dwell // 4
+                lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (0, 1)]
+                seen = counts[b - 1][s] if counts[b - 1] is not None else None
+                probed += lane_errors[0]
+                if seen not in lane_errors:
+                    count_miss.append((SLICERS[s], seen, lane_errors))
+    checks.add(f"{stage} first payload after a burst error-free", after == 0,
+               f"{after} wrong bits in the {POST_BURST_CYCLES} cycles after {len(pairs)} bursts")
+    checks.add(f"{stage} codes restored {settle} cycles before a burst ends", not late,
+               f"{len(late)} late, least {min(late) if late else '-'} cycles")
+    checks.add(f"{stage} probes held {settle} + {dwell // 4} cycles", probes > 0 and not short,
+               f"{probes} probes, {len(short)} short {short[:3]}")
+    checks.add(f"{stage} probe counts equal the lane's", probes > 0 and not count_miss,
+               f"{probes} probes, {probed} wrong bits in their counts, {len(count_miss)} "
+               f"differ (slicer, register, lane) {count_miss[:3]}")
+
+
+def check_wraps(checks, stage, loop, start, skip, pinned):
+    rows = loop.table(start)
+    jumps = np.abs(np.diff(rows[:, :6], axis=0))
+    wraps = int((jumps >= 64).sum())
+    checks.add(f"{stage} no code wrapped", wraps == 0, f"{wraps} jumps of 64 codes or more")
+    for s, code in pinned.items():
+        moved = int(np.count_nonzero(rows[:, s] != code))
+        checks.add(f"{stage} flagged {SLICERS[s]} left at {code}", moved == 0,
+                   f"{moved} cycles elsewhere")
+
+
+def train(checks, loop, ui_codes, label="training"):
+    loop.write(UI_CODES, ui_codes)
+    loop.write(CONTROL, START)
+    start = len(loop.rows)
+    cycles = loop.run(TRAIN_LIMIT_CYCLES, until=lambda status: status & 0x12)
+    status = loop.logic.status()
+    done = bool(status & 0x2) and bool(status & 0x4) and not status & 0x10
+    checks.add(f"{label} done and locked", done,
+               f"status 0x{status:08x} after {cycles} cycles (limit {TRAIN_LIMIT_CYCLES})")
+    return status, start
+
+
+def run_case(entry, trace_path=None):
+    started = time.time()
+    name = entry["name"]
+    checks = Checks(name)
+    result = {"name": name, "checks": checks.items, "stages": checks.stages, "error": None}
+    try:
+        _run(entry, checks, result, trace_path)
+    except Exception:
+        result["error"] = traceback.format_exc()
+        checks.add("case ran", False, result["error"].strip().splitlines()[-1])
+        print(result["error"], flush=True)
+    result["seconds"] = time.time() - started
+    return result
+
+
+def _run(entry, checks, result, trace_path):
+    name = entry["name"]
+    p = params_file.load(PARAMS.format(entry["corner"]))
+    data, clock = response.lane_responses(p, entry["gain"])
+    wire = response.clock_crossings(clock.pad_step[0, 0])
+    table = (vlane.line_table(p, entry["line_ui"]) if entry["line_ui"] is not None
+             else (p["clock"]["rise_ps"], p["clock"]["fall_ps"]))
+    ui_codes = int(round(63 * UI_PS / (table[0][-1] - table[0][0])))
+    offsets = entry["offsets"]
+
+    # centre the others without the unreachable slicer, which would close the model's window
+    flagged = sorted(set(entry["flags"].get("unreachable", [])))
+    reachable = [0.0 if s in flagged else offsets[s] for s in range(6)]
+    want = model_centre(p, data, wire, reachable, table)
+    result.update(ui_codes=ui_codes, centre=want["thresholds"], centre_step=want["delay_step"])
+    print(f"{name}: model centre {want['thresholds']} step {want['delay_step']}, "
+          f"ui_codes {ui_codes}", flush=True)
+
+    lane = vlane.VirtualLane(p, seed=entry["seed"], offsets_mv=offsets, gain_scale=entry["gain"],
+                             clock_table=table, divider_state=entry["divider_state"],
+                             first_bank=entry["first_bank"], responses=(data, clock))
+    loop = BenchLoop(lane, rtl.Logic(entry.get("library")))
+    loop.reset(power_on=True)
+    events = {}
+
+    # interrupt training with a reset
+    if entry["reset_at"] is not None:
+        loop.write(UI_CODES, ui_codes)
+        loop.write(CONTROL, START)
+        loop.run(entry["reset_at"])
+        busy = loop.logic.status() & 0x1
+        if entry["reset_kind"] == "soft":
+            loop.write(CONTROL, SOFT_RESET)
+            loop.run(WALK_CYCLES)
+        else:
+            loop.reset()
+        events["reset"] = len(loop.rows)
+        codes, step = loop.logic.thresholds(), loop.logic.delay_step()
+        checks.add(f"{entry['reset_kind']} reset mid-training", busy and codes ==
+                   RESET_THRESHOLDS and (step == 0 or entry["reset_kind"] != "soft"),
+                   f"busy {busy} at cycle {entry['reset_at']}, codes after reset {codes}, "
+                   f"delay step {step}")
+
+    # train
+    status, start = train(checks, loop, ui_codes)
+    events["done"] = len(loop.rows)
+    print(f"{name}: training ended after {len(loop.rows) - start} cycles", flush=True)
+    check_flags(checks, "trained", status, entry["flags"])
+    checks.add("bank order", bool(status & 0x8) == (entry["first_bank"] == "o"),
+               f"status bank_order {int(bool(status & 0x8))}, lane first bank "
+               f"{entry['first_bank']}")
+    check_codes(checks, "trained", loop, p, wire, table, 0.0, want, flagged)
+    timeout = loop.read(TIMEOUT)
+    for s in flagged:
+        code = loop.logic.thresholds()[s]
+        checks.add(f"{SLICERS[s]} held at an end code", code in (0, 127), f"code {code}")
+
+        # time out no sooner than the limit after the slicer's own search began; the start
+        # is known to one point only (the first point sits at the reset code, unseen)
+        rows = loop.table(start)
+        moves = np.flatnonzero(rows[1:, s] != rows[:-1, s]) + 1
+        out = np.flatnonzero(rows[:, 7] >> (11 + s) & 1)
+        point = int(moves[1] - moves[0]) if len(moves) > 1 else 0
+        began = int(moves[0] - point) if len(moves) > 1 else None
+        ended = int(out[0]) if len(out) else None
+        checks.add(f"{SLICERS[s]} timed out after the limit", began is not None and ended is
+                   not None and ended - began >= timeout - point and
+                   np.all(rows[ended:, s] == code),
+                   f"search from cycle {began} (points of {point} cycles), timed_out at "
+                   f"{ended}, limit {timeout} cycles")
+    loop.run(QUIET_CYCLES)
+    error_free(checks, "trained", loop, ERROR_FREE_CYCLES, flagged)
+
+    # mission mode
+    mission = entry["mission"]
+    events_label = ""
+    if mission is not None:
+        settle = loop.read(SETTLE)
+        dwell = loop.read(DWELL)
+        period = loop.read(BURST) & 0xFFFF
+        pinned = {s: loop.logic.thresholds()[s] for s in flagged}
+        if "margin" in mission:
+            loop.write(BURST, period | mission["margin"] << 16)
+        loop.write(CONTROL, MISSION_EN | CLEAR_COUNTS)
+        events["mission"] = len(loop.rows)
+        start = len(loop.rows)
+        loop.run(BURSTS_BEFORE * period)
+        check_bursts(checks, "mission", loop, start, settle, dwell, flagged)
+        check_wraps(checks, "mission", loop, start, flagged, pinned)
+        check_flags(checks, "mission", loop.logic.status(), entry["flags"])
+
+        # disturb, then give the loop its bursts
+        supply_mv = 0.0
+        if mission["kind"] == "supply":
+            supply_mv = mission["supply_mv"]
+            lane.supply_mv = supply_mv
+            label = f"supply {supply_mv:+.0f} mV"
+        elif mission["kind"] == "drift":
+            lane.drift(mission["clock_ps"], mission["dac_scale"])
+            label = f"drift {mission['clock_ps']:+.0f} ps, DAC x{mission['dac_scale']}"
+        if mission["kind"] != "none":
+            events["step"] = len(loop.rows)
+            events_label = f"{label} in mission mode"
+            moved = dict(p)
+            moved["thdac"] = dict(p["thdac"], threshold_mv=lane.dac)
+            table = lane.table
+            want = model_centre(moved, data, wire, reachable, table, supply_mv)
+            p = moved
+            print(f"{name}: {label}, new centre {want['thresholds']} step "
+                  f"{want['delay_step']}", flush=True)
+            start = len(loop.rows)
+            inside = None
+            for burst in range(RECENTRE_BURSTS):
+                loop.run(period)
+                codes, step = loop.logic.thresholds(), loop.logic.delay_step()
+                near = all(abs(codes[s] - want["thresholds"][s]) <= THRESHOLD_TOLERANCE_CODES
+                           for s in range(6) if s not in flagged) and abs(delay_error_ps(
+                               p, wire, table, supply_mv, step, want)) <= DELAY_TOLERANCE_UI * UI_PS
+                inside = (inside if inside is not None else burst + 1) if near else None
+            checks.add(f"re-centred within {RECENTRE_BURSTS} burst periods", inside is not None,
+                       f"inside the tolerances from burst period {inside} on")
+            check_wraps(checks, "re-centring", loop, start, flagged, pinned)
+            check_codes(checks, f"after {label}, {RECENTRE_BURSTS} burst periods", loop, p,
+                        wire, table, supply_mv, want, flagged)
+            result["recentred_after"] = inside
+
+        # settled mission mode
+        loop.write(CONTROL, MISSION_EN | CLEAR_COUNTS)
+        start = len(loop.rows)
+        error_free(checks, "mission", loop, ERROR_FREE_CYCLES, flagged, payload_only=True)
+        loop.run(max(0, BURSTS_AFTER * period - (len(loop.rows) - start)))
+        check_bursts(checks, "settled mission", loop, start, settle, dwell, flagged)
+        check_wraps(checks, "settled mission", loop, start, flagged, pinned)
+        check_flags(checks, "settled mission", loop.logic.status(), entry["flags"])
+        check_codes(checks, "settled mission", loop, p, wire, table, supply_mv, want, flagged)
+
+        # a flagged slicer corrupts its bank's payload, so only a clean lane counts
+        if not flagged:
+            prbs = loop.read(PRBS_ERRORS)
+            checks.add("prbs_errors after clear", prbs == 0, f"{prbs} payload symbol errors")
+
+    where = ", ".join(f"{a} to {b} at cycle {c}" + (" (reset)" if c - events.get("reset", -9) in
+                                                     range(-RESET_CYCLES - 1, 2) else "")
+                      for c, a, b in loop.jumps[:3])
+    checks.add("delay never jumped", loop.delay_jumps == 0, f"{loop.delay_jumps} jumps {where}")
+    result["cycles"] = len(loop.rows)
+    if trace_path:
+        rows = loop.table()
+        os.makedirs(os.path.dirname(os.path.abspath(trace_path)), exist_ok=True)
+        title = (f"benches/logic.py case {name} ({entry['corner']}, seed {entry['seed']}"
+                 f"{', ' + events_label if events_label else ''}), RTL {entry.get('version', '?')}")
+        np.savez_compressed(trace_path, codes=rows[:, :6].astype(np.int16),
+                            step=rows[:, 6].astype(np.int16), status=rows[:, 7].astype(np.int64),
+                            burst=rows[:, 8].astype(np.int8), errors=rows[:, 9:].astype(np.int16),
+                            event_names=np.array(list(events)),
+                            event_cycles=np.array(list(events.values()), np.int64),
+                            title=np.array(title))
+        print(f"{name}: trace of {len(rows)} cycles in {trace_path}", flush=True)
+
+
+def reset_unknowns():
+    if not os.path.exists(RESET_SCRIPT):
+        raise SystemExit(f"logic: {os.path.relpath(RESET_SCRIPT, ROOT)} is missing, so "
+                         "reset_unknowns cannot be measured")
+    done = subprocess.run([sys.executable, RESET_SCRIPT], cwd=ROOT, capture_output=True,
+                          text=True)
+    found = [line.split("=", 1)[1].strip() for line in done.stdout.splitlines()
+             if line.replace(" ", "").startswith("reset_unknowns=")]
+    if done.returncode != 0 or len(found) != 1:
+        raise SystemExit(f"logic: {os.path.relpath(RESET_SCRIPT, ROOT)} failed (exit "
+                         f"{done.returncode}):\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+    return int(found[0])
+
+
+def rtl_version():
+    files = rtl.sources()
+    newest = max(os.path.getmtime(f) for f in files)
+    library = rtl.build()
+    key = os.path.basename(os.path.dirname(library))
+    stamp = time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime(newest))
+    return f"logic/ {len(files)} files, newest {stamp}, build {key}", library
+
+
+def case_table(results):
+    lines = [f"{'case':<28} {'stage':<48} {'codes e0 e1 e2 o0 o1 o2 | step':<32} "
+             f"{'model centre':<32} {'delay':>9}  result"]
+    for r in results:
+        failed = [item for item in r["checks"] if not item[1]]
+        stages = r["stages"] or [{"stage": "-", "codes": [], "step": "-", "centre": [],
+                                  "centre_step": "-", "delay_ps": float("nan")}]
+        for k, st in enumerate(stages):
+            codes = " ".join(f"{c:3d}" for c in st["codes"]) + f" | {st['step']}"
+            want = " ".join(f"{c:3d}" for c in st["centre"]) + f" | {st['centre_step']}"
+            verdict = ("PASS" if not failed else "MISS") if k == 0 else ""
+            lines.append(f"{r['name'] if k == 0 else '':<28} {st['stage']:<48} {codes:<32} "
+                         f"{want:<32} {st['delay_ps']:+8.1f}ps  {verdict}")
+        for what, _, detail in failed:
+            lines.append(f"{'':<28}   MISS {what}: {detail}")
+    lines.append(f"\ntolerances: thresholds {THRESHOLD_TOLERANCE_CODES} codes of the model's "
+                 f"centre, delay {DELAY_TOLERANCE_UI} UI ({DELAY_TOLERANCE_UI * UI_PS:.0f} ps) of "
+                 f"its centre modulo 1 UI, {ERROR_FREE_CYCLES} payload cycles error-free, "
+                 f"{POST_BURST_CYCLES} cycles after every burst error-free, re-centring within "
+                 f"{RECENTRE_BURSTS} burst periods")
+    return lines
+
+
+def _worker(job):
+    entry, trace_path = job
+    return run_case(entry, trace_path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The logic trained on the virtual lane.")
+    parser.add_argument("--trace", help="keep the tt case's trace in this .npz file")
+    parser.add_argument("--cases", nargs="*", help="run only these cases (for debugging)")
+    args = parser.parse_args()
+    started = time.time()
+    out = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    os.makedirs(out, exist_ok=True)
+
+    # build once, so that every case runs the same library even if logic/ changes meanwhile
+    try:
+        version, library = rtl_version()
+    except rtl.BuildError as e:
+        raise SystemExit(f"logic: the RTL does not build:\n{e}")
+    print(f"logic: RTL {version}", flush=True)
+    unknowns = reset_unknowns()
+    print(f"logic: benches/logic_reset.py counts {unknowns} unknown outputs after reset",
+          flush=True)
+
+    # run the cases, longest first
+    chosen = [c for c in CASES if not args.cases or c["name"] in args.cases]
+    order = sorted(chosen, key=lambda c: (c["mission"] is None, c["reset_at"] is None))
+    jobs = [(dict(c, version=version, library=library),
+             args.trace if args.trace and c["name"] == "tt" else None) for c in order]
+    results = {}
+    with multiprocessing.get_context("fork").Pool(WORKERS) as pool:
+        for k, r in enumerate(pool.imap_unordered(_worker, jobs), 1):
+            results[r["name"]] = r
+            verdict = "PASS" if not [i for i in r["checks"] if not i[1]] else "MISS"
+            print(f"logic: [{k}/{len(jobs)}] {r['name']} {verdict} in {r['seconds']:.0f} s",
+                  flush=True)
+    ordered = [results[c["name"]] for c in chosen]
+    table = case_table(ordered)
+    print("\n" + "\n".join(table))
+
+    # figures
+    failures = sum(1 for r in ordered for item in r["checks"] if not item[1])
+    flagged = 0
+    for r in ordered:
+        if r["name"].startswith("unreachable"):
+            needed = [i for i in r["checks"] if i[0].startswith(("trained ", "training "))
+                      or i[0].endswith(("held at an end code", "timed out after the limit"))]
+            flagged = int(bool(needed) and all(i[1] for i in needed))
+    crashed = [r["name"] for r in ordered if r["error"]]
+    summary = [f"logic: RTL {version}, {len(ordered)} cases in {time.time() - started:.0f} s "
+               f"on {WORKERS} workers", f"failures = {failures}",
+               f"reset_unknowns = {unknowns}", f"unreachable_flagged = {flagged}"]
+    with open(os.path.join(out, "cases.txt"), "w") as f:
+        f.write("\n".join(table + [""] + summary) + "\n")
+        for r in ordered:
+            f.write(f"\n{r['name']} ({r['seconds']:.0f} s, {r.get('cycles', '-')} cycles)\n")
+            f.writelines(f"  {'pass' if ok else 'MISS'} {what}: {detail}\n"
+                         for what, ok, detail in r["checks"])
+    print("\n" + "\n".join(summary))
+    if crashed:
+        print(f"logic: cases crashed: {', '.join(crashed)}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

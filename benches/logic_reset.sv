@@ -1,0 +1,83 @@
+// Logic reset testbench
+`timescale 1ns / 1ps
+module logic_reset;
+    localparam int RESET_CYCLES = 3;
+    localparam int CHECK_CYCLES = 40;
+    localparam int LAST_ADDRESS = 8'h58;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        por_n;
+    logic [23:0] q;
+    logic        bus_wr;
+    logic [7:0]  bus_addr;
+    logic [31:0] bus_wdata;
+    logic [31:0] bus_rdata;
+    logic [41:0] th_code;
+    logic [5:0]  dly_gray;
+    logic [31:0] word;
+    logic        word_valid;
+    logic        burst;
+    integer      seed = 1;
+    integer      unknowns = 0;
+    integer      checks = 0;
+
+    andeye_logic dut (
+        .clk(clk), .rst_n(rst_n), .por_n(por_n), .q(q), .bus_wr(bus_wr), .bus_addr(bus_addr),
+        .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .th_code(th_code), .dly_gray(dly_gray),
+        .word(word), .word_valid(word_valid), .burst(burst)
+    );
+
+    always #2 clk = ~clk;
+
+    // count bits that are x or z
+    function automatic integer unknown_bits(input logic [127:0] value, input integer width);
+        integer n;
+        n = 0;
+        for (int i = 0; i < width; i++)
+            if (value[i] !== 1'b0 && value[i] !== 1'b1)
+                n++;
+        return n;
+    endfunction
+
+    task automatic check_outputs(input integer cycle);
+        integer found;
+        found = unknown_bits({th_code, dly_gray, word, word_valid, burst}, 82);
+        for (int address = 0; address <= LAST_ADDRESS; address += 4) begin
+            bus_addr = 8'(address);
+            #0.01;
+            found += unknown_bits({96'd0, bus_rdata}, 32);
+            checks++;
+        end
+        if (found != 0)
+            $display("logic_reset: cycle %0d after reset, %0d unknown output bits", cycle, found);
+        unknowns += found;
+    endtask
+
+    initial begin
+        // hold reset with unknown inputs
+        $display("logic_reset: %0d reset cycles with x on q and the bus", RESET_CYCLES);
+        rst_n = 1'b0;
+        por_n = 1'b0;
+        q = 'x;
+        bus_wr = 1'bx;
+        bus_addr = 'x;
+        bus_wdata = 'x;
+        repeat (RESET_CYCLES) @(negedge clk);
+
+        // release it and drive random slicer bits and bus data
+        rst_n = 1'b1;
+        por_n = 1'b1;
+        bus_wr = 1'b0;
+        $display("logic_reset: checking every output for %0d cycles", CHECK_CYCLES);
+        for (int cycle = 0; cycle < CHECK_CYCLES; cycle++) begin
+            q = 24'($random(seed));
+            bus_wdata = $random(seed);
+            check_outputs(cycle);
+            @(negedge clk);
+        end
+        $display("logic_reset: %0d output checks", checks);
+        $display("unknown bits %0d", unknowns);
+        $finish;
+    end
+endmodule

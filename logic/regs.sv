@@ -1,0 +1,109 @@
+// Register block
+module regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        bus_wr,
+    input  logic [7:0]  bus_addr,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0] bus_wdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0] bus_rdata,
+    output logic        start,
+    output logic        soft_reset,
+    output logic        clear_counts,
+    output logic        mission_en,
+    output logic        manual,
+    output logic        write_delay,
+    output logic [5:0]  write_code,
+    output logic [9:0]  dwell_cycles,
+    output logic [15:0] timeout,
+    output logic [15:0] period,
+    output logic [7:0]  margin,
+    output logic [6:0]  ui_codes,
+    output logic [7:0]  settle,
+    input  logic [31:0] status,
+    input  logic [5:0]  step,
+    input  logic [41:0] code,
+    input  logic [71:0] errors,
+    input  logic [31:0] prbs_errors,
+    input  logic [29:0] halfwidth,
+    input  logic [5:0]  delay_half
+);
+    localparam logic [7:0] CONTROL = 8'h00;
+    localparam logic [7:0] STATUS = 8'h04;
+    localparam logic [7:0] DELAY = 8'h08;
+    localparam logic [7:0] DWELL = 8'h24;
+    localparam logic [7:0] TIMEOUT = 8'h28;
+    localparam logic [7:0] BURST = 8'h2C;
+    localparam logic [7:0] PRBS_ERRORS = 8'h48;
+    localparam logic [7:0] UI_CODES = 8'h4C;
+    localparam logic [7:0] SETTLE = 8'h50;
+    localparam logic [7:0] HALFWIDTH = 8'h54;
+    localparam logic [7:0] DELAY_HALF = 8'h58;
+
+    logic control_write;
+
+    // decode self-clearing strobes and code writes
+    assign control_write = bus_wr && bus_addr == CONTROL;
+    assign start = control_write && bus_wdata[0];
+    assign soft_reset = control_write && bus_wdata[2];
+    assign clear_counts = control_write && bus_wdata[4];
+    assign write_delay = bus_wr && bus_addr == DELAY;
+    for (genvar s = 0; s < 6; s++) begin : g_code
+        assign write_code[s] = bus_wr && bus_addr == 8'h0C + 8'(4 * s);
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            mission_en <= 1'b0;
+            manual <= 1'b0;
+            dwell_cycles <= 10'd16;
+            timeout <= 16'd8192;
+            period <= 16'd2048;
+            margin <= 8'd3;
+            ui_codes <= 7'd32;
+            settle <= 8'd24;
+        end else if (bus_wr) begin
+            case (bus_addr)
+                CONTROL: begin
+                    mission_en <= bus_wdata[1];
+                    manual <= bus_wdata[3];
+                end
+                DWELL: dwell_cycles <= bus_wdata[11:2];
+                TIMEOUT: timeout <= bus_wdata[15:0];
+                BURST: begin
+                    period <= bus_wdata[15:0];
+                    margin <= bus_wdata[23:16];
+                end
+                UI_CODES: ui_codes <= bus_wdata[6:0];
+                SETTLE: settle <= bus_wdata[7:0];
+                default: ;
+            endcase
+        end
+    end
+
+    // read without side effects
+    always_comb begin
+        bus_rdata = '0;
+        case (bus_addr)
+            CONTROL: bus_rdata = {28'd0, manual, 1'b0, mission_en, 1'b0};
+            STATUS: bus_rdata = status;
+            DELAY: bus_rdata = {26'd0, step};
+            DWELL: bus_rdata = {20'd0, dwell_cycles, 2'b00};
+            TIMEOUT: bus_rdata = {16'd0, timeout};
+            BURST: bus_rdata = {8'd0, margin, period};
+            PRBS_ERRORS: bus_rdata = prbs_errors;
+            UI_CODES: bus_rdata = {25'd0, ui_codes};
+            SETTLE: bus_rdata = {24'd0, settle};
+            HALFWIDTH: bus_rdata = {2'd0, halfwidth};
+            DELAY_HALF: bus_rdata = {26'd0, delay_half};
+            default: ;
+        endcase
+        for (int s = 0; s < 6; s++) begin
+            if (bus_addr == 8'h0C + 8'(4 * s))
+                bus_rdata = {25'd0, code[7 * s +: 7]};
+            if (bus_addr == 8'h30 + 8'(4 * s))
+                bus_rdata = {20'd0, errors[12 * s +: 12]};
+        end
+    end
+endmodule

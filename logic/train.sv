@@ -1,0 +1,487 @@
+// Training and mission sequencer
+module train (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        por_n,
+    input  logic        start,
+    input  logic        soft_reset,
+    input  logic        mission_en,
+    input  logic        manual,
+    input  logic        write_delay,
+    input  logic [5:0]  write_code,
+    input  logic [6:0]  write_value,
+    input  logic [9:0]  dwell_cycles,
+    input  logic [15:0] timeout,
+    input  logic [15:0] period,
+    input  logic [7:0]  margin,
+    input  logic [6:0]  ui_codes,
+    input  logic [7:0]  settle,
+    input  logic [71:0] errors,
+    input  logic [6:0]  even_state,
+    input  logic [6:0]  odd_state,
+    output logic [41:0] code,
+    output logic [5:0]  step,
+    output logic        seed,
+    output logic        count,
+    output logic        clear,
+    output logic        burst,
+    output logic        payload,
+    output logic [31:0] status,
+    output logic [29:0] halfwidth,
+    output logic [5:0]  delay_half
+);
+    typedef enum logic [3:0] {
+        IDLE, SCAN, PLACE, THRESHOLD, RESCAN, FINAL, DONE,
+        CHECK, HIGH, LOW, DELAY_HIGH, DELAY_LOW, RESTORE
+    } phase_t;
+
+    localparam logic [41:0] RESET_CODES = {7'd95, 7'd64, 7'd33, 7'd95, 7'd64, 7'd33};
+    localparam logic [3:0] LAST_TRIAL = 4'd8;
+
+    phase_t      phase;
+    logic        pending;
+    logic [1:0]  level;
+    logic [2:0]  slicer;
+    logic [5:0]  target;
+    logic [41:0] work;
+    logic [5:0]  delay_work;
+    logic        trained;
+    logic        locked;
+    logic        odd_first;
+    logic        failed;
+    logic [5:0]  pinned;
+    logic [5:0]  scan_step;
+    logic [5:0]  walk_target;
+    logic [7:0]  trial;
+    logic [1:0]  found;
+    logic [13:0] good;
+    logic [15:0] search_timer;
+    logic        first_point;
+    logic        go;
+    logic        seed_wanted;
+    logic        count_wanted;
+    logic        seeded;
+
+    logic        point_done;
+    logic        abort;
+    logic        begin_training;
+    logic [5:0]  erred;
+    logic [5:0]  flagged;
+    logic        clean;
+    logic [1:0]  middle_clean;
+    logic [1:0]  found_now;
+    logic [13:0] good_now;
+    logic        trials_over;
+    logic        place_valid;
+    logic        place_open;
+    logic        place_clear;
+    logic [5:0]  sample;
+    logic [5:0]  sample_half;
+    logic        any_open;
+    logic        sweep_start;
+    logic        sweep_eval;
+    logic [2:0]  next_slicer;
+    logic [6:0]  sweep_origin;
+    logic        sweep_clear;
+    logic        expired;
+    logic [6:0]  sweep_code;
+    logic [11:0] slicer_errors;
+    logic        finished;
+    logic [5:0]  clipped;
+    logic [5:0]  timed_out;
+    logic        even_first_match;
+    logic        odd_first_match;
+    logic        mission_due;
+    logic        mission_restart;
+    logic        store_high;
+    logic        store_delay_high;
+    logic [1:0]  next_level;
+    logic [13:0] level_work;
+    logic [9:0]  level_half;
+    logic [1:0]  level_flagged;
+    logic [23:0] level_errors;
+    logic [13:0] probe_high;
+    logic [13:0] probe_low;
+    logic [13:0] stepped;
+    logic [1:0]  mission_pinned;
+    logic [5:0]  delay_high;
+    logic [5:0]  delay_low;
+    logic [5:0]  delay_stepped;
+
+    // middle code of a coarse trial: 64, 68, 60, 72, ... 48
+    function automatic logic [6:0] trial_code(input logic [3:0] t);
+        logic [6:0] offset;
+        offset = 7'({t[3:1] + {2'd0, t[0]}, 2'b00});
+        return t[0] ? 7'd64 + offset : 7'd64 - offset;
+    endfunction
+
+    // one slicer's field of each bank at a level
+    function automatic logic [13:0] pick7(input logic [41:0] all, input logic [1:0] at);
+        return at == 2'd0 ? {all[27:21], all[6:0]} :
+               (at == 2'd1 ? {all[34:28], all[13:7]} : {all[41:35], all[20:14]});
+    endfunction
+
+    // judge the last point's counts
+    for (genvar s = 0; s < 6; s++) begin : g_erred
+        assign erred[s] = errors[12 * s +: 12] != '0;
+    end
+
+    assign flagged = timed_out | pinned;
+    assign clean = (erred & ~flagged) == '0;
+    assign middle_clean = {~erred[4], ~erred[1]};
+    assign found_now = found | middle_clean;
+    assign good_now = {found[1] ? good[13:7] : code[34:28], found[0] ? good[6:0] : code[13:7]};
+    assign trials_over = (found_now[0] && found_now[1])
+                       || (!found_now[0] && trial[3:0] == LAST_TRIAL)
+                       || (!found_now[1] && trial[7:4] == LAST_TRIAL);
+    assign expired = search_timer >= timeout;
+
+    assign abort = soft_reset || (manual && phase != IDLE) || (start && !manual);
+    assign begin_training = start && !manual && !soft_reset;
+
+    // feed the placement with each finished scan step
+    assign place_clear = begin_training || soft_reset
+                       || (phase == THRESHOLD && !pending && finished && slicer == 3'd5);
+    assign place_valid = point_done && ((phase == SCAN && trials_over) || phase == RESCAN);
+    assign place_open = phase == SCAN ? found_now[0] && found_now[1] : clean;
+
+    // search e1 and o1 from the placed step's good codes, then e0 o0 e2 o2
+    assign sweep_clear = begin_training || soft_reset;
+    assign next_slicer = slicer == 3'd1 ? 3'd4 : (slicer == 3'd4 ? 3'd0 :
+                         (slicer == 3'd0 ? 3'd3 : (slicer == 3'd3 ? 3'd2 : 3'd5)));
+    assign sweep_start = !abort && ((phase == PLACE && point_done && trials_over)
+                                    || (phase == THRESHOLD && !pending && finished
+                                        && slicer != 3'd5));
+    assign sweep_origin = phase == PLACE ? (found_now[0] ? good_now[6:0] : 7'd64) :
+                          (next_slicer == 3'd4 ? (found[1] ? good[13:7] : 7'd64) :
+                          (next_slicer == 3'd0 || next_slicer == 3'd3 ? 7'd33 : 7'd95));
+    assign sweep_eval = !abort && point_done && phase == THRESHOLD;
+    assign slicer_errors = errors[12 * slicer +: 12];
+
+    // select both banks' slicers of the mission's present level
+    assign next_level = level == 2'd1 ? 2'd0 : 2'd2;
+    assign level_work = pick7(work, level);
+    assign level_half = level == 2'd0 ? {halfwidth[19:15], halfwidth[4:0]} :
+                        (level == 2'd1 ? {halfwidth[24:20], halfwidth[9:5]} :
+                                         {halfwidth[29:25], halfwidth[14:10]});
+    assign level_flagged = level == 2'd0 ? {flagged[3], flagged[0]} :
+                           (level == 2'd1 ? {flagged[4], flagged[1]} : {flagged[5], flagged[2]});
+    assign level_errors = level == 2'd0 ? {errors[47:36], errors[11:0]} :
+                          (level == 2'd1 ? {errors[59:48], errors[23:12]} :
+                                           {errors[71:60], errors[35:24]});
+    assign store_high = point_done && phase == HIGH;
+    assign store_delay_high = point_done && phase == DELAY_HIGH;
+    assign mission_restart = phase == DONE && mission_due && mission_en && !failed && !manual;
+
+    point measure (
+        .clk(clk), .rst_n(rst_n), .abort(abort), .go(go), .seed_wanted(seed_wanted),
+        .count_wanted(count_wanted), .arrived(step == target), .settle(settle),
+        .dwell_cycles(dwell_cycles), .seed(seed), .count(count), .clear(clear),
+        .done(point_done)
+    );
+
+    place placement (
+        .clk(clk), .rst_n(rst_n), .clear(place_clear), .valid(place_valid),
+        .step(scan_step), .open(place_open), .ui_codes(ui_codes), .sample(sample),
+        .half(sample_half), .any_open(any_open)
+    );
+
+    sweep search (
+        .clk(clk), .rst_n(rst_n), .clear(sweep_clear), .start(sweep_start), .slicer(slicer),
+        .origin(sweep_origin), .eval(sweep_eval), .errors(slicer_errors), .expired(expired),
+        .code(sweep_code), .finished(finished), .clipped(clipped), .timed_out(timed_out),
+        .half(halfwidth)
+    );
+
+    bank_order order (
+        .even_state(even_state), .odd_state(odd_state), .even_first(even_first_match),
+        .odd_first(odd_first_match)
+    );
+
+    mission bursts (
+        .clk(clk), .rst_n(rst_n), .enable(phase >= DONE && mission_en && !manual),
+        .restart(mission_restart), .period(period), .due(mission_due), .work(level_work),
+        .half(level_half), .margin(margin), .flagged(level_flagged), .errors(level_errors),
+        .store_high(store_high), .probe_high(probe_high), .probe_low(probe_low),
+        .stepped(stepped), .pinned(mission_pinned), .middle_flagged({flagged[4], flagged[1]}),
+        .middle_errors({errors[59:48], errors[23:12]}), .delay_work(delay_work),
+        .delay_half(delay_half), .store_delay_high(store_delay_high),
+        .delay_high(delay_high), .delay_low(delay_low), .delay_stepped(delay_stepped)
+    );
+
+    // Walk the delay home one step a cycle under the functional reset too, because ck250 rides
+    // the line and a jump of several steps can put a runt on it. Only the power-on reset, taken
+    // before the clock is in use, forces the step.
+    always_ff @(posedge clk) begin
+        if (!por_n)
+            step <= '0;
+        else if (step < walk_target)
+            step <= step + 6'd1;
+        else if (step > walk_target)
+            step <= step - 6'd1;
+    end
+
+    assign walk_target = rst_n ? target : '0;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            phase <= IDLE;
+            pending <= 1'b0;
+            level <= 2'd1;
+            slicer <= 3'd1;
+            code <= RESET_CODES;
+            target <= '0;
+            work <= RESET_CODES;
+            delay_work <= '0;
+            trained <= 1'b0;
+            locked <= 1'b0;
+            odd_first <= 1'b0;
+            failed <= 1'b0;
+            pinned <= '0;
+            scan_step <= '0;
+            trial <= '0;
+            found <= '0;
+            good <= '0;
+            delay_half <= '0;
+            search_timer <= '0;
+            first_point <= 1'b0;
+            go <= 1'b0;
+            seed_wanted <= 1'b0;
+            count_wanted <= 1'b0;
+            seeded <= 1'b0;
+            burst <= 1'b0;
+        end else begin
+            go <= 1'b0;
+
+            if (search_timer != 16'hffff)
+                search_timer <= search_timer + 16'd1;
+
+            // take the bank order from any seeded point where both banks lock
+            if (point_done && seeded && middle_clean == 2'b11) begin
+                if (even_first_match)
+                    odd_first <= 1'b0;
+                else if (odd_first_match)
+                    odd_first <= 1'b1;
+            end
+
+            if (soft_reset) begin
+                phase <= IDLE;
+                pending <= 1'b0;
+                code <= RESET_CODES;
+                target <= '0;
+                trained <= 1'b0;
+                locked <= 1'b0;
+                odd_first <= 1'b0;
+                failed <= 1'b0;
+                pinned <= '0;
+                delay_half <= '0;
+                burst <= 1'b0;
+            end else if (manual && phase != IDLE) begin
+                phase <= IDLE;
+                pending <= 1'b0;
+                burst <= 1'b0;
+            end else if (begin_training) begin
+                phase <= SCAN;
+                pending <= 1'b0;
+                code <= RESET_CODES;
+                trained <= 1'b0;
+                locked <= 1'b0;
+                failed <= 1'b0;
+                pinned <= '0;
+                scan_step <= '0;
+                trial <= '0;
+                found <= '0;
+                delay_half <= '0;
+                burst <= 1'b0;
+            end else begin
+                case (phase)
+                    // follow register writes while idle
+                    IDLE, DONE: begin
+                        for (int s = 0; s < 6; s++)
+                            if (write_code[s])
+                                code[7 * s +: 7] <= write_value;
+                        if (write_delay)
+                            target <= write_value[5:0];
+                        work <= code;
+                        delay_work <= target;
+                        if (mission_restart) begin
+                            phase <= CHECK;
+                            level <= 2'd1;
+                            burst <= 1'b1;
+                        end
+                    end
+
+                    // try middle codes at each step, each bank on its own checker
+                    SCAN, PLACE:
+                        if (!pending && phase == PLACE && !any_open) begin
+                            failed <= 1'b1;
+                            trained <= 1'b1;
+                            phase <= DONE;
+                        end else if (!pending) begin
+                            code[13:7] <= trial_code(trial[3:0]);
+                            code[34:28] <= trial_code(trial[7:4]);
+                            target <= phase == SCAN ? scan_step : sample;
+                            go <= 1'b1;
+                            seed_wanted <= 1'b1;
+                            count_wanted <= 1'b1;
+                            seeded <= 1'b1;
+                            pending <= 1'b1;
+                        end else if (point_done) begin
+                            pending <= 1'b0;
+                            found <= found_now;
+                            good <= good_now;
+                            if (!trials_over) begin
+                                if (!found_now[0])
+                                    trial[3:0] <= trial[3:0] + 4'd1;
+                                if (!found_now[1])
+                                    trial[7:4] <= trial[7:4] + 4'd1;
+                            end else begin
+                                trial <= '0;
+                                if (phase == PLACE) begin
+                                    // keep the middle eye's half-opening for the mission probes
+                                    delay_half <= sample_half;
+                                    phase <= THRESHOLD;
+                                    slicer <= 3'd1;
+                                    first_point <= 1'b1;
+                                    search_timer <= '0;
+                                end else begin
+                                    found <= '0;
+                                    if (scan_step != 6'd63)
+                                        scan_step <= scan_step + 6'd1;
+                                    else
+                                        phase <= PLACE;
+                                end
+                            end
+                        end
+
+                    // thresholds on a seeded, free-running checker, one slicer at a time
+                    THRESHOLD:
+                        if (!pending) begin
+                            for (int s = 0; s < 6; s++)
+                                if (3'(s) == slicer)
+                                    code[7 * s +: 7] <= sweep_code;
+                            if (finished) begin
+                                if (slicer == 3'd5) begin
+                                    phase <= RESCAN;
+                                    scan_step <= '0;
+                                end else begin
+                                    slicer <= next_slicer;
+                                    first_point <= 1'b1;
+                                    search_timer <= '0;
+                                end
+                            end else begin
+                                go <= 1'b1;
+                                seed_wanted <= first_point;
+                                count_wanted <= 1'b1;
+                                seeded <= first_point;
+                                first_point <= 1'b0;
+                                pending <= 1'b1;
+                            end
+                        end else if (point_done)
+                            pending <= 1'b0;
+
+                    // rescan the delay with all six slicers
+                    RESCAN:
+                        if (!pending) begin
+                            target <= scan_step;
+                            go <= 1'b1;
+                            seed_wanted <= 1'b1;
+                            count_wanted <= 1'b1;
+                            seeded <= 1'b1;
+                            pending <= 1'b1;
+                        end else if (point_done) begin
+                            pending <= 1'b0;
+                            if (scan_step != 6'd63)
+                                scan_step <= scan_step + 6'd1;
+                            else
+                                phase <= FINAL;
+                        end
+
+                    // place the sample and check the lock there
+                    FINAL:
+                        if (!pending) begin
+                            if (!any_open) begin
+                                failed <= 1'b1;
+                                trained <= 1'b1;
+                                phase <= DONE;
+                            end else begin
+                                target <= sample;
+                                go <= 1'b1;
+                                seed_wanted <= 1'b1;
+                                count_wanted <= 1'b1;
+                                seeded <= 1'b1;
+                                pending <= 1'b1;
+                            end
+                        end else if (point_done) begin
+                            pending <= 1'b0;
+                            locked <= clean;
+                            trained <= 1'b1;
+                            phase <= DONE;
+                        end
+
+                    // mission burst: lock check, then each level's probes, then the delay's
+                    CHECK, HIGH, LOW, DELAY_HIGH, DELAY_LOW, RESTORE:
+                        if (!pending) begin
+                            go <= 1'b1;
+                            seed_wanted <= phase == CHECK;
+                            count_wanted <= phase != RESTORE;
+                            seeded <= phase == CHECK;
+                            pending <= 1'b1;
+                            case (phase)
+                                CHECK: code <= work;
+                                HIGH, LOW:
+                                    for (int s = 0; s < 6; s++)
+                                        if (2'(s % 3) == level)
+                                            code[7 * s +: 7] <= phase == HIGH
+                                                ? probe_high[7 * (s / 3) +: 7]
+                                                : probe_low[7 * (s / 3) +: 7];
+                                DELAY_HIGH: begin
+                                    code <= work;
+                                    target <= delay_high;
+                                end
+                                DELAY_LOW: target <= delay_low;
+                                default: target <= delay_work;
+                            endcase
+                        end else if (point_done) begin
+                            pending <= 1'b0;
+                            case (phase)
+                                CHECK: begin
+                                    locked <= clean;
+                                    phase <= HIGH;
+                                end
+                                HIGH: phase <= LOW;
+                                LOW: begin
+                                    for (int s = 0; s < 6; s++)
+                                        if (2'(s % 3) == level) begin
+                                            work[7 * s +: 7] <= stepped[7 * (s / 3) +: 7];
+                                            code[7 * s +: 7] <= work[7 * s +: 7];
+                                            pinned[s] <= pinned[s] | mission_pinned[s / 3];
+                                        end
+                                    level <= next_level;
+                                    if (level == 2'd2)
+                                        phase <= DELAY_HIGH;
+                                    else
+                                        phase <= HIGH;
+                                end
+                                DELAY_HIGH: phase <= DELAY_LOW;
+                                DELAY_LOW: begin
+                                    delay_work <= delay_stepped;
+                                    phase <= RESTORE;
+                                end
+                                default: begin
+                                    burst <= 1'b0;
+                                    phase <= DONE;
+                                end
+                            endcase
+                        end
+
+                    default: phase <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign payload = phase == DONE && trained && !failed;
+    assign status = {4'd0, 4'(phase), 1'b0, clipped, timed_out, flagged, failed, odd_first,
+                     locked, trained, phase >= SCAN && phase <= FINAL};
+endmodule

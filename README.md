@@ -17,7 +17,7 @@ difference (dtau) it measures.
                       |      [thdac] x6 -- thp/thn into each slicer (code 7 bits each, from logic)
  clk_pad --[pad_esd]--[clkrx]--[dline]--[clkgen]--ck_e, ck_o, divided clocks, ck250
                                   ^ code 6 bits (Gray), from logic
- q_*[23:0] + ck250 --> logic (not built yet)
+ q_*[23:0] + ck250 --> logic (training, PRBS checkers, registers) --> codes, payload words
 ```
 
 Every leaf is a hand-written SPICE subcircuit in `ip/` on the kit's devices (sg13_lv MOS,
@@ -51,8 +51,12 @@ jitter, listed in `doc/model.md`).
 | delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | schematic |
 | threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | schematic |
 | raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | schematic |
-| logic, firmware, flow rows | pending | | | | not built |
-
+| failed checks of the logic bench, loops closed around the model (0) | 0 of 24 cases | | | logic | RTL and model |
+| unknown output bits after reset, Icarus (0) | 0 | | | logic | RTL |
+| beyond-reach level timed out and flagged (1) | 1 | | | logic | RTL and model |
+| failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware | C, RTL and model |
+| firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
+| flow rows (slack, route violations, derate) | pending | | | | not built |
 The forwarded clock's path, which sets how much of the common jitter cancels:
 
 | figure (no locked row) | tt | ss | ff | run | from |
@@ -65,8 +69,22 @@ The forwarded clock's path, which sets how much of the common jitter cancels:
 
 The target was dtau = 1 UI at tt and ff and at most 2 UI at ss; the path reaches 2 / 3 / 2 UI.
 At ss this costs the opening row: the model gives 0.227 UI there at dtau = 1 UI. The attempts
-and what the row needs are in `doc/failures.md` (The opening at ss). The lane's codes come from
-the model's centring, not yet from the logic. Block figures against their architecture budgets
+and what the row needs are in `doc/failures.md` (The opening at ss).
+
+The lane's codes are found by the logic itself. Its SystemVerilog (`logic/`, described in
+`doc/logic.md`) is built by Verilator into a shared library and trained, one ck250 cycle at a
+time, on the model's virtual lane of the corner; the transistor lane then runs on the codes it
+found. The firmware (`firmware/`, `doc/firmware.md`) brings the slice up through the register
+map on the same harness.
+
+| trained codes (lane bench, training on the model of the corner) | tt | ss | ff |
+|---|---|---|---|
+| thresholds e0 e1 e2 / o0 o1 o2 | 33 64 95 / 33 64 95 | 31 64 97 / 32 63 97 | 36 64 92 / 37 63 92 |
+| delay steps | 15 | 16 | 45 |
+| the model's own centre: thresholds, delay steps | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
+| ck250 cycles to train | 20,193 | 21,222 | 18,886 |
+
+![training and a mission-mode re-centring at tt](doc/training_trace.png) Block figures against their architecture budgets
 are in `doc/datasheet.md`, with the crossed corners. Plots: the route's loss
 `doc/channel_loss.png`, its pulse responses `doc/channel_pulses.png`, the bathtub of the worst
 slicer at each corner `doc/bathtub.png`, the eye at tt `doc/lane_eye_tt.png` (an earlier lane).
@@ -80,24 +98,26 @@ estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 
 common with a 100 MHz first-order spectrum, 2 % duty) and the noise it prints.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints: the opening at
-ss, the logic, the firmware, the logic's flow, the slicer's layout, the rows that need them, and
-the architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
+ss, the logic's flow, the slicer's layout, the rows that need them, and the architecture budgets
+still missed. Design failures met on the way are in `doc/failures.md`;
 the design reviews' findings and the runs that answer them are in `doc/design_review.rst`.
 
 ## Commands
 
-    make lane      # the lane at the typical corner: block runs, model and codes, every block as transistors, replay
+    make lane      # the lane at the typical corner: block runs, model, training, every block as transistors, replay
     make test      # what CI runs: the ladders rebuilt and checked, own tests, the whole sign-off, the pending list
 
 `.ci/run` installs the Python packages the scripts import (`requirements.txt`: NumPy, SciPy,
-scikit-rf, matplotlib, pytest) and runs `make test`. Other targets: `make lane-quiet` (the same
+scikit-rf, matplotlib, pytest) and runs `make test`, which also synthesises the logic with yosys
+(`make logic`, which fails on a latch). Other targets: `make lane-quiet` (the same
 lane with both neighbours still, design-review R5), `make lane-behav` (the lane on the
 behavioural stand-ins of `benches/behav/`, for the deck, decode and compare alone), `make plots`,
 `make blocks` (the benches with no locked row, at every corner) and `make crossed` (each
 block's shortest bench at the crossed corners of `benches/crossed.toml`, outside CI).
 
 The project needs, on the machine: `signoff` (the project's sign-off), ngspice 45 with OSDI, the
-IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, GNU make and git.
+IHP SG13G2 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog, Yosys with read_slang, gcc and
+g++, Python 3.11, GNU make and git.
 
 ## Sign-off
 
@@ -112,10 +132,12 @@ accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
 | folder | what |
 |---|---|
 | `ip/` | the leaf blocks, one subcircuit a file, and `rx_slice.sp` |
-| `model/` | the statistical eye, virtual lane and replay (Python, NumPy, scikit-rf); `doc/model.md` |
+| `model/` | the statistical eye, virtual lane and replay (Python, NumPy, scikit-rf), the Verilated logic's harness and training; `doc/model.md` |
+| `logic/` | the training logic, one SystemVerilog module a file; `doc/logic.md` |
+| `firmware/` | the bring-up firmware in C; `doc/firmware.md` |
 | `channel/` | the route's per-unit-length table, the ladder generator and its generated ladders, the loss plot script |
-| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model and lane scripts, the bench drivers, behavioural stand-ins, the crossed corners |
-| `tools/` | generators of netlists (the delay line's) |
+| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model, lane, logic and firmware scripts, the Icarus reset test, the bench drivers, behavioural stand-ins, the crossed corners |
+| `tools/` | generators (the delay line's netlist, the PRBS checker's masks) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
 | `doc/` | datasheet, interfaces, the model's guide, review table, failure notes, plots |

@@ -22,8 +22,9 @@ bcs.
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
-The lane makes the block runs of its corner, builds the model, takes its codes from the model's
-centring, runs every leaf as transistors, and then replays the same stimulus through the model.
+The lane makes the block runs of its corner, builds the model, trains the Verilated logic on the
+model's virtual lane of that corner (`model/training.py`), runs every leaf as transistors on the
+codes that the logic found, and then replays the same stimulus through the model.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -39,8 +40,8 @@ centring, runs every leaf as transistors, and then replays the same stimulus thr
 
 Runs: the lane bench inside `signoff run signoff/andeye.toml` (`make test`, the CI run of this
 version), all three corners and the other benches side by side on eight cores, which sets the
-times. The codes come from the model's centring, not yet from the logic (signoff/pending:
-lane_logic_codes). Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
+times. The codes in this table are from that run, when they still came from the model's
+centring; the logic's codes for the lane are in the Logic section below. Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
 clock, 5 ps rms independent on each; clock duty 48/52. A lane run compares 128 symbols (256 bits)
 after 12 ns of start-up: it shows a working lane, not an error rate. The eye is read at the
 sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer
@@ -80,6 +81,49 @@ duty error at 5 ps together (0.203 UI).
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
 430 MHz) moves the opening at tt from 0.240 to 0.055 UI (model, tt, on a patched copy).
+
+## Logic and firmware (logic/, firmware/, the `logic` and `firmware` benches)
+
+The logic is described in `doc/logic.md` (ports, registers, training and mission mode) and the
+firmware in `doc/firmware.md`. Both benches run the Verilated logic around the model's virtual
+lane, one ck250 cycle at a time, with the block parameters of `tests/cases/model_params_*.json`
+(the model bench's block runs at tt, ss and ff of this tree, committed). The virtual lane
+carries the bench's jitter (10 ps rms common with a 100 MHz first-order spectrum, 5 ps rms on
+each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each slicer.
+
+| figure | result | row | run |
+|---|---|---|---|
+| failed checks, 24 cases | 0 | logic_failures, 0 | logic |
+| unknown output bits after a power-on reset (Icarus, 40 cycles, every register) | 0 | logic_reset, 0 | logic |
+| beyond-reach level: timed out, unreachable, the other five trained | 1 | logic_unreachable, 1 | logic |
+| failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
+| the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
+| cells after yosys synthesis | 5,368 | | `make logic` |
+| ck250 cycles to train (tt, ss, ff) | 20,193 / 21,222 / 18,886 | | lane (training step) |
+
+The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
+2.5 UI and the ff corner's own 1.2 UI line, a 66 mV (3 sigma) offset on e1 and on e2 (also at
+gain 1.2, where e2 is clipped), the clock dividers in all eight start states, a level beyond
+the DAC's reach (400 mV on o0), a supply step of -30 and -60 mV and a drift (clock path 40 ps
+later, DAC scaled by 0.97) in mission mode, probes at the eye's edges, and a functional and a
+soft reset in the middle of training. Each case checks the trained codes against the model's
+own centre for the same gain, offsets, line and supply: thresholds within 3 codes, the mean
+sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no slicer error,
+re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
+more than one code. Runs: `python3 benches/logic.py` (142 s on 4 workers) and
+`python3 benches/firmware.py` (about 90 s), both at 15:46 on the RTL of this tree.
+
+| codes trained on the model of the corner | tt | ss | ff |
+|---|---|---|---|
+| lane bench (seed 7): thresholds e0 e1 e2 / o0 o1 o2 | 33 64 95 / 33 64 95 | 31 64 97 / 32 63 97 | 36 64 92 / 37 63 92 |
+| lane bench: delay steps | 15 | 16 | 45 |
+| logic bench, case tt / ss / ff_own_line: thresholds | 33 63 95 / 33 64 95 | 31 65 98 / 31 64 97 | 36 64 93 / 36 64 92 |
+| logic bench: delay steps | 15 | 17 | 45 |
+| the model's own centre | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
+
+After a -60 mV supply step at tt, mission mode moved the delay from step 15 to step 6 within
+16 burst periods (the model's centre at that supply is step 7, 10 ps away), and the thresholds
+stayed within a code. The training trace of the tt case is `doc/training_trace.png`.
 
 ## Clock path (clkrx, dline, clkgen)
 

@@ -379,3 +379,28 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
 - **Line duty error 17 ps at ss_fast_rc and fs_hot_low, clkgen skew 9.1 ps at sf_hot_low, CTLE
   peaking 2.46 and 3.95 dB at ss_fast_rc and ff_slow_rc** (dline, demux, ctle; open budgets in
   signoff/pending).
+
+## The training logic (logic/, benches/logic.py)
+
+- **A lucky clean count at an eye's edge ended a threshold search** (logic bench, cases
+  offset_e2_-66mv and offset_e2_-66mv_gain_1.2, an early build). One count of 64 symbols with
+  no error just outside the lower edge made the next code up read as the upper edge: e2 trained
+  to 97 against the model's 109, and at gain 1.2 it ended unlocked with no clipped bit. Fix: an
+  opening narrower than 6 codes is taken as noise at an edge and the search goes on outside it;
+  both cases now train within 1 code.
+- **Mission mode left the delay 51 ps off after a 60 mV supply step** (logic bench, case
+  tt_supply_-60mv, build of 14:48). The delay probes stood at the six-slicer half-opening less
+  the 3-code margin, but counted on the middle slicers, whose eye is wider: neither probe saw an
+  error until the drift passed about 3 steps, a dead zone of 45 ps at tt and 72 ps at ss. Fix:
+  the delay's half-opening comes from the middle-slicer scan, and the probes stand one step
+  inside it; the case now ends 10 ps from the model's centre, and the -30 mV and drift cases
+  within 17 ps.
+- **A functional reset jumped the delay from step 34 to 0 in one cycle** (logic bench, case
+  reset_mid_training). ck250 rides the line, so a jump of several steps can put a runt on it
+  (design-review R10). The delay could not simply skip its reset, because every output must be
+  known after reset (row logic_reset). Fix: a power-on reset por_n forces the step, and the
+  functional reset rst_n walks it home one step a cycle.
+- **Payload errors of a flagged slicer retrained the slice on every service call** (firmware
+  bench, case beyond_reach_tt, while the firmware was written). A slicer left at its end code
+  keeps corrupting its bank's payload, about 2,000 errors in a 1,024-cycle window. Fix: the
+  firmware compares each window with the one taken right after training, not with zero.

@@ -101,6 +101,31 @@ A slicer leans towards its last decision by half of `slicer.memory_mv`.
 A cycle must take well under a millisecond. `tests/test_model_vlane.py` measures it and
 prints the time.
 
+`lane.drift(clock_ps, dac_scale)` moves every clock-path delay by `clock_ps` and scales every
+DAC output about 0 mV from the present cycle on (the logic bench's temperature drift).
+
+The logic is closed around the virtual lane by `model/rtl.py`, which verilates `logic/*.sv`
+into a shared library under `build/rtl/` (one folder for each hash of the sources) and drives
+it through ctypes. `model/training.py` trains it at a corner, as the lane bench does:
+
+```python
+from model import params, training
+p = params.load("RUN/params.json")
+result = training.train(p)     # thresholds, delay_step, status flags, cycles
+```
+
+| call | what it does |
+|---|---|
+| `rtl.Logic()` | builds if needed and loads the logic, with por_n and rst_n low |
+| `Logic.reset(cycles, power_on=True)` | holds rst_n (and por_n) low for some cycles |
+| `Logic.step(bits, write=None)` | one ck250 cycle with the 24 slicer bits and an optional register write |
+| `Logic.read(addr)`, `Logic.write(addr, value)` | register access |
+| `Logic.thresholds()`, `Logic.delay_step()`, `Logic.status()` | the codes at the pins and the status word |
+| `rtl.Loop(lane, logic)` | the logic around a virtual lane; `run(cycles, until)`, `write`, `read` |
+
+A code that the logic drives takes effect in the lane from the next cycle. The loop counts
+delay changes of more than one step in `delay_jumps`.
+
 ## Replay
 
     python3 -m model.replay RUN/params.json [--thresholds 36,64,92,36,64,92 --step 14]
