@@ -1,9 +1,10 @@
 # andeye: PAM4 receive slice. `make lane` runs the lane at the typical corner; `make test` is CI.
 SHELL := /bin/bash
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/andeye.toml
 
-.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic
+.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic layout
 
 all: channel
 
@@ -74,14 +75,21 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-# CI: build, synthesis of the logic, own tests, the whole sign-off, the pending list; fails
-# unless PASS or OPEN.
-test: generated logic pytest
+# The slicer's layout: the klayout.db script writes build/layout/slicer.gds and the layout's PNG.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slicer.py
+
+# CI: build, synthesis of the logic, the slicer's layout, own tests, both sign-offs (the lane
+# and the slicer alone), the pending list; fails unless each ends PASS or OPEN.
+SLICER_CONFIG := signoff/slicer.toml
+test: generated logic layout pytest
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -le 1
+	signoff run $(SLICER_CONFIG) 2>&1 | tee build/signoff-slicer.log; test $${PIPESTATUS[0]} -le 1
 	@$(MAKE) --no-print-directory pending
-	@verdict=$$(grep -E '^SIGNOFF ' build/signoff.log | tail -n 1); echo "verdict: $$verdict"; \
-	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac
+	@for log in build/signoff.log build/signoff-slicer.log; do \
+	  verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); echo "verdict ($$log): $$verdict"; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac; done
 
 clean:
 	rm -rf build

@@ -422,7 +422,7 @@ def main():
     print(f"width_error_pct = {width_error:.2f}")
     if args.plot:
         how = "replotted from lane.raw of " if args.from_raw else ""
-        note = (f"{how}make lane ({args.corner.split(' ')[0]}): {res['symbols']} symbols, "
+        note = (f"{how}the lane bench ({args.corner.split(' ')[0]}): {res['symbols']} symbols, "
                 f"{res['errors']} errors; jitter 10 ps rms common (100 MHz) + 5 ps rms a wire")
         plot_eye(args.plot, res, args.corner, note)
 

@@ -45,7 +45,4 @@ xmk2 q qb vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u 
 xmk3 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper
 xmk4 qb q vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ keeper
 
-* wire: on and op, StrongARM outputs to their buffers
-cwon on vss 2f
-cwop op vss 2f
 .ends slicer

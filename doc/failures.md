@@ -404,3 +404,22 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   bench, case beyond_reach_tt, while the firmware was written). A slicer left at its end code
   keeps corrupting its bank's payload, about 2,000 errors in a 1,024-cycle window. Fix: the
   firmware compares each window with the one taken right after training, not with zero.
+
+## The slicer's layout (layout/slicer.py, signoff/slicer.toml)
+
+- **Six wrong decisions at ss on the first drawn slicer** (slicer, ss, extracted; 0 at tt and
+  ff). The PMOS and NMOS rows stood far apart, so on and op each ran a Metal4 trunk of about
+  14 um through three channels and carried 8.3 fF against the 2 fF that the schematic had
+  estimated: a 2.5 mV input no longer resolved within the 450 ps high phase, and the latch kept
+  the last decision. A study on the schematic at ss with lumped loads showed the failure sets in
+  between 6 and 8 fF on on and op (568 ps at 6 fF, 801 ps at 8 fF). Fix: two tiers, the
+  StrongARM's rows turned so that each drain strip faces the next row's source and the latch
+  and reset PMOS stand right above the cross-coupled NMOS; buffers, output stage and keepers in
+  a second tier. on/op 2.98 fF, xn/xp 1.37 fF, each pair matched; 0 wrong at every corner,
+  slowest settling 488 ps at ss. Area 504 to 202 um^2.
+- **A Metal2 jog in the on/op crossover coupled 0.06 to 0.13 fF more of clk into on than into
+  op** (first pass), and at tt a +2.5 mV input was decided 0. Fix: both nets jog in Metal4 at
+  equal distances from the axis; in the second pass the crossing is two mirrored Metal1 lines
+  with gate ties at +-0.30 um, and each net of a pair couples to clk within 0.001 fF of the
+  other.
+- **pSD.b between the upper tier's PMOS** (drc, second pass). One pSD box over the row fixed it.
