@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/andeye.toml
 
-.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic layout
+.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic flow layout
 
 all: channel
 
@@ -67,6 +67,10 @@ logic:
 	  synth -top andeye_logic; select -assert-none $(LOGIC_LATCHES); check -assert; \
 	  tee -o build/logic/stat.txt stat"
 	@grep -E '^ +[0-9]+ +cells$$' build/logic/stat.txt | tail -n 1 | awk '{print "logic: " $$1 " cells"}'
+
+# The logic through the kit's stock OpenROAD flow into build/flow (two threads).
+flow:
+	bash flow/run.sh build/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -423,3 +423,23 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   with gate ties at +-0.30 um, and each net of a pair couples to clk within 0.001 fF of the
   other.
 - **pSD.b between the upper tier's PMOS** (drc, second pass). One pSD box over the row fixed it.
+
+## The logic through the stock flow (flow/, benches/flow.py)
+
+- **First attempt: setup misses of 0.8 ns at the slow corner, and detailed routing not
+  converged** (`make flow`, two threads, on the logic of this tree; no figure of the flow's
+  rows was read, because the run was stopped). Synthesis at the slow Liberty (1.08 V, 125 C)
+  gives 7,368 cells; the synthesised netlist alone misses setup by 1.04 ns with an ideal clock,
+  and after the clock tree by 0.83 ns on about 450 endpoints with the 5 % derate. The failing
+  paths are RTL depth, not constraints: the mission loop's level select into the code update
+  (-0.83 ns), the checkers' prediction, compare and 33-bit saturating add into prbs_errors
+  (-0.70 ns), the register read multiplexer within the 2 ns left by the bus budget (-0.64 ns),
+  the combinational write strobes of the register block into the sequencer's next state
+  (-0.54 ns), and the search's time-out into the delay's working code (-0.53 ns). Repair after
+  the tree spent 392 s and put chains of up to 14 buffers on one path. Detailed routing went
+  from 3,280 to about 1,350 Metal2 spacing and short violations in 24 minutes at 60 % placed
+  utilisation, and was stopped. Fix planned: register the write strobes and the checkers' counts
+  before their adds, a register stage after the mission loop's level select, a pipelined read
+  multiplexer, and a lower utilisation; the flow takes well over the 20 minutes that CI can give
+  it beside the lanes (synthesis 42 s, placement 123 s, clock tree 423 s, global routing about
+  7 minutes before detailed routing).
