@@ -223,7 +223,7 @@ def plot_eye(path, res, corner, note):
     ax.set_ylabel("outp - outn at the slicer input (mV)")
     h = min(res["heights"])
     w = min(res["widths"])
-    what = "behavioural stand-ins" if "behavioural" in corner else "transistors (schematic)"
+    what = "behavioural stand-ins" if "behavioural" in corner else "transistors, extracted slicer"
     ax.set_title(f"andeye lane, {corner.split(' ')[0]}, {what}: worst inner eye {h:.0f} mV, {w:.2f} UI",
                  fontsize=9)
     fig.text(0.01, 0.01, note, fontsize=6)

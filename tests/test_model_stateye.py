@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -99,11 +100,15 @@ def test_threshold_codes_nearest_with_offsets():
 def test_module_eye_at_the_standin_corner():
     from model import params, standin
     p = params.check(standin.params())
+
+    # time the module in CPU seconds, which a loaded CI machine does not stretch
+    start = time.process_time()
     result = stateye.evaluate(p)
+    cpu = time.process_time() - start
     for line in stateye.report(result)[:3]:
         print(line)
-    print(f"whole module: {result['seconds']:.1f} s")
-    assert result["seconds"] < 30
+    print(f"whole module: {result['seconds']:.1f} s, {cpu:.1f} CPU s")
+    assert cpu < 30
     every = [s["correlated_ui"] for w in result["wires"].values() for s in w["slicers"]]
     assert result["opening_ui"] == min(every)
     assert result["opening_independent_ui"] < result["opening_ui"]

@@ -104,10 +104,12 @@ def test_cycle_time_with_jitter_and_noise(lane_setup):
     lane.set_codes(codes["thresholds"], codes["delay_step"])
     errors(lane, SETTLE_CYCLES)
     cycles = 3000
-    start = time.perf_counter()
+
+    # time in CPU seconds, which a loaded CI machine does not stretch
+    start = time.process_time()
     for _ in range(cycles):
         lane.cycle()
-    each = (time.perf_counter() - start) / cycles
+    each = (time.process_time() - start) / cycles
     wrong = errors(lane, 500)
     print(f"one ck250 cycle (8 symbols, 24 bits): {each * 1e6:.0f} us over {cycles} cycles; "
           f"{wrong} wrong bits in 500 cycles with jitter and noise")

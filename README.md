@@ -27,48 +27,52 @@ blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 
 ## Results
 
-Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`) and says where
-it comes from: the schematic (the blocks as transistors with junction areas and estimated wire
-loads; no block is drawn yet), the route model, or the model (`model/`, a statistical eye built
-from block runs of the same corner; its rates are estimates under the specification's noise and
-jitter, listed in `doc/model.md`).
+Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`; "CI" is the
+whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 083aa1b) and says where it comes
+from: the transistors, with the six slicers as the extraction of their drawn layout
+(`layout/slicer.py`) and every other block as its schematic (junction areas and estimated wire
+loads), the route model, or the model (`model/`, a statistical eye built from block runs of the
+same corner; its rates are estimates under the specification's noise and jitter, listed in
+`doc/model.md`).
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | schematic |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 81.0 mV | 79.5 mV | 85.5 mV | lane | schematic |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.554 UI | 0.552 UI | 0.562 UI | lane | schematic |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.41 pJ/bit | 1.20 | 1.77 | lane | schematic |
-| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.240 UI | **0.167 UI, unmet** | 0.275 UI | model | model |
-| model against transistors, eye height (<= 20 %) | 14.5 % | 11.6 % | 17.2 % | lane | model and schematic |
-| model against transistors, eye width (<= 20 %) | 6.1 % | 2.5 % | 7.1 % | lane | model and schematic |
-| channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel | route model |
-| channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel | route model |
-| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 198.0 fF | pad | schematic |
-| DAC step at the slicer input (<= 5 mV) | 4.627 mV | 4.378 mV | 4.859 mV | thdac | schematic |
-| DAC reach up / down (>= 150 mV) | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | thdac | schematic |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.7 mV | 81.3 mV | 87.7 mV | lane, CI | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.574 UI | 0.552 UI | 0.580 UI | lane, CI | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.40 pJ/bit | 1.18 | 1.76 | lane, CI | extracted slicer |
+| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.252 UI | **0.163 UI, unmet** | 0.271 UI | model, CI | model |
+| model against transistors, eye height (<= 20 %) | 12.3 % | 9.7 % | 14.4 % | lane, CI | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 2.4 % | 2.9 % | 4.5 % | lane, CI | model and extracted slicer |
+| channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
+| channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
+| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
+| DAC step at the slicer input (<= 5 mV) | 4.652 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
+| DAC reach up / down (>= 150 mV) | 292.1 / 297.0 mV | 277.2 / 281.8 mV | 307.0 / 312.2 mV | thdac, CI | extracted slicer |
 | delay step (<= 40 ps) | 16.6 ps | 26.4 ps | 11.3 ps | dline | schematic |
 | delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | schematic |
-| threshold error after trim, six mismatch samples (<= 12 mV) | 2.15 mV | 2.02 mV | 2.41 mV | offset | schematic |
-| raw offset, six samples (reported) | 22.2 mV sigma | 21.9 mV sigma | 23.4 mV sigma | offset | schematic |
+| threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
+| raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
+| slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
 | failed checks of the logic bench, loops closed around the model (0) | 0 of 24 cases | | | logic | RTL and model |
 | unknown output bits after reset, Icarus (0) | 0 | | | logic | RTL |
 | beyond-reach level timed out and flagged (1) | 1 | | | logic | RTL and model |
 | failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware | C, RTL and model |
 | firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
-| flow rows (slack, route violations, derate) | pending | | | | not built |
+| flow rows (slack, route violations, derate) | pending | | | | flow not closed |
+
 The forwarded clock's path, which sets how much of the common jitter cancels:
 
 | figure (no locked row) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model | model (block runs) |
-| dtau measured in the lane | 977 ps | 1489 ps | 992 ps | lane | schematic |
-| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.132 / 0.276 UI | 0.091 / 0.227 UI | 0.167 / 0.311 UI | model | model |
+| dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model, CI | model (block runs) |
+| dtau measured in the lane | 977 ps | 1464 ps | 982 ps | lane, CI | extracted slicer |
+| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.144 / 0.284 UI | 0.087 / 0.223 UI | 0.163 / 0.307 UI | model, CI | model |
 | clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | schematic |
 | clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | schematic |
 
 The target was dtau = 1 UI at tt and ff and at most 2 UI at ss; the path reaches 2 / 3 / 2 UI.
-At ss this costs the opening row: the model gives 0.227 UI there at dtau = 1 UI. The attempts
+At ss this costs the opening row: the model gives 0.223 UI there at dtau = 1 UI. The attempts
 and what the row needs are in `doc/failures.md` (The opening at ss).
 
 The lane's codes are found by the logic itself. Its SystemVerilog (`logic/`, described in
@@ -77,17 +81,22 @@ time, on the model's virtual lane of the corner; the transistor lane then runs o
 found. The firmware (`firmware/`, `doc/firmware.md`) brings the slice up through the register
 map on the same harness.
 
-| trained codes (lane bench, training on the model of the corner) | tt | ss | ff |
+| trained codes (lane, CI: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 33 64 95 / 33 64 95 | 31 64 97 / 32 63 97 | 36 64 92 / 37 63 92 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 63 95 | 31 64 96 / 32 63 96 | 36 64 92 / 37 63 92 |
 | delay steps | 15 | 16 | 45 |
-| the model's own centre: thresholds, delay steps | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
-| ck250 cycles to train | 20,193 | 21,222 | 18,886 |
+| ck250 cycles to train | 20,058 | 22,011 | 18,798 |
 
-![training and a mission-mode re-centring at tt](doc/training_trace.png) Block figures against their architecture budgets
-are in `doc/datasheet.md`, with the crossed corners. Plots: the route's loss
-`doc/channel_loss.png`, its pulse responses `doc/channel_pulses.png`, the bathtub of the worst
-slicer at each corner `doc/bathtub.png`, the eye at tt `doc/lane_eye_tt.png` (an earlier lane).
+![training and a mission-mode re-centring at tt](doc/training_trace.png)
+
+Block figures against their architecture budgets are in `doc/datasheet.md`, with the crossed
+corners. Plots: the route's loss `doc/channel_loss.png`, its pulse responses
+`doc/channel_pulses.png`, the bathtub of the worst slicer at each corner `doc/bathtub.png` (the
+model runs before the slicer was drawn), the eyes of the CI run's lanes `doc/lane_eye_tt.png`,
+`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`, the training trace above, and the slicer's
+layout `doc/slicer_layout.png` (`doc/slicer_layout.md`).
+
+![the lane's eye at tt, extracted slicer](doc/lane_eye_tt.png)
 
 ![bathtub of the worst slicer, tt / ss / ff](doc/bathtub.png)
 
@@ -98,8 +107,8 @@ estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 
 common with a 100 MHz first-order spectrum, 2 % duty) and the noise it prints.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints: the opening at
-ss, the logic's flow, the slicer's layout, the rows that need them, and the architecture budgets
-still missed. Design failures met on the way are in `doc/failures.md`;
+ss, the logic's flow and its rows, the CTLE fault that the opening's miss leaves unjudged, and
+the architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
 the design reviews' findings and the runs that answer them are in `doc/design_review.rst`.
 
 ## Commands
@@ -109,7 +118,9 @@ the design reviews' findings and the runs that answer them are in `doc/design_re
 
 `.ci/run` installs the Python packages the scripts import (`requirements.txt`: NumPy, SciPy,
 scikit-rf, matplotlib, pytest) and runs `make test`, which also synthesises the logic with yosys
-(`make logic`, which fails on a latch). Other targets: `make lane-quiet` (the same
+(`make logic`, which fails on a latch), draws the slicer (`make layout`), and runs both
+sign-offs: `signoff/andeye.toml` (the lane and every row) and `signoff/slicer.toml` (the slicer
+alone: DRC, LVS, extraction and slicer_decisions). Other targets: `make lane-quiet` (the same
 lane with both neighbours still, design-review R5), `make lane-behav` (the lane on the
 behavioural stand-ins of `benches/behav/`, for the deck, decode and compare alone), `make plots`,
 `make blocks` (the benches with no locked row, at every corner) and `make crossed` (each
@@ -123,9 +134,11 @@ g++, Python 3.11, GNU make and git.
 
 `signoff run signoff/andeye.toml` judges every row of the specification's locked limits
 (`signoff/andeye.limits.toml`, an equal copy of the lock) at the typical, slow and fast corners,
-plus the planted faults of `tests/faults/`. Its last line is the verdict: only **SIGNOFF PASS** is
-signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`; `make test`
-accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
+plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` judges the drawn
+slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`; `make test` accepts PASS or OPEN and fails otherwise. The present verdict of
+the lane's configuration is SIGNOFF OPEN.
 
 ## Files
 
@@ -138,6 +151,8 @@ accepts PASS or OPEN and fails otherwise. The present verdict is SIGNOFF OPEN.
 | `channel/` | the route's per-unit-length table, the ladder generator and its generated ladders, the loss plot script |
 | `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model, lane, logic and firmware scripts, the Icarus reset test, the bench drivers, behavioural stand-ins, the crossed corners |
 | `tools/` | generators (the delay line's netlist, the PRBS checker's masks) |
+| `layout/` | the slicer's klayout.db script; `doc/slicer_layout.md` |
+| `flow/` | the logic's OpenROAD flow (configuration, constraints, script; not closed yet) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
 | `doc/` | datasheet, interfaces, the model's guide, review table, failure notes, plots |

@@ -1,8 +1,10 @@
 # andeye datasheet
 
 Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` (written BENCH,
-C below). A figure from the transistors is from the schematic blocks (junction areas and
-estimated wire loads; nothing is drawn yet). A figure from the model (`model/`, described in
+C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 083aa1b.
+A figure from the transistors is from the schematic blocks (junction areas and estimated wire
+loads) where it says schematic; from the CI run on, the six slicers are the extraction of the
+drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks stay schematic. A figure from the model (`model/`, described in
 `doc/model.md`) is an estimate from the block runs of that corner, under the noise and jitter it
 states. Corners: tt 1.20 V 27 C; ss 1.14 V 105 C, res and cap wcs; ff 1.26 V -20 C, res and cap
 bcs.
@@ -11,20 +13,39 @@ bcs.
 
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
-| lane symbol errors | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | schematic (lane) |
-| worst inner eye height / width | 81.0 mV / 0.554 UI | 79.5 mV / 0.552 UI | 85.5 mV / 0.562 UI | >= 35 mV / >= 0.45 UI | schematic (lane) |
-| opening of the worst eye at an estimated 1e-12 | 0.240 UI | 0.167 UI (unmet) | 0.275 UI | >= 0.2 UI (stretch 0.3) | model (model) |
-| model against transistors, height / width | 14.5 / 6.1 % | 11.6 / 2.5 % | 17.2 / 7.1 % | <= 20 % each | model replay (lane) |
+| lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane, CI) |
+| worst inner eye height / width | 82.7 mV / 0.574 UI | 81.3 mV / 0.552 UI | 87.7 mV / 0.580 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane, CI) |
+| opening of the worst eye at an estimated 1e-12 | 0.252 UI | 0.163 UI (unmet) | 0.271 UI | >= 0.2 UI (stretch 0.3) | model (model, CI) |
+| model against transistors, height / width | 12.3 / 2.4 % | 9.7 / 2.9 % | 14.4 / 4.5 % | <= 20 % each | model replay (lane, CI) |
+| slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
+| logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
 | dtau at the centred point | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | target 1 / <= 2 / 1 UI | model (model) |
 | clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | schematic (dline) |
 | clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | schematic (dline) |
-| energy per bit, the clock path charged to one wire | 1.41 pJ | 1.20 pJ | 1.77 pJ | <= 4 pJ at tt | schematic (lane) |
+| energy per bit, the clock path charged to one wire | 1.40 pJ | 1.18 pJ | 1.76 pJ | <= 4 pJ at tt | extracted slicer (lane, CI) |
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
 The lane makes the block runs of its corner, builds the model, trains the Verilated logic on the
 model's virtual lane of that corner (`model/training.py`), runs every leaf as transistors on the
-codes that the logic found, and then replays the same stimulus through the model.
+codes that the logic found, and then replays the same stimulus through the model. The CI run of
+commit 083aa1b, with the extracted slicer in all six places:
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
+| inner eye heights low / mid / high at the sampling instant | 87.5 / 94.9 / 82.7 mV | 85.6 / 94.1 / 81.3 mV | 90.7 / 100.1 / 87.7 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.574 / 0.644 / 0.590 UI | 0.552 / 0.612 / 0.580 UI | 0.580 / 0.654 / 0.606 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 89.1 mV / 0.568 UI | 100.3 mV / 0.606 UI | |
+| height / width error of the replay against the transistors | 12.3 / 2.4 % | 9.7 / 2.9 % | 14.4 / 4.5 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.404 pJ | 1.180 pJ | 1.763 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained step | 977.4 / 976.1 ps | 1463.8 / 1457.5 ps | 981.7 / 978.7 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; delay steps (Gray pins) | 34 64 95 / 34 63 95; 15 (8) | 31 64 96 / 32 63 96; 16 (24) | 36 64 92 / 37 63 92; 45 (59) | |
+| time: block runs, model and training, transistor lane, replay | 642, 26, 1370, 2 s | 727, 18, 1357, 1 s | 564, 32, 1467, 1 s | |
+
+The eyes of these runs are `doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and
+`doc/lane_eye_ff.png`. The table below is the earlier CI run with the schematic slicer and the
+model's own centred codes, kept for comparison.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -40,14 +61,13 @@ codes that the logic found, and then replays the same stimulus through the model
 
 Runs: the lane bench inside `signoff run signoff/andeye.toml` (`make test`, the CI run of this
 version), all three corners and the other benches side by side on eight cores, which sets the
-times. The codes in this table are from that run, when they still came from the model's
-centring; the logic's codes for the lane are in the Logic section below. Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
+times. Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
 clock, 5 ps rms independent on each; clock duty 48/52. A lane run compares 128 symbols (256 bits)
 after 12 ns of start-up: it shows a working lane, not an error rate. The eye is read at the
 sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer
 bench). Energy counts the slice's supply and both 50 uA bias currents over the compared window,
 the whole clock path charged to this one wire; with the clock path shared by eight wires it is
-lower. The eye at tt is `doc/lane_eye_tt.png` (an earlier run, drawn by `make plots`).
+lower.
 
 ## Model (model/, the `model` bench)
 
@@ -78,6 +98,10 @@ neighbours are `doc/channel_pulses.png` (both from `python3 -m model.plot`, part
 plots`). The opening at ss misses its row; `doc/failures.md` (The opening at ss) records three
 attempts, and the model shows that the row at ss needs the clock path 250 ps shorter and its
 duty error at 5 ps together (0.203 UI).
+
+With the drawn slicer in the block runs (CI), the opening is 0.252 / 0.163 / 0.271 UI at tt /
+ss / ff, 0.144 / 0.087 / 0.163 UI with the 10 ps terms independent, and 0.284 / 0.223 /
+0.307 UI at dtau = 1 UI. The table above is from the schematic slicer.
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
 430 MHz) moves the opening at tt from 0.240 to 0.055 UI (model, tt, on a patched copy).
@@ -124,6 +148,29 @@ more than one code. Runs: `python3 benches/logic.py` (142 s on 4 workers) and
 After a -60 mV supply step at tt, mission mode moved the delay from step 15 to step 6 within
 16 burst periods (the model's centre at that supply is step 7, 10 ps away), and the thresholds
 stayed within a code. The training trace of the tt case is `doc/training_trace.png`.
+
+## Slicer layout (layout/slicer.py, signoff/slicer.toml)
+
+The StrongARM slicer and its latch are drawn by `layout/slicer.py` (`make layout`) with the
+kit's PCells, mirror-symmetric about the input pairs' axis. `doc/slicer_layout.md` gives the
+floorplan and every net's wiring; `doc/slicer_layout.png` is the drawing.
+
+| figure | tt | ss | ff | row | run |
+|---|---|---|---|---|---|
+| DRC / LVS / extraction | clean / 29 devices match / runs | | | | signoff run signoff/slicer.toml |
+| size, area | 13.60 x 14.86 um, 202 um^2 | | | | the same |
+| wiring capacitance, all nets / on, op / xn, xp | 23.0 fF / 2.98, 2.98 fF / 1.37, 1.37 fF | | | | the same |
+| wrong or late decisions at +-2.5 mV after full-scale decisions of the other sign | 0 | 0 | 0 | 0 | slicer (slicer.toml) |
+| slowest settling past vdd/2 at q and qb after the sampling edge | 331 ps | 488 ps | 224 ps | within 800 ps | the same |
+
+The planted fault `tests/faults/slicer_layout_tail_via.patch` leaves out the Via1 that joins the
+input pairs' sources to the tail; LVS finds the tail net split.
+
+## Flow (flow/)
+
+The logic's OpenROAD flow is written (`make flow`) but not closed: the first attempt missed
+setup by 0.83 ns at the slow corner and was stopped in detailed routing (`doc/failures.md`, The
+logic through the stock flow). Its four rows stay in `signoff/pending`.
 
 ## Clock path (clkrx, dline, clkgen)
 
