@@ -265,8 +265,8 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - high
      - shorten the clock path toward R6
      - ``dline`` bench prints the code-0 excess per corner; ``model`` bench row opening at ss
-     - open: the rebuilt path samples at 3 UI at ss and the opening there is 0.167 UI
-       (model, ss); 0.240 tt, 0.275 ff
+     - open: the rebuilt path samples at 3 UI at ss and the opening there is 0.163 UI with
+       the drawn slicer (model, CI run of 083aa1b); 0.252 tt, 0.271 ff
    * - R21
      - the clock path drifts with supply and mission mode left the delay alone
      - at tt and code 14 the path moves 155 ps from 1.20 to 1.14 V (2.6 ps/mV) while the data

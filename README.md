@@ -137,8 +137,9 @@ g++, Python 3.11, GNU make and git.
 plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` judges the drawn
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`; `make test` accepts PASS or OPEN and fails otherwise. The present verdict of
-the lane's configuration is SIGNOFF OPEN.
+`signoff/pending`; `make test` accepts PASS or OPEN and fails otherwise. The present verdicts
+are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's, whose
+`--release` run passes too.
 
 ## Files
 
