@@ -123,7 +123,7 @@ each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each s
 | failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
 | cells after yosys synthesis | 5,368 | | `make logic` |
-| ck250 cycles to train (tt, ss, ff) | 20,193 / 21,222 / 18,886 | | lane (training step) |
+| ck250 cycles to train (tt, ss, ff) | 20,058 / 22,011 / 18,798 | | lane, CI run of 083aa1b (training step) |
 
 The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
 2.5 UI and the ff corner's own 1.2 UI line, a 66 mV (3 sigma) offset on e1 and on e2 (also at
@@ -139,11 +139,11 @@ more than one code. Runs: `python3 benches/logic.py` (142 s on 4 workers) and
 
 | codes trained on the model of the corner | tt | ss | ff |
 |---|---|---|---|
-| lane bench (seed 7): thresholds e0 e1 e2 / o0 o1 o2 | 33 64 95 / 33 64 95 | 31 64 97 / 32 63 97 | 36 64 92 / 37 63 92 |
-| lane bench: delay steps | 15 | 16 | 45 |
-| logic bench, case tt / ss / ff_own_line: thresholds | 33 63 95 / 33 64 95 | 31 65 98 / 31 64 97 | 36 64 93 / 36 64 92 |
-| logic bench: delay steps | 15 | 17 | 45 |
-| the model's own centre | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
+| lane, CI run of 083aa1b (seed 7, drawn slicer): thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 63 95 | 31 64 96 / 32 63 96 | 36 64 92 / 37 63 92 |
+| the same run: delay steps | 15 | 16 | 45 |
+| logic bench, case tt / ss / ff_own_line (schematic-slicer parameters): thresholds | 33 63 95 / 33 64 95 | 31 65 98 / 31 64 97 | 36 64 93 / 36 64 92 |
+| the same run: delay steps | 15 | 17 | 45 |
+| the model's own centre, schematic-slicer parameters | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
 
 After a -60 mV supply step at tt, mission mode moved the delay from step 15 to step 6 within
 16 burst periods (the model's centre at that supply is step 7, 10 ps away), and the thresholds
