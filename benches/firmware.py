@@ -12,7 +12,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
 
-from model import centre, params as params_file, response, rtl, timing, training, vlane  # noqa: E402
+from model import centre, params as params_file, response, rtl, training, vlane  # noqa: E402
 from model.response import UI_PS  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "firmware", name) for name in ("andeye_fw.c", "andeye_fw.h")]
@@ -218,17 +218,14 @@ class Corner:
         return centre.choose(self.params, self.responses[0], "v", self.wire, offsets_mv,
                              self.table, supply_mv)
 
-    def instant(self, step, supply_mv=0.0):
-        return float(timing.mean_instants(self.params, self.wire, self.table, supply_mv)[step])
-
     def lane(self, **options):
         return vlane.VirtualLane(self.params, seed=SEED, responses=self.responses, **options)
 
 
 def instant_error_ui(corner, step, model, supply_mv=0.0):
-    """Distance of a step's mean instant from the model's, modulo one UI, in UI."""
-    delta = corner.instant(step, supply_mv) - corner.instant(model["delay_step"], supply_mv)
-    return abs((delta + UI_PS / 2) % UI_PS - UI_PS / 2) / UI_PS
+    """Distance of a step's mean instant from the model's centre phase, modulo one UI, in UI."""
+    return abs(training.delay_error_ps(corner.params, corner.wire, corner.table, supply_mv, step,
+                                       model)) / UI_PS
 
 
 def clean_run(loop, cycles):
@@ -297,8 +294,8 @@ def bring_up_case(corner, library, logic_library, logic_name):
     step = logic.delay_step()
     error = instant_error_ui(corner, step, model)
     case.row["instant_ui"] = error
-    case.check(f"sampling instant within {INSTANT_UI} UI of the model", error <= INSTANT_UI,
-               f"step {step} against {model['delay_step']}, {error:.3f} UI")
+    case.check(f"sampling instant within {INSTANT_UI} UI of the model's centre", error <= INSTANT_UI,
+               f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
 
     # run on in mission mode
     wrong, total = clean_run(loop, CLEAN_CYCLES)
@@ -337,8 +334,8 @@ def beyond_reach_case(corner, library, logic_library, logic_name):
     step = logic.delay_step()
     error = instant_error_ui(corner, step, model)
     case.row["instant_ui"] = error
-    case.check(f"sampling instant within {INSTANT_UI} UI of the model", error <= INSTANT_UI,
-               f"step {step} against {model['delay_step']}, {error:.3f} UI")
+    case.check(f"sampling instant within {INSTANT_UI} UI of the model's centre", error <= INSTANT_UI,
+               f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
 
     # a service call must not retrain on the flagged slicer's own errors
     loop.run(SERVICE_GAP_CYCLES)
@@ -392,7 +389,7 @@ def drift_case(corner, library, logic_library, logic_name):
     error = instant_error_ui(corner, step, model, SUPPLY_STEP_MV)
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of the new centre", error <= INSTANT_UI,
-               f"step {step} against {model['delay_step']}, {error:.3f} UI")
+               f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
     wrong, total = clean_run(loop, CLEAN_CYCLES)
     case.row["wrong_bits"] = wrong
     case.check(f"no wrong slicer bit in {CLEAN_CYCLES} cycles outside bursts", wrong == 0,

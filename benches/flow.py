@@ -127,26 +127,16 @@ def main():
     os.makedirs(out, exist_ok=True)
     start = time.time()
 
-    # reuse a finished run of exactly these sources, else run the flow here
+    # run the flow here; a run is never reused
     key = source_key()
-    say(f"key {key[:16]}")
-    reused = next((folder for folder in dict.fromkeys([out, os.path.join(ROOT, "build", "flow")])
-                   if finished(folder, key)), None)
-    if reused:
-        say(f"reusing the finished run in {reused}")
-        with open(os.path.join(reused, "times.txt")) as f:
-            for line in f:
-                print(line.rstrip().replace("flow:", "flow: that run's", 1), flush=True)
-    else:
-        say(f"running the flow in {out}")
-        run_flow(out)
-        if not finished(out, key):
-            raise RuntimeError("the flow ended without a complete run of these sources")
-        reused = out
-    design = os.path.join(reused, RESULTS)
+    say(f"key {key[:16]}, running the flow in {out}")
+    run_flow(out)
+    if not finished(out, key):
+        raise RuntimeError("the flow ended without a complete run of these sources")
+    design = os.path.join(out, RESULTS)
 
     # read detailed routing's count
-    violations = route_violations(reused)
+    violations = route_violations(out)
     say(f"detailed routing left {violations} violations")
 
     # time each corner on its own
@@ -154,7 +144,7 @@ def main():
     derate = None
     for corner in CORNERS:
         corner_start = time.time()
-        setup, hold, pct = corner_slack(reused, design, out, corner)
+        setup, hold, pct = corner_slack(out, design, out, corner)
         say(f"{corner}: worst setup slack {setup:.4f} ns, worst hold slack {hold:.4f} ns, derate {pct:.2f} % "
             f"({time.time() - corner_start:.0f} s)")
         derate = pct if derate is None else min(derate, pct)

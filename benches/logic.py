@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, ROOT)
-from model import centre, params as params_file, response, rtl, timing, vlane  # noqa: E402
+from model import centre, params as params_file, response, rtl, training, vlane  # noqa: E402
 from model.response import UI_PS  # noqa: E402
 
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_{}.json")
@@ -161,11 +161,6 @@ def model_centre(p, data, wire, offsets, table, supply_mv=0.0):
     return centre.choose(p, data, "v", wire, offsets, table, supply_mv)
 
 
-def delay_error_ps(p, wire, table, supply_mv, step, want):
-    mean = timing.mean_instants(p, wire, table, supply_mv)[step]
-    return float((mean - want["centre_phase_ps"] + UI_PS / 2) % UI_PS - UI_PS / 2)
-
-
 def check_codes(checks, stage, loop, p, wire, table, supply_mv, want, skip):
     """Thresholds and delay against the model's centre."""
     codes = loop.logic.thresholds()
@@ -175,7 +170,7 @@ def check_codes(checks, stage, loop, p, wire, table, supply_mv, want, skip):
            if s not in skip and abs(off[s]) > THRESHOLD_TOLERANCE_CODES]
     checks.add(f"{stage} thresholds within {THRESHOLD_TOLERANCE_CODES} codes", not far,
                ", ".join(far) or " ".join(f"{c}" for c in codes))
-    late = delay_error_ps(p, wire, table, supply_mv, step, want)
+    late = training.delay_error_ps(p, wire, table, supply_mv, step, want)
     checks.add(f"{stage} delay within {DELAY_TOLERANCE_UI} UI", abs(late) <= DELAY_TOLERANCE_UI *
                UI_PS, f"step {step}, {late:+.1f} ps from the centre (model step "
                f"{want['delay_step']})")
@@ -248,10 +243,12 @@ def check_bursts(checks, stage, loop, start, settle, dwell, skip):
                 probes += 1
                 if b - a < settle + dwell // 4:
                     short.append((SLICERS[s], int(b - a)))
-                # compare the count at the point's last cycle with the lane's last dwell,
-                # ending on that cycle or one before it (the logic's word pipeline)
+                # Compare the count at the point's last cycle with the lane's last dwell, ending
+                # two or three cycles before it: the count lands a cycle after the bits, the
+                # point's done waits a cycle for the registered decisions, and the word pipeline
+                # adds one.
                 window = dwell // 4
-                lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (0, 1)]
+                lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (2, 3)]
                 seen = counts[b - 1][s] if counts[b - 1] is not None else None
                 probed += lane_errors[0]
                 if seen not in lane_errors:
@@ -312,7 +309,7 @@ def _run(entry, checks, result, trace_path):
     wire = response.clock_crossings(clock.pad_step[0, 0])
     table = (vlane.line_table(p, entry["line_ui"]) if entry["line_ui"] is not None
              else (p["clock"]["rise_ps"], p["clock"]["fall_ps"]))
-    ui_codes = int(round(63 * UI_PS / (table[0][-1] - table[0][0])))
+    ui_codes = training.ui_codes(table)
     offsets = entry["offsets"]
 
     # centre the others without the unreachable slicer, which would close the model's window
@@ -421,7 +418,7 @@ def _run(entry, checks, result, trace_path):
                 loop.run(period)
                 codes, step = loop.logic.thresholds(), loop.logic.delay_step()
                 near = all(abs(codes[s] - want["thresholds"][s]) <= THRESHOLD_TOLERANCE_CODES
-                           for s in range(6) if s not in flagged) and abs(delay_error_ps(
+                           for s in range(6) if s not in flagged) and abs(training.delay_error_ps(
                                p, wire, table, supply_mv, step, want)) <= DELAY_TOLERANCE_UI * UI_PS
                 inside = (inside if inside is not None else burst + 1) if near else None
             checks.add(f"re-centred within {RECENTRE_BURSTS} burst periods", inside is not None,

@@ -21,9 +21,9 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.62
+export PLACE_DENSITY = 0.50
 
 # The platform's tracks miss the cells' grid, so the run makes its own.
 export MAKE_TRACKS = $(WORK_HOME)/make_tracks.tcl

@@ -21,8 +21,7 @@ set words [get_ports {word[*]}]
 
 # Count port delays from the registers' mean clock arrival, which is the clock itself before
 # the tree is built. The slicer bits leave the demux4's retiming flop (166 ps clock to output at
-# ss), so they get half a nanosecond. Every other port gets a quarter of the period, and the
-# read data, which is combinational from the address, keeps half the period for its multiplexer.
+# ss), so they get half a nanosecond. Every other port gets a quarter of the period.
 set outside [at_mean_arrival ck250]
 set_input_delay {*}$outside -max 0.5 $slicer_bits
 set_input_delay {*}$outside -min 0.1 $slicer_bits
@@ -37,3 +36,8 @@ set_output_delay {*}$outside -min 0.0 [concat $read_data $codes $words]
 set word_registers [get_cells -hierarchical {*words.pair*}]
 set_multicycle_path 2 -setup -from $word_registers -to $words
 set_multicycle_path 1 -hold -from $word_registers -to $words
+
+# A read takes two cycles: the host holds bus_addr over two rising edges and takes bus_rdata at
+# the second (doc/logic.md), so every path into the read data gets two cycles.
+set_multicycle_path 2 -setup -to $read_data
+set_multicycle_path 1 -hold -to $read_data

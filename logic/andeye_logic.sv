@@ -21,6 +21,7 @@ module andeye_logic (
     logic        manual;
     logic        write_delay;
     logic [5:0]  write_code;
+    logic [6:0]  write_value;
     logic [9:0]  dwell_cycles;
     logic [15:0] timeout;
     logic [15:0] period;
@@ -41,13 +42,18 @@ module andeye_logic (
     logic [6:0]  odd_state;
     logic [2:0]  even_symbol_errors;
     logic [2:0]  odd_symbol_errors;
-    logic [32:0] prbs_sum;
+    logic [3:0]  symbol_errors;
+    logic        counting;
+    logic [8:0]  low_sum;
+    logic        upper_full;
+    logic        carry;
 
     regs registers (
         .clk(clk), .rst_n(rst_n), .bus_wr(bus_wr), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
         .bus_rdata(bus_rdata), .start(start), .soft_reset(soft_reset),
         .clear_counts(clear_counts), .mission_en(mission_en), .manual(manual),
-        .write_delay(write_delay), .write_code(write_code), .dwell_cycles(dwell_cycles), .timeout(timeout),
+        .write_delay(write_delay), .write_code(write_code), .write_value(write_value),
+        .dwell_cycles(dwell_cycles), .timeout(timeout),
         .period(period), .margin(margin), .ui_codes(ui_codes), .settle(settle),
         .status(status), .step(step), .code(th_code), .errors(errors),
         .prbs_errors(prbs_errors), .halfwidth(halfwidth), .delay_half(delay_half)
@@ -66,7 +72,7 @@ module andeye_logic (
     train sequencer (
         .clk(clk), .rst_n(rst_n), .por_n(por_n), .start(start), .soft_reset(soft_reset),
         .mission_en(mission_en), .manual(manual), .write_delay(write_delay),
-        .write_code(write_code), .write_value(bus_wdata[6:0]), .dwell_cycles(dwell_cycles),
+        .write_code(write_code), .write_value(write_value), .dwell_cycles(dwell_cycles),
         .timeout(timeout), .period(period), .margin(margin), .ui_codes(ui_codes),
         .settle(settle), .errors(errors), .even_state(even_state), .odd_state(odd_state),
         .code(th_code), .step(step), .seed(seed), .count(count), .clear(clear),
@@ -79,14 +85,34 @@ module andeye_logic (
         .word_valid(word_valid)
     );
 
-    // count payload symbol errors, saturating
-    assign prbs_sum = {1'b0, prbs_errors} + 33'(even_symbol_errors) + 33'(odd_symbol_errors);
+    // register both banks' symbol errors ahead of the count
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            symbol_errors <= '0;
+            counting <= 1'b0;
+        end else begin
+            symbol_errors <= 4'(even_symbol_errors) + 4'(odd_symbol_errors);
+            counting <= payload;
+        end
+    end
+
+    // Count payload symbol errors, saturating, in two parts: the low byte takes the errors and
+    // its carry reaches the upper bits a cycle later. A full upper part holds the low byte at
+    // its top instead of wrapping.
+    assign low_sum = {1'b0, prbs_errors[7:0]} + 9'(symbol_errors);
+    assign upper_full = &prbs_errors[31:8];
 
     always_ff @(posedge clk) begin
-        if (!rst_n || clear_counts || soft_reset)
+        if (!rst_n || clear_counts || soft_reset) begin
             prbs_errors <= '0;
-        else if (payload)
-            prbs_errors <= prbs_sum[32] ? 32'hffffffff : prbs_sum[31:0];
+            carry <= 1'b0;
+        end else begin
+            carry <= counting && low_sum[8] && !upper_full;
+            if (counting)
+                prbs_errors[7:0] <= low_sum[8] && upper_full ? 8'hff : low_sum[7:0];
+            if (carry && !upper_full)
+                prbs_errors[31:8] <= prbs_errors[31:8] + 24'd1;
+        end
     end
 
     assign dly_gray = step ^ (step >> 1);

@@ -6,18 +6,16 @@ module mission (
     input  logic        restart,
     input  logic [15:0] period,
     output logic        due,
-    input  logic [13:0] work,
-    input  logic [9:0]  half,
+    input  logic [41:0] codes,
+    input  logic [29:0] half,
+    input  logic [5:0]  flagged,
     input  logic [7:0]  margin,
-    input  logic [1:0]  flagged,
-    input  logic [23:0] errors,
+    input  logic [71:0] errors,
     input  logic        store_high,
-    output logic [13:0] probe_high,
-    output logic [13:0] probe_low,
-    output logic [13:0] stepped,
-    output logic [1:0]  pinned,
-    input  logic [1:0]  middle_flagged,
-    input  logic [23:0] middle_errors,
+    output logic [41:0] probe_high,
+    output logic [41:0] probe_low,
+    output logic [41:0] stepped,
+    output logic [5:0]  pinned,
     input  logic [5:0]  delay_work,
     input  logic [5:0]  delay_half,
     input  logic        store_delay_high,
@@ -26,9 +24,13 @@ module mission (
     output logic [5:0]  delay_stepped
 );
     logic [15:0] timer;
-    logic [23:0] high_errors;
+    logic [71:0] high_errors;
     logic [12:0] middle_sum;
     logic [12:0] middle_high;
+    logic [41:0] stepped_next;
+    logic [41:0] high_next;
+    logic [41:0] low_next;
+    logic [5:0]  pinned_next;
 
     // count the period from the start of the last burst
     always_ff @(posedge clk) begin
@@ -53,8 +55,8 @@ module mission (
         end
     end
 
-    // probe a slicer of each bank at its half-opening less the margin, and step away from errors
-    for (genvar b = 0; b < 2; b++) begin : g_bank
+    // probe every slicer at its half-opening less the margin, and step away from errors
+    for (genvar s = 0; s < 6; s++) begin : g_slicer
         logic [6:0]  code;
         logic [4:0]  opening;
         logic [6:0]  distance;
@@ -65,21 +67,21 @@ module mission (
         logic        lower;
         logic        raise;
 
-        assign code = work[7 * b +: 7];
-        assign opening = half[5 * b +: 5];
+        assign code = codes[7 * s +: 7];
+        assign opening = half[5 * s +: 5];
         assign distance = 8'(opening) > margin ? 7'(8'(opening) - margin) : 7'd1;
         assign up = 8'(code) + 8'(distance);
         assign down = 8'(code) - 8'(distance);
-        assign probe_high[7 * b +: 7] = flagged[b] ? code : (up > 8'd127 ? 7'd127 : up[6:0]);
-        assign probe_low[7 * b +: 7] = flagged[b] ? code : (down[7] ? 7'd0 : down[6:0]);
+        assign high_next[7 * s +: 7] = flagged[s] ? code : (up > 8'd127 ? 7'd127 : up[6:0]);
+        assign low_next[7 * s +: 7] = flagged[s] ? code : (down[7] ? 7'd0 : down[6:0]);
 
-        assign high_count = high_errors[12 * b +: 12];
-        assign low_count = errors[12 * b +: 12];
-        assign lower = !flagged[b] && high_count > low_count;
-        assign raise = !flagged[b] && low_count > high_count;
-        assign pinned[b] = (lower && code == 7'd0) || (raise && code == 7'd127);
-        assign stepped[7 * b +: 7] = pinned[b] ? code : (lower ? code - 7'd1 :
-                                                          (raise ? code + 7'd1 : code));
+        assign high_count = high_errors[12 * s +: 12];
+        assign low_count = errors[12 * s +: 12];
+        assign lower = !flagged[s] && high_count > low_count;
+        assign raise = !flagged[s] && low_count > high_count;
+        assign pinned_next[s] = (lower && code == 7'd0) || (raise && code == 7'd127);
+        assign stepped_next[7 * s +: 7] = pinned_next[s] ? code : (lower ? code - 7'd1 :
+                                                               (raise ? code + 7'd1 : code));
     end
 
     // probe the delay likewise on the middle slicers
@@ -89,8 +91,6 @@ module mission (
     logic       earlier;
     logic       later;
 
-    assign middle_sum = (middle_flagged[0] ? 13'd0 : 13'(middle_errors[11:0]))
-                      + (middle_flagged[1] ? 13'd0 : 13'(middle_errors[23:12]));
     // probe one step inside the middle eye's edges, so both probes see its jitter tails
     assign delay_distance = delay_half > 6'd1 ? delay_half - 6'd1 : 6'd1;
     assign delay_up = 7'(delay_work) + 7'(delay_distance);
@@ -100,4 +100,24 @@ module mission (
     assign earlier = middle_high > middle_sum && delay_work != 6'd0;
     assign later = middle_sum > middle_high && delay_work != 6'd63;
     assign delay_stepped = earlier ? delay_work - 6'd1 : (later ? delay_work + 6'd1 : delay_work);
+
+    // Register the probes, the steps and the middle slicers' sum. A level's codes and flags
+    // stand a cycle before its probes are taken, and the point's done comes after the counts
+    // have stood a cycle.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            probe_high <= '0;
+            probe_low <= '0;
+            stepped <= '0;
+            pinned <= '0;
+            middle_sum <= '0;
+        end else begin
+            probe_high <= high_next;
+            probe_low <= low_next;
+            stepped <= stepped_next;
+            pinned <= pinned_next;
+            middle_sum <= (flagged[1] ? 13'd0 : 13'(errors[23:12]))
+                        + (flagged[4] ? 13'd0 : 13'(errors[59:48]));
+        end
+    end
 endmodule

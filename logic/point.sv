@@ -21,6 +21,8 @@ module point (
     logic [9:0] cycles;
     logic       seeding;
     logic       counting;
+    logic       finish;
+    logic [1:0] late;
 
     assign cycles = dwell_cycles == '0 ? 10'd1 : dwell_cycles;
 
@@ -34,9 +36,9 @@ module point (
             timer <= '0;
             seeding <= 1'b0;
             counting <= 1'b0;
-            done <= 1'b0;
+            finish <= 1'b0;
         end else begin
-            done <= 1'b0;
+            finish <= 1'b0;
             case (state)
                 IDLE:
                     if (go) begin
@@ -61,7 +63,7 @@ module point (
                             state <= COUNT;
                         else begin
                             state <= IDLE;
-                            done <= 1'b1;
+                            finish <= 1'b1;
                         end
                     end else
                         timer <= timer + 10'd1;
@@ -74,7 +76,7 @@ module point (
                             state <= COUNT;
                         else begin
                             state <= IDLE;
-                            done <= 1'b1;
+                            finish <= 1'b1;
                         end
                     end else
                         timer <= timer + 10'd1;
@@ -83,7 +85,7 @@ module point (
                     if (timer + 10'd1 >= cycles) begin
                         timer <= '0;
                         state <= IDLE;
-                        done <= 1'b1;
+                        finish <= 1'b1;
                     end else
                         timer <= timer + 10'd1;
 
@@ -91,4 +93,15 @@ module point (
             endcase
         end
     end
+
+    // Hold done back two cycles: the checkers count a cycle after the bits, and the sequencer
+    // decides on registered counts.
+    always_ff @(posedge clk) begin
+        if (!rst_n || abort)
+            late <= '0;
+        else
+            late <= {late[0], finish};
+    end
+
+    assign done = late[1];
 endmodule

@@ -15,6 +15,7 @@ module prbs_check (
     logic [6:0]  next;
     logic [11:0] expected;
     logic [3:0]  wrong;
+    logic        counting;
 
     prbs7 predictor (.state(state), .msb(msb), .lsb(lsb), .next(next));
 
@@ -43,20 +44,35 @@ module prbs_check (
             state <= next;
     end
 
-    // count wrong decisions per slicer, saturating
+    // register the count enable with the wrong decisions
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            counting <= 1'b0;
+        else
+            counting <= count;
+    end
+
+    // count wrong decisions per slicer, saturating, a cycle after the bits
     for (genvar k = 0; k < 3; k++) begin : g_slicer
         logic [3:0]  miss;
         logic [2:0]  added;
         logic [12:0] sum;
 
         assign miss = bits[4 * k +: 4] ^ expected[4 * k +: 4];
-        assign added = 3'(miss[0]) + 3'(miss[1]) + 3'(miss[2]) + 3'(miss[3]);
+
+        always_ff @(posedge clk) begin
+            if (!rst_n)
+                added <= '0;
+            else
+                added <= 3'(miss[0]) + 3'(miss[1]) + 3'(miss[2]) + 3'(miss[3]);
+        end
+
         assign sum = {1'b0, errors[12 * k +: 12]} + 13'(added);
 
         always_ff @(posedge clk) begin
             if (!rst_n || clear)
                 errors[12 * k +: 12] <= '0;
-            else if (count)
+            else if (counting)
                 errors[12 * k +: 12] <= sum[12] ? 12'hfff : sum[11:0];
         end
     end

@@ -15,6 +15,7 @@ module regs (
     output logic        manual,
     output logic        write_delay,
     output logic [5:0]  write_code,
+    output logic [6:0]  write_value,
     output logic [9:0]  dwell_cycles,
     output logic [15:0] timeout,
     output logic [15:0] period,
@@ -43,14 +44,26 @@ module regs (
 
     logic control_write;
 
-    // decode self-clearing strobes and code writes
+    // register the self-clearing strobes and code writes
     assign control_write = bus_wr && bus_addr == CONTROL;
-    assign start = control_write && bus_wdata[0];
-    assign soft_reset = control_write && bus_wdata[2];
-    assign clear_counts = control_write && bus_wdata[4];
-    assign write_delay = bus_wr && bus_addr == DELAY;
-    for (genvar s = 0; s < 6; s++) begin : g_code
-        assign write_code[s] = bus_wr && bus_addr == 8'h0C + 8'(4 * s);
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            start <= 1'b0;
+            soft_reset <= 1'b0;
+            clear_counts <= 1'b0;
+            write_delay <= 1'b0;
+            write_code <= '0;
+            write_value <= '0;
+        end else begin
+            start <= control_write && bus_wdata[0];
+            soft_reset <= control_write && bus_wdata[2];
+            clear_counts <= control_write && bus_wdata[4];
+            write_delay <= bus_wr && bus_addr == DELAY;
+            for (int s = 0; s < 6; s++)
+                write_code[s] <= bus_wr && bus_addr == 8'h0C + 8'(4 * s);
+            write_value <= bus_wdata[6:0];
+        end
     end
 
     always_ff @(posedge clk) begin
@@ -82,28 +95,33 @@ module regs (
         end
     end
 
-    // read without side effects
+    // read without side effects, one flat multiplexer
     always_comb begin
-        bus_rdata = '0;
         case (bus_addr)
             CONTROL: bus_rdata = {28'd0, manual, 1'b0, mission_en, 1'b0};
             STATUS: bus_rdata = status;
             DELAY: bus_rdata = {26'd0, step};
+            8'h0C: bus_rdata = {25'd0, code[6:0]};
+            8'h10: bus_rdata = {25'd0, code[13:7]};
+            8'h14: bus_rdata = {25'd0, code[20:14]};
+            8'h18: bus_rdata = {25'd0, code[27:21]};
+            8'h1C: bus_rdata = {25'd0, code[34:28]};
+            8'h20: bus_rdata = {25'd0, code[41:35]};
             DWELL: bus_rdata = {20'd0, dwell_cycles, 2'b00};
             TIMEOUT: bus_rdata = {16'd0, timeout};
             BURST: bus_rdata = {8'd0, margin, period};
+            8'h30: bus_rdata = {20'd0, errors[11:0]};
+            8'h34: bus_rdata = {20'd0, errors[23:12]};
+            8'h38: bus_rdata = {20'd0, errors[35:24]};
+            8'h3C: bus_rdata = {20'd0, errors[47:36]};
+            8'h40: bus_rdata = {20'd0, errors[59:48]};
+            8'h44: bus_rdata = {20'd0, errors[71:60]};
             PRBS_ERRORS: bus_rdata = prbs_errors;
             UI_CODES: bus_rdata = {25'd0, ui_codes};
             SETTLE: bus_rdata = {24'd0, settle};
             HALFWIDTH: bus_rdata = {2'd0, halfwidth};
             DELAY_HALF: bus_rdata = {26'd0, delay_half};
-            default: ;
+            default: bus_rdata = '0;
         endcase
-        for (int s = 0; s < 6; s++) begin
-            if (bus_addr == 8'h0C + 8'(4 * s))
-                bus_rdata = {25'd0, code[7 * s +: 7]};
-            if (bus_addr == 8'h30 + 8'(4 * s))
-                bus_rdata = {20'd0, errors[12 * s +: 12]};
-        end
     end
 endmodule

@@ -41,24 +41,10 @@ module sweep (
     logic        can_down;
     logic        can_up;
     logic        go_down;
-
-    assign erred = errors != '0;
-    assign at_end = code == 7'd0 || code == 7'd127;
-
-    // find both edges of an opening, the end code standing in for a missing one
-    assign edge_low = state == UP ? 7'd0 : code;
-    assign finish = (state == UP && (erred || code == 7'd127) && centre == '0)
-                 || (state == DOWN && (erred || code == '0));
-    assign narrow = (state == UP ? code : edge_high) - edge_low < MIN_OPENING;
-
-    // widen the searched range over a rejected opening
-    assign reach_up = state == SEARCH ? upper : (edge_high > upper ? edge_high : upper);
-    assign reach_down = state == SEARCH ? lower : (edge_low < lower ? edge_low : lower);
-    assign range_up = reach_up + 7'd1;
-    assign range_down = reach_down - 7'd1;
-    assign can_down = reach_down != '0;
-    assign can_up = reach_up != 7'd127;
-    assign go_down = can_down && (toggle || !can_up);
+    logic [4:0]  opening_up;
+    logic [4:0]  opening_down;
+    logic [6:0]  midway;
+    logic        fewer_at_end;
 
     // half the distance between the edges, saturating
     function automatic logic [4:0] opening(input logic [6:0] high, input logic [6:0] low);
@@ -66,6 +52,54 @@ module sweep (
         distance = (high - low) >> 1;
         return distance > 7'd31 ? 5'd31 : distance[4:0];
     endfunction
+
+    assign edge_low = state == UP ? 7'd0 : code;
+
+    // Register what the state and code imply; a point lasts several cycles, so each term has
+    // stood a cycle by the time its counts are judged.
+    always_ff @(posedge clk) begin
+        logic [6:0] up_reach;
+        logic [6:0] down_reach;
+
+        // find both edges of an opening, the end code standing in for a missing one
+        up_reach = state == SEARCH ? upper : (edge_high > upper ? edge_high : upper);
+        down_reach = state == SEARCH ? lower : (edge_low < lower ? edge_low : lower);
+        if (!rst_n) begin
+            erred <= 1'b0;
+            at_end <= 1'b0;
+            narrow <= 1'b0;
+            reach_up <= '0;
+            reach_down <= '0;
+            range_up <= '0;
+            range_down <= '0;
+            opening_up <= '0;
+            opening_down <= '0;
+            midway <= '0;
+            fewer_at_end <= 1'b0;
+        end else begin
+            erred <= errors != '0;
+            at_end <= code == 7'd0 || code == 7'd127;
+            narrow <= (state == UP ? code : edge_high) - edge_low < MIN_OPENING;
+
+            // widen the searched range over a rejected opening
+            reach_up <= up_reach;
+            reach_down <= down_reach;
+            range_up <= up_reach + 7'd1;
+            range_down <= down_reach - 7'd1;
+
+            // settle midway between the edges
+            opening_up <= opening(code, 7'd0);
+            opening_down <= opening(edge_high, code);
+            midway <= 7'((8'(edge_high) + 8'(code)) >> 1);
+            fewer_at_end <= end_errors < errors;
+        end
+    end
+
+    assign finish = (state == UP && (erred || code == 7'd127) && centre == '0)
+                 || (state == DOWN && (erred || code == '0));
+    assign can_down = reach_down != '0;
+    assign can_up = reach_up != 7'd127;
+    assign go_down = can_down && (toggle || !can_up);
 
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin
@@ -115,13 +149,13 @@ module sweep (
             else if (finish && !narrow) begin
                 // settle midway between the edges
                 if (state == UP) begin
-                    half[5 * slicer +: 5] <= opening(code, 7'd0);
+                    half[5 * slicer +: 5] <= opening_up;
                     clipped[slicer] <= 1'b1;
                     code <= code >> 1;
                 end else begin
-                    half[5 * slicer +: 5] <= opening(edge_high, code);
+                    half[5 * slicer +: 5] <= opening_down;
                     clipped[slicer] <= clip || !erred;
-                    code <= 7'((8'(edge_high) + 8'(code)) >> 1);
+                    code <= midway;
                 end
                 state <= DONE;
             end else if (state == SEARCH || finish) begin
@@ -141,7 +175,7 @@ module sweep (
                     toggle <= 1'b1;
                 end else begin
                     state <= HOLD;
-                    if (state == SEARCH && end_errors < errors)
+                    if (state == SEARCH && fewer_at_end)
                         code <= code == '0 ? 7'd127 : 7'd0;
                 end
             end

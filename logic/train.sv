@@ -96,14 +96,10 @@ module train (
     logic        store_high;
     logic        store_delay_high;
     logic [1:0]  next_level;
-    logic [13:0] level_work;
-    logic [9:0]  level_half;
-    logic [1:0]  level_flagged;
-    logic [23:0] level_errors;
-    logic [13:0] probe_high;
-    logic [13:0] probe_low;
-    logic [13:0] stepped;
-    logic [1:0]  mission_pinned;
+    logic [41:0] probe_high;
+    logic [41:0] probe_low;
+    logic [41:0] stepped;
+    logic [5:0]  mission_pinned;
     logic [5:0]  delay_high;
     logic [5:0]  delay_low;
     logic [5:0]  delay_stepped;
@@ -115,15 +111,13 @@ module train (
         return t[0] ? 7'd64 + offset : 7'd64 - offset;
     endfunction
 
-    // one slicer's field of each bank at a level
-    function automatic logic [13:0] pick7(input logic [41:0] all, input logic [1:0] at);
-        return at == 2'd0 ? {all[27:21], all[6:0]} :
-               (at == 2'd1 ? {all[34:28], all[13:7]} : {all[41:35], all[20:14]});
-    endfunction
-
-    // judge the last point's counts
-    for (genvar s = 0; s < 6; s++) begin : g_erred
-        assign erred[s] = errors[12 * s +: 12] != '0;
+    // judge the last point's counts, registered
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            erred <= '0;
+        else
+            for (int s = 0; s < 6; s++)
+                erred[s] <= errors[12 * s +: 12] != '0;
     end
 
     assign flagged = timed_out | pinned;
@@ -158,17 +152,8 @@ module train (
     assign sweep_eval = !abort && point_done && phase == THRESHOLD;
     assign slicer_errors = errors[12 * slicer +: 12];
 
-    // select both banks' slicers of the mission's present level
+    // walk the mission's levels 1, 0, 2
     assign next_level = level == 2'd1 ? 2'd0 : 2'd2;
-    assign level_work = pick7(work, level);
-    assign level_half = level == 2'd0 ? {halfwidth[19:15], halfwidth[4:0]} :
-                        (level == 2'd1 ? {halfwidth[24:20], halfwidth[9:5]} :
-                                         {halfwidth[29:25], halfwidth[14:10]});
-    assign level_flagged = level == 2'd0 ? {flagged[3], flagged[0]} :
-                           (level == 2'd1 ? {flagged[4], flagged[1]} : {flagged[5], flagged[2]});
-    assign level_errors = level == 2'd0 ? {errors[47:36], errors[11:0]} :
-                          (level == 2'd1 ? {errors[59:48], errors[23:12]} :
-                                           {errors[71:60], errors[35:24]});
     assign store_high = point_done && phase == HIGH;
     assign store_delay_high = point_done && phase == DELAY_HIGH;
     assign mission_restart = phase == DONE && mission_due && mission_en && !failed && !manual;
@@ -200,11 +185,10 @@ module train (
 
     mission bursts (
         .clk(clk), .rst_n(rst_n), .enable(phase >= DONE && mission_en && !manual),
-        .restart(mission_restart), .period(period), .due(mission_due), .work(level_work),
-        .half(level_half), .margin(margin), .flagged(level_flagged), .errors(level_errors),
+        .restart(mission_restart), .period(period), .due(mission_due), .codes(work),
+        .half(halfwidth), .flagged(flagged), .margin(margin), .errors(errors),
         .store_high(store_high), .probe_high(probe_high), .probe_low(probe_low),
-        .stepped(stepped), .pinned(mission_pinned), .middle_flagged({flagged[4], flagged[1]}),
-        .middle_errors({errors[59:48], errors[23:12]}), .delay_work(delay_work),
+        .stepped(stepped), .pinned(mission_pinned), .delay_work(delay_work),
         .delay_half(delay_half), .store_delay_high(store_delay_high),
         .delay_high(delay_high), .delay_low(delay_low), .delay_stepped(delay_stepped)
     );
@@ -433,8 +417,8 @@ module train (
                                     for (int s = 0; s < 6; s++)
                                         if (2'(s % 3) == level)
                                             code[7 * s +: 7] <= phase == HIGH
-                                                ? probe_high[7 * (s / 3) +: 7]
-                                                : probe_low[7 * (s / 3) +: 7];
+                                                ? probe_high[7 * s +: 7]
+                                                : probe_low[7 * s +: 7];
                                 DELAY_HIGH: begin
                                     code <= work;
                                     target <= delay_high;
@@ -453,9 +437,9 @@ module train (
                                 LOW: begin
                                     for (int s = 0; s < 6; s++)
                                         if (2'(s % 3) == level) begin
-                                            work[7 * s +: 7] <= stepped[7 * (s / 3) +: 7];
+                                            work[7 * s +: 7] <= stepped[7 * s +: 7];
                                             code[7 * s +: 7] <= work[7 * s +: 7];
-                                            pinned[s] <= pinned[s] | mission_pinned[s / 3];
+                                            pinned[s] <= pinned[s] | mission_pinned[s];
                                         end
                                     level <= next_level;
                                     if (level == 2'd2)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model import rtl, vlane
+from model import rtl, timing, vlane
 from model.response import UI_PS
 
 CONTROL, STATUS, UI_CODES = 0x00, 0x04, 0x4C
@@ -16,6 +16,12 @@ def ui_codes(table):
     """One UI in delay steps from a clock-path table (rise, fall)."""
     rise = np.asarray(table[0])
     return int(round((len(rise) - 1) * UI_PS / (rise[-1] - rise[0])))
+
+
+def delay_error_ps(p, wire, table, supply_mv, step, want):
+    """A step's mean sampling instant less the model's centre phase, modulo one UI."""
+    mean = timing.mean_instants(p, wire, table, supply_mv)[step]
+    return float((mean - want["centre_phase_ps"] + UI_PS / 2) % UI_PS - UI_PS / 2)
 
 
 def flags(status):

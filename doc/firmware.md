@@ -134,7 +134,7 @@ cases in about a second.
 |---|---|---|
 | stuck | a register file whose status goes busy on start and never shows done | returns stuck; at most 8 + `poll_limit` status polls and that many `poll_cycles` waited |
 | silent_zero, silent_ones | every read returns 0 or 0xFFFFFFFF | returns no_answer within the same bound |
-| bring_up_tt, _ss, _ff | the virtual lane of the corner (seed 11, dividers 0/e, 2/o, 1/e) | returns ok, nothing flagged; thresholds within 3 codes of `model.centre`; the banks' mean sampling instant within 0.1 UI of the model's, modulo one UI; no wrong slicer bit outside bursts in 4096 cycles of mission mode |
+| bring_up_tt, _ss, _ff | the virtual lane of the corner (seed 11, dividers 0/e, 2/o, 1/e) | returns ok, nothing flagged; thresholds within 3 codes of `model.centre`; the banks' mean sampling instant within 0.1 UI of the model's centre phase, modulo one UI; no wrong slicer bit outside bursts in 4096 cycles of mission mode |
 | beyond_reach_tt | a 400 mV offset on o0 | returns flagged with o0 alone, timed_out seen for o0; o0 at an end code; the other five and the delay within the limits above; a service call after 2048 cycles returns ok and leaves o0 flagged at its code |
 | drift_tt | after bring-up, a supply step of -70 mV | the step moves the instant more than 0.1 UI from the new centre; four service calls 2048 cycles apart each return ok or retrained; then codes within the limits of the model's centre at the new supply and no wrong slicer bit outside bursts in 4096 cycles |
 
