@@ -17,7 +17,8 @@ RESULTS = os.path.join("results", "ihp-sg13g2", "andeye", "base")
 REPORTS = os.path.join("reports", "ihp-sg13g2", "andeye", "base")
 LOGS = os.path.join("logs", "ihp-sg13g2", "andeye", "base")
 KEY_FILE = "flow.key"
-THREADS = os.environ.get("NUM_CORES", "2")
+# half the machine, leaving the rest to the lanes beside it in CI
+THREADS = os.environ.get("NUM_CORES") or str(max(1, (os.cpu_count() or 2) // 2))
 
 # One session for each corner: the routed design, one Liberty, the project's SDC read after the
 # tree, then the flow's extracted parasitics (read last, so that the SDC's loads are timed).

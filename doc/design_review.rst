@@ -276,7 +276,7 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - ``dline`` bench prints ps/mV at vdd +- 30 mV; logic bench case: a supply step after
        training is re-centred
      - open: 2.23 / 3.69 / 1.32 ps/mV (dline, tt / ss / ff); the logic's part is met: a
-       -60 mV step is re-centred to 10 ps (logic)
+       -60 mV step is re-centred to 11 ps (logic)
    * - R22
      - mission-mode probing corrupts what follows
      - the thdac settles with 12.4 kohm into 1.1 pF (14 to 16 ns), so a count right after a

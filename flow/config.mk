@@ -25,6 +25,10 @@ export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.50
 
+# a site of room each side of every cell for Metal2 pin access
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # The platform's tracks miss the cells' grid, so the run makes its own.
 export MAKE_TRACKS = $(WORK_HOME)/make_tracks.tcl
 export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
@@ -40,3 +44,7 @@ export POST_CTS_TCL = $(WORK_HOME)/post_cts.tcl
 # fillers before detailed routing
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export PRE_DETAIL_ROUTE_TCL = $(WORK_HOME)/pre_route.tcl
+
+# antenna repair after detailed routing by the run's own step, which moves the fillers aside
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL = $(WORK_HOME)/post_route.tcl

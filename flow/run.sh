@@ -3,12 +3,13 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:=/opt/orfs/flow}"
 work=${1:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 stages=${FLOW_STAGES:-synth floorplan place cts route finish}
 
-# key the run by its sources and tools, so that benches/flow.py reuses only an equal run
+# stamp the run with its sources and tools, so that benches/flow.py knows a whole run of them
 key=$(cd "$root" && { for file in $(LC_ALL=C ls logic/*.sv) flow/config.mk flow/constraint.sdc flow/run.sh; do
   echo "$file"; cat "$file"; done; openroad -version; yosys -V; } | sha256sum | cut -d' ' -f1)
 rm -f "$work/flow.key"
@@ -21,8 +22,12 @@ foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 EOF
+# Keep most of Metal2 for pin access, so the global route sends more wiring up to Metal3 and 4.
 cat > "$work/fastroute.tcl" <<'EOF'
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_global_routing_layer_adjustment Metal2 0.6
+set_global_routing_layer_adjustment Metal3 0.3
+set_global_routing_layer_adjustment Metal4 0.1
+set_global_routing_layer_adjustment Metal5 0.1
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
 EOF
 
@@ -41,6 +46,21 @@ EOF
 cat > "$work/pre_route.tcl" <<'EOF'
 filler_placement $::env(FILL_CELLS)
 check_placement
+EOF
+
+# Repair the antennas that the detailed route leaves, with the fillers taken out so that the
+# diodes find room, then put the fillers back and route again from the routes in place.
+cat > "$work/post_route.tcl" <<'EOF'
+set antenna_nets [check_antennas]
+if {$antenna_nets > 0} {
+  puts "andeye: $antenna_nets nets break the antenna rule after detailed routing, repairing"
+  remove_fillers
+  repair_antennas
+  detailed_placement
+  filler_placement $::env(FILL_CELLS)
+  check_placement
+  detailed_route {*}$::all_args
+}
 EOF
 
 # start a whole run clean, because ORFS does not rebuild on a changed configuration

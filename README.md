@@ -59,7 +59,7 @@ same corner; its rates are estimates under the specification's noise and jitter,
 | beyond-reach level timed out and flagged (1) | 1 | | | logic | RTL and model |
 | failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware | C, RTL and model |
 | firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
-| flow rows (slack, route violations, derate) | pending | | | | flow not closed |
+| routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.305 / +0.280 ns, fast +1.932 / +0.155 ns; 0; 5 % | | | flow | routed logic, OpenRCX |
 
 The forwarded clock's path, which sets how much of the common jitter cancels:
 
@@ -107,8 +107,8 @@ estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 
 common with a 100 MHz first-order spectrum, 2 % duty) and the noise it prints.
 
 What is not met or not built yet stands in `signoff/pending`, which CI prints: the opening at
-ss, the logic's flow and its rows, the CTLE fault that the opening's miss leaves unjudged, and
-the architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
+ss, the CTLE fault that the opening's miss leaves unjudged, the crossed-corner misses, and the
+architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
 the design reviews' findings and the runs that answer them are in `doc/design_review.rst`.
 
 ## Commands
@@ -153,7 +153,7 @@ are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's,
 | `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model, lane, logic and firmware scripts, the Icarus reset test, the bench drivers, behavioural stand-ins, the crossed corners |
 | `tools/` | generators (the delay line's netlist, the PRBS checker's masks) |
 | `layout/` | the slicer's klayout.db script; `doc/slicer_layout.md` |
-| `flow/` | the logic's OpenROAD flow (configuration, constraints, script; not closed yet) |
+| `flow/` | the logic's OpenROAD flow (configuration, constraints, script) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |
 | `tests/` | own tests (pytest), `cases/` own inputs (seeds, start states), `faults/` planted test bugs |
 | `doc/` | datasheet, interfaces, the model's guide, review table, failure notes, plots |

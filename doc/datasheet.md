@@ -111,7 +111,7 @@ The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3
 The logic is described in `doc/logic.md` (ports, registers, training and mission mode) and the
 firmware in `doc/firmware.md`. Both benches run the Verilated logic around the model's virtual
 lane, one ck250 cycle at a time, with the block parameters of `tests/cases/model_params_*.json`
-(the model bench's block runs at tt, ss and ff of this tree, committed). The virtual lane
+(the model bench's block runs at tt, ss and ff with the drawn slicer, committed). The virtual lane
 carries the bench's jitter (10 ps rms common with a 100 MHz first-order spectrum, 5 ps rms on
 each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each slicer.
 
@@ -122,7 +122,7 @@ each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each s
 | beyond-reach level: timed out, unreachable, the other five trained | 1 | logic_unreachable, 1 | logic |
 | failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
-| cells after yosys synthesis | 5,368 | | `make logic` |
+| cells after yosys synthesis | 6,508 | | `make logic` |
 | ck250 cycles to train (tt, ss, ff) | 20,058 / 22,011 / 18,798 | | lane, CI run of 083aa1b (training step) |
 
 The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
@@ -134,19 +134,20 @@ soft reset in the middle of training. Each case checks the trained codes against
 own centre for the same gain, offsets, line and supply: thresholds within 3 codes, the mean
 sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no slicer error,
 re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
-more than one code. Runs: `python3 benches/logic.py` (142 s on 4 workers) and
-`python3 benches/firmware.py` (about 90 s), both at 15:46 on the RTL of this tree.
+more than one code. Runs: `python3 benches/logic.py` (139 s on 4 workers, build 3b170a9d) and
+`python3 benches/firmware.py` (81 s), both on the RTL of this tree with the block parameters of
+the drawn slicer.
 
 | codes trained on the model of the corner | tt | ss | ff |
 |---|---|---|---|
 | lane, CI run of 083aa1b (seed 7, drawn slicer): thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 63 95 | 31 64 96 / 32 63 96 | 36 64 92 / 37 63 92 |
 | the same run: delay steps | 15 | 16 | 45 |
-| logic bench, case tt / ss / ff_own_line (schematic-slicer parameters): thresholds | 33 63 95 / 33 64 95 | 31 65 98 / 31 64 97 | 36 64 93 / 36 64 92 |
-| the same run: delay steps | 15 | 17 | 45 |
-| the model's own centre, schematic-slicer parameters | 33 64 95, 15 | 31 64 97, 17 | 36 64 92, 46 |
+| logic bench, case tt / ss / ff_own_line (drawn-slicer parameters): thresholds | 33 63 95 / 34 63 94 | 31 64 97 / 32 63 97 | 36 63 92 / 36 63 93 |
+| the same run: delay steps | 15 | 16 | 46 |
+| the model's own centre, drawn-slicer parameters | 34 64 94, 15 | 31 64 97, 17 | 36 64 92, 46 |
 
 After a -60 mV supply step at tt, mission mode moved the delay from step 15 to step 6 within
-16 burst periods (the model's centre at that supply is step 7, 10 ps away), and the thresholds
+16 burst periods (the model's centre at that supply is step 7, 11 ps away), and the thresholds
 stayed within a code. The training trace of the tt case is `doc/training_trace.png`.
 
 ## Slicer layout (layout/slicer.py, signoff/slicer.toml)
@@ -168,9 +169,24 @@ input pairs' sources to the tail; LVS finds the tail net split.
 
 ## Flow (flow/)
 
-The logic's OpenROAD flow is written (`make flow`) but not closed: the first attempt missed
-setup by 0.83 ns at the slow corner and was stopped in detailed routing (`doc/failures.md`, The
-logic through the stock flow). Its four rows stay in `signoff/pending`.
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow (`make flow` into
+build/flow); the bench `flow` runs it in its own folder and times the routed database at the
+kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, one corner a session, with the
+project's constraints (`flow/constraint.sdc`: ck250 at 4 ns, port budgets from the tree's mean
+arrival, a 5 % derate early and late) and OpenRCX's parasitics.
+
+| figure | value | row |
+|---|---|---|
+| setup / hold slack at the slow corner | +0.305 / +0.280 ns | slack_slow (>= 0) |
+| setup / hold slack at the fast corner | +1.932 / +0.155 ns | slack_fast (>= 0) |
+| detailed-routing violations left | 0 | route_violations (0) |
+| derate early and late | 5 % | flow_derate (>= 5 %) |
+| cells after synthesis (slow library) / core utilisation | about 8,950 / 38 % | |
+| run time, four threads | 15 minutes | |
+
+Figures from the bench's own timing of the third attempt's run (`flow/run.sh`, four threads;
+`doc/failures.md`, The logic through the stock flow). A read takes two cycles: hold bus_addr
+over two rising edges (`doc/logic.md`); the constraints give the read data two cycles.
 
 ## Clock path (clkrx, dline, clkgen)
 

@@ -443,3 +443,28 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   multiplexer, and a lower utilisation; the flow takes well over the 20 minutes that CI can give
   it beside the lanes (synthesis 42 s, placement 123 s, clock tree 423 s, global routing about
   7 minutes before detailed routing).
+- **Second attempt: the logic pipelined; routing converged, then the antenna repair found no
+  room** (`flow/run.sh` into a scratch folder, three threads, 35 % core utilisation). Five
+  changes took the synthesised netlist from -0.99 to +0.72 ns of setup slack at the slow corner
+  (OpenSTA on the flow's synthesis, no wires): the register block registers its write strobes
+  and data; each checker registers its wrong-decision count a cycle after the bits, the payload
+  count adds a registered symbol count into a low byte whose carry reaches the upper 24 bits a
+  cycle later; the search and the mission loop register what the state and codes imply (reach,
+  range, openings, every slicer's probes and steps, the middle slicers' sum), and the point's
+  done waits two cycles so that those registers hold the final counts; and a read takes two
+  cycles (the bus's own protocol, doc/logic.md), where the combinational read through a die of
+  half a millimetre missed by 0.5 ns after placement. The logic bench's probe-count check moved
+  its window by the two cycles. Detailed routing went 3,440 / 1,410 / 1,319 / 21 / 0 violations
+  in 16 minutes, then ORFS's antenna repair after routing could not place its two diodes,
+  because the fillers (placed before detailed routing, as the kit's notes advise) held every
+  free site: DPL-0036.
+- **Third attempt: closed** (`flow/run.sh` into a scratch folder, four threads). A site of
+  padding each side of every cell and a global-route adjustment that keeps 60 % of Metal2 for
+  pin access (Metal3 30 %, Metal4 and 5 10 %) cut the first detailed-routing pass from 3,440 to
+  1,883 violations and the route to 1,883 / 307 / 156 / 0 in 6 minutes. The run's own step
+  after routing takes the fillers out, repairs the two antenna nets, puts the fillers back and
+  routes again (37 / 5 / 1 / 0, 2 minutes). Timed by the bench's own sessions on the final
+  database and OpenRCX's SPEF: setup +0.305 ns and hold +0.280 ns at the slow corner, setup
+  +1.932 ns and hold +0.155 ns at the fast corner, 5 % derate, 0 violations. The whole flow took
+  15 minutes here (synthesis 39 s, floorplan 25 s, placement 118 s, clock tree 41 s, routing
+  584 s, finish 75 s).
