@@ -255,9 +255,9 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - the clock-path table from one transient that steps the code; block runs in minutes;
        faults aim at short benches
      - the CI log's time; the ``lane`` bench prints the time of each step
-     - open: block runs 357 / 533 / 337 s (model, tt / ss / ff, corners side by side), lane
-       22 to 24 minutes of transistors; the whole CI run (``.ci/run`` on a clean clone, eight
-       cores) took 46 minutes, its spec check 37
+     - open: block runs 721 / 799 / 630 s and transistor lanes 1524 / 1476 / 1582 s (lane,
+       tt / ss / ff, inside CI); the whole CI run (``.ci/run`` on a clean clone of 303683f,
+       eight cores, the logic's flow included) took 52 minutes, its spec check 38
    * - R20
      - the long clock path costs the opening row at ss
      - dtau = 4 UI at ss gives 195 ps of random jitter at 1e-12 against 141 ps at 1 UI, and the
@@ -266,7 +266,7 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - shorten the clock path toward R6
      - ``dline`` bench prints the code-0 excess per corner; ``model`` bench row opening at ss
      - open: the rebuilt path samples at 3 UI at ss and the opening there is 0.163 UI with
-       the drawn slicer (model, CI run of 083aa1b); 0.252 tt, 0.271 ff
+       the drawn slicer (model, CI run of 303683f); 0.252 tt, 0.271 ff
    * - R21
      - the clock path drifts with supply and mission mode left the delay alone
      - at tt and code 14 the path moves 155 ps from 1.20 to 1.14 V (2.6 ps/mV) while the data

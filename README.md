@@ -28,7 +28,7 @@ blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 ## Results
 
 Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`; "CI" is the
-whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 083aa1b) and says where it comes
+whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f) and says where it comes
 from: the transistors, with the six slicers as the extraction of their drawn layout
 (`layout/slicer.py`) and every other block as its schematic (junction areas and estimated wire
 loads), the route model, or the model (`model/`, a statistical eye built from block runs of the
@@ -38,12 +38,12 @@ same corner; its rates are estimates under the specification's noise and jitter,
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.7 mV | 81.3 mV | 87.7 mV | lane, CI | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.3 mV | 81.2 mV | 87.7 mV | lane, CI | extracted slicer |
 | worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.574 UI | 0.552 UI | 0.580 UI | lane, CI | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.40 pJ/bit | 1.18 | 1.76 | lane, CI | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.40 pJ/bit | 1.19 | 1.77 | lane, CI | extracted slicer |
 | opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.252 UI | **0.163 UI, unmet** | 0.271 UI | model, CI | model |
-| model against transistors, eye height (<= 20 %) | 12.3 % | 9.7 % | 14.4 % | lane, CI | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 2.4 % | 2.9 % | 4.5 % | lane, CI | model and extracted slicer |
+| model against transistors, eye height (<= 20 %) | 12.7 % | 9.8 % | 14.4 % | lane, CI | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 4.2 % | 2.2 % | 5.5 % | lane, CI | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
@@ -59,14 +59,14 @@ same corner; its rates are estimates under the specification's noise and jitter,
 | beyond-reach level timed out and flagged (1) | 1 | | | logic | RTL and model |
 | failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware | C, RTL and model |
 | firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
-| routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.305 / +0.280 ns, fast +1.932 / +0.155 ns; 0; 5 % | | | flow | routed logic, OpenRCX |
+| routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.305 / +0.280 ns, fast +1.932 / +0.155 ns; 0; 5 % | | | flow, CI | routed logic, OpenRCX |
 
 The forwarded clock's path, which sets how much of the common jitter cancels:
 
 | figure (no locked row) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model, CI | model (block runs) |
-| dtau measured in the lane | 977 ps | 1464 ps | 982 ps | lane, CI | extracted slicer |
+| dtau measured in the lane | 993 ps | 1464 ps | 982 ps | lane, CI | extracted slicer |
 | opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.144 / 0.284 UI | 0.087 / 0.223 UI | 0.163 / 0.307 UI | model, CI | model |
 | clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | schematic |
 | clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | schematic |
@@ -83,9 +83,9 @@ map on the same harness.
 
 | trained codes (lane, CI: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 63 95 | 31 64 96 / 32 63 96 | 36 64 92 / 37 63 92 |
-| delay steps | 15 | 16 | 45 |
-| ck250 cycles to train | 20,058 | 22,011 | 18,798 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 64 94 | 31 64 98 / 32 63 97 | 36 64 91 / 37 64 91 |
+| delay steps | 16 | 16 | 45 |
+| ck250 cycles to train | 21,402 | 21,794 | 20,197 |
 
 ![training and a mission-mode re-centring at tt](doc/training_trace.png)
 

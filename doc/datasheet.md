@@ -1,7 +1,7 @@
 # andeye datasheet
 
 Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` (written BENCH,
-C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 083aa1b.
+C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f.
 A figure from the transistors is from the schematic blocks (junction areas and estimated wire
 loads) where it says schematic; from the CI run on, the six slicers are the extraction of the
 drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks stay schematic. A figure from the model (`model/`, described in
@@ -14,34 +14,34 @@ bcs.
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
 | lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane, CI) |
-| worst inner eye height / width | 82.7 mV / 0.574 UI | 81.3 mV / 0.552 UI | 87.7 mV / 0.580 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane, CI) |
+| worst inner eye height / width | 82.3 mV / 0.574 UI | 81.2 mV / 0.552 UI | 87.7 mV / 0.580 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane, CI) |
 | opening of the worst eye at an estimated 1e-12 | 0.252 UI | 0.163 UI (unmet) | 0.271 UI | >= 0.2 UI (stretch 0.3) | model (model, CI) |
-| model against transistors, height / width | 12.3 / 2.4 % | 9.7 / 2.9 % | 14.4 / 4.5 % | <= 20 % each | model replay (lane, CI) |
+| model against transistors, height / width | 12.7 / 4.2 % | 9.8 / 2.2 % | 14.4 / 5.5 % | <= 20 % each | model replay (lane, CI) |
 | slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
 | logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
 | dtau at the centred point | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | target 1 / <= 2 / 1 UI | model (model) |
 | clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | schematic (dline) |
 | clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | schematic (dline) |
-| energy per bit, the clock path charged to one wire | 1.40 pJ | 1.18 pJ | 1.76 pJ | <= 4 pJ at tt | extracted slicer (lane, CI) |
+| energy per bit, the clock path charged to one wire | 1.40 pJ | 1.19 pJ | 1.77 pJ | <= 4 pJ at tt | extracted slicer (lane, CI) |
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
 The lane makes the block runs of its corner, builds the model, trains the Verilated logic on the
 model's virtual lane of that corner (`model/training.py`), runs every leaf as transistors on the
 codes that the logic found, and then replays the same stimulus through the model. The CI run of
-commit 083aa1b, with the extracted slicer in all six places:
+commit 303683f, with the extracted slicer in all six places:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 87.5 / 94.9 / 82.7 mV | 85.6 / 94.1 / 81.3 mV | 90.7 / 100.1 / 87.7 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.574 / 0.644 / 0.590 UI | 0.552 / 0.612 / 0.580 UI | 0.580 / 0.654 / 0.606 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 89.1 mV / 0.568 UI | 100.3 mV / 0.606 UI | |
-| height / width error of the replay against the transistors | 12.3 / 2.4 % | 9.7 / 2.9 % | 14.4 / 4.5 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.404 pJ | 1.180 pJ | 1.763 pJ | <= 4 pJ at tt |
-| dtau measured / expected from the trained step | 977.4 / 976.1 ps | 1463.8 / 1457.5 ps | 981.7 / 978.7 ps | |
-| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; delay steps (Gray pins) | 34 64 95 / 34 63 95; 15 (8) | 31 64 96 / 32 63 96; 16 (24) | 36 64 92 / 37 63 92; 45 (59) | |
-| time: block runs, model and training, transistor lane, replay | 642, 26, 1370, 2 s | 727, 18, 1357, 1 s | 564, 32, 1467, 1 s | |
+| inner eye heights low / mid / high at the sampling instant | 88.1 / 94.4 / 82.3 mV | 85.6 / 94.1 / 81.2 mV | 90.6 / 100.0 / 87.7 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.574 / 0.646 / 0.600 UI | 0.552 / 0.612 / 0.564 UI | 0.580 / 0.660 / 0.624 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 92.8 mV / 0.598 UI | 89.1 mV / 0.564 UI | 100.3 mV / 0.612 UI | |
+| height / width error of the replay against the transistors | 12.65 / 4.18 % | 9.76 / 2.17 % | 14.36 / 5.52 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.402 pJ | 1.188 pJ | 1.766 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained step | 992.7 / 989.4 ps | 1463.8 / 1457.5 ps | 981.7 / 978.7 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; delay steps (Gray pins) | 34 64 95 / 34 64 94; 16 (24) | 31 64 98 / 32 63 97; 16 (24) | 36 64 91 / 37 64 91; 45 (59) | |
+| time: block runs, model and training, transistor lane, replay | 721, 27, 1524, 2 s | 799, 27, 1476, 1 s | 630, 31, 1582, 2 s | |
 
 The eyes of these runs are `doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and
 `doc/lane_eye_ff.png`. The table below is the earlier CI run with the schematic slicer and the
@@ -123,7 +123,7 @@ each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each s
 | failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
 | cells after yosys synthesis | 6,508 | | `make logic` |
-| ck250 cycles to train (tt, ss, ff) | 20,058 / 22,011 / 18,798 | | lane, CI run of 083aa1b (training step) |
+| ck250 cycles to train (tt, ss, ff) | 21,402 / 21,794 / 20,197 | | lane, CI run of 303683f (training step) |
 
 The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
 2.5 UI and the ff corner's own 1.2 UI line, a 66 mV (3 sigma) offset on e1 and on e2 (also at
@@ -140,8 +140,8 @@ the drawn slicer.
 
 | codes trained on the model of the corner | tt | ss | ff |
 |---|---|---|---|
-| lane, CI run of 083aa1b (seed 7, drawn slicer): thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 63 95 | 31 64 96 / 32 63 96 | 36 64 92 / 37 63 92 |
-| the same run: delay steps | 15 | 16 | 45 |
+| lane, CI run of 303683f (seed 7, drawn slicer): thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 64 94 | 31 64 98 / 32 63 97 | 36 64 91 / 37 64 91 |
+| the same run: delay steps | 16 | 16 | 45 |
 | logic bench, case tt / ss / ff_own_line (drawn-slicer parameters): thresholds | 33 63 95 / 34 63 94 | 31 64 97 / 32 63 97 | 36 63 92 / 36 63 93 |
 | the same run: delay steps | 15 | 16 | 46 |
 | the model's own centre, drawn-slicer parameters | 34 64 94, 15 | 31 64 97, 17 | 36 64 92, 46 |
