@@ -138,8 +138,10 @@ plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` ju
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; `make test` accepts PASS or OPEN and fails otherwise. The present verdicts
-are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's, whose
-`--release` run passes too.
+are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's. The release
+check (`--release`, where nothing may stay open; a clean clone of 14a19e0) ends SIGNOFF FAIL
+for the lane's configuration, on the opening at ss and the CTLE fault that it leaves unjudged
+(spec 26 of 27, faults 2 of 3), and SIGNOFF PASS for the slicer's. No release is cut.
 
 ## Files
 

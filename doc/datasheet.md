@@ -188,6 +188,16 @@ Figures from the bench's own timing of the third attempt's run (`flow/run.sh`, f
 `doc/failures.md`, The logic through the stock flow). A read takes two cycles: hold bus_addr
 over two rising edges (`doc/logic.md`); the constraints give the read data two cycles.
 
+## Release check
+
+You cut a release only when `signoff run CONFIG --release` passes; it admits nothing in
+`signoff/pending`. Its run on a clean clone of commit 14a19e0 (empty HOME, eight cores):
+
+| configuration | verdict | spec | faults | open items |
+|---|---|---|---|---|
+| signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 26 of 27 rows, 2348 s | 2 of 3 caught, 685 s | opening at ss (0.1628 UI against 0.2); ctle_zero_tenfold, which cannot be judged while opening fails without it |
+| signoff/slicer.toml | SIGNOFF PASS (exit 0) | 2 of 2 | 1 of 1 caught | none |
+
 ## Clock path (clkrx, dline, clkgen)
 
 | figure | tt | ss | ff | budget or row | run |
