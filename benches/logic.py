@@ -244,9 +244,9 @@ def check_bursts(checks, stage, loop, start, settle, dwell, skip):
                 if b - a < settle + dwell // 4:
                     short.append((SLICERS[s], int(b - a)))
                 # Compare the count at the point's last cycle with the lane's last dwell, ending
-                # two or three cycles before it: the count lands a cycle after the bits, the
-                # point's done waits a cycle for the registered decisions, and the word pipeline
-                # adds one.
+                # two or three cycles before it: the point's done comes two cycles after its
+                # count ends (the count lands a cycle after its bits, the decisions a cycle after
+                # the count), and the word pipeline adds one.
                 window = dwell // 4
                 lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (2, 3)]
                 seen = counts[b - 1][s] if counts[b - 1] is not None else None

@@ -185,7 +185,10 @@ arrival, a 5 % derate early and late) and OpenRCX's parasitics.
 | run time, four threads | 15 minutes | |
 
 Figures from the bench's own timing of the third attempt's run (`flow/run.sh`, four threads;
-`doc/failures.md`, The logic through the stock flow). A read takes two cycles: hold bus_addr
+`doc/failures.md`, The logic through the stock flow); the flow bench gave the same four figures
+in the CI runs of 303683f and 7c42379 (837 to 873 s there). The bench counts detailed-routing
+violations only: the antennas that the run's own step repairs are not a figure, and no bench
+reads the ORFS antenna report afterwards. A read takes two cycles: hold bus_addr
 over two rising edges (`doc/logic.md`); the constraints give the read data two cycles.
 
 ## Release check
