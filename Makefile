@@ -4,7 +4,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/andeye.toml
 
-.PHONY: all channel generated lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic flow layout
+.PHONY: all channel generated setup lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic flow layout
 
 all: channel
 
@@ -19,22 +19,29 @@ generated: channel
 	$(PYTHON) tools/gen_dline.py | cmp - ip/dline.sp
 	$(PYTHON) tools/check_dline_decoder.py ip/dline.sp
 
+# The Python packages that the scripts import (requirements.txt), for a fresh machine.
+setup:
+	@echo "setup: installing the Python packages of requirements.txt"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@echo "setup: done"
+
 # The lane at the typical corner: every block as transistors, PRBS7 through pads and channel.
-lane: channel
+lane: setup channel layout
+	@echo "lane: block runs, model, training and the transistor lane at tt (about 25 minutes)"
 	signoff sim $(CONFIG) lane --corner tt
 
 # The same run with both neighbours held still (design-review R5, for the datasheet).
-lane-quiet: channel
+lane-quiet: setup channel layout
 	ANDEYE_LANE_OPTS=--quiet-aggressors signoff sim $(CONFIG) lane --corner tt
 
 # The lane on the behavioural stand-ins of benches/behav/ (deck, decode and compare only).
 lane-behav: channel
 	$(PYTHON) benches/lane.py --behavioural --out build/lane-behav
 
-# The block benches that carry no locked row (they answer design-review findings R1, R5, R9,
-# R10, the slicer's timing and the clock receiver's budget), at every corner; their figures are
-# recorded in doc/design_review.rst and doc/datasheet.md.
-BLOCK_BENCHES := ctle slicer demux dline_step clkrx
+# The block benches that carry no locked row (they answer design-review findings R1, R5, R10,
+# R23, R24, R34, the slicer's timing and the clock path's budgets), at every corner; their
+# figures are recorded in doc/design_review.rst and doc/datasheet.md.
+BLOCK_BENCHES := ctle slicer demux dline_step clkrx rotator limiter vernier
 blocks:
 	for b in $(BLOCK_BENCHES); do for c in tt ss ff; do \
 	  signoff sim $(CONFIG) $$b --corner $$c --out build/blocks/$$b-$$c || exit 1; done; done

@@ -22,6 +22,7 @@ from model import centre, eye, params as params_file, replay, standin, timing, t
 
 UI_PS = 500.0
 SLICERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
+VERNIER_STEP = 4    # the vernier's middle code, held (its training comes with the logic's)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -69,9 +70,13 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
             tnets.append(f"t{k}_d{i}")
     for i in range(6):
         A(f"Vdly{i} dly_c{i} 0 {vdd if (dcode >> i) & 1 else 0}")
+    vcode = gray(VERNIER_STEP)
+    for i in range(3):
+        A(f"Vvrn{i} dly_v{i} 0 {vdd if (vcode >> i) & 1 else 0}")
     qn = [f"q_{s}_{i}" for s in SLICERS for i in range(4)]
     A("Xs far_v far_c ibias_ctle ibias_clk " + " ".join(tnets) + " "
-      + " ".join(f"dly_c{i}" for i in range(6)) + " " + " ".join(qn) + " ck250 vdd 0 rx_slice")
+      + " ".join(f"dly_c{i}" for i in range(6)) + " "
+      + " ".join(f"dly_v{i}" for i in range(3)) + " " + " ".join(qn) + " ck250 vdd 0 rx_slice")
     if args.clkgen_real:
         A("* power-on state of the clock generator's dividers (ip/clkgen.sp: no reset port)")
         A(".ic v(xs.xclkgen.c2)=0 v(xs.xclkgen.c4)=0")
@@ -334,7 +339,7 @@ def main():
         header = []
     elif args.behavioural:
         header = [f".param vdd={vdd}", ".temp 27",
-                  f".param beh_dline_ps={p['clock']['rise_ps'][steps] - 20}",
+                  f".param beh_phase_ps={p['clock']['rise_ps'][steps] - 20}",
                   f".include {behavioural_blocks(rundir, args.real)}"]
     else:
         header = [f".include {os.environ['SIGNOFF_HEADER']}",
@@ -351,8 +356,10 @@ def main():
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")
     print(f"lane: codes that the logic found on the model ({source}): thresholds "
           + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
-          + f"; delay {steps} steps, pins {dcode} (Gray); expected dtau "
-          + f"{timing.dtau(p, steps):.1f} ps")
+          + f"; rotator {steps} steps, pins {dcode} (Gray); vernier {VERNIER_STEP} steps, pins "
+          + f"{gray(VERNIER_STEP)} (Gray); phase {p['clock']['rise_ps'][steps]:.1f} ps and "
+          + f"jitter-transfer delay {timing.jitter_delay(p, steps):.1f} ps from the block runs, "
+          + f"expected dtau {timing.dtau(p, steps):.1f} ps")
 
     # Run the transistor lane
     log = os.path.join(rundir, "lane.log")
@@ -391,7 +398,10 @@ def main():
           + ", ".join(f"{w:.3f}" for w in res["widths"]) + " UI")
     print("lane: thresholds in use (thp - thn) " + ", ".join(
         f"{s} {1e3 * res['th'][s]:.1f}" for s in SLICERS) + " mV")
-    print(f"lane: clock path {res['clock_ps']:.1f} ps, data path {res['data_ps']:.1f} ps")
+    jitter_ps = timing.jitter_delay(p, steps)
+    print(f"lane: clock path's phase {res['clock_ps']:.1f} ps (pad to ck_e, measured), its "
+          f"jitter-transfer delay {jitter_ps:.1f} ps (block runs), data path "
+          f"{res['data_ps']:.1f} ps (measured)")
 
     # Replay the same stimulus through the model and compare the eyes
     rep = replay.replay(p, thresholds, steps, symbols=args.symbols, startup_ns=args.startup_ns,
@@ -414,7 +424,9 @@ def main():
     print(f"eye_height_mv = {height:.2f}")
     print(f"eye_width_ui = {width:.4f}")
     print(f"energy_pj_per_bit = {res['epb']:.4f}")
-    print(f"dtau_ps = {res['clock_ps'] - res['data_ps']:.1f}")
+    print(f"phase_ps = {res['clock_ps']:.1f}")
+    print(f"jitter_delay_ps = {jitter_ps:.1f}")
+    print(f"dtau_ps = {jitter_ps - res['data_ps']:.1f}")
     print(f"model_eye_height_mv = {rep['eye_height_mv']:.2f}")
     print(f"model_eye_width_ui = {rep['eye_width_ui']:.4f}")
     print(f"model_dtau_ps = {rep['dtau_ps']:.1f}")

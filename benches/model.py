@@ -54,6 +54,15 @@ def main():
     print(f"sigma_late_ps = {worst['sigma_late_ps']:.2f}")
     print(f"delay_step = {codes['delay_step']}")
 
+    # Print the clock path's figures from the block runs
+    clock = p["clock"]
+    print(f"phase_ps = {codes['phase_ps']:.1f}")
+    print(f"jitter_delay_ps = {codes['jitter_delay_ps']:.1f}")
+    print(f"jitter_excess_ps = {max(clock['jitter_delay_ps']) - p['ctle']['delay_ps']:.1f}")
+    print(f"phase_inl_ps = {clock['phase_inl_ps']:.2f}")
+    print(f"duty_ps = {clock['duty_err_ps']:.2f}")
+    print(f"ps_per_mv = {clock['ps_per_mv']:.3f}")
+
 
 if __name__ == "__main__":
     main()

@@ -23,9 +23,22 @@ xs inp inn thp thn clk q qb vdds 0 slicer
 cq q 0 8f
 cqb qb 0 8f
 
-* clock, decisions at 0.5 ns + k ns
-vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-rck ckx clk 100
+* clock through clkgen's bank driver with its 145 fF, decisions near 0.5 ns + k ns
+* The source leads by clkgen's typical 160 ps, so that ck_e crosses vdd/2 near 0.525 ns + k ns
+* at every corner (0.49 to 0.59 ns).
+vck ckx 0 pulse(0 {vdd} 0.34n 50p 50p 450p 1n)
+rck ckx ckin 100
+xcg ckin ck_e ck_o ck2_e ck2_o ck4 ck250 vdd 0 clkgen
+.ic v(xcg.c2)=0 v(xcg.c4)=0
+* the other two slicers, three demux4 clocks and wire on ck_e; the slicer's own pin through an
+* ammeter
+cle ck_e 0 123f
+clo ck_o 0 145f
+cl2e ck2_e 0 20f
+cl2o ck2_o 0 20f
+cl4 ck4 0 20f
+cl250 ck250 0 40f
+vckp ck_e clk 0
 
 * data, 5 mV each side of the threshold, toggled at the falling edges
 vcm cm 0 {vcm}
@@ -208,7 +221,7 @@ alter @vsn[pwl] = [ 0 0 1 0 ]
 
 * Run eight toggling decisions
 tran $&dts 10.5n
-linearize v(q) v(clk) v(xs.on) v(xs.op) i(vdds) i(vck)
+linearize v(q) v(clk) v(xs.on) v(xs.op) i(vdds) i(vckp)
 
 * Count wrong decisions, 1 expected at even k and 0 at odd k
 let errors = 0
@@ -276,8 +289,8 @@ let power_uw = -mean(isup) * vddv * 1e6
 * Integrate the clock's charge over a rising half cycle
 let ia = floor(6.45e-9 / dts + 0.5)
 let ib = floor(6.95e-9 / dts + 0.5)
-let ick = i(vck)[ia,ib]
-let clk_cap_ff = -mean(ick) * length(ick) * dts / vddv * 1e15
+let ick = i(vckp)[ia,ib]
+let clk_cap_ff = mean(ick) * length(ick) * dts / vddv * 1e15
 let clk_power_uw = clk_cap_ff * 1e-15 * vddv * vddv * 1e9 * 1e6
 
 if errors > 0

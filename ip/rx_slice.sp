@@ -6,7 +6,7 @@
 + t3_d0 t3_d1 t3_d2 t3_d3 t3_d4 t3_d5 t3_d6
 + t4_d0 t4_d1 t4_d2 t4_d3 t4_d4 t4_d5 t4_d6
 + t5_d0 t5_d1 t5_d2 t5_d3 t5_d4 t5_d5 t5_d6
-+ dly_c0 dly_c1 dly_c2 dly_c3 dly_c4 dly_c5
++ dly_c0 dly_c1 dly_c2 dly_c3 dly_c4 dly_c5 dly_v0 dly_v1 dly_v2
 + q_e0_0 q_e0_1 q_e0_2 q_e0_3
 + q_e1_0 q_e1_1 q_e1_2 q_e1_3
 + q_e2_0 q_e2_1 q_e2_2 q_e2_3
@@ -23,9 +23,20 @@ Cw_outn outn vss 20f   $ wire: CTLE to six slicers
 
 * clock path
 Xpad_c clk_pad clk_core vdd vss pad_esd
-Xclkrx clk_core ckrx ibias_clk vdd vss clkrx
-Xdline ckrx ckdl dly_c0 dly_c1 dly_c2 dly_c3 dly_c4 dly_c5 vdd vss dline
+Xclkrx clk_core ck_ip ck_im ck_qp ck_qm vbn_clk ibias_clk vdd vss clkrx
+Xrot ck_ip ck_im ck_qp ck_qm ck_op ck_om dly_c0 dly_c1 dly_c2 dly_c3 dly_c4 dly_c5 vbn_clk
++ vdd vss rotator
+Xlim ck_op ck_om cklim ck_e vbn_clk vdd vss limiter
+Xdline cklim ckdl dly_v0 dly_v1 dly_v2 vdd vss dline
 Xclkgen ckdl ck_e ck_o ck2_e ck2_o ck4 ck250 vdd vss clkgen
+Cw_ip ck_ip vss 5f     $ wire: clkrx to rotator
+Cw_im ck_im vss 5f     $ wire: clkrx to rotator
+Cw_qp ck_qp vss 5f     $ wire: clkrx to rotator
+Cw_qm ck_qm vss 5f     $ wire: clkrx to rotator
+Cw_op ck_op vss 5f     $ wire: rotator to limiter
+Cw_om ck_om vss 5f     $ wire: rotator to limiter
+Cw_lim cklim vss 5f    $ wire: limiter to vernier
+Cw_dl ckdl vss 5f      $ wire: vernier to clkgen
 Cw_cke ck_e vss 20f    $ wire: bank E clock to three slicers and three demux4s
 Cw_cko ck_o vss 20f    $ wire: bank O clock to three slicers and three demux4s
 Cw_ck2e ck2_e vss 20f  $ wire: to three demux4s

@@ -14,33 +14,37 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
-# Decks in the order they start: the longest first, so the short ones share the other slots.
-DECKS = [
-    ("clock_path_a", "benches/blocks/clock_path.sp"),
-    ("clock_path_b", "benches/blocks/clock_path.sp"),
-    ("clock_path_c", "benches/blocks/clock_path.sp"),
-    ("clock_vdd", "benches/blocks/clock_vdd.sp"),
-    ("slicer", "benches/slicer.sp"),
-    ("thdac_table", "benches/blocks/thdac_table.sp"),
-    ("thdac_tau", "benches/blocks/thdac_tau.sp"),
-    ("ctle", "benches/blocks/ctle_ac.sp"),
-    ("pad", "benches/pad.sp"),
-]
-
-# The clock path's table comes from three transients, each counting its own span of step counts
-# while the clock runs; they run side by side, so the table takes a third of one run's time.
-CLOCK_SPANS = {"clock_path_a": (0, 21), "clock_path_b": (22, 42), "clock_path_c": (43, 63)}
-
-# A measured clock edge enters the delay line at least this long after its code moved, so the
-# decoder has switched the new load before the edge meets it (its slowest path, from c0, takes
-# about 500 ps at ss; at 400 ps the ss table read steps of up to 46 ps), and leaves it this long
-# before the next move.
-CODE_SETTLE_PS = 650.0
-EXIT_GUARD_PS = 50.0
-
+UI_PS = 500.0
+PERIOD_PS = 2 * UI_PS
 SUPPLY_STEP_V = 0.03
 CODES = 128
 STEPS = 64
+
+# The jitter-transfer table: one run a code, each holding its code while the pad clock's edges
+# carry a 10 ps, 100 MHz sinusoid, fitted over ten of its cycles after a lead-in.
+JITTER_CODES = list(range(0, 32, 4))
+MODULATION_HZ = 100e6
+JITTER_LEAD_S = 10e-9
+JITTER_FIT_S = 100e-9
+
+# Decks in the order they start: the longest first, so the short ones share the other slots.
+DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
+         + [("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp"),
+            ("clock_vdd", "benches/blocks/clock_vdd.sp"),
+            ("slicer", "benches/slicer.sp"),
+            ("thdac_table", "benches/blocks/thdac_table.sp"),
+            ("thdac_tau", "benches/blocks/thdac_tau.sp"),
+            ("ctle", "benches/blocks/ctle_ac.sp"),
+            ("pad", "benches/pad.sp")])
+
+# The phase table comes from two runs of the dline bench's deck, each counting its own half of
+# the codes while the clock runs, side by side.
+CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
+
+# A measured bank clock edge comes at least this long after its code moved: the rotator moves
+# its output within about 100 ps, and an edge already past it reaches ck_e through the limiter,
+# vernier and clkgen within about 450 ps at ss.
+CODE_SETTLE_PS = 800.0
 
 
 class BlockError(Exception):
@@ -316,106 +320,152 @@ def code_changes(t, bits, vdd, first=0, last=STEPS - 1):
                      f"not {first} to {last} in Gray code")
 
 
-def clock_edges(data, vdd, where):
-    """Crossings of each clock net, both directions: the pad at 0.75 vdd, the rest at vdd/2.
-    The path carries every edge, so the n-th crossing of each net is the same clock edge; a
-    pulse at the line's output or at ck_e under 150 ps or over 850 ps fails."""
+def clock_edges(data, vdd, where, steady=True):
+    """Rising crossings of the pad (0.75 vdd), ck_e and ck_o (vdd/2), and the pad's falling
+    ones. A bank clock's pulse under 300 ps or over 700 ps after the first 5 ns fails: an edge
+    was lost or added, or a runt passed; so does a steady pad clock whose period varies."""
     t = vector(data, "time", where)
-    levels = {"pad": ("v(ckpad)", 0.75 * vdd), "in": ("v(ckrx)", 0.5 * vdd),
-              "out": ("v(ckdl)", 0.5 * vdd), "ck_e": ("v(ck_e)", 0.5 * vdd)}
-    edges = {}
-    for net, (name, level) in levels.items():
-        if name not in data:
-            continue
-        for rising in (True, False):
-            edges[net, rising] = crossings(t, data[name], level, rising)
-        both = np.sort(np.concatenate((edges[net, True], edges[net, False])))
-        widths = np.diff(both)
-        if len(widths) and (widths.min() < 150e-12 or widths.max() > 850e-12):
+    pad = vector(data, "v(ckpad)", where)
+    edges = {"pad_rise": crossings(t, pad, 0.75 * vdd, True),
+             "pad_fall": crossings(t, pad, 0.75 * vdd, False)}
+    for net in ("ck_e", "ck_o"):
+        wave = vector(data, f"v({net})", where)
+        edges[net] = crossings(t, wave, 0.5 * vdd, True)
+        both = np.sort(np.concatenate((edges[net], crossings(t, wave, 0.5 * vdd, False))))
+        widths = np.diff(both[both > 5e-9])
+        if len(widths) and (widths.min() < 300e-12 or widths.max() > 700e-12):
             raise BlockError(f"{where}: a pulse of {1e12 * widths.min():.0f} to "
                              f"{1e12 * widths.max():.0f} ps at {net}: an edge was lost or added")
-    count = {}
-    for rising in (True, False):
-        lengths = [len(v) for (net, r), v in edges.items() if r == rising]
-        if max(lengths) - min(lengths) > 6:
-            raise BlockError(f"{where}: {max(lengths)} crossings on one clock net, "
-                             f"{min(lengths)} on another: an edge was lost or added")
-        count[rising] = min(lengths)
-    return {(net, r): v[:count[r]] for (net, r), v in edges.items()}, count
+    for name, times in edges.items():
+        if len(times) < 3:
+            raise BlockError(f"{where}: {len(times)} crossings of {name}, at least 3 wanted")
+        period = np.diff(times[times > 5e-9]) if steady and name.startswith("pad") else None
+        if period is not None and len(period) and np.ptp(period) > 2e-12:
+            raise BlockError(f"{where}: the pad clock's period varies by "
+                             f"{1e12 * np.ptp(period):.1f} ps")
+    return edges
+
+
+def phase_after(edge, references):
+    """Delay of an edge after the last reference edge before it, in ps (0 to one period)."""
+    before = references[references <= edge]
+    if len(before) == 0:
+        raise BlockError(f"clock_path: no pad edge before the edge at {1e9 * edge:.3f} ns")
+    return 1e12 * (edge - before[-1])
+
+
+def unwrap(phases):
+    """A table of phases taken modulo one period, made continuous from its first entry."""
+    out = [float(phases[0])]
+    for value in phases[1:]:
+        step = (value - out[-1] + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+        out.append(out[-1] + step)
+    return out
 
 
 def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS, first=0, last=STEPS - 1):
-    """Pad to ck_e delay of a rising and a falling clock edge at every step count from first to
-    last, from one run that counts the code up while the clock runs. The pair taken in each
-    code's window is the last two consecutive edges that enter the line settle_ps or more after
-    the code moved and leave it EXIT_GUARD_PS or more before the next move."""
+    """Pad to ck_e (bank E) and pad to ck_o (bank O) phase at every step count from first to
+    last, from one run that counts the code up while the clock runs: in each code's window the
+    last rising edge of each bank clock that comes settle_ps or more after the code moved.
+    Phases are taken from the last pad edge of the bank's own direction (rising for E, falling
+    for O), made continuous over the codes; bank O's displacement is its edge less bank E's,
+    modulo one period, less half a period."""
     t = vector(data, "time", "clock_path")
     change, end = code_changes(t, [vector(data, f"v(c{i})", "clock_path") for i in range(6)],
                                vdd, first, last)
-    window_start = np.concatenate(([0.0], change + settle_ps * 1e-12))
-    window_end = np.concatenate((change, [end])) - EXIT_GUARD_PS * 1e-12
-    if end == t[-1]:
-        window_end[-1] = end
-    edges, count = clock_edges(data, vdd, "clock_path")
-    entries = sorted([(edges["in", True][n], True, n) for n in range(count[True])]
-                     + [(edges["in", False][n], False, n) for n in range(count[False])])
-
-    def delay(rising, n):
-        return 1e12 * (edges["ck_e", rising][n] - edges["pad", rising][n])
-
-    rise, fall, wait, exit_margin, repeat = [], [], [], [], []
+    window_start = np.concatenate(([max(change[0] - (change[1] - change[0]), 0.0)]
+                                   if len(change) > 1 else [0.0], change)) + settle_ps * 1e-12
+    window_end = np.concatenate((change, [end]))
+    edges = clock_edges(data, vdd, "clock_path")
+    rise, fall, duty, repeat = [], [], [], []
     for k in range(last - first + 1):
-        pairs = []
-        for (enter, rising, n), (_, rising_next, n_next) in zip(entries, entries[1:]):
-            if rising == rising_next:
-                raise BlockError("clock_path: two edges of one direction in a row at the line's "
-                                 "input")
-            if enter < window_start[k]:
-                continue
-            leave = max(edges["out", rising][n], edges["out", rising_next][n_next])
-            if leave > window_end[k]:
-                break
-            pairs.append({rising: n, rising_next: n_next, "enter": enter, "leave": leave})
-        if not pairs:
-            raise BlockError(f"clock_path: no edge pair passes the line inside the window of step "
-                             f"{first + k} ({1e9 * (window_end[k] - window_start[k]):.2f} ns after the "
-                             "settling time); the window is too short for this line")
-        kept = pairs[-1]
-        for a, b in (("pad", "in"), ("out", "ck_e")):
-            for rising in (True, False):
-                stage = edges[b, rising][kept[rising]] - edges[a, rising][kept[rising]]
-                if not 0 < stage < 0.5e-9:
-                    raise BlockError(f"clock_path: {a} to {b} takes {1e12 * stage:.0f} ps at "
-                                     f"step {first + k}: edges are paired wrongly")
-        rise.append(delay(True, kept[True]))
-        fall.append(delay(False, kept[False]))
-        wait.append(1e12 * (kept["enter"] - window_start[k]) + settle_ps)
-        exit_margin.append(1e12 * (window_end[k] - kept["leave"]) + EXIT_GUARD_PS)
-        # the earliest pair, against the last, shows whether the settling time was enough (the
-        # lead-in window holds the run's first edges instead)
-        if k and len(pairs) > 1:
-            early = pairs[0]
-            repeat.append(max(abs(rise[-1] - delay(True, early[True])),
-                              abs(fall[-1] - delay(False, early[False]))))
-    jumps = np.abs(np.diff(rise)).max(), np.abs(np.diff(fall)).max()
-    if max(jumps) > 200:
-        raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps between adjacent "
-                         "steps: edges are paired wrongly")
-    return {"rise_ps": rise, "fall_ps": fall, "wait_ps": min(wait[1:]),
-            "exit_ps": min(exit_margin), "repeat_ps": max(repeat) if repeat else None,
-            "repeat_count": len(repeat)}
+        inside = {}
+        for net in ("ck_e", "ck_o"):
+            times = edges[net]
+            inside[net] = times[(times >= window_start[k]) & (times < window_end[k])]
+            if len(inside[net]) == 0:
+                raise BlockError(f"clock_path: no rising edge of {net} in the window of step "
+                                 f"{first + k}, {settle_ps:.0f} ps or more after its code moved; "
+                                 "the window is too short for this path")
+        e, o = inside["ck_e"][-1], inside["ck_o"][-1]
+        rise.append(phase_after(e, edges["pad_rise"]))
+        fall.append(phase_after(o, edges["pad_fall"]))
+        duty.append((1e12 * (o - e)) % PERIOD_PS - UI_PS)
+        for net, last_edge in (("ck_e", e), ("ck_o", o)):
+            if len(inside[net]) > 1:
+                earlier = inside[net][-2]
+                reference = "pad_rise" if net == "ck_e" else "pad_fall"
+                gap = (phase_after(last_edge, edges[reference])
+                       - phase_after(earlier, edges[reference]))
+                repeat.append(abs((gap + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2))
+    rise, fall = unwrap(rise), unwrap(fall)
+
+    # bank O's table sits within half a period of bank E's
+    shift = PERIOD_PS * np.round((rise[0] - fall[0]) / PERIOD_PS)
+    fall = list(np.add(fall, shift))
+    for name, table in (("rising (bank E)", rise), ("bank O", fall)):
+        steps = np.diff(table)
+        if len(steps) and (steps.min() <= 0 or steps.max() > PERIOD_PS / 4):
+            k = int(np.argmax((steps <= 0) | (steps > PERIOD_PS / 4)))
+            raise BlockError(f"clock_path: the {name} phase steps by {steps[k]:.1f} ps from step "
+                             f"{first + k} to {first + k + 1}: not a rotator's even steps")
+    return {"rise_ps": rise, "fall_ps": fall, "duty_ps": duty,
+            "repeat_ps": max(repeat) if repeat else None, "repeat_count": len(repeat)}
 
 
-def clock_delay_at(data, vdd, where):
-    """Mean pad to ck_e delay of the last rising and falling edges through the path, and its
-    change from the edges before."""
-    edges, count = clock_edges(data, vdd, where)
-    if min(count.values()) < 3:
-        raise BlockError(f"{where}: {min(count.values())} clock edges through the path, at least "
-                         "3 wanted")
-    last = [1e12 * (edges["ck_e", r][-1] - edges["pad", r][-1]) for r in (True, False)]
-    before = [1e12 * (edges["ck_e", r][-2] - edges["pad", r][-2]) for r in (True, False)]
-    return float(np.mean(last)), max(abs(a - b) for a, b in zip(last, before))
+def integral_error(table):
+    """Largest deviation of a phase table from its least-squares straight line (ps)."""
+    codes = np.arange(len(table))
+    fit = np.polyval(np.polyfit(codes, table, 1), codes)
+    return float(np.max(np.abs(np.asarray(table) - fit)))
+
+
+def modulation(times, frequency):
+    """Amplitude (ps) and delay (s) of a sinusoid of `frequency` in a train of edges, fitted
+    with their straight line as A sin(2 pi f (t - delay)); delay within one period of the
+    sinusoid."""
+    n = np.arange(len(times))
+    phase = 2 * math.pi * frequency * times
+    basis = np.column_stack((np.sin(phase), np.cos(phase), np.ones(len(times)), n * 1e-9))
+    (a, b, _, _), *_ = np.linalg.lstsq(basis, times, rcond=None)
+    amplitude = math.hypot(a, b)
+    delay = (-math.atan2(b, a) / (2 * math.pi * frequency)) % (1 / frequency)
+    return 1e12 * amplitude, delay
+
+
+def jitter_transfer(data, vdd, frequency, start, stop, where):
+    """Delay of the pad clock's edge modulation to ck_e's and ck_o's rising edges (ps each),
+    fitted over [start, stop], and the amplitudes at the pad, ck_e and ck_o (ps)."""
+    edges = clock_edges(data, vdd, where, steady=False)
+    cycles = (stop - start) * frequency
+    if cycles < 10 - 1e-6:
+        raise BlockError(f"{where}: {cycles:.1f} cycles of the modulation fitted, 10 wanted")
+    fitted = {}
+    for name in ("pad_rise", "ck_e", "ck_o"):
+        times = edges[name][(edges[name] >= start) & (edges[name] <= stop)]
+        if len(times) < 8 * cycles:
+            raise BlockError(f"{where}: {len(times)} edges of {name} in the fit, "
+                             f"{8 * cycles:.0f} or more wanted")
+        fitted[name] = modulation(times, frequency)
+    pad_amplitude, pad_delay = fitted["pad_rise"]
+    out = {"pad_ps": pad_amplitude}
+    for name in ("ck_e", "ck_o"):
+        amplitude, delay = fitted[name]
+        if not 0.5 < amplitude / pad_amplitude < 2.0:
+            raise BlockError(f"{where}: {name} carries {amplitude:.2f} ps of the pad's "
+                             f"{pad_amplitude:.2f} ps modulation")
+        out[name + "_ps"] = amplitude
+        out[name + "_delay_ps"] = 1e12 * ((delay - pad_delay) % (1 / frequency))
+    return out
+
+
+def clock_phase_at(data, vdd, where):
+    """Pad to ck_e phase of the last rising edge (ps, 0 to one period), and how much it moved
+    from the edge before."""
+    edges = clock_edges(data, vdd, where)
+    last = phase_after(edges["ck_e"][-1], edges["pad_rise"])
+    before = phase_after(edges["ck_e"][-2], edges["pad_rise"])
+    return last, abs((last - before + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2)
 
 
 # ---- running the decks -----------------------------------------------------------------------
@@ -428,6 +478,13 @@ def corner_of(env):
     return {"name": need("SIGNOFF_CORNER"), "process": need("SIGNOFF_PROCESS"),
             "vdd": float(need("SIGNOFF_VDD")), "temp": float(need("SIGNOFF_TEMP")),
             "res": env.get("SIGNOFF_RES") or "typ", "cap": env.get("SIGNOFF_CAP") or "typ"}
+
+
+def replace_line(text, source, old, new):
+    """The deck's text with the start of one line replaced; the line must be there once."""
+    if text.count(old) != 1:
+        raise BlockError(f"{source}: the line '{old}' is missing or not single")
+    return text.replace(old, new)
 
 
 def write_decks(folder, header, netlist):
@@ -443,14 +500,19 @@ def write_decks(folder, header, netlist):
         with open(os.path.join(ROOT, source)) as f:
             text = f.read()
 
-        # Give each clock-path run its span of step counts and its own raw file
+        # Give each clock-path run its span of codes, or its held code, and its own raw file
         if name in CLOCK_SPANS:
             first, last = CLOCK_SPANS[name]
-            spans = ".param nlead=4 kfirst=0 klast=63"
-            if spans not in text:
-                raise BlockError(f"{source}: the line '{spans}' is missing")
-            text = text.replace(spans, f".param nlead=4 kfirst={first} klast={last}")
-            text = text.replace("write clock_path.raw", f"write {name}.raw")
+            text = replace_line(text, source, ".param kfirst=0 klast=63",
+                                f".param kfirst={first} klast={last}")
+            text = replace_line(text, source, "write dline.raw", f"write {name}.raw")
+        if name.startswith("clock_jitter_"):
+            code = int(name.rsplit("_", 1)[1])
+            text = replace_line(text, source, ".param code=0", f".param code={code}")
+            text = replace_line(text, source, "write clock_jitter.raw", f"write {name}.raw")
+
+        # Reach the route's ladder from the run folder
+        text = text.replace(".include channel/", f".include {ROOT}/channel/")
         lines = text.splitlines()
         lines[1:1] = [f".include {header}", f".include {netlist}"]
         with open(os.path.join(folder, name + ".sp"), "w") as f:
@@ -533,42 +595,60 @@ def measure(folder, vdd):
     slicer = {"aperture_ps": aperture(read_log(folder, "slicer")),
               "memory_mv": abs(1e3 * trips[64][1])}
 
-    path = {"rise_ps": [], "fall_ps": [], "wait_ps": [], "exit_ps": [], "repeat_ps": [],
-            "repeat_count": 0}
-    window = []
+    # phase table of both banks, from the two spans
+    path = {"rise_ps": [], "fall_ps": [], "duty_ps": [], "repeat_ps": [], "repeat_count": 0}
     for name, (first, last) in CLOCK_SPANS.items():
         span = clock_table(raw(name + ".raw"), vdd, CODE_SETTLE_PS, first, last)
-        for key in ("rise_ps", "fall_ps"):
-            path[key] += span[key]
-        for key in ("wait_ps", "exit_ps", "repeat_ps"):
-            if span[key] is not None:
-                path[key].append(span[key])
+        if path["rise_ps"]:
+            # continue the first span's table across the seam
+            for key in ("rise_ps", "fall_ps"):
+                seam = span[key][0] - path[key][-1]
+                span[key] = list(np.subtract(span[key], PERIOD_PS * np.floor(seam / PERIOD_PS)))
+        for key in ("rise_ps", "fall_ps", "duty_ps"):
+            path[key] += list(span[key])
+        if span["repeat_ps"] is not None:
+            path["repeat_ps"].append(span["repeat_ps"])
         path["repeat_count"] += span["repeat_count"]
-        window.append(result_lines(read_log(folder, name), ["window_ns"], name)["window_ns"])
-    path["wait_ps"], path["exit_ps"] = min(path["wait_ps"]), min(path["exit_ps"])
     path["repeat_ps"] = max(path["repeat_ps"]) if path["repeat_ps"] else None
     if len(path["rise_ps"]) != STEPS:
-        raise BlockError(f"clock_path: {len(path['rise_ps'])} step counts measured, {STEPS} wanted")
-    jumps = [abs(path["rise_ps"][k] - path["rise_ps"][k - 1]) for k in
-             (CLOCK_SPANS["clock_path_b"][0], CLOCK_SPANS["clock_path_c"][0])]
-    if max(jumps) > 200:
-        raise BlockError(f"clock_path: the delay jumps by {max(jumps):.0f} ps where two runs meet")
-    check_increasing(path["rise_ps"], "clock path, rising edges")
-    check_increasing(path["fall_ps"], "clock path, falling edges")
+        raise BlockError(f"clock_path: {len(path['rise_ps'])} codes measured, {STEPS} wanted")
+    check_increasing(path["rise_ps"], "clock path, bank E")
+    check_increasing(path["fall_ps"], "clock path, bank O")
+
+    # jitter-transfer delay at codes 0 to 28, the mean of both banks
+    transfer = {}
+    for code in JITTER_CODES:
+        transfer[code] = jitter_transfer(raw(f"clock_jitter_{code}.raw"), vdd, MODULATION_HZ,
+                                         JITTER_LEAD_S, JITTER_LEAD_S + JITTER_FIT_S,
+                                         f"clock_jitter_{code}")
+    delays = [0.5 * (transfer[c]["ck_e_delay_ps"] + transfer[c]["ck_o_delay_ps"])
+              for c in JITTER_CODES]
+
+    # place the phase table within half a period of the jitter's delay at code 0
+    shift = PERIOD_PS * np.round((delays[0] - path["rise_ps"][0]) / PERIOD_PS)
+    rise = list(np.add(path["rise_ps"], shift))
+    fall = list(np.add(path["fall_ps"], shift))
+
+    # sensitivity to supply at code 32
     supplies = result_lines(read_log(folder, "clock_vdd"), ["supply_v"], "clock_vdd", 2)
     low, high = supplies["supply_v"]
     if abs(low - (vdd - SUPPLY_STEP_V)) > 1e-4 or abs(high - (vdd + SUPPLY_STEP_V)) > 1e-4:
         raise BlockError(f"clock_vdd: supplies {low} and {high} V, not vdd -+ 30 mV")
-    delay_low, moved_low = clock_delay_at(raw("clock_vdd_low.raw"), low, "clock_vdd")
-    delay_high, moved_high = clock_delay_at(raw("clock_vdd_high.raw"), high, "clock_vdd")
-    clock = {"steps": list(range(STEPS)), "rise_ps": path["rise_ps"], "fall_ps": path["fall_ps"],
-             "duty_err_ps": float(np.max(np.abs(np.subtract(path["rise_ps"], path["fall_ps"])))),
-             "ps_per_mv": (delay_low - delay_high) / (1e3 * (high - low))}
+    phase_low, moved_low = clock_phase_at(raw("clock_vdd_low.raw"), low, "clock_vdd")
+    phase_high, moved_high = clock_phase_at(raw("clock_vdd_high.raw"), high, "clock_vdd")
+    drop = (phase_low - phase_high + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
+    clock = {"steps": list(range(STEPS)), "rise_ps": rise, "fall_ps": fall,
+             "duty_ps": path["duty_ps"],
+             "duty_err_ps": float(np.max(np.abs(path["duty_ps"]))),
+             "phase_inl_ps": max(integral_error(rise), integral_error(fall)),
+             "jitter_codes": JITTER_CODES, "jitter_delay_ps": delays,
+             "ps_per_mv": drop / (1e3 * (high - low))}
 
     notes = {"ctle_edges": ctle_edges, "dac_factor": factor, "dac_offset_mv": offset,
              "dac_residual_mv": residual.tolist(), "trips": trips, "tau_start_mv": step_mv,
-             "tau_spread": spread, "path": path, "supply_delays": (delay_low, delay_high),
-             "supply_moved": max(moved_low, moved_high), "window_ns": window}
+             "tau_spread": spread, "path": path, "transfer": transfer,
+             "supply_phases": (phase_low, phase_high),
+             "supply_moved": max(moved_low, moved_high)}
     return {"pad": pad, "ctle": ctle, "thdac": thdac, "slicer": slicer, "clock": clock}, notes
 
 
@@ -596,29 +676,45 @@ def report(params, notes):
         f"crossing, memory {params['slicer']['memory_mv']:.3f} mV (trip after a full-scale 0 "
         "less after a full-scale 1, code 64)")
     path = notes["path"]
-    repeat = ("no window held a second pair" if path["repeat_ps"] is None else
-              f"in the {path['repeat_count']} windows that held more than one pair, the earliest "
-              f"agreed with the last within {path['repeat_ps']:.2f} ps")
-    say(f"clock path: three runs with code windows of "
-        f"{', '.join(f'{w:g}' for w in notes['window_ns'])} ns; the measured pair entered the line "
-        f"at least {path['wait_ps']:.0f} ps after its code moved and left it {path['exit_ps']:.0f} "
-        f"ps or more before the next; {repeat}")
-    say("clock path, pad to ck_e, ps, rising/falling edge, 8 steps a row:")
+    repeat = ("no window held a second edge of a bank" if path["repeat_ps"] is None else
+              f"in the {path['repeat_count']} windows that held a second edge of a bank, the two "
+              f"agreed within {path['repeat_ps']:.2f} ps")
+    say(f"clock path: two runs of the dline bench's deck stepping the rotator's code every 2 ns, "
+        f"edges taken {CODE_SETTLE_PS:.0f} ps or more after a code moved; {repeat}")
+    say("clock path, pad to ck_e rising (bank E) / pad falling to ck_o rising (bank O), ps, "
+        "8 codes a row:")
     for row in range(0, STEPS, 8):
         cells = " ".join(f"{r:7.1f}/{f:<7.1f}" for r, f in
                          zip(clock["rise_ps"][row:row + 8], clock["fall_ps"][row:row + 8]))
         print(f"  {row:2d}-{row + 7:2d} {cells}", flush=True)
-    low, high = notes["supply_delays"]
-    say(f"clock path duty error {clock['duty_err_ps']:.1f} ps; at step 32 {low:.1f} ps at vdd - 30 "
-        f"mV and {high:.1f} ps at vdd + 30 mV, {clock['ps_per_mv']:.3f} ps per mV of supply drop "
-        f"(last edges within {notes['supply_moved']:.2f} ps of the ones before)")
+    say("bank O less bank E less half a period (duty), ps, 16 codes a row:")
+    for row in range(0, STEPS, 16):
+        cells = " ".join(f"{d:+5.1f}" for d in clock["duty_ps"][row:row + 16])
+        print(f"  {row:2d}-{row + 15:2d} {cells}", flush=True)
+    steps = np.diff(clock["rise_ps"]), np.diff(clock["fall_ps"])
+    say(f"clock path phase step {min(s.min() for s in steps):.1f} to "
+        f"{max(s.max() for s in steps):.1f} ps, integral error {clock['phase_inl_ps']:.1f} ps, "
+        f"duty error {clock['duty_err_ps']:.1f} ps")
+    transfer = notes["transfer"]
+    say("jitter-transfer delay, pad to ck_e / ck_o, ps, and the modulation's amplitude at the "
+        "pad, ck_e and ck_o (10 ps, 100 MHz driven, fitted over ten cycles):")
+    for code in JITTER_CODES:
+        entry = transfer[code]
+        print(f"  code {code:2d}: {entry['ck_e_delay_ps']:6.1f} / {entry['ck_o_delay_ps']:6.1f} "
+              f"ps; {entry['pad_ps']:.2f}, {entry['ck_e_ps']:.2f}, {entry['ck_o_ps']:.2f} ps",
+              flush=True)
+    low, high = notes["supply_phases"]
+    say(f"at code 32 the phase is {low:.1f} ps at vdd - 30 mV and {high:.1f} ps at vdd + 30 mV "
+        f"(modulo one period), {clock['ps_per_mv']:.3f} ps per mV of supply drop (last edges "
+        f"within {notes['supply_moved']:.2f} ps of the ones before)")
 
 
-def run(rundir, header, netlist, corner_env, jobs=4):
+def run(rundir, header, netlist, corner_env, jobs=None):
     """Run the block decks at one corner through signoff's header and leaf cells, write
     RUNDIR/params.json and return its contents. corner_env holds signoff's SIGNOFF_CORNER,
     _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench)."""
     corner = corner_of(corner_env)
+    jobs = jobs or min(8, os.cpu_count() or 1)
     folder = os.path.join(rundir, "blocks")
     print(f"blocks: corner {corner['name']} ({corner['process']}, {corner['vdd']} V, "
           f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}), decks in {folder}, "

@@ -32,12 +32,15 @@ def trips(params, codes, offsets_mv=None):
 
 
 def bank_sigmas(params, step, table=None):
-    """Early and late edge sigmas of banks E and O at a step count."""
-    rise, fall = table if table is not None else (params["clock"]["rise_ps"],
-                                                  params["clock"]["fall_ps"])
+    """Early and late edge sigmas of banks E and O at a step count: both banks' edges carry
+    the common jitter with the clock path's jitter-transfer delay (a delay line's own delay
+    for each bank when a line's table is given)."""
     out = {}
-    for bank, path in (("e", rise), ("o", fall)):
-        dtau = path[step] - params["ctle"]["delay_ps"]
+    for k, bank in enumerate("eo"):
+        if table is None:
+            dtau = timing.dtau(params, step)
+        else:
+            dtau = table[k][step] - params["ctle"]["delay_ps"]
         out[bank] = tuple(float(jitter.edge_sigma(s)) for s in jitter.edge_spacings(dtau, UI_PS))
     return out
 
@@ -107,6 +110,8 @@ def choose(params, responses, victim, wire, offsets_mv=None, table=None, supply_
 
     return {"victim": victim, "thresholds": codes, "delay_step": step,
             "delay_code": timing.gray(step), "dtau_ps": timing.dtau(params, step, table),
+            "phase_ps": float((table[0] if table is not None else params["clock"]["rise_ps"])[step]),
+            "jitter_delay_ps": timing.jitter_delay(params, step, table),
             "centre_phase_ps": centre, "window_ps": window, "target_ps": target,
             "mean_instant_ps": mean, "vertical": vertical}
 

@@ -6,8 +6,10 @@ import math
 import numpy as np
 
 UI_PS = 500.0
+PERIOD_PS = 2 * UI_PS
 DAC_CODES = 128
 DELAY_STEPS = 64
+JITTER_CODES = list(range(0, 32, 4))
 CTLE_POINTS_MIN = 200
 
 SCALARS = {
@@ -16,7 +18,7 @@ SCALARS = {
     "ctle": ["gain_dc", "peaking_db", "delay_ps", "noise_mv_rms"],
     "thdac": ["step_mv_max", "tau_ns"],
     "slicer": ["aperture_ps", "memory_mv"],
-    "clock": ["duty_err_ps", "ps_per_mv"],
+    "clock": ["duty_err_ps", "ps_per_mv", "phase_inl_ps"],
 }
 NAMES = {"corner": ["name", "process", "res", "cap"]}
 POSITIVE = [("pad", "cap_ff"), ("ctle", "gain_dc"), ("thdac", "step_mv_max"),
@@ -117,6 +119,17 @@ def check(raw):
     for key in ("rise_ps", "fall_ps"):
         out["clock"][key] = _array(clock, key, "clock", length=DELAY_STEPS)
         _increasing(out["clock"][key], f"clock.{key}")
+    out["clock"]["duty_ps"] = _array(clock, "duty_ps", "clock", length=DELAY_STEPS)
+
+    # jitter-transfer table: one half period of codes, where it repeats
+    codes = _array(clock, "jitter_codes", "clock", length=len(JITTER_CODES))
+    if not np.array_equal(codes, JITTER_CODES):
+        raise ParamsError(f"params: clock.jitter_codes must be {JITTER_CODES}")
+    out["clock"]["jitter_codes"] = codes.astype(int)
+    delays = _array(clock, "jitter_delay_ps", "clock", length=len(JITTER_CODES))
+    if np.any(delays <= 0):
+        raise ParamsError("params: clock.jitter_delay_ps holds a delay that is not positive")
+    out["clock"]["jitter_delay_ps"] = delays
 
     # runs
     if not isinstance(raw.get("runs"), dict):
@@ -142,6 +155,18 @@ def dac_step(params, code):
     table = params["thdac"]["threshold_mv"]
     steps = np.diff(table)
     return float(max(steps[max(code - 1, 0)], steps[min(code, len(steps) - 1)]))
+
+
+def jitter_delay(params, step):
+    """Jitter-transfer delay pad to ck_e at a step count (ps): the table repeats every half
+    period of codes, because the rotator's weights only change sign there; linear between
+    its points, round the half period."""
+    codes = params["clock"]["jitter_codes"]
+    delays = params["clock"]["jitter_delay_ps"]
+    span = codes[-1] + (codes[1] - codes[0])
+    at = step % span
+    points = np.append(codes, span)
+    return float(np.interp(at, points, np.append(delays, delays[0])))
 
 
 def delay_step(params, step):

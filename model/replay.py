@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from model import centre, channel, eye, params as params_file, response
+from model import centre, channel, eye, params as params_file, response, timing
 from model.response import DT_PS, LEAD_PS, POINTS, UI_PS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -60,6 +60,37 @@ def waveforms(src, data, clock, vcm):
     return t, pad, slicer, clock_pad
 
 
+def pad_jitter(src):
+    """For a crossing of the replayed pad clock, the change of its displacement when the
+    path delivers the pad's jitter from `offset` (s) after its own edge instead: the pad
+    edges' displacements (common and white) read between edges by straight lines, as a
+    narrowband path passes them. The crossing belongs to the last driven edge of its
+    direction before it (the wire's delay is well under half a period)."""
+    edges = src["clock"]["edges"]
+    nominal = sorted(src["clock"]["rise"] + src["clock"]["fall"])
+    if len(nominal) != len(edges):
+        raise ValueError(f"replay: {len(edges)} clock edges driven, {len(nominal)} nominal")
+    nominal = np.array(nominal)
+    driven = np.array([time_s for time_s, _, _ in edges])
+    rising = np.array([bool(after) for _, _, after in edges])
+    shift = driven - nominal
+    if np.any(np.abs(shift) > 0.25 * src["ui"]):
+        raise ValueError("replay: a driven clock edge lies a quarter UI or more from its nominal "
+                         "time")
+
+    def moved(crossing, direction, offset):
+        if offset == 0.0:
+            return 0.0
+        own = np.flatnonzero((rising == direction) & (driven <= crossing))
+        if len(own) == 0:
+            raise ValueError(f"replay: no driven clock edge before the crossing at "
+                             f"{crossing * 1e9:.3f} ns")
+        n = own[-1]
+        return float(np.interp(nominal[n] + offset, nominal, shift) - shift[n])
+
+    return moved
+
+
 def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_NS,
            quiet_aggressors=False, responses=None, log=print):
     """The lane's run rebuilt from the model's step responses and measured as the lane
@@ -77,15 +108,18 @@ def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_N
     log(f"replay: {driven} symbols on three wires and the clock, {t[-1] * 1e9:.1f} ns, "
         f"delay step {delay_step}, thresholds {list(thresholds)}")
 
-    # sampling instants: the clock's pad crossings plus the clock path and the aperture
+    # sampling instants: the clock's pad crossings plus the clock path and the aperture, each
+    # crossing's own jitter replaced by the pad jitter that the path delivers with it
     start, stop = startup_ns * 1e-9, t[-1] - 1e-9
     path = {"e": params["clock"]["rise_ps"][delay_step] * 1e-12,
             "o": params["clock"]["fall_ps"][delay_step] * 1e-12}
+    offsets = dict(zip("eo", (1e-12 * d for d in timing.jitter_offsets(params, delay_step))))
     aperture = params["slicer"]["aperture_ps"] * 1e-12
+    moved = pad_jitter(src)
     instants = []
     for bank, rising in (("e", True), ("o", False)):
         for crossing in eye.crossings(t, clock_pad, 0.0, rising):
-            tc = crossing + path[bank]
+            tc = crossing + path[bank] + moved(crossing, rising, offsets[bank])
             if start < tc < stop:
                 instants.append((tc + aperture, bank))
     instants.sort()
@@ -104,14 +138,15 @@ def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_N
     widths = eye.widths(t, vd, instants, levels, volts)
     data_ps = 1e12 * eye.data_delay(t, pad, vd, 0.0, start)
     clock_ps = float(path["e"] * 1e12)
+    jitter_ps = timing.jitter_delay(params, delay_step)
     result = {"heights_mv": heights, "widths_ui": widths, "eye_height_mv": min(heights),
               "eye_width_ui": min(widths), "errors": errors, "instants": len(instants),
-              "clock_ps": clock_ps, "data_ps": data_ps, "dtau_ps": clock_ps - data_ps,
-              "thresholds_mv": trips}
+              "clock_ps": clock_ps, "jitter_delay_ps": jitter_ps, "data_ps": data_ps,
+              "dtau_ps": jitter_ps - data_ps, "thresholds_mv": trips}
     log("replay: inner eye heights " + ", ".join(f"{h:.1f}" for h in heights) + " mV; widths "
         + ", ".join(f"{w:.3f}" for w in widths) + f" UI; {errors} errors in {len(instants)} "
-        f"samples; dtau {result['dtau_ps']:.1f} ps (clock path {clock_ps:.1f}, data path "
-        f"{data_ps:.1f})")
+        f"samples; dtau {result['dtau_ps']:.1f} ps (clock path's jitter-transfer delay "
+        f"{jitter_ps:.1f}, its phase {clock_ps:.1f}; data path {data_ps:.1f})")
     return result
 
 

@@ -36,8 +36,8 @@ def params():
     freq = np.logspace(6, np.log10(50e9), 241)
     s = 1j * freq
     h = GAIN_DC * (1 + s / ZERO_HZ) / ((1 + s / pole1) * (1 + s / pole2))
-    step = 942.0 / 63
-    rise = 1273.0 + step * np.arange(64)
+    step = 1000.0 / 64
+    rise = 640.0 + step * (np.arange(64) + 0.5)
     return {
         "corner": {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "res": "typ",
                    "cap": "typ"},
@@ -50,7 +50,9 @@ def params():
                   "step_mv_max": 4.627, "tau_ns": 13.6},
         "slicer": {"aperture_ps": 35.6, "memory_mv": 1.0},
         "clock": {"steps": list(range(64)), "rise_ps": rise.tolist(),
-                  "fall_ps": (rise + 8.0).tolist(), "duty_err_ps": 8.0, "ps_per_mv": 2.6},
+                  "fall_ps": (rise + 20.0 + 3.0).tolist(), "duty_ps": [3.0] * 64,
+                  "duty_err_ps": 3.0, "ps_per_mv": 1.2, "phase_inl_ps": 0.0,
+                  "jitter_codes": list(range(0, 32, 4)), "jitter_delay_ps": [520.0] * 8},
         "runs": {"standin": {"deck": "model/standin.py (datasheet figures, tt)",
                              "seconds": 0.0}},
     }

@@ -38,7 +38,9 @@ def victim_figures(params, eye, codes, offsets_mv=None, table=None):
     adverse = centre.adverse_mv(params)
     trips = centre.trips(params, codes["thresholds"], offsets_mv)
     quantisation = params_file.delay_step(params, step)
-    displacement = timing.BENCH_DUTY_PS + params["clock"]["duty_err_ps"]
+    # bank O's rising edge less bank E's less half a period, as measured through the path
+    # with the bench's 48/52 clock at the pad
+    displacement = float(params["clock"]["duty_ps"][step])
     # the banks' mean sits at the window's centre, within half a step at the chosen code
     mean = codes["centre_phase_ps"]
     sigmas = centre.bank_sigmas(params, step, table)
@@ -52,14 +54,14 @@ def victim_figures(params, eye, codes, offsets_mv=None, table=None):
         bank = name[0]
         ber0 = eye.ber(s % 3, trips[s], adverse)
 
-        # charge bank O the bench's early falling edge and the clock path's duty error
-        instant = mean + (displacement / 2 if bank == "e" else -displacement / 2)
+        # split the banks' measured displacement about their mean
+        instant = mean + (-displacement / 2 if bank == "e" else displacement / 2)
         still = jitter.longest_open(eye.phases, ber0, TARGET_BER)
         width0 = 0.0 if still is None else still[1] - still[0]
         entry = {"wire": eye.victim, "slicer": name, "bank": bank, "eye": EYES[s % 3],
                  "code": codes["thresholds"][s], "trip_mv": trips[s],
                  "instant_ps": instant, "width_still_ps": width0,
-                 "bank_shift_ps": displacement / 2, "step_ps": quantisation,
+                 "bank_shift_ps": abs(displacement) / 2, "step_ps": quantisation,
                  "sigma_early_ps": sigmas[bank][0], "sigma_late_ps": sigmas[bank][1]}
         centre_index = centre.centre_index(eye.phases, ber0)
         for case, table_sigmas in cases.items():
@@ -110,7 +112,10 @@ def evaluate(params, route=None, victims=None, offsets_mv=None, table=None, log=
         "clock_wire_ps": {"rise": wire[0], "fall": wire[1]},
         "assumptions": assumptions(params),
         "dac_table": compact(params["thdac"]["threshold_mv"], 16),
-        "clock_table": {key: compact(params["clock"][key], 8) for key in ("rise_ps", "fall_ps")},
+        "clock_table": {key: compact(params["clock"][key], 8)
+                        for key in ("rise_ps", "fall_ps", "duty_ps")},
+        "jitter_table": [(int(k), float(v)) for k, v in zip(params["clock"]["jitter_codes"],
+                                                             params["clock"]["jitter_delay_ps"])],
         "runs": params.get("runs", {}),
         "seconds": time.time() - start,
     }
@@ -130,7 +135,7 @@ def assumptions(params):
                       "common": jitter.COMMON_PS,
                       "common_bandwidth_hz": jitter.COMMON_BANDWIDTH_HZ},
         "independent_sigma_ps": jitter.INDEPENDENT_SIGMA_PS,
-        "bank_displacement_ps": timing.BENCH_DUTY_PS + params["clock"]["duty_err_ps"],
+        "bank_displacement_ps": params["clock"]["duty_err_ps"],
         "aperture_ps": params["slicer"]["aperture_ps"],
         "ctle_delay_ps": params["ctle"]["delay_ps"],
     }
@@ -158,8 +163,9 @@ def report(result):
         f"jitter: {a['jitter_ps']['data_white']:g} ps rms white on data, "
         f"{a['jitter_ps']['clock_white']:g} ps on clock, {a['jitter_ps']['common']:g} ps common "
         f"with a {a['jitter_ps']['common_bandwidth_hz'] / 1e6:g} MHz first-order spectrum; "
-        f"bank O {a['bank_displacement_ps']:.1f} ps from bank E (bench 48/52 and clock-path "
-        "duty), half a delay step each side",
+        f"bank O up to {a['bank_displacement_ps']:.1f} ps from half a period after bank E over "
+        "the codes (measured through the clock path with the bench's 48/52 clock at the pad), "
+        "half a phase step each side",
         f"noise: CTLE {a['ctle_noise_mv']:.2f} mV rms and slicer {a['slicer_noise_mv']:.2f} mV "
         f"rms (assumed), {a['noise_mv']:.2f} mV together; trip moved {a['residual_offset_mv']:g} "
         f"mV (residual offset) and {a['memory_mv'] / 2:g} mV (half the slicer memory) against "
@@ -167,13 +173,15 @@ def report(result):
         f"clock wire to the pad: {result['clock_wire_ps']['rise']:.1f} ps rising, "
         f"{result['clock_wire_ps']['fall']:.1f} ps falling; aperture {a['aperture_ps']:g} ps; "
         f"CTLE delay {a['ctle_delay_ps']:g} ps",
-        "wire  step  dtau_ps  sigma E early/late  sigma O early/late  thresholds",
+        "wire  step  phase_ps  jitter_ps  dtau_ps  sigma E early/late  sigma O early/late  "
+        "thresholds",
     ]
     for name, wire in result["wires"].items():
         c = wire["codes"]
         sig = {s["bank"]: (s["sigma_early_ps"], s["sigma_late_ps"]) for s in wire["slicers"]}
         whole = int(round(c["dtau_ps"] / UI_PS))
-        lines.append(f"{name:4s}  {c['delay_step']:4d}  {c['dtau_ps']:7.1f} "
+        lines.append(f"{name:4s}  {c['delay_step']:4d}  {c['phase_ps']:8.1f}  "
+                     f"{c['jitter_delay_ps']:9.1f}  {c['dtau_ps']:7.1f} "
                      f"({whole} UI {c['dtau_ps'] - whole * UI_PS:+5.0f})  "
                      f"{sig['e'][0]:6.2f} / {sig['e'][1]:5.2f}      "
                      f"{sig['o'][0]:6.2f} / {sig['o'][1]:5.2f}      {c['thresholds']}")
@@ -197,9 +205,12 @@ def report(result):
                          f"{s['dtau_1ui_ui']:8.3f}")
     lines.append("DAC table (code: mV at the slicer input): " + ", ".join(
         f"{k}: {v:.1f}" for k, v in result["dac_table"]))
-    for key in ("rise_ps", "fall_ps"):
+    for key in ("rise_ps", "fall_ps", "duty_ps"):
         lines.append(f"clock path {key} (step: ps): " + ", ".join(
-            f"{k}: {v:.0f}" for k, v in result["clock_table"][key]))
+            f"{k}: {v:.0f}" if key != "duty_ps" else f"{k}: {v:+.1f}"
+            for k, v in result["clock_table"][key]))
+    lines.append("clock path jitter-transfer delay (step: ps): " + ", ".join(
+        f"{k}: {v:.0f}" for k, v in result["jitter_table"]))
     lines.append("block runs: " + ", ".join(
         f"{name} ({run.get('deck', '?')}, {run.get('seconds', 0):.0f} s)" if isinstance(run, dict)
         else f"{name} ({run})" for name, run in result["runs"].items()))

@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from model import params as params_file
 from model.response import UI_PS, CLOCK_PERIOD_PS, CLOCK_HIGH_PS
 
 BENCH_DUTY_PS = CLOCK_PERIOD_PS / 2 - CLOCK_HIGH_PS     # falling edges 20 ps early (48/52)
@@ -37,7 +38,26 @@ def mean_instants(params, wire, table=None, supply_mv=0.0):
                      for k in range(len(rise))])
 
 
+def jitter_delay(params, step, table=None):
+    """Delay of the common jitter from the clock pad to ck_e (ps): the rotator path's
+    jitter-transfer table, or, for a table of a delay line, the line's own delay."""
+    if table is not None:
+        return float(table[0][step])
+    return params_file.jitter_delay(params, step)
+
+
+def jitter_offsets(params, step, table=None):
+    """How much later than its launch the common jitter that moves each bank's sampling edge
+    was sent (ps, banks E and O): the edge's phase delay less the jitter's delay. Zero for a
+    delay line, whose edges carry their own launch's jitter."""
+    if table is not None:
+        return 0.0, 0.0
+    delay = params_file.jitter_delay(params, step)
+    return (float(params["clock"]["rise_ps"][step] - delay),
+            float(params["clock"]["fall_ps"][step] - delay))
+
+
 def dtau(params, step, table=None):
-    """Clock pad to ck_e less data pad to outp - outn."""
-    rise = table[0] if table is not None else params["clock"]["rise_ps"]
-    return float(rise[step] - params["ctle"]["delay_ps"])
+    """Delay of the common jitter from the clock pad to ck_e less the data path's, pad to
+    outp - outn."""
+    return jitter_delay(params, step, table) - float(params["ctle"]["delay_ps"])

@@ -61,11 +61,26 @@ def line_table(params, range_ui):
     return tuple(out)
 
 
+def bridge(before_ps, after_ps):
+    """Weights of the events before and after a time (ps from each) in the mean of the first
+    order common jitter there, and its sigma given both events (ps)."""
+    rate = 2 * math.pi * COMMON_BANDWIDTH_HZ * 1e-12
+    r_a = np.exp(-rate * before_ps)
+    r_b = np.exp(-rate * after_ps)
+    r_ab = r_a * r_b
+    w_a = (r_a - r_b * r_ab) / (1 - r_ab ** 2)
+    w_b = (r_b - r_a * r_ab) / (1 - r_ab ** 2)
+    return w_a, w_b, np.sqrt(np.maximum(1 - (w_a * r_a + w_b * r_b), 0.0)) * COMMON_PS
+
+
 class VirtualLane:
     """Decisions of the six slicers, one ck250 cycle (eight symbols) at a time, from the
     model's step responses of the lane's channel: the victim and two PRBS7 aggressors with
     the bench's jitter processes, voltage noise, each slicer's own offset and memory, each
-    DAC's settling after a code write and the clock path's table at the delay step."""
+    DAC's settling after a code write and the clock path's table at the delay step. The
+    common jitter reaches a sampling edge with the clock path's jitter-transfer delay, not
+    with its phase delay: the edge of a step count carries the common jitter sent
+    (phase - jitter delay) after its own launch (none for a line's table handed in)."""
 
     def __init__(self, params, seed=1, offsets_mv=None, gain_scale=1.0, clock_table=None,
                  supply_mv=0.0, divider_state=0, first_bank="e", jitter=True, noise=True,
@@ -77,6 +92,8 @@ class VirtualLane:
         self.params = params
         self.table = clock_table if clock_table is not None else (params["clock"]["rise_ps"],
                                                                   params["clock"]["fall_ps"])
+        self.jitter_offsets = np.array([timing.jitter_offsets(params, k, clock_table)
+                                        for k in range(len(self.table[0]))])
         self.offsets = np.zeros(6) if offsets_mv is None else np.asarray(offsets_mv, float)
         if self.offsets.shape != (6,):
             raise ValueError("offsets_mv must hold six values, e0 e1 e2 o0 o1 o2")
@@ -112,9 +129,10 @@ class VirtualLane:
             start[stimulus.WIRE_KEY[w] + "_start"], 254)) for w in WIRES])
 
         # random streams: jitter and noise apart, so that one can be off without moving the other
-        jitter_seed, noise_seed = np.random.SeedSequence(seed).spawn(2)
+        jitter_seed, noise_seed, bridge_seed = np.random.SeedSequence(seed).spawn(3)
         self.jitter_random = np.random.Generator(np.random.PCG64(jitter_seed))
         self.noise_random = np.random.Generator(np.random.PCG64(noise_seed))
+        self.bridge_random = np.random.Generator(np.random.PCG64(bridge_seed))
         gaps = np.diff(EVENT_OFFSETS_PS + (2 * UI_PS,))
         decay = np.exp(-2 * math.pi * COMMON_BANDWIDTH_HZ * gaps * 1e-12)
         self.recursion = [(a, math.sqrt(1 - a * a) * COMMON_PS) for a in decay.tolist()]
@@ -124,7 +142,9 @@ class VirtualLane:
         self.edge_times = np.zeros((3, 0))
         self.edge_steps = np.zeros((3, 0))
         self.settled = np.zeros(3)
-        self.rises, self.falls = np.zeros(0), np.zeros(0)
+        self.rise_white, self.fall_white = np.zeros(0), np.zeros(0)
+        self.event_times, self.event_common = np.zeros(0), np.zeros(0)
+        self.bridge_cache = {}
         self.clock_base = 0
         self.pairs = 0
         self.last_levels = np.full(3, -1)
@@ -179,12 +199,50 @@ class VirtualLane:
         self.last_levels = levels[:, -1].copy()
         self.edge_times = np.concatenate([self.edge_times, times], axis=1)
         self.edge_steps = np.concatenate([self.edge_steps, steps], axis=1)
-        # keep the clock launches from two periods before the present cycle on
-        keep = max(0, self.first_pair + PAIRS_A_CYCLE * self.cycles - 2 - self.clock_base)
-        self.rises = np.concatenate([self.rises[keep:], jittered[:, 1] + clock_white[0]])
-        self.falls = np.concatenate([self.falls[keep:], jittered[:, 3] + clock_white[1]])
+        # keep the clock launches and the common jitter from three periods before the present
+        # cycle on
+        keep = max(0, self.first_pair + PAIRS_A_CYCLE * self.cycles - 3 - self.clock_base)
+        self.rise_white = np.concatenate([self.rise_white[keep:], clock_white[0]])
+        self.fall_white = np.concatenate([self.fall_white[keep:], clock_white[1]])
+        self.event_times = np.concatenate([self.event_times[4 * keep:], nominal.ravel()])
+        self.event_common = np.concatenate([self.event_common[4 * keep:], common])
         self.clock_base += keep
         self.pairs += pairs
+
+    def common_at(self, times):
+        """The common jitter at given times (ps) between its generated events: the process is
+        first order, so each value is drawn from its distribution given the two events around
+        it (the value itself at an event)."""
+        times = np.asarray(times, float)
+        known = self.event_times
+        if len(known) == 0 or times.min() < known[0] or times.max() > known[-1]:
+            raise ValueError(f"common jitter wanted at {times.min():.0f} to {times.max():.0f} ps, "
+                             f"generated for {known[0] if len(known) else 0:.0f} to "
+                             f"{known[-1] if len(known) else 0:.0f} ps")
+        after = np.clip(np.searchsorted(known, times), 1, len(known) - 1)
+        w_a, w_b, sigma = bridge(times - known[after - 1], known[after] - times)
+        draw = self.bridge_random.standard_normal(len(times)) if self.jitter else 0.0
+        return (w_a * self.event_common[after - 1] + w_b * self.event_common[after]
+                + sigma * draw)
+
+    def _bridges(self, step):
+        """For each bank at a step count: the events before and after the time whose common
+        jitter its edge carries, counted from the first event of its launch's period, and the
+        bridge's weights and sigma (fixed for a step, because the events repeat every period)."""
+        if step not in self.bridge_cache:
+            entries = []
+            for launch, offset in zip((EVENT_OFFSETS_PS[1], EVENT_OFFSETS_PS[3]),
+                                      self.jitter_offsets[step]):
+                at = launch + offset
+                period = math.floor(at / (2 * UI_PS))
+                inside = at - period * 2 * UI_PS
+                grid = EVENT_OFFSETS_PS + (2 * UI_PS,)
+                i = max(k for k in range(4) if grid[k] <= inside)
+                w_a, w_b, sigma = bridge(np.array(inside - grid[i]),
+                                         np.array(grid[i + 1] - inside))
+                entries.append((4 * period + i, float(w_a), float(w_b), float(sigma)))
+            self.bridge_cache[step] = entries
+        return self.bridge_cache[step]
 
     def _retire(self, earliest_ps):
         """Fold edges that have settled at every coming instant into a constant."""
@@ -230,17 +288,25 @@ class VirtualLane:
     def _instants(self):
         """The cycle's eight sampling instants in time order and their banks."""
         first = self.first_pair + PAIRS_A_CYCLE * self.cycles
-        need = first + PAIRS_A_CYCLE + 1
+        # two periods past the cycle hold the latest common jitter an edge can carry
+        need = first + PAIRS_A_CYCLE + 3
         if need > self.pairs:
             self._generate(need - self.pairs + CHUNK_PAIRS)
         rise, fall = self.table
         common = (self.params["slicer"]["aperture_ps"]
                   + timing.supply_shift(self.params, self.supply_mv))
-        k = first - self.clock_base
-        at_rise = self.rises[k:k + 4] + self.wire_ps[0] + rise[self.delay_step]
-        k = k - 1 if self.first_bank == "o" else k
-        at_fall = self.falls[k:k + 4] + self.wire_ps[1] + fall[self.delay_step]
-        return at_rise + common, at_fall + common
+        draw = self.bridge_random.standard_normal(8) if self.jitter else np.zeros(8)
+        at = []
+        for bank, (k, launch, white, path) in enumerate((
+                (first, EVENT_OFFSETS_PS[1], self.rise_white, rise),
+                (first - (self.first_bank == "o"), EVENT_OFFSETS_PS[3], self.fall_white, fall))):
+            event, w_a, w_b, sigma = self._bridges(self.delay_step)[bank]
+            index = k - self.clock_base
+            a = 4 * index + event + 4 * np.arange(4)
+            jitter = (w_a * self.event_common[a] + w_b * self.event_common[a + 1]
+                      + sigma * draw[4 * bank:4 * bank + 4] + white[index:index + 4])
+            at.append((k + np.arange(4)) * 2 * UI_PS + launch + jitter + path[self.delay_step])
+        return (at[0] + self.wire_ps[0] + common, at[1] + self.wire_ps[1] + common)
 
     def cycle(self):
         """The 24 demultiplexed bits of one ck250 cycle: q_e0_0..3, q_e1_*, q_e2_*, q_o0_*,

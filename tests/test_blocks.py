@@ -191,20 +191,33 @@ def square(t, edges, high, low, slope=20e-12):
     return np.interp(t, knots + [t[-1]], levels + [level])
 
 
-def synthetic_path(step_ps=10.0, tw_ns=4.0, vdd=1.2):
-    """A clock path whose line delay is 1 ns + step_ps x k for an edge that enters at step k."""
-    t = np.arange(0, 4e-9 + 64 * tw_ns * 1e-9, 2e-12)
-    change = 4e-9 + np.arange(1, 64) * tw_ns * 1e-9
-    pad_edges = np.arange(0.3e-9, t[-1], 0.5e-9)
-    entry = pad_edges + 0.2e-9
-    step_at = np.searchsorted(change, entry, side="right")
-    leave = entry + 1e-9 + step_ps * 1e-12 * step_at
+def synthetic_path(step_ps=15.625, tw_ns=2.0, vdd=1.2, base_ps=620.0, duty_ps=3.0,
+                   settle_ps=150.0, first=0, last=63):
+    """A rotator path: ck_e rises base_ps + step_ps x k after each pad rising edge and ck_o
+    rises half a period plus duty_ps after ck_e, where k is the code that moved settle_ps or
+    more before the rotator's output crossing, 450 ps before ck_e (codes first..last, every
+    tw_ns after a 10 ns lead-in)."""
+    t = np.arange(0, 10e-9 + (last - first) * tw_ns * 1e-9, 2e-12)
+    change = 10e-9 + np.arange(last - first) * tw_ns * 1e-9
+    pad_rise = np.arange(0.6e-9, t[-1], 1e-9)
+    pad_edges = np.sort(np.concatenate((pad_rise, pad_rise + 0.48e-9)))
+
+    def train(reference, offset_ps):
+        code = np.full(len(reference), first)
+        for _ in range(3):
+            crossing = reference + (offset_ps + step_ps * code - 450.0) * 1e-12
+            code = first + np.searchsorted(change + settle_ps * 1e-12, crossing, side="right")
+        return reference + (offset_ps + step_ps * code) * 1e-12
+
+    e_rise = train(pad_rise, base_ps)
+    o_rise = train(pad_rise, base_ps + 500 + duty_ps)
+    e_edges = np.sort(np.concatenate((e_rise, o_rise)))
+    o_edges = np.sort(np.concatenate((o_rise, e_rise + 1e-9)))
     data = {"time": t,
             "v(ckpad)": square(t, pad_edges, 0.75 * vdd + 0.15, 0.75 * vdd - 0.15),
-            "v(ckrx)": square(t, entry, vdd, 0.0),
-            "v(ckdl)": square(t, leave, vdd, 0.0),
-            "v(ck_e)": square(t, leave + 0.15e-9, vdd, 0.0)}
-    steps = np.searchsorted(change, t, side="right")
+            "v(ck_e)": square(t, e_edges[e_edges < t[-1]], vdd, 0.0),
+            "v(ck_o)": square(t, o_edges[o_edges < t[-1]], vdd, 0.0)}
+    steps = first + np.searchsorted(change, t, side="right")
     gray = steps ^ (steps >> 1)
     for i in range(6):
         data[f"v(c{i})"] = vdd * ((gray >> i) & 1).astype(float)
@@ -212,23 +225,78 @@ def synthetic_path(step_ps=10.0, tw_ns=4.0, vdd=1.2):
 
 
 def test_clock_table_of_a_known_path():
-    table = blocks.clock_table(synthetic_path(), 1.2)
-    expected = 200 + 1000 + 150 + 10 * np.arange(64)
+    table = blocks.clock_table(synthetic_path(), 1.2, 800.0)
+    expected = 620 + 15.625 * np.arange(64)
     assert np.allclose(table["rise_ps"], expected, atol=0.5)
-    assert np.allclose(table["fall_ps"], expected, atol=0.5)
+    assert np.allclose(table["fall_ps"], expected + 20 + 3, atol=0.5)
+    assert np.allclose(table["duty_ps"], 3.0, atol=0.5)
     blocks.check_increasing(table["rise_ps"], "rise")
+
+
+def test_clock_table_unwraps_past_a_period():
+    table = blocks.clock_table(synthetic_path(base_ps=900.0), 1.2, 800.0)
+    assert table["rise_ps"][-1] - table["rise_ps"][0] == pytest.approx(63 * 15.625, abs=0.5)
+    assert np.all(np.diff(table["rise_ps"]) > 15)
+
+
+def test_clock_table_reads_a_negative_duty():
+    table = blocks.clock_table(synthetic_path(duty_ps=-7.0), 1.2, 800.0)
+    assert np.allclose(table["duty_ps"], -7.0, atol=0.5)
 
 
 def test_clock_window_too_short_fails():
     with pytest.raises(BlockError, match="too short"):
-        blocks.clock_table(synthetic_path(step_ps=40.0, tw_ns=2.0), 1.2)
+        blocks.clock_table(synthetic_path(tw_ns=0.9), 1.2, 800.0)
+
+
+def test_unsettled_code_fails_as_uneven_steps():
+    with pytest.raises(BlockError, match="steps by"):
+        blocks.clock_table(synthetic_path(step_ps=-15.625), 1.2, 800.0)
 
 
 def test_clock_code_out_of_order_fails():
     data = synthetic_path()
     data["v(c0)"], data["v(c1)"] = data["v(c1)"].copy(), data["v(c0)"].copy()
     with pytest.raises(BlockError, match="Gray code"):
-        blocks.clock_table(data, 1.2)
+        blocks.clock_table(data, 1.2, 800.0)
+
+
+def test_integral_error_of_a_bowed_table():
+    codes = np.arange(64)
+    table = 15.625 * codes + 8.0 * np.sin(2 * np.pi * codes / 64)
+    assert blocks.integral_error(table) == pytest.approx(8.0, abs=1.0)
+    assert blocks.integral_error(15.625 * codes + 3.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def modulated_path(delay_ps, amplitude_ps=10.0, gain=1.0, vdd=1.2, frequency=100e6):
+    """Pad edges moved by a sinusoid, and bank clocks that carry it delay_ps later."""
+    t = np.arange(0, 112e-9, 2e-12)
+    nominal = np.arange(0.6e-9, 111e-9, 0.5e-9)
+    moved = lambda at, lag: at + amplitude_ps * 1e-12 * np.sin(2 * np.pi * frequency * (at - lag))
+    pad = moved(nominal, 0.0)
+    bank = moved(nominal + 0.3e-9, delay_ps * 1e-12)
+    bank = nominal + 0.3e-9 + gain * (bank - nominal - 0.3e-9)
+    return {"time": t, "v(ckpad)": square(t, pad, 0.75 * vdd + 0.15, 0.75 * vdd - 0.15),
+            "v(ck_e)": square(t, bank, vdd, 0.0), "v(ck_o)": square(t, bank[1:], vdd, 0.0)}
+
+
+@pytest.mark.parametrize("delay_ps", [320.0, 640.0])
+def test_jitter_transfer_of_a_known_delay(delay_ps):
+    found = blocks.jitter_transfer(modulated_path(delay_ps), 1.2, 100e6, 10e-9, 110e-9, "test")
+    assert found["ck_e_delay_ps"] == pytest.approx(delay_ps, abs=2.0)
+    assert found["ck_o_delay_ps"] == pytest.approx(delay_ps, abs=2.0)
+    assert found["pad_ps"] == pytest.approx(10.0, abs=0.3)
+
+
+def test_jitter_transfer_short_fit_fails():
+    with pytest.raises(BlockError, match="cycles"):
+        blocks.jitter_transfer(modulated_path(400.0), 1.2, 100e6, 10e-9, 100e-9, "test")
+
+
+def test_jitter_transfer_lost_modulation_fails():
+    with pytest.raises(BlockError, match="modulation"):
+        blocks.jitter_transfer(modulated_path(400.0, gain=0.1), 1.2, 100e6, 10e-9, 110e-9,
+                               "test")
 
 
 def test_code_changes_of_a_span_that_moves_on_once():

@@ -103,3 +103,27 @@ def test_local_steps_take_the_larger_neighbour_in_both_orders():
     assert params.delay_step(p, 20) == pytest.approx(30.0)
     assert params.delay_step(p, 22) == pytest.approx(max(10.0, raw["clock"]["fall_ps"][23]
                                                          - raw["clock"]["fall_ps"][22]))
+
+
+def test_jitter_delay_repeats_every_half_period_of_codes():
+    raw = copy.deepcopy(standin.params())
+    raw["clock"]["jitter_delay_ps"] = [500.0, 540.0, 580.0, 620.0, 660.0, 620.0, 580.0, 540.0]
+    p = params.check(raw)
+    assert params.jitter_delay(p, 4) == pytest.approx(540.0)
+    assert params.jitter_delay(p, 6) == pytest.approx(560.0)
+    assert params.jitter_delay(p, 30) == pytest.approx(520.0)
+    assert params.jitter_delay(p, 38) == pytest.approx(params.jitter_delay(p, 6))
+    assert params.jitter_delay(p, 63) == pytest.approx(params.jitter_delay(p, 31))
+
+
+@pytest.mark.parametrize("key, value, match", [("jitter_codes", [0, 4, 8, 12, 16, 20, 24, 27],
+                                                "jitter_codes"),
+                                               ("jitter_delay_ps", [500.0] * 7, "8 wanted"),
+                                               ("jitter_delay_ps", [500.0] * 7 + [-1.0],
+                                                "not positive"),
+                                               ("duty_ps", [1.0] * 63, "duty_ps")])
+def test_bad_jitter_or_duty_table_fails(tmp_path, key, value, match):
+    raw = standin.params()
+    raw["clock"][key] = value
+    with pytest.raises(params.ParamsError, match=match):
+        params.load(write(tmp_path, raw))

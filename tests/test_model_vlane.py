@@ -148,3 +148,30 @@ def test_offsets_move_the_codes_and_keep_the_decisions(lane_setup):
     lane.set_codes(codes["thresholds"], codes["delay_step"])
     errors(lane, SETTLE_CYCLES)
     assert errors(lane, 200) > 0
+
+
+def test_common_jitter_between_events_has_the_process_statistics(lane_setup):
+    p, responses, codes = lane_setup
+    lane = vlane.VirtualLane(p, seed=3, responses=responses)
+    lane._generate(1000)
+    events = lane.event_times
+    assert len(events) > 3000
+    assert np.allclose(lane.common_at(events[10:20]), lane.event_common[10:20])
+    middle = 0.5 * (events[100:3000] + events[101:3001])
+    drawn = lane.common_at(middle)
+    assert np.std(drawn) == pytest.approx(vlane.COMMON_PS, rel=0.1)
+    neighbour = 0.5 * (lane.event_common[100:3000] + lane.event_common[101:3001])
+    assert np.corrcoef(drawn, neighbour)[0, 1] > 0.95
+    with pytest.raises(ValueError, match="common jitter wanted"):
+        lane.common_at([events[-1] + 100.0])
+
+
+def test_a_line_table_carries_its_own_launch_jitter(lane_setup):
+    p, responses, codes = lane_setup
+    table = vlane.line_table(p, 2.0)
+    lane = vlane.VirtualLane(p, responses=responses, clock_table=table)
+    assert np.all(lane.jitter_offsets == 0.0)
+    rotator = vlane.VirtualLane(p, responses=responses)
+    delay = params.jitter_delay(p, 10)
+    assert rotator.jitter_offsets[10][0] == pytest.approx(p["clock"]["rise_ps"][10] - delay)
+    assert rotator.jitter_offsets[10][1] == pytest.approx(p["clock"]["fall_ps"][10] - delay)

@@ -63,18 +63,38 @@ Ao3 s1 dclk4 NULL NULL o3 NULL beh_dff
 Adac [o0 o1 o2 o3] [q0 q1 q2 q3] beh_dac
 .ends demux4
 
-* clock receiver, a tanh comparator
-.subckt clkrx in out ibias vdd vss
+* clock receiver, a tanh comparator on I
+.subckt clkrx in ip im qp qm vbn ibias vdd vss
 Rb ibias vss 10k
-Bo out vss V = 0.5*v(vdd)*(1 + tanh((v(in) - 0.75*v(vdd))/0.02))
-Co out vss 5f
+Rv vbn vss 10k
+Bi ip vss V = 0.5*v(vdd)*(1 + tanh((v(in) - 0.75*v(vdd))/0.02))
+Bm im vss V = v(vdd) - v(ip)
+Rq qp vss 10k
+Rqm qm vss 10k
+Ci ip vss 5f
+Cm im vss 5f
 .ends clkrx
 
-* delay line, its delay set by the lane script
-.subckt dline in out c0 c1 c2 c3 c4 c5 vdd vss
-.model beh_dly d_buffer(rise_delay={beh_dline_ps*1e-12} fall_delay={beh_dline_ps*1e-12})
-Aadc [in] [din] beh_adc
+* rotator, its phase delay set by the lane script
+.subckt rotator ip im qp qm op om c0 c1 c2 c3 c4 c5 vbn vdd vss
+.model beh_dly d_buffer(rise_delay={beh_phase_ps*1e-12} fall_delay={beh_phase_ps*1e-12})
+Aadc [ip] [din] beh_adc
 Ad din dout beh_dly
+Adac [dout] [op] beh_dac
+Bm om vss V = v(vdd) - v(op)
+.ends rotator
+
+* limiter, a buffer
+.subckt limiter inp inm out sense vbn vdd vss
+Aadc [inp] [din] beh_adc
+Ab din dout beh_buf
+Adac [dout] [out] beh_dac
+.ends limiter
+
+* vernier, a buffer
+.subckt dline in out c0 c1 c2 vdd vss
+Aadc [in] [din] beh_adc
+Ab din dout beh_buf
 Adac [dout] [out] beh_dac
 .ends dline
 

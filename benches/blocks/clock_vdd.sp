@@ -1,45 +1,56 @@
 andeye block run: clock path at vdd - 30 mV and vdd + 30 mV
 
 .csparam vddv = {vdd}
+
+* supplies and the clock bias
 vdd vdd 0 {vdd}
 ibck vdd ibias_clk 50u
 
-* Start the forwarded clock high (48 % high from mid-rise to mid-fall), so its first pulse is
-* a low one, which the line widens. Its common mode follows the supply.
-vck cksrc 0 pulse({0.75*vdd+0.15} {0.75*vdd-0.15} 0.2n 200p 200p 320p 1n)
-rck cksrc ckpad 40
+* forwarded clock: the lane's driver, 48/52, its common mode following the supply
+.include channel/route1.sp
+vck ckoc 0 pulse({0.75*vdd-0.2} {0.75*vdd+0.2} 0.5n 50p 50p 430p 1n)
+rtx ckoc cktx 40
+ctx cktx 0 200f
+xroute cktx ckpad 0 route1
 
 * clock path
 xpad ckpad ckcore vdd 0 pad_esd
-xrx ckcore ckrx ibias_clk vdd 0 clkrx
-xdl ckrx ckdl c0 c1 c2 c3 c4 c5 vdd 0 dline
+xrx ckcore ip im qp qm vbn ibias_clk vdd 0 clkrx
+xrot ip im qp qm op om c0 c1 c2 c3 c4 c5 vbn vdd 0 rotator
+xlim op om cklim ck_e vbn vdd 0 limiter
+xdl cklim ckdl v0 v1 v2 vdd 0 dline
 xcg ckdl ck_e ck_o ck2_e ck2_o ck4 ck250 vdd 0 clkgen
 
-* clkgen's loads (three slicer clocks, three demux4 clocks and wire on each bank clock)
+* wire: between the clock path's blocks
+cwi ip 0 5f
+cwim im 0 5f
+cwq qp 0 5f
+cwqm qm 0 5f
+cwo op 0 5f
+cwom om 0 5f
+cwl cklim 0 5f
+cwd ckdl 0 5f
+
+* clkgen's loads: three slicer clocks, three demux4 clocks and wire a bank
 cle ck_e 0 145f
 clo ck_o 0 145f
 cl2e ck2_e 0 20f
 cl2o ck2_o 0 20f
 cl4 ck4 0 20f
-cl250 ck250 0 20f
+cl250 ck250 0 40f
+.ic v(xcg.c2)=0 v(xcg.c4)=0
 
-* step count 32, Gray code 110000, from the code register through 1 kohm
-vg0 g0 0 0
-vg1 g1 0 0
-vg2 g2 0 0
-vg3 g3 0 0
-vg4 g4 0 {vdd}
-vg5 g5 0 {vdd}
-rg0 g0 c0 1k
-rg1 g1 c1 1k
-rg2 g2 c2 1k
-rg3 g3 c3 1k
-rg4 g4 c4 1k
-rg5 g5 c5 1k
+* vernier at its middle code, step 4 (Gray 110); rotator at step 32 (Gray 110000)
+vv0 v0 0 0
+vv1 v1 0 {vdd}
+vv2 v2 0 {vdd}
+vg0 c0 0 0
+vg1 c1 0 0
+vg2 c2 0 0
+vg3 c3 0 0
+vg4 c4 0 {vdd}
+vg5 c5 0 {vdd}
 
-* Use KLU and a 10 ps step limit. Larger steps put the line's delay 5 to 50 ps high.
-.options klu
-* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.
 .options rshunt=1e12
 
 .control
@@ -47,18 +58,20 @@ set filetype=binary
 let side = 0
 while side < 2
   let vs = vddv - 0.03 + 0.06 * side
-  let vlo = 0.75 * vs - 0.15
-  let vhi = 0.75 * vs + 0.15
+  let vlo = 0.75 * vs - 0.2
+  let vhi = 0.75 * vs + 0.2
   alter vdd dc = $&vs
+  alter vv1 dc = $&vs
+  alter vv2 dc = $&vs
   alter vg4 dc = $&vs
   alter vg5 dc = $&vs
-  alter @vck[pulse] = [ $&vhi $&vlo 0.2e-9 200e-12 200e-12 320e-12 1e-9 ]
-  tran 10p 8n 0 10p
+  alter @vck[pulse] = [ $&vlo $&vhi 0.5e-9 50e-12 50e-12 430e-12 1e-9 ]
+  tran 10p 16n 0 10p
   echo "result supply_v $&vs"
   if side = 0
-    write clock_vdd_low.raw v(ckpad) v(ck_e)
+    write clock_vdd_low.raw v(ckpad) v(ck_e) v(ck_o)
   else
-    write clock_vdd_high.raw v(ckpad) v(ck_e)
+    write clock_vdd_high.raw v(ckpad) v(ck_e) v(ck_o)
   end
   destroy all
   let side = side + 1

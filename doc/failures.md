@@ -366,6 +366,21 @@ with a 100 MHz first-order spectrum, 2 % duty) and the noise the model prints.
   sampling instant (not measured). Not kept. With the line's best, the path gets about 80 to
   110 ps shorter at ss, short of the 250 ps: the row at ss needs a clock path of another kind.
 
+## The long delay line leaves the product (ip/dline.sp, tools/gen_dline.py)
+
+The two-rail switched-load line of 63 loads, its 6-bit Gray decoder (540 transistors), and the
+benches that stepped it were taken out when the clock path moved to a phase rotator. The four
+attempts of The opening at ss above showed why. A delay line sets the sampling phase by true
+delay, so the common jitter reaches the slicer after the whole line: 1.1 ns of path at ss at
+code 0 put the centred point at dtau = 3 UI, and the opening there stayed at 0.163 UI. The line's
+step also spread 2.5 times from ff to ss, because its range had to reach 1 UI at ff. A rotator
+interpolates quadrature phases of the 1 GHz forwarded clock, so the code moves the phase while
+the common jitter arrives after the path's group delay alone, and its 64 codes cover one period
+at every corner. The switched-load line stays as an 8-code vernier behind the rotator
+(`tools/gen_dline.py` generates it), and the decoder and bench ideas carry over: the
+switch-level decoder check, one transient that steps the code while the clock runs, and the
+up-and-down step bench that counts the divided clock's edges.
+
 ## Crossed corners (benches/crossed.toml, `make crossed`)
 
 - **No DAC figures at ss_cold** (thdac, ss_cold; open). The search found no trip at code 64 in
