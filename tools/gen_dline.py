@@ -1,25 +1,25 @@
 #!/usr/bin/env python3
-"""Delay line netlist generator"""
+"""Vernier delay line netlist generator"""
 import sys
 
-# Sizes (um) and counts; a trial may override any of them as name=value on the command line
+# Sizes (um) and wire load (fF); a trial may override any of them as name=value on the command line
 PARAMETERS = dict(
-    stages=6,
-    chain_n=1.7, chain_p=3.95, first_p=3.95,
-    cap=2.63,
-    switch=0.5,
-    wire_ff=6.0,
-    split_pass_n=2.6, split_pass_p=1.6, split_inv_n=2.6, split_inv_p=3.4,
-    latch_n=2.0, latch_p=4.0,
-    loop_n=1.5, loop_p=3.3, drive_a_p=3.9, drive_b_p=3.3, leak_l=2.0,
-    sharp_n=1.7, sharp_p=3.6,
-    back_pass_n=1.7, back_pass_p=1.9, back_inv_n=2.0, back_inv_p=4.4,
-    out_n=3.4, out_p=6.6,
-    gate_n=0.3, gate_p=0.45,
-    code_n=0.3, code_p=0.45, msb_n=1.0, msb_p=1.5,
+    first_n=2.04, first_p=3.96,
+    second_n=2.4, second_p=4.8,
+    nmos_load_n1=0.32, nmos_load_out=0.21,
+    pmos_load_n1=0.27, pmos_load_out=0.32,
+    load_length=1.0,
+    gate_n=0.5, gate_p=1.0,
+    wire_ff=5.0,
 )
 P = dict(PARAMETERS)
+LOADS = 7
 LINES = []
+
+
+def control(k):
+    """Odd loads are NMOS gates, on while their control is low; even loads are PMOS, on while high."""
+    return f"off{k}" if k % 2 else f"on{k}"
 
 
 def emit(text=""):
@@ -27,6 +27,7 @@ def emit(text=""):
 
 
 def mos(name, kind, drain, gate, source, width, reason, length=0.13):
+    width = round(width, 2)
     area = width * 0.34
     perimeter = 2 * (width + 0.34)
     bulk = "vss" if kind == "nmos" else "vdd"
@@ -34,182 +35,117 @@ def mos(name, kind, drain, gate, source, width, reason, length=0.13):
          f"ad={area:.4f}p as={area:.4f}p pd={perimeter:.2f}u ps={perimeter:.2f}u  $ {reason}")
 
 
+def wire(net, reason):
+    emit(f"C{net} {net} vss {P['wire_ff']:.0f}f  $ wire: {reason}")
+
+
 def inverter(name, a, y, wn, wp, reason):
     mos(name + "n", "nmos", y, a, "vss", wn, reason)
     mos(name + "p", "pmos", y, a, "vdd", wp, reason)
 
 
-def pass_gate(name, a, y, wn, wp, on_n, on_p, reason):
-    mos(name + "n", "nmos", y, on_n, a, wn, reason)
-    mos(name + "p", "pmos", y, on_p, a, wp, reason)
+def stack(name, kind, top, bottom, gates, reason):
+    """Devices of one kind in series from top to bottom, gates in order from the top."""
+    width = (P["gate_n"] if kind == "nmos" else P["gate_p"]) * len(gates)
+    nets = [top] + [f"{name}{kind[0]}{i}" for i in range(1, len(gates))] + [bottom]
+    for i, gate in enumerate(gates):
+        mos(f"{name}{kind[0]}{'abc'[i]}", kind, nets[i], gate, nets[i + 1], width,
+            f"{reason}; {len(gates)} in series")
 
 
-def nor2(name, a, b, y, reason):
-    mos(name + "na", "nmos", y, a, "vss", P["gate_n"], reason)
-    mos(name + "nb", "nmos", y, b, "vss", P["gate_n"], reason)
-    mos(name + "pa", "pmos", name + "m", a, "vdd", 2 * P["gate_p"], reason)
-    mos(name + "pb", "pmos", y, b, name + "m", 2 * P["gate_p"], reason)
+def bank(name, kind, drain, source, gates, reason):
+    """Devices of one kind in parallel."""
+    width = P["gate_n"] if kind == "nmos" else P["gate_p"]
+    for i, gate in enumerate(gates):
+        mos(f"{name}{kind[0]}{'abc'[i]}", kind, drain, gate, source, width, reason)
 
 
-def nand2(name, a, b, y, reason):
-    mos(name + "na", "nmos", name + "m", a, "vss", 2 * P["gate_n"], reason)
-    mos(name + "nb", "nmos", y, b, name + "m", 2 * P["gate_n"], reason)
-    mos(name + "pa", "pmos", y, a, "vdd", P["gate_p"], reason)
-    mos(name + "pb", "pmos", y, b, "vdd", P["gate_p"], reason)
+def nor(name, inputs, y, reason):
+    bank(name, "nmos", y, "vss", inputs, reason)
+    stack(name, "pmos", y, "vdd", inputs, reason)
 
 
-class Decoder:
-    """S(n, k) = [Gray value of c(n-1)..c0 >= k] as read-once NOR/NAND chains."""
+def nand(name, inputs, y, reason):
+    stack(name, "nmos", y, "vss", inputs, reason)
+    bank(name, "pmos", y, "vdd", inputs, reason)
 
-    def __init__(self):
-        self.nets = {(1, 1): {"t": "g0", "b": "gb0"}}
 
-    def literal(self, bit, true):
-        return f"g{bit}" if true else f"gb{bit}"
+def aoi21(name, a, b, c, y, reason):
+    """y = not (a b + c)"""
+    n, p = P["gate_n"], P["gate_p"]
+    series = f"{reason}; 2 in series"
+    mos(name + "na", "nmos", y, a, name + "n1", 2 * n, series)
+    mos(name + "nb", "nmos", name + "n1", b, "vss", 2 * n, series)
+    mos(name + "nc", "nmos", y, c, "vss", n, reason)
+    mos(name + "pc", "pmos", y, c, name + "p1", 2 * p, series)
+    mos(name + "pa", "pmos", name + "p1", a, "vdd", 2 * p, series)
+    mos(name + "pb", "pmos", name + "p1", b, "vdd", 2 * p, series)
 
-    def get(self, level, k, polarity):
-        """Net of S(level, k) in the wanted polarity ('t' true, 'b' complement)."""
-        half = 1 << (level - 1)
-        if k == half:
-            return self.literal(level - 1, polarity == "t")
-        if (level, k) not in self.nets:
-            self.build(level, k)
-        nets = self.nets[(level, k)]
-        if polarity not in nets:
-            other = "b" if polarity == "t" else "t"
-            name = f"s{level}_{k}" if polarity == "t" else f"sb{level}_{k}"
-            inverter(f"D{level}_{k}i", nets[other], name, P["gate_n"], P["gate_p"], "other polarity")
-            nets[polarity] = name
-        return nets[polarity]
 
-    def build(self, level, k):
-        half = 1 << (level - 1)
-        bit = level - 1
-        if k < half:
-            # S = g + S(level-1, k): NOR of true inputs, or NAND of complements
-            child = (level - 1, k)
-            have = self.child_polarity(*child)
-            if have == "t":
-                out = f"sb{level}_{k}"
-                nor2(f"D{level}_{k}", f"g{bit}", self.get(*child, "t"), out, f"S{level}({k}) = g{bit} or S{level - 1}({k})")
-                self.nets[(level, k)] = {"b": out}
-            else:
-                out = f"s{level}_{k}"
-                nand2(f"D{level}_{k}", f"gb{bit}", self.get(*child, "b"), out, f"S{level}({k}) = g{bit} or S{level - 1}({k})")
-                self.nets[(level, k)] = {"t": out}
-        else:
-            # S = g and not S(level-1, 2 half - k): NOR with gb, or NAND with g
-            child = (level - 1, 2 * half - k)
-            have = self.child_polarity(*child)
-            reason = f"S{level}({k}) = g{bit} and not S{level - 1}({2 * half - k})"
-            if have == "t":
-                out = f"s{level}_{k}"
-                nor2(f"D{level}_{k}", f"gb{bit}", self.get(*child, "t"), out, reason)
-                self.nets[(level, k)] = {"t": out}
-            else:
-                out = f"sb{level}_{k}"
-                nand2(f"D{level}_{k}", f"g{bit}", self.get(*child, "b"), out, reason)
-                self.nets[(level, k)] = {"b": out}
-
-    def child_polarity(self, level, k):
-        """The polarity a child already has (building it when needed); a code bit has both."""
-        if k == 1 << (level - 1):
-            return "t"
-        if (level, k) not in self.nets:
-            self.build(level, k)
-        return next(iter(self.nets[(level, k)]))
+def oai21(name, a, b, c, y, reason):
+    """y = not ((a + b) c)"""
+    n, p = P["gate_n"], P["gate_p"]
+    series = f"{reason}; 2 in series"
+    mos(name + "na", "nmos", y, a, name + "n1", 2 * n, series)
+    mos(name + "nb", "nmos", y, b, name + "n1", 2 * n, series)
+    mos(name + "nc", "nmos", name + "n1", c, "vss", 2 * n, series)
+    mos(name + "pc", "pmos", y, c, "vdd", p, reason)
+    mos(name + "pa", "pmos", y, a, name + "p1", 2 * p, series)
+    mos(name + "pb", "pmos", name + "p1", b, "vdd", 2 * p, series)
 
 
 def generate():
-    stages = P["stages"]
-    emit("* dline: two-rail switched-load delay line")
+    emit("* dline: vernier of seven switched gate loads")
     emit("* generated by tools/gen_dline.py")
-    emit(".subckt dline in out c0 c1 c2 c3 c4 c5 vdd vss")
+    emit(".subckt dline in out c0 c1 c2 vdd vss")
 
-    emit("* code buffers")
-    for bit in range(6):
-        strong = bit == 5
-        inverter(f"B{bit}a", f"c{bit}", f"gb{bit}", P["msb_n"] if strong else P["code_n"],
-                 P["msb_p"] if strong else P["code_p"],
-                 "31 gates of the last level" if strong else "one gate on the pin, the decoder behind it")
-        inverter(f"B{bit}b", f"gb{bit}", f"g{bit}", P["msb_n"] if strong else P["code_n"],
-                 P["msb_p"] if strong else P["code_p"],
-                 "31 gates of the last level" if strong else "decoder gates, static between steps")
+    emit()
+    emit("* clock pair")
+    inverter("I1", "in", "n1", P["first_n"], P["first_p"],
+             "about 10 fF for the limiter; P/N trimmed for equal edges at code 0")
+    inverter("I2", "n1", "out", P["second_n"], P["second_p"], "drives clkgen's 16 fF at the fanout of I1")
+    wire("n1", "I1 to I2 and the loads")
+
+    emit()
+    emit("* code inverters")
+    inverter("B0", "c0", "gb0", P["gate_n"], P["gate_p"], "two decoder gates, static between steps")
+    inverter("B1", "c1", "gb1", P["gate_n"], P["gate_p"], "four decoder gates, static between steps")
+    inverter("B2", "c2", "gb2", P["gate_n"], P["gate_p"], "three decoder gates, static between steps")
+    for net in ("gb0", "gb1", "gb2"):
+        wire(net, "to the decoder")
 
     emit()
     emit("* thermometer decoder")
-    decoder = Decoder()
-    for k in range(1, 32):
-        decoder.get(5, k, "t")
-        decoder.get(5, k, "b")
-    controls = {}
-    for k in range(1, 64):
-        if k == 32:
-            controls[k] = "g5"
-            continue
-        net = f"t{k}"
-        if k < 32:
-            nand2(f"T{k}", "gb5", decoder.get(5, k, "b"), net, f"T{k} = g5 or S5({k}); two switch gates")
+    emit("* Each control is one gate that reads every code pin once, so a Gray step moves one")
+    emit("* control and leaves the others without a glitch.")
+    reason = "two load channels, static between code steps"
+    nor("D1", ["c2", "c1", "c0"], "off1", reason)
+    nand("D2", ["gb2", "gb1"], "on2", reason)
+    aoi21("D3", "c1", "gb0", "c2", "off3", reason)
+    inverter("D4", "gb2", "on4", P["gate_n"], P["gate_p"], reason)
+    oai21("D5", "gb1", "c0", "c2", "off5", reason)
+    nor("D6", ["gb2", "c1"], "on6", reason)
+    nand("D7", ["c2", "gb1", "gb0"], "off7", reason)
+    for k in range(1, LOADS + 1):
+        wire(control(k), f"to load {k} on n1 and out")
+
+    emit()
+    emit("* loads, gate on the clock node and channel on the control")
+    emit("* A gate load is large only while its channel is inverted, so an NMOS load slows the")
+    emit("* falling edge of its node more than the rising one, and a PMOS load the other way.")
+    emit("* Loads alternate NMOS and PMOS, and each is shared by n1 and out, so the two output")
+    emit("* edges move together over the codes.")
+    for k in range(1, LOADS + 1):
+        if k % 2:
+            mos(f"L{k}a", "nmos", control(k), "n1", control(k), P["nmos_load_n1"],
+                "one step on n1", P["load_length"])
+            mos(f"L{k}b", "nmos", control(k), "out", control(k), P["nmos_load_out"],
+                "two thirds of n1's, evens the edges at out", P["load_length"])
         else:
-            nor2(f"T{k}", "gb5", decoder.get(5, 64 - k, "t"), net, f"T{k} = g5 and not S5({64 - k}); two switch gates")
-        controls[k] = net
-
-    emit()
-    emit("* clock split")
-    pass_gate("Sp", "in", "ck", P["split_pass_n"], P["split_pass_p"], "vdd", "vss",
-              "always on; its delay matches the inverter beside it")
-    inverter("Si", "in", "ckb", P["split_inv_n"], P["split_inv_p"], "four latch gates, edge with ck")
-
-    emit()
-    emit("* toggle: rail a turns at each rising edge, rail b at each falling edge")
-    pass_gate("La", "loop2", "a0", P["latch_n"], P["latch_p"], "ck", "ckb",
-              "open while in is high; P twice N passes both levels alike")
-    pass_gate("Lb", "back", "b0", P["latch_n"], P["latch_p"], "ckb", "ck",
-              "open while in is low; the same as La")
-    inverter("Ll", "b0", "loop1", P["loop_n"], P["loop_p"], "loop, also loads b0 as Lr loads a0")
-    inverter("Lm", "loop1", "loop2", P["loop_n"], P["drive_a_p"], "drives a0 through La; its P/N evens the two edges of a0")
-    inverter("Lr", "a0", "back", P["loop_n"], P["drive_b_p"], "drives b0 through Lb; its P/N evens the two edges of b0")
-    emit("* Lk holds a0 low while it is low, and Lkb b0. Each floats while its latch is shut, and")
-    emit("* the latches' leakage would settle it mid-rail: at power-up that loses the first edge,")
-    emit("* and at the operating point ngspice finds no solution.")
-    mos("Lk", "nmos", "a0", "back", "vss", 0.15, "weak: slows the rise of a0 a little", P["leak_l"])
-    mos("Lkb", "nmos", "b0", "loop1", "vss", 0.15, "weak as Lk: slows the rise of b0 a little", P["leak_l"])
-    for rail in "ab":
-        emit()
-        emit(f"* rail {rail}")
-        inverter(f"R{rail}1", f"{rail}0", f"{rail}1", P["chain_n"], P["first_p"],
-                 "its input is sharp, so its own P/N balances the edges")
-        for i in range(2, stages + 1):
-            inverter(f"R{rail}{i}", f"{rail}{i - 1}", f"{rail}{i}", P["chain_n"], P["chain_p"],
-                     "P/N balances the edges read off a loaded node; size sets the delay of a load")
-        for i in range(1, stages + 1):
-            emit(f"C{rail}{i} {rail}{i} vss {P['wire_ff']:.0f}f  $ wire: about 30 um to the node's loads")
-
-    emit()
-    emit(f"* loads: pair k on node (k - 1) mod {stages} + 1 of both rails")
-    for k in range(1, 64):
-        node = (k - 1) % stages + 1
-        for rail in "ab":
-            emit(f"XC{rail}{k} {rail}{node} p{rail}{k} cap_cmim w={P['cap']:.2f}u l={P['cap']:.2f}u  $ one step of delay")
-            mos(f"M{rail}{k}", "nmos", f"p{rail}{k}", controls[k], "vss", P["switch"],
-                "bottom plate to vss; R x C well under the node's edge")
-
-    emit()
-    emit("* recombine: out = a xnor b")
-    for rail in "ab":
-        inverter(f"E{rail}", f"{rail}{stages}", f"e{rail}", P["sharp_n"], P["sharp_p"],
-                 "sharpens the loaded node before the split")
-        pass_gate(f"F{rail}", f"e{rail}", f"{rail}p", P["back_pass_n"], P["back_pass_p"], "vdd", "vss",
-                  "always on; matches the inverter beside it")
-        inverter(f"G{rail}", f"e{rail}", f"{rail}n", P["back_inv_n"], P["back_inv_p"], "complement with the same delay")
-    emit("* The device that fires sits next to out in each stack, the data PMOS on rail a's edges and")
-    emit("* the enable NMOS on rail b's, so that neither first charges the node inside the stack.")
-    for name, data, enable, enable_bar, when in (("Ha", "ap", "bn", "bp", "high"), ("Hb", "an", "bp", "bn", "low")):
-        reason = f"drives clkgen (16 fF) while b is {when}"
-        mos(name + "nd", "nmos", name + "n", data, "vss", P["out_n"], reason)
-        mos(name + "ne", "nmos", "out", enable, name + "n", P["out_n"], reason)
-        mos(name + "pe", "pmos", name + "p", enable_bar, "vdd", P["out_p"], reason)
-        mos(name + "pd", "pmos", "out", data, name + "p", P["out_p"], reason)
+            mos(f"L{k}a", "pmos", control(k), "n1", control(k), P["pmos_load_n1"],
+                "one step on n1, as the NMOS loads", P["load_length"])
+            mos(f"L{k}b", "pmos", control(k), "out", control(k), P["pmos_load_out"],
+                "1.2 times n1's, evens the edges at out", P["load_length"])
     emit(".ends dline")
 
 
@@ -218,12 +154,11 @@ def main():
         name, value = argument.split("=")
         if name not in PARAMETERS:
             sys.exit(f"gen_dline: unknown parameter {name}")
-        P[name] = int(value) if name == "stages" else float(value)
+        P[name] = float(value)
     generate()
     print("\n".join(LINES))
     transistors = sum(1 for line in LINES if " sg13_lv_" in line)
-    capacitors = sum(1 for line in LINES if " cap_cmim " in line)
-    print(f"gen_dline: {transistors} transistors, {capacitors} cap_cmim", file=sys.stderr)
+    print(f"gen_dline: {transistors} transistors", file=sys.stderr)
 
 
 if __name__ == "__main__":
