@@ -29,7 +29,7 @@ cwa2 am vss 5f
 
 * second stage, drives the polyphase
 xt2 tb vbn vss vss sg13_lv_nmos w=4u l=0.27u m=12 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 600 uA into the polyphase's low input impedance
-xm3 pm ap tb vss sg13_lv_nmos w=14u l=0.13u ad=4.76p as=4.76p pd=28.68u ps=28.68u  $ wide for gm at low overdrive, tb keeps 250 mV at ss cold
+xm3 pm ap tb vss sg13_lv_nmos w=14u l=0.13u ad=4.76p as=4.76p pd=28.68u ps=28.68u  $ wide for gm at low overdrive, tb keeps 240 mV at ss cold
 xm4 pp am tb vss sg13_lv_nmos w=14u l=0.13u ad=4.76p as=4.76p pd=28.68u ps=28.68u  $ matched to xm3
 xrb1 vdd pm vss rppd w=1u l=4.29u b=0  $ 1.17 kohm, 0.35 V drop
 xrb2 vdd pp vss rppd w=1u l=4.29u b=0  $ matched to xrb1
@@ -86,8 +86,8 @@ cwg3 g3 vss 5f
 
 * drivers to the rotator
 * b1 lags b0 by 90 degrees, so Q lags I. Each pair inverts, so ip is on the b2 side.
-xt3 ti vbn vss vss sg13_lv_nmos w=4u l=0.27u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 200 uA, 0.25 V drop on the loads
-xd1 im g0 ti vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ gm for a gain near 2.5
+xt3 ti vbn vss vss sg13_lv_nmos w=4u l=0.27u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 200 uA, 0.24 V drop on the loads
+xd1 im g0 ti vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ gm for 200 mV at I from 80 mV at the gates
 xd2 ip g2 ti vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matched to xd1
 xt4 tq vbn vss vss sg13_lv_nmos w=4u l=0.27u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ equal to xt3
 xd3 qm g1 tq vss sg13_lv_nmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ equal to xd1
