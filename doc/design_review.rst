@@ -287,3 +287,151 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - ``logic`` bench case checks the probe counts and the first payload after a burst
      - met: every probe count equals the lane's own count, and no slicer error in the cycles
        after each burst (logic)
+
+Review of the lane as built after the logic, model and layout, and of the clock path by phase rotation (R23 to R36)
+--------------------------------------------------------------------------------------------------------------------
+
+Rows R26 to R32 (the logic, firmware and flow on the rotator) and R33 and R35 (the slicer at ss
+cold, the DAC under its bank's three slicers) are answered by the next pieces of work, which the
+row says; the clock path's rows are answered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 20 6 20 18 18
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - last result
+   * - R23
+     - slicing at the mean leaves the clock's duty in
+     - the pad clock's 4 % second harmonic (48/52 duty) passes the polyphase 90 degrees apart,
+       so the rotator turns it by theta, not 2 theta, and the duty moves about +-16 ps over the
+       64 codes
+     - high
+     - a limiter with a slow duty trim that holds ck_e at 50 %; the model takes the duty at
+       every code from block runs with the bench's 48/52 clock at the pad, in place of 20 ps
+       plus the path's own
+     - ``model`` bench prints duty_ps (project row bank_duty, <= 5 ps at tt, ss, ff); ``dline``
+       bench prints it with the phase table; ``limiter`` bench at every corner
+     - RESULT_R23
+   * - R24
+     - phase against code is not linear
+     - the polyphase passes the third harmonic 0.45 x in I and 1.34 x in Q: integral error
+       +-29 / +-45 / +-33 ps, largest step 41.6 ps at ff; a pure sine at the passives' corners
+       still gives +-19.5 ps
+     - high
+     - third harmonic <= 3 % and I/Q balance +-5 % at the rotator's input at every corner
+       (shaping preamplifier, two-stage polyphase); even phase steps from the rotator's
+       weights; the logic's placement between two gaps is the next piece of work's
+     - ``clkrx`` bench prints harmonics and balance at every corner; ``dline`` bench prints
+       step_ps (rows delay_step, delay_range) and the integral error; project row phase_inl
+     - RESULT_R24
+   * - R25
+     - the jitter-transfer delay depends on the code
+     - a I + b Q of a single-pole polyphase has a group delay of (RC/2)(1 - sin 2 theta), 0 to
+       159 ps; at ss about 650 to 700 ps at the worst code against 550 ps first budgeted
+     - medium
+     - budget the worst code (<= 700 ps at ss, <= 500 ps at tt, less the CTLE's delay);
+       tabulate it over codes 0 to 28 in steps of 4; the model uses the trained code's figure
+     - ``model`` bench: ten cycles of a 10 ps, 100 MHz modulation at each of the eight codes
+       (project rows jitter_delay_tt and jitter_delay_ss); the lane prints the figure at its
+       code
+     - RESULT_R25
+   * - R26
+     - vernier training keeps mid-range
+     - the vernier's whole range lies inside the eye about the sample, so every code counts
+       clean
+     - medium
+     - park the rotator half an eye each side and keep the vernier code that balances the two
+       edges' counts
+     - the next piece of work (the logic on the rotator): a logic bench case with a 10 ps skew
+     - open: the vernier is built and held at its middle code (step 4) in the lane
+   * - R27
+     - the walk crosses the wrap the long way
+     - mission mode stepping from 63 to 0 walks 63 steps down and the word slips two symbols
+     - high
+     - no wrap; of two centred points 32 codes apart the one in codes 16 to 47 is kept
+     - the next piece of work: a logic bench case with a supply step toward an end
+     - open
+   * - R28
+     - the delay pins can glitch
+     - the Gray code is formed from the binary step without a register, so the pins can show 0
+       or 63 for a moment while ck250 rides the clock path
+     - high
+     - hold the Gray code in flops that drive the pins; the rotator's decoder itself moves one
+       unit a step and is checked at switch level
+     - the next piece of work: a gate-level run of the synthesised logic; here
+       ``tools/check_rotator_decoder.py`` (ternary check of every step) and ``dline_step``
+     - RESULT_R28
+   * - R29
+     - a functional reset retrains with the wrong UI and reports success
+     - rst_n resets ui_codes to 32 and firmware trains again without writing it
+     - high
+     - configuration resets only on por_n; firmware writes it before every training
+     - the next piece of work: firmware bench case with an rst_n pulse at ss and ff
+     - open
+   * - R30
+     - leaving manual mode stops the lane while status reads healthy
+     - manual then mission: no burst in 8192 cycles; after a -70 mV step 650 wrong bits
+     - high
+     - leaving manual returns to the trained state or clears trained and locked
+     - the next piece of work: logic and firmware bench case
+     - open
+   * - R31
+     - firmware accepts a dwell that breaks mission mode
+     - dwell 1024 with period 2048 leaves 2054 of 20000 cycles for payload; dwell 4092 outruns
+       the poll budget
+     - medium
+     - refuse a dwell whose burst exceeds half the period; poll limits scale with dwell
+     - the next piece of work: firmware bench cases at dwell 1024 and 4092
+     - open
+   * - R32
+     - the flow's constraints flatter the slack
+     - two cycles on every path to bus_rdata; slicer bits given 0.5 / 0.1 ns; no uncertainty
+       for a phase step
+     - medium
+     - register bus_rdata; input delays from the demultiplexers' window; one step of
+       uncertainty
+     - the next piece of work: ``flow`` bench on the corrected constraints
+     - open
+   * - R33
+     - the slicer's latch is slow at ss cold
+     - regeneration time constant 43 / 64 / 91 ps at tt / ss / ss cold; 1 mV is left at 0.16 V
+       after the evaluation
+     - high
+     - another latch topology with time constant <= 50 ps at ss and ss cold
+     - a later piece of work (margins at the crossed corners): slicer bench with a 1 mV case
+       at ss cold
+     - open (signoff/pending crossed_ss_cold_slicer)
+   * - R34
+     - the clock receiver's tails sit in triode
+     - second-stage tail 109 / 82 / 56 mV at tt / ss / ss cold; duty change 28.5 ps at
+       ss_fast_rc
+     - high
+     - every tail keeps >= 150 mV at ss cold; differential stages whose two output edges pass
+       matching devices
+     - ``clkrx`` and ``limiter`` benches print every tail's headroom at every corner and
+       crossed corner
+     - RESULT_R34
+   * - R35
+     - the DAC rows are measured with one slicer on the data nets
+     - with the bank's other two slicers the trip at code 127 moves from 284.5 to 334.5 mV and
+       the mean step from 4.61 to 5.31 mV
+     - high
+     - measure the DAC rows and the model's DAC table with the bank's three slicers on the
+       CTLE; rescale the ladder or cancel the kickback
+     - a later piece of work (margins): ``thdac`` bench on the bank's three slicers
+     - open
+   * - R36
+     - the slicer benches clock with an ideal 50 ps edge
+     - ck_e's 20-80 % edge is 75 / 104 / 56 ps, and a 170 ps edge moves the aperture 46.5 to
+       58.8 ps at ss
+     - medium
+     - the slicer bench, which the model's block runs use for the aperture, clocks the slicer
+       through clkgen's bank driver with its 145 fF
+     - ``slicer`` bench (block run of ``model`` and ``lane``) at tt, ss and ff
+     - RESULT_R36
