@@ -13,8 +13,11 @@ vdd vdd 0 {vdd}
 ibck vdd ibias_clk 50u
 
 * forwarded clock: the lane's driver, 48/52, and the clock's own copy of the route
+* The source is a clipped triangle (50 ps edges, rising through 0.75 vdd at 0.525 ns + k ns) that
+* sits at 0.75 vdd until its first edge, so the operating point finds the clock path at the level
+* a running clock averages.
 .include channel/route1.sp
-vck ckoc 0 pulse({0.75*vdd-0.2} {0.75*vdd+0.2} 0.5n 50p 50p 430p 1n)
+bck ckoc 0 v = (time < 0.525n) ? 0.75*v(vdd) : 0.75*v(vdd) + 0.2*max(-1, min(1, 10*((2/pi)*asin(sin(2*pi*1e9*(time - 0.515n))) - 0.04)))
 rtx ckoc cktx 40
 ctx cktx 0 200f
 xroute cktx ckpad 0 route1

@@ -113,7 +113,8 @@ def lane_sources(vdd=1.2, symbols=300, nodes=None, quiet_aggressors=False, jitte
     wire), vdd, vcm, level_volts, ui, t0, edge, symbols, period_symbols, levels (the victim's
     levels over one period of 127 symbols), wires (per data wire its start_state, bits, levels,
     quiet flag and edges as (t, level_from, level_to)), clock (period, high, nominal rise and
-    fall times, edges) and jitter (settings, seeds and every value drawn).
+    fall times, edges as (t, high_before, high_after), the first from vcm with high_before
+    None) and jitter (settings, seeds and every value drawn).
     """
     symbols = int(symbols)
     if symbols < 1:
@@ -165,14 +166,16 @@ def lane_sources(vdd=1.2, symbols=300, nodes=None, quiet_aggressors=False, jitte
         wires[w] = {"start_state": start, "bits": bits, "levels": levels, "quiet": quiet,
                     "edges": edges}
 
+    # the clock sits at vcm until its first edge, so that the operating point finds the clock
+    # path at the level a running clock averages (its coupling and trim nodes start settled)
     ck_edges, cv = [], []
-    prev = 0
+    prev = None
     for k, (t, to) in enumerate(ck_nom):
         tj = t + jmap[t] + white["c"][k]
         ck_edges.append((tj, prev, to))
         cv.append((tj, lv[3] if to else lv[0]))
         prev = to
-    lines["c"] = _pwl("Vtx_c", nodes["c"], _points(lv[0], cv))
+    lines["c"] = _pwl("Vtx_c", nodes["c"], _points(vcm, cv))
 
     src = {
         "netlist": "\n".join(lines[w] for w in ("a", "v", "b", "c")),

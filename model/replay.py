@@ -52,11 +52,11 @@ def waveforms(src, data, clock, vcm):
             slicer_steps.append(data.slicer_step[v, w])
     pad = superpose(length, pad_edges, pad_steps)
     slicer = superpose(length, pad_edges, slicer_steps)
+    # the clock starts at vcm, so its first edge is half a swing
     swing = levels[3] - levels[0]
-    clock_edges = [(time_s, swing if after else -swing)
+    clock_edges = [(time_s, (1 if after else -1) * (swing / 2 if before is None else swing))
                    for time_s, before, after in src["clock"]["edges"]]
-    clock_pad = levels[0] + superpose(length, clock_edges,
-                                      [clock.pad_step[0, 0]] * len(clock_edges))
+    clock_pad = superpose(length, clock_edges, [clock.pad_step[0, 0]] * len(clock_edges))
     return t, pad, slicer, clock_pad
 
 
@@ -65,7 +65,8 @@ def pad_jitter(src):
     path delivers the pad's jitter from `offset` (s) after its own edge instead: the pad
     edges' displacements (common and white) read between edges by straight lines, as a
     narrowband path passes them. The crossing belongs to the last driven edge of its
-    direction before it (the wire's delay is well under half a period)."""
+    direction before it (the wire's delay is well under half a period); a crossing before any
+    such edge (the clock still at vcm) gives None."""
     edges = src["clock"]["edges"]
     nominal = sorted(src["clock"]["rise"] + src["clock"]["fall"])
     if len(nominal) != len(edges):
@@ -79,12 +80,9 @@ def pad_jitter(src):
                          "time")
 
     def moved(crossing, direction, offset):
-        if offset == 0.0:
-            return 0.0
         own = np.flatnonzero((rising == direction) & (driven <= crossing))
         if len(own) == 0:
-            raise ValueError(f"replay: no driven clock edge before the crossing at "
-                             f"{crossing * 1e9:.3f} ns")
+            return None
         n = own[-1]
         return float(np.interp(nominal[n] + offset, nominal, shift) - shift[n])
 
@@ -119,7 +117,10 @@ def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_N
     instants = []
     for bank, rising in (("e", True), ("o", False)):
         for crossing in eye.crossings(t, clock_pad, 0.0, rising):
-            tc = crossing + path[bank] + moved(crossing, rising, offsets[bank])
+            shift = moved(crossing, rising, offsets[bank])
+            if shift is None:
+                continue
+            tc = crossing + path[bank] + shift
             if start < tc < stop:
                 instants.append((tc + aperture, bank))
     instants.sort()

@@ -82,6 +82,7 @@ def test_pad_jitter_reads_the_jitter_sent_later():
     moved = replay.pad_jitter(clock_source(shifts))
     crossing = 1e-9 + 10.5 * 500e-12 + 10e-12 + 60e-12
     assert moved(crossing, True, 0.0) == 0.0
+    assert moved(0.5e-9, True, 1e-9) is None
     assert moved(crossing, True, 1e-9) == pytest.approx(2e-12, abs=0.05e-12)
     assert moved(crossing, True, -0.5e-9) == pytest.approx(-1e-12, abs=0.05e-12)
 

@@ -32,5 +32,5 @@ def test_replay_of_the_lane():
     print("replay:", {k: result[k] for k in ("heights_mv", "widths_ui", "errors", "dtau_ps")})
     assert result["errors"] == 0 and result["instants"] >= 127
     assert min(result["heights_mv"]) > 40 and min(result["widths_ui"]) > 0.4
-    assert result["dtau_ps"] == pytest.approx(p["clock"]["rise_ps"][14] - result["data_ps"])
+    assert result["dtau_ps"] == pytest.approx(params.jitter_delay(p, 14) - result["data_ps"])
     assert 0 < result["data_ps"] < 40

@@ -89,7 +89,8 @@ def test_clock_centre_aligned_48_52_without_jitter():
     high = fall - rise[:len(fall)]
     assert np.allclose(high, 480e-12, atol=1e-15)
     assert np.allclose(rise[1:] - fall[:len(rise) - 1], 520e-12, atol=1e-15)
-    assert set(np.round(np.concatenate([v0, v1]), 6)) == {0.7, 1.1}
+    assert set(np.round(np.concatenate([v0[1:], v1]), 6)) == {0.7, 1.1}
+    assert round(v0[0], 6) == 0.9 and round(v1[0], 6) == 1.1
 
 
 def test_quiet_aggressors():

@@ -13,9 +13,11 @@ ibck vdd ibias_clk 50u
 
 * forwarded clock: the lane's driver levels and edges, 48/52, every edge moved by 10 ps of a
 * 100 MHz sinusoid
-* The source is a clipped triangle of the modulated time, so that each edge stays 50 ps long.
+* The source is a clipped triangle of the modulated time, so that each edge stays 50 ps long; it
+* sits at 0.75 vdd until its first edge, so the operating point finds the clock path at the level
+* a running clock averages.
 .include channel/route1.sp
-bck ckoc 0 v = {0.75*vdd} + 0.2*max(-1, min(1, 10*((2/pi)*asin(sin(2*pi*1e9*(time - 10e-12*sin(2*pi*1e8*time)))) - 0.04)))
+bck ckoc 0 v = (time < 10p) ? {0.75*vdd} : {0.75*vdd} + 0.2*max(-1, min(1, 10*((2/pi)*asin(sin(2*pi*1e9*(time - 10e-12*sin(2*pi*1e8*time)))) - 0.04)))
 rtx ckoc cktx 40
 ctx cktx 0 200f
 xroute cktx ckpad 0 route1

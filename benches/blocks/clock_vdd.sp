@@ -7,8 +7,11 @@ vdd vdd 0 {vdd}
 ibck vdd ibias_clk 50u
 
 * forwarded clock: the lane's driver, 48/52, its common mode following the supply
+* The source is a clipped triangle (50 ps edges, rising through 0.75 vdd at 0.525 ns + k ns) that
+* sits at 0.75 vdd until its first edge, so the operating point finds the clock path at the level
+* a running clock averages.
 .include channel/route1.sp
-vck ckoc 0 pulse({0.75*vdd-0.2} {0.75*vdd+0.2} 0.5n 50p 50p 430p 1n)
+bck ckoc 0 v = (time < 0.525n) ? 0.75*v(vdd) : 0.75*v(vdd) + 0.2*max(-1, min(1, 10*((2/pi)*asin(sin(2*pi*1e9*(time - 0.515n))) - 0.04)))
 rtx ckoc cktx 40
 ctx cktx 0 200f
 xroute cktx ckpad 0 route1
@@ -58,14 +61,11 @@ set filetype=binary
 let side = 0
 while side < 2
   let vs = vddv - 0.03 + 0.06 * side
-  let vlo = 0.75 * vs - 0.2
-  let vhi = 0.75 * vs + 0.2
   alter vdd dc = $&vs
   alter vv1 dc = $&vs
   alter vv2 dc = $&vs
   alter vg4 dc = $&vs
   alter vg5 dc = $&vs
-  alter @vck[pulse] = [ $&vlo $&vhi 0.5e-9 50e-12 50e-12 430e-12 1e-9 ]
   tran 10p 16n 0 10p
   echo "result supply_v $&vs"
   if side = 0
