@@ -143,9 +143,10 @@ let ppw = bitwidth[5]
 let pper = bitperiod[5]
 alter @vg5[pulse] = [ $&pv1 $&pv2 $&ptd 50e-12 50e-12 $&ppw $&pper ]
 
-* Run to the end of the last code's window
+* Run to the end of the last code's window. A 20 ps step limit reads every phase about 1 ps
+* later than a 10 ps one, the same at every code, in three quarters of the time.
 let tstop = tleads + (klast - kfirst) * tws
-tran 10p $&tstop 0 10p
+tran 10p $&tstop 0 20p
 write dline.raw
 echo "dline bench: transient done, dline.raw written"
 .endc

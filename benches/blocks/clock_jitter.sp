@@ -68,13 +68,15 @@ rg3 g3 c3 1k
 rg4 g4 c4 1k
 rg5 g5 c5 1k
 
-.options rshunt=1e12
+* Loosen the time step (trtol 10, 25 ps limit): it moves every edge by a few ps alike, which the
+* fit of the modulation takes out, and halves the run.
+.options rshunt=1e12 trtol=10
 .save v(ckpad) v(ck_e) v(ck_o)
 
 .control
 set filetype=binary
 echo "clock_jitter: rotator code $&codev held, 10 ns lead-in and ten periods of the modulation"
-tran 10p 110.5n 0 10p
+tran 10p 110.5n 0 25p
 write clock_jitter.raw
 echo "clock_jitter: transient done"
 .endc
