@@ -323,7 +323,8 @@ def code_changes(t, bits, vdd, first=0, last=STEPS - 1):
 def clock_edges(data, vdd, where, steady=True):
     """Rising crossings of the pad (0.75 vdd), ck_e and ck_o (vdd/2), and the pad's falling
     ones. A bank clock's pulse under 300 ps or over 700 ps after the first 5 ns fails: an edge
-    was lost or added, or a runt passed; so does a steady pad clock whose period varies."""
+    was lost or added, or a runt passed; so does a steady pad clock edge 10 ps or more off its
+    line."""
     t = vector(data, "time", where)
     pad = vector(data, "v(ckpad)", where)
     edges = {"pad_rise": crossings(t, pad, 0.75 * vdd, True),
@@ -339,10 +340,19 @@ def clock_edges(data, vdd, where, steady=True):
     for name, times in edges.items():
         if len(times) < 3:
             raise BlockError(f"{where}: {len(times)} crossings of {name}, at least 3 wanted")
-        period = np.diff(times[times > 5e-9]) if steady and name.startswith("pad") else None
-        if period is not None and len(period) and np.ptp(period) > 2e-12:
-            raise BlockError(f"{where}: the pad clock's period varies by "
-                             f"{1e12 * np.ptp(period):.1f} ps")
+
+    # take a steady pad clock's edges from their straight line, which the time step's
+    # interpolation error leaves out
+    if steady:
+        for name in ("pad_rise", "pad_fall"):
+            times = edges[name]
+            n = np.arange(len(times))
+            line = np.polyval(np.polyfit(n[times > 5e-9], times[times > 5e-9], 1), n)
+            if np.max(np.abs(times - line)[times > 5e-9]) > 10e-12:
+                raise BlockError(f"{where}: a pad clock edge lies "
+                                 f"{1e12 * np.max(np.abs(times - line)[times > 5e-9]):.1f} ps "
+                                 "from the steady clock's line")
+            edges[name] = line
     return edges
 
 

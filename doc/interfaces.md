@@ -36,8 +36,11 @@ of one sample is (q0, q1, q2) = (0,0,0) L0, (1,0,0) L1, (1,1,0) L2, (1,1,1) L3, 
 | net | driven by | level / timing | load |
 |---|---|---|---|
 | clk_pad | channel's clock wire (its own copy of the route) | 1 GHz, same driver and levels as data, about 300 mV peak-to-peak at the pad, duty 48/52; launched centre-aligned: each edge at a data-eye centre | pad_esd |
-| clkrx.out | clkrx | CMOS, <= 150 ps, duty error added <= 5 ps; clkrx makes its own 0.75 vdd reference inside (its ports carry none) | dline input |
-| dline.out | dline, 6 code bits c0 (LSB) .. c5, Gray-coded: step count k gives c = k xor (k >> 1), so one step changes one bit (second review, case 2) | delay grows with k, 63 equal loads in thermometer order, hazard-free decoder; step <= 25 ps tt; range >= 600 ps every corner; duty error <= 5 ps | clkgen input |
+| ck_ip, ck_im, ck_qp, ck_qm | clkrx | quadrature: I = ck_ip - ck_im, Q = ck_qp - ck_qm, Q lagging I by 90 +- 3 degrees, \|Q\|/\|I\| within 0.95 to 1.05, third harmonic <= 3 %, differential fundamental 140 to 300 mV peak, common mode 0.12 to 0.30 V below vdd, at every corner and crossed corner | the rotator's pair gates (about 18 fF a net) and 5 fF of wire |
+| vbn_clk | clkrx | gate of clkrx's 50 uA diode (4 um / 0.27 um), through 5.2 kohm with 0.34 pF; a mirror elsewhere uses L = 0.27 um, 0.08 um of width a uA | rotator and limiter current sources, gates only |
+| ck_op, ck_om | rotator, 6 code pins dly_c0 (LSB) .. dly_c5, Gray-coded: rotator step k gives c = k xor (k >> 1), so one step changes one pin | out = a I + b Q: 64 phases over the 1 ns period, increasing k delays the output about 15.6 ps a step; common mode about 0.25 V below vdd, 180 to 280 mV peak differential over codes and corners; a one-code step moves one unit current | the limiter's input pair and 5 fF of wire |
+| cklim | limiter, its duty trim sensing ck_e | CMOS clock; the trim holds ck_e's high time at half a period | the vernier's input (about 10 fF) and 5 fF of wire |
+| ckdl | dline (the vernier), 3 code pins dly_v0 (LSB) .. dly_v2, Gray-coded step 0..7 | in phase with cklim, 7 equal gate loads in thermometer order, one a step; the lane holds step 4 | clkgen input (about 16 fF) and 5 fF of wire |
 | ck_e | clkgen | in phase with dline.out; its rising edge is bank E's sampling edge | 3 slicers + 3 demux4 clk + wire 20 fF |
 | ck_o | clkgen | complement of ck_e, skew <= 5 ps; its rising edge is bank O's sampling edge | the same |
 | ck2_e, ck2_o, ck4 | clkgen | divided clocks for the demux4s (500 and 250 MHz), phases as `ip/clkgen.sp` and `ip/demux4.sp` state | demux4s |
