@@ -4,10 +4,12 @@ andeye is a PAM4 receive slice for chiplet-to-chiplet links across a silicon int
 single-ended at 2 GBd (4 Gb/s a wire) with a half-rate forwarded clock, in IHP SG13G2 1.2 V CMOS.
 A module is eight data wires and one clock wire over about 5 mm of interposer route. The
 forwarded clock rides its own copy of the route, so it carries most of the data's common jitter;
-the slice samples each data eye with that clock after a trimmed delay, and the correlated jitter
-cancels in the eye. This first lane carries that technique: the bench drivers put the same
-seeded low-pass jitter on the data and the clock, and the lane prints the clock-to-data delay
-difference (dtau) it measures.
+the slice samples each data eye with that clock, and the correlated jitter cancels in the eye.
+The sampling phase is set by a rotator that interpolates quadrature phases of the 1 GHz clock,
+so the code moves the phase while the common jitter reaches the slicer after the path's group
+delay alone; a short switched-load vernier behind it trims a wire's phase below one rotator
+step. The bench drivers put the same seeded low-pass jitter on the data and the clock, and the
+lane prints the phase it samples at and the clock-to-data delay difference of the jitter (dtau).
 
 ```
  din_pad --[pad_esd]--+--[ctle]--outp/outn--+--[slicer e0]--[demux4]--q_e0[3:0]
@@ -15,8 +17,8 @@ difference (dtau) it measures.
                       |       divider+cmim) |--[slicer e2]--[demux4]--q_e2[3:0]     e0 e1 e2 on ck_e,
                       |                     |--[slicer o0..o2]--[demux4]--q_o*      o0 o1 o2 on ck_o)
                       |      [thdac] x6 -- thp/thn into each slicer (code 7 bits each, from logic)
- clk_pad --[pad_esd]--[clkrx]--[dline]--[clkgen]--ck_e, ck_o, divided clocks, ck250
-                                  ^ code 6 bits (Gray), from logic
+ clk_pad --[pad_esd]--[clkrx]--I,Q--[rotator]--[limiter]--[dline]--[clkgen]--ck_e, ck_o, divided
+                                       ^ 6 bits (Gray)     ^ ck_e   ^ 3 bits   clocks, ck250
  q_*[23:0] + ck250 --> logic (training, PRBS checkers, registers) --> codes, payload words
 ```
 
