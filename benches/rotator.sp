@@ -192,6 +192,42 @@ while pass < 2
     let k = k + 1
   end
 
+  * compare each crossing from 0.8 ns after a step with the same edge one period later, where the
+  * code has settled, if that edge still falls inside the code's window
+  let settle_step = 0
+  let k = 1
+  while k < ncode
+    let tk = tcode0 + k * twin
+    let te = tk + twin
+    let tl = tk + 0.8e-9
+    let d = 0
+    while d < 2
+      let ca = 0
+      if d = 0
+        meas tran ca when vdiff=0 rise=1 td=$&tl > /dev/null
+      else
+        meas tran ca when vdiff=0 fall=1 td=$&tl > /dev/null
+      end
+      let tn = ca + 0.5e-9
+      let cb = 0
+      if ca + 1.05e-9 < te
+        if d = 0
+          meas tran cb when vdiff=0 rise=1 td=$&tn > /dev/null
+        else
+          meas tran cb when vdiff=0 fall=1 td=$&tn > /dev/null
+        end
+      end
+      if cb > ca & cb < te
+        let miss = abs(cb - ca - 1e-9)
+        if miss > settle_step
+          let settle_step = miss
+        end
+      end
+      let d = d + 1
+    end
+    let k = k + 1
+  end
+
   * the mean of both crossings against the ideal 64 codes a period, wrapped and fitted
   let kv = vector(ncode)
   let rr = rx - rx[0] - kv * tstep
@@ -223,6 +259,7 @@ while pass < 2
   let duty_change_ps = (vecmax(high) - vecmin(high)) * 1e12
   if pass = 0
     let settle_ps = vecmax(settle) * 1e12
+    let settle_step_ps = settle_step * 1e12
     let jump_ps = vecmax(jump) * 1e12
     let cm_mv = 0.5 * (vcmo + vcmm) * 1e3
     let power_mw = irot * vd * 1e3
@@ -248,6 +285,7 @@ while pass < 2
     echo "power_mw = $&power_mw"
     echo "settle_ps = $&settle_ps"
     echo "jump_ps = $&jump_ps"
+    echo "settle_step_ps = $&settle_step_ps"
     echo "glitches = $&glitches"
     echo "duty_change_ps = $&duty_change_ps"
     echo "delay_ps = $&delay_ps"

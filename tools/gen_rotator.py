@@ -12,7 +12,7 @@ PARAMETERS = dict(
     load_w=1.0, load_l=5.5, load_cap=5.0, bleed_l=80.0,
     wire_ff=5.0,
     gate_n=0.3, gate_p=0.45, pin_n=0.3, pin_p=0.45,
-    c3_n=0.3, c3_p=2.0, sign_n=1.0, sign_p=1.5,
+    c3_n=2.0, c3_p=3.0, c3_hold=1.5, c3_par=0.5, sign_n=1.0, sign_p=1.5,
 )
 P = dict(PARAMETERS)
 LINES = []
@@ -58,6 +58,14 @@ SHARES = [
     0.5283, 0.5888, 0.6502, 0.7126,
     0.7763, 0.8415, 0.9071, 0.9719,
 ]
+
+
+def latch_nand(name, trigger, hold, y):
+    """NAND of a steering gate driver: a wide pull-up on the code, a weak hold from the other output."""
+    mos(name + "na", "nmos", name.lower() + "m", trigger, "vss", P["c3_n"], "fifteen switch gates; falls second")
+    mos(name + "nb", "nmos", y, hold, name.lower() + "m", P["c3_n"], "fifteen switch gates; falls second")
+    mos(name + "pa", "pmos", y, trigger, "vdd", P["c3_p"], "fifteen switch gates; rises first")
+    mos(name + "pb", "pmos", y, hold, "vdd", P["c3_hold"], "holds the output up until the other one is high")
 
 
 def quadrant_weights():
@@ -130,7 +138,8 @@ def generate():
     emit("* units: cell j steers to the Q side when the quadrant's Gray value f >= j")
     emit("* Cells j and 16 - j share s_j = (Gray value of c2 c1 c0 >= j). A parallel c3 switch carries")
     emit("* cell j while c3 is high and a series one blocks its other branch, so a step of s_j moves")
-    emit("* one cell and leaves its partner on the same switch.")
+    emit("* one cell and leaves its partner on the same switch. Every c3 step toggles 30 switch gates")
+    emit("* while only cell 8 moves, so the parallel c3 switches are half width to halve their kick.")
 
     def source(name, drain, current):
         width = round(P["unit_w_per_ua"] * current, 2)
@@ -144,7 +153,7 @@ def generate():
         cur = currents[j]
         sw = switch_width(cur)
         source(f"U{j}", low, cur)
-        mos(f"W{j}c", "nmos", "sq", "g3", low, sw, f"cell {j} on Q while c3 is high")
+        mos(f"W{j}c", "nmos", "sq", "g3", low, round(sw * P["c3_par"], 2), "half width: carries cell alone only past f = 8")
         mos(f"W{j}s", "nmos", "sq", sj, low, sw, f"cell {j} on Q when s{j}")
         mos(f"W{j}u", "nmos", f"x{j}", "gb3", low, sw, f"cell {j} to I, open while c3 is high; cancels W{j}c's charge")
         mos(f"W{j}t", "nmos", "si", sbj, f"x{j}", sw, f"series with W{j}u, to I unless s{j}")
@@ -152,7 +161,7 @@ def generate():
         cur = currents[k]
         sw = switch_width(cur)
         source(f"U{k}", high, cur)
-        mos(f"W{k}c", "nmos", "si", "gb3", high, sw, f"cell {k} on I while c3 is low")
+        mos(f"W{k}c", "nmos", "si", "gb3", high, round(sw * P["c3_par"], 2), "half width: carries cell alone only below f = 8")
         mos(f"W{k}s", "nmos", "si", sj, high, sw, f"cell {k} on I when s{j}")
         mos(f"W{k}u", "nmos", f"y{j}", "g3", high, sw, f"cell {k} to Q, open while c3 is low; cancels W{k}c's charge")
         mos(f"W{k}t", "nmos", "sq", sbj, f"y{j}", sw, f"series with W{k}u, to Q unless s{j}")
@@ -173,9 +182,11 @@ def decoder():
     inverter("B1", "c1", "gb1", P["pin_n"], P["pin_p"], "three decoder gates; the pin drives one more")
     inverter("B2a", "c2", "gb2", P["pin_n"], P["pin_p"], "one gate on the pin")
     inverter("B2b", "gb2", "g2", P["gate_n"] * 2, P["gate_p"] * 2, "three decoder gates and cell 4's switches")
-    emit("* Weak pull-downs make g3 and gb3 overlap high, so cell 8 never loses its path.")
-    inverter("B3a", "c3", "gb3", P["c3_n"], P["c3_p"], "fifteen switch gates; slow fall")
-    inverter("B3b", "gb3", "g3", P["c3_n"], P["c3_p"], "fifteen switch gates; slow fall")
+    inverter("B3", "c3", "nc3", P["gate_n"] * 2, P["gate_p"] * 2, "one wide pull-up")
+    emit("* Cross-coupled NANDs let g3 and gb3 overlap only high: the falling one waits for the other")
+    emit("* to rise, so cell 8 never loses its path while c3 moves.")
+    latch_nand("L3a", "nc3", "gb3", "g3")
+    latch_nand("L3b", "c3", "g3", "gb3")
     inverter("B4", "c4", "gb4", P["sign_n"], P["sign_p"], "one sign switch; the pin drives the other")
     inverter("B5", "c5", "gb5", P["sign_n"], P["sign_p"], "one sign switch; the pin drives the other")
 
