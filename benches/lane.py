@@ -258,7 +258,7 @@ def main():
     ap.add_argument("--behavioural", action="store_true", help="stand-ins of benches/behav/")
     ap.add_argument("--quiet-aggressors", action="store_true")
     ap.add_argument("--symbols", type=int, default=128, help="symbols compared (>= 127)")
-    ap.add_argument("--startup-ns", type=float, default=12.0)
+    ap.add_argument("--startup-ns", type=float, default=28.0)
     ap.add_argument("--plot", help="PNG of the eye at the slicer input")
     ap.add_argument("--out", help="run folder outside signoff")
     ap.add_argument("--deck-only", action="store_true",

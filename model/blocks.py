@@ -24,7 +24,7 @@ STEPS = 64
 # carry a 10 ps, 100 MHz sinusoid, fitted over ten of its cycles after a lead-in.
 JITTER_CODES = list(range(0, 32, 4))
 MODULATION_HZ = 100e6
-JITTER_LEAD_S = 10e-9
+JITTER_LEAD_S = 30e-9
 JITTER_FIT_S = 100e-9
 
 # Decks in the order they start: the longest first, so the short ones share the other slots.
@@ -45,6 +45,10 @@ CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
 # its output within about 100 ps, and an edge already past it reaches ck_e through the limiter,
 # vernier and clkgen within about 450 ps at ss.
 CODE_SETTLE_PS = 800.0
+
+# The path's start-up: the clock receiver's offset and the limiter's trim move at power-on, and
+# at ss one pulse near 6 ns is 280 ps long.
+START_S = 10e-9
 
 
 class BlockError(Exception):
@@ -322,9 +326,9 @@ def code_changes(t, bits, vdd, first=0, last=STEPS - 1):
 
 def clock_edges(data, vdd, where, steady=True):
     """Rising crossings of the pad (0.75 vdd), ck_e and ck_o (vdd/2), and the pad's falling
-    ones. A bank clock's pulse under 300 ps or over 700 ps after the first 5 ns fails: an edge
-    was lost or added, or a runt passed; so does a steady pad clock edge 10 ps or more off its
-    line."""
+    ones. A bank clock's pulse under 300 ps or over 700 ps after the path's first 10 ns fails:
+    an edge was lost or added, or a runt passed; so does a steady pad clock edge 10 ps or more
+    off its line."""
     t = vector(data, "time", where)
     pad = vector(data, "v(ckpad)", where)
     edges = {"pad_rise": crossings(t, pad, 0.75 * vdd, True),
@@ -333,7 +337,7 @@ def clock_edges(data, vdd, where, steady=True):
         wave = vector(data, f"v({net})", where)
         edges[net] = crossings(t, wave, 0.5 * vdd, True)
         both = np.sort(np.concatenate((edges[net], crossings(t, wave, 0.5 * vdd, False))))
-        widths = np.diff(both[both > 5e-9])
+        widths = np.diff(both[both > START_S])
         if len(widths) and (widths.min() < 300e-12 or widths.max() > 700e-12):
             raise BlockError(f"{where}: a pulse of {1e12 * widths.min():.0f} to "
                              f"{1e12 * widths.max():.0f} ps at {net}: an edge was lost or added")
@@ -445,7 +449,8 @@ def modulation(times, frequency):
 
 def jitter_transfer(data, vdd, frequency, start, stop, where):
     """Delay of the pad clock's edge modulation to ck_e's and ck_o's rising edges (ps each),
-    fitted over [start, stop], and the amplitudes at the pad, ck_e and ck_o (ps)."""
+    fitted over [start, stop], the amplitudes at the pad, ck_e and ck_o (ps), and the settled
+    duty error over the same span (ps; bank O less bank E less half a period, averaged)."""
     edges = clock_edges(data, vdd, where, steady=False)
     cycles = (stop - start) * frequency
     if cycles < 10 - 1e-6:
@@ -466,6 +471,12 @@ def jitter_transfer(data, vdd, frequency, start, stop, where):
                              f"{pad_amplitude:.2f} ps modulation")
         out[name + "_ps"] = amplitude
         out[name + "_delay_ps"] = 1e12 * ((delay - pad_delay) % (1 / frequency))
+
+    # pair each ck_e edge in the span with the next ck_o edge
+    e = edges["ck_e"][(edges["ck_e"] >= start) & (edges["ck_e"] <= stop)]
+    o = edges["ck_o"][edges["ck_o"] > e[0]]
+    pairs = min(len(e), len(o))
+    out["duty_ps"] = float(np.mean((1e12 * (o[:pairs] - e[:pairs])) % PERIOD_PS - UI_PS))
     return out
 
 
@@ -634,6 +645,17 @@ def measure(folder, vdd):
     delays = [0.5 * (transfer[c]["ck_e_delay_ps"] + transfer[c]["ck_o_delay_ps"])
               for c in JITTER_CODES]
 
+    # Settle the phase table's duty: the stepping runs give each code 2 ns, while the
+    # limiter's trim settles over tens of ns, so take the duty from the runs that hold their
+    # code (the trim moves both edges, half each, so the banks' centre stays as measured).
+    held = [transfer[c]["duty_ps"] for c in JITTER_CODES]
+    span = JITTER_CODES[-1] + (JITTER_CODES[1] - JITTER_CODES[0])
+    settled = np.interp(np.arange(STEPS) % span, JITTER_CODES + [span], held + [held[0]])
+    stepping_duty = list(path["duty_ps"])
+    moved = np.subtract(stepping_duty, settled)
+    path["rise_ps"] = list(np.add(path["rise_ps"], moved / 2))
+    path["fall_ps"] = list(np.subtract(path["fall_ps"], moved / 2))
+
     # place the phase table within half a period of the jitter's delay at code 0
     shift = PERIOD_PS * np.round((delays[0] - path["rise_ps"][0]) / PERIOD_PS)
     rise = list(np.add(path["rise_ps"], shift))
@@ -648,13 +670,14 @@ def measure(folder, vdd):
     phase_high, moved_high = clock_phase_at(raw("clock_vdd_high.raw"), high, "clock_vdd")
     drop = (phase_low - phase_high + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2
     clock = {"steps": list(range(STEPS)), "rise_ps": rise, "fall_ps": fall,
-             "duty_ps": path["duty_ps"],
-             "duty_err_ps": float(np.max(np.abs(path["duty_ps"]))),
+             "duty_ps": settled.tolist(),
+             "duty_err_ps": float(np.max(np.abs(held))),
              "phase_inl_ps": max(integral_error(rise), integral_error(fall)),
              "jitter_codes": JITTER_CODES, "jitter_delay_ps": delays,
              "ps_per_mv": drop / (1e3 * (high - low))}
 
-    notes = {"ctle_edges": ctle_edges, "dac_factor": factor, "dac_offset_mv": offset,
+    notes = {"stepping_duty_ps": stepping_duty,
+             "ctle_edges": ctle_edges, "dac_factor": factor, "dac_offset_mv": offset,
              "dac_residual_mv": residual.tolist(), "trips": trips, "tau_start_mv": step_mv,
              "tau_spread": spread, "path": path, "transfer": transfer,
              "supply_phases": (phase_low, phase_high),
@@ -691,13 +714,19 @@ def report(params, notes):
               f"agreed within {path['repeat_ps']:.2f} ps")
     say(f"clock path: two runs of the dline bench's deck stepping the rotator's code every 2 ns, "
         f"edges taken {CODE_SETTLE_PS:.0f} ps or more after a code moved; {repeat}")
-    say("clock path, pad to ck_e rising (bank E) / pad falling to ck_o rising (bank O), ps, "
-        "8 codes a row:")
+    say("duty while stepping (bank O less bank E less half a period, 2 ns after each code "
+        "write), ps, 16 codes a row:")
+    for row in range(0, STEPS, 16):
+        cells = " ".join(f"{d:+5.1f}" for d in notes["stepping_duty_ps"][row:row + 16])
+        print(f"  {row:2d}-{row + 15:2d} {cells}", flush=True)
+    say("clock path with the trim settled, pad to ck_e rising (bank E) / pad falling to ck_o "
+        "rising (bank O), ps, 8 codes a row:")
     for row in range(0, STEPS, 8):
         cells = " ".join(f"{r:7.1f}/{f:<7.1f}" for r, f in
                          zip(clock["rise_ps"][row:row + 8], clock["fall_ps"][row:row + 8]))
         print(f"  {row:2d}-{row + 7:2d} {cells}", flush=True)
-    say("bank O less bank E less half a period (duty), ps, 16 codes a row:")
+    say("settled duty, from the held runs at codes 0 to 28 repeated every 32 codes, ps, 16 "
+        "codes a row:")
     for row in range(0, STEPS, 16):
         cells = " ".join(f"{d:+5.1f}" for d in clock["duty_ps"][row:row + 16])
         print(f"  {row:2d}-{row + 15:2d} {cells}", flush=True)
@@ -711,8 +740,8 @@ def report(params, notes):
     for code in JITTER_CODES:
         entry = transfer[code]
         print(f"  code {code:2d}: {entry['ck_e_delay_ps']:6.1f} / {entry['ck_o_delay_ps']:6.1f} "
-              f"ps; {entry['pad_ps']:.2f}, {entry['ck_e_ps']:.2f}, {entry['ck_o_ps']:.2f} ps",
-              flush=True)
+              f"ps; {entry['pad_ps']:.2f}, {entry['ck_e_ps']:.2f}, {entry['ck_o_ps']:.2f} ps; "
+              f"settled duty {entry['duty_ps']:+.1f} ps", flush=True)
     low, high = notes["supply_phases"]
     say(f"at code 32 the phase is {low:.1f} ps at vdd - 30 mV and {high:.1f} ps at vdd + 30 mV "
         f"(modulo one period), {clock['ps_per_mv']:.3f} ps per mV of supply drop (last edges "

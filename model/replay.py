@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import stimulus  # noqa: E402
 
-STARTUP_NS = 12.0
+STARTUP_NS = 28.0
 SYMBOLS = 128
 
 

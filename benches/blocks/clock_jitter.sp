@@ -75,8 +75,8 @@ rg5 g5 c5 1k
 
 .control
 set filetype=binary
-echo "clock_jitter: rotator code $&codev held, 10 ns lead-in and ten periods of the modulation"
-tran 10p 110.5n 0 25p
+echo "clock_jitter: rotator code $&codev held, 30 ns lead-in and ten periods of the modulation"
+tran 10p 130.5n 0 25p
 write clock_jitter.raw
 echo "clock_jitter: transient done"
 .endc

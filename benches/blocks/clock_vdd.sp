@@ -66,7 +66,7 @@ while side < 2
   alter vv2 dc = $&vs
   alter vg4 dc = $&vs
   alter vg5 dc = $&vs
-  tran 10p 16n 0 20p
+  tran 10p 34n 0 20p
   echo "result supply_v $&vs"
   if side = 0
     write clock_vdd_low.raw v(ckpad) v(ck_e) v(ck_o)

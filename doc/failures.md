@@ -381,6 +381,59 @@ at every corner. The switched-load line stays as an 8-code vernier behind the ro
 switch-level decoder check, one transient that steps the code while the clock runs, and the
 up-and-down step bench that counts the divided clock's edges.
 
+## The rotator clock path (ip/clkrx.sp, ip/rotator.sp, ip/limiter.sp, ip/dline.sp)
+
+Quadrature receiver (clkrx bench, tt, ss, ff and the crossed corners):
+
+- **A -49 mV offset at I and Q**: the 48/52 clock gives the input stage a DC offset, which the
+  direct-coupled stages behind it amplified. Fix: the drivers are coupled through 250 fF into
+  10 kohm to ref.
+- **Start-up, polyphase loading, mirror copies**: the path did not start cleanly from the
+  operating point, the polyphase's second section loaded its first and unbalanced I and Q, and
+  tails drawn as wider devices did not copy the diode. Fixes: one bias diode with a filter for
+  every tail, the first section's time constant above the second's with its inputs tied in
+  pairs, and every tail a whole number of copies of the diode.
+- **.ac understated the group delay, and a Fourier window gave a false third harmonic**: the
+  input pair switches nearly fully, and the window was not whole periods. Fix: the bench times
+  edges in the transient and takes whole periods after the start.
+- **Group delay 276 ps at tt against the 150 ps aimed at** (open, clkrx bench): the shaping
+  pole and the two polyphase sections take most of it; the attempts at a higher pole let the
+  third harmonic past 3 %.
+
+Rotator (rotator bench and tools/check_rotator_decoder.py, every corner):
+
+- **The idle tail floated**: fix: a bleed keeps it at its bias.
+- **A glitch on c3's steering, and cell 8 losing its path at a c3 step**: fix: g3 and gb3 from
+  cross-coupled NANDs, with half-width parallel c3 switches.
+- **A kick when a pair changes sign**: fix: dummies, and the sign moves only where the pair
+  carries no current.
+- **A shared c3 node, a slow latch edge, a net-name clash and a bench that printed no error**:
+  fixed in the generator and the bench; dummies on si and sq did not help and were taken out.
+- **The first crossing after a c3 step overshoots by 8.6 to 14.8 ps** (open, rotator bench): it
+  is gone by the second crossing, so the lane, which holds its code, never sees it.
+
+Limiter (limiter and dline benches, three rounds):
+
+- **Hysteresis from cross-coupling and slow slicing in the inverters**: the duty followed the
+  input. Fix: a linear input pair, AC-coupled into a replica-biased inverter.
+- **A proportional trim rang**: fix: an integrating trim with its zero on the sense filter's
+  pole.
+- **The error pair in triode at vdd/2**: fix: the sensed level is (2 sense + vdd)/3 against
+  2/3 vdd.
+- **A trim ahead of the CML stage never closed, and the replica oscillated**: fix: the trim
+  steers current at the AC-coupled node before the first inverter, and a 20 kohm load ties the
+  first inverter to the replica's trip point.
+- **Start-up takes 25 to 30 ns** (open; dline bench and clock_jitter block runs, ss): the clock
+  receiver's I and Q carry +126 mV and then -40 mV of differential offset in the first 4 ns
+  after the clock starts, decaying over about 20 ns; ck_e stays low for 2 ns, the trim winds
+  up, and the high time overshoots to 608 ps at 11 ns before it settles by 25 ns. Fix in the
+  benches: the lane counts from 28 ns, the block runs' and dline bench's lead-in is 30 ns, and
+  the model's pulse check starts at 10 ns, after the path's start-up pulse.
+- **The duty moves by up to 20 ps while the code steps every 2 ns** (dline bench, ss): the
+  untrimmed duty changes with the code and the trim settles over tens of ns. Fix in
+  the model: the duty comes from the block runs that hold their code, and each bank's phase is
+  moved by half the difference, since the trim moves both edges alike.
+
 ## Crossed corners (benches/crossed.toml, `make crossed`)
 
 - **No DAC figures at ss_cold** (thdac, ss_cold; open). The search found no trip at code 64 in
