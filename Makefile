@@ -98,8 +98,8 @@ layout:
 SLICER_CONFIG := signoff/slicer.toml
 test: generated logic layout pytest
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -le 1
-	signoff run $(SLICER_CONFIG) 2>&1 | tee build/signoff-slicer.log; test $${PIPESTATUS[0]} -le 1
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
+	signoff run $(SLICER_CONFIG) 2>&1 | tee build/signoff-slicer.log; test $${PIPESTATUS[0]} -eq 0
 	@$(MAKE) --no-print-directory pending
 	@for log in build/signoff.log build/signoff-slicer.log; do \
 	  verdict=$$(grep -E '^SIGNOFF ' $$log | tail -n 1); echo "verdict ($$log): $$verdict"; \

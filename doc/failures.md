@@ -434,6 +434,29 @@ Limiter (limiter and dline benches, three rounds):
   the model: the duty comes from the block runs that hold their code, and each bank's phase is
   moved by half the difference, since the trim moves both edges alike.
 
+### The jitter-transfer delay (project rows jitter_delay_tt and jitter_delay_ss)
+
+The architecture budgets the common jitter's delay through the clock path, less the CTLE's, at
+500 ps at tt and 700 ps at ss. The model bench (signoff sim on c3352de) measures 903 / 1155 /
+796 ps at tt / ss / ff at the worst of codes 0 to 28; the rows stay unmet. The opening they
+serve is met at every corner with these delays: 0.319 / 0.260 / 0.322 UI, and 0.300 UI at ss if
+dtau were 1 UI. The delay is the sum of the blocks' group delays: clkrx about 276 ps at tt
+(clkrx bench), clkgen 161 ps (demux bench), the vernier (112 ps at code 0 at ss, vernier
+bench), and the rest in the pad, the rotator's output pole and the limiter. Reaching 500 ps at tt needs about 400 ps
+out, about half the path.
+
+- **Attempt 1: a higher shaping pole in clkrx** (the receiver's design, clkrx bench): the pole
+  that sets the third harmonic also sets most of the receiver's delay, and raising it let the
+  third harmonic past the 3 % that R24 allows. Not kept.
+- **Attempt 2: a limiter that leads the fundamental** (third round, ip/limiter.sp): a
+  degenerated input pair peaking near 1.4 GHz ahead of the inverters. The model's jitter delay
+  at tt went from 848 ps (second round, the lane's block runs) to 880 ps: the AC coupling and
+  the replica-biased inverter took back what the pair gained. Kept for its duty trim and edges.
+- **Attempt 3: clkgen in two stages to each bank clock** (The opening at ss, attempt 4,
+  clkgen's part): 161 to 122 ps at tt, but ck_o's edges came out twice as slow as ck_e's and
+  clkgen's duty error grew to 5.3 ps. Not kept; with the vernier in place of the long line it
+  has not been tried again.
+
 ## Crossed corners (benches/crossed.toml, `make crossed`)
 
 - **No DAC figures at ss_cold** (thdac, ss_cold; open). The search found no trip at code 64 in
