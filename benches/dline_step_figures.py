@@ -31,7 +31,9 @@ def figures(data, vdd):
     gray = np.zeros(len(t), dtype=int)
     for i in range(6):
         gray |= (blocks.vector(data, f"v(c{i})", "dline_step") > 0.5 * vdd).astype(int) << i
-    steps = np.array([blocks.gray_to_binary(int(g)) for g in gray])
+    # read the count up to the middle of the last step, before the triangle turns up again
+    counted = t < LEAD_S + (STEPS - 1.5) * STEP_S
+    steps = np.array([blocks.gray_to_binary(int(g)) for g in gray[counted]])
     sequence = [int(steps[0])] + [int(steps[i]) for i in np.nonzero(np.diff(steps))[0] + 1]
     if sequence != list(range(64)) + list(range(62, -1, -1)):
         raise blocks.BlockError(f"dline_step: the pins count {sequence[:4]} .. {sequence[-4:]} "

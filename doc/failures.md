@@ -429,6 +429,11 @@ Limiter (limiter and dline benches, three rounds):
   up, and the high time overshoots to 608 ps at 11 ns before it settles by 25 ns. Fix in the
   benches: the lane counts from 28 ns, the block runs' and dline bench's lead-in is 30 ns, and
   the model's pulse check starts at 10 ns, after the path's start-up pulse.
+- **The dline_step bench failed at every corner on its own count** (dline_step, tt / ss / ff):
+  the transient runs 4 ns past the triangle's end, where the Gray pins count up again, so the
+  pins read 129 codes in place of 0 to 63 to 0. Fix: the count is read up to the middle of the
+  last step; the edges are still checked to the end. All three corners then pass: no extra,
+  missing or runt edge of ck_e or ck250.
 - **The duty moves by up to 20 ps while the code steps every 2 ns** (dline bench, ss): the
   untrimmed duty changes with the code and the trim settles over tens of ns. Fix in
   the model: the duty comes from the block runs that hold their code, and each bank's phase is
