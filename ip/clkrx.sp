@@ -16,13 +16,15 @@ xcb vbn vss cap_cmim w=15u l=15u  $ 0.34 pF, 90 MHz with xrb
 
 * input stage against ref
 * The input swings 0.2 V about ref, so the pair switches nearly fully. Its drains integrate the
-* current on xca: the pole near 0.3 GHz takes the third harmonic down by three.
+* current on xca, a pole that takes the third harmonic down. A pole far below the clock
+* amplifies the pad's edge jitter, so xca is the smallest that keeps the third harmonic under
+* 3 %.
 xt1 ta vbn vss vss sg13_lv_nmos w=4u l=0.27u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, small so ta keeps 150 mV at ss cold
 xm1 am in ta vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ short and narrow for under 10 fF of input
 xm2 ap ref ta vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matched to xm1
 xra1 vdd am vss rppd w=1u l=21u b=0  $ 5.5 kohm, 0.28 V drop sets the second stage's input high enough for its tail
 xra2 vdd ap vss rppd w=1u l=21u b=0  $ matched to xra1
-xca ap am cap_cmim w=3.2u l=3.2u  $ 16 fF across with the second stage's gates sets the pole
+xca ap am cap_cmim w=2.26u l=2.26u  $ 8 fF across with the second stage's gates sets the pole
 * wire: input stage to second stage
 cwa1 ap vss 5f
 cwa2 am vss 5f
@@ -69,15 +71,16 @@ cwp3 b3 vss 5f
 
 * coupling to the drivers
 * Couple the drivers through cap_cmim so the DC offset of the earlier stages (the 48/52 clock
-* gives -8 mV at the pad) never reaches I and Q. The gates sit at ref and settle in 2.7 ns.
+* gives -8 mV at the pad) never reaches I and Q. The corner near 250 MHz also keeps the pad's
+* pulse-width noise below it out of I and Q; the gates settle in 0.7 ns.
 xcd0 b0 g0 cap_cmim w=12.9u l=12.9u  $ 250 fF, twelve times the driver's gate
 xcd1 b1 g1 cap_cmim w=12.9u l=12.9u  $ equal to xcd0
 xcd2 b2 g2 cap_cmim w=12.9u l=12.9u  $ equal to xcd0
 xcd3 b3 g3 cap_cmim w=12.9u l=12.9u  $ equal to xcd0
-xrd0 ref g0 vss rppd w=0.5u l=19.2u b=0  $ 10 kohm, 60 MHz high pass with xcd0
-xrd1 ref g1 vss rppd w=0.5u l=19.2u b=0  $ equal to xrd0
-xrd2 ref g2 vss rppd w=0.5u l=19.2u b=0  $ equal to xrd0
-xrd3 ref g3 vss rppd w=0.5u l=19.2u b=0  $ equal to xrd0
+xrd0 ref g0 vss rppd w=0.5u l=4.8u b=0  $ 2.5 kohm, 250 MHz high pass with xcd0
+xrd1 ref g1 vss rppd w=0.5u l=4.8u b=0  $ equal to xrd0
+xrd2 ref g2 vss rppd w=0.5u l=4.8u b=0  $ equal to xrd0
+xrd3 ref g3 vss rppd w=0.5u l=4.8u b=0  $ equal to xrd0
 * wire: coupling nodes to the driver gates
 cwg0 g0 vss 5f
 cwg1 g1 vss 5f

@@ -201,34 +201,48 @@ You cut a release only when `signoff run CONFIG --release` passes; it admits not
 | signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 26 of 27 rows, 2348 s | 2 of 3 caught, 685 s | opening at ss (0.1628 UI against 0.2); ctle_zero_tenfold, which cannot be judged while opening fails without it |
 | signoff/slicer.toml | SIGNOFF PASS (exit 0) | 2 of 2 | 1 of 1 caught | none |
 
-## Clock path (clkrx, dline, clkgen)
+## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
+
+Runs: `signoff sim signoff/andeye.toml dline dline_step clkrx rotator limiter vernier --corner
+tt,ss,ff` and the model bench, all on commit c3352de (dline_step's figures with the count fix
+of 67c8cc8, read from the same runs); clkgen's figures are the demux bench's of the CI run of
+303683f (clkgen is unchanged). Every figure is from the schematic blocks.
 
 | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|
-| pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | | dline |
-| the same less the data path (pad to CTLE output): excess | 776 ps | 1099 ps | 567 ps | <= 450 ps at ss (R6) | dline |
-| delay line alone at code 0 / code 63 | 506 / 1469 ps | 712 / 2223 ps | 372 / 982 ps | | dline |
-| largest step between adjacent codes | 16.6 ps | 26.4 ps | 11.3 ps | row <= 40 ps; 25 ps at tt | dline |
-| range, code 0 to 63 | 960 ps | 1511 ps | 610 ps | row >= 500 ps; 600 ps | dline |
-| line's worst duty error over codes | 6.6 ps | 10.3 ps | 6.7 ps | 5 ps (R9) | dline |
-| path's duty error (pad to ck_e), worst over codes | 7.6 ps | 13.7 ps | 2.4 ps | | dline |
-| the same from the model's block runs | 6.1 ps | 9.1 ps | 2.3 ps | | model |
-| sensitivity to supply at vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | dline |
-| the same from the model's block runs (code 32) | 2.24 ps/mV | 3.68 ps/mV | 1.31 ps/mV | | model |
-| line power at code 63 | 1.45 mW | 1.36 mW | 1.51 mW | | dline |
-| code steps up and down, bits skewed: extra / missing / runt edges | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
-| clkrx delay, pad core to out / duty change | 101 ps / 1.9 ps | 165 ps / 3.2 ps | 67 ps / 2.0 ps | 150 ps / 5 ps | clkrx |
-| clkrx power / input capacitance at 1 GHz / 20 to 80 % edge | 1.16 mW / 10.5 fF / 75 ps | 0.94 mW / 11.5 fF / 99 ps | 1.38 mW / 9.9 fF / 65 ps | 1.5 mW | clkrx |
-| clkgen insertion, in to ck_e | 161 ps | 222 ps | 121 ps | 100 ps | demux |
-| clkgen ck_e against ck_o skew / duty error | 2.0 / 2.4 ps | 1.8 / 2.5 ps | 1.7 / 1.7 ps | 5 ps | demux |
+| largest phase step between adjacent rotator codes, bank E | 21.7 ps | 23.9 ps | 20.0 ps | row <= 40 ps; 25 ps | dline |
+| range over the 64 codes | 985 ps | 986 ps | 984 ps | row >= 500 ps; one period | dline |
+| integral error from a straight line, bank E, code stepped every 2 ns | 10.8 ps | 15.5 ps | 8.8 ps | | dline |
+| the same with the trim settled, either bank | 9.4 ps | 9.4 ps | 6.9 ps | <= 20 ps (project row phase_inl) | model |
+| duty error 2 ns after each code write, worst code | 9.5 ps | 21.1 ps | 6.3 ps | | dline |
+| duty error with the code held (codes 0 to 28, the 48/52 pad clock) | 1.0 ps | 1.0 ps | 0.5 ps | <= 5 ps (project row bank_duty) | model |
+| jitter-transfer delay pad to ck_e, worst of codes 0 to 28 | 880 ps | 1113 ps | 774 ps | | model |
+| the same less the CTLE's delay | 903 ps | 1155 ps | 796 ps | <= 500 ps tt, <= 700 ps ss (project rows; unmet) | model |
+| sampling phase's sensitivity to supply at code 32 | 0.85 ps/mV | 1.39 ps/mV | 0.57 ps/mV | <= 1.5 ps/mV at tt | model |
+| code stepped 0 to 63 to 0, bits skewed: extra / missing / runt edges of ck_e and ck250 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
+| clkrx: third harmonic I / Q at the rotator's input | 1.29 / 1.60 % | 1.76 / 1.58 % | 0.81 / 2.06 % | <= 3 % (R24) | clkrx |
+| clkrx: Q against I phase / amplitude balance | 90.7 deg / 0.13 % | 89.3 deg / 0.03 % | 89.8 deg / 0.22 % | 90 +- 3 deg / +-5 % | clkrx |
+| clkrx: I amplitude / common mode below vdd | 198 / 242 mV | 168 / 257 mV | 219 / 230 mV | | clkrx |
+| clkrx: least tail headroom / group delay / power | 285 mV / 276 ps / 1.33 mW | 234 mV / 271 ps / 1.19 mW | 349 mV / 291 ps / 1.49 mW | >= 150 mV (R34) / 150 ps / | clkrx |
+| rotator: step / integral error, clean quadrature | 16.0 / 1.26 ps | 16.7 / 2.03 ps | 16.4 / 1.86 ps | | rotator |
+| rotator: amplitude / common mode / least tail headroom / power | 209 to 239 mV / 0.95 V / 377 mV / 0.41 mW | 199 to 224 mV / 0.88 V / 313 mV / 0.36 mW | 216 to 248 mV / 1.01 V / 451 mV / 0.48 mW | | rotator |
+| rotator: glitches over the code sweep | 0 | 0 | 0 | 0 | rotator |
+| limiter: duty error of ck_e / ck_o, trim settled | 2.5 / 4.1 ps | 3.1 / 6.0 ps | 1.5 / 2.4 ps | 5 ps | limiter |
+| limiter: settling after a step of the input's second harmonic / after power-on | 12.5 / 25.5 ns | 15.7 / 28.7 ns | 25.4 / 27.4 ns | 80 ns after a code write (R23) | limiter |
+| limiter: group delay / least tail headroom / power | 175 ps / 315 mV / 0.46 mW | 185 ps / 260 mV / 0.37 mW | 158 ps / 401 mV / 0.62 mW | / >= 150 mV / | limiter |
+| vernier: step / range / code-0 delay / duty error | 4.7 / 28.6 / 79.6 / 0.94 ps | 6.2 / 37.9 / 112.4 / 0.68 ps | 3.6 / 22.8 / 57.9 / 0.42 ps | <= 10 ps ss / >= 1.2 rotator steps ff / <= 120 ps ss / <= 2 ps | vernier |
+| clkgen insertion, in to ck_e | 161 ps | 222 ps | 121 ps | 100 ps | demux, CI of 303683f |
+| clkgen ck_e against ck_o skew / duty error | 2.0 / 2.4 ps | 1.8 / 2.5 ps | 1.7 / 1.7 ps | 5 ps | demux, CI of 303683f |
 
-Runs: `signoff sim signoff/andeye.toml dline dline_step clkrx demux --corner tt,ss,ff -j 4`
-and the model runs above. The dline bench steps the code through all 64 values while the clock
-runs (4 ns a code), measures the rising and falling edges through the path at each code, and
-then runs the path at code 32 at vdd - 30 mV and vdd + 30 mV. The path's sensitivity is about
-1.3 to 3.7 ps per mV: a supply that drifts 10 mV after training moves the sample 22 ps at tt.
-Design-review R21 takes the data path as still against it; the logic's mission loop is to follow
-the drift.
+The dline bench steps the rotator's code through all 64 values while the clock runs, one code
+every 2 ns after a 30 ns lead-in, with the vernier at step 4, and takes each bank's phase from
+the last edge of each code's window. The limiter's trim settles over tens of ns, so the duty
+read 2 ns after a code write is not the duty the lane samples with: the model takes the duty
+from its block runs that hold codes 0 to 28 for 130 ns (repeated every 32 codes, where the
+rotator's weights repeat with the sign turned), and moves each bank's phase by half the
+difference. The limiter bench drives the limiter from a stand-in rotator (1 GHz, 200 mV, 4 %
+second harmonic whose phase steps every 40 ns) into the vernier and clkgen. ck_o's 6.0 ps at ss
+in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps.
 
 ## Crossed corners (benches/crossed.toml, `make crossed`, outside CI)
 
@@ -332,16 +346,14 @@ leaves out the pad_esd copy, which needs the kit's models.
 | slicer + thdac | raw offset, six samples (sigma) | -30.7 to +31.0 mV (22.2) | -31.2 to +30.4 mV (21.9) | -32.4 to +32.3 mV (23.4) | 8 mV sigma (budget) | offset |
 | demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 659 ps | 0 / 628 ps | 0 / 663 ps | 0 / >= 100 ps | demux |
 | clkgen + 2 demux4 | power | 0.98 mW | 0.85 mW | 1.12 mW | | demux |
-| clkrx, dline, clkgen | see Clock path above | | | | | |
+| clkrx, rotator, limiter, dline, clkgen | see Clock path above | | | | | |
 
 The delay code is Gray-coded (c = k xor (k >> 1), c0 the least significant bit); the threshold
 code is binary, threshold = (code - 64) x step at the slicer input.
 
-Device count: pad_esd 3 (and a pad-metal capacitor), ctle 12 MOS + 13 rppd + 4 cmim, thdac 30
-MOS + 50 rppd + 2 cmim (x6), slicer 29 MOS (x6), demux4 84 MOS (x6), clkrx 12 MOS + 7 rppd + 2
-cmim, dline 726 MOS + 126 cmim, clkgen 44 MOS: about 2,120 devices with both pads, against the
-architecture's budget of about 1,500. The delay line's decoder and code buffers take 540 of its
-MOS (signoff/pending: budget_device_count).
+Device count: pad_esd 3 (and a pad-metal capacitor), ctle 29, thdac 82 (x6), slicer 29 (x6),
+demux4 84 (x6), clkrx 53, rotator 163, limiter 41, dline 58, clkgen 44: 1,564 devices with
+both pads, 1,162 of them MOS (counted from the instance lines of `ip/`).
 
 ## demux4 timing (demux bench)
 
@@ -375,11 +387,14 @@ under Block benches.
 | thdac | DC table of all 128 codes, then trip points at six codes by transient bisection | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` trip at code 127; `reach_down_mv` magnitude of the trip at code 0; `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
 | slicer | code 64, data 5 mV each side of the threshold toggling every cycle; an aperture search | `ckq_rise_ps`, `ckq_fall_ps` from clk at vdd/2 to q at vdd/2; `ckq_ps` the larger; `resolve_ps` from clk at vdd/2 to on and op apart by vdd/2, the slower of two decisions; `power_uw` own supply at 1 GHz; `clk_cap_ff` charge from the clock over a rising half cycle over vdd; `clk_power_uw` = clk_cap_ff x vdd^2 x 1 GHz; `errors` wrong decisions among eight (must be 0); `aperture_ps` the effective sampling instant after clk crosses vdd/2 at the pin | none (datasheet and the slicer's budget) |
 | offset | six fixed-seed mismatch samples, one run each | `raw_mv` trip of inp - inn at code 64; `trim_error_mv` largest \|trip - target\| of the three trimmed codes; `code_lo`, `code_mid`, `code_hi` trimmed codes for -130, 0 and +130 mV; `err_lo_mv`, `err_mid_mv`, `err_hi_mv` trip less target, signed | trim_error (at most 12 mV), raw_offset (reported) |
-| dline | the forwarded clock at 48/52 through pad, clkrx, dline and clkgen (bank loads 145 fF); the code counts 0 to 63 in Gray code, one code every 4 ns after a 6 ns lead-in; a CTLE step for the data path; then code 32 at vdd -+ 30 mV | `step_ps` largest change of either edge between adjacent codes; `range_ps` code 63 less code 0; `duty_err_ps` the line's worst rising less falling delay over codes; `path_duty_ps` the same pad to ck_e; `clkrx_delay_ps`, `clkrx_duty_ps` the receiver's; `clock_path_ps` pad to ck_e at code 0; `ctle_delay_ps` pad to the CTLE output's zero crossing; `excess_ps` their difference; `delay0_ps`, `delay63_ps` the line alone; `power_mw` the line at code 63; `ps_per_mv` the path's change per mV of supply drop. Every measured edge reaches the first loaded node 800 ps or more after its code changed, or every figure is withheld | delay_step, delay_range |
-| dline_step | the code steps up and down the whole range one code at a time with its bits skewed, while the clock runs | `extra_edges`, `missing_edges`, `runt_pulses` at ck_e against the input's edges (all must be 0); `min_high_ps`, `min_low_ps`, `min_period_ps`, `max_period_ps`; `end_shift_ps` | none (design-review R10) |
-| clkrx | the forwarded clock through one route and pad_esd into clkrx, its output on the delay line | `delay_ps` pad core to out; `duty_change_ps`; `power_mw`; `cin_ff` its input at 1 GHz; `edge_ps` 20 to 80 % of out | none (the receiver's budget) |
-| demux | one demux4 on ck_e and one on ck_o behind clkgen and the delay line's output, known patterns | `demux_errors`, `window_errors`; `skew_ps`, `duty_err_ps` of ck_e against ck_o; `clk_delay_ps` clkgen's insertion; setup and hold figures of the retiming and load flip-flops; `power_mw` | none (design-review R9, clkgen's budget) |
-| model | a command (`benches/model.py`): the block runs of the corner (pad, CTLE transfer, DAC table and settling, slicer aperture and memory, the clock path's table at every code and at vdd -+ 30 mV), then the statistical eye | `opening_ui` the worst slicer's opening at an estimated 1e-12; `opening_independent_ui`, `opening_dtau_1ui_ui` the same with the jitter's two 10 ps terms independent and at dtau = 1 UI; `dtau_ps`; `sigma_early_ps`, `sigma_late_ps` of bank E; `delay_step` chosen | opening |
+| dline | the forwarded clock at 48/52 through the route, pad, clkrx, rotator, limiter, the vernier at step 4 and clkgen (bank loads 145 fF); the rotator's code counts 0 to 63 in Gray code, one code every 2 ns after a 30 ns lead-in (`benches/dline_figures.py` reads the run) | `step_ps`, `step_min_ps` largest and smallest phase step of bank E between adjacent codes; `range_ps` code 63 less code 0; `inl_ps` integral error from a straight line; `duty_ps` worst duty error over the codes, 2 ns after each write | delay_step, delay_range |
+| dline_step | the code steps 0 to 63 to 0 one code every 2 ns with its bits skewed 0 to 100 ps, while the clock runs (`benches/dline_step_figures.py`) | `ck_e_extra`, `ck_e_missing`, `ck_e_runts` and the same of ck250 (all must be 0); periods and shortest pulses; `ck250_count_error`; `errors` their sum | none (design-review R28) |
+| clkrx | the forwarded clock through one route and pad_esd into clkrx, loaded by the rotator | `h3_i_pct`, `h3_q_pct`, `h2_i_pct`, `h2_q_pct` harmonics at the rotator's input; `iq_phase_deg`, `iq_balance_pct`; `amp_i_mv`, `amp_q_mv`, `cm_mv`; `tail_a_mv`, `tail_b_mv`, `tail_i_mv`, `tail_q_mv` each tail's headroom; `group_delay_ps`; `power_mw`; `cin_ff` | none (R24, R34) |
+| rotator | ideal quadrature (then 3 % third harmonic and 5 % imbalance) into the rotator, its code swept while the clock runs, loaded by the limiter | `step_ps`, `step_min_ps`, `inl_ps`; `amp_min_mv`, `amp_max_mv`, `cm_mv`; `settle_ps`, `jump_ps`, `settle_step_ps` after a code write; `glitches`; `duty_change_ps`; `delay_ps`; `tail_min_mv`; `power_mw` | none (R24, R28) |
+| limiter | a stand-in rotator (1 GHz, 200 mV, 4 % second harmonic whose phase steps every 40 ns, then 10 ps of 100 MHz phase modulation) into the limiter, the vernier and clkgen | `duty_ck_e_ps`, `duty_ck_o_ps` with the trim settled; `settle_code_ns`, `settle_start_ns` to within 1 ps, `settle_start_2ps_ns`; `overshoot_pct`; `group_delay_ps`; `delay_ps`; `trim_reach_mv`; `tail_mv`; `power_mw` | none (R23, R34) |
+| vernier | the vernier alone and in front of clkgen, all eight codes | `step_ps`, `min_step_ps`, `range_ps`, `delay0_ps`, `duty_err_ps`, and the same at ck_e; `power_uw` | none (the vernier's budget) |
+| demux | one demux4 on ck_e and one on ck_o behind clkgen, known patterns | `demux_errors`, `window_errors`; `skew_ps`, `duty_err_ps` of ck_e against ck_o; `clk_delay_ps` clkgen's insertion; setup and hold figures of the retiming and load flip-flops; `power_mw` | none (design-review R9, clkgen's budget) |
+| model | a command (`benches/model.py`): the block runs of the corner (pad, CTLE transfer, DAC table and settling, slicer aperture through clkgen's driver, the clock path's phase table at every code, its jitter transfer at codes 0 to 28 and its phase at vdd -+ 30 mV), then the statistical eye | `opening_ui` the worst slicer's opening at an estimated 1e-12; `opening_independent_ui`, `opening_dtau_1ui_ui` the same with the jitter's two 10 ps terms independent and at dtau = 1 UI; `dtau_ps`; `sigma_early_ps`, `sigma_late_ps` of bank E; `delay_step` the rotator code chosen; `phase_ps`; `jitter_delay_ps`, `jitter_excess_ps` at the worst code; `phase_inl_ps`; `duty_ps`; `ps_per_mv` | opening; project rows jitter_delay_tt, jitter_delay_ss, phase_inl, bank_duty |
 | lane | a command (`benches/lane.py`): the same block runs, the model's codes, the transistor lane, the replay | `symbol_errors`, `symbols`, `eye_height_mv`, `eye_width_ui`, `energy_pj_per_bit`, `dtau_ps` from the transistors; `model_eye_height_mv`, `model_eye_width_ui`, `model_dtau_ps` from the replay; `height_error_pct`, `width_error_pct` the replay against the transistors | lane_prbs, eye_height, eye_width, energy, model_height_agreement, model_width_agreement |
 
 The thdac bench first tabulates thp - thn at all 128 codes at DC, loaded by the slicer's
