@@ -24,16 +24,16 @@ cwp op vss 3f  $ wire: pair to coupling capacitor
 * inverter holds vq at its trip point.
 xca op xa cap_cmim w=10u l=10u  $ 150 fF, five times the node, 1.2 ns with xrb
 xrb vq xa vss rppd w=0.5u l=11.5u b=0  $ 6 kohm, trim of 6 mV per uA at xa
-xrp vq vq vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ replica of xa1p
-xrn vq vq vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ replica of xa1n
+xrp vq vq vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ replica of xa1p
+xrn vq vq vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ replica of xa1n
 xcq vq vss cap_cmim w=12u l=12u  $ 0.22 pF against xry's 1 GHz current
 cwa xa vss 2f  $ wire: coupling capacitor to inverter
 
 * conversion to CMOS
 * xry holds the first inverter's DC gain near its 1 GHz gain, so a trim at xa moves the edges the
 * same at DC and at speed, and keeps ya's mean on the second inverter's trip point.
-xa1p ya xa vdd vdd sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ linear gain stage, wide for ya's swing at ss
-xa1n ya xa vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ P/N 2, trip near the next one's
+xa1p ya xa vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ linear gain stage
+xa1n ya xa vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ P/N 2, trip near the next one's
 xry ya vq vss rppd w=0.5u l=38.5u b=0  $ 20 kohm load to the trip point
 xa2p out ya vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ full swing at ss from 0.4 V at ya, drives the vernier and 5 fF
 xa2n out ya vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ P/N 2

@@ -139,7 +139,7 @@ g++, Python 3.11, GNU make and git.
 plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` judges the drawn
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`; `make test` accepts PASS or OPEN and fails otherwise. The present verdicts
+`signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else. The present verdicts
 are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's. The release
 check (`--release`, where nothing may stay open; a clean clone of 14a19e0) ends SIGNOFF FAIL
 for the lane's configuration, on the opening at ss and the CTLE fault that it leaves unjudged
@@ -154,8 +154,8 @@ for the lane's configuration, on the opening at ss and the CTLE fault that it le
 | `logic/` | the training logic, one SystemVerilog module a file; `doc/logic.md` |
 | `firmware/` | the bring-up firmware in C; `doc/firmware.md` |
 | `channel/` | the route's per-unit-length table, the ladder generator and its generated ladders, the loss plot script |
-| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, dline, dline_step, demux), the block runs' decks (`blocks/`), the model, lane, logic and firmware scripts, the Icarus reset test, the bench drivers, behavioural stand-ins, the crossed corners |
-| `tools/` | generators (the delay line's netlist, the PRBS checker's masks) |
+| `benches/` | plain ngspice decks (channel, pad, ctle, thdac, slicer, offset, clkrx, rotator, limiter, vernier, dline, dline_step, demux), the block runs' decks (`blocks/`), the model, lane, logic and firmware scripts, the Icarus reset test, the bench drivers, behavioural stand-ins, the crossed corners |
+| `tools/` | generators and their switch-level decoder checks (the rotator's and the vernier's netlists), the PRBS checker's masks |
 | `layout/` | the slicer's klayout.db script; `doc/slicer_layout.md` |
 | `flow/` | the logic's OpenROAD flow (configuration, constraints, script) |
 | `signoff/` | the sign-off configuration, the locked limits' copy, the pending list |

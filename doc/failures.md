@@ -432,14 +432,15 @@ Limiter (limiter and dline benches, three rounds):
   1 GHz made an edge's timing depend on the cycles before it: the period's spread grew from 12 ps
   at the pad to 19 ps at I (clkrx's shaping pole near 0.3 GHz), 26 ps after the rotator, 35 ps at
   the limiter's first inverter and 52 ps at ck_e, where the limiter's output, short of full
-  swing at ss, moved the vernier's first stage. Fix, from eight trials on that deck: clkrx's
-  shaping capacitor halved and its driver coupling at 250 MHz in place of 60 MHz, the limiter's
-  first inverter and its replica doubled, and its input pair's zero moved to 0.75 GHz. The
-  pad-to-ck_e delay then varies 17.3 ps rms at ss (the pad's own common and independent jitter
-  give about 11 ps). Two more inverters to full swing at the limiter's output gained 0.5 ps but
-  left the operating point unsolved in three of the block runs (tt, ss, ff), so they were taken
-  out; a trial with the coupling at 500 MHz took I's amplitude down by a quarter for no gain; a
-  trial with half the first inverter's load resistor was not finished.
+  swing at ss, moved the vernier's first stage. Fix, from nine trials on that deck: clkrx's
+  shaping capacitor halved and its driver coupling at 250 MHz in place of 60 MHz, and the
+  limiter's input pair's zero moved to 0.75 GHz. The pad-to-ck_e delay then varies 19.0 ps rms
+  at ss (the pad's own common and independent jitter give about 11 ps). Doubling the limiter's
+  first inverter and its replica gained 1.7 ps more, and two more inverters to full swing
+  0.5 ps, but each left the lane's or a block run's operating point unsolved at some corner
+  (the chain from the limiter to ck_e sits at its trip points at DC), so neither was kept. A
+  trial with the coupling at 500 MHz took I's amplitude down by a quarter for no gain; a trial
+  with half the first inverter's load resistor was not finished.
 - **Start-up takes 25 to 30 ns** (open; dline bench and clock_jitter block runs, ss): the clock
   receiver's I and Q carry +126 mV and then -40 mV of differential offset in the first 4 ns
   after the clock starts, decaying over about 20 ns; ck_e stays low for 2 ns, the trim winds

@@ -26,6 +26,25 @@ its peak in the window's last tenth. The CTLE's transfer is interpolated in dB a
 unwrapped phase against log f. It is `gain_dc` at DC and falls as one pole placed at its
 last frequency above that. The driver's symbol is one UI with 50 ps linear edges.
 
+## Block runs of the clock path
+
+`model/blocks.py` runs the decks of `benches/blocks/` and two halves of the dline bench's deck
+at the corner, eight at a time, and writes `params.json`. For the clock path:
+
+| run | what it holds | what the model takes |
+|---|---|---|
+| `clock_path_a`, `clock_path_b` | the dline bench's deck, codes 0 to 31 and 32 to 63, one every 2 ns after a 30 ns lead-in, the pad clock at 48/52 | each bank's phase at every code (`clock.rise_ps`, `clock.fall_ps`), from edges 800 ps or more after the code moved |
+| `clock_jitter_0` .. `clock_jitter_28` | one rotator code each, 130 ns, every pad edge moved by a 10 ps, 100 MHz sinusoid | the jitter-transfer delay (`clock.jitter_delay_ps`), fitted over ten cycles after a 30 ns lead-in, and the duty error with the trim settled |
+| `clock_vdd` | code 32 at vdd -30 mV and +30 mV, 34 ns each | `clock.ps_per_mv` |
+
+The limiter's duty trim settles over tens of ns, longer than the 2 ns a code gets in the
+stepping runs. The duty therefore comes from the held runs, repeated every 32 codes (the
+rotator's weights repeat there with the sign turned), and each bank's phase is moved by half
+the difference between the stepping run's duty and the settled one, since the trim moves both
+edges alike. `clock.phase_inl_ps` is the larger integral error of the two settled tables from
+their straight lines. A bank clock's pulse under 300 ps or over 700 ps after the path's first
+10 ns fails the run.
+
 ## Statistical eye
 
 Run it on a block run's parameters:
@@ -39,7 +58,8 @@ The distribution is formed as the product of cosines in the characteristic funct
 the Gaussian noise exact. The thresholds sit at each eye's vertical 1e-12 centre at its
 best phase, quantised through the DAC table. `centre.py` places the mean of the two banks'
 sampling instants at the centre of the six slicers' jittered 1e-12 window. It uses the
-first centred point that the line reaches with two steps to spare at either end.
+first centred point that the rotator's 64 codes reach with two codes to spare at either end;
+the sampling phase at a code comes from the phase table of the block runs.
 `stateye.py` reports each slicer's opening: twice the smaller side of the 1e-12 run about
 its bank's instant, less half a delay step on each side. The bank's instant is the mean
 moved by half the bank-to-bank displacement.
@@ -50,8 +70,8 @@ moved by half the bank-to-bank displacement.
 | noise | `ctle.noise_mv_rms`, and 1.0 mV rms for a slicer (assumed), added in power |
 | trip error against every eye | 2.5 mV residual offset after trim (offset bench worst 2.41 mV at ff), and half of `slicer.memory_mv` |
 | jitter | 5 ps rms white on data, 5 ps rms on clock, 10 ps rms common with a 100 MHz first-order spectrum |
-| edge sigma | sigma^2 = 5^2 + 5^2 + 2 x 10^2 x (1 - exp(-2 pi 100 MHz s)), s = abs(dtau - UI/2) before the instant and dtau + UI/2 after it, dtau = `rise_ps[k]` (bank E) or `fall_ps[k]` (bank O) less `ctle.delay_ps` |
-| bank displacement | 20 ps (the bench's 48/52) plus `clock.duty_err_ps`, bank O early |
+| edge sigma | sigma^2 = 5^2 + 5^2 + 2 x 10^2 x (1 - exp(-2 pi 100 MHz s)), s = abs(dtau - UI/2) before the instant and dtau + UI/2 after it, dtau = the jitter-transfer delay at the code (`clock.jitter_delay_ps` at codes 0 to 28, linear between them and repeating every 32 codes) less `ctle.delay_ps` |
+| bank displacement | `clock.duty_ps[k]`, the duty error with the limiter's trim settled and the bench's 48/52 clock at the pad, signed (bank O late when positive) |
 | delay quantisation | half the larger adjacent step of either clock table at the chosen step, each side |
 | cursors below 5 uV | summed and charged against the eye |
 
