@@ -417,14 +417,17 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS, first=0, last=STEPS - 1):
     # bank O's table sits within half a period of bank E's
     shift = PERIOD_PS * np.round((rise[0] - fall[0]) / PERIOD_PS)
     fall = list(np.add(fall, shift))
-    for name, table in (("rising (bank E)", rise), ("bank O", fall)):
-        steps = np.diff(table)
-        if len(steps) and (steps.min() <= 0 or steps.max() > PERIOD_PS / 4):
-            k = int(np.argmax((steps <= 0) | (steps > PERIOD_PS / 4)))
-            raise BlockError(f"clock_path: the {name} phase steps by {steps[k]:.1f} ps from step "
-                             f"{first + k} to {first + k + 1}: not a rotator's even steps")
     return {"rise_ps": rise, "fall_ps": fall, "duty_ps": duty,
             "repeat_ps": max(repeat) if repeat else None, "repeat_count": len(repeat)}
+
+
+def check_phase_steps(table, name):
+    """Fail unless a phase table rises at every code by less than a quarter period."""
+    steps = np.diff(table)
+    if len(steps) and (steps.min() <= 0 or steps.max() > PERIOD_PS / 4):
+        k = int(np.argmax((steps <= 0) | (steps > PERIOD_PS / 4)))
+        raise BlockError(f"clock_path: the settled {name} phase steps by {steps[k]:.1f} ps "
+                         f"from step {k} to {k + 1}: not a rotator's even steps")
 
 
 def integral_error(table):
@@ -633,8 +636,6 @@ def measure(folder, vdd):
     path["repeat_ps"] = max(path["repeat_ps"]) if path["repeat_ps"] else None
     if len(path["rise_ps"]) != STEPS:
         raise BlockError(f"clock_path: {len(path['rise_ps'])} codes measured, {STEPS} wanted")
-    check_increasing(path["rise_ps"], "clock path, bank E")
-    check_increasing(path["fall_ps"], "clock path, bank O")
 
     # jitter-transfer delay at codes 0 to 28, the mean of both banks
     transfer = {}
@@ -655,6 +656,8 @@ def measure(folder, vdd):
     moved = np.subtract(stepping_duty, settled)
     path["rise_ps"] = list(np.add(path["rise_ps"], moved / 2))
     path["fall_ps"] = list(np.subtract(path["fall_ps"], moved / 2))
+    check_phase_steps(path["rise_ps"], "rising (bank E)")
+    check_phase_steps(path["fall_ps"], "bank O")
 
     # place the phase table within half a period of the jitter's delay at code 0
     shift = PERIOD_PS * np.round((delays[0] - path["rise_ps"][0]) / PERIOD_PS)

@@ -250,8 +250,9 @@ def test_clock_window_too_short_fails():
 
 
 def test_unsettled_code_fails_as_uneven_steps():
+    table = blocks.clock_table(synthetic_path(step_ps=-15.625), 1.2, 800.0)
     with pytest.raises(BlockError, match="steps by"):
-        blocks.clock_table(synthetic_path(step_ps=-15.625), 1.2, 800.0)
+        blocks.check_phase_steps(table["rise_ps"], "rising (bank E)")
 
 
 def test_clock_code_out_of_order_fails():

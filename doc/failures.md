@@ -447,6 +447,10 @@ Limiter (limiter and dline benches, three rounds):
   up, and the high time overshoots to 608 ps at 11 ns before it settles by 25 ns. Fix in the
   benches: the lane counts from 28 ns, the block runs' and dline bench's lead-in is 30 ns, and
   the model's pulse check starts at 10 ns, after the path's start-up pulse.
+- **The ss block runs stopped on a phase step of -0.4 ps** (model and lane, ss, on 0a1b99a):
+  the stepping run's bank E phase fell from code 7 to 8, where the limiter's trim was still
+  moving after the code write. The check of even steps now applies to the settled table that
+  the model uses, which rises 7.5 to 23.1 ps a code there.
 - **The dline_step bench failed at every corner on its own count** (dline_step, tt / ss / ff):
   the transient runs 4 ns past the triangle's end, where the Gray pins count up again, so the
   pins read 129 codes in place of 0 to 63 to 0. Fix: the count is read up to the middle of the

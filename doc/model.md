@@ -43,7 +43,7 @@ rotator's weights repeat there with the sign turned), and each bank's phase is m
 the difference between the stepping run's duty and the settled one, since the trim moves both
 edges alike. `clock.phase_inl_ps` is the larger integral error of the two settled tables from
 their straight lines. A bank clock's pulse under 300 ps or over 700 ps after the path's first
-10 ns fails the run.
+10 ns fails the run, and so does a settled phase table that does not rise at every code.
 
 ## Statistical eye
 
