@@ -50,7 +50,7 @@ SEED = 11
 BRING_UP = {"tt": (0, "e"), "ss": (2, "o"), "ff": (1, "e")}
 BEYOND_REACH_SLICER = 3             # o0
 BEYOND_REACH_MV = 400.0
-SUPPLY_STEP_MV = -70.0              # 157 ps of clock path at tt, past the half-eye
+SUPPLY_DRIFT_PS = 157.0             # clock path moved by the supply step, past the half-eye
 SERVICE_CALLS = 4
 SERVICE_GAP_CYCLES = 2048
 
@@ -357,11 +357,13 @@ def drift_case(corner, library, logic_library, logic_name):
     log(f"{case.name}: bring-up {RESULTS.get(rc, rc)} after {loop.cycles} cycles, step {s.delay}")
     case.check("bring-up returns ok", rc == OK, RESULTS.get(rc, rc))
 
-    # step the supply and show that the trained delay no longer fits
-    lane.supply_mv = SUPPLY_STEP_MV
-    model = corner.centre(supply_mv=SUPPLY_STEP_MV)
-    before = instant_error_ui(corner, logic.delay_step(), model, SUPPLY_STEP_MV)
-    case.check(f"supply step of {SUPPLY_STEP_MV:.0f} mV moves the instant past {INSTANT_UI} UI",
+    # step the supply by what moves the path SUPPLY_DRIFT_PS, and show that the trained delay
+    # no longer fits
+    supply_mv = -round(SUPPLY_DRIFT_PS / corner.params["clock"]["ps_per_mv"])
+    lane.supply_mv = supply_mv
+    model = corner.centre(supply_mv=supply_mv)
+    before = instant_error_ui(corner, logic.delay_step(), model, supply_mv)
+    case.check(f"supply step of {supply_mv:.0f} mV moves the instant past {INSTANT_UI} UI",
                before > INSTANT_UI, f"{before:.3f} UI")
 
     # service every burst period
@@ -386,7 +388,7 @@ def drift_case(corner, library, logic_library, logic_name):
     # compare with the model's new centre
     compare_codes(case, logic, model)
     step = logic.delay_step()
-    error = instant_error_ui(corner, step, model, SUPPLY_STEP_MV)
+    error = instant_error_ui(corner, step, model, supply_mv)
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of the new centre", error <= INSTANT_UI,
                f"step {step} (model step {model['delay_step']}), {error:.3f} UI")

@@ -317,7 +317,7 @@ row says; the clock path's rows are answered here.
        plus the path's own
      - ``model`` bench prints duty_ps (project row bank_duty, <= 5 ps at tt, ss, ff); ``dline``
        bench prints it with the phase table; ``limiter`` bench at every corner
-     - RESULT_R23
+     - met in the model: duty error with the code held 1.2 / 1.0 / 0.7 ps at tt / ss / ff (model bench, 0a1b99a and 99c4909; row bank_duty); limiter bench 3.3 / 6.2 / 2.8 ps worst bank behind a stand-in rotator (0a1b99a), over 5 ps at ss; trim settles 14.5 / 18.7 / 25.4 ns after a code write, within the 80 ns
    * - R24
      - phase against code is not linear
      - the polyphase passes the third harmonic 0.45 x in I and 1.34 x in Q: integral error
@@ -329,7 +329,7 @@ row says; the clock path's rows are answered here.
        weights; the logic's placement between two gaps is the next piece of work's
      - ``clkrx`` bench prints harmonics and balance at every corner; ``dline`` bench prints
        step_ps (rows delay_step, delay_range) and the integral error; project row phase_inl
-     - RESULT_R24
+     - met: third harmonic at most 2.6 % and balance within 0.1 % at tt, ss, ff and ss_cold (clkrx bench, 115bbbd); phase step at most 20.8 / 24.2 / 19.9 ps and range 983 / 984 / 984 ps (dline bench, 0a1b99a and 99c4909); integral error 8.0 / 11.2 / 6.2 ps (model, row phase_inl)
    * - R25
      - the jitter-transfer delay depends on the code
      - a I + b Q of a single-pole polyphase has a group delay of (RC/2)(1 - sin 2 theta), 0 to
@@ -340,7 +340,7 @@ row says; the clock path's rows are answered here.
      - ``model`` bench: ten cycles of a 10 ps, 100 MHz modulation at each of the eight codes
        (project rows jitter_delay_tt and jitter_delay_ss); the lane prints the figure at its
        code
-     - RESULT_R25
+     - tabulated; over budget: worst-code delay less the CTLE's 925 / 1136 / 790 ps at tt / ss / ff against 500 / 700 ps (model bench; rows jitter_delay_tt and jitter_delay_ss stand in signoff/pending with three attempts); the opening is met with it
    * - R26
      - vernier training keeps mid-range
      - the vernier's whole range lies inside the eye about the sample, so every code counts
@@ -366,7 +366,7 @@ row says; the clock path's rows are answered here.
        unit a step and is checked at switch level
      - the next piece of work: a gate-level run of the synthesised logic; here
        ``tools/check_rotator_decoder.py`` (ternary check of every step) and ``dline_step``
-     - RESULT_R28
+     - the rotator's decode: 64 codes and 126 steps both ways, 0 failures (tools/check_rotator_decoder.py); dline_step: 0 extra, missing or runt edges of ck_e and ck250 at tt, ss and ff with the bits skewed up to 100 ps (0a1b99a); the logic's flops are the next piece of work
    * - R29
      - a functional reset retrains with the wrong UI and reports success
      - rst_n resets ui_codes to 32 and firmware trains again without writing it
@@ -416,7 +416,7 @@ row says; the clock path's rows are answered here.
        matching devices
      - ``clkrx`` and ``limiter`` benches print every tail's headroom at every corner and
        crossed corner
-     - RESULT_R34
+     - clkrx: least tail 233 mV at ss and 185 mV at ss_cold (clkrx bench, 115bbbd); limiter: 259 mV at ss (limiter bench, 0a1b99a); the limiter bench does not solve its operating point at ss_cold (signoff/pending crossed_limiter_ss_cold)
    * - R35
      - the DAC rows are measured with one slicer on the data nets
      - with the bank's other two slicers the trip at code 127 moves from 284.5 to 334.5 mV and
@@ -434,4 +434,4 @@ row says; the clock path's rows are answered here.
      - the slicer bench, which the model's block runs use for the aperture, clocks the slicer
        through clkgen's bank driver with its 145 fF
      - ``slicer`` bench (block run of ``model`` and ``lane``) at tt, ss and ff
-     - RESULT_R36
+     - done: the slicer bench clocks the slicer through clkgen's bank driver with its 145 fF; the model's aperture comes from it at every corner (model bench)

@@ -29,30 +29,32 @@ blocks (levels, common modes, timing, loads) is `doc/interfaces.md`.
 
 ## Results
 
-Each figure names its run (`signoff sim signoff/andeye.toml BENCH --corner C`; "CI" is the
-whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f) and says where it comes
-from: the transistors, with the six slicers as the extraction of their drawn layout
-(`layout/slicer.py`) and every other block as its schematic (junction areas and estimated wire
-loads), the route model, or the model (`model/`, a statistical eye built from block runs of the
-same corner; its rates are estimates under the specification's noise and jitter, listed in
-`doc/model.md`).
+Each figure names its run and says where it comes from: the transistors, with the six slicers
+as the extraction of their drawn layout (`layout/slicer.py`) and every other block as its
+schematic (junction areas and estimated wire loads), the route model, or the model (`model/`, a
+statistical eye built from block runs of the same corner; its rates are estimates under the
+specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
+signoff/andeye.toml BENCH --corner C` on the commit named: the lane and model at tt and ff and
+the dline bench on 0a1b99a, the lane and model at ss on 99c4909 (the same blocks); "CI" is the
+whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f, for the blocks that the
+rotator path left unchanged.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.3 mV | 81.2 mV | 87.7 mV | lane, CI | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.574 UI | 0.552 UI | 0.580 UI | lane, CI | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.40 pJ/bit | 1.19 | 1.77 | lane, CI | extracted slicer |
-| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.252 UI | **0.163 UI, unmet** | 0.271 UI | model, CI | model |
-| model against transistors, eye height (<= 20 %) | 12.7 % | 9.8 % | 14.4 % | lane, CI | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 4.2 % | 2.2 % | 5.5 % | lane, CI | model and extracted slicer |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | SS_ERR | 0 of 128 | lane | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | SS_H | 88.4 mV | lane | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | SS_W | 0.594 UI | lane | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | SS_E | 1.80 | lane | extracted slicer |
+| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.306 UI | 0.248 UI | 0.330 UI | model | model |
+| model against transistors, eye height (<= 20 %) | 13.0 % | SS_HA | 13.4 % | lane | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 4.5 % | SS_WA | 5.1 % | lane | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
 | DAC step at the slicer input (<= 5 mV) | 4.652 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
 | DAC reach up / down (>= 150 mV) | 292.1 / 297.0 mV | 277.2 / 281.8 mV | 307.0 / 312.2 mV | thdac, CI | extracted slicer |
-| delay step (<= 40 ps) | 16.6 ps | 26.4 ps | 11.3 ps | dline | schematic |
-| delay range (>= 500 ps) | 960 ps | 1511 ps | 610 ps | dline | schematic |
+| delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 20.8 ps | 24.2 ps | 19.9 ps | dline | schematic |
+| delay range: the sampling phase over the 64 codes (>= 500 ps) | 983 ps | 984 ps | 984 ps | dline | schematic |
 | threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
 | raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
 | slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
@@ -63,40 +65,50 @@ same corner; its rates are estimates under the specification's noise and jitter,
 | firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
 | routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.305 / +0.280 ns, fast +1.932 / +0.155 ns; 0; 5 % | | | flow, CI | routed logic, OpenRCX |
 
-The forwarded clock's path, which sets how much of the common jitter cancels:
+The logic and firmware benches ran on the model's block runs of tt, ss and ff committed in
+`tests/cases/` (tt and ff from 0a1b99a, ss from 99c4909), as `signoff sim signoff/andeye.toml
+logic firmware`.
 
-| figure (no locked row) | tt | ss | ff | run | from |
+The forwarded clock's path, which sets how much of the common jitter cancels. The pad clock
+reaches the rotator through clkrx's quadrature pair; the rotator's code moves the phase, and the
+common jitter reaches ck_e after the path's group delay alone:
+
+| figure (project rows and figures) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| dtau at the centred point: clock edge to the data edge it samples | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | model, CI | model (block runs) |
-| dtau measured in the lane | 993 ps | 1464 ps | 982 ps | lane, CI | extracted slicer |
-| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.144 / 0.284 UI | 0.087 / 0.223 UI | 0.163 / 0.307 UI | model, CI | model |
-| clock path, pad to ck_e at code 0 / its excess over the data path | 774 / 776 ps | 1101 / 1099 ps | 564 / 567 ps | dline | schematic |
-| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | dline | schematic |
+| dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model | model (block runs) |
+| dtau measured in the lane | 903 ps | SS_DT | 761 ps | lane | extracted slicer |
+| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.190 / 0.334 UI | 0.148 / 0.288 UI | 0.198 / 0.350 UI | model | model |
+| jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model | model (block runs) |
+| sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 11.2 ps | 6.2 ps | model | model (block runs) |
+| bank duty error with the code held (project row bank_duty, <= 5 ps) | 1.2 ps | 1.0 ps | 0.7 ps | model | model (block runs) |
+| sampling phase's sensitivity to supply at code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | model | model (block runs) |
 
-The target was dtau = 1 UI at tt and ff and at most 2 UI at ss; the path reaches 2 / 3 / 2 UI.
-At ss this costs the opening row: the model gives 0.223 UI there at dtau = 1 UI. The attempts
-and what the row needs are in `doc/failures.md` (The opening at ss).
+The long switched-load line that this path replaces sampled at dtau = 2 / 3 / 2 UI and left
+the opening at ss at 0.163 UI. The rotator path samples at 1.8 / 2.2 / 1.5 UI, over the
+architecture's jitter-delay budget, but its even phase steps and its settled duty error of about
+1 ps meet the opening at every corner. The attempts at a shorter path are in
+`doc/failures.md` (The rotator clock path: the jitter-transfer delay).
 
 The lane's codes are found by the logic itself. Its SystemVerilog (`logic/`, described in
 `doc/logic.md`) is built by Verilator into a shared library and trained, one ck250 cycle at a
 time, on the model's virtual lane of the corner; the transistor lane then runs on the codes it
-found. The firmware (`firmware/`, `doc/firmware.md`) brings the slice up through the register
-map on the same harness.
+found, with the vernier held at its middle step 4. The firmware (`firmware/`,
+`doc/firmware.md`) brings the slice up through the register map on the same harness.
 
-| trained codes (lane, CI: training on the model of the corner) | tt | ss | ff |
+| trained codes (lane: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 64 94 | 31 64 98 / 32 63 97 | 36 64 91 / 37 64 91 |
-| delay steps | 16 | 16 | 45 |
-| ck250 cycles to train | 21,402 | 21,794 | 20,197 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 32 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
+| rotator code (Gray pins) / vernier step | 31 (16) / 4 | 15 (8) / 4 | 11 (14) / 4 |
+| ck250 cycles to train | 21,536 | 21,740 | 21,648 |
 
 ![training and a mission-mode re-centring at tt](doc/training_trace.png)
 
 Block figures against their architecture budgets are in `doc/datasheet.md`, with the crossed
 corners. Plots: the route's loss `doc/channel_loss.png`, its pulse responses
-`doc/channel_pulses.png`, the bathtub of the worst slicer at each corner `doc/bathtub.png` (the
-model runs before the slicer was drawn), the eyes of the CI run's lanes `doc/lane_eye_tt.png`,
-`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`, the training trace above, and the slicer's
-layout `doc/slicer_layout.png` (`doc/slicer_layout.md`).
+`doc/channel_pulses.png`, the bathtub of the worst slicer at each corner `doc/bathtub.png`
+(the model runs above), the eyes of the lane runs above `doc/lane_eye_tt.png`,
+`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`, the training trace above (an earlier logic
+bench run), and the slicer's layout `doc/slicer_layout.png` (`doc/slicer_layout.md`).
 
 ![the lane's eye at tt, extracted slicer](doc/lane_eye_tt.png)
 
@@ -108,8 +120,9 @@ wire and the clock, 5 ps rms independent on each, clock duty 48/52. The model's 
 estimates at 1e-12 with the specification's jitter (5 ps rms on data and clock, 10 ps rms
 common with a 100 MHz first-order spectrum, 2 % duty) and the noise it prints.
 
-What is not met or not built yet stands in `signoff/pending`, which CI prints: the opening at
-ss, the CTLE fault that the opening's miss leaves unjudged, the crossed-corner misses, and the
+What is not met or not built yet stands in `signoff/pending`, which CI prints: the clock path's
+jitter-transfer delay against the architecture's budget (the project's rows jitter_delay_tt and
+jitter_delay_ss), the rotator path at the crossed corners, the crossed-corner misses, and the
 architecture budgets still missed. Design failures met on the way are in `doc/failures.md`;
 the design reviews' findings and the runs that answer them are in `doc/design_review.rst`.
 

@@ -203,33 +203,38 @@ You cut a release only when `signoff run CONFIG --release` passes; it admits not
 
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
 
-Runs: `signoff sim signoff/andeye.toml dline dline_step clkrx rotator limiter vernier --corner
-tt,ss,ff` and the model bench, all on commit c3352de (dline_step's figures with the count fix
-of 67c8cc8, read from the same runs); clkgen's figures are the demux bench's of the CI run of
-303683f (clkgen is unchanged). Every figure is from the schematic blocks.
+Runs: `signoff sim signoff/andeye.toml BENCH --corner tt,ss,ff` of the dline, dline_step and
+limiter benches and the model bench's tt and ff on commit 0a1b99a; the model bench's ss on
+99c4909 (the same blocks; the even-step check moved to the settled table); the dline bench's
+ss figures read again from the 0a1b99a run by the figures script of 99c4909; the clkrx bench on
+115bbbd (the clkrx of today), and at ss_cold through `benches/crossed.toml`; the rotator and
+vernier benches on c3352de (both unchanged since). clkgen's figures are the demux bench's of
+the CI run of 303683f (clkgen is unchanged). Every figure is from the schematic blocks.
 
 | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|
-| largest phase step between adjacent rotator codes, bank E | 21.7 ps | 23.9 ps | 20.0 ps | row <= 40 ps; 25 ps | dline |
-| range over the 64 codes | 985 ps | 986 ps | 984 ps | row >= 500 ps; one period | dline |
-| integral error from a straight line, bank E, code stepped every 2 ns | 10.8 ps | 15.5 ps | 8.8 ps | | dline |
-| the same with the trim settled, either bank | 9.4 ps | 9.4 ps | 6.9 ps | <= 20 ps (project row phase_inl) | model |
-| duty error 2 ns after each code write, worst code | 9.5 ps | 21.1 ps | 6.3 ps | | dline |
-| duty error with the code held (codes 0 to 28, the 48/52 pad clock) | 1.0 ps | 1.0 ps | 0.5 ps | <= 5 ps (project row bank_duty) | model |
-| jitter-transfer delay pad to ck_e, worst of codes 0 to 28 | 880 ps | 1113 ps | 774 ps | | model |
-| the same less the CTLE's delay | 903 ps | 1155 ps | 796 ps | <= 500 ps tt, <= 700 ps ss (project rows; unmet) | model |
-| sampling phase's sensitivity to supply at code 32 | 0.85 ps/mV | 1.39 ps/mV | 0.57 ps/mV | <= 1.5 ps/mV at tt | model |
+| largest phase step between adjacent rotator codes, bank E | 20.8 ps | 24.2 ps | 19.9 ps | row <= 40 ps; 25 ps | dline |
+| smallest such step, code stepped every 2 ns | 11.7 ps | -0.4 ps (7 to 8) | 12.7 ps | | dline |
+| range over the 64 codes | 983 ps | 984 ps | 984 ps | row >= 500 ps; one period | dline |
+| integral error from a straight line, bank E, code stepped every 2 ns | 9.7 ps | 14.5 ps | 8.7 ps | | dline |
+| the same with the trim settled, either bank | 8.0 ps | 11.2 ps | 6.2 ps | <= 20 ps (project row phase_inl) | model |
+| duty error 2 ns after each code write, worst code | 6.2 ps | 15.6 ps | 5.3 ps | | dline |
+| duty error with the code held (codes 0 to 28, the 48/52 pad clock) | 1.2 ps | 1.0 ps | 0.7 ps | <= 5 ps (project row bank_duty) | model |
+| jitter-transfer delay pad to ck_e, worst of codes 0 to 28 | 940 ps | 1154 ps | 804 ps | | model |
+| the same less the CTLE's delay | 925 ps | 1136 ps | 790 ps | <= 500 ps tt, <= 700 ps ss (project rows; unmet) | model |
+| sampling phase's sensitivity to supply at code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | <= 1.5 ps/mV at tt | model |
 | code stepped 0 to 63 to 0, bits skewed: extra / missing / runt edges of ck_e and ck250 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 | dline_step |
-| clkrx: third harmonic I / Q at the rotator's input | 1.29 / 1.60 % | 1.76 / 1.58 % | 0.81 / 2.06 % | <= 3 % (R24) | clkrx |
-| clkrx: Q against I phase / amplitude balance | 90.7 deg / 0.13 % | 89.3 deg / 0.03 % | 89.8 deg / 0.22 % | 90 +- 3 deg / +-5 % | clkrx |
-| clkrx: I amplitude / common mode below vdd | 198 / 242 mV | 168 / 257 mV | 219 / 230 mV | | clkrx |
-| clkrx: least tail headroom / group delay / power | 285 mV / 276 ps / 1.33 mW | 234 mV / 271 ps / 1.19 mW | 349 mV / 291 ps / 1.49 mW | >= 150 mV (R34) / 150 ps / | clkrx |
+| clkrx: third harmonic I / Q at the rotator's input | 1.45 / 2.32 % | 1.63 / 2.11 % | 1.74 / 2.64 % | <= 3 % (R24) | clkrx |
+| clkrx: Q against I phase / amplitude balance | 90.9 deg / 0.02 % | 89.4 deg / 0.02 % | 90.0 deg / 0.09 % | 90 +- 3 deg / +-5 % | clkrx |
+| clkrx: I amplitude / common mode below vdd | 174 / 242 mV | 156 / 257 mV | 183 / 230 mV | | clkrx |
+| clkrx: least tail headroom / group delay / power | 284 mV / 310 ps / 1.33 mW | 233 mV / 312 ps / 1.19 mW | 348 mV / 298 ps / 1.50 mW | >= 150 mV (R34) / 150 ps / | clkrx |
+| clkrx at ss_cold: least tail headroom / third harmonic / phase | | 185 mV / 2.12 % / 89.8 deg | | >= 150 mV (R34) | clkrx, crossed |
 | rotator: step / integral error, clean quadrature | 16.0 / 1.26 ps | 16.7 / 2.03 ps | 16.4 / 1.86 ps | | rotator |
 | rotator: amplitude / common mode / least tail headroom / power | 209 to 239 mV / 0.95 V / 377 mV / 0.41 mW | 199 to 224 mV / 0.88 V / 313 mV / 0.36 mW | 216 to 248 mV / 1.01 V / 451 mV / 0.48 mW | | rotator |
 | rotator: glitches over the code sweep | 0 | 0 | 0 | 0 | rotator |
-| limiter: duty error of ck_e / ck_o, trim settled | 2.5 / 4.1 ps | 3.1 / 6.0 ps | 1.5 / 2.4 ps | 5 ps | limiter |
-| limiter: settling after a step of the input's second harmonic / after power-on | 12.5 / 25.5 ns | 15.7 / 28.7 ns | 25.4 / 27.4 ns | 80 ns after a code write (R23) | limiter |
-| limiter: group delay / least tail headroom / power | 175 ps / 315 mV / 0.46 mW | 185 ps / 260 mV / 0.37 mW | 158 ps / 401 mV / 0.62 mW | / >= 150 mV / | limiter |
+| limiter: duty error of ck_e / ck_o, trim settled | 3.3 / 4.9 ps | 3.3 / 6.2 ps | 1.8 / 2.8 ps | 5 ps | limiter |
+| limiter: settling after a step of the input's second harmonic / after power-on | 14.5 / 25.5 ns | 18.7 / 19.7 ns | 25.4 / 20.4 ns | 80 ns after a code write (R23) | limiter |
+| limiter: group delay / least tail headroom / power | 186 ps / 314 mV / 0.46 mW | 208 ps / 259 mV / 0.37 mW | 157 ps / 399 mV / 0.62 mW | / >= 150 mV / | limiter |
 | vernier: step / range / code-0 delay / duty error | 4.7 / 28.6 / 79.6 / 0.94 ps | 6.2 / 37.9 / 112.4 / 0.68 ps | 3.6 / 22.8 / 57.9 / 0.42 ps | <= 10 ps ss / >= 1.2 rotator steps ff / <= 120 ps ss / <= 2 ps | vernier |
 | clkgen insertion, in to ck_e | 161 ps | 222 ps | 121 ps | 100 ps | demux, CI of 303683f |
 | clkgen ck_e against ck_o skew / duty error | 2.0 / 2.4 ps | 1.8 / 2.5 ps | 1.7 / 1.7 ps | 5 ps | demux, CI of 303683f |
@@ -242,7 +247,9 @@ from its block runs that hold codes 0 to 28 for 130 ns (repeated every 32 codes,
 rotator's weights repeat with the sign turned), and moves each bank's phase by half the
 difference. The limiter bench drives the limiter from a stand-in rotator (1 GHz, 200 mV, 4 %
 second harmonic whose phase steps every 40 ns) into the vernier and clkgen. ck_o's 6.0 ps at ss
-in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps.
+in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps. The
+step of -0.4 ps at ss from code 7 to 8 is the limiter's trim still moving 2 ns after the c3
+write (the duty there jumps by 16 ps); the settled table rises 7.5 to 23.1 ps at every code.
 
 ## Crossed corners (benches/crossed.toml, `make crossed`, outside CI)
 

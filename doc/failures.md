@@ -451,6 +451,11 @@ Limiter (limiter and dline benches, three rounds):
   the stepping run's bank E phase fell from code 7 to 8, where the limiter's trim was still
   moving after the code write. The check of even steps now applies to the settled table that
   the model uses, which rises 7.5 to 23.1 ps a code there.
+- **The firmware bench's drift case lost its stimulus** (firmware, on the block runs of
+  0a1b99a): a -70 mV supply step moved the long line's path 157 ps, past the half-eye, but the
+  rotator path only about 60 ps (0.86 ps/mV), so the case's own precondition, an instant moved
+  more than 0.1 UI, failed at 0.069 UI. Fix: the case steps the supply by what moves the path
+  157 ps at the corner's sensitivity.
 - **The dline_step bench failed at every corner on its own count** (dline_step, tt / ss / ff):
   the transient runs 4 ns past the triangle's end, where the Gray pins count up again, so the
   pins read 129 codes in place of 0 to 63 to 0. Fix: the count is read up to the middle of the

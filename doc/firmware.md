@@ -136,7 +136,7 @@ cases in about a second.
 | silent_zero, silent_ones | every read returns 0 or 0xFFFFFFFF | returns no_answer within the same bound |
 | bring_up_tt, _ss, _ff | the virtual lane of the corner (seed 11, dividers 0/e, 2/o, 1/e) | returns ok, nothing flagged; thresholds within 3 codes of `model.centre`; the banks' mean sampling instant within 0.1 UI of the model's centre phase, modulo one UI; no wrong slicer bit outside bursts in 4096 cycles of mission mode |
 | beyond_reach_tt | a 400 mV offset on o0 | returns flagged with o0 alone, timed_out seen for o0; o0 at an end code; the other five and the delay within the limits above; a service call after 2048 cycles returns ok and leaves o0 flagged at its code |
-| drift_tt | after bring-up, a supply step of -70 mV | the step moves the instant more than 0.1 UI from the new centre; four service calls 2048 cycles apart each return ok or retrained; then codes within the limits of the model's centre at the new supply and no wrong slicer bit outside bursts in 4096 cycles |
+| drift_tt | after bring-up, a supply step that moves the clock path 157 ps (the corner's ps_per_mv: -183 mV at tt on the present block runs; -70 mV on the long delay line) | the step moves the instant more than 0.1 UI from the new centre; four service calls 2048 cycles apart each return ok or retrained; then codes within the limits of the model's centre at the new supply and no wrong slicer bit outside bursts in 4096 cycles |
 
 With the logic sources whose build key is `1dfafc3364942e39`, every check passed. Bring-up took
 21257 cycles and 79 polls at tt, 23561 cycles and 88 polls at ss, and 20745 cycles and 77 polls
