@@ -41,13 +41,13 @@ rotator path left unchanged.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | SS_ERR | 0 of 128 | lane | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | SS_H | 88.4 mV | lane | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | SS_W | 0.594 UI | lane | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | SS_E | 1.80 | lane | extracted slicer |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | 82.5 mV | 88.4 mV | lane | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | 0.538 UI | 0.594 UI | lane | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | 1.28 | 1.80 | lane | extracted slicer |
 | opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.306 UI | 0.248 UI | 0.330 UI | model | model |
-| model against transistors, eye height (<= 20 %) | 13.0 % | SS_HA | 13.4 % | lane | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 4.5 % | SS_WA | 5.1 % | lane | model and extracted slicer |
+| model against transistors, eye height (<= 20 %) | 13.0 % | 8.9 % | 13.4 % | lane | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 4.5 % | 11.5 % | 5.1 % | lane | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
@@ -76,7 +76,7 @@ common jitter reaches ck_e after the path's group delay alone:
 | figure (project rows and figures) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model | model (block runs) |
-| dtau measured in the lane | 903 ps | SS_DT | 761 ps | lane | extracted slicer |
+| dtau measured in the lane | 903 ps | 1086 ps | 761 ps | lane | extracted slicer |
 | opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.190 / 0.334 UI | 0.148 / 0.288 UI | 0.198 / 0.350 UI | model | model |
 | jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model | model (block runs) |
 | sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 11.2 ps | 6.2 ps | model | model (block runs) |
@@ -107,8 +107,8 @@ Block figures against their architecture budgets are in `doc/datasheet.md`, with
 corners. Plots: the route's loss `doc/channel_loss.png`, its pulse responses
 `doc/channel_pulses.png`, the bathtub of the worst slicer at each corner `doc/bathtub.png`
 (the model runs above), the eyes of the lane runs above `doc/lane_eye_tt.png`,
-`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`, the training trace above (an earlier logic
-bench run), and the slicer's layout `doc/slicer_layout.png` (`doc/slicer_layout.md`).
+`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`, the training trace above (the logic
+bench's tt case on the committed block runs), and the slicer's layout `doc/slicer_layout.png` (`doc/slicer_layout.md`).
 
 ![the lane's eye at tt, extracted slicer](doc/lane_eye_tt.png)
 

@@ -1,117 +1,102 @@
 # andeye datasheet
 
-Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` (written BENCH,
-C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f.
-A figure from the transistors is from the schematic blocks (junction areas and estimated wire
-loads) where it says schematic; from the CI run on, the six slicers are the extraction of the
-drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks stay schematic. A figure from the model (`model/`, described in
-`doc/model.md`) is an estimate from the block runs of that corner, under the noise and jitter it
-states. Corners: tt 1.20 V 27 C; ss 1.14 V 105 C, res and cap wcs; ff 1.26 V -20 C, res and cap
-bcs.
+Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` on the commit
+given (written BENCH, C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run`
+on commit 303683f, which stands for the blocks the rotator clock path left unchanged. A figure
+from the transistors is from the schematic blocks (junction areas and estimated wire loads)
+where it says schematic; in the lane and in the model's block runs the six slicers are the
+extraction of the drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks
+stay schematic. A figure from the model (`model/`, described in `doc/model.md`) is an estimate
+from the block runs of that corner, under the noise and jitter it states. Corners: tt 1.20 V
+27 C; ss 1.14 V 105 C, res and cap wcs; ff 1.26 V -20 C, res and cap bcs.
 
 ## Summary
 
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
-| lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane, CI) |
-| worst inner eye height / width | 82.3 mV / 0.574 UI | 81.2 mV / 0.552 UI | 87.7 mV / 0.580 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane, CI) |
-| opening of the worst eye at an estimated 1e-12 | 0.252 UI | 0.163 UI (unmet) | 0.271 UI | >= 0.2 UI (stretch 0.3) | model (model, CI) |
-| model against transistors, height / width | 12.7 / 4.2 % | 9.8 / 2.2 % | 14.4 / 5.5 % | <= 20 % each | model replay (lane, CI) |
+| lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane) |
+| worst inner eye height / width | 82.2 mV / 0.580 UI | 82.5 mV / 0.538 UI | 88.4 mV / 0.594 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane) |
+| opening of the worst eye at an estimated 1e-12 | 0.306 UI | 0.248 UI | 0.330 UI | >= 0.2 UI (stretch 0.3) | model (model) |
+| model against transistors, height / width | 13.0 / 4.5 % | 8.9 / 11.5 % | 13.4 / 5.1 % | <= 20 % each | model replay (lane) |
 | slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
 | logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
-| dtau at the centred point | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | target 1 / <= 2 / 1 UI | model (model) |
-| clock path, pad to ck_e at code 0 | 774 ps | 1101 ps | 564 ps | excess <= 450 ps at ss (R6) | schematic (dline) |
-| clock path's sensitivity to supply, vdd +- 30 mV | 2.23 ps/mV | 3.69 ps/mV | 1.32 ps/mV | | schematic (dline) |
-| energy per bit, the clock path charged to one wire | 1.40 pJ | 1.19 pJ | 1.77 pJ | <= 4 pJ at tt | extracted slicer (lane, CI) |
+| dtau at the centred point | 900 ps | 1077 ps | 758 ps | budget: jitter delay less CTLE's <= 500 / 700 ps | model (model) |
+| sampling phase's step / range over the rotator's 64 codes | 20.8 / 983 ps | 24.2 / 984 ps | 19.9 / 984 ps | <= 40 ps / >= 500 ps | schematic (dline) |
+| clock path's sensitivity to supply, code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | <= 1.5 ps/mV at tt | model (block runs) |
+| energy per bit, the clock path charged to one wire | 1.52 pJ | 1.281 pJ | 1.80 pJ | <= 4 pJ at tt | extracted slicer (lane) |
+
+Runs: lane and model at tt and ff on 0a1b99a, at ss on 99c4909 (the same blocks); dline on
+0a1b99a.
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
 The lane makes the block runs of its corner, builds the model, trains the Verilated logic on the
 model's virtual lane of that corner (`model/training.py`), runs every leaf as transistors on the
-codes that the logic found, and then replays the same stimulus through the model. The CI run of
-commit 303683f, with the extracted slicer in all six places:
+codes that the logic found (the vernier held at step 4), and then replays the same stimulus
+through the model. With the extracted slicer in all six places:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 88.1 / 94.4 / 82.3 mV | 85.6 / 94.1 / 81.2 mV | 90.6 / 100.0 / 87.7 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.574 / 0.646 / 0.600 UI | 0.552 / 0.612 / 0.564 UI | 0.580 / 0.660 / 0.624 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.8 mV / 0.598 UI | 89.1 mV / 0.564 UI | 100.3 mV / 0.612 UI | |
-| height / width error of the replay against the transistors | 12.65 / 4.18 % | 9.76 / 2.17 % | 14.36 / 5.52 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.402 pJ | 1.188 pJ | 1.766 pJ | <= 4 pJ at tt |
-| dtau measured / expected from the trained step | 992.7 / 989.4 ps | 1463.8 / 1457.5 ps | 981.7 / 978.7 ps | |
-| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; delay steps (Gray pins) | 34 64 95 / 34 64 94; 16 (24) | 31 64 98 / 32 63 97; 16 (24) | 36 64 91 / 37 64 91; 45 (59) | |
-| time: block runs, model and training, transistor lane, replay | 721, 27, 1524, 2 s | 799, 27, 1476, 1 s | 630, 31, 1582, 2 s | |
+| inner eye heights low / mid / high at the sampling instant | 88.2 / 94.6 / 82.2 mV | 82.5 / 95.7 / 83.6 mV | 92.7 / 99.5 / 88.4 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.580 / 0.654 / 0.606 UI | 0.538 / 0.628 / 0.580 UI | 0.594 / 0.672 / 0.614 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 92.9 mV / 0.606 UI | 89.8 mV / 0.600 UI | 100.2 mV / 0.624 UI | |
+| height / width error of the replay against the transistors | 13.0 / 4.5 % | 8.9 / 11.5 % | 13.4 / 5.1 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.516 pJ | 1.281 pJ | 1.798 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained code | 903 / 899 ps | 1086 / 1082 ps | 761 / 758 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins) | 33 63 95 / 33 63 95; 31 (16) | 32 64 97 / 31 63 96; 15 (8) | 37 64 92 / 36 63 93; 11 (14) | |
+| time: block runs, model and training, transistor lane, replay | 887, 21, 1120, 1 s | 323, 15, 1947, 14 s | 894, 18, 1131, 1 s | |
 
-The eyes of these runs are `doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and
-`doc/lane_eye_ff.png`. The table below is the earlier CI run with the schematic slicer and the
-model's own centred codes, kept for comparison.
-
-| figure | tt | ss | ff | row |
-|---|---|---|---|---|
-| symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 85.8 / 92.9 / 81.0 mV | 84.6 / 91.4 / 79.5 mV | 89.4 / 97.7 / 85.5 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.554 / 0.648 / 0.592 UI | 0.552 / 0.602 / 0.570 UI | 0.562 / 0.660 / 0.608 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.8 mV / 0.588 UI | 88.7 mV / 0.566 UI | 100.2 mV / 0.602 UI | |
-| height / width error of the replay against the transistors | 14.5 / 6.1 % | 11.6 / 2.5 % | 17.2 / 7.1 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.407 pJ | 1.196 pJ | 1.769 pJ | <= 4 pJ at tt |
-| dtau measured / expected by the model | 977.2 / 976.1 ps | 1488.6 / 1481.7 ps | 992.3 / 990.6 ps | |
-| codes: thresholds e0 / e1 / e2 (o the same); delay steps (Gray pins) | 33 / 64 / 95; 15 (8) | 31 / 64 / 97; 17 (25) | 36 / 64 / 92; 46 (57) | |
-| time: block runs, model and codes, transistor lane, replay | 825, 11, 1326, 2 s | 913, 6, 1303, 1 s | 740, 9, 1425, 2 s | |
-
-Runs: the lane bench inside `signoff run signoff/andeye.toml` (`make test`, the CI run of this
-version), all three corners and the other benches side by side on eight cores, which sets the
-times. Bench jitter: 10 ps rms common with a 100 MHz first-order low-pass on every wire and on the
-clock, 5 ps rms independent on each; clock duty 48/52. A lane run compares 128 symbols (256 bits)
-after 12 ns of start-up: it shows a working lane, not an error rate. The eye is read at the
-sampling instant: the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer
-bench). Energy counts the slice's supply and both 50 uA bias currents over the compared window,
-the whole clock path charged to this one wire; with the clock path shared by eight wires it is
-lower.
+Runs: `signoff sim signoff/andeye.toml lane --corner tt,ss,ff -j 3` on 0a1b99a (tt, ff; the
+three corners and the model bench side by side on eight cores, which sets the times) and
+`--corner ss` on 99c4909 (beside two whole sign-off runs, which sets its 1947 s). The eyes of these runs are `doc/lane_eye_tt.png`,
+`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`. Bench jitter: 10 ps rms common with a 100 MHz
+first-order low-pass on every wire and on the clock, 5 ps rms independent on each; clock duty
+48/52. A lane run compares 128 symbols (256 bits) after 28 ns of start-up, which the limiter's
+trim needs: it shows a working lane, not an error rate. The eye is read at the sampling instant:
+the bank clock's crossing of vdd/2 plus the slicer's aperture delay (slicer bench). Energy counts
+the slice's supply and both 50 uA bias currents over the compared window, the whole clock path
+charged to this one wire; with the clock path shared by eight wires it is lower.
 
 ## Model (model/, the `model` bench)
 
 The statistical eye of the eight data wires and the clock at an estimated 1e-12, from the block
 runs of each corner. Jitter as the specification sets it: 5 ps rms white on data and on clock,
 10 ps rms common with a 100 MHz first-order spectrum, correlated through each edge's spacing from
-dtau, and a 2 % duty error (48/52) to which the clock path's own duty error is added. Noise:
-the CTLE's (from its block run) and 1 mV rms assumed for the slicer; 2.5 mV of residual offset
-after trim and half the slicer's memory come off each eye.
+dtau (the clock path's jitter-transfer delay at the code less the CTLE's), and the banks
+displaced by the path's duty error measured with the bench's 48/52 clock at the pad. Noise: the
+CTLE's (from its block run) and 1 mV rms assumed for the slicer; 2.5 mV of residual offset after
+trim and half the slicer's memory come off each eye.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| opening of the worst of the three eyes over both banks | 0.240 UI | 0.167 UI | 0.275 UI | >= 0.2 UI (stretch 0.3) |
+| opening of the worst of the three eyes over both banks | 0.306 UI | 0.248 UI | 0.330 UI | >= 0.2 UI (stretch 0.3) |
 | worst slicer | d1 e0 (low eye) | d1 e0 | d1 e0 | |
-| the same with the two 10 ps terms independent (15.8 ps an edge) | 0.132 UI | 0.091 UI | 0.167 UI | printed |
-| the same at dtau = 1 UI | 0.276 UI | 0.227 UI | 0.311 UI | printed |
-| dtau at the chosen step | 976 ps (2 UI) | 1482 ps (3 UI) | 991 ps (2 UI) | |
-| edge sigma early / late, bank E | 11.10 / 12.55 ps | 12.56 / 13.51 ps | 11.15 / 12.58 ps | |
-| chosen delay step / thresholds of the worst wire | 15; 33 / 64 / 95 | 17; 31 / 64 / 97 | 46; 36 / 64 / 92 | |
-| worst slicer at ss: ISI and crosstalk, random jitter, duty shift a side, delay step | | 223, 139, 14.6, 25.5 ps | | |
-| block runs / statistical eye | 357 s / 33 s | 533 s / 28 s | 337 s / 30 s | 5 min aimed at |
-| the same inside the CI run, beside every other bench | 651 s / 47 s | 711 s / 53 s | 343 s / 36 s | |
+| the same with the two 10 ps terms independent (15.8 ps an edge) | 0.190 UI | 0.148 UI | 0.198 UI | printed |
+| the same at dtau = 1 UI | 0.334 UI | 0.288 UI | 0.350 UI | printed |
+| dtau at the chosen code | 900 ps | 1077 ps | 758 ps | |
+| edge sigma early / late, bank E | 10.82 / 12.36 ps | 11.45 / 12.77 ps | 10.23 / 11.99 ps | |
+| chosen rotator code | 32 | 16 | 11 | |
+| jitter-transfer delay less the CTLE's, worst code | 925 ps | 1136 ps | 790 ps | project rows: <= 500 ps tt, <= 700 ps ss (unmet) |
+| phase integral error, settled / duty error held | 8.0 / 1.2 ps | 11.2 / 1.0 ps | 6.2 / 0.7 ps | project rows: <= 20 ps / <= 5 ps |
 
-Runs: `signoff sim signoff/andeye.toml model --corner C`. The block run times were taken with
-two or three corners running side by side on eight cores. The bathtub of the worst slicer at
-each corner is `doc/bathtub.png`; the pulse responses of an inner wire to itself and to its
-neighbours are `doc/channel_pulses.png` (both from `python3 -m model.plot`, part of `make
-plots`). The opening at ss misses its row; `doc/failures.md` (The opening at ss) records three
-attempts, and the model shows that the row at ss needs the clock path 250 ps shorter and its
-duty error at 5 ps together (0.203 UI).
-
-With the drawn slicer in the block runs (CI), the opening is 0.252 / 0.163 / 0.271 UI at tt /
-ss / ff, 0.144 / 0.087 / 0.163 UI with the 10 ps terms independent, and 0.284 / 0.223 /
-0.307 UI at dtau = 1 UI. The table above is from the schematic slicer.
+Runs: `signoff sim signoff/andeye.toml model --corner tt,ss,ff -j 3` on 0a1b99a (tt, ff) and
+`--corner ss` on 99c4909, beside the lane runs. The bathtub of the worst slicer at each corner
+is `doc/bathtub.png`; the pulse responses of an inner wire to itself and to its neighbours are
+`doc/channel_pulses.png` (both from `python3 -m model.plot` on those runs, part of `make
+plots`). The long delay line that the rotator replaced gave 0.252 / 0.163 / 0.271 UI at tt /
+ss / ff (CI of 303683f).
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
-430 MHz) moves the opening at tt from 0.240 to 0.055 UI (model, tt, on a patched copy).
+430 MHz) is judged by the row opening in CI: FAULT_RESULT.
 
 ## Logic and firmware (logic/, firmware/, the `logic` and `firmware` benches)
 
 The logic is described in `doc/logic.md` (ports, registers, training and mission mode) and the
 firmware in `doc/firmware.md`. Both benches run the Verilated logic around the model's virtual
 lane, one ck250 cycle at a time, with the block parameters of `tests/cases/model_params_*.json`
-(the model bench's block runs at tt, ss and ff with the drawn slicer, committed). The virtual lane
+(the model bench's block runs at tt, ss and ff with the drawn slicer and the rotator clock
+path, committed: tt and ff from 0a1b99a, ss from 99c4909). The virtual lane
 carries the bench's jitter (10 ps rms common with a 100 MHz first-order spectrum, 5 ps rms on
 each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each slicer.
 
@@ -123,7 +108,7 @@ each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each s
 | failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
 | cells after yosys synthesis | 6,508 | | `make logic` |
-| ck250 cycles to train (tt, ss, ff) | 21,402 / 21,794 / 20,197 | | lane, CI run of 303683f (training step) |
+| ck250 cycles to train (tt, ss, ff) | 21,536 / 21,740 / 21,648 | | lane (training step), runs of the Lane section |
 
 The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
 2.5 UI and the ff corner's own 1.2 UI line, a 66 mV (3 sigma) offset on e1 and on e2 (also at
@@ -134,21 +119,21 @@ soft reset in the middle of training. Each case checks the trained codes against
 own centre for the same gain, offsets, line and supply: thresholds within 3 codes, the mean
 sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no slicer error,
 re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
-more than one code. Runs: `python3 benches/logic.py` (139 s on 4 workers, build 3b170a9d) and
-`python3 benches/firmware.py` (81 s), both on the RTL of this tree with the block parameters of
-the drawn slicer.
+more than one code. Runs: `signoff sim signoff/andeye.toml logic firmware` on 0ce0224's block
+parameters (logic: 24 cases in 121 s on 4 workers, build 3b170a9d; firmware: 45 checks in 8
+cases, 77 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
+the corner's sensitivity: -183 mV at tt, which moves the instant 0.263 UI.
 
 | codes trained on the model of the corner | tt | ss | ff |
 |---|---|---|---|
-| lane, CI run of 303683f (seed 7, drawn slicer): thresholds e0 e1 e2 / o0 o1 o2 | 34 64 95 / 34 64 94 | 31 64 98 / 32 63 97 | 36 64 91 / 37 64 91 |
-| the same run: delay steps | 16 | 16 | 45 |
-| logic bench, case tt / ss / ff_own_line (drawn-slicer parameters): thresholds | 33 63 95 / 34 63 94 | 31 64 97 / 32 63 97 | 36 63 92 / 36 63 93 |
-| the same run: delay steps | 15 | 16 | 46 |
-| the model's own centre, drawn-slicer parameters | 34 64 94, 15 | 31 64 97, 17 | 36 64 92, 46 |
+| lane runs of the Lane section: thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 32 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
+| the same runs: rotator codes | 31 | 15 | 11 |
+| logic bench, case tt / ss / ff_own_line: thresholds | 34 64 94 / 33 63 95 | 32 63 96 / 31 65 97 | 36 64 91 / 37 63 91 |
+| the same run: rotator codes | 31 | 15 | 10 |
+| the model's own centre | 34 64 94, 32 | 31 64 97, 16 | 36 64 92, 11 |
 
-After a -60 mV supply step at tt, mission mode moved the delay from step 15 to step 6 within
-16 burst periods (the model's centre at that supply is step 7, 11 ps away), and the thresholds
-stayed within a code. The training trace of the tt case is `doc/training_trace.png`.
+After a -60 mV supply step at tt, mission mode moved the rotator from code 30 to code 28, the
+model's centre at that supply, 3.5 ps away, and the thresholds stayed within 3 codes. The training trace of the tt case is `doc/training_trace.png`.
 
 ## Slicer layout (layout/slicer.py, signoff/slicer.toml)
 

@@ -440,7 +440,9 @@ Limiter (limiter and dline benches, three rounds):
   0.5 ps, but each left the lane's or a block run's operating point unsolved at some corner
   (the chain from the limiter to ck_e sits at its trip points at DC), so neither was kept. A
   trial with the coupling at 500 MHz took I's amplitude down by a quarter for no gain; a trial
-  with half the first inverter's load resistor was not finished.
+  with half the first inverter's load resistor was not finished. The lane at ss then made no
+  error in 128 symbols, with an eye 0.538 UI wide against the replay's 0.600 (lane, ss, on
+  99c4909): the rest of the path's own jitter is what the model does not hold.
 - **Start-up takes 25 to 30 ns** (open; dline bench and clock_jitter block runs, ss): the clock
   receiver's I and Q carry +126 mV and then -40 mV of differential offset in the first 4 ns
   after the clock starts, decaying over about 20 ns; ck_e stays low for 2 ns, the trim winds
