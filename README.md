@@ -153,10 +153,14 @@ plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` ju
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else. The present verdicts
-are SIGNOFF OPEN for the lane's configuration and SIGNOFF PASS for the slicer's. The release
-check (`--release`, where nothing may stay open; a clean clone of 14a19e0) ends SIGNOFF FAIL
-for the lane's configuration, on the opening at ss and the CTLE fault that it leaves unjudged
-(spec 26 of 27, faults 2 of 3), and SIGNOFF PASS for the slicer's. No release is cut.
+(`.ci/run` on a clean clone of 0ce0224 with an empty HOME, which passed) are SIGNOFF OPEN for
+the lane's configuration (spec 29 of 31 items, the two open being the project's jitter-delay
+rows; all three planted faults caught, the CTLE fault by the opening at 0.103 UI) and SIGNOFF
+PASS for the slicer's. The same CI run gave every lane and model figure of the Results tables
+above. The release check (`--release` on a clean clone of 0ce0224) ends SIGNOFF FAIL for the
+lane's configuration, on jitter_delay_tt (924.6 ps against 500) and jitter_delay_ss (1136 ps
+against 700), with every locked row met and the faults 3 of 3 caught, and SIGNOFF PASS for the
+slicer's. No release is cut.
 
 ## Files
 

@@ -88,7 +88,7 @@ plots`). The long delay line that the rotator replaced gave 0.252 / 0.163 / 0.27
 ss / ff (CI of 303683f).
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
-430 MHz) is judged by the row opening in CI: FAULT_RESULT.
+430 MHz) is judged by the row opening in CI: the patched copy opens 0.103 to 0.135 UI, under 0.2 at all three corners, so the fault is caught (CI of 0ce0224).
 
 ## Logic and firmware (logic/, firmware/, the `logic` and `firmware` benches)
 
@@ -179,11 +179,12 @@ over two rising edges (`doc/logic.md`); the constraints give the read data two c
 ## Release check
 
 You cut a release only when `signoff run CONFIG --release` passes; it admits nothing in
-`signoff/pending`. Its run on a clean clone of commit 14a19e0 (empty HOME, eight cores):
+`signoff/pending`. Its run on a clean clone of commit 0ce0224 (empty HOME, eight cores, beside
+the CI run of the same commit):
 
 | configuration | verdict | spec | faults | open items |
 |---|---|---|---|---|
-| signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 26 of 27 rows, 2348 s | 2 of 3 caught, 685 s | opening at ss (0.1628 UI against 0.2); ctle_zero_tenfold, which cannot be judged while opening fails without it |
+| signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 29 of 31 items, 3286 s | 3 of 3 caught, 990 s | jitter_delay_tt (924.6 ps against 500), jitter_delay_ss (1136 ps against 700): the project's rows on the architecture's jitter-delay budget; every locked row met |
 | signoff/slicer.toml | SIGNOFF PASS (exit 0) | 2 of 2 | 1 of 1 caught | none |
 
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
