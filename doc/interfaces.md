@@ -410,7 +410,7 @@ vss, plus 20 fF of wire.
 | slicer | slicer and thdac | as the thdac bench at code 64 | as the thdac bench |
 | offset | slicer and thdac in a mismatch sample | as the thdac bench | as the thdac bench |
 | clkrx | pad_esd and clkrx | the forwarded clock at 48/52 through the clock's own route copy, 40 ohm and 200 fF at the transmitting die | the rotator's pair gates (a rotator instance) and 5 fF a net |
-| rotator | rotator | ideal quadrature through 1.4 kohm a side, then 3 % third harmonic and 5 % imbalance; code pins through 1 kohm | the limiter and 5 fF a side |
+| rotator | rotator | sine quadrature through 1 kohm a side, then 3 % third harmonic and 5 % imbalance; code pins through 1 kohm | the limiter and 5 fF a side |
 | limiter | limiter | a stand-in rotator: 1 GHz, 200 mV peak differential, 4 % second harmonic, 1.4 kohm a side | the vernier at step 4, clkgen and its bank loads, sense on ck_e |
 | vernier | dline | a limiter stand-in: a 1 GHz pulse through 100 ohm into a 2 um / 4 um inverter, high about 480 ps a period; code pins through 1 kohm | clkgen and its bank loads |
 | dline, dline_step | the whole clock path: pad_esd, clkrx, rotator, limiter, dline, clkgen | the forwarded clock at 48/52 through the route copy; code pins through 1 kohm | 145 fF on each bank clock, 20 fF on the divided clocks, 40 fF on ck250 |
