@@ -15,6 +15,9 @@ def figures(data, vdd, first=0, last=blocks.STEPS - 1):
     """Step, range, integral error and duty of the phase table in a dline bench run."""
     table = blocks.clock_table(data, vdd, blocks.CODE_SETTLE_PS, first, last)
     banks = (table["rise_ps"], table["fall_ps"])
+    # fail on a phase that does not rise at every code, as the stepped path gives it
+    blocks.check_phase_steps(table["rise_ps"], "stepped rising (bank E)")
+    blocks.check_phase_steps(table["fall_ps"], "stepped bank O")
     return table, {
         "step_ps": float(max(np.diff(b).max() for b in banks)),
         "step_min_ps": float(min(np.diff(b).min() for b in banks)),
