@@ -53,7 +53,7 @@ rotator path left unchanged.
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
 | DAC step at the slicer input (<= 5 mV) | 4.652 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
 | DAC reach up / down (>= 150 mV) | 292.1 / 297.0 mV | 277.2 / 281.8 mV | 307.0 / 312.2 mV | thdac, CI | extracted slicer |
-| delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 20.8 ps | 24.2 ps | 19.9 ps | dline | schematic |
+| delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 20.8 ps | 24.2 ps, but the stepped phase falls 0.4 ps from code 7 to 8, so the bench fails its even-step check (pending) | 19.9 ps | dline | schematic |
 | delay range: the sampling phase over the 64 codes (>= 500 ps) | 983 ps | 984 ps | 984 ps | dline | schematic |
 | threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
 | raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
