@@ -4,6 +4,10 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/andeye.toml
 
+# Finished block runs, kept by the key of their deck, header and cells (model/blocks.py): the
+# model and lane benches of a corner and the planted faults' copies share one store.
+export ANDEYE_BLOCK_STORE := $(CURDIR)/build/blocks
+
 .PHONY: all channel generated setup lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic flow layout
 
 all: channel
@@ -97,6 +101,7 @@ layout:
 # and the slicer alone), the pending list; fails unless each ends PASS or OPEN.
 SLICER_CONFIG := signoff/slicer.toml
 test: generated logic layout pytest
+	rm -rf build/blocks
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
 	signoff run $(SLICER_CONFIG) 2>&1 | tee build/signoff-slicer.log; test $${PIPESTATUS[0]} -eq 0

@@ -1,7 +1,7 @@
 andeye dline bench: the clock path's phase at every rotator code
 
 * one code every tw after a lead-in at code kfirst
-.param kfirst=0 klast=63 tw=2n tlead=30n
+.param kfirst=0 klast=63 tw=4n tlead=30n
 .csparam kfirst = {kfirst}
 .csparam klast = {klast}
 .csparam tws = {tw}

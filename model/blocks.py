@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Block runs for the andeye model."""
+import fcntl
+import hashlib
 import json
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -41,10 +44,11 @@ DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in
 # the codes while the clock runs, side by side.
 CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
 
-# A measured bank clock edge comes at least this long after its code moved: the rotator moves
-# its output within about 100 ps, and an edge already past it reaches ck_e through the limiter,
-# vernier and clkgen within about 450 ps at ss.
-CODE_SETTLE_PS = 800.0
+# A measured bank clock edge comes at least this long after its code moved. A code step turns
+# the rotator's output by one step, and the limiter's coupling (1.2 ns) reads the part-cycle as
+# an offset: at ss the next two ck_e edges sit up to 12 ps off their settled phase, the third
+# within about 2 ps (dline deck at ss, 5 ns a code).
+CODE_SETTLE_PS = 2600.0
 
 # The path's start-up: the clock receiver's offset and the limiter's trim move at power-on, and
 # at ss one pulse near 6 ns is 280 ps long.
@@ -547,46 +551,201 @@ FATAL = re.compile(r"^\s*Error\b|simulation\(s\) aborted|[Tt]imestep too small"
                    r"|Too many iterations without convergence")
 
 
-def run_decks(folder, jobs):
-    """Run every deck in ngspice batch mode, at most `jobs` at a time; return their seconds.
-    After a failure no deck starts, and the running ones are stopped."""
+# ---- the shared store of finished runs -------------------------------------------------------
+# The model and lane benches of a corner, and a planted fault's copy, run many of the same decks.
+# A finished run is kept under a key of everything that can change its result: the deck, the
+# included files, the corner's header, the kit files it names, the subcircuits the deck reaches
+# in the netlist, the simulator's start-up file and version. A bench that finds a run under its
+# key takes that run's raw files and log; one that finds the run still going waits for it.
+
+def store_folder():
+    """The store: ANDEYE_BLOCK_STORE (make test points every copy at one), else build/blocks."""
+    return os.environ.get("ANDEYE_BLOCK_STORE") or os.path.join(ROOT, "build", "blocks")
+
+
+def subcircuits(text):
+    """Every .subckt of a netlist by name (lower case), with its text."""
+    found, name, lines = {}, None, []
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            name, lines = words[1].lower(), [line]
+        elif name is not None:
+            lines.append(line)
+            if head == ".ends":
+                found[name] = "\n".join(lines)
+                name = None
+    return found
+
+
+def instanced(text):
+    """Names an X line of a text may instantiate: its words that carry no '='."""
+    names = set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names.update(w.lower() for w in words[1:] if "=" not in w)
+    return names
+
+
+def file_stamp(path):
+    """A kit or tool file as its path, size and time of change."""
+    try:
+        st = os.stat(path)
+        return f"{path} {st.st_size} {st.st_mtime_ns}"
+    except OSError:
+        return f"{path} missing"
+
+
+def expand_includes(text, depth=0):
+    """The text with each .include of a project file replaced by that file's text."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if (depth < 4 and len(words) == 2 and words[0].lower() == ".include"
+                and words[1].startswith(ROOT + os.sep)):
+            with open(words[1]) as f:
+                out.append(expand_includes(f.read(), depth + 1))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+SIMULATOR = None
+
+
+def simulator_version():
+    global SIMULATOR
+    if SIMULATOR is None:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+        SIMULATOR = done.stdout.strip() + file_stamp(shutil.which("ngspice") or "ngspice")
+    return SIMULATOR
+
+
+def deck_key(folder, name, header, netlist):
+    """The store's key of one written deck."""
+    with open(os.path.join(folder, name + ".sp")) as f:
+        deck = expand_includes("\n".join(line for line in f.read().splitlines()
+                                         if line.split()[1:2] not in ([header], [netlist])))
+    with open(header) as f:
+        head = f.read()
+    with open(netlist) as f:
+        cells = subcircuits(f.read())
+    with open(os.path.join(folder, ".spiceinit")) as f:
+        init = f.read()
+
+    # Follow the deck's instances through the netlist's subcircuits
+    reached, todo = set(), instanced(deck)
+    while todo:
+        cell = todo.pop()
+        if cell in cells and cell not in reached:
+            reached.add(cell)
+            todo |= instanced(cells[cell])
+    kit = [file_stamp(w.split()[1]) for w in head.splitlines()
+           if w.split()[:1] and w.split()[0].lower() in (".lib", ".include") and len(w.split()) > 1]
+    kit += [file_stamp(w.split()[1]) for w in init.splitlines() if w.startswith("osdi ")]
+    digest = hashlib.sha256()
+    for part in [deck, head, init, simulator_version()] + kit + [cells[c] for c in sorted(reached)]:
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return f"{name}-{digest.hexdigest()[:24]}"
+
+
+def outputs(folder, name):
+    """The raw files a deck wrote: NAME.raw or NAME_*.raw."""
+    return sorted(f for f in os.listdir(folder)
+                  if f.endswith(".raw") and (f == name + ".raw" or f.startswith(name + "_")))
+
+
+def take_stored(store, key, folder, name):
+    """Copy a finished run's raw files and log into the folder; False if none is stored."""
+    kept = os.path.join(store, key)
+    if not os.path.exists(os.path.join(kept, "finished")):
+        return False
+    for item in os.listdir(kept):
+        if item != "finished":
+            shutil.copyfile(os.path.join(kept, item), os.path.join(folder, item))
+    return True
+
+
+def keep_run(store, key, folder, name):
+    """Copy a finished run's raw files and log into the store."""
+    kept = os.path.join(store, key)
+    os.makedirs(kept, exist_ok=True)
+    for item in outputs(folder, name) + [name + ".log"]:
+        shutil.copyfile(os.path.join(folder, item), os.path.join(kept, item))
+    with open(os.path.join(kept, "finished"), "w") as f:
+        f.write(f"{name} finished in {folder}\n")
+
+
+def run_decks(folder, jobs, header, netlist):
+    """Run every deck in ngspice batch mode, at most `jobs` at a time, or take its finished run
+    from the store; return their seconds and the names taken. After a failure no deck starts,
+    and the running ones are stopped."""
+    store = store_folder()
+    os.makedirs(store, exist_ok=True)
+    keys = {name: deck_key(folder, name, header, netlist) for name, _ in DECKS}
     waiting = list(DECKS)
     running = {}
     seconds = {}
+    taken = set()
     failed = []
     while running or (waiting and not failed):
-        while waiting and not failed and len(running) < jobs:
-            name, source = waiting.pop(0)
+        for entry in list(waiting):
+            if failed or len(running) >= jobs:
+                break
+            name, source = entry
+
+            # Claim the deck's key, or come back to it while another bench runs it
+            lock = open(os.path.join(store, keys[name] + ".lock"), "w")
+            try:
+                fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                lock.close()
+                continue
+            waiting.remove(entry)
+            if take_stored(store, keys[name], folder, name):
+                lock.close()
+                seconds[name] = 0.0
+                taken.add(name)
+                print(f"blocks: {name} taken from the store, {os.path.join(store, keys[name])} "
+                      "(the same deck, header, cells and simulator)", flush=True)
+                continue
             log = open(os.path.join(folder, name + ".log"), "w")
             process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
-            running[name] = (process, log, time.monotonic())
+            running[name] = (process, log, time.monotonic(), lock)
             print(f"blocks: started {name} ({source})", flush=True)
         time.sleep(0.2)
         for name in list(running):
-            process, log, started = running[name]
+            process, log, started, lock = running[name]
             if process.poll() is None:
                 continue
             log.close()
             seconds[name] = time.monotonic() - started
             del running[name]
             if failed:
+                lock.close()
                 print(f"blocks: {name} stopped", flush=True)
                 continue
             with open(os.path.join(folder, name + ".log"), errors="replace") as f:
                 bad = [line.strip() for line in f if FATAL.search(line)]
             if process.returncode != 0 or bad:
+                lock.close()
                 why = f"exit {process.returncode}" + (f", {bad[0]!r}" if bad else "")
                 print(f"blocks: {name} FAILED after {seconds[name]:.1f} s ({why}); "
                       f"see {os.path.join(folder, name + '.log')}", flush=True)
                 failed.append(name)
-                for still_running, _, _ in running.values():
+                for still_running, _, _, other in running.values():
                     still_running.terminate()
             else:
+                keep_run(store, keys[name], folder, name)
+                lock.close()
                 print(f"blocks: {name} done in {seconds[name]:.1f} s", flush=True)
     if failed:
         raise BlockError(f"ngspice failed in {', '.join(failed)}")
-    return seconds
+    return seconds, taken
 
 
 def read_log(folder, name):
@@ -646,7 +805,7 @@ def measure(folder, vdd):
     delays = [0.5 * (transfer[c]["ck_e_delay_ps"] + transfer[c]["ck_o_delay_ps"])
               for c in JITTER_CODES]
 
-    # Settle the phase table's duty: the stepping runs give each code 2 ns, while the
+    # Settle the phase table's duty: the stepping runs give each code 4 ns, while the
     # limiter's trim settles over tens of ns, so take the duty from the runs that hold their
     # code (the trim moves both edges, half each, so the banks' centre stays as measured).
     held = [transfer[c]["duty_ps"] for c in JITTER_CODES]
@@ -715,10 +874,10 @@ def report(params, notes):
     repeat = ("no window held a second edge of a bank" if path["repeat_ps"] is None else
               f"in the {path['repeat_count']} windows that held a second edge of a bank, the two "
               f"agreed within {path['repeat_ps']:.2f} ps")
-    say(f"clock path: two runs of the dline bench's deck stepping the rotator's code every 2 ns, "
+    say(f"clock path: two runs of the dline bench's deck stepping the rotator's code every 4 ns, "
         f"edges taken {CODE_SETTLE_PS:.0f} ps or more after a code moved; {repeat}")
-    say("duty while stepping (bank O less bank E less half a period, 2 ns after each code "
-        "write), ps, 16 codes a row:")
+    say(f"duty while stepping (bank O less bank E less half a period, {CODE_SETTLE_PS / 1000:.1f} "
+        "to 4 ns after each code write), ps, 16 codes a row:")
     for row in range(0, STEPS, 16):
         cells = " ".join(f"{d:+5.1f}" for d in notes["stepping_duty_ps"][row:row + 16])
         print(f"  {row:2d}-{row + 15:2d} {cells}", flush=True)
@@ -763,10 +922,11 @@ def run(rundir, header, netlist, corner_env, jobs=None):
           f"{jobs} at a time", flush=True)
     write_decks(folder, header, netlist)
     started = time.monotonic()
-    seconds = run_decks(folder, jobs)
+    seconds, taken = run_decks(folder, jobs, header, netlist)
     params, notes = measure(folder, corner["vdd"])
     params = {"corner": corner, **params,
-              "runs": {name: {"deck": source, "seconds": round(seconds[name], 1)}
+              "runs": {name: {"deck": source, "seconds": round(seconds[name], 1),
+                              "taken_from_store": name in taken}
                        for name, source in DECKS}}
     with open(os.path.join(rundir, "params.json"), "w") as f:
         json.dump(params, f, indent=1)

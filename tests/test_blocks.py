@@ -191,7 +191,7 @@ def square(t, edges, high, low, slope=20e-12):
     return np.interp(t, knots + [t[-1]], levels + [level])
 
 
-def synthetic_path(step_ps=15.625, tw_ns=2.0, vdd=1.2, base_ps=620.0, duty_ps=3.0,
+def synthetic_path(step_ps=15.625, tw_ns=4.0, vdd=1.2, base_ps=620.0, duty_ps=3.0,
                    settle_ps=150.0, first=0, last=63):
     """A rotator path: ck_e rises base_ps + step_ps x k after each pad rising edge and ck_o
     rises half a period plus duty_ps after ck_e, where k is the code that moved settle_ps or

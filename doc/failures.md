@@ -467,6 +467,15 @@ Limiter (limiter and dline benches, three rounds):
   untrimmed duty changes with the code and the trim settles over tens of ns. Fix in
   the model: the duty comes from the block runs that hold their code, and each bank's phase is
   moved by half the difference, since the trim moves both edges alike.
+- **The stepped phase fell 0.4 ps from code 7 to 8 at ss** (dline bench, ss, 0a1b99a; the
+  bench fails its own even-step check there): each code step turns the rotator's output by a
+  step within one cycle, and the limiter's coupling to its first inverter (1.2 ns) reads the
+  part-cycle as an offset, so the next two ck_e edges sat up to 12 ps off their settled phase
+  (a run at ss holding each code 5 ns: 2nd edge -12.7 to +3.5 ps, 4th within 1.5 ps). The
+  bench read each code 0.8 to 2 ns after its write. Fix: the code steps every 4 ns and each
+  bank's phase is read from an edge 2.6 to 4 ns after the write (the logic waits 80 ns). At ss
+  the smallest step is then 11.2 ps, the largest 24.2 ps, the integral error 10.6 ps (the same
+  deck run outside signoff on 0ce0224's cells); the bench costs about 50 % more time a corner.
 
 ### The jitter-transfer delay (project rows jitter_delay_tt and jitter_delay_ss)
 
