@@ -29,16 +29,24 @@ last frequency above that. The driver's symbol is one UI with 50 ps linear edges
 ## Block runs of the clock path
 
 `model/blocks.py` runs the decks of `benches/blocks/` and two halves of the dline bench's deck
-at the corner, eight at a time, and writes `params.json`. For the clock path:
+at the corner, eight at a time, and writes `params.json`. A finished run is kept in a store
+(`build/blocks`, or `ANDEYE_BLOCK_STORE`, which `make test` sets) under a key of its deck, the
+project files it includes, the corner's header, the kit and simulator files, and the
+subcircuits it reaches in the netlist. The model and lane benches of a corner and a planted
+fault's copy take a run from the store when their key matches, and wait for a run another
+bench has started; `params.json` marks each run taken (`taken_from_store`). `make test` empties
+the store first, so CI runs every deck once. For the clock path:
 
 | run | what it holds | what the model takes |
 |---|---|---|
-| `clock_path_a`, `clock_path_b` | the dline bench's deck, codes 0 to 31 and 32 to 63, one every 2 ns after a 30 ns lead-in, the pad clock at 48/52 | each bank's phase at every code (`clock.rise_ps`, `clock.fall_ps`), from edges 800 ps or more after the code moved |
+| `clock_path_a`, `clock_path_b` | the dline bench's deck, codes 0 to 31 and 32 to 63, one every 4 ns after a 30 ns lead-in, the pad clock at 48/52 | each bank's phase at every code (`clock.rise_ps`, `clock.fall_ps`), from the last edge 2.6 ns or more after the code moved |
 | `clock_jitter_0` .. `clock_jitter_28` | one rotator code each, 130 ns, every pad edge moved by a 10 ps, 100 MHz sinusoid | the jitter-transfer delay (`clock.jitter_delay_ps`), fitted over ten cycles after a 30 ns lead-in, and the duty error with the trim settled |
 | `clock_vdd` | code 32 at vdd -30 mV and +30 mV, 34 ns each | `clock.ps_per_mv` |
 
-The limiter's duty trim settles over tens of ns, longer than the 2 ns a code gets in the
-stepping runs. The duty therefore comes from the held runs, repeated every 32 codes (the
+A code step turns the rotator's output within one cycle, and the limiter's 1.2 ns coupling
+reads the part-cycle as an offset for the next two edges (up to 12 ps at ss); from 2.6 ns on
+an edge is within about 2 ps of its settled phase. The limiter's duty trim settles over tens
+of ns, longer than the 4 ns a code gets in the stepping runs. The duty therefore comes from the held runs, repeated every 32 codes (the
 rotator's weights repeat there with the sign turned), and each bank's phase is moved by half
 the difference between the stepping run's duty and the settled one, since the trim moves both
 edges alike. `clock.phase_inl_ps` is the larger integral error of the two settled tables from
