@@ -255,9 +255,12 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - the clock-path table from one transient that steps the code; block runs in minutes;
        faults aim at short benches
      - the CI log's time; the ``lane`` bench prints the time of each step
-     - open: block runs 721 / 799 / 630 s and transistor lanes 1524 / 1476 / 1582 s (lane,
-       tt / ss / ff, inside CI); the whole CI run (``.ci/run`` on a clean clone of 303683f,
-       eight cores, the logic's flow included) took 52 minutes, its spec check 38
+     - open: the block runs are shared by the model and lane benches of a corner and by the
+       planted faults' copies through a store keyed by deck, header and cells (3.0 minutes a
+       corner alone at tt); the whole CI run (``.ci/run`` on a clean clone of e79b3ac, eight
+       cores, the logic's flow included) took 33 minutes 29 s and 182 CPU minutes, its spec
+       check 27 minutes, the transistor lanes 1061 to 1073 s a corner after 522 to 535 s of
+       block runs
    * - R20
      - the long clock path costs the opening row at ss
      - dtau = 4 UI at ss gives 195 ps of random jitter at 1e-12 against 141 ps at 1 UI, and the

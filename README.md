@@ -34,40 +34,38 @@ as the extraction of their drawn layout (`layout/slicer.py`) and every other blo
 schematic (junction areas and estimated wire loads), the route model, or the model (`model/`, a
 statistical eye built from block runs of the same corner; its rates are estimates under the
 specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
-signoff/andeye.toml BENCH --corner C` on the commit named: the lane and model at tt and ff and
-the dline bench on 0a1b99a, the lane and model at ss on 99c4909 (the same blocks); "CI" is the
-whole `signoff run signoff/andeye.toml` of `.ci/run` on commit 303683f, for the blocks that the
-rotator path left unchanged.
+signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/andeye.toml` of
+`.ci/run` on a clean clone of commit e79b3ac, and every figure below is from that run.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | 82.5 mV | 88.4 mV | lane | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | 0.538 UI | 0.594 UI | lane | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | 1.28 | 1.80 | lane | extracted slicer |
-| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.306 UI | 0.248 UI | 0.330 UI | model | model |
-| model against transistors, eye height (<= 20 %) | 13.0 % | 8.9 % | 13.4 % | lane | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 4.5 % | 11.5 % | 5.1 % | lane | model and extracted slicer |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | 82.1 mV | 88.4 mV | lane, CI | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | 0.526 UI | 0.594 UI | lane, CI | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | 1.28 | 1.80 | lane, CI | extracted slicer |
+| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.305 UI | 0.252 UI | 0.329 UI | model, CI | model |
+| model against transistors, eye height (<= 20 %) | 13.0 % | 8.4 % | 13.4 % | lane, CI | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 4.5 % | 11.4 % | 5.1 % | lane, CI | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
 | DAC step at the slicer input (<= 5 mV) | 4.652 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
 | DAC reach up / down (>= 150 mV) | 292.1 / 297.0 mV | 277.2 / 281.8 mV | 307.0 / 312.2 mV | thdac, CI | extracted slicer |
-| delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 20.8 ps | 24.2 ps, but the stepped phase falls 0.4 ps from code 7 to 8, so the bench fails its even-step check (pending) | 19.9 ps | dline | schematic |
-| delay range: the sampling phase over the 64 codes (>= 500 ps) | 983 ps | 984 ps | 984 ps | dline | schematic |
+| delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 21.8 ps | 24.2 ps | 20.4 ps | dline, CI | schematic |
+| delay range: the sampling phase over the 64 codes (>= 500 ps) | 984 ps | 983 ps | 984 ps | dline, CI | schematic |
 | threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
 | raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
 | slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
-| failed checks of the logic bench, loops closed around the model (0) | 0 of 24 cases | | | logic | RTL and model |
-| unknown output bits after reset, Icarus (0) | 0 | | | logic | RTL |
-| beyond-reach level timed out and flagged (1) | 1 | | | logic | RTL and model |
-| failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware | C, RTL and model |
-| firmware saw the time-out flag (1) | 1 | | | firmware | C, RTL and model |
+| failed checks of the logic bench, loops closed around the model (0) | 0 of 24 cases | | | logic, CI | RTL and model |
+| unknown output bits after reset, Icarus (0) | 0 | | | logic, CI | RTL |
+| beyond-reach level timed out and flagged (1) | 1 | | | logic, CI | RTL and model |
+| failed checks of the firmware bench (0) | 0 of 8 cases | | | firmware, CI | C, RTL and model |
+| firmware saw the time-out flag (1) | 1 | | | firmware, CI | C, RTL and model |
 | routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.305 / +0.280 ns, fast +1.932 / +0.155 ns; 0; 5 % | | | flow, CI | routed logic, OpenRCX |
 
 The logic and firmware benches ran on the model's block runs of tt, ss and ff committed in
-`tests/cases/` (tt and ff from 0a1b99a, ss from 99c4909), as `signoff sim signoff/andeye.toml
-logic firmware`.
+`tests/cases/` (from `signoff sim signoff/andeye.toml model` at each corner on d2afd2c, the
+blocks of e79b3ac).
 
 The forwarded clock's path, which sets how much of the common jitter cancels. The pad clock
 reaches the rotator through clkrx's quadrature pair; the rotator's code moves the phase, and the
@@ -75,13 +73,13 @@ common jitter reaches ck_e after the path's group delay alone:
 
 | figure (project rows and figures) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model | model (block runs) |
-| dtau measured in the lane | 903 ps | 1086 ps | 761 ps | lane | extracted slicer |
-| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.190 / 0.334 UI | 0.148 / 0.288 UI | 0.198 / 0.350 UI | model | model |
-| jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model | model (block runs) |
-| sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 11.2 ps | 6.2 ps | model | model (block runs) |
-| bank duty error with the code held (project row bank_duty, <= 5 ps) | 1.2 ps | 1.0 ps | 0.7 ps | model | model (block runs) |
-| sampling phase's sensitivity to supply at code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | model | model (block runs) |
+| dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model, CI | model (block runs) |
+| dtau measured in the lane | 903 ps | 1081 ps | 761 ps | lane, CI | extracted slicer |
+| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.189 / 0.333 UI | 0.152 / 0.292 UI | 0.197 / 0.349 UI | model, CI and signoff sim on d2afd2c | model |
+| jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model, CI | model (block runs) |
+| sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 8.6 ps | 6.6 ps | model, CI | model (block runs) |
+| bank duty error with the code held (project row bank_duty, <= 5 ps) | 1.2 ps | 1.0 ps | 0.7 ps | model, CI | model (block runs) |
+| sampling phase's sensitivity to supply at code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | model, CI | model (block runs) |
 
 The long switched-load line that this path replaces sampled at dtau = 2 / 3 / 2 UI and left
 the opening at ss at 0.163 UI. The rotator path samples at 1.8 / 2.2 / 1.5 UI, over the
@@ -97,9 +95,9 @@ found, with the vernier held at its middle step 4. The firmware (`firmware/`,
 
 | trained codes (lane: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 32 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
-| rotator code (Gray pins) / vernier step | 31 (16) / 4 | 15 (8) / 4 | 11 (14) / 4 |
-| ck250 cycles to train | 21,536 | 21,740 | 21,648 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 31 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
+| rotator code (Gray pins) / vernier step | 31 (16) / 4 | 16 (24) / 4 | 11 (14) / 4 |
+| ck250 cycles to train | 21,536 | 21,102 | 21,648 |
 
 ![training and a mission-mode re-centring at tt](doc/training_trace.png)
 
@@ -153,14 +151,13 @@ plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` ju
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else. The present verdicts
-(`.ci/run` on a clean clone of 0ce0224 with an empty HOME, which passed) are SIGNOFF OPEN for
-the lane's configuration (spec 29 of 31 items, the two open being the project's jitter-delay
-rows; all three planted faults caught, the CTLE fault by the opening at 0.103 UI) and SIGNOFF
-PASS for the slicer's. The same CI run gave every lane and model figure of the Results tables
-above. The release check (`--release` on a clean clone of 0ce0224) ends SIGNOFF FAIL for the
-lane's configuration, on jitter_delay_tt (924.6 ps against 500) and jitter_delay_ss (1136 ps
-against 700), with every locked row met and the faults 3 of 3 caught, and SIGNOFF PASS for the
-slicer's. No release is cut.
+(`.ci/run` on a clean clone of e79b3ac with an empty HOME, which passed in 33 minutes 29 s and
+182 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
+items, the two open being the project's jitter-delay rows; all three planted faults caught, the
+CTLE fault by the opening at 0.100 UI) and SIGNOFF PASS for the slicer's. The same CI run gave
+every lane and model figure of the Results tables above. The release check (`--release`) is
+recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
+configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
 
 ## Files
 

@@ -2,7 +2,8 @@
 
 Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` on the commit
 given (written BENCH, C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run`
-on commit 303683f, which stands for the blocks the rotator clock path left unchanged. A figure
+on a clean clone of the commit given (e79b3ac for the lane, model and clock path; 303683f in
+sections whose blocks the rotator clock path left unchanged). A figure
 from the transistors is from the schematic blocks (junction areas and estimated wire loads)
 where it says schematic; in the lane and in the model's block runs the six slicers are the
 extraction of the drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks
@@ -17,16 +18,15 @@ from the block runs of that corner, under the noise and jitter it states. Corner
 | lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane) |
 | worst inner eye height / width | 82.2 mV / 0.580 UI | 82.5 mV / 0.538 UI | 88.4 mV / 0.594 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane) |
 | opening of the worst eye at an estimated 1e-12 | 0.306 UI | 0.248 UI | 0.330 UI | >= 0.2 UI (stretch 0.3) | model (model) |
-| model against transistors, height / width | 13.0 / 4.5 % | 8.9 / 11.5 % | 13.4 / 5.1 % | <= 20 % each | model replay (lane) |
+| model against transistors, height / width | 13.0 / 4.5 % | 8.4 / 11.4 % | 13.4 / 5.1 % | <= 20 % each | model replay (lane) |
 | slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
 | logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
 | dtau at the centred point | 900 ps | 1077 ps | 758 ps | budget: jitter delay less CTLE's <= 500 / 700 ps | model (model) |
-| sampling phase's step / range over the rotator's 64 codes | 20.8 / 983 ps | 24.2 / 984 ps | 19.9 / 984 ps | <= 40 ps / >= 500 ps | schematic (dline) |
+| sampling phase's step / range over the rotator's 64 codes | 21.8 / 984 ps | 24.2 / 983 ps | 20.4 / 984 ps | <= 40 ps / >= 500 ps | schematic (dline) |
 | clock path's sensitivity to supply, code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | <= 1.5 ps/mV at tt | model (block runs) |
-| energy per bit, the clock path charged to one wire | 1.52 pJ | 1.281 pJ | 1.80 pJ | <= 4 pJ at tt | extracted slicer (lane) |
+| energy per bit, the clock path charged to one wire | 1.52 pJ | 1.28 pJ | 1.80 pJ | <= 4 pJ at tt | extracted slicer (lane) |
 
-Runs: lane and model at tt and ff on 0a1b99a, at ss on 99c4909 (the same blocks); dline on
-0a1b99a.
+Runs: the CI run of e79b3ac (`.ci/run` on a clean clone, empty HOME), every bench at its corners.
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
@@ -38,19 +38,20 @@ through the model. With the extracted slicer in all six places:
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 88.2 / 94.6 / 82.2 mV | 82.5 / 95.7 / 83.6 mV | 92.7 / 99.5 / 88.4 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.580 / 0.654 / 0.606 UI | 0.538 / 0.628 / 0.580 UI | 0.594 / 0.672 / 0.614 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.9 mV / 0.606 UI | 89.8 mV / 0.600 UI | 100.2 mV / 0.624 UI | |
-| height / width error of the replay against the transistors | 13.0 / 4.5 % | 8.9 / 11.5 % | 13.4 / 5.1 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.516 pJ | 1.281 pJ | 1.798 pJ | <= 4 pJ at tt |
-| dtau measured / expected from the trained code | 903 / 899 ps | 1086 / 1082 ps | 761 / 758 ps | |
-| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins) | 33 63 95 / 33 63 95; 31 (16) | 32 64 97 / 31 63 96; 15 (8) | 37 64 92 / 36 63 93; 11 (14) | |
-| time: block runs, model and training, transistor lane, replay | 887, 21, 1120, 1 s | 323, 15, 1947, 14 s | 894, 18, 1131, 1 s | |
+| inner eye heights low / mid / high at the sampling instant | 88.2 / 94.6 / 82.2 mV | 83.7 / 94.1 / 82.1 mV | 92.7 / 99.5 / 88.4 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.580 / 0.654 / 0.606 UI | 0.526 / 0.632 / 0.588 UI | 0.594 / 0.672 / 0.614 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 92.9 mV / 0.606 UI | 89.0 mV / 0.586 UI | 100.3 mV / 0.624 UI | |
+| height / width error of the replay against the transistors | 13.0 / 4.5 % | 8.4 / 11.4 % | 13.4 / 5.1 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.516 pJ | 1.284 pJ | 1.798 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained code | 903 / 899 ps | 1081 / 1077 ps | 761 / 758 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins) | 33 63 95 / 33 63 95; 31 (16) | 31 64 97 / 31 63 96; 16 (24) | 37 64 92 / 36 63 93; 11 (14) | |
+| time: block runs, model and training, transistor lane, replay | 535, 20, 1073, 2 s | 523, 16, 1064, 2 s | 522, 17, 1061, 2 s | |
 
-Runs: `signoff sim signoff/andeye.toml lane --corner tt,ss,ff -j 3` on 0a1b99a (tt, ff; the
-three corners and the model bench side by side on eight cores, which sets the times) and
-`--corner ss` on 99c4909 (beside two whole sign-off runs, which sets its 1947 s). The eyes of these runs are `doc/lane_eye_tt.png`,
-`doc/lane_eye_ss.png` and `doc/lane_eye_ff.png`. Bench jitter: 10 ps rms common with a 100 MHz
+Runs: the lane bench of the CI run of e79b3ac, the three corners side by side with the rest of
+the sign-off on eight cores, which sets the times (the block runs are shared with the model
+bench of the same corner through the store of `model/blocks.py`). The eyes in
+`doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and `doc/lane_eye_ff.png` are from the lane runs
+of 0a1b99a (tt, ff) and 99c4909 (ss), with the same codes at tt and ff and rotator code 15 at ss. Bench jitter: 10 ps rms common with a 100 MHz
 first-order low-pass on every wire and on the clock, 5 ps rms independent on each; clock duty
 48/52. A lane run compares 128 symbols (256 bits) after 28 ns of start-up, which the limiter's
 trim needs: it shows a working lane, not an error rate. The eye is read at the sampling instant:
@@ -70,25 +71,24 @@ trim and half the slicer's memory come off each eye.
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| opening of the worst of the three eyes over both banks | 0.306 UI | 0.248 UI | 0.330 UI | >= 0.2 UI (stretch 0.3) |
+| opening of the worst of the three eyes over both banks | 0.305 UI | 0.252 UI | 0.329 UI | >= 0.2 UI (stretch 0.3) |
 | worst slicer | d1 e0 (low eye) | d1 e0 | d1 e0 | |
-| the same with the two 10 ps terms independent (15.8 ps an edge) | 0.190 UI | 0.148 UI | 0.198 UI | printed |
-| the same at dtau = 1 UI | 0.334 UI | 0.288 UI | 0.350 UI | printed |
+| the same with the two 10 ps terms independent (15.8 ps an edge) | 0.189 UI | 0.152 UI | 0.197 UI | printed |
+| the same at dtau = 1 UI | 0.333 UI | 0.292 UI | 0.349 UI | printed |
 | dtau at the chosen code | 900 ps | 1077 ps | 758 ps | |
 | edge sigma early / late, bank E | 10.82 / 12.36 ps | 11.45 / 12.77 ps | 10.23 / 11.99 ps | |
 | chosen rotator code | 32 | 16 | 11 | |
 | jitter-transfer delay less the CTLE's, worst code | 925 ps | 1136 ps | 790 ps | project rows: <= 500 ps tt, <= 700 ps ss (unmet) |
-| phase integral error, settled / duty error held | 8.0 / 1.2 ps | 11.2 / 1.0 ps | 6.2 / 0.7 ps | project rows: <= 20 ps / <= 5 ps |
+| phase integral error, settled / duty error held | 8.0 / 1.2 ps | 8.6 / 1.0 ps | 6.6 / 0.7 ps | project rows: <= 20 ps / <= 5 ps |
 
-Runs: `signoff sim signoff/andeye.toml model --corner tt,ss,ff -j 3` on 0a1b99a (tt, ff) and
-`--corner ss` on 99c4909, beside the lane runs. The bathtub of the worst slicer at each corner
+Runs: the model bench of the CI run of e79b3ac. The bathtub of the worst slicer at each corner
 is `doc/bathtub.png`; the pulse responses of an inner wire to itself and to its neighbours are
-`doc/channel_pulses.png` (both from `python3 -m model.plot` on those runs, part of `make
-plots`). The long delay line that the rotator replaced gave 0.252 / 0.163 / 0.271 UI at tt /
+`doc/channel_pulses.png` (both from `python3 -m model.plot` on the model runs of 0a1b99a and
+99c4909, part of `make plots`; the openings there are 0.306 / 0.248 / 0.330 UI). The long delay line that the rotator replaced gave 0.252 / 0.163 / 0.271 UI at tt /
 ss / ff (CI of 303683f).
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
-430 MHz) is judged by the row opening in CI: the patched copy opens 0.103 to 0.135 UI, under 0.2 at all three corners, so the fault is caught (CI of 0ce0224).
+430 MHz) is judged by the row opening in CI: the patched copy opens 0.100 to 0.136 UI, under 0.2 at all three corners, so the fault is caught (CI of e79b3ac; the copy takes the block runs that its patch leaves unchanged from the store, and runs the CTLE's own).
 
 ## Logic and firmware (logic/, firmware/, the `logic` and `firmware` benches)
 
@@ -96,7 +96,7 @@ The logic is described in `doc/logic.md` (ports, registers, training and mission
 firmware in `doc/firmware.md`. Both benches run the Verilated logic around the model's virtual
 lane, one ck250 cycle at a time, with the block parameters of `tests/cases/model_params_*.json`
 (the model bench's block runs at tt, ss and ff with the drawn slicer and the rotator clock
-path, committed: tt and ff from 0a1b99a, ss from 99c4909). The virtual lane
+path, committed: from `signoff sim` of the model bench on d2afd2c). The virtual lane
 carries the bench's jitter (10 ps rms common with a 100 MHz first-order spectrum, 5 ps rms on
 each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each slicer.
 
@@ -119,9 +119,8 @@ soft reset in the middle of training. Each case checks the trained codes against
 own centre for the same gain, offsets, line and supply: thresholds within 3 codes, the mean
 sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no slicer error,
 re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
-more than one code. Runs: `signoff sim signoff/andeye.toml logic firmware` on 0ce0224's block
-parameters (logic: 24 cases in 121 s on 4 workers, build 3b170a9d; firmware: 45 checks in 8
-cases, 77 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
+more than one code. Runs: the logic and firmware benches of the CI run of e79b3ac (logic: 24
+cases in 158 s on 4 workers, build 3b170a9d; firmware: 45 checks in 8 cases, 133 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
 the corner's sensitivity: -183 mV at tt, which moves the instant 0.263 UI.
 
 | codes trained on the model of the corner | tt | ss | ff |
@@ -189,22 +188,21 @@ the CI run of the same commit):
 
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
 
-Runs: `signoff sim signoff/andeye.toml BENCH --corner tt,ss,ff` of the dline, dline_step and
-limiter benches and the model bench's tt and ff on commit 0a1b99a; the model bench's ss on
-99c4909 (the same blocks; the even-step check moved to the settled table); the dline bench's
-ss figures read again from the 0a1b99a run by the figures script of 99c4909; the clkrx bench on
+Runs: the dline and model benches of the CI run of e79b3ac (`.ci/run`, clean clone); `signoff
+sim signoff/andeye.toml BENCH --corner tt,ss,ff` of the dline_step and limiter benches on
+commit 0a1b99a (the same blocks); the clkrx bench on
 115bbbd (the clkrx of today), and at ss_cold through `benches/crossed.toml`; the rotator and
 vernier benches on c3352de (both unchanged since). clkgen's figures are the demux bench's of
 the CI run of 303683f (clkgen is unchanged). Every figure is from the schematic blocks.
 
 | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|
-| largest phase step between adjacent rotator codes, bank E | 20.8 ps | 24.2 ps | 19.9 ps | row <= 40 ps; 25 ps | dline |
-| smallest such step, code stepped every 2 ns | 11.7 ps | -0.4 ps (7 to 8) | 12.7 ps | | dline |
-| range over the 64 codes | 983 ps | 984 ps | 984 ps | row >= 500 ps; one period | dline |
-| integral error from a straight line, bank E, code stepped every 2 ns | 9.7 ps | 14.5 ps | 8.7 ps | | dline |
-| the same with the trim settled, either bank | 8.0 ps | 11.2 ps | 6.2 ps | <= 20 ps (project row phase_inl) | model |
-| duty error 2 ns after each code write, worst code | 6.2 ps | 15.6 ps | 5.3 ps | | dline |
+| largest phase step between adjacent rotator codes, either bank | 21.8 ps | 24.2 ps | 20.4 ps | row <= 40 ps; 25 ps | dline |
+| smallest such step, code stepped every 4 ns | 12.2 ps | 11.2 ps | 12.4 ps | | dline |
+| range over the 64 codes | 984 ps | 983 ps | 984 ps | row >= 500 ps; one period | dline |
+| integral error from a straight line, code stepped every 4 ns, either bank | 8.7 ps | 10.6 ps | 7.7 ps | | dline |
+| the same with the trim settled, either bank | 8.0 ps | 8.6 ps | 6.6 ps | <= 20 ps (project row phase_inl) | model |
+| duty error 2.6 to 4 ns after each code write, worst code | 3.8 ps | 4.9 ps | 3.7 ps | | dline |
 | duty error with the code held (codes 0 to 28, the 48/52 pad clock) | 1.2 ps | 1.0 ps | 0.7 ps | <= 5 ps (project row bank_duty) | model |
 | jitter-transfer delay pad to ck_e, worst of codes 0 to 28 | 940 ps | 1154 ps | 804 ps | | model |
 | the same less the CTLE's delay | 925 ps | 1136 ps | 790 ps | <= 500 ps tt, <= 700 ps ss (project rows; unmet) | model |
@@ -226,16 +224,18 @@ the CI run of 303683f (clkgen is unchanged). Every figure is from the schematic 
 | clkgen ck_e against ck_o skew / duty error | 2.0 / 2.4 ps | 1.8 / 2.5 ps | 1.7 / 1.7 ps | 5 ps | demux, CI of 303683f |
 
 The dline bench steps the rotator's code through all 64 values while the clock runs, one code
-every 2 ns after a 30 ns lead-in, with the vernier at step 4, and takes each bank's phase from
-the last edge of each code's window. The limiter's trim settles over tens of ns, so the duty
-read 2 ns after a code write is not the duty the lane samples with: the model takes the duty
+every 4 ns after a 30 ns lead-in, with the vernier at step 4, and takes each bank's phase from
+the last edge that comes 2.6 ns or more after the code's write. The edges before it are not
+settled: the limiter's 1.2 ns coupling reads the rotator's part-cycle step as an offset, which
+moves the next two edges by up to 12 ps at ss. The limiter's trim settles over tens of ns, so
+the duty read 4 ns after a code write is not the duty the lane samples with: the model takes the duty
 from its block runs that hold codes 0 to 28 for 130 ns (repeated every 32 codes, where the
 rotator's weights repeat with the sign turned), and moves each bank's phase by half the
 difference. The limiter bench drives the limiter from a stand-in rotator (1 GHz, 200 mV, 4 %
 second harmonic whose phase steps every 40 ns) into the vernier and clkgen. ck_o's 6.0 ps at ss
-in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps. The
-step of -0.4 ps at ss from code 7 to 8 is the limiter's trim still moving 2 ns after the c3
-write (the duty there jumps by 16 ps); the settled table rises 7.5 to 23.1 ps at every code.
+in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps. Read
+0.8 to 2 ns after each write, as the bench did before, the phase at ss fell 0.4 ps from code 7
+to 8 (`doc/failures.md`); the logic waits 80 ns after a write before it counts.
 
 ## Crossed corners (benches/crossed.toml, `make crossed`, outside CI)
 

@@ -313,6 +313,20 @@ design was then run on its own bench.
 - **The block runs take 6 to 9 minutes a corner against the 5 minutes aimed at** (model, 357 /
   533 / 337 s at tt / ss / ff with two or three corners side by side on eight cores; open). The
   clock path's three stepping runs take most of it, the ss one longest with its 4 ns windows.
+- **CI grew to 73 minutes and 271 CPU minutes** (`.ci/run` on a clean clone of 0ce0224 with an
+  empty HOME, eight cores, beside a release check and `make lane`), from 185 CPU minutes: the
+  CTLE fault, now judged, made the model's block runs three more times in its patched copy, and
+  the lane and the model bench of each corner made the same block runs twice. Fix: a store of
+  finished block runs (`model/blocks.py`), keyed by the deck, the project files it includes, the
+  corner's header, the kit and simulator files and the subcircuits the deck reaches in the
+  netlist; the model and lane benches of a corner and the fault's copy take what is stored and
+  wait for what another bench is running. `make test` empties it first. The CI run of e79b3ac
+  (clean clone, empty HOME, eight cores, three helpers working beside it) then took 33 minutes
+  29 s and 182 CPU minutes (user 10,790 s, system 147 s): faults 239 s, of which the CTLE fault
+  86 s with 14 of its 16 decks a corner from the store; the spec check 1634 s. The block runs of
+  one corner take 3.0 minutes alone on an idle machine (model, tt). Still over the architecture's
+  30 minutes on eight cores: the transistor lanes (1061 to 1073 s a corner in that run) set the
+  critical path after the block runs (522 to 535 s with the three corners side by side).
 
 ## The opening at ss (row opening, model bench)
 
