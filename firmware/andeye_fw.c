@@ -17,13 +17,33 @@
 #define START (1u << 0)
 #define MISSION_EN (1u << 1)
 #define SOFT_RESET (1u << 2)
+#define MANUAL (1u << 3)
 #define CLEAR_COUNTS (1u << 4)
 
 #define BUSY (1u << 0)
 #define DONE (1u << 1)
 #define LOCKED (1u << 2)
 #define FAILED (1u << 4)
+#define PHASE_SHIFT 24
 #define RESERVED 0xF0800000u
+
+#define CONFIG_REGISTERS 5u
+
+/* longest mission burst: nine counted points, a restoring point and the delay's walks */
+#define BURST_POINTS 10u
+#define BURST_COUNTS 9u
+#define BURST_SPARE 198u
+
+/*
+ * Longest training, in points: nine trials at each of the 64 scan steps and at the placed
+ * step, for each slicer a search past its time-out and the walks of 128 codes, the rescan and
+ * the final check. A point lasts 7 cycles more than its settle and count, 2 more when seeded.
+ */
+#define TRAINING_POINTS (64u * 9u + 9u + 6u * 136u + 64u + 1u)
+#define SEEDED_POINTS (64u * 9u + 9u + 6u + 64u + 1u)
+#define POINT_CYCLES 7u
+#define SEED_CYCLES 2u
+#define TRAINING_SPARE (4u * 63u + 64u)
 
 static uint32_t field(uint32_t status, unsigned shift)
 {
@@ -47,52 +67,106 @@ static int read_status(struct andeye_slice *slice)
     return (slice->status & RESERVED) ? ANDEYE_ERR_NO_ANSWER : ANDEYE_OK;
 }
 
-static int valid(const struct andeye_slice *slice)
+static uint64_t saturate(uint64_t value)
+{
+    return value > UINT32_MAX ? UINT32_MAX : value;
+}
+
+uint32_t andeye_burst_cycles(const struct andeye_config *config)
+{
+    return (uint32_t)saturate(BURST_POINTS * (uint64_t)config->settle
+                              + BURST_COUNTS * (uint64_t)(config->dwell / 4u) + BURST_SPARE);
+}
+
+uint32_t andeye_training_polls(const struct andeye_config *config)
+{
+    uint64_t point = POINT_CYCLES + (uint64_t)config->settle + config->dwell / 4u;
+    uint64_t cycles = TRAINING_POINTS * point + SEEDED_POINTS * SEED_CYCLES
+                      + 6u * (uint64_t)config->timeout + TRAINING_SPARE;
+
+    if (!config->poll_cycles)
+        return 0;
+    return (uint32_t)saturate(cycles / config->poll_cycles + 2u);
+}
+
+static int check(const struct andeye_slice *slice)
 {
     const struct andeye_config *c = &slice->config;
 
     if (!slice->io.read || !slice->io.write || !slice->io.wait)
-        return 0;
+        return ANDEYE_ERR_ARGUMENT;
     if (c->dwell == 0 || c->dwell > 4092 || c->dwell % 4)
-        return 0;
+        return ANDEYE_ERR_ARGUMENT;
     if (c->timeout == 0 || c->timeout > 0xFFFFu || c->settle == 0 || c->settle > 0xFFu)
-        return 0;
+        return ANDEYE_ERR_ARGUMENT;
     if (c->burst_period == 0 || c->burst_period > 0xFFFFu || c->probe_margin > 0xFFu)
-        return 0;
+        return ANDEYE_ERR_ARGUMENT;
     if (c->ui_codes == 0 || c->ui_codes > 63)
-        return 0;
-    return c->poll_cycles && c->poll_limit && c->watch_cycles;
+        return ANDEYE_ERR_ARGUMENT;
+    if (!c->poll_cycles || !c->watch_cycles)
+        return ANDEYE_ERR_ARGUMENT;
+
+    /* keep at least half of every burst period for payload */
+    if (2u * (uint64_t)andeye_burst_cycles(c) > c->burst_period)
+        return ANDEYE_ERR_BURST;
+    return ANDEYE_OK;
 }
 
-static int reset_and_configure(struct andeye_slice *slice)
+static void config_words(const struct andeye_config *c, uint32_t address[],
+                         uint32_t value[])
 {
-    const struct andeye_config *c = &slice->config;
-    const uint32_t address[] = {DWELL, TIMEOUT, SETTLE, BURST, UI_CODES};
-    const uint32_t value[] = {c->dwell, c->timeout, c->settle,
-                              c->burst_period | c->probe_margin << 16, c->ui_codes};
+    address[0] = DWELL;
+    value[0] = c->dwell;
+    address[1] = TIMEOUT;
+    value[1] = c->timeout;
+    address[2] = SETTLE;
+    value[2] = c->settle;
+    address[3] = BURST;
+    value[3] = c->burst_period | c->probe_margin << 16;
+    address[4] = UI_CODES;
+    value[4] = c->ui_codes;
+}
+
+static int configured(struct andeye_slice *slice)
+{
+    uint32_t address[CONFIG_REGISTERS], value[CONFIG_REGISTERS];
+    unsigned n;
+
+    config_words(&slice->config, address, value);
+    for (n = 0; n < CONFIG_REGISTERS; n++)
+        if (get(slice, address[n]) != value[n])
+            return 0;
+    return 1;
+}
+
+static int configure(struct andeye_slice *slice)
+{
+    uint32_t address[CONFIG_REGISTERS], value[CONFIG_REGISTERS];
+    unsigned n;
+
+    /* write the configuration and read it back */
+    config_words(&slice->config, address, value);
+    for (n = 0; n < CONFIG_REGISTERS; n++)
+        put(slice, address[n], value[n]);
+    return configured(slice) ? ANDEYE_OK : ANDEYE_ERR_NO_ANSWER;
+}
+
+static int soft_reset(struct andeye_slice *slice)
+{
     unsigned n;
     int rc;
 
     /* pulse soft reset and wait for the sequencer to go idle */
     put(slice, CONTROL, SOFT_RESET);
-    for (n = 0;; n++) {
-        if (n == ANDEYE_RESET_POLLS)
-            return ANDEYE_ERR_STUCK;
-        slice->io.wait(slice->io.context, c->poll_cycles);
+    for (n = 0; n < ANDEYE_RESET_POLLS; n++) {
+        slice->io.wait(slice->io.context, slice->config.poll_cycles);
         rc = read_status(slice);
         if (rc)
             return rc;
         if (!(slice->status & BUSY))
-            break;
+            return ANDEYE_OK;
     }
-
-    /* write the configuration and read it back */
-    for (n = 0; n < sizeof address / sizeof address[0]; n++)
-        put(slice, address[n], value[n]);
-    for (n = 0; n < sizeof address / sizeof address[0]; n++)
-        if (get(slice, address[n]) != value[n])
-            return ANDEYE_ERR_NO_ANSWER;
-    return ANDEYE_OK;
+    return ANDEYE_ERR_STUCK;
 }
 
 static void read_results(struct andeye_slice *slice)
@@ -115,16 +189,42 @@ static uint32_t count_window(struct andeye_slice *slice)
     return get(slice, PRBS_ERRORS);
 }
 
+/*
+ * Mission mode runs when the sequencer is trained, locked and out of its idle phase, with
+ * mission enable set and manual mode clear. Leaving manual mode can leave the sequencer idle
+ * with trained and locked still set, so the phase and control are read as well.
+ */
+static int in_mission(struct andeye_slice *slice)
+{
+    uint32_t status = slice->status;
+    uint32_t control;
+
+    if ((status & (BUSY | DONE | LOCKED | FAILED)) != (DONE | LOCKED))
+        return 0;
+    if (!((status >> PHASE_SHIFT) & 0xFu))
+        return 0;
+    control = get(slice, CONTROL);
+    if ((control & (MISSION_EN | MANUAL)) != MISSION_EN)
+        return 0;
+    return configured(slice);
+}
+
 static int train(struct andeye_slice *slice)
 {
+    uint32_t limit = andeye_training_polls(&slice->config);
     uint32_t n;
     int rc;
+
+    /* write the configuration first, because a functional reset may have cleared it */
+    rc = configure(slice);
+    if (rc)
+        return rc;
 
     /* start and poll until the sequencer is idle with a result */
     put(slice, CONTROL, START);
     slice->trainings++;
     for (n = 0;; n++) {
-        if (n == slice->config.poll_limit)
+        if (n == limit)
             return ANDEYE_ERR_STUCK;
         slice->io.wait(slice->io.context, slice->config.poll_cycles);
         rc = read_status(slice);
@@ -155,7 +255,6 @@ void andeye_defaults(struct andeye_config *config)
     config->probe_margin = ANDEYE_PROBE_MARGIN;
     config->ui_codes = ANDEYE_UI_CODES;
     config->poll_cycles = ANDEYE_POLL_CYCLES;
-    config->poll_limit = ANDEYE_POLL_LIMIT;
     config->watch_cycles = ANDEYE_WATCH_CYCLES;
     config->drift_errors = ANDEYE_DRIFT_ERRORS;
 }
@@ -164,13 +263,16 @@ int andeye_bring_up(struct andeye_slice *slice)
 {
     int rc;
 
-    if (!slice || !valid(slice))
+    if (!slice)
         return ANDEYE_ERR_ARGUMENT;
+    rc = check(slice);
+    if (rc)
+        return rc;
     slice->flagged = 0;
     slice->polls = 0;
     slice->trainings = 0;
 
-    rc = reset_and_configure(slice);
+    rc = soft_reset(slice);
     if (rc)
         return rc;
     return train(slice);
@@ -181,8 +283,11 @@ int andeye_service(struct andeye_slice *slice)
     uint32_t errors;
     int rc;
 
-    if (!slice || !valid(slice))
+    if (!slice)
         return ANDEYE_ERR_ARGUMENT;
+    rc = check(slice);
+    if (rc)
+        return rc;
     slice->polls = 0;
     slice->window_errors = 0;
 
@@ -192,8 +297,8 @@ int andeye_service(struct andeye_slice *slice)
         return rc;
     read_results(slice);
 
-    /* retrain on a lost lock or on payload errors above the healthy window's */
-    if (!(slice->status & BUSY) && (slice->status & DONE) && (slice->status & LOCKED)) {
+    /* retrain outside mission mode or on payload errors above the healthy window's */
+    if (in_mission(slice)) {
         errors = count_window(slice);
         slice->window_errors = errors;
         if (errors <= slice->baseline_errors ||
@@ -223,6 +328,8 @@ const char *andeye_result_name(int code)
         return "failed";
     case ANDEYE_ERR_UNLOCKED:
         return "unlocked";
+    case ANDEYE_ERR_BURST:
+        return "burst";
     default:
         return "unknown";
     }

@@ -13,6 +13,7 @@
 #define ANDEYE_ERR_STUCK (-3)
 #define ANDEYE_ERR_FAILED (-4)
 #define ANDEYE_ERR_UNLOCKED (-5)
+#define ANDEYE_ERR_BURST (-6)
 
 /* defaults */
 #define ANDEYE_DWELL 64
@@ -22,7 +23,6 @@
 #define ANDEYE_PROBE_MARGIN 3
 #define ANDEYE_UI_CODES 32
 #define ANDEYE_POLL_CYCLES 256
-#define ANDEYE_POLL_LIMIT 1024
 #define ANDEYE_RESET_POLLS 8
 #define ANDEYE_WATCH_CYCLES 1024
 #define ANDEYE_DRIFT_ERRORS 32
@@ -44,7 +44,6 @@ struct andeye_config {
     uint32_t probe_margin;
     uint32_t ui_codes;
     uint32_t poll_cycles;
-    uint32_t poll_limit;
     uint32_t watch_cycles;
     uint32_t drift_errors;
 };
@@ -66,6 +65,8 @@ struct andeye_slice {
 };
 
 void andeye_defaults(struct andeye_config *config);
+uint32_t andeye_burst_cycles(const struct andeye_config *config);
+uint32_t andeye_training_polls(const struct andeye_config *config);
 int andeye_bring_up(struct andeye_slice *slice);
 int andeye_service(struct andeye_slice *slice);
 const char *andeye_result_name(int code);
