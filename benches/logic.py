@@ -44,7 +44,13 @@ BURSTS_AFTER = 4
 CONTROL, STATUS, DELAY, THRESHOLD0 = 0x00, 0x04, 0x08, 0x0C
 DWELL, TIMEOUT, BURST, ERRORS0 = 0x24, 0x28, 0x2C, 0x30
 PRBS_ERRORS, UI_CODES, SETTLE = 0x48, 0x4C, 0x50
-START, MISSION_EN, SOFT_RESET, CLEAR_COUNTS = 0x1, 0x2, 0x4, 0x10
+START, MISSION_EN, SOFT_RESET, MANUAL, CLEAR_COUNTS = 0x1, 0x2, 0x4, 0x8, 0x10
+CONFIGURATION = {"dwell": DWELL, "timeout": TIMEOUT, "burst": BURST, "settle": SETTLE,
+                 "ui_codes": UI_CODES}
+RESET_CONFIGURATION = {"dwell": 64, "timeout": 8192, "burst": 2048 | 3 << 16, "settle": 24,
+                       "ui_codes": 32}
+# every register away from its reset value (ui_codes is 32 at every corner)
+OWN_CONFIGURATION = {"dwell": 128, "timeout": 12000, "burst": 2048 | 2 << 16, "settle": 32}
 WALK_CYCLES = 64                    # the delay's walk home after a soft reset
 RESET_THRESHOLDS = [33, 64, 95, 33, 64, 95]
 
@@ -53,12 +59,15 @@ SUPPLY_STEP_MV = -30.0
 SUPPLY_DROP_MV = -60.0              # the review's 1.20 to 1.14 V
 DRIFT_CLOCK_PS = 40.0               # clock path later, as for a warmer die
 DRIFT_DAC_SCALE = 0.97              # DAC step 3 % smaller
+MANUAL_CYCLES = 256                 # manual mode entered during a burst's probe
+BURST_GAP_SLACK = 8                 # cycles beyond the period between two bursts' starts
 
 
 def case(name, seed, corner="tt", **options):
     entry = {"name": name, "seed": seed, "corner": corner, "gain": 1.0, "offsets": [0.0] * 6,
              "line_ui": None, "divider_state": 0, "first_bank": "e", "flags": {},
-             "mission": None, "reset_at": None, "reset_kind": "rst_n"}
+             "mission": None, "reset_at": None, "reset_kind": "rst_n", "configuration": {},
+             "reset_after_training": False}
     entry.update(options)
     return entry
 
@@ -85,6 +94,10 @@ CASES = [
     case("soft_reset_mid_training", 125, reset_at=6000, reset_kind="soft"),
     case("probes_at_the_edges", 123, mission={"kind": "none", "margin": 0}),
     case("tt_supply_-60mv", 124, mission={"kind": "supply", "supply_mv": SUPPLY_DROP_MV}),
+    *[case(f"rst_after_training_{corner}", seed, corner, configuration=OWN_CONFIGURATION,
+           reset_after_training=True) for corner, seed in (("ss", 151), ("ff", 152))],
+    case("manual_mission_-70mv", 153, mission={"kind": "supply", "supply_mv": -70.0,
+                                               "manual": True}),
 ]
 
 
@@ -98,7 +111,7 @@ def flags_of(status):
 
 
 class BenchLoop(rtl.Loop):
-    """The harness loop with per-slicer bit errors and register reads kept every cycle."""
+    """The harness loop with per-slicer bit errors, status and error counts kept every cycle."""
 
     def __init__(self, lane, logic):
         self.rows = []
@@ -112,14 +125,14 @@ class BenchLoop(rtl.Loop):
         if before is not None and abs(self.step - before) > 1:
             self.jumps.append((len(self.rows), before, self.step))
 
-    def tick(self, write=None):
+    def tick(self, write=None, addr=STATUS):
         bits = self.lane.cycle()
         wrong = (bits != self.lane.expected_bits()).reshape(6, 4).sum(axis=1).tolist()
-        self.logic.step(bits, write)
+        self.logic.step(bits, write, addr)
         self._apply()
         burst = int(self.logic.burst())
         self.rows.append((*self.codes, self.step, self.logic.status(), burst, *wrong))
-        self.counts.append([self.logic.read(ERRORS0 + 4 * s) for s in range(6)] if burst else None)
+        self.counts.append(self.logic.error_counts() if burst else None)
         self.cycles += 1
 
     def run(self, cycles, until=None):
@@ -276,7 +289,9 @@ def check_wraps(checks, stage, loop, start, skip, pinned):
 
 
 def train(checks, loop, ui_codes, label="training"):
-    loop.write(UI_CODES, ui_codes)
+    """Start training, with ui_codes written first unless it is None."""
+    if ui_codes is not None:
+        loop.write(UI_CODES, ui_codes)
     loop.write(CONTROL, START)
     start = len(loop.rows)
     cycles = loop.run(TRAIN_LIMIT_CYCLES, until=lambda status: status & 0x12)
@@ -285,6 +300,66 @@ def train(checks, loop, ui_codes, label="training"):
     checks.add(f"{label} done and locked", done,
                f"status 0x{status:08x} after {cycles} cycles (limit {TRAIN_LIMIT_CYCLES})")
     return status, start
+
+
+def retrain_after_reset(checks, loop, p, wire, table, want, own, written, skip):
+    """Pulse rst_n after training: the configuration must read back unchanged, and a start
+    with no configuration write must train, lock and run error-free."""
+    same = [name for name in OWN_CONFIGURATION if own.get(name) == RESET_CONFIGURATION[name]
+            or name not in own]
+    checks.add("own configuration away from the reset values", not same, f"same: {same}")
+    before = {name: loop.read(CONFIGURATION[name]) for name in CONFIGURATION}
+    loop.reset()
+    after = {name: loop.read(CONFIGURATION[name]) for name in CONFIGURATION}
+    landed = all(before[name] == value for name, value in written.items())
+    checks.add("configuration read back before rst_n", landed, f"{before}")
+    checks.add("configuration kept over rst_n", after == before, f"{after}")
+    status, start = train(checks, loop, None, "retraining without a configuration write")
+    print(f"{checks.name}: retraining ended after {len(loop.rows) - start} cycles", flush=True)
+    check_codes(checks, "retrained", loop, p, wire, table, 0.0, want, skip)
+    loop.run(QUIET_CYCLES)
+    error_free(checks, "retrained", loop, ERROR_FREE_CYCLES, skip)
+
+
+def longest_healthy_gap(rows):
+    """The longest run of cycles with status done and locked and no burst starting."""
+    healthy = (rows[:, 7] & 0x6) == 0x6
+    rising = np.r_[False, (rows[1:, 8] == 1) & (rows[:-1, 8] == 0)]
+    longest = run = 0
+    for ok, rise in zip(healthy, rising):
+        run = run + 1 if ok and not rise else 0
+        longest = max(longest, run)
+    return longest
+
+
+def manual_interlude(checks, loop, period):
+    """Enter manual mode while a burst holds a probe, leave it, and check that the working
+    point came back and that no burst period passes healthy without a burst."""
+    loop.run(2 * period, until=lambda status: loop.logic.burst())
+    working, step = loop.rows[-2][:6], loop.rows[-2][6]
+    loop.run(period, until=lambda status: loop.logic.thresholds() != list(working))
+    probing = loop.logic.thresholds()
+    loop.write(CONTROL, MISSION_EN | MANUAL)
+    loop.run(MANUAL_CYCLES)
+    codes, now = loop.logic.thresholds(), loop.logic.delay_step()
+    checks.add("manual mode entered on a probe restores the working point", probing !=
+               list(working) and codes == list(working) and now == step,
+               f"probe {probing}, working {list(working)} step {step}, in manual {codes} "
+               f"step {now}")
+    loop.write(CONTROL, MISSION_EN)
+    resumed = len(loop.rows)
+    loop.run(period)
+    return resumed
+
+
+def check_resumed(checks, loop, start, period):
+    rows = loop.table(start)
+    bursts = len(burst_edges(rows))
+    gap = longest_healthy_gap(rows)
+    checks.add("bursts after manual mode", bursts >= 2, f"{bursts} bursts")
+    checks.add("no burst period reads healthy without a burst", gap <= period + BURST_GAP_SLACK,
+               f"longest run done and locked without a burst start {gap} cycles, period "
+               f"{period} + {BURST_GAP_SLACK}")
 
 
 def run_case(entry, trace_path=None):
@@ -345,7 +420,9 @@ def _run(entry, checks, result, trace_path):
                    f"busy {busy} at cycle {entry['reset_at']}, codes after reset {codes}, "
                    f"delay step {step}")
 
-    # train
+    # write the case's own configuration, then train
+    for register, value in entry["configuration"].items():
+        loop.write(CONFIGURATION[register], value)
     status, start = train(checks, loop, ui_codes)
     events["done"] = len(loop.rows)
     print(f"{name}: training ended after {len(loop.rows) - start} cycles", flush=True)
@@ -374,6 +451,9 @@ def _run(entry, checks, result, trace_path):
                    f"{ended}, limit {timeout} cycles")
     loop.run(QUIET_CYCLES)
     error_free(checks, "trained", loop, ERROR_FREE_CYCLES, flagged)
+    if entry["reset_after_training"]:
+        retrain_after_reset(checks, loop, p, wire, table, want, entry["configuration"],
+                            dict(entry["configuration"], ui_codes=ui_codes), flagged)
 
     # mission mode
     mission = entry["mission"]
@@ -392,6 +472,7 @@ def _run(entry, checks, result, trace_path):
         check_bursts(checks, "mission", loop, start, settle, dwell, flagged)
         check_wraps(checks, "mission", loop, start, flagged, pinned)
         check_flags(checks, "mission", loop.logic.status(), entry["flags"])
+        resumed = manual_interlude(checks, loop, period) if mission.get("manual") else None
 
         # disturb, then give the loop its bursts
         supply_mv = 0.0
@@ -423,6 +504,8 @@ def _run(entry, checks, result, trace_path):
                 inside = (inside if inside is not None else burst + 1) if near else None
             checks.add(f"re-centred within {RECENTRE_BURSTS} burst periods", inside is not None,
                        f"inside the tolerances from burst period {inside} on")
+            if resumed is not None:
+                check_resumed(checks, loop, resumed, period)
             check_wraps(checks, "re-centring", loop, start, flagged, pinned)
             check_codes(checks, f"after {label}, {RECENTRE_BURSTS} burst periods", loop, p,
                         wire, table, supply_mv, want, flagged)

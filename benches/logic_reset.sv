@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 module logic_reset;
     localparam int RESET_CYCLES = 3;
-    localparam int CHECK_CYCLES = 40;
     localparam int LAST_ADDRESS = 8'h58;
+    localparam int HOLD_CYCLES = 2;
+    localparam int PASSES = 2;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -21,6 +22,7 @@ module logic_reset;
     integer      seed = 1;
     integer      unknowns = 0;
     integer      checks = 0;
+    integer      cycle = 0;
 
     andeye_logic dut (
         .clk(clk), .rst_n(rst_n), .por_n(por_n), .q(q), .bus_wr(bus_wr), .bus_addr(bus_addr),
@@ -40,15 +42,11 @@ module logic_reset;
         return n;
     endfunction
 
-    task automatic check_outputs(input integer cycle);
+    task automatic check_outputs;
         integer found;
-        found = unknown_bits({th_code, dly_gray, word, word_valid, burst}, 82);
-        for (int address = 0; address <= LAST_ADDRESS; address += 4) begin
-            bus_addr = 8'(address);
-            #0.01;
-            found += unknown_bits({96'd0, bus_rdata}, 32);
-            checks++;
-        end
+        found = unknown_bits({th_code, dly_gray, word, word_valid, burst}, 82)
+              + unknown_bits({96'd0, bus_rdata}, 32);
+        checks++;
         if (found != 0)
             $display("logic_reset: cycle %0d after reset, %0d unknown output bits", cycle, found);
         unknowns += found;
@@ -65,17 +63,24 @@ module logic_reset;
         bus_wdata = 'x;
         repeat (RESET_CYCLES) @(negedge clk);
 
-        // release it and drive random slicer bits and bus data
+        // Release it, drive random slicer bits and bus data, and read every address and one
+        // unused address in turn, each held over two edges. Every output is checked every
+        // cycle, so each address's read data is seen once it has passed both read registers.
         rst_n = 1'b1;
         por_n = 1'b1;
         bus_wr = 1'b0;
-        $display("logic_reset: checking every output for %0d cycles", CHECK_CYCLES);
-        for (int cycle = 0; cycle < CHECK_CYCLES; cycle++) begin
-            q = 24'($random(seed));
-            bus_wdata = $random(seed);
-            check_outputs(cycle);
-            @(negedge clk);
-        end
+        $display("logic_reset: checking every output while reading addresses 0 to 0x%0h, %0d passes",
+                 LAST_ADDRESS + 4, PASSES);
+        for (int pass = 0; pass < PASSES; pass++)
+            for (int address = 0; address <= LAST_ADDRESS + 4; address += 4)
+                for (int hold = 0; hold < HOLD_CYCLES; hold++) begin
+                    bus_addr = 8'(address);
+                    q = 24'($random(seed));
+                    bus_wdata = $random(seed);
+                    check_outputs();
+                    cycle++;
+                    @(negedge clk);
+                end
         $display("logic_reset: %0d output checks", checks);
         $display("unknown bits %0d", unknowns);
         $finish;

@@ -49,8 +49,8 @@ module andeye_logic (
     logic        carry;
 
     regs registers (
-        .clk(clk), .rst_n(rst_n), .bus_wr(bus_wr), .bus_addr(bus_addr), .bus_wdata(bus_wdata),
-        .bus_rdata(bus_rdata), .start(start), .soft_reset(soft_reset),
+        .clk(clk), .rst_n(rst_n), .por_n(por_n), .bus_wr(bus_wr), .bus_addr(bus_addr),
+        .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .start(start), .soft_reset(soft_reset),
         .clear_counts(clear_counts), .mission_en(mission_en), .manual(manual),
         .write_delay(write_delay), .write_code(write_code), .write_value(write_value),
         .dwell_cycles(dwell_cycles), .timeout(timeout),

@@ -2,6 +2,7 @@
 module regs (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        por_n,
     input  logic        bus_wr,
     input  logic [7:0]  bus_addr,
     /* verilator lint_off UNUSEDSIGNAL */
@@ -42,7 +43,9 @@ module regs (
     localparam logic [7:0] HALFWIDTH = 8'h54;
     localparam logic [7:0] DELAY_HALF = 8'h58;
 
-    logic control_write;
+    logic        control_write;
+    logic [7:0]  read_address;
+    logic [31:0] selected;
 
     // register the self-clearing strobes and code writes
     assign control_write = bus_wr && bus_addr == CONTROL;
@@ -70,6 +73,16 @@ module regs (
         if (!rst_n) begin
             mission_en <= 1'b0;
             manual <= 1'b0;
+        end else if (control_write) begin
+            mission_en <= bus_wdata[1];
+            manual <= bus_wdata[3];
+        end
+    end
+
+    // Reset the configuration on the power-on reset only, so that a functional reset leaves
+    // the trained lane's settings for the next training.
+    always_ff @(posedge clk) begin
+        if (!por_n) begin
             dwell_cycles <= 10'd16;
             timeout <= 16'd8192;
             period <= 16'd2048;
@@ -78,10 +91,6 @@ module regs (
             settle <= 8'd24;
         end else if (bus_wr) begin
             case (bus_addr)
-                CONTROL: begin
-                    mission_en <= bus_wdata[1];
-                    manual <= bus_wdata[3];
-                end
                 DWELL: dwell_cycles <= bus_wdata[11:2];
                 TIMEOUT: timeout <= bus_wdata[15:0];
                 BURST: begin
@@ -95,33 +104,45 @@ module regs (
         end
     end
 
-    // read without side effects, one flat multiplexer
+    // Register the read address and the read data. The host holds bus_addr over two rising
+    // edges, so the path from the read address to the data register gets two cycles.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            read_address <= STATUS;
+            bus_rdata <= '0;
+        end else begin
+            read_address <= bus_addr;
+            bus_rdata <= selected;
+        end
+    end
+
+    // select without side effects, one flat multiplexer
     always_comb begin
-        case (bus_addr)
-            CONTROL: bus_rdata = {28'd0, manual, 1'b0, mission_en, 1'b0};
-            STATUS: bus_rdata = status;
-            DELAY: bus_rdata = {26'd0, step};
-            8'h0C: bus_rdata = {25'd0, code[6:0]};
-            8'h10: bus_rdata = {25'd0, code[13:7]};
-            8'h14: bus_rdata = {25'd0, code[20:14]};
-            8'h18: bus_rdata = {25'd0, code[27:21]};
-            8'h1C: bus_rdata = {25'd0, code[34:28]};
-            8'h20: bus_rdata = {25'd0, code[41:35]};
-            DWELL: bus_rdata = {20'd0, dwell_cycles, 2'b00};
-            TIMEOUT: bus_rdata = {16'd0, timeout};
-            BURST: bus_rdata = {8'd0, margin, period};
-            8'h30: bus_rdata = {20'd0, errors[11:0]};
-            8'h34: bus_rdata = {20'd0, errors[23:12]};
-            8'h38: bus_rdata = {20'd0, errors[35:24]};
-            8'h3C: bus_rdata = {20'd0, errors[47:36]};
-            8'h40: bus_rdata = {20'd0, errors[59:48]};
-            8'h44: bus_rdata = {20'd0, errors[71:60]};
-            PRBS_ERRORS: bus_rdata = prbs_errors;
-            UI_CODES: bus_rdata = {25'd0, ui_codes};
-            SETTLE: bus_rdata = {24'd0, settle};
-            HALFWIDTH: bus_rdata = {2'd0, halfwidth};
-            DELAY_HALF: bus_rdata = {26'd0, delay_half};
-            default: bus_rdata = '0;
+        case (read_address)
+            CONTROL: selected = {28'd0, manual, 1'b0, mission_en, 1'b0};
+            STATUS: selected = status;
+            DELAY: selected = {26'd0, step};
+            8'h0C: selected = {25'd0, code[6:0]};
+            8'h10: selected = {25'd0, code[13:7]};
+            8'h14: selected = {25'd0, code[20:14]};
+            8'h18: selected = {25'd0, code[27:21]};
+            8'h1C: selected = {25'd0, code[34:28]};
+            8'h20: selected = {25'd0, code[41:35]};
+            DWELL: selected = {20'd0, dwell_cycles, 2'b00};
+            TIMEOUT: selected = {16'd0, timeout};
+            BURST: selected = {8'd0, margin, period};
+            8'h30: selected = {20'd0, errors[11:0]};
+            8'h34: selected = {20'd0, errors[23:12]};
+            8'h38: selected = {20'd0, errors[35:24]};
+            8'h3C: selected = {20'd0, errors[47:36]};
+            8'h40: selected = {20'd0, errors[59:48]};
+            8'h44: selected = {20'd0, errors[71:60]};
+            PRBS_ERRORS: selected = prbs_errors;
+            UI_CODES: selected = {25'd0, ui_codes};
+            SETTLE: selected = {24'd0, settle};
+            HALFWIDTH: selected = {2'd0, halfwidth};
+            DELAY_HALF: selected = {26'd0, delay_half};
+            default: selected = '0;
         endcase
     end
 endmodule

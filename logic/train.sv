@@ -264,6 +264,12 @@ module train (
                 phase <= IDLE;
                 pending <= 1'b0;
                 burst <= 1'b0;
+
+                // put back the working point that a burst had probed away from
+                if (phase > DONE) begin
+                    code <= work;
+                    target <= delay_work;
+                end
             end else if (begin_training) begin
                 phase <= SCAN;
                 pending <= 1'b0;
@@ -288,6 +294,11 @@ module train (
                             target <= write_value[5:0];
                         work <= code;
                         delay_work <= target;
+
+                        // Return to the trained state when manual mode ends, so that mission
+                        // mode resumes. Only manual mode leaves a trained sequencer idle.
+                        if (phase == IDLE && trained && !manual)
+                            phase <= DONE;
                         if (mission_restart) begin
                             phase <= CHECK;
                             level <= 2'd1;

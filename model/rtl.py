@@ -16,6 +16,13 @@ SOURCES = os.path.join(ROOT, "logic")
 SHIM = os.path.join(ROOT, "model", "rtl_shim.cpp")
 TOP = "andeye_logic"
 STATUS = 0x04
+READ_CYCLES = 3
+# The testbench's own view of status and the error counts, read from the model without a bus
+# cycle, so that watching the logic never moves it.
+PUBLIC = """`verilator_config
+public_flat_rd -module "andeye_logic" -var "status"
+public_flat_rd -module "andeye_logic" -var "errors"
+"""
 BIT_WEIGHTS = 1 << np.arange(24, dtype=np.int64)
 
 
@@ -49,7 +56,7 @@ def build(out_root=None):
     """The shared library of the present sources, built once for each set of sources (keyed by
     their hash, so a patched copy never loads a stale library)."""
     files = sources()
-    digest = hashlib.sha256()
+    digest = hashlib.sha256(PUBLIC.encode())
     for path in files + [SHIM]:
         with open(path, "rb") as f:
             digest.update(os.path.basename(path).encode() + b"\0" + f.read())
@@ -72,9 +79,11 @@ def build(out_root=None):
         work = folder + ".tmp"
         shutil.rmtree(work, ignore_errors=True)
         os.makedirs(work)
+        with open(os.path.join(work, "public.vlt"), "w") as f:
+            f.write(PUBLIC)
         print(f"rtl: verilating {len(files)} files into {folder}", flush=True)
-        _run(["verilator", "--cc", *files, "--top-module", TOP, "--build", "-Wno-fatal",
-              "-O3", "-CFLAGS", "-fPIC -O2", "--Mdir", "obj"], work)
+        _run(["verilator", "--cc", "public.vlt", *files, "--top-module", TOP, "--build",
+              "-Wno-fatal", "-O3", "-CFLAGS", "-fPIC -O2", "--Mdir", "obj"], work)
         include = subprocess.run(["verilator", "--getenv", "VERILATOR_ROOT"], capture_output=True,
                                  text=True, check=True).stdout.strip() + "/include"
         _run(["g++", "-shared", "-fPIC", "-O2", "-std=c++17", "-I", "obj", "-I", include,
@@ -96,13 +105,16 @@ class Logic:
                                        ctypes.c_uint32]
         self.lib.al_tick.argtypes = [ctypes.c_void_p]
         self.lib.al_outputs.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_uint32)]
+        self.lib.al_peek.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_uint32)]
         self.handle = self.lib.al_new()
         self.out = (ctypes.c_uint32 * 7)()
+        self.inside = (ctypes.c_uint32 * 4)()
         self.q = 0
         self.rst_n = 0
         self.por_n = 0
         self.cycles = 0
         self._settle_inputs()
+        self.lib.al_peek(self.handle, self.inside)
 
     def __del__(self):
         if getattr(self, "handle", None):
@@ -117,19 +129,17 @@ class Logic:
                                write[1] & 0xFFFFFFFF)
         self.lib.al_outputs(self.handle, self.out)
 
-    def step(self, bits=None, write=None):
-        """One clock cycle with the slicer bits `bits` (24 values or an int) and an optional
-        register write (addr, value)."""
+    def step(self, bits=None, write=None, addr=STATUS):
+        """One clock cycle with the slicer bits `bits` (24 values or an int), an optional
+        register write (addr, value) and the read address `addr` otherwise."""
         if bits is not None:
             self.q = int(bits) if isinstance(bits, (int, np.integer)) else int(
                 np.dot(np.asarray(bits, np.int64), BIT_WEIGHTS))
-        self._settle_inputs(write)
+        self._settle_inputs(write, addr)
         self.lib.al_tick(self.handle)
         self.cycles += 1
-        if write is not None:
-            self._settle_inputs()
-        else:
-            self.lib.al_outputs(self.handle, self.out)
+        self.lib.al_outputs(self.handle, self.out)
+        self.lib.al_peek(self.handle, self.inside)
 
     def reset(self, cycles=2, power_on=True):
         """Hold rst_n low for some cycles, with the power-on reset por_n as well by default."""
@@ -146,13 +156,23 @@ class Logic:
         self.step(write=(addr, value))
 
     def read(self, addr):
-        self._settle_inputs(addr=addr)
-        value = int(self.out[6])
-        self._settle_inputs()
-        return value
+        """A bus read: bus_addr held over READ_CYCLES rising edges, the data taken after the last
+        one (the address is registered, then the data)."""
+        for _ in range(READ_CYCLES):
+            self.step(addr=addr)
+        return self.read_data()
+
+    def read_data(self):
+        return int(self.out[6])
 
     def status(self):
-        return int(self.out[6])
+        """The status word inside the logic, without a bus cycle."""
+        return int(self.inside[0])
+
+    def error_counts(self):
+        """The six per-slicer error counts inside the logic, without a bus cycle."""
+        packed = int(self.inside[1]) | int(self.inside[2]) << 32 | int(self.inside[3]) << 64
+        return [(packed >> (12 * s)) & 0xFFF for s in range(6)]
 
     def thresholds(self):
         packed = int(self.out[0]) | (int(self.out[1]) << 32)
@@ -199,12 +219,12 @@ class Loop:
             self.lane.set_codes(codes, step)
             self.codes, self.step = codes, step
 
-    def tick(self, write=None):
+    def tick(self, write=None, addr=STATUS):
         """One ck250 cycle of lane and logic; returns the number of wrong slicer bits."""
         bits = self.lane.cycle()
         wrong = int(np.count_nonzero(bits != self.lane.expected_bits()))
         self.bit_errors += wrong
-        self.logic.step(bits, write)
+        self.logic.step(bits, write, addr)
         self._apply()
         if self.keep_trace:
             self.trace.append((self.cycles, *self.codes, self.step, self.logic.status(),
@@ -224,7 +244,10 @@ class Loop:
         self.tick(write=(addr, value))
 
     def read(self, addr):
-        return self.logic.read(addr)
+        """A bus read over READ_CYCLES cycles of lane and logic."""
+        for _ in range(READ_CYCLES):
+            self.tick(addr=addr)
+        return self.logic.read_data()
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 // Verilated logic, C entry points
 #include <cstdint>
 #include "Vandeye_logic.h"
+#include "Vandeye_logic___024root.h"
 #include "verilated.h"
 
 struct Handle {
@@ -60,6 +61,14 @@ void al_outputs(void *p, uint32_t *out) {
     out[4] = t->word_valid;
     out[5] = t->burst;
     out[6] = t->bus_rdata;
+}
+
+// inside the logic, without a bus cycle: status, then the error counts low word first
+void al_peek(void *p, uint32_t *out) {
+    Vandeye_logic___024root *r = static_cast<Handle *>(p)->top->rootp;
+    out[0] = r->andeye_logic__DOT__status;
+    for (int k = 0; k < 3; k++)
+        out[k + 1] = r->andeye_logic__DOT__errors[k];
 }
 
 }
