@@ -47,6 +47,7 @@ module andeye_logic (
     logic [8:0]  low_sum;
     logic        upper_full;
     logic        carry;
+    logic [23:0] bits;
 
     regs registers (
         .clk(clk), .rst_n(rst_n), .por_n(por_n), .bus_wr(bus_wr), .bus_addr(bus_addr),
@@ -59,13 +60,18 @@ module andeye_logic (
         .prbs_errors(prbs_errors), .halfwidth(halfwidth), .delay_half(delay_half)
     );
 
+    // Retime the slicer bits before the checkers, because the demultiplexers hold them for only
+    // 2 ns about the clock edge, too short for the symbol check behind them.
+    always_ff @(posedge clk)
+        bits <= q;
+
     prbs_check even_check (
-        .clk(clk), .rst_n(rst_n), .bits(q[11:0]), .seed(seed), .count(count), .clear(clear),
+        .clk(clk), .rst_n(rst_n), .bits(bits[11:0]), .seed(seed), .count(count), .clear(clear),
         .errors(errors[35:0]), .symbol_errors(even_symbol_errors), .state(even_state)
     );
 
     prbs_check odd_check (
-        .clk(clk), .rst_n(rst_n), .bits(q[23:12]), .seed(seed), .count(count), .clear(clear),
+        .clk(clk), .rst_n(rst_n), .bits(bits[23:12]), .seed(seed), .count(count), .clear(clear),
         .errors(errors[71:36]), .symbol_errors(odd_symbol_errors), .state(odd_state)
     );
 
