@@ -8,7 +8,7 @@ CONFIG := signoff/andeye.toml
 # model and lane benches of a corner and the planted faults' copies share one store.
 export ANDEYE_BLOCK_STORE := $(CURDIR)/build/blocks
 
-.PHONY: all channel generated setup lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic flow layout
+.PHONY: all channel generated setup lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic logic-gates flow layout
 
 all: channel
 
@@ -81,6 +81,11 @@ logic:
 	  synth -top andeye_logic; select -assert-none $(LOGIC_LATCHES); check -assert; \
 	  tee -o build/logic/stat.txt stat"
 	@grep -E '^ +[0-9]+ +cells$$' build/logic/stat.txt | tail -n 1 | awk '{print "logic: " $$1 " cells"}'
+
+# The logic mapped onto the kit's cells: every delay pin from a flip-flop, and one pin toggle
+# for each phase and vernier step in manual mode (Icarus, the kit's cell models).
+logic-gates:
+	$(PYTHON) benches/logic_gates.py
 
 # The logic through the kit's stock OpenROAD flow into build/flow (two threads).
 flow:

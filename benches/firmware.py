@@ -385,7 +385,8 @@ def drift_case(corner, library, logic_library, logic_name):
     case.row.update(rc=RESULTS.get(rc, rc), flagged=s.flagged, retrains=retrains,
                     polls=firmware.status_reads, cycles=loop.cycles)
 
-    # compare with the model's new centre
+    # compare the working codes with the model's new centre, outside a burst
+    loop.run(SERVICE_GAP_CYCLES, until=lambda status: not logic.burst())
     compare_codes(case, logic, model)
     step = logic.delay_step()
     error = instant_error_ui(corner, step, model, supply_mv)

@@ -257,11 +257,12 @@ def check_bursts(checks, stage, loop, start, settle, dwell, skip):
                 if b - a < settle + dwell // 4:
                     short.append((SLICERS[s], int(b - a)))
                 # Compare the count at the point's last cycle with the lane's last dwell, ending
-                # two or three cycles before it: the point's done comes two cycles after its
-                # count ends (the count lands a cycle after its bits, the decisions a cycle after
-                # the count), and the word pipeline adds one.
+                # three or four cycles before it: the bits are retimed a cycle before the
+                # checkers, the point's done comes two cycles after its count ends (the count
+                # lands a cycle after its bits, the decisions a cycle after the count), and the
+                # word pipeline adds one.
                 window = dwell // 4
-                lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (2, 3)]
+                lane_errors = [int(rows[b - window - k:b - k, 9 + s].sum()) for k in (3, 4)]
                 seen = counts[b - 1][s] if counts[b - 1] is not None else None
                 probed += lane_errors[0]
                 if seen not in lane_errors:
