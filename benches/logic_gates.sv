@@ -30,7 +30,7 @@ module logic_gates;
 
     always #2 clk = ~clk;
 
-    // Count bits by hand, because this Icarus miscounts $countones and $isunknown on nets.
+    // Count bits by hand, because $countones and $isunknown miscount in this Icarus (13.0).
     function automatic integer ones(input logic [`DLY_WIDTH-1:0] value);
         integer n;
         n = 0;
