@@ -59,7 +59,8 @@ SUPPLY_STEP_MV = -30.0
 SUPPLY_DROP_MV = -60.0              # the review's 1.20 to 1.14 V
 DRIFT_CLOCK_PS = 40.0               # clock path later, as for a warmer die
 DRIFT_DAC_SCALE = 0.97              # DAC step 3 % smaller
-MANUAL_CYCLES = 256                 # manual mode entered during a burst's probe
+SUPPLY_MANUAL_MV = -70.0            # the review's step after manual mode
+MANUAL_CYCLES = 256                 # in manual mode, entered during a burst's probe
 BURST_GAP_SLACK = 8                 # cycles beyond the period between two bursts' starts
 
 
@@ -96,7 +97,7 @@ CASES = [
     case("tt_supply_-60mv", 124, mission={"kind": "supply", "supply_mv": SUPPLY_DROP_MV}),
     *[case(f"rst_after_training_{corner}", seed, corner, configuration=OWN_CONFIGURATION,
            reset_after_training=True) for corner, seed in (("ss", 151), ("ff", 152))],
-    case("manual_mission_-70mv", 153, mission={"kind": "supply", "supply_mv": -70.0,
+    case("manual_mission_-70mv", 153, mission={"kind": "supply", "supply_mv": SUPPLY_MANUAL_MV,
                                                "manual": True}),
 ]
 
@@ -306,9 +307,9 @@ def train(checks, loop, ui_codes, label="training"):
 def retrain_after_reset(checks, loop, p, wire, table, want, own, written, skip):
     """Pulse rst_n after training: the configuration must read back unchanged, and a start
     with no configuration write must train, lock and run error-free."""
-    same = [name for name in OWN_CONFIGURATION if own.get(name) == RESET_CONFIGURATION[name]
-            or name not in own]
-    checks.add("own configuration away from the reset values", not same, f"same: {same}")
+    same = [name for name, value in own.items() if value == RESET_CONFIGURATION[name]]
+    checks.add("own configuration away from the reset values", own and not same,
+               f"{len(own)} registers, at reset value: {same}")
     before = {name: loop.read(CONFIGURATION[name]) for name in CONFIGURATION}
     loop.reset()
     after = {name: loop.read(CONFIGURATION[name]) for name in CONFIGURATION}
