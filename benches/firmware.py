@@ -617,7 +617,8 @@ def manual_mission_case(case, previous):
         f"UI from the new centre")
     service_calls(case, run, running_wanted=True)
 
-    # compare with the model's new centre
+    # compare the working codes with the model's new centre, outside a burst
+    loop.run(SERVICE_GAP_CYCLES, until=lambda status: not logic.burst())
     compare_codes(case, logic, model)
     compare_instant(case, corner, logic, model, MANUAL_SUPPLY_MV, "the new centre")
     compare_clean(case, loop, run.firmware, bursts_wanted=CLEAN_CYCLES // SERVICE_GAP_CYCLES - 1)
