@@ -546,8 +546,9 @@ def drift_case(case, corner, library, logic_library):
     case.check(f"supply step of {supply_mv:.0f} mV moves the instant past {INSTANT_UI} UI",
                before > INSTANT_UI, f"{before:.3f} UI")
 
-    # service every burst period, then compare with the model's new centre
+    # service every burst period, then compare with the model's new centre outside a burst
     service_calls(case, run)
+    loop.run(SERVICE_GAP_CYCLES, until=lambda status: not logic.burst())
     compare_codes(case, logic, model)
     compare_instant(case, corner, logic, model, supply_mv, "the new centre")
     compare_clean(case, loop, firmware)
