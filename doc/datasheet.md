@@ -178,12 +178,11 @@ over two rising edges (`doc/logic.md`); the constraints give the read data two c
 ## Release check
 
 You cut a release only when `signoff run CONFIG --release` passes; it admits nothing in
-`signoff/pending`. Its run on a clean clone of commit 0ce0224 (empty HOME, eight cores, beside
-the CI run of the same commit):
+`signoff/pending`. Its run on a clean clone of commit 60ca36b (empty HOME, eight cores):
 
 | configuration | verdict | spec | faults | open items |
 |---|---|---|---|---|
-| signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 29 of 31 items, 3286 s | 3 of 3 caught, 990 s | jitter_delay_tt (924.6 ps against 500), jitter_delay_ss (1136 ps against 700): the project's rows on the architecture's jitter-delay budget; every locked row met |
+| signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 29 of 31 items, 2197 s | 3 of 3 caught, 228 s | jitter_delay_tt (924.6 ps against 500), jitter_delay_ss (1136 ps against 700): the project's rows on the architecture's jitter-delay budget; every locked row met |
 | signoff/slicer.toml | SIGNOFF PASS (exit 0) | 2 of 2 | 1 of 1 caught | none |
 
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
