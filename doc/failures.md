@@ -616,3 +616,30 @@ out, about half the path.
   +1.932 ns and hold +0.155 ns at the fast corner, 5 % derate, 0 violations. The whole flow took
   15 minutes here (synthesis 39 s, floorplan 25 s, placement 118 s, clock tree 41 s, routing
   584 s, finish 75 s).
+
+## The logic and firmware on the rotator (logic/, firmware/, flow/)
+
+- **Manual mode during a burst kept the probe codes as the working point** (logic,
+  manual_mission_-70mv on the old RTL): the abort only sent the sequencer to IDLE, so e1 and o1
+  stayed at their probe codes 72 and 71 and no burst ran afterwards. Fix: an aborted burst puts
+  back the working codes and delay; leaving manual mode returns a trained sequencer to DONE.
+- **The slicer-bit check did not fit the demultiplexers' window at the slow corner** (flow to
+  clock-tree synthesis, slow library, -0.217 ns on q[4] to symbol_errors[1]): about 2 ns of
+  symbol-check logic from q against a window of 2.1 ns once the constraints gave the bits their
+  real window. Fix: the slicer bits pass one flop before the checkers (one cycle more of
+  latency in the counts), +0.62 ns on the q paths at slow.
+- **The read-address pattern in the constraints matched tie cells** (16 matches for 8 flops).
+  Fix: the pattern selects from the registers only, and the constraints stop unless exactly 8
+  match.
+- **The firmware's drift case compared codes during a probe** once a read took three cycles
+  (firmware, drift_tt: e1 and o1 read 72). Fix: the case runs on to the end of a burst first.
+- **Icarus miscounts `$countones` and `$isunknown`** in the gate-level pin check (0b000001
+  counted as 4). Fix: the testbench counts bits itself.
+- **The first functional-reset case could not fail** (firmware, rst_pulse): with the rotator
+  ui_codes is 32 at every corner, so the old reset values equal the firmware's defaults. Fix:
+  the case runs with a host configuration that differs from the reset values in four
+  registers (dwell 72, settle 26, timeout 12288, period 4096, margin 4).
+- **The -70 mV step after manual mode moved the instant only 0.070 UI at tt** and gave no
+  wrong bits with the old firmware (the review had measured 650 on the long line). Fix: the
+  case judges the firmware by returning ok only with mission mode running and bursts present.
+
