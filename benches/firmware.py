@@ -222,10 +222,11 @@ class Corner:
         return vlane.VirtualLane(self.params, seed=SEED, responses=self.responses, **options)
 
 
-def instant_error_ui(corner, step, model, supply_mv=0.0):
-    """Distance of a step's mean instant from the model's centre phase, modulo one UI, in UI."""
+def instant_error_ui(corner, step, model, supply_mv=0.0, vernier=None):
+    """Distance of a step's mean instant, with the vernier's offset, from the model's centre
+    phase, modulo one UI, in UI."""
     return abs(training.delay_error_ps(corner.params, corner.wire, corner.table, supply_mv, step,
-                                       model)) / UI_PS
+                                       model, vernier)) / UI_PS
 
 
 def clean_run(loop, cycles):
@@ -292,7 +293,7 @@ def bring_up_case(corner, library, logic_library, logic_name):
     case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound())
     compare_codes(case, logic, model)
     step = logic.delay_step()
-    error = instant_error_ui(corner, step, model)
+    error = instant_error_ui(corner, step, model, vernier=logic.vernier_code())
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of the model's centre", error <= INSTANT_UI,
                f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
@@ -332,7 +333,7 @@ def beyond_reach_case(corner, library, logic_library, logic_name):
     stuck_code = logic.thresholds()[BEYOND_REACH_SLICER]
     case.check(f"{name} at an end code", stuck_code in (0, 127), f"code {stuck_code}")
     step = logic.delay_step()
-    error = instant_error_ui(corner, step, model)
+    error = instant_error_ui(corner, step, model, vernier=logic.vernier_code())
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of the model's centre", error <= INSTANT_UI,
                f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
@@ -362,7 +363,7 @@ def drift_case(corner, library, logic_library, logic_name):
     supply_mv = -round(SUPPLY_DRIFT_PS / corner.params["clock"]["ps_per_mv"])
     lane.supply_mv = supply_mv
     model = corner.centre(supply_mv=supply_mv)
-    before = instant_error_ui(corner, logic.delay_step(), model, supply_mv)
+    before = instant_error_ui(corner, logic.delay_step(), model, supply_mv, logic.vernier_code())
     case.check(f"supply step of {supply_mv:.0f} mV moves the instant past {INSTANT_UI} UI",
                before > INSTANT_UI, f"{before:.3f} UI")
 
@@ -388,7 +389,7 @@ def drift_case(corner, library, logic_library, logic_name):
     # compare with the model's new centre
     compare_codes(case, logic, model)
     step = logic.delay_step()
-    error = instant_error_ui(corner, step, model, supply_mv)
+    error = instant_error_ui(corner, step, model, supply_mv, logic.vernier_code())
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of the new centre", error <= INSTANT_UI,
                f"step {step} (model step {model['delay_step']}), {error:.3f} UI")

@@ -22,7 +22,6 @@ from model import centre, eye, params as params_file, replay, standin, timing, t
 
 UI_PS = 500.0
 SLICERS = ["e0", "e1", "e2", "o0", "o1", "o2"]
-VERNIER_STEP = 4    # the vernier's middle code, held (its training comes with the logic's)
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
@@ -37,7 +36,7 @@ def gray(n):
 
 # ---- the deck --------------------------------------------------------------------------------
 
-def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
+def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
     """Write the lane's ngspice deck: drivers, route, slice, held codes and loads."""
     L = []
     A = L.append
@@ -70,7 +69,6 @@ def write_deck(path, args, vdd, src, dac, dcode, header_lines, tstop_ns):
             tnets.append(f"t{k}_d{i}")
     for i in range(6):
         A(f"Vdly{i} dly_c{i} 0 {vdd if (dcode >> i) & 1 else 0}")
-    vcode = gray(VERNIER_STEP)
     for i in range(3):
         A(f"Vvrn{i} dly_v{i} 0 {vdd if (vcode >> i) & 1 else 0}")
     qn = [f"q_{s}_{i}" for s in SLICERS for i in range(4)]
@@ -310,9 +308,11 @@ def main():
 
     # Train the Verilated logic on the virtual lane of the corner
     if args.deck_only:
+        held = p["vernier"]["held_code"]
         trained = dict(centre.lane_codes(p), done=True, failed=False, delay_jumps=0, status=0,
-                       cycles=0)
-        print("lane: deck only, so the model's centred codes stand in for training")
+                       cycles=0, vernier=held, vernier_gray=gray(held))
+        print("lane: deck only, so the model's centred codes stand in for training, with the "
+              "vernier at the code of the clock-path table")
     else:
         trained = training.train(p, log=lambda line: print(f"lane: {line}", flush=True))
     if not trained["done"] or trained["failed"] or trained["delay_jumps"]:
@@ -322,6 +322,10 @@ def main():
     dac = dict(zip(SLICERS, thresholds))
     steps = trained["delay_step"]
     dcode = gray(steps)
+    vernier = trained["vernier"]
+    vcode = trained["vernier_gray"]
+    trim_e = params_file.vernier_offsets(p, vernier)[0]
+    phase_ps = p["clock"]["rise_ps"][steps] + trim_e
     codes = centre.lane_codes(p)
     print("lane: the model's own centre for comparison: thresholds "
           + ", ".join(f"{s} {c}" for s, c in zip(SLICERS, codes["thresholds"]))
@@ -339,7 +343,7 @@ def main():
         header = []
     elif args.behavioural:
         header = [f".param vdd={vdd}", ".temp 27",
-                  f".param beh_phase_ps={p['clock']['rise_ps'][steps] - 20}",
+                  f".param beh_phase_ps={phase_ps - 20}",
                   f".include {behavioural_blocks(rundir, args.real)}"]
     else:
         header = [f".include {os.environ['SIGNOFF_HEADER']}",
@@ -347,7 +351,7 @@ def main():
     deck = os.path.join(rundir, "lane.sp")
     if not args.from_raw:
         spiceinit(rundir)
-        write_deck(deck, args, vdd, src, dac, dcode, header, tstop_ns)
+        write_deck(deck, args, vdd, src, dac, dcode, vcode, header, tstop_ns)
     if args.deck_only:
         print(f"lane: deck written to {deck}")
         return
@@ -356,8 +360,9 @@ def main():
           f"aggressors {'quiet' if args.quiet_aggressors else 'PRBS7'}")
     print(f"lane: codes that the logic found on the model ({source}): thresholds "
           + ", ".join(f"{s} {dac[s]}" for s in SLICERS)
-          + f"; rotator {steps} steps, pins {dcode} (Gray); vernier {VERNIER_STEP} steps, pins "
-          + f"{gray(VERNIER_STEP)} (Gray); phase {p['clock']['rise_ps'][steps]:.1f} ps and "
+          + f"; rotator {steps} steps, pins {dcode} (Gray); vernier {vernier} steps, pins "
+          + f"{vcode} (Gray), {trim_e:+.1f} ps against code {p['vernier']['held_code']}; phase "
+          + f"{phase_ps:.1f} ps and "
           + f"jitter-transfer delay {timing.jitter_delay(p, steps):.1f} ps from the block runs, "
           + f"expected dtau {timing.dtau(p, steps):.1f} ps")
 
@@ -389,7 +394,7 @@ def main():
                 data["i(vdd)"] = data[k]
     clock["lane"] = time.time()
     res = measure(data, src, vdd, args.startup_ns, args.symbols, p["slicer"]["aperture_ps"] * 1e-12,
-                  p["clock"]["rise_ps"][steps] * 1e-12)
+                  phase_ps * 1e-12)
 
     print(f"lane: compare locked with {res['order']}; slicer-level decisions at the sampling "
           f"instants: {res['ierr']} errors")
@@ -406,7 +411,7 @@ def main():
     # Replay the same stimulus through the model and compare the eyes
     rep = replay.replay(p, thresholds, steps, symbols=args.symbols, startup_ns=args.startup_ns,
                         quiet_aggressors=args.quiet_aggressors,
-                        log=lambda line: print(f"lane: {line}"))
+                        log=lambda line: print(f"lane: {line}"), vernier=vernier)
     clock["replay"] = time.time()
     height = min(res["heights"])
     width = min(res["widths"])

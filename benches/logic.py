@@ -25,6 +25,7 @@ PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_{}.json")
 RESET_SCRIPT = os.path.join(HERE, "logic_reset.py")
 SLICERS = centre.SLICERS
 WORKERS = 4
+ROW_WIDTH = 18                      # codes, step, status, burst, six error counts, vernier, word
 
 # tolerances
 THRESHOLD_TOLERANCE_CODES = 3       # trained threshold against the model's centred code
@@ -43,7 +44,7 @@ BURSTS_AFTER = 4
 # registers
 CONTROL, STATUS, DELAY, THRESHOLD0 = 0x00, 0x04, 0x08, 0x0C
 DWELL, TIMEOUT, BURST, ERRORS0 = 0x24, 0x28, 0x2C, 0x30
-PRBS_ERRORS, UI_CODES, SETTLE = 0x48, 0x4C, 0x50
+PRBS_ERRORS, UI_CODES, SETTLE, PLACEMENT = 0x48, 0x4C, 0x50, 0x5C
 START, MISSION_EN, SOFT_RESET, CLEAR_COUNTS = 0x1, 0x2, 0x4, 0x10
 WALK_CYCLES = 64                    # the delay's walk home after a soft reset
 RESET_THRESHOLDS = [33, 64, 95, 33, 64, 95]
@@ -53,12 +54,24 @@ SUPPLY_STEP_MV = -30.0
 SUPPLY_DROP_MV = -60.0              # the review's 1.20 to 1.14 V
 DRIFT_CLOCK_PS = 40.0               # clock path later, as for a warmer die
 DRIFT_DAC_SCALE = 0.97              # DAC step 3 % smaller
+END_STEP_MV = 60.0                  # supply step toward the nearer end of the phase codes
+OUTER_OFFSET_MV = 25.0              # an outer slicer's offset moved in mission mode
+SKEW_PS = 10.0                      # the data wire later than the clock
+
+# counts of the placement, vernier and mission cases
+SHORT_ERROR_FREE_CYCLES = 500       # after training in the skew cases
+SETTLED_BURSTS = 3                  # burst periods in the tolerance that end a re-centring
+AFTER_BURSTS = 2                    # burst periods of payload checked after it
+OUTER_TOLERANCE_CODES = 1
+CENTRED_STEPS = range(16, 48)       # trained rotator codes that leave 16 codes of drift each way
+EXCURSION_STEPS = 16                # largest rotator move after training without a wrap
 
 
 def case(name, seed, corner="tt", **options):
     entry = {"name": name, "seed": seed, "corner": corner, "gain": 1.0, "offsets": [0.0] * 6,
              "line_ui": None, "divider_state": 0, "first_bank": "e", "flags": {},
-             "mission": None, "reset_at": None, "reset_kind": "rst_n"}
+             "mission": None, "reset_at": None, "reset_kind": "rst_n", "skew_ps": 0.0,
+             "error_free_cycles": ERROR_FREE_CYCLES}
     entry.update(options)
     return entry
 
@@ -85,7 +98,17 @@ CASES = [
     case("soft_reset_mid_training", 125, reset_at=6000, reset_kind="soft"),
     case("probes_at_the_edges", 123, mission={"kind": "none", "margin": 0}),
     case("tt_supply_-60mv", 124, mission={"kind": "supply", "supply_mv": SUPPLY_DROP_MV}),
+    case("ss_supply_to_end", 126, "ss", mission={"kind": "supply_to_end",
+                                                 "supply_mv": END_STEP_MV}),
+    case("tt_skew_0", 127, error_free_cycles=SHORT_ERROR_FREE_CYCLES),
+    case(f"tt_skew_+{SKEW_PS:.0f}ps", 127, skew_ps=SKEW_PS,
+         error_free_cycles=SHORT_ERROR_FREE_CYCLES),
+    case(f"outer_e0_+{OUTER_OFFSET_MV:.0f}mv", 128, mission={"kind": "offset", "slicer": 0,
+                                                            "offset_mv": OUTER_OFFSET_MV}),
+    case(f"outer_o2_-{OUTER_OFFSET_MV:.0f}mv", 129, mission={"kind": "offset", "slicer": 5,
+                                                            "offset_mv": -OUTER_OFFSET_MV}),
 ]
+SKEW_PAIR = ("tt_skew_0", f"tt_skew_+{SKEW_PS:.0f}ps")
 
 
 def bits_of(value, low, count=6):
@@ -107,10 +130,11 @@ class BenchLoop(rtl.Loop):
         super().__init__(lane, logic, trace=False)
 
     def _apply(self):
-        before = self.step
+        before, vernier, powered = self.step, self.vernier, self.powered
         super()._apply()
-        if before is not None and abs(self.step - before) > 1:
-            self.jumps.append((len(self.rows), before, self.step))
+        if powered and (abs(self.step - before) > 1 or abs(self.vernier - vernier) > 1):
+            self.jumps.append((len(self.rows), f"{before}/{vernier}",
+                               f"{self.step}/{self.vernier}"))
 
     def tick(self, write=None):
         bits = self.lane.cycle()
@@ -118,7 +142,8 @@ class BenchLoop(rtl.Loop):
         self.logic.step(bits, write)
         self._apply()
         burst = int(self.logic.burst())
-        self.rows.append((*self.codes, self.step, self.logic.status(), burst, *wrong))
+        self.rows.append((*self.codes, self.step, self.logic.status(), burst, *wrong,
+                          self.vernier, self.logic.word(), int(self.logic.word_valid())))
         self.counts.append([self.logic.read(ERRORS0 + 4 * s) for s in range(6)] if burst else None)
         self.cycles += 1
 
@@ -139,7 +164,7 @@ class BenchLoop(rtl.Loop):
         self.logic.por_n = 1
 
     def table(self, start=0, stop=None):
-        return np.array(self.rows[start:stop], np.int64).reshape(-1, 15)
+        return np.array(self.rows[start:stop], np.int64).reshape(-1, ROW_WIDTH)
 
 
 class Checks:
@@ -165,17 +190,18 @@ def check_codes(checks, stage, loop, p, wire, table, supply_mv, want, skip):
     """Thresholds and delay against the model's centre."""
     codes = loop.logic.thresholds()
     step = loop.logic.delay_step()
+    vernier = loop.logic.vernier_code()
     off = [codes[s] - want["thresholds"][s] for s in range(6)]
     far = [f"{SLICERS[s]} {off[s]:+d}" for s in range(6)
            if s not in skip and abs(off[s]) > THRESHOLD_TOLERANCE_CODES]
     checks.add(f"{stage} thresholds within {THRESHOLD_TOLERANCE_CODES} codes", not far,
                ", ".join(far) or " ".join(f"{c}" for c in codes))
-    late = training.delay_error_ps(p, wire, table, supply_mv, step, want)
+    late = training.delay_error_ps(p, wire, table, supply_mv, step, want, vernier)
     checks.add(f"{stage} delay within {DELAY_TOLERANCE_UI} UI", abs(late) <= DELAY_TOLERANCE_UI *
-               UI_PS, f"step {step}, {late:+.1f} ps from the centre (model step "
-               f"{want['delay_step']})")
-    checks.stages.append({"stage": stage, "codes": codes, "step": step, "centre":
-                          list(want["thresholds"]), "centre_step": want["delay_step"],
+               UI_PS, f"step {step}, vernier {vernier}, {late:+.1f} ps from the centre (model "
+               f"step {want['delay_step']})")
+    checks.stages.append({"stage": stage, "codes": codes, "step": step, "vernier": vernier,
+                          "centre": list(want["thresholds"]), "centre_step": want["delay_step"],
                           "delay_ps": late})
 
 
@@ -275,6 +301,133 @@ def check_wraps(checks, stage, loop, start, skip, pinned):
                    f"{moved} cycles elsewhere")
 
 
+def gray_levels(word):
+    """The 16 levels of a payload word, the first symbol in the MSBs."""
+    levels = (0, 1, 3, 2)                       # Gray 00 01 11 10 as L0..L3
+    return tuple(levels[(word >> (30 - 2 * n)) & 3] for n in range(16))
+
+
+def check_framing(checks, stage, loop, start, stop=None):
+    """Every payload word, away from bursts, equals 16 consecutive sent symbols of the victim,
+    and all at one alignment: the symbol that starts each word moves on by 16 a word."""
+    rows = loop.table(start, stop)
+    pattern = [int(x) for x in loop.lane.patterns[1]]
+    where = {tuple(pattern[(k + i) % 127] for i in range(16)): k for k in range(127)}
+    burst = rows[:, 8].astype(bool)
+    quiet = ~(burst | np.roll(burst, 1) | np.roll(burst, 2))
+    quiet[:2] = False
+    valid = np.flatnonzero((rows[:, 17] == 1) & quiet)
+    wrong, alignments = 0, set()
+    for k in valid:
+        found = where.get(gray_levels(int(rows[k, 16])))
+        if found is None:
+            wrong += 1
+        else:
+            alignments.add((found - 8 * (start + int(k))) % 127)
+    checks.add(f"{stage} payload framed", len(valid) > 0 and wrong == 0 and len(alignments) == 1,
+               f"{len(valid)} words, {wrong} not a run of sent symbols, alignments "
+               f"{sorted(alignments)[:4]}")
+    return alignments
+
+
+def probe_counts(loop, start, slicer):
+    """The register counts of one slicer's probes in the bursts from a row on."""
+    rows = loop.table(start)
+    out = []
+    for rise, fall in burst_edges(rows):
+        code = rows[rise - 1:fall + 1, slicer]
+        moves = np.flatnonzero(code[1:] != code[:-1]) + rise
+        for a, b in zip(moves[:-1], moves[1:]):
+            seen = loop.counts[start + b - 1]
+            if rows[a, slicer] != rows[rise - 1, slicer] and seen is not None:
+                out.append(seen[slicer])
+    return out
+
+
+def short_mission(entry, checks, loop, p, lane_view, reachable, events):
+    """Mission mode with one disturbance: a supply step toward the nearer end of the rotator's
+    codes, or one outer slicer's offset moved. Burst periods run until the codes stay in the
+    tolerances for SETTLED_BURSTS periods (at most RECENTRE_BURSTS), then AFTER_BURSTS more,
+    and the payload words are checked for their framing throughout."""
+    name, mission = entry["name"], entry["mission"]
+    data, wire, table = lane_view
+    lane = loop.lane
+    flagged = [s for s in range(6) if reachable[s] != entry["offsets"][s]]
+    period = loop.read(BURST) & 0xFFFF
+    trained_step = loop.logic.delay_step()
+    loop.write(CONTROL, MISSION_EN | CLEAR_COUNTS)
+    events["mission"] = len(loop.rows)
+    start = len(loop.rows)
+
+    # disturb after a burst period of payload
+    supply_mv, offsets = 0.0, list(reachable)
+    if mission["kind"] == "supply_to_end":
+        loop.run(period)
+
+        # a supply drop makes the path longer, so the centre moves to lower codes
+        supply_mv = -mission["supply_mv"] if trained_step < 32 else mission["supply_mv"]
+        lane.supply_mv = supply_mv
+        label = f"supply {supply_mv:+.0f} mV toward code {0 if supply_mv < 0 else 63}"
+    else:
+        slicer = mission["slicer"]
+        lane.shift_offset(slicer, mission["offset_mv"])
+        offsets[slicer] += mission["offset_mv"]
+        label = f"{SLICERS[slicer]} offset {mission['offset_mv']:+.0f} mV"
+    events["step"] = len(loop.rows)
+    want = model_centre(p, data, wire, offsets, table, supply_mv)
+    print(f"{name}: {label} in mission mode, new centre {want['thresholds']} step "
+          f"{want['delay_step']}", flush=True)
+
+    # re-centre: the delay within its tolerance, or the moved slicer within one code
+    def inside():
+        codes = loop.logic.thresholds()
+        late = training.delay_error_ps(p, wire, table, supply_mv, loop.logic.delay_step(), want,
+                                       loop.logic.vernier_code())
+        if mission["kind"] == "offset":
+            return abs(codes[slicer] - want["thresholds"][slicer]) <= OUTER_TOLERANCE_CODES
+        return abs(late) <= DELAY_TOLERANCE_UI * UI_PS and all(
+            abs(codes[s] - want["thresholds"][s]) <= THRESHOLD_TOLERANCE_CODES
+            for s in range(6) if s not in flagged)
+
+    disturbed = len(loop.rows)
+    first, run, periods = None, 0, 0
+    while periods < RECENTRE_BURSTS and run < SETTLED_BURSTS:
+        loop.run(period)
+        periods += 1
+        run = run + 1 if inside() else 0
+        first = (first or periods) if run else None
+    settled = len(loop.rows)
+    checks.add(f"re-centred within {RECENTRE_BURSTS} burst periods", run > 0,
+               f"inside from burst period {first} on, {periods} periods run")
+    loop.run(AFTER_BURSTS * period)
+
+    # the moved slicer's code, probes and the payload after
+    if mission["kind"] == "offset":
+        code = loop.logic.thresholds()[slicer]
+        checks.add(f"{SLICERS[slicer]} within {OUTER_TOLERANCE_CODES} code of its new centre",
+                   abs(code - want["thresholds"][slicer]) <= OUTER_TOLERANCE_CODES,
+                   f"code {code}, model centre {want['thresholds'][slicer]}, trained "
+                   f"{loop.rows[disturbed - 1][slicer]}")
+        counts = probe_counts(loop, disturbed, slicer)
+        checks.add(f"{SLICERS[slicer]} probes saw errors", max(counts, default=0) > 0,
+                   f"{len(counts)} probes, counts {counts[:12]}")
+    else:
+        rows = loop.table(events["mission"])
+        steps = rows[rows[:, 8] == 0][:, 6]
+        excursion = int(np.max(np.abs(steps - trained_step)))
+        checks.add(f"working rotator step within {EXCURSION_STEPS} codes of the trained one",
+                   excursion <= EXCURSION_STEPS and steps.min() > 0 and steps.max() < 63,
+                   f"steps {steps.min()} to {steps.max()} outside bursts, trained {trained_step}")
+    check_framing(checks, "before and after", loop, start)
+    check_wraps(checks, "mission", loop, start, flagged, {})
+    check_codes(checks, f"after {label}", loop, p, wire, table, supply_mv, want, flagged)
+    rows = loop.table(settled)
+    errors = int(rows[rows[:, 8] == 0][:, 9:15].sum())
+    checks.add("payload error-free after re-centring", errors == 0,
+               f"{errors} wrong bits in {int(np.count_nonzero(rows[:, 8] == 0))} payload cycles")
+    return f"{label} in mission mode"
+
+
 def train(checks, loop, ui_codes, label="training"):
     loop.write(UI_CODES, ui_codes)
     loop.write(CONTROL, START)
@@ -322,7 +475,8 @@ def _run(entry, checks, result, trace_path):
 
     lane = vlane.VirtualLane(p, seed=entry["seed"], offsets_mv=offsets, gain_scale=entry["gain"],
                              clock_table=table, divider_state=entry["divider_state"],
-                             first_bank=entry["first_bank"], responses=(data, clock))
+                             first_bank=entry["first_bank"], responses=(data, clock),
+                             skew_ps=entry["skew_ps"])
     loop = BenchLoop(lane, rtl.Logic(entry.get("library")))
     loop.reset(power_on=True)
     events = {}
@@ -354,6 +508,10 @@ def _run(entry, checks, result, trace_path):
                f"status bank_order {int(bool(status & 0x8))}, lane first bank "
                f"{entry['first_bank']}")
     check_codes(checks, "trained", loop, p, wire, table, 0.0, want, flagged)
+    if entry["line_ui"] is None:
+        step = loop.logic.delay_step()
+        checks.add(f"trained step in codes {CENTRED_STEPS[0]} to {CENTRED_STEPS[-1]}",
+                   step in CENTRED_STEPS, f"step {step}")
     timeout = loop.read(TIMEOUT)
     for s in flagged:
         code = loop.logic.thresholds()[s]
@@ -372,13 +530,23 @@ def _run(entry, checks, result, trace_path):
                    np.all(rows[ended:, s] == code),
                    f"search from cycle {began} (points of {point} cycles), timed_out at "
                    f"{ended}, limit {timeout} cycles")
+    step, vernier = loop.logic.delay_step(), loop.logic.vernier_code()
+    result["trained_phase_ps"] = training.phase_ps(p, wire, table, 0.0, step, vernier)
+    result["vernier_step_ps"] = float(np.mean(np.diff(p["vernier"]["rise_ps"])))
+    result["placement"] = loop.read(PLACEMENT)
+    print(f"{name}: trained at rotator step {step}, vernier {vernier}, mean sampling instant "
+          f"{result['trained_phase_ps']:.1f} ps; placement register 0x{result['placement']:03x}",
+          flush=True)
     loop.run(QUIET_CYCLES)
-    error_free(checks, "trained", loop, ERROR_FREE_CYCLES, flagged)
+    error_free(checks, "trained", loop, entry["error_free_cycles"], flagged)
 
     # mission mode
     mission = entry["mission"]
     events_label = ""
-    if mission is not None:
+    if mission is not None and mission["kind"] in ("supply_to_end", "offset"):
+        events_label = short_mission(entry, checks, loop, p, (data, wire, table), reachable,
+                                     events)
+    elif mission is not None:
         settle = loop.read(SETTLE)
         dwell = loop.read(DWELL)
         period = loop.read(BURST) & 0xFFFF
@@ -417,9 +585,11 @@ def _run(entry, checks, result, trace_path):
             for burst in range(RECENTRE_BURSTS):
                 loop.run(period)
                 codes, step = loop.logic.thresholds(), loop.logic.delay_step()
+                late = training.delay_error_ps(p, wire, table, supply_mv, step, want,
+                                               loop.logic.vernier_code())
                 near = all(abs(codes[s] - want["thresholds"][s]) <= THRESHOLD_TOLERANCE_CODES
-                           for s in range(6) if s not in flagged) and abs(training.delay_error_ps(
-                               p, wire, table, supply_mv, step, want)) <= DELAY_TOLERANCE_UI * UI_PS
+                           for s in range(6) if s not in flagged) and abs(late) <= (
+                               DELAY_TOLERANCE_UI * UI_PS)
                 inside = (inside if inside is not None else burst + 1) if near else None
             checks.add(f"re-centred within {RECENTRE_BURSTS} burst periods", inside is not None,
                        f"inside the tolerances from burst period {inside} on")
@@ -485,15 +655,38 @@ def rtl_version():
     return f"logic/ {len(files)} files, newest {stamp}, build {key}", library
 
 
+def skew_pair(results):
+    """The trained phase of the skewed case less the unskewed one's, same seed: the skew's
+    size within one vernier step, the right way."""
+    plain, skewed = SKEW_PAIR
+    if skewed not in results:
+        return
+    r = results[skewed]
+    if plain not in results:
+        item = ("trained phase follows the skew", False, f"{plain} was not run beside it")
+    elif "trained_phase_ps" not in r or "trained_phase_ps" not in results[plain]:
+        item = ("trained phase follows the skew", False, "a case of the pair did not train")
+    else:
+        moved = (r["trained_phase_ps"] - results[plain]["trained_phase_ps"] + UI_PS / 2) % UI_PS \
+            - UI_PS / 2
+        tolerance = r["vernier_step_ps"]
+        item = ("trained phase follows the skew", moved > 0 and abs(moved - SKEW_PS) <= tolerance,
+                f"{moved:+.1f} ps against {SKEW_PS:+.0f} ps +- {tolerance:.1f} ps (one vernier "
+                f"step), from {plain}")
+    r["checks"].append(item)
+    print(f"{skewed}: {'pass' if item[1] else 'MISS'} {item[0]}: {item[2]}", flush=True)
+
+
 def case_table(results):
-    lines = [f"{'case':<28} {'stage':<48} {'codes e0 e1 e2 o0 o1 o2 | step':<32} "
+    lines = [f"{'case':<28} {'stage':<48} {'codes e0 e1 e2 o0 o1 o2 | step/vernier':<32} "
              f"{'model centre':<32} {'delay':>9}  result"]
     for r in results:
         failed = [item for item in r["checks"] if not item[1]]
         stages = r["stages"] or [{"stage": "-", "codes": [], "step": "-", "centre": [],
                                   "centre_step": "-", "delay_ps": float("nan")}]
         for k, st in enumerate(stages):
-            codes = " ".join(f"{c:3d}" for c in st["codes"]) + f" | {st['step']}"
+            codes = " ".join(f"{c:3d}" for c in st["codes"]) + f" | {st['step']}" + (
+                f"/{st['vernier']}" if "vernier" in st else "")
             want = " ".join(f"{c:3d}" for c in st["centre"]) + f" | {st['centre_step']}"
             verdict = ("PASS" if not failed else "MISS") if k == 0 else ""
             lines.append(f"{r['name'] if k == 0 else '':<28} {st['stage']:<48} {codes:<32} "
@@ -544,6 +737,7 @@ def main():
             verdict = "PASS" if not [i for i in r["checks"] if not i[1]] else "MISS"
             print(f"logic: [{k}/{len(jobs)}] {r['name']} {verdict} in {r['seconds']:.0f} s",
                   flush=True)
+    skew_pair(results)
     ordered = [results[c["name"]] for c in chosen]
     table = case_table(ordered)
     print("\n" + "\n".join(table))

@@ -3,7 +3,7 @@
 module logic_reset;
     localparam int RESET_CYCLES = 3;
     localparam int CHECK_CYCLES = 40;
-    localparam int LAST_ADDRESS = 8'h58;
+    localparam int LAST_ADDRESS = 8'h5C;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -15,6 +15,7 @@ module logic_reset;
     logic [31:0] bus_rdata;
     logic [41:0] th_code;
     logic [5:0]  dly_gray;
+    logic [2:0]  dly_vgray;
     logic [31:0] word;
     logic        word_valid;
     logic        burst;
@@ -25,7 +26,7 @@ module logic_reset;
     andeye_logic dut (
         .clk(clk), .rst_n(rst_n), .por_n(por_n), .q(q), .bus_wr(bus_wr), .bus_addr(bus_addr),
         .bus_wdata(bus_wdata), .bus_rdata(bus_rdata), .th_code(th_code), .dly_gray(dly_gray),
-        .word(word), .word_valid(word_valid), .burst(burst)
+        .dly_vgray(dly_vgray), .word(word), .word_valid(word_valid), .burst(burst)
     );
 
     always #2 clk = ~clk;
@@ -42,7 +43,7 @@ module logic_reset;
 
     task automatic check_outputs(input integer cycle);
         integer found;
-        found = unknown_bits({th_code, dly_gray, word, word_valid, burst}, 82);
+        found = unknown_bits({th_code, dly_gray, dly_vgray, word, word_valid, burst}, 85);
         for (int address = 0; address <= LAST_ADDRESS; address += 4) begin
             bus_addr = 8'(address);
             #0.01;

@@ -10,6 +10,7 @@ module andeye_logic (
     output logic [31:0] bus_rdata,
     output logic [41:0] th_code,
     output logic [5:0]  dly_gray,
+    output logic [2:0]  dly_vgray,
     output logic [31:0] word,
     output logic        word_valid,
     output logic        burst
@@ -22,6 +23,7 @@ module andeye_logic (
     logic        write_delay;
     logic [5:0]  write_code;
     logic [6:0]  write_value;
+    logic [2:0]  write_vernier;
     logic [9:0]  dwell_cycles;
     logic [15:0] timeout;
     logic [15:0] period;
@@ -30,6 +32,8 @@ module andeye_logic (
     logic [7:0]  settle;
     logic [31:0] status;
     logic [5:0]  step;
+    logic [2:0]  vernier;
+    logic [9:0]  placement;
     logic [71:0] errors;
     logic [31:0] prbs_errors;
     logic [29:0] halfwidth;
@@ -53,10 +57,11 @@ module andeye_logic (
         .bus_rdata(bus_rdata), .start(start), .soft_reset(soft_reset),
         .clear_counts(clear_counts), .mission_en(mission_en), .manual(manual),
         .write_delay(write_delay), .write_code(write_code), .write_value(write_value),
-        .dwell_cycles(dwell_cycles), .timeout(timeout),
+        .write_vernier(write_vernier), .dwell_cycles(dwell_cycles), .timeout(timeout),
         .period(period), .margin(margin), .ui_codes(ui_codes), .settle(settle),
-        .status(status), .step(step), .code(th_code), .errors(errors),
-        .prbs_errors(prbs_errors), .halfwidth(halfwidth), .delay_half(delay_half)
+        .status(status), .step(step), .vernier(vernier), .code(th_code), .errors(errors),
+        .prbs_errors(prbs_errors), .halfwidth(halfwidth), .delay_half(delay_half),
+        .placement(placement)
     );
 
     prbs_check even_check (
@@ -72,12 +77,13 @@ module andeye_logic (
     train sequencer (
         .clk(clk), .rst_n(rst_n), .por_n(por_n), .start(start), .soft_reset(soft_reset),
         .mission_en(mission_en), .manual(manual), .write_delay(write_delay),
-        .write_code(write_code), .write_value(write_value), .dwell_cycles(dwell_cycles),
+        .write_code(write_code), .write_value(write_value), .write_vernier(write_vernier),
+        .dwell_cycles(dwell_cycles),
         .timeout(timeout), .period(period), .margin(margin), .ui_codes(ui_codes),
         .settle(settle), .errors(errors), .even_state(even_state), .odd_state(odd_state),
-        .code(th_code), .step(step), .seed(seed), .count(count), .clear(clear),
-        .burst(burst), .payload(payload), .status(status), .halfwidth(halfwidth),
-        .delay_half(delay_half)
+        .code(th_code), .step(step), .vernier(vernier), .seed(seed), .count(count),
+        .clear(clear), .burst(burst), .payload(payload), .status(status),
+        .halfwidth(halfwidth), .delay_half(delay_half), .place_report(placement)
     );
 
     demux2 words (
@@ -115,5 +121,15 @@ module andeye_logic (
         end
     end
 
-    assign dly_gray = step ^ (step >> 1);
+    // Drive the pins from flops holding the Gray codes, so that a step moves one pin and no
+    // decode glitch reaches the clock path. Only the power-on reset clears them.
+    always_ff @(posedge clk) begin
+        if (!por_n) begin
+            dly_gray <= '0;
+            dly_vgray <= 3'b110;
+        end else begin
+            dly_gray <= step ^ (step >> 1);
+            dly_vgray <= vernier ^ (vernier >> 1);
+        end
+    end
 endmodule

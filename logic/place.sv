@@ -7,85 +7,154 @@ module place (
     input  logic [5:0] step,
     input  logic       open,
     input  logic [6:0] ui_codes,
+    output logic       ready,
     output logic [5:0] sample,
     output logic [5:0] half,
-    output logic       any_open
+    output logic       any_open,
+    output logic [6:0] distance,
+    output logic       fallback,
+    output logic       off_ui
 );
     // a lone open step or a shorter gap is noise at an eye's edge
     localparam int MIN_GAP = 2;
+    localparam logic [6:0] UI_TOLERANCE = 7'd4;
 
-    logic       previous_open;
-    logic       have_bound;
-    logic [5:0] bound;
-    logic       have_gap;
-    logic [5:0] gap_middle;
-    logic [6:0] gap_size;
-    logic [5:0] run_start;
-    logic [6:0] run_length;
-    logic [5:0] best_start;
-    logic [6:0] best_length;
-    logic [6:0] gap_length;
-    logic [6:0] half_ui;
-    logic [6:0] early;
-    logic [6:0] late;
-    logic [5:0] middle_run;
-    logic [6:0] eye;
+    logic [63:0] open_map;
+    logic        walking;
+    logic [7:0]  index;
+    logic        previous_open;
+    logic        have_bound;
+    logic [7:0]  bound;
+    logic        have_first;
+    logic [7:0]  first_at;
+    logic [7:0]  first_end;
+    logic [7:0]  first_middle;
+    logic [6:0]  first_size;
+    logic        have_second;
+    logic [5:0]  run_middle;
+    logic [6:0]  run_length;
+    logic [5:0]  line_start;
+    logic [6:0]  line_length;
+    logic [5:0]  best_start;
+    logic [6:0]  best_length;
 
-    // closed steps between the last qualifying open step and this run's start
-    assign gap_length = 7'(step) - 7'(bound) - 7'd2;
+    logic        bit_open;
+    logic [7:0]  gap_length;
+    logic        gap_here;
+    logic        walk_done;
+    logic [5:0]  raw;
+    logic [5:0]  beyond;
+    logic [6:0]  eye;
+    logic [6:0]  miss;
 
+    // keep the scan's open steps, and its longest open run for a scan without a gap
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin
-            previous_open <= 1'b0;
-            have_bound <= 1'b0;
-            bound <= '0;
-            have_gap <= 1'b0;
-            gap_middle <= '0;
-            gap_size <= '0;
-            run_start <= '0;
-            run_length <= '0;
+            open_map <= '0;
+            line_start <= '0;
+            line_length <= '0;
             best_start <= '0;
             best_length <= '0;
         end else if (valid) begin
-            previous_open <= open;
+            open_map[step] <= open;
             if (open) begin
-                // track the longest open run, earliest on a tie
-                if (run_length == '0)
-                    run_start <= step;
-                run_length <= run_length + 7'd1;
-                if (run_length + 7'd1 > best_length) begin
-                    best_start <= run_length == '0 ? step : run_start;
-                    best_length <= run_length + 7'd1;
-                end
-
-                // close a gap once the next run has two open steps
-                if (previous_open) begin
-                    if (have_bound && !have_gap && 7'(step) > 7'(bound) + 7'd2
-                            && gap_length >= 7'(MIN_GAP)) begin
-                        have_gap <= 1'b1;
-                        gap_middle <= 6'((7'(bound) + 7'(step) - 7'd1) >> 1);
-                        gap_size <= gap_length;
-                    end
-                    have_bound <= 1'b1;
-                    bound <= step;
+                if (line_length == '0)
+                    line_start <= step;
+                line_length <= line_length + 7'd1;
+                if (line_length + 7'd1 > best_length) begin
+                    best_start <= line_length == '0 ? step : line_start;
+                    best_length <= line_length + 7'd1;
                 end
             end else
-                run_length <= '0;
+                line_length <= '0;
         end
     end
 
-    // half a UI from the gap's middle, early if the line reaches it
-    assign half_ui = ui_codes >> 1;
-    assign early = 7'(gap_middle) - half_ui;
-    assign late = 7'(gap_middle) + half_ui;
-    assign middle_run = best_start + 6'((best_length - 7'd1) >> 1);
+    // Walk the kept scan round the period twice and a half, one step a cycle, because the
+    // rotator's 64 codes are one period and a gap can span its ends. The walk stops at the
+    // second gap, after a whole period past the first, or after two periods without a gap.
+    assign bit_open = open_map[index[5:0]];
+    assign gap_length = index - bound - 8'd2;
+    assign gap_here = bit_open && previous_open && have_bound && index > bound + 8'd2
+                    && gap_length >= 8'(MIN_GAP);
+    assign walk_done = (gap_here && have_first) || (have_first && index == first_at + 8'd63)
+                     || (!have_first && index == 8'd127);
 
-    assign sample = !have_gap ? middle_run :
-                    (!early[6] ? early[5:0] : (late > 7'd63 ? 6'd63 : late[5:0]));
+    always_ff @(posedge clk) begin
+        if (!rst_n || clear) begin
+            walking <= 1'b0;
+            ready <= 1'b0;
+            index <= '0;
+            previous_open <= 1'b0;
+            have_bound <= 1'b0;
+            bound <= '0;
+            have_first <= 1'b0;
+            first_at <= '0;
+            first_end <= '0;
+            first_middle <= '0;
+            first_size <= '0;
+            have_second <= 1'b0;
+            run_middle <= '0;
+            run_length <= '0;
+            distance <= '0;
+        end else if (valid && step == 6'd63) begin
+            walking <= 1'b1;
+            ready <= 1'b0;
+            index <= '0;
+            previous_open <= 1'b0;
+            have_bound <= 1'b0;
+            have_first <= 1'b0;
+            have_second <= 1'b0;
+        end else if (walking) begin
+            previous_open <= bit_open;
+            index <= index + 8'd1;
+
+            // a gap ends where the next run has two open steps
+            if (bit_open && previous_open) begin
+                have_bound <= 1'b1;
+                bound <= index;
+            end
+            if (gap_here && !have_first) begin
+                have_first <= 1'b1;
+                first_at <= index;
+                first_end <= index - 8'd2;
+                first_middle <= (bound + index - 8'd1) >> 1;
+                first_size <= 7'(gap_length);
+            end
+
+            // the open run between the two gaps holds the sample
+            if (gap_here && have_first) begin
+                have_second <= 1'b1;
+                run_middle <= 6'((first_end + 8'd1 + bound) >> 1);
+                run_length <= 7'(bound - first_end);
+                distance <= ((bound + index - 8'd1) >> 1) - first_middle > 8'd127 ? 7'd127
+                          : 7'(((bound + index - 8'd1) >> 1) - first_middle);
+            end
+
+            if (walk_done) begin
+                walking <= 1'b0;
+                ready <= 1'b1;
+            end
+        end
+    end
+
+    // half a UI after a lone gap, or the middle of the longest run without one
+    assign beyond = 6'(first_middle + 8'(ui_codes >> 1));
+    assign raw = have_second ? run_middle :
+                 (have_first ? beyond : best_start + 6'((best_length - 7'd1) >> 1));
+
+    // keep the centred point in codes 16 to 47, so drift of 16 codes either way fits
+    assign sample = raw < 6'd16 ? raw + 6'd32 : (raw > 6'd47 ? raw - 6'd32 : raw);
 
     assign any_open = best_length != '0;
+    assign fallback = !have_second;
 
-    // half the eye: a UI less the gap, or half the longest run
-    assign eye = ui_codes > gap_size ? ui_codes - gap_size : 7'd0;
-    assign half = have_gap ? 6'(eye >> 1) : 6'(best_length >> 1);
+    // half the eye: half the run between the gaps, half a UI less a lone gap, or half the run
+    assign eye = ui_codes > first_size ? ui_codes - first_size : 7'd0;
+    assign half = have_second ? 6'(run_length >> 1) :
+                  (have_first ? 6'(eye >> 1) : 6'(best_length >> 1));
+
+    // the gaps' spacing as a check of ui_codes
+    assign miss = distance > ui_codes ? distance - ui_codes : ui_codes - distance;
+    assign off_ui = have_second && miss > UI_TOLERANCE;
 endmodule

@@ -16,6 +16,7 @@ module regs (
     output logic        write_delay,
     output logic [5:0]  write_code,
     output logic [6:0]  write_value,
+    output logic [2:0]  write_vernier,
     output logic [9:0]  dwell_cycles,
     output logic [15:0] timeout,
     output logic [15:0] period,
@@ -24,11 +25,13 @@ module regs (
     output logic [7:0]  settle,
     input  logic [31:0] status,
     input  logic [5:0]  step,
+    input  logic [2:0]  vernier,
     input  logic [41:0] code,
     input  logic [71:0] errors,
     input  logic [31:0] prbs_errors,
     input  logic [29:0] halfwidth,
-    input  logic [5:0]  delay_half
+    input  logic [5:0]  delay_half,
+    input  logic [9:0]  placement
 );
     localparam logic [7:0] CONTROL = 8'h00;
     localparam logic [7:0] STATUS = 8'h04;
@@ -41,6 +44,7 @@ module regs (
     localparam logic [7:0] SETTLE = 8'h50;
     localparam logic [7:0] HALFWIDTH = 8'h54;
     localparam logic [7:0] DELAY_HALF = 8'h58;
+    localparam logic [7:0] PLACEMENT = 8'h5C;
 
     logic control_write;
 
@@ -55,6 +59,7 @@ module regs (
             write_delay <= 1'b0;
             write_code <= '0;
             write_value <= '0;
+            write_vernier <= '0;
         end else begin
             start <= control_write && bus_wdata[0];
             soft_reset <= control_write && bus_wdata[2];
@@ -63,6 +68,7 @@ module regs (
             for (int s = 0; s < 6; s++)
                 write_code[s] <= bus_wr && bus_addr == 8'h0C + 8'(4 * s);
             write_value <= bus_wdata[6:0];
+            write_vernier <= bus_wdata[10:8];
         end
     end
 
@@ -100,7 +106,7 @@ module regs (
         case (bus_addr)
             CONTROL: bus_rdata = {28'd0, manual, 1'b0, mission_en, 1'b0};
             STATUS: bus_rdata = status;
-            DELAY: bus_rdata = {26'd0, step};
+            DELAY: bus_rdata = {21'd0, vernier, 2'd0, step};
             8'h0C: bus_rdata = {25'd0, code[6:0]};
             8'h10: bus_rdata = {25'd0, code[13:7]};
             8'h14: bus_rdata = {25'd0, code[20:14]};
@@ -121,6 +127,7 @@ module regs (
             SETTLE: bus_rdata = {24'd0, settle};
             HALFWIDTH: bus_rdata = {2'd0, halfwidth};
             DELAY_HALF: bus_rdata = {26'd0, delay_half};
+            PLACEMENT: bus_rdata = {22'd0, placement};
             default: bus_rdata = '0;
         endcase
     end

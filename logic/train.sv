@@ -10,6 +10,7 @@ module train (
     input  logic        write_delay,
     input  logic [5:0]  write_code,
     input  logic [6:0]  write_value,
+    input  logic [2:0]  write_vernier,
     input  logic [9:0]  dwell_cycles,
     input  logic [15:0] timeout,
     input  logic [15:0] period,
@@ -21,6 +22,7 @@ module train (
     input  logic [6:0]  odd_state,
     output logic [41:0] code,
     output logic [5:0]  step,
+    output logic [2:0]  vernier,
     output logic        seed,
     output logic        count,
     output logic        clear,
@@ -28,15 +30,26 @@ module train (
     output logic        payload,
     output logic [31:0] status,
     output logic [29:0] halfwidth,
-    output logic [5:0]  delay_half
+    output logic [5:0]  delay_half,
+    output logic [9:0]  place_report
 );
     typedef enum logic [3:0] {
-        IDLE, SCAN, PLACE, THRESHOLD, RESCAN, FINAL, DONE,
+        IDLE, SCAN, PLACE, THRESHOLD, RESCAN, VERNIER, FINAL, DONE,
         CHECK, HIGH, LOW, DELAY_HIGH, DELAY_LOW, RESTORE
     } phase_t;
 
     localparam logic [41:0] RESET_CODES = {7'd95, 7'd64, 7'd33, 7'd95, 7'd64, 7'd33};
     localparam logic [3:0] LAST_TRIAL = 4'd8;
+    localparam logic [2:0] VERNIER_MIDDLE = 3'd4;
+
+    // The vernier's points sit this many codes inside half a UI from the sample, on the slopes
+    // of both gaps, where the counts move with the phase, and count four dwells. The distance
+    // comes from ui_codes rather than from the scan, because a balance point moves with the
+    // distance when the two edges differ, and the scan's half-opening varies by a code.
+    localparam logic [6:0] PARK_IN = 7'd3;
+    localparam logic [4:0] LAST_TRIM = 5'd16;
+    localparam logic [4:0] LAST_CHOICE = 5'd25;
+    localparam logic [10:0] COUNT_TOP = 11'd1023;
 
     phase_t      phase;
     logic        pending;
@@ -45,6 +58,18 @@ module train (
     logic [5:0]  target;
     logic [41:0] work;
     logic [5:0]  delay_work;
+    logic [2:0]  vernier_target;
+    logic [2:0]  vernier_work;
+    logic [5:0]  centre_step;
+    logic [4:0]  trim;
+    logic        resweep;
+    logic [9:0]  trim_held;
+    logic signed [13:0] sum_diff;
+    logic signed [17:0] sum_running;
+    logic signed [18:0] slope;
+    logic signed [18:0] level_sum;
+    logic signed [21:0] fitted;
+    logic [2:0]  above;
     logic        trained;
     logic        locked;
     logic        odd_first;
@@ -75,9 +100,27 @@ module train (
     logic        place_valid;
     logic        place_open;
     logic        place_clear;
+    logic        place_ready;
     logic [5:0]  sample;
     logic [5:0]  sample_half;
     logic        any_open;
+    logic [6:0]  gap_distance;
+    logic        place_fallback;
+    logic        place_off_ui;
+    logic [2:0]  vernier_walk_target;
+    logic [9:0]  point_dwell;
+    logic [12:0] middle_raw;
+    logic [9:0]  middle_now;
+    logic [2:0]  trim_pair;
+    logic        trim_late;
+    logic [2:0]  trim_code;
+    logic [5:0]  trim_base;
+    logic [5:0]  park;
+    logic [6:0]  park_late;
+    logic [5:0]  park_early;
+    logic signed [10:0] diff;
+    logic signed [13:0] sum_next;
+    logic [2:0]  above_next;
     logic        sweep_start;
     logic        sweep_eval;
     logic [2:0]  next_slicer;
@@ -103,6 +146,8 @@ module train (
     logic [5:0]  delay_high;
     logic [5:0]  delay_low;
     logic [5:0]  delay_stepped;
+    logic [2:0]  vernier_stepped;
+    logic        store_low;
 
     // middle code of a coarse trial: 64, 68, 60, 72, ... 48
     function automatic logic [6:0] trial_code(input logic [3:0] t);
@@ -156,20 +201,28 @@ module train (
     assign next_level = level == 2'd1 ? 2'd0 : 2'd2;
     assign store_high = point_done && phase == HIGH;
     assign store_delay_high = point_done && phase == DELAY_HIGH;
+    assign store_low = point_done && phase == LOW;
     assign mission_restart = phase == DONE && mission_due && mission_en && !failed && !manual;
+
+    // count the vernier's points over four dwells
+    assign point_dwell = phase != VERNIER ? dwell_cycles :
+                         (dwell_cycles > 10'd255 ? 10'd1023 : {dwell_cycles[7:0], 2'b00});
 
     point measure (
         .clk(clk), .rst_n(rst_n), .abort(abort), .go(go), .seed_wanted(seed_wanted),
-        .count_wanted(count_wanted), .arrived(step == target), .settle(settle),
-        .dwell_cycles(dwell_cycles), .seed(seed), .count(count), .clear(clear),
+        .count_wanted(count_wanted), .arrived(step == target && vernier == vernier_target),
+        .settle(settle), .dwell_cycles(point_dwell), .seed(seed), .count(count), .clear(clear),
         .done(point_done)
     );
 
     place placement (
         .clk(clk), .rst_n(rst_n), .clear(place_clear), .valid(place_valid),
-        .step(scan_step), .open(place_open), .ui_codes(ui_codes), .sample(sample),
-        .half(sample_half), .any_open(any_open)
+        .step(scan_step), .open(place_open), .ui_codes(ui_codes), .ready(place_ready),
+        .sample(sample), .half(sample_half), .any_open(any_open), .distance(gap_distance),
+        .fallback(place_fallback), .off_ui(place_off_ui)
     );
+
+    assign place_report = {place_off_ui, place_fallback, 1'b0, gap_distance};
 
     sweep search (
         .clk(clk), .rst_n(rst_n), .clear(sweep_clear), .start(sweep_start), .slicer(slicer),
@@ -186,26 +239,54 @@ module train (
     mission bursts (
         .clk(clk), .rst_n(rst_n), .enable(phase >= DONE && mission_en && !manual),
         .restart(mission_restart), .period(period), .due(mission_due), .codes(work),
-        .half(halfwidth), .flagged(flagged), .margin(margin), .errors(errors),
-        .store_high(store_high), .probe_high(probe_high), .probe_low(probe_low),
-        .stepped(stepped), .pinned(mission_pinned), .delay_work(delay_work),
+        .half(halfwidth), .flagged(flagged), .clipped(clipped), .margin(margin),
+        .errors(errors), .store_high(store_high), .store_low(store_low), .level(level),
+        .probe_high(probe_high), .probe_low(probe_low), .stepped(stepped),
+        .pinned(mission_pinned), .delay_work(delay_work), .vernier_work(vernier_work),
         .delay_half(delay_half), .store_delay_high(store_delay_high),
-        .delay_high(delay_high), .delay_low(delay_low), .delay_stepped(delay_stepped)
+        .delay_high(delay_high), .delay_low(delay_low), .delay_stepped(delay_stepped),
+        .vernier_stepped(vernier_stepped)
     );
+
+    // Vernier training: a seeding point at the sample, then codes 0 to 7, each parked early
+    // and late of the sample, in turn from the side the rotator already stands on. The middle
+    // slicers' counts saturate at 1023.
+    assign middle_raw = (flagged[1] ? 13'd0 : 13'(errors[23:12]))
+                      + (flagged[4] ? 13'd0 : 13'(errors[59:48]));
+    assign middle_now = middle_raw > 13'(COUNT_TOP) ? 10'(COUNT_TOP) : middle_raw[9:0];
+    assign trim_pair = 3'((trim - 5'd1) >> 1);
+    assign trim_late = trim[0] ^ trim_pair[0] ^ 1'b1;
+    assign trim_code = trim_pair;
+    assign trim_base = trim == '0 && !resweep ? sample : centre_step;
+    assign park = (ui_codes >> 1) > PARK_IN ? 6'((ui_codes >> 1) - PARK_IN) : 6'd1;
+    assign park_late = 7'(trim_base) + 7'(park);
+    assign park_early = trim_base > park ? trim_base - park : 6'd0;
+    assign diff = trim_late ? 11'(trim_held) - 11'(middle_now)
+                            : 11'(middle_now) - 11'(trim_held);
+    assign sum_next = sum_diff + 14'(diff);
+    assign above_next = above + 3'(fitted > 0);
 
     // Walk the delay home one step a cycle under the functional reset too, because ck250 rides
     // the line and a jump of several steps can put a runt on it. Only the power-on reset, taken
     // before the clock is in use, forces the step.
     always_ff @(posedge clk) begin
-        if (!por_n)
+        if (!por_n) begin
             step <= '0;
-        else if (step < walk_target)
-            step <= step + 6'd1;
-        else if (step > walk_target)
-            step <= step - 6'd1;
+            vernier <= VERNIER_MIDDLE;
+        end else begin
+            if (step < walk_target)
+                step <= step + 6'd1;
+            else if (step > walk_target)
+                step <= step - 6'd1;
+            if (vernier < vernier_walk_target)
+                vernier <= vernier + 3'd1;
+            else if (vernier > vernier_walk_target)
+                vernier <= vernier - 3'd1;
+        end
     end
 
     assign walk_target = rst_n ? target : '0;
+    assign vernier_walk_target = rst_n ? vernier_target : VERNIER_MIDDLE;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -217,6 +298,18 @@ module train (
             target <= '0;
             work <= RESET_CODES;
             delay_work <= '0;
+            vernier_target <= VERNIER_MIDDLE;
+            vernier_work <= VERNIER_MIDDLE;
+            centre_step <= '0;
+            trim <= '0;
+            resweep <= 1'b0;
+            trim_held <= '0;
+            sum_diff <= '0;
+            sum_running <= '0;
+            slope <= '0;
+            level_sum <= '0;
+            fitted <= '0;
+            above <= '0;
             trained <= 1'b0;
             locked <= 1'b0;
             odd_first <= 1'b0;
@@ -253,6 +346,7 @@ module train (
                 pending <= 1'b0;
                 code <= RESET_CODES;
                 target <= '0;
+                vernier_target <= VERNIER_MIDDLE;
                 trained <= 1'b0;
                 locked <= 1'b0;
                 odd_first <= 1'b0;
@@ -268,6 +362,7 @@ module train (
                 phase <= SCAN;
                 pending <= 1'b0;
                 code <= RESET_CODES;
+                vernier_target <= VERNIER_MIDDLE;
                 trained <= 1'b0;
                 locked <= 1'b0;
                 failed <= 1'b0;
@@ -284,10 +379,13 @@ module train (
                         for (int s = 0; s < 6; s++)
                             if (write_code[s])
                                 code[7 * s +: 7] <= write_value;
-                        if (write_delay)
+                        if (write_delay) begin
                             target <= write_value[5:0];
+                            vernier_target <= write_vernier;
+                        end
                         work <= code;
                         delay_work <= target;
+                        vernier_work <= vernier_target;
                         if (mission_restart) begin
                             phase <= CHECK;
                             level <= 2'd1;
@@ -297,7 +395,8 @@ module train (
 
                     // try middle codes at each step, each bank on its own checker
                     SCAN, PLACE:
-                        if (!pending && phase == PLACE && !any_open) begin
+                        if (!pending && phase == PLACE && !place_ready) begin
+                        end else if (!pending && phase == PLACE && !any_open) begin
                             failed <= 1'b1;
                             trained <= 1'b1;
                             phase <= DONE;
@@ -377,11 +476,90 @@ module train (
                             pending <= 1'b0;
                             if (scan_step != 6'd63)
                                 scan_step <= scan_step + 6'd1;
-                            else
-                                phase <= FINAL;
+                            else begin
+                                phase <= VERNIER;
+                                trim <= '0;
+                                resweep <= 1'b0;
+                                sum_diff <= '0;
+                                sum_running <= '0;
+                            end
                         end
 
-                    // place the sample and check the lock there
+                    // balance the two edges' counts with the vernier about the placed sample
+                    VERNIER:
+                        if (!pending && !place_ready) begin
+                        end else if (!pending && !any_open)
+                            phase <= FINAL;
+
+                        // Fit a straight line through the eight differences, early count less
+                        // late: with A their sum, Q the sum of their running sums and
+                        // B = 9 A - 2 Q their sum weighted by 2c - 7, the line at code x is
+                        // (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the
+                        // half-codes where a falling line is still above zero give the code.
+                        else if (!pending && trim > LAST_TRIM) begin
+                            case (trim)
+                                LAST_TRIM + 5'd1: begin
+                                    slope <= (19'(sum_diff) <<< 3) + 19'(sum_diff)
+                                           - (19'(sum_running) <<< 1);
+                                    level_sum <= (19'(sum_diff) <<< 4) + (19'(sum_diff) <<< 2)
+                                               + 19'(sum_diff);
+                                end
+                                LAST_TRIM + 5'd2: begin
+                                    fitted <= 22'(level_sum) - (22'(slope) <<< 1)
+                                            - (22'(slope) <<< 2);
+                                    above <= '0;
+                                end
+                                default: begin
+                                    fitted <= fitted + (22'(slope) <<< 1);
+                                    above <= above_next;
+                                end
+                            endcase
+                            if (trim != LAST_CHOICE)
+                                trim <= trim + 5'd1;
+
+                            // Sweep once more a rotator step over when the balance falls on an
+                            // end code of the vernier, so that it ends near the middle.
+                            else if (!resweep && slope < 0 && above_next == 3'd7
+                                     && centre_step != 6'd63) begin
+                                centre_step <= centre_step + 6'd1;
+                                resweep <= 1'b1;
+                                trim <= 5'd1;
+                                sum_diff <= '0;
+                                sum_running <= '0;
+                            end else if (!resweep && slope < 0 && above_next == 3'd0
+                                         && centre_step != 6'd0) begin
+                                centre_step <= centre_step - 6'd1;
+                                resweep <= 1'b1;
+                                trim <= 5'd1;
+                                sum_diff <= '0;
+                                sum_running <= '0;
+                            end else begin
+                                vernier_target <= slope < 0 ? above_next : VERNIER_MIDDLE;
+                                phase <= FINAL;
+                            end
+                        end else if (!pending) begin
+                            centre_step <= trim_base;
+                            target <= trim == '0 ? trim_base :
+                                      (trim_late ? (park_late > 7'd63 ? 6'd63 : park_late[5:0])
+                                                 : park_early);
+                            vernier_target <= trim == '0 ? VERNIER_MIDDLE : trim_code;
+                            go <= 1'b1;
+                            seed_wanted <= trim == '0;
+                            count_wanted <= trim != '0;
+                            seeded <= trim == '0;
+                            pending <= 1'b1;
+                        end else if (point_done) begin
+                            pending <= 1'b0;
+                            if (trim[0])
+                                trim_held <= middle_now;
+                            else if (trim != '0) begin
+                                sum_diff <= sum_next;
+                                sum_running <= sum_running + 18'(sum_next);
+                            end
+                            trim <= trim + 5'd1;
+                        end
+
+                    // check the lock at the trained phase
                     FINAL:
                         if (!pending) begin
                             if (!any_open) begin
@@ -389,7 +567,7 @@ module train (
                                 trained <= 1'b1;
                                 phase <= DONE;
                             end else begin
-                                target <= sample;
+                                target <= centre_step;
                                 go <= 1'b1;
                                 seed_wanted <= 1'b1;
                                 count_wanted <= 1'b1;
@@ -424,7 +602,10 @@ module train (
                                     target <= delay_high;
                                 end
                                 DELAY_LOW: target <= delay_low;
-                                default: target <= delay_work;
+                                default: begin
+                                    target <= delay_work;
+                                    vernier_target <= vernier_work;
+                                end
                             endcase
                         end else if (point_done) begin
                             pending <= 1'b0;
@@ -450,6 +631,7 @@ module train (
                                 DELAY_HIGH: phase <= DELAY_LOW;
                                 DELAY_LOW: begin
                                     delay_work <= delay_stepped;
+                                    vernier_work <= vernier_stepped;
                                     phase <= RESTORE;
                                 end
                                 default: begin

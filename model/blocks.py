@@ -34,6 +34,7 @@ JITTER_FIT_S = 100e-9
 DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
          + [("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp"),
             ("clock_vdd", "benches/blocks/clock_vdd.sp"),
+            ("vernier", "benches/vernier.sp"),
             ("slicer", "benches/slicer.sp"),
             ("thdac_table", "benches/blocks/thdac_table.sp"),
             ("thdac_tau", "benches/blocks/thdac_tau.sp"),
@@ -49,6 +50,10 @@ CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
 # an offset: at ss the next two ck_e edges sit up to 12 ps off their settled phase, the third
 # within about 2 ps (dline deck at ss, 5 ns a code).
 CODE_SETTLE_PS = 2600.0
+
+# The dline deck holds the vernier at its middle code, so the phase table stands for that code.
+VERNIER_HELD = 4
+VERNIER_CODES = 8
 
 # The path's start-up: the clock receiver's offset and the limiter's trim move at power-on, and
 # at ss one pulse near 6 ns is 280 ps long.
@@ -496,6 +501,35 @@ def clock_phase_at(data, vdd, where):
     return last, abs((last - before + PERIOD_PS / 2) % PERIOD_PS - PERIOD_PS / 2)
 
 
+def vernier_table(log):
+    """Delay to ck_e's rising and falling edge at each vernier code (ps), from the lines that
+    the vernier deck echoes: `code K: vernier rise A ps fall B ps, to ck_e rise C ps fall D ps`."""
+    pattern = re.compile(r"code (\d+): vernier rise (\S+) ps fall (\S+) ps, "
+                         r"to ck_e rise (\S+) ps fall (\S+) ps")
+    rise, fall = {}, {}
+    for line in log.splitlines():
+        if not line.startswith("code "):
+            continue
+        match = pattern.fullmatch(line.strip())
+        if not match:
+            raise BlockError(f"vernier: garbled line {line.strip()!r}")
+        code = int(match.group(1))
+        if code in rise:
+            raise BlockError(f"vernier: code {code} printed twice")
+        rise[code] = number(match.group(4), f"code {code} rise", "vernier")
+        fall[code] = number(match.group(5), f"code {code} fall", "vernier")
+    missing = [c for c in range(VERNIER_CODES) if c not in rise]
+    if missing or len(rise) != VERNIER_CODES:
+        raise BlockError(f"vernier: delays of codes {missing or sorted(rise)} missing or extra, "
+                         f"codes 0 to {VERNIER_CODES - 1} wanted")
+    table = {"codes": list(range(VERNIER_CODES)),
+             "rise_ps": [rise[c] for c in range(VERNIER_CODES)],
+             "fall_ps": [fall[c] for c in range(VERNIER_CODES)], "held_code": VERNIER_HELD}
+    check_increasing(table["rise_ps"], "vernier delay to ck_e rising")
+    check_increasing(table["fall_ps"], "vernier delay to ck_e falling")
+    return table
+
+
 # ---- running the decks -----------------------------------------------------------------------
 
 def corner_of(env):
@@ -838,13 +872,16 @@ def measure(folder, vdd):
              "jitter_codes": JITTER_CODES, "jitter_delay_ps": delays,
              "ps_per_mv": drop / (1e3 * (high - low))}
 
+    vernier = vernier_table(read_log(folder, "vernier"))
+
     notes = {"stepping_duty_ps": stepping_duty,
              "ctle_edges": ctle_edges, "dac_factor": factor, "dac_offset_mv": offset,
              "dac_residual_mv": residual.tolist(), "trips": trips, "tau_start_mv": step_mv,
              "tau_spread": spread, "path": path, "transfer": transfer,
              "supply_phases": (phase_low, phase_high),
              "supply_moved": max(moved_low, moved_high)}
-    return {"pad": pad, "ctle": ctle, "thdac": thdac, "slicer": slicer, "clock": clock}, notes
+    return {"pad": pad, "ctle": ctle, "thdac": thdac, "slicer": slicer, "clock": clock,
+            "vernier": vernier}, notes
 
 
 # ---- report ----------------------------------------------------------------------------------
@@ -904,6 +941,11 @@ def report(params, notes):
         print(f"  code {code:2d}: {entry['ck_e_delay_ps']:6.1f} / {entry['ck_o_delay_ps']:6.1f} "
               f"ps; {entry['pad_ps']:.2f}, {entry['ck_e_ps']:.2f}, {entry['ck_o_ps']:.2f} ps; "
               f"settled duty {entry['duty_ps']:+.1f} ps", flush=True)
+    vernier = params["vernier"]
+    say(f"vernier to ck_e rising / falling, codes 0 to 7 (the phase table holds code "
+        f"{vernier['held_code']}), ps:")
+    print("  " + " ".join(f"{r:.1f}/{f:.1f}" for r, f in zip(vernier["rise_ps"],
+                                                            vernier["fall_ps"])), flush=True)
     low, high = notes["supply_phases"]
     say(f"at code 32 the phase is {low:.1f} ps at vdd - 30 mV and {high:.1f} ps at vdd + 30 mV "
         f"(modulo one period), {clock['ps_per_mv']:.3f} ps per mV of supply drop (last edges "

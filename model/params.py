@@ -9,6 +9,7 @@ UI_PS = 500.0
 PERIOD_PS = 2 * UI_PS
 DAC_CODES = 128
 DELAY_STEPS = 64
+VERNIER_CODES = 8
 JITTER_CODES = list(range(0, 32, 4))
 CTLE_POINTS_MIN = 200
 
@@ -131,10 +132,35 @@ def check(raw):
         raise ParamsError("params: clock.jitter_delay_ps holds a delay that is not positive")
     out["clock"]["jitter_delay_ps"] = delays
 
+    out["vernier"] = check_vernier(raw)
+
     # runs
     if not isinstance(raw.get("runs"), dict):
         raise ParamsError("params: section 'runs' is missing")
     out["runs"] = raw["runs"]
+    return out
+
+
+def check_vernier(raw):
+    """The vernier's table: delay to ck_e's rising (bank E) and falling (bank O) edge at
+    codes 0 .. 7, and the code held while the clock-path table was measured."""
+    if not isinstance(raw.get("vernier"), dict):
+        raise ParamsError("params: section 'vernier' is missing: these block runs predate the "
+                          "vernier table (run the vernier deck with the block runs again)")
+    vernier = raw["vernier"]
+    out = dict(vernier)
+    codes = _array(vernier, "codes", "vernier", length=VERNIER_CODES)
+    if not np.array_equal(codes, np.arange(VERNIER_CODES)):
+        raise ParamsError(f"params: vernier.codes must be 0 .. {VERNIER_CODES - 1} in order")
+    out["codes"] = codes.astype(int)
+    for key in ("rise_ps", "fall_ps"):
+        out[key] = _array(vernier, key, "vernier", length=VERNIER_CODES)
+        _increasing(out[key], f"vernier.{key}")
+    held = _number(vernier, "held_code", "vernier")
+    if held not in range(VERNIER_CODES):
+        raise ParamsError(f"params: vernier.held_code must be a code 0 .. {VERNIER_CODES - 1}, "
+                          f"is {held:g}")
+    out["held_code"] = int(held)
     return out
 
 
@@ -167,6 +193,15 @@ def jitter_delay(params, step):
     at = step % span
     points = np.append(codes, span)
     return float(np.interp(at, points, np.append(delays, delays[0])))
+
+
+def vernier_offsets(params, code):
+    """Delay of banks E and O at a vernier code less at the code held in the clock-path table
+    (ps)."""
+    vernier = params["vernier"]
+    held = vernier["held_code"]
+    return (float(vernier["rise_ps"][code] - vernier["rise_ps"][held]),
+            float(vernier["fall_ps"][code] - vernier["fall_ps"][held]))
 
 
 def delay_step(params, step):

@@ -90,10 +90,11 @@ def pad_jitter(src):
 
 
 def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_NS,
-           quiet_aggressors=False, responses=None, log=print):
+           quiet_aggressors=False, responses=None, log=print, vernier=None):
     """The lane's run rebuilt from the model's step responses and measured as the lane
     measures: heights at the sampling instants, widths at the DAC table's thresholds, and
-    dtau. thresholds: six codes e0 e1 e2 o0 o1 o2."""
+    dtau. thresholds: six codes e0 e1 e2 o0 o1 o2; vernier: its code, or None for the code
+    held in the clock-path table."""
     vdd = params["corner"]["vdd"]
     vcm = stimulus.VCM_FRACTION * vdd
 
@@ -109,8 +110,9 @@ def replay(params, thresholds, delay_step, symbols=SYMBOLS, startup_ns=STARTUP_N
     # sampling instants: the clock's pad crossings plus the clock path and the aperture, each
     # crossing's own jitter replaced by the pad jitter that the path delivers with it
     start, stop = startup_ns * 1e-9, t[-1] - 1e-9
-    path = {"e": params["clock"]["rise_ps"][delay_step] * 1e-12,
-            "o": params["clock"]["fall_ps"][delay_step] * 1e-12}
+    trim = (0.0, 0.0) if vernier is None else params_file.vernier_offsets(params, vernier)
+    path = {"e": (params["clock"]["rise_ps"][delay_step] + trim[0]) * 1e-12,
+            "o": (params["clock"]["fall_ps"][delay_step] + trim[1]) * 1e-12}
     offsets = dict(zip("eo", (1e-12 * d for d in timing.jitter_offsets(params, delay_step))))
     aperture = params["slicer"]["aperture_ps"] * 1e-12
     moved = pad_jitter(src)

@@ -97,7 +97,7 @@ class Logic:
         self.lib.al_tick.argtypes = [ctypes.c_void_p]
         self.lib.al_outputs.argtypes = [ctypes.c_void_p, ctypes.POINTER(ctypes.c_uint32)]
         self.handle = self.lib.al_new()
-        self.out = (ctypes.c_uint32 * 7)()
+        self.out = (ctypes.c_uint32 * 8)()
         self.q = 0
         self.rst_n = 0
         self.por_n = 0
@@ -164,6 +164,12 @@ class Logic:
     def delay_step(self):
         return gray_to_binary(int(self.out[2]))
 
+    def vernier_gray(self):
+        return int(self.out[7])
+
+    def vernier_code(self):
+        return gray_to_binary(int(self.out[7]))
+
     def word(self):
         return int(self.out[3])
 
@@ -185,6 +191,8 @@ class Loop:
         self.trace = []
         self.codes = None
         self.step = None
+        self.vernier = None
+        self.powered = False
         self.delay_jumps = 0
         self.bit_errors = 0
         self.cycles = 0
@@ -193,11 +201,14 @@ class Loop:
     def _apply(self):
         codes = self.logic.thresholds()
         step = self.logic.delay_step()
-        if codes != self.codes or step != self.step:
-            if self.step is not None and abs(step - self.step) > 1:
+        vernier = self.logic.vernier_code()
+        if codes != self.codes or step != self.step or vernier != self.vernier:
+            # the pins' flops hold no known value before the power-on reset
+            if self.powered and (abs(step - self.step) > 1 or abs(vernier - self.vernier) > 1):
                 self.delay_jumps += 1
-            self.lane.set_codes(codes, step)
-            self.codes, self.step = codes, step
+            self.lane.set_codes(codes, step, vernier)
+            self.codes, self.step, self.vernier = codes, step, vernier
+        self.powered = bool(self.logic.por_n)
 
     def tick(self, write=None):
         """One ck250 cycle of lane and logic; returns the number of wrong slicer bits."""

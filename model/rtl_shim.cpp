@@ -49,7 +49,7 @@ void al_tick(void *p) {
     t->eval();
 }
 
-// outputs: th_code low, th_code high, dly_gray, word, word_valid, burst, bus_rdata
+// outputs: th_code low, th_code high, dly_gray, word, word_valid, burst, bus_rdata, dly_vgray
 void al_outputs(void *p, uint32_t *out) {
     Vandeye_logic *t = static_cast<Handle *>(p)->top;
     uint64_t th = t->th_code;
@@ -60,6 +60,7 @@ void al_outputs(void *p, uint32_t *out) {
     out[4] = t->word_valid;
     out[5] = t->burst;
     out[6] = t->bus_rdata;
+    out[7] = t->dly_vgray;
 }
 
 }

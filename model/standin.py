@@ -53,6 +53,8 @@ def params():
                   "fall_ps": (rise + 20.0 + 3.0).tolist(), "duty_ps": [3.0] * 64,
                   "duty_err_ps": 3.0, "ps_per_mv": 1.2, "phase_inl_ps": 0.0,
                   "jitter_codes": list(range(0, 32, 4)), "jitter_delay_ps": [520.0] * 8},
+        "vernier": {"codes": list(range(8)), "rise_ps": [236.0 + 5.0 * k for k in range(8)],
+                    "fall_ps": [234.0 + 5.0 * k for k in range(8)], "held_code": 4},
         "runs": {"standin": {"deck": "model/standin.py (datasheet figures, tt)",
                              "seconds": 0.0}},
     }

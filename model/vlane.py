@@ -7,7 +7,7 @@ import tomllib
 
 import numpy as np
 
-from model import response, timing
+from model import params as params_file, response, timing
 from model.distribution import SLICER_NOISE_MV, window
 from model.jitter import CLOCK_WHITE_PS, COMMON_BANDWIDTH_HZ, COMMON_PS, DATA_WHITE_PS
 from model.response import LEAD_PS, SWING_MV, UI_PS
@@ -77,14 +77,17 @@ class VirtualLane:
     """Decisions of the six slicers, one ck250 cycle (eight symbols) at a time, from the
     model's step responses of the lane's channel: the victim and two PRBS7 aggressors with
     the bench's jitter processes, voltage noise, each slicer's own offset and memory, each
-    DAC's settling after a code write and the clock path's table at the delay step. The
-    common jitter reaches a sampling edge with the clock path's jitter-transfer delay, not
-    with its phase delay: the edge of a step count carries the common jitter sent
-    (phase - jitter delay) after its own launch (none for a line's table handed in)."""
+    DAC's settling after a code write, the clock path's table at the delay step and the
+    vernier's delay at its code (against the code the table was measured at). The victim wire
+    can arrive skew_ps later than the clock's route gives. The common jitter reaches a sampling
+    edge with the clock path's jitter-transfer delay, not with its phase delay: the edge of a
+    step count carries the common jitter sent (phase - jitter delay) after its own launch (none
+    for a line's table handed in)."""
 
     def __init__(self, params, seed=1, offsets_mv=None, gain_scale=1.0, clock_table=None,
                  supply_mv=0.0, divider_state=0, first_bank="e", jitter=True, noise=True,
-                 slicer_noise_mv=SLICER_NOISE_MV, responses=None, cases=stimulus.CASES):
+                 slicer_noise_mv=SLICER_NOISE_MV, responses=None, cases=stimulus.CASES,
+                 skew_ps=0.0):
         if divider_state not in range(4):
             raise ValueError("divider_state must be 0 .. 3")
         if first_bank not in ("e", "o"):
@@ -98,6 +101,9 @@ class VirtualLane:
         if self.offsets.shape != (6,):
             raise ValueError("offsets_mv must hold six values, e0 e1 e2 o0 o1 o2")
         self.supply_mv = supply_mv
+        self.skew_ps = float(skew_ps)
+        self.vernier_offsets = [params_file.vernier_offsets(params, code)
+                                for code in params["vernier"]["codes"]]
         self.jitter = jitter
         self.noise = noise
         self.ctle_noise_mv = params["ctle"]["noise_mv_rms"]
@@ -155,6 +161,7 @@ class VirtualLane:
         self.cycles = 0
         self.now_ps = 0.0
         self.delay_step = 0
+        self.vernier = params["vernier"]["held_code"]
         self.codes = [RESET_CODE] * 6
         self.start_mv = np.array([self.dac[RESET_CODE]] * 6, float)
         self.target_mv = self.start_mv.copy()
@@ -191,6 +198,7 @@ class VirtualLane:
         times = np.empty((3, 2 * pairs))
         times[:, 0::2] = jittered[:, 0][None, :] + white[:, 0::2]
         times[:, 1::2] = jittered[:, 2][None, :] + white[:, 1::2]
+        times[1] += self.skew_ps
         symbols = 2 * first + np.arange(2 * pairs)
         levels = self.patterns[:, symbols % 127]
         previous = np.concatenate([self.last_levels[:, None], levels[:, :-1]], axis=1)
@@ -261,19 +269,29 @@ class VirtualLane:
         decay = np.exp(-np.maximum(np.asarray(at_ps)[..., None] - self.write_ps, 0) / self.tau_ps)
         return self.target_mv + (self.start_mv - self.target_mv) * decay
 
-    def set_codes(self, thresholds, delay_step):
-        """Write six threshold codes (e0 e1 e2 o0 o1 o2) and the delay step count; both take
-        effect from the next cycle, the thresholds settling from their present values."""
+    def set_codes(self, thresholds, delay_step, vernier=None):
+        """Write six threshold codes (e0 e1 e2 o0 o1 o2), the delay step count and the vernier
+        code (left as it is when None); all take effect from the next cycle, the thresholds
+        settling from their present values."""
         codes = [int(c) for c in thresholds]
         if len(codes) != 6 or min(codes) < 0 or max(codes) > 127:
             raise ValueError("six threshold codes 0 .. 127 wanted")
         if not 0 <= int(delay_step) <= 63:
             raise ValueError("delay step count 0 .. 63 wanted")
+        if vernier is not None and int(vernier) not in range(len(self.vernier_offsets)):
+            raise ValueError(f"vernier code 0 .. {len(self.vernier_offsets) - 1} wanted")
         self.start_mv = self.thresholds_mv(self.now_ps)
         self.target_mv = self.dac[codes].astype(float)
         self.write_ps = self.now_ps
         self.codes = codes
         self.delay_step = int(delay_step)
+        if vernier is not None:
+            self.vernier = int(vernier)
+
+    def shift_offset(self, slicer, offset_mv):
+        """Move one slicer's offset (0 .. 5 for e0 .. o2) by offset_mv from the next cycle on."""
+        self.offsets = self.offsets.copy()
+        self.offsets[int(slicer)] += float(offset_mv)
 
     def drift(self, clock_ps=0.0, dac_scale=1.0):
         """A slow drift (temperature) from now on: every clock-path delay later by clock_ps and
@@ -305,7 +323,8 @@ class VirtualLane:
             a = 4 * index + event + 4 * np.arange(4)
             jitter = (w_a * self.event_common[a] + w_b * self.event_common[a + 1]
                       + sigma * draw[4 * bank:4 * bank + 4] + white[index:index + 4])
-            at.append((k + np.arange(4)) * 2 * UI_PS + launch + jitter + path[self.delay_step])
+            at.append((k + np.arange(4)) * 2 * UI_PS + launch + jitter + path[self.delay_step]
+                      + self.vernier_offsets[self.vernier][bank])
         return (at[0] + self.wire_ps[0] + common, at[1] + self.wire_ps[1] + common)
 
     def cycle(self):
@@ -360,7 +379,7 @@ class VirtualLane:
         symbol whose eye (the statistical eye's window of one UI) holds each instant."""
         out = {}
         for bank, at in zip("eo", self.last_instants):
-            symbols = np.floor((at - self.eye_start_ps) / UI_PS).astype(int)
+            symbols = np.floor((at - self.skew_ps - self.eye_start_ps) / UI_PS).astype(int)
             out[bank] = [int(self.patterns[1, n % 127]) for n in symbols]
         return out
 

@@ -314,3 +314,36 @@ def test_code_changes_of_a_span_that_moves_on_once():
         blocks.code_changes(t, bits, 1.2, 22, 24)
     with pytest.raises(BlockError, match="Gray code"):
         blocks.code_changes(t, bits, 1.2, 21, 26)
+
+
+# ---- vernier table ---------------------------------------------------------------------------
+
+def vernier_log(codes=range(8), step=5.1):
+    lines = ["vernier bench: transient over the 8 codes"]
+    lines += [f"code {k}: vernier rise {80 + 4.2 * k:g} ps fall {80.3 + 4.2 * k:g} ps, to ck_e rise "
+              f"{236 + step * k:g} ps fall {234 + step * k:g} ps" for k in codes]
+    lines += ["step_ps = 4.7", "range_ps = 28.6"]
+    return "\n".join(lines) + "\n"
+
+
+def test_vernier_table_read():
+    table = blocks.vernier_table(vernier_log())
+    assert table["codes"] == list(range(8)) and table["held_code"] == 4
+    assert table["rise_ps"][7] == pytest.approx(236 + 7 * 5.1)
+    assert table["fall_ps"][0] == pytest.approx(234)
+
+
+def test_vernier_code_missing_fails():
+    with pytest.raises(BlockError, match="missing"):
+        blocks.vernier_table(vernier_log(codes=range(7)))
+
+
+def test_vernier_garbled_or_falling_fails():
+    with pytest.raises(BlockError, match="garbled"):
+        blocks.vernier_table(vernier_log().replace("fall 234 ps", "fall 234ps"))
+    with pytest.raises(BlockError, match="not increasing"):
+        blocks.vernier_table(vernier_log(step=-1.0))
+
+
+def test_vernier_deck_is_a_block_run():
+    assert ("vernier", "benches/vernier.sp") in blocks.DECKS

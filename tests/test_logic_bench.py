@@ -32,10 +32,16 @@ def tt():
 
 def test_cases_are_named_and_seeded():
     names = [c["name"] for c in bench.CASES]
-    seeds = [c["seed"] for c in bench.CASES]
+    seeds = [c["seed"] for c in bench.CASES if c["name"] != bench.SKEW_PAIR[1]]
     assert len(set(names)) == len(names)
     assert len(set(seeds)) == len(seeds)
     assert sum(c["name"].startswith("unreachable") for c in bench.CASES) == 1
+
+    # the skew pair differs in its skew alone
+    plain, skewed = (next(c for c in bench.CASES if c["name"] == n) for n in bench.SKEW_PAIR)
+    assert {k: v for k, v in plain.items() if k not in ("name", "skew_ps")} == \
+        {k: v for k, v in skewed.items() if k not in ("name", "skew_ps")}
+    assert skewed["skew_ps"] == bench.SKEW_PS and plain["skew_ps"] == 0.0
 
 
 def test_drift_moves_clock_and_dac(tt):
@@ -59,16 +65,20 @@ def test_short_manual_case(tt):
     loop = bench.BenchLoop(lane, rtl.Logic())
     loop.reset()
 
-    # place the model's codes by hand
+    # place the model's codes by hand, the vernier at the code of the clock-path table
+    held = p["vernier"]["held_code"]
     loop.write(bench.CONTROL, MANUAL)
-    loop.write(bench.DELAY, want["delay_step"])
+    loop.write(bench.DELAY, want["delay_step"] | held << 8)
     for s, code in enumerate(want["thresholds"]):
         loop.write(bench.THRESHOLD0 + 4 * s, code)
     loop.run(WALK_CYCLES)
     checks = bench.Checks("manual")
     bench.check_codes(checks, "manual", loop, p, wire, table, 0.0, want, [])
     assert bench.error_free(checks, "manual", loop, 200, []) == 0
+    assert loop.read(bench.DELAY) == want["delay_step"] | held << 8
+    framed = bench.check_framing(checks, "manual", loop, len(loop.rows) - 200)
     assert not checks.failed(), checks.failed()
+    assert len(framed) == 1
     assert loop.delay_jumps == 0
 
     # move e2 out of its eye: the bench must see it
@@ -77,9 +87,37 @@ def test_short_manual_case(tt):
     bench.check_codes(checks, "moved", loop, p, wire, table, 0.0, want, [])
     assert bench.error_free(checks, "moved", loop, 100, []) > 0
     assert bench.error_free(checks, "moved e2 skipped", loop, 100, [2]) == 0
+    bench.check_framing(checks, "moved", loop, len(loop.rows) - 200)
     assert [item[0] for item in checks.failed()] == [
-        "moved thresholds within 3 codes", "moved error-free for 100 payload cycles"]
+        "moved thresholds within 3 codes", "moved error-free for 100 payload cycles",
+        "moved payload framed"]
     assert len(loop.rows) == loop.cycles
+
+
+def test_pins_are_flops_that_step_one_pin_at_a_time(tt):
+    p, responses, _, _, _ = tt
+    lane = vlane.VirtualLane(p, seed=6, responses=responses)
+    loop = bench.BenchLoop(lane, rtl.Logic())
+    loop.reset(power_on=True)
+    assert loop.logic.delay_gray() == 0 and loop.logic.vernier_gray() == 0b110
+
+    # walk the rotator 0 to 40 and the vernier 4 to 0 by hand
+    loop.write(bench.CONTROL, MANUAL)
+    loop.write(bench.DELAY, 40)
+    pins, steps = [], []
+    for _ in range(50):
+        steps.append(loop.read(bench.DELAY))
+        loop.tick()
+        pins.append((loop.logic.delay_gray(), loop.logic.vernier_gray()))
+    for (a, va), (b, vb) in zip(pins, pins[1:]):
+        assert bin(a ^ b).count("1") <= 1 and bin(va ^ vb).count("1") <= 1
+    assert pins[-1] == (40 ^ 20, 0)
+
+    # each pin shows the step that the register held before the clock edge
+    for (gray, vgray), before in zip(pins, steps):
+        assert gray == (before & 0x3F) ^ ((before & 0x3F) >> 1)
+        assert vgray == (before >> 8) ^ (before >> 9)
+    assert loop.delay_jumps == 0
 
 
 def test_missing_reset_script_stops_the_bench(monkeypatch, tmp_path):

@@ -6,6 +6,7 @@ import math
 import os
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -127,3 +128,37 @@ def test_bad_jitter_or_duty_table_fails(tmp_path, key, value, match):
     raw["clock"][key] = value
     with pytest.raises(params.ParamsError, match=match):
         params.load(write(tmp_path, raw))
+
+
+def test_missing_vernier_table_fails_clearly(tmp_path):
+    raw = standin.params()
+    del raw["vernier"]
+    with pytest.raises(params.ParamsError, match="section 'vernier' is missing"):
+        params.load(write(tmp_path, raw))
+
+
+@pytest.mark.parametrize("key, value, match", [("rise_ps", [236.0] * 8, "not increasing"),
+                                               ("fall_ps", [1.0] * 7, "8 wanted"),
+                                               ("held_code", 8, "held_code"),
+                                               ("codes", list(range(1, 9)), "codes")])
+def test_bad_vernier_table_fails(tmp_path, key, value, match):
+    raw = standin.params()
+    raw["vernier"][key] = value
+    with pytest.raises(params.ParamsError, match=match):
+        params.load(write(tmp_path, raw))
+
+
+def test_vernier_offsets_against_the_held_code():
+    p = params.check(standin.params())
+    assert params.vernier_offsets(p, 4) == (0.0, 0.0)
+    assert params.vernier_offsets(p, 0) == pytest.approx((-20.0, -20.0))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_fixtures_carry_the_vernier_table(corner):
+    path = os.path.join(ROOT, "tests", "cases", f"model_params_{corner}.json")
+    p = params.load(path)
+    steps = np.diff(p["vernier"]["rise_ps"])
+    assert 3.0 < steps.min() and steps.max() < 8.0
+    with open(path) as f:
+        assert "vernier" in json.load(f)["generated"]

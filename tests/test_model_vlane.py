@@ -175,3 +175,46 @@ def test_a_line_table_carries_its_own_launch_jitter(lane_setup):
     delay = params.jitter_delay(p, 10)
     assert rotator.jitter_offsets[10][0] == pytest.approx(p["clock"]["rise_ps"][10] - delay)
     assert rotator.jitter_offsets[10][1] == pytest.approx(p["clock"]["fall_ps"][10] - delay)
+
+
+def test_vernier_code_moves_each_bank_by_its_table(lane_setup):
+    p, responses, _ = lane_setup
+    moved = []
+    for code in (4, 0, 7):
+        lane = vlane.VirtualLane(p, jitter=False, noise=False, responses=responses)
+        lane.set_codes([64] * 6, 20, code)
+        moved.append(lane._instants())
+    for k, code in ((1, 0), (2, 7)):
+        rise, fall = params.vernier_offsets(p, code)
+        assert np.allclose(moved[k][0] - moved[0][0], rise)
+        assert np.allclose(moved[k][1] - moved[0][1], fall)
+    lane = vlane.VirtualLane(p, jitter=False, noise=False, responses=responses)
+    lane.set_codes([64] * 6, 20)
+    assert lane.vernier == p["vernier"]["held_code"]
+    with pytest.raises(ValueError, match="vernier"):
+        lane.set_codes([64] * 6, 20, 8)
+
+
+def test_skew_delays_the_victim_and_its_expected_symbols(lane_setup):
+    p, responses, codes = lane_setup
+    late = vlane.VirtualLane(p, jitter=False, noise=False, responses=responses, skew_ps=10.0)
+    late.set_codes(codes["thresholds"], codes["delay_step"])
+    errors(late, SETTLE_CYCLES)
+    assert errors(late, 200) == 0
+    lanes = [vlane.VirtualLane(p, jitter=False, noise=False, responses=responses, skew_ps=skew)
+             for skew in (0.0, 10.0)]
+    for lane in lanes:
+        lane.cycle()
+    assert np.allclose(lanes[1].edge_times[1] - lanes[0].edge_times[1], 10.0)
+    assert np.allclose(lanes[1].edge_times[0], lanes[0].edge_times[0])
+
+
+def test_an_offset_moved_at_run_time_is_seen(lane_setup):
+    p, responses, codes = lane_setup
+    lane = vlane.VirtualLane(p, jitter=False, noise=False, responses=responses)
+    lane.set_codes(codes["thresholds"], codes["delay_step"])
+    errors(lane, SETTLE_CYCLES)
+    assert errors(lane, 100) == 0
+    lane.shift_offset(0, 150.0)
+    assert lane.offsets[0] == 150.0
+    assert errors(lane, 100) > 0
