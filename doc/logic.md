@@ -146,17 +146,16 @@ its own phase. Training runs in five phases.
    over four dwells at each side (the sum of the two slicers saturates at 1023). The distance
    comes from `ui_codes` rather than from the scan, because the balance point moves with the
    distance when the two edges differ in shape, and the scan's half-opening varies by a code
-   from one training to the next. A straight line through
-   the eight differences (early count less late count) gives the vernier code where the two
-   edges' counts balance, and that code is kept; a line that does not fall with the code keeps
-   code 4. When the balance falls on code 0 or 7, the rotator moves one code that way and the
-   vernier is swept once more, so that it ends near the middle of its range. A last point at
-   the trained rotator and vernier codes sets locked when no slicer that is not flagged has an
-   error.
+   from one training to the next. A straight line through the eight differences (early count
+   less late count) gives the vernier code where the two edges' counts balance, and that code
+   is kept; a line that does not fall with the code keeps code 4. When the balance falls on
+   code 0 or 7, the rotator moves one code that way and the vernier is swept once more, so
+   that it ends near the middle of its range. A last point at the trained rotator and vernier
+   codes sets locked when no slicer that is not flagged has an error.
 
-The delay's half-opening, which mission mode uses, is taken from the first scan
-on the middle slicers: half the open run between the two gaps, half of one UI less a lone gap,
-or half the longest open run.
+The delay's half-opening, which mission mode uses, is taken from the first scan on the middle
+slicers: half the open run between the two gaps, half of one UI less a lone gap, or half the
+longest open run.
 
 The bank order is taken at every seeded point where both middle slicers are error-free, by
 comparing the odd checker's state with the even checker's state advanced by half a period
@@ -186,7 +185,10 @@ eye's half-opening so that both probes see the edges' jitter tails. The vernier 
 the phase steps one vernier code away from the side with more errors. At vernier code 0 or 7
 the rotator steps one code instead and the vernier walks two codes back toward the middle, so
 that the phase moves by about one vernier step (two vernier codes are less than one rotator
-code at every corner). The rotator code saturates at 0 and 63 and never wraps. Finally the
+code at every corner). The rotator code saturates at 0 and 63 and never wraps. The phase
+therefore follows at about one vernier step (4 to 7 ps) a burst period, which suits drift; a
+sudden move of the clock path by a quarter UI takes tens of bursts to follow, and firmware
+retrains if the payload errors call for it. Finally the
 working codes and delays are restored and settled before `burst` falls, so the first payload
 after a burst is decoded at settled codes. Payload errors are counted into
 `prbs_errors` only while the logic is trained and outside bursts.
