@@ -317,10 +317,11 @@ class Corner:
         return vlane.VirtualLane(self.params, seed=SEED, responses=self.responses, **options)
 
 
-def instant_error_ui(corner, step, model, supply_mv=0.0):
-    """Distance of a step's mean instant from the model's centre phase, modulo one UI, in UI."""
+def instant_error_ui(corner, step, model, supply_mv=0.0, vernier=None):
+    """Distance of a step's mean instant, with the vernier's offset, from the model's centre
+    phase, modulo one UI, in UI."""
     return abs(training.delay_error_ps(corner.params, corner.wire, corner.table, supply_mv, step,
-                                       model)) / UI_PS
+                                       model, vernier)) / UI_PS
 
 
 def clean_run(loop, cycles):
@@ -383,7 +384,7 @@ def compare_codes(case, logic, model, skip=()):
 
 def compare_instant(case, corner, logic, model, supply_mv=0.0, which="the model's centre"):
     step = logic.delay_step()
-    error = instant_error_ui(corner, step, model, supply_mv)
+    error = instant_error_ui(corner, step, model, supply_mv, logic.vernier_code())
     case.row["instant_ui"] = error
     case.check(f"sampling instant within {INSTANT_UI} UI of {which}", error <= INSTANT_UI,
                f"step {step} (model step {model['delay_step']}), {error:.3f} UI")
@@ -542,7 +543,7 @@ def drift_case(case, corner, library, logic_library):
     supply_mv = -round(SUPPLY_DRIFT_PS / corner.params["clock"]["ps_per_mv"])
     lane.supply_mv = supply_mv
     model = corner.centre(supply_mv=supply_mv)
-    before = instant_error_ui(corner, logic.delay_step(), model, supply_mv)
+    before = instant_error_ui(corner, logic.delay_step(), model, supply_mv, logic.vernier_code())
     case.check(f"supply step of {supply_mv:.0f} mV moves the instant past {INSTANT_UI} UI",
                before > INSTANT_UI, f"{before:.3f} UI")
 
@@ -613,7 +614,8 @@ def manual_mission_case(case, previous):
     # step the supply, then service every burst period
     lane.supply_mv = MANUAL_SUPPLY_MV
     model = corner.centre(supply_mv=MANUAL_SUPPLY_MV)
-    moved = instant_error_ui(corner, logic.delay_step(), model, MANUAL_SUPPLY_MV)
+    moved = instant_error_ui(corner, logic.delay_step(), model, MANUAL_SUPPLY_MV,
+                             logic.vernier_code())
     log(f"{case.name}: supply step of {MANUAL_SUPPLY_MV:.0f} mV, the trained step is {moved:.3f} "
         f"UI from the new centre")
     service_calls(case, run, running_wanted=True)
