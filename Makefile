@@ -105,7 +105,7 @@ layout:
 # CI: build, synthesis of the logic, the slicer's layout, own tests, both sign-offs (the lane
 # and the slicer alone), the pending list; fails unless each ends PASS or OPEN.
 SLICER_CONFIG := signoff/slicer.toml
-test: generated logic layout pytest
+test: generated logic logic-gates layout pytest
 	rm -rf build/blocks
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0

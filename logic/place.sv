@@ -44,6 +44,8 @@ module place (
     logic        walk_done;
     logic [5:0]  raw;
     logic [5:0]  beyond;
+    logic [6:0]  gap_code;
+    logic [6:0]  late;
     logic [6:0]  eye;
     logic [6:0]  miss;
 
@@ -138,13 +140,19 @@ module place (
         end
     end
 
-    // half a UI after a lone gap, or the middle of the longest run without one
-    assign beyond = 6'(first_middle + 8'(ui_codes >> 1));
+    // Place half a UI after a lone gap, or before it where after runs past code 63. A lone gap
+    // means the codes span less than a period, so the point must not wrap.
+    assign gap_code = 7'(first_middle[5:0]);
+    assign late = gap_code + 7'(ui_codes >> 1);
+    assign beyond = late <= 7'd63 ? 6'(late) :
+                    (gap_code >= 7'(ui_codes >> 1) ? 6'(gap_code - 7'(ui_codes >> 1)) : 6'd63);
     assign raw = have_second ? run_middle :
                  (have_first ? beyond : best_start + 6'((best_length - 7'd1) >> 1));
 
-    // keep the centred point in codes 16 to 47, so drift of 16 codes either way fits
-    assign sample = raw < 6'd16 ? raw + 6'd32 : (raw > 6'd47 ? raw - 6'd32 : raw);
+    // keep the centred point in codes 16 to 47, one UI away where it fits, so drift of 16
+    // codes either way fits
+    assign sample = raw < 6'd16 && 7'(raw) + ui_codes <= 7'd63 ? 6'(7'(raw) + ui_codes)
+                  : raw > 6'd47 && 7'(raw) >= ui_codes ? 6'(7'(raw) - ui_codes) : raw;
 
     assign any_open = best_length != '0;
     assign fallback = !have_second;
