@@ -642,4 +642,11 @@ out, about half the path.
 - **The -70 mV step after manual mode moved the instant only 0.070 UI at tt** and gave no
   wrong bits with the old firmware (the review had measured 650 on the long line). Fix: the
   case judges the firmware by returning ok only with mission mode running and bursts present.
+- **The 1.2 UI line case lost every slicer after the placement between two gaps** (logic,
+  line_1.2ui: all six unreachable, the delay 200 ps off): a phase range under one period shows
+  one gap, and the fallback placed half a UI after it modulo 64 codes, then folded by 32 codes,
+  both of which hold only when the 64 codes are one period. Fix: with a lone gap the point goes
+  half a UI after the gap, or before it where after runs past code 63, and the fold into codes
+  16 to 47 moves by ui_codes; with ui_codes 32 nothing changes. The case then trains at step
+  52, 22.6 ps from the model's centre.
 
