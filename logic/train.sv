@@ -119,7 +119,11 @@ module train (
     logic [6:0]  park_late;
     logic [5:0]  park_early;
     logic signed [10:0] diff;
-    logic signed [13:0] sum_next;
+    logic [9:0]  middle_held;
+    logic [2:0]  fold;
+    logic        fold_odd;
+    logic        fold_late;
+    logic signed [10:0] diff_held;
     logic [2:0]  above_next;
     logic        sweep_start;
     logic        sweep_eval;
@@ -261,9 +265,8 @@ module train (
     assign park = (ui_codes >> 1) > PARK_IN ? 6'((ui_codes >> 1) - PARK_IN) : 6'd1;
     assign park_late = 7'(trim_base) + 7'(park);
     assign park_early = trim_base > park ? trim_base - park : 6'd0;
-    assign diff = trim_late ? 11'(trim_held) - 11'(middle_now)
-                            : 11'(middle_now) - 11'(trim_held);
-    assign sum_next = sum_diff + 14'(diff);
+    assign diff = fold_late ? 11'(trim_held) - 11'(middle_held)
+                            : 11'(middle_held) - 11'(trim_held);
     assign above_next = above + 3'(fitted > 0);
 
     // Walk the delay home one step a cycle under the functional reset too, because ck250 rides
@@ -304,6 +307,11 @@ module train (
             trim <= '0;
             resweep <= 1'b0;
             trim_held <= '0;
+            middle_held <= '0;
+            fold <= '0;
+            fold_odd <= 1'b0;
+            fold_late <= 1'b0;
+            diff_held <= '0;
             sum_diff <= '0;
             sum_running <= '0;
             slope <= '0;
@@ -498,10 +506,28 @@ module train (
                         end
 
                     // balance the two edges' counts with the vernier about the placed sample
-                    VERNIER:
+                    VERNIER: begin
+                        // Fold a point's count into the sums a stage a cycle, because the
+                        // count, difference and both sums in one cycle miss the slow corner.
+                        if (fold[0]) begin
+                            if (fold_odd)
+                                trim_held <= middle_held;
+                            else
+                                diff_held <= diff;
+                        end
+                        if (fold[1])
+                            sum_diff <= sum_diff + 14'(diff_held);
+                        if (fold[2])
+                            sum_running <= sum_running + 18'(sum_diff);
+                        fold <= fold_odd ? 3'd0 : {fold[1:0], 1'b0};
+
                         if (!pending && !place_ready) begin
                         end else if (!pending && !any_open)
                             phase <= FINAL;
+
+                        // wait for the last point's sums
+                        else if (!pending && trim > LAST_TRIM && fold != '0) begin
+                        end
 
                         // Fit a straight line through the eight differences, early count less
                         // late: with A their sum, Q the sum of their running sums and
@@ -562,14 +588,13 @@ module train (
                             pending <= 1'b1;
                         end else if (point_done) begin
                             pending <= 1'b0;
-                            if (trim[0])
-                                trim_held <= middle_now;
-                            else if (trim != '0) begin
-                                sum_diff <= sum_next;
-                                sum_running <= sum_running + 18'(sum_next);
-                            end
+                            middle_held <= middle_now;
+                            fold <= trim != '0 ? 3'd1 : 3'd0;
+                            fold_odd <= trim[0];
+                            fold_late <= trim_late;
                             trim <= trim + 5'd1;
                         end
+                    end
 
                     // check the lock at the trained phase
                     FINAL:
