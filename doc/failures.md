@@ -649,4 +649,11 @@ out, about half the path.
   half a UI after the gap, or before it where after runs past code 63, and the fold into codes
   16 to 47 moves by ui_codes; with ui_codes 32 nothing changes. The case then trains at step
   52, 22.6 ps from the model's centre.
+- **Global routing congested once the vernier and the placement walk were added** (flow,
+  9,444 cells against 6,719; GRT-0116 after the timing repair's buffers at 35 % utilisation).
+  Fix: the floorplan at 30 % utilisation and a placement density of 0.45.
+- **The vernier's fit missed the slow corner by 3.5 ns** (flow, slow library: pinned, the
+  middle slicers' counts, their saturation, the difference and both running sums in one
+  cycle, 8.5 ns from the clock). Fix: a point's count is held, then folded into the sums a
+  stage a cycle; the fit waits for the last stage.
 
