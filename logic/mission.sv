@@ -26,19 +26,20 @@ module mission (
     output logic [5:0]  delay_high,
     output logic [5:0]  delay_low,
     output logic [5:0]  delay_stepped,
-    output logic [2:0]  vernier_stepped
+    output logic [2:0]  vernier_stepped,
+    output logic [12:0] middle_sum
 );
     // vernier codes walked back after a rotator step: less than one rotator step at every corner
     localparam logic [2:0] VERNIER_BACK = 3'd2;
 
     logic [15:0] timer;
     logic [71:0] high_errors;
-    logic [12:0] middle_sum;
     logic [12:0] middle_high;
     logic [41:0] stepped_next;
     logic [41:0] high_next;
     logic [41:0] low_next;
     logic [5:0]  pinned_next;
+    logic [5:0]  clean;
 
     // count the period from the start of the last burst
     always_ff @(posedge clk) begin
@@ -103,9 +104,9 @@ module mission (
             if (!rst_n || !enable)
                 distance <= start;
             else if (store_low && 2'(s % 3) == level && !flagged[s] && !clipped[s]) begin
-                if (high_count == '0 && low_count == '0 && !at_end && distance != 5'd31)
+                if (high_count == '0 && clean[s] && !at_end && distance != 5'd31)
                     distance <= distance + 5'd1;
-                else if (high_count != '0 && low_count != '0 && distance > 5'd1)
+                else if (high_count != '0 && !clean[s] && distance > 5'd1)
                     distance <= distance - 5'd1;
             end
         end
@@ -149,21 +150,24 @@ module mission (
         end
     end
 
-    // Register the probes, the steps and the middle slicers' sum. A level's codes and flags
-    // stand a cycle before its probes are taken, and the point's done comes after the counts
-    // have stood a cycle.
+    // Register the probes, the steps, each slicer's clean count and the middle slicers' sum. A
+    // level's codes and flags stand a cycle before its probes are taken, and the point's done
+    // comes after the counts have stood a cycle.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             probe_high <= '0;
             probe_low <= '0;
             stepped <= '0;
             pinned <= '0;
+            clean <= '0;
             middle_sum <= '0;
         end else begin
             probe_high <= high_next;
             probe_low <= low_next;
             stepped <= stepped_next;
             pinned <= pinned_next;
+            for (int s = 0; s < 6; s++)
+                clean[s] <= errors[12 * s +: 12] == '0;
             middle_sum <= (flagged[1] ? 13'd0 : 13'(errors[23:12]))
                         + (flagged[4] ? 13'd0 : 13'(errors[59:48]));
         end

@@ -21,6 +21,7 @@ module place (
 
     logic [63:0] open_map;
     logic        walking;
+    logic        finishing;
     logic [7:0]  index;
     logic        previous_open;
     logic        have_bound;
@@ -31,6 +32,7 @@ module place (
     logic [7:0]  first_middle;
     logic [6:0]  first_size;
     logic        have_second;
+    logic [7:0]  second_middle;
     logic [5:0]  run_middle;
     logic [6:0]  run_length;
     logic [5:0]  line_start;
@@ -42,9 +44,11 @@ module place (
     logic [7:0]  gap_length;
     logic        gap_here;
     logic        walk_done;
+    logic [7:0]  middle_here;
     logic [5:0]  raw;
     logic [5:0]  beyond;
     logic [6:0]  eye;
+    logic [7:0]  spacing;
     logic [6:0]  miss;
 
     // keep the scan's open steps, and its longest open run for a scan without a gap
@@ -79,10 +83,12 @@ module place (
                     && gap_length >= 8'(MIN_GAP);
     assign walk_done = (gap_here && have_first) || (have_first && index == first_at + 8'd63)
                      || (!have_first && index == 8'd127);
+    assign middle_here = (bound + index - 8'd1) >> 1;
 
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin
             walking <= 1'b0;
+            finishing <= 1'b0;
             ready <= 1'b0;
             index <= '0;
             previous_open <= 1'b0;
@@ -94,9 +100,14 @@ module place (
             first_middle <= '0;
             first_size <= '0;
             have_second <= 1'b0;
+            second_middle <= '0;
             run_middle <= '0;
             run_length <= '0;
+            sample <= '0;
+            half <= '0;
             distance <= '0;
+            fallback <= 1'b0;
+            off_ui <= 1'b0;
         end else if (valid && step == 6'd63) begin
             walking <= 1'b1;
             ready <= 1'b0;
@@ -118,43 +129,48 @@ module place (
                 have_first <= 1'b1;
                 first_at <= index;
                 first_end <= index - 8'd2;
-                first_middle <= (bound + index - 8'd1) >> 1;
+                first_middle <= middle_here;
                 first_size <= 7'(gap_length);
             end
 
             // the open run between the two gaps holds the sample
             if (gap_here && have_first) begin
                 have_second <= 1'b1;
+                second_middle <= middle_here;
                 run_middle <= 6'((first_end + 8'd1 + bound) >> 1);
                 run_length <= 7'(bound - first_end);
-                distance <= ((bound + index - 8'd1) >> 1) - first_middle > 8'd127 ? 7'd127
-                          : 7'(((bound + index - 8'd1) >> 1) - first_middle);
             end
 
             if (walk_done) begin
                 walking <= 1'b0;
-                ready <= 1'b1;
+                finishing <= 1'b1;
             end
+        end else if (finishing) begin
+            // keep the placement, a cycle after the walk
+            finishing <= 1'b0;
+            ready <= 1'b1;
+            sample <= raw < 6'd16 ? raw + 6'd32 : (raw > 6'd47 ? raw - 6'd32 : raw);
+            half <= have_second ? 6'(run_length >> 1) :
+                    (have_first ? 6'(eye >> 1) : 6'(best_length >> 1));
+            distance <= have_second ? (spacing > 8'd127 ? 7'd127 : spacing[6:0]) : 7'd0;
+            fallback <= !have_second;
+            off_ui <= have_second && miss > UI_TOLERANCE;
         end
     end
 
-    // half a UI after a lone gap, or the middle of the longest run without one
+    // Place the sample half a UI after a lone gap, or in the middle of the longest run without
+    // one, and keep the centred point in codes 16 to 47, so that drift of 16 codes either way
+    // fits.
     assign beyond = 6'(first_middle + 8'(ui_codes >> 1));
     assign raw = have_second ? run_middle :
                  (have_first ? beyond : best_start + 6'((best_length - 7'd1) >> 1));
 
-    // keep the centred point in codes 16 to 47, so drift of 16 codes either way fits
-    assign sample = raw < 6'd16 ? raw + 6'd32 : (raw > 6'd47 ? raw - 6'd32 : raw);
-
     assign any_open = best_length != '0;
-    assign fallback = !have_second;
 
     // half the eye: half the run between the gaps, half a UI less a lone gap, or half the run
     assign eye = ui_codes > first_size ? ui_codes - first_size : 7'd0;
-    assign half = have_second ? 6'(run_length >> 1) :
-                  (have_first ? 6'(eye >> 1) : 6'(best_length >> 1));
 
     // the gaps' spacing as a check of ui_codes
-    assign miss = distance > ui_codes ? distance - ui_codes : ui_codes - distance;
-    assign off_ui = have_second && miss > UI_TOLERANCE;
+    assign spacing = second_middle - first_middle;
+    assign miss = spacing > 8'(ui_codes) ? 7'(spacing - 8'(ui_codes)) : 7'(8'(ui_codes) - spacing);
 endmodule

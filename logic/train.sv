@@ -48,8 +48,7 @@ module train (
     // distance when the two edges differ, and the scan's half-opening varies by a code.
     localparam logic [6:0] PARK_IN = 7'd3;
     localparam logic [4:0] LAST_TRIM = 5'd16;
-    localparam logic [4:0] LAST_CHOICE = 5'd25;
-    localparam logic [10:0] COUNT_TOP = 11'd1023;
+    localparam logic [4:0] LAST_CHOICE = 5'd31;
 
     phase_t      phase;
     logic        pending;
@@ -63,12 +62,15 @@ module train (
     logic [5:0]  centre_step;
     logic [4:0]  trim;
     logic        resweep;
-    logic [9:0]  trim_held;
-    logic signed [13:0] sum_diff;
-    logic signed [17:0] sum_running;
-    logic signed [18:0] slope;
-    logic signed [18:0] level_sum;
-    logic signed [21:0] fitted;
+    logic [12:0] middle_sum;
+    logic [8:0]  trim_held;
+    logic signed [9:0]  pair_diff;
+    logic        pair_ready;
+    logic        sum_ready;
+    logic signed [12:0] sum_diff;
+    logic signed [15:0] sum_running;
+    logic signed [17:0] slope;
+    logic signed [20:0] fitted;
     logic [2:0]  above;
     logic        trained;
     logic        locked;
@@ -109,8 +111,7 @@ module train (
     logic        place_off_ui;
     logic [2:0]  vernier_walk_target;
     logic [9:0]  point_dwell;
-    logic [12:0] middle_raw;
-    logic [9:0]  middle_now;
+    logic [8:0]  middle_count;
     logic [2:0]  trim_pair;
     logic        trim_late;
     logic [2:0]  trim_code;
@@ -118,9 +119,11 @@ module train (
     logic [5:0]  park;
     logic [6:0]  park_late;
     logic [5:0]  park_early;
-    logic signed [10:0] diff;
-    logic signed [13:0] sum_next;
     logic [2:0]  above_next;
+    logic        pair_done;
+    logic        fit_clear;
+    logic        choosing;
+    logic [3:0]  choice_step;
     logic        sweep_start;
     logic        sweep_eval;
     logic [2:0]  next_slicer;
@@ -204,9 +207,6 @@ module train (
     assign store_low = point_done && phase == LOW;
     assign mission_restart = phase == DONE && mission_due && mission_en && !failed && !manual;
 
-    // count the vernier's points over four dwells
-    assign point_dwell = phase != VERNIER ? dwell_cycles :
-                         (dwell_cycles > 10'd255 ? 10'd1023 : {dwell_cycles[7:0], 2'b00});
 
     point measure (
         .clk(clk), .rst_n(rst_n), .abort(abort), .go(go), .seed_wanted(seed_wanted),
@@ -245,26 +245,89 @@ module train (
         .pinned(mission_pinned), .delay_work(delay_work), .vernier_work(vernier_work),
         .delay_half(delay_half), .store_delay_high(store_delay_high),
         .delay_high(delay_high), .delay_low(delay_low), .delay_stepped(delay_stepped),
-        .vernier_stepped(vernier_stepped)
+        .vernier_stepped(vernier_stepped), .middle_sum(middle_sum)
     );
 
     // Vernier training: a seeding point at the sample, then codes 0 to 7, each parked early
-    // and late of the sample, in turn from the side the rotator already stands on. The middle
-    // slicers' counts saturate at 1023.
-    assign middle_raw = (flagged[1] ? 13'd0 : 13'(errors[23:12]))
-                      + (flagged[4] ? 13'd0 : 13'(errors[59:48]));
-    assign middle_now = middle_raw > 13'(COUNT_TOP) ? 10'(COUNT_TOP) : middle_raw[9:0];
+    // and late of the sample, in turn from the side the rotator already stands on.
     assign trim_pair = 3'((trim - 5'd1) >> 1);
     assign trim_late = trim[0] ^ trim_pair[0] ^ 1'b1;
     assign trim_code = trim_pair;
     assign trim_base = trim == '0 && !resweep ? sample : centre_step;
-    assign park = (ui_codes >> 1) > PARK_IN ? 6'((ui_codes >> 1) - PARK_IN) : 6'd1;
     assign park_late = 7'(trim_base) + 7'(park);
     assign park_early = trim_base > park ? trim_base - park : 6'd0;
-    assign diff = trim_late ? 11'(trim_held) - 11'(middle_now)
-                            : 11'(middle_now) - 11'(trim_held);
-    assign sum_next = sum_diff + 14'(diff);
     assign above_next = above + 3'(fitted > 0);
+    assign pair_done = point_done && phase == VERNIER && trim != '0 && !trim[0];
+    assign fit_clear = phase != VERNIER || (choosing && trim == LAST_CHOICE);
+    assign choosing = phase == VERNIER && !pending && place_ready && any_open && trim > LAST_TRIM;
+    assign choice_step = 4'(trim - LAST_TRIM);
+
+    // The middle slicers' count saturates at 511. The point's dwell and the parking distance
+    // are registered, being set long before they are used.
+    assign middle_count = |middle_sum[12:9] ? 9'd511 : middle_sum[8:0];
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            point_dwell <= '0;
+            park <= '0;
+        end else begin
+            point_dwell <= phase != VERNIER ? dwell_cycles :
+                           (dwell_cycles > 10'd255 ? 10'd1023 : {dwell_cycles[7:0], 2'b00});
+            park <= (ui_codes >> 1) > PARK_IN ? 6'((ui_codes >> 1) - PARK_IN) : 6'd1;
+        end
+    end
+
+    // Sum each code's difference, early count less late, and the running sums, one addition
+    // a cycle in the two cycles after its pair.
+    always_ff @(posedge clk) begin
+        if (!rst_n || fit_clear) begin
+            pair_diff <= '0;
+            pair_ready <= 1'b0;
+            sum_ready <= 1'b0;
+            sum_diff <= '0;
+            sum_running <= '0;
+        end else begin
+            pair_ready <= pair_done;
+            sum_ready <= pair_ready;
+            if (pair_done)
+                pair_diff <= trim_late ? 10'(trim_held) - 10'(middle_count)
+                                       : 10'(middle_count) - 10'(trim_held);
+            if (pair_ready)
+                sum_diff <= sum_diff + 13'(pair_diff);
+            if (sum_ready)
+                sum_running <= sum_running + 16'(sum_diff);
+        end
+    end
+
+    // Fit a straight line through the eight differences, one addition a cycle: with A their
+    // sum, Q the sum of their running sums and B = 9 A - 2 Q their sum weighted by 2c - 7, the
+    // line at code x is (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the half-codes
+    // where a falling line is still above zero give the code. The first two steps wait for the
+    // last pair's sums.
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            slope <= '0;
+            fitted <= '0;
+            above <= '0;
+        end else if (choosing) begin
+            case (choice_step)
+                4'd1, 4'd2: ;
+                4'd3: fitted <= (21'(sum_diff) <<< 3) + 21'(sum_diff);
+                4'd4: slope <= 18'(fitted) - (18'(sum_running) <<< 1);
+                4'd5: fitted <= (21'(sum_diff) <<< 4) + (21'(sum_diff) <<< 2);
+                4'd6: fitted <= fitted + 21'(sum_diff);
+                4'd7: fitted <= fitted - (21'(slope) <<< 1);
+                4'd8: begin
+                    fitted <= fitted - (21'(slope) <<< 2);
+                    above <= '0;
+                end
+                default: begin
+                    fitted <= fitted + (21'(slope) <<< 1);
+                    above <= above_next;
+                end
+            endcase
+        end
+    end
 
     // Walk the delay home one step a cycle under the functional reset too, because ck250 rides
     // the line and a jump of several steps can put a runt on it. Only the power-on reset, taken
@@ -304,12 +367,6 @@ module train (
             trim <= '0;
             resweep <= 1'b0;
             trim_held <= '0;
-            sum_diff <= '0;
-            sum_running <= '0;
-            slope <= '0;
-            level_sum <= '0;
-            fitted <= '0;
-            above <= '0;
             trained <= 1'b0;
             locked <= 1'b0;
             odd_first <= 1'b0;
@@ -480,8 +537,6 @@ module train (
                                 phase <= VERNIER;
                                 trim <= '0;
                                 resweep <= 1'b0;
-                                sum_diff <= '0;
-                                sum_running <= '0;
                             end
                         end
 
@@ -491,29 +546,8 @@ module train (
                         end else if (!pending && !any_open)
                             phase <= FINAL;
 
-                        // Fit a straight line through the eight differences, early count less
-                        // late: with A their sum, Q the sum of their running sums and
-                        // B = 9 A - 2 Q their sum weighted by 2c - 7, the line at code x is
-                        // (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the
-                        // half-codes where a falling line is still above zero give the code.
+                        // step through the line's fit
                         else if (!pending && trim > LAST_TRIM) begin
-                            case (trim)
-                                LAST_TRIM + 5'd1: begin
-                                    slope <= (19'(sum_diff) <<< 3) + 19'(sum_diff)
-                                           - (19'(sum_running) <<< 1);
-                                    level_sum <= (19'(sum_diff) <<< 4) + (19'(sum_diff) <<< 2)
-                                               + 19'(sum_diff);
-                                end
-                                LAST_TRIM + 5'd2: begin
-                                    fitted <= 22'(level_sum) - (22'(slope) <<< 1)
-                                            - (22'(slope) <<< 2);
-                                    above <= '0;
-                                end
-                                default: begin
-                                    fitted <= fitted + (22'(slope) <<< 1);
-                                    above <= above_next;
-                                end
-                            endcase
                             if (trim != LAST_CHOICE)
                                 trim <= trim + 5'd1;
 
@@ -524,15 +558,11 @@ module train (
                                 centre_step <= centre_step + 6'd1;
                                 resweep <= 1'b1;
                                 trim <= 5'd1;
-                                sum_diff <= '0;
-                                sum_running <= '0;
                             end else if (!resweep && slope < 0 && above_next == 3'd0
                                          && centre_step != 6'd0) begin
                                 centre_step <= centre_step - 6'd1;
                                 resweep <= 1'b1;
                                 trim <= 5'd1;
-                                sum_diff <= '0;
-                                sum_running <= '0;
                             end else begin
                                 vernier_target <= slope < 0 ? above_next : VERNIER_MIDDLE;
                                 phase <= FINAL;
@@ -551,11 +581,7 @@ module train (
                         end else if (point_done) begin
                             pending <= 1'b0;
                             if (trim[0])
-                                trim_held <= middle_now;
-                            else if (trim != '0) begin
-                                sum_diff <= sum_next;
-                                sum_running <= sum_running + 18'(sum_next);
-                            end
+                                trim_held <= middle_count;
                             trim <= trim + 5'd1;
                         end
 
