@@ -143,7 +143,7 @@ its own phase. Training runs in five phases.
 5. Vernier. The checkers are seeded at the placed code, and then, for each vernier code 0 to
    7, the rotator is parked early and late of the sample by half a UI less 3 codes
    (`ui_codes` / 2 - 3), on the slopes of both gaps, and the middle slicers' errors are counted
-   over four dwells at each side (the sum of the two slicers saturates at 1023). The distance
+   over four dwells at each side (the sum of the two slicers saturates at 511). The distance
    comes from `ui_codes` rather than from the scan, because the balance point moves with the
    distance when the two edges differ in shape, and the scan's half-opening varies by a code
    from one training to the next. A straight line through the eight differences (early count
@@ -219,16 +219,16 @@ and `prbs_errors`, and keeps the configuration registers.
 Each case below trains the logic on the virtual lane with the fixtures' block parameters and
 then runs only as long as its check needs. A payload word counts as framed when it equals 16
 consecutive sent symbols of the victim, and a run is framed when every word outside the bursts
-is, at one alignment throughout. The seconds are those of one case alone on the shared machine,
-with training at about 22,000 to 24,000 ck250 cycles.
+is, at one alignment throughout. The seconds are those of one run of each case on the shared
+machine, with training at about 22,000 to 24,000 ck250 cycles.
 
 | case | corner | disturbance | passes when | result | seconds |
 |---|---|---|---|---|---|
-| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 16, worked down to 14) | 27 to 41 |
-| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 18 to 22 |
-| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.3 ps) | 18 to 24 |
-| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (33 to 28, centre 28) | 36 |
-| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (95 to 100, centre 100) | 43 |
+| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 16, worked down to 14) | 40 |
+| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 16 |
+| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.3 ps) | 17 |
+| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (33 to 28, centre 28) | 43 |
+| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (94 to 101, centre 100) | 38 |
 
 The skew pair is judged after both cases have run, so you run them together:
 `python3 benches/logic.py --cases tt_skew_0 tt_skew_+10ps`.
