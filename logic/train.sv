@@ -47,8 +47,8 @@ module train (
     // comes from ui_codes rather than from the scan, because a balance point moves with the
     // distance when the two edges differ, and the scan's half-opening varies by a code.
     localparam logic [6:0] PARK_IN = 7'd3;
-    localparam logic [4:0] LAST_TRIM = 5'd16;
-    localparam logic [4:0] LAST_CHOICE = 5'd31;
+    localparam logic [5:0] LAST_TRIM = 6'd16;
+    localparam logic [5:0] LAST_CHOICE = 6'd34;
 
     phase_t      phase;
     logic        pending;
@@ -60,7 +60,7 @@ module train (
     logic [2:0]  vernier_target;
     logic [2:0]  vernier_work;
     logic [5:0]  centre_step;
-    logic [4:0]  trim;
+    logic [5:0]  trim;
     logic        resweep;
     logic [12:0] middle_sum;
     logic [8:0]  trim_held;
@@ -71,6 +71,7 @@ module train (
     logic signed [15:0] sum_running;
     logic signed [17:0] slope;
     logic signed [20:0] fitted;
+    logic signed [20:0] term;
     logic [2:0]  above;
     logic        trained;
     logic        locked;
@@ -123,7 +124,7 @@ module train (
     logic        pair_done;
     logic        fit_clear;
     logic        choosing;
-    logic [3:0]  choice_step;
+    logic [4:0]  choice_step;
     logic        sweep_start;
     logic        sweep_eval;
     logic [2:0]  next_slicer;
@@ -250,7 +251,7 @@ module train (
 
     // Vernier training: a seeding point at the sample, then codes 0 to 7, each parked early
     // and late of the sample, in turn from the side the rotator already stands on.
-    assign trim_pair = 3'((trim - 5'd1) >> 1);
+    assign trim_pair = 3'((trim - 6'd1) >> 1);
     assign trim_late = trim[0] ^ trim_pair[0] ^ 1'b1;
     assign trim_code = trim_pair;
     assign trim_base = trim == '0 && !resweep ? sample : centre_step;
@@ -260,7 +261,7 @@ module train (
     assign pair_done = point_done && phase == VERNIER && trim != '0 && !trim[0];
     assign fit_clear = phase != VERNIER || (choosing && trim == LAST_CHOICE);
     assign choosing = phase == VERNIER && !pending && place_ready && any_open && trim > LAST_TRIM;
-    assign choice_step = 4'(trim - LAST_TRIM);
+    assign choice_step = 5'(trim - LAST_TRIM);
 
     // The middle slicers' count saturates at 511. The point's dwell and the parking distance
     // are registered, being set long before they are used.
@@ -299,30 +300,61 @@ module train (
         end
     end
 
-    // Fit a straight line through the eight differences, one addition a cycle: with A their
-    // sum, Q the sum of their running sums and B = 9 A - 2 Q their sum weighted by 2c - 7, the
-    // line at code x is (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the half-codes
-    // where a falling line is still above zero give the code. The first two steps wait for the
-    // last pair's sums.
+    // Fit a straight line through the eight differences: with A their sum, Q the sum of their
+    // running sums and B = 9 A - 2 Q their sum weighted by 2c - 7, the line at code x is
+    // (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the half-codes where a falling
+    // line is still above zero give the code. Each step adds one registered term, lined up the
+    // step before, and the first step waits for the last pair's sums.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             slope <= '0;
             fitted <= '0;
+            term <= '0;
             above <= '0;
         end else if (choosing) begin
             case (choice_step)
-                4'd1, 4'd2: ;
-                4'd3: fitted <= (21'(sum_diff) <<< 3) + 21'(sum_diff);
-                4'd4: slope <= 18'(fitted) - (18'(sum_running) <<< 1);
-                4'd5: fitted <= (21'(sum_diff) <<< 4) + (21'(sum_diff) <<< 2);
-                4'd6: fitted <= fitted + 21'(sum_diff);
-                4'd7: fitted <= fitted - (21'(slope) <<< 1);
-                4'd8: begin
-                    fitted <= fitted - (21'(slope) <<< 2);
+                5'd1: ;
+                5'd2: begin
+                    fitted <= '0;
+                    term <= 21'(sum_diff) <<< 3;
+                end
+                5'd3: begin
+                    fitted <= fitted + term;
+                    term <= 21'(sum_diff);
+                end
+                5'd4: begin
+                    fitted <= fitted + term;
+                    term <= 21'(sum_running) <<< 1;
+                end
+                5'd5: fitted <= fitted - term;
+                5'd6: begin
+                    slope <= 18'(fitted);
+                    fitted <= '0;
+                    term <= 21'(sum_diff) <<< 4;
+                end
+                5'd7: begin
+                    fitted <= fitted + term;
+                    term <= 21'(sum_diff) <<< 2;
+                end
+                5'd8: begin
+                    fitted <= fitted + term;
+                    term <= 21'(sum_diff);
+                end
+                5'd9: begin
+                    fitted <= fitted + term;
+                    term <= 21'(slope) <<< 1;
+                end
+                5'd10: begin
+                    fitted <= fitted - term;
+                    term <= 21'(slope) <<< 2;
+                end
+                5'd11: begin
+                    fitted <= fitted - term;
+                    term <= 21'(slope) <<< 1;
                     above <= '0;
                 end
                 default: begin
-                    fitted <= fitted + (21'(slope) <<< 1);
+                    fitted <= fitted + term;
                     above <= above_next;
                 end
             endcase
@@ -549,7 +581,7 @@ module train (
                         // step through the line's fit
                         else if (!pending && trim > LAST_TRIM) begin
                             if (trim != LAST_CHOICE)
-                                trim <= trim + 5'd1;
+                                trim <= trim + 6'd1;
 
                             // Sweep once more a rotator step over when the balance falls on an
                             // end code of the vernier, so that it ends near the middle.
@@ -557,12 +589,12 @@ module train (
                                      && centre_step != 6'd63) begin
                                 centre_step <= centre_step + 6'd1;
                                 resweep <= 1'b1;
-                                trim <= 5'd1;
+                                trim <= 6'd1;
                             end else if (!resweep && slope < 0 && above_next == 3'd0
                                          && centre_step != 6'd0) begin
                                 centre_step <= centre_step - 6'd1;
                                 resweep <= 1'b1;
-                                trim <= 5'd1;
+                                trim <= 6'd1;
                             end else begin
                                 vernier_target <= slope < 0 ? above_next : VERNIER_MIDDLE;
                                 phase <= FINAL;
@@ -582,7 +614,7 @@ module train (
                             pending <= 1'b0;
                             if (trim[0])
                                 trim_held <= middle_count;
-                            trim <= trim + 5'd1;
+                            trim <= trim + 6'd1;
                         end
 
                     // check the lock at the trained phase
