@@ -21,34 +21,35 @@ module place (
 
     logic [63:0] open_map;
     logic        walking;
-    logic        finishing;
+    logic [1:0]  finishing;
     logic [7:0]  index;
     logic        previous_open;
     logic        have_bound;
     logic [7:0]  bound;
+    logic [7:0]  since_bound;
     logic        have_first;
     logic [7:0]  first_at;
-    logic [7:0]  first_end;
-    logic [7:0]  first_middle;
-    logic [6:0]  first_size;
+    logic [7:0]  first_bound;
+    logic [7:0]  first_stop;
     logic        have_second;
+    logic [7:0]  second_at;
+    logic [7:0]  second_bound;
+    logic [7:0]  first_middle;
     logic [7:0]  second_middle;
     logic [5:0]  run_middle;
     logic [6:0]  run_length;
+    logic [6:0]  first_size;
+    logic [5:0]  raw;
+    logic [7:0]  spacing;
+    logic [6:0]  eye;
     logic [5:0]  line_start;
     logic [6:0]  line_length;
     logic [5:0]  best_start;
     logic [6:0]  best_length;
 
     logic        bit_open;
-    logic [7:0]  gap_length;
     logic        gap_here;
     logic        walk_done;
-    logic [7:0]  middle_here;
-    logic [5:0]  raw;
-    logic [5:0]  beyond;
-    logic [6:0]  eye;
-    logic [7:0]  spacing;
     logic [6:0]  miss;
 
     // keep the scan's open steps, and its longest open run for a scan without a gap
@@ -76,33 +77,39 @@ module place (
 
     // Walk the kept scan round the period twice and a half, one step a cycle, because the
     // rotator's 64 codes are one period and a gap can span its ends. The walk stops at the
-    // second gap, after a whole period past the first, or after two periods without a gap.
+    // second gap, after a whole period past the first, or after two periods without a gap. A
+    // gap ends where the next run has two open steps, at least MIN_GAP closed steps after the
+    // last two open ones (the bound).
     assign bit_open = open_map[index[5:0]];
-    assign gap_length = index - bound - 8'd2;
-    assign gap_here = bit_open && previous_open && have_bound && index > bound + 8'd2
-                    && gap_length >= 8'(MIN_GAP);
-    assign walk_done = (gap_here && have_first) || (have_first && index == first_at + 8'd63)
+    assign gap_here = bit_open && previous_open && have_bound && since_bound >= 8'(MIN_GAP + 2);
+    assign walk_done = (gap_here && have_first) || (have_first && index == first_stop)
                      || (!have_first && index == 8'd127);
-    assign middle_here = (bound + index - 8'd1) >> 1;
 
     always_ff @(posedge clk) begin
         if (!rst_n || clear) begin
             walking <= 1'b0;
-            finishing <= 1'b0;
+            finishing <= '0;
             ready <= 1'b0;
             index <= '0;
             previous_open <= 1'b0;
             have_bound <= 1'b0;
             bound <= '0;
+            since_bound <= '0;
             have_first <= 1'b0;
             first_at <= '0;
-            first_end <= '0;
-            first_middle <= '0;
-            first_size <= '0;
+            first_bound <= '0;
+            first_stop <= '0;
             have_second <= 1'b0;
+            second_at <= '0;
+            second_bound <= '0;
+            first_middle <= '0;
             second_middle <= '0;
             run_middle <= '0;
             run_length <= '0;
+            first_size <= '0;
+            raw <= '0;
+            spacing <= '0;
+            eye <= '0;
             sample <= '0;
             half <= '0;
             distance <= '0;
@@ -119,35 +126,50 @@ module place (
         end else if (walking) begin
             previous_open <= bit_open;
             index <= index + 8'd1;
-
-            // a gap ends where the next run has two open steps
             if (bit_open && previous_open) begin
                 have_bound <= 1'b1;
                 bound <= index;
-            end
+                since_bound <= 8'd1;
+            end else if (since_bound != 8'hff)
+                since_bound <= since_bound + 8'd1;
+
+            // keep where each gap ends and its bound
             if (gap_here && !have_first) begin
                 have_first <= 1'b1;
                 first_at <= index;
-                first_end <= index - 8'd2;
-                first_middle <= middle_here;
-                first_size <= 7'(gap_length);
+                first_bound <= bound;
+                first_stop <= index + 8'd63;
             end
-
-            // the open run between the two gaps holds the sample
             if (gap_here && have_first) begin
                 have_second <= 1'b1;
-                second_middle <= middle_here;
-                run_middle <= 6'((first_end + 8'd1 + bound) >> 1);
-                run_length <= 7'(bound - first_end);
+                second_at <= index;
+                second_bound <= bound;
             end
 
             if (walk_done) begin
                 walking <= 1'b0;
-                finishing <= 1'b1;
+                finishing <= 2'd1;
             end
-        end else if (finishing) begin
-            // keep the placement, a cycle after the walk
-            finishing <= 1'b0;
+        end else if (finishing == 2'd1) begin
+            // middles of the gaps, and the open run between them
+            finishing <= 2'd2;
+            first_middle <= (first_bound + first_at - 8'd1) >> 1;
+            second_middle <= (second_bound + second_at - 8'd1) >> 1;
+            run_middle <= 6'((first_at - 8'd1 + second_bound) >> 1);
+            run_length <= 7'(second_bound - first_at + 8'd2);
+            first_size <= 7'(first_at - first_bound - 8'd2);
+        end else if (finishing == 2'd2) begin
+            // Place the sample half a UI after a lone gap, or in the middle of the longest run
+            // without one.
+            finishing <= 2'd3;
+            raw <= have_second ? run_middle :
+                   (have_first ? 6'(first_middle + 8'(ui_codes >> 1))
+                               : best_start + 6'((best_length - 7'd1) >> 1));
+            spacing <= second_middle - first_middle;
+            eye <= ui_codes > first_size ? ui_codes - first_size : 7'd0;
+        end else if (finishing == 2'd3) begin
+            // keep the centred point in codes 16 to 47, so that drift of 16 codes either way fits
+            finishing <= '0;
             ready <= 1'b1;
             sample <= raw < 6'd16 ? raw + 6'd32 : (raw > 6'd47 ? raw - 6'd32 : raw);
             half <= have_second ? 6'(run_length >> 1) :
@@ -158,19 +180,8 @@ module place (
         end
     end
 
-    // Place the sample half a UI after a lone gap, or in the middle of the longest run without
-    // one, and keep the centred point in codes 16 to 47, so that drift of 16 codes either way
-    // fits.
-    assign beyond = 6'(first_middle + 8'(ui_codes >> 1));
-    assign raw = have_second ? run_middle :
-                 (have_first ? beyond : best_start + 6'((best_length - 7'd1) >> 1));
-
     assign any_open = best_length != '0;
 
-    // half the eye: half the run between the gaps, half a UI less a lone gap, or half the run
-    assign eye = ui_codes > first_size ? ui_codes - first_size : 7'd0;
-
     // the gaps' spacing as a check of ui_codes
-    assign spacing = second_middle - first_middle;
     assign miss = spacing > 8'(ui_codes) ? 7'(spacing - 8'(ui_codes)) : 7'(8'(ui_codes) - spacing);
 endmodule

@@ -72,6 +72,7 @@ module train (
     logic signed [17:0] slope;
     logic signed [20:0] fitted;
     logic signed [20:0] term;
+    logic        loading;
     logic [2:0]  above;
     logic        trained;
     logic        locked;
@@ -118,13 +119,12 @@ module train (
     logic [2:0]  trim_code;
     logic [5:0]  trim_base;
     logic [5:0]  park;
-    logic [6:0]  park_late;
+    logic [5:0]  park_late;
     logic [5:0]  park_early;
     logic [2:0]  above_next;
     logic        pair_done;
     logic        fit_clear;
     logic        choosing;
-    logic [4:0]  choice_step;
     logic        sweep_start;
     logic        sweep_eval;
     logic [2:0]  next_slicer;
@@ -255,26 +255,27 @@ module train (
     assign trim_late = trim[0] ^ trim_pair[0] ^ 1'b1;
     assign trim_code = trim_pair;
     assign trim_base = trim == '0 && !resweep ? sample : centre_step;
-    assign park_late = 7'(trim_base) + 7'(park);
-    assign park_early = trim_base > park ? trim_base - park : 6'd0;
     assign above_next = above + 3'(fitted > 0);
     assign pair_done = point_done && phase == VERNIER && trim != '0 && !trim[0];
     assign fit_clear = phase != VERNIER || (choosing && trim == LAST_CHOICE);
     assign choosing = phase == VERNIER && !pending && place_ready && any_open && trim > LAST_TRIM;
-    assign choice_step = 5'(trim - LAST_TRIM);
 
-    // The middle slicers' count saturates at 511. The point's dwell and the parking distance
-    // are registered, being set long before they are used.
+    // The middle slicers' count saturates at 511. The point's dwell, the parking distance and
+    // the parked steps are registered, being set long before they are used.
     assign middle_count = |middle_sum[12:9] ? 9'd511 : middle_sum[8:0];
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             point_dwell <= '0;
             park <= '0;
+            park_late <= '0;
+            park_early <= '0;
         end else begin
             point_dwell <= phase != VERNIER ? dwell_cycles :
                            (dwell_cycles > 10'd255 ? 10'd1023 : {dwell_cycles[7:0], 2'b00});
             park <= (ui_codes >> 1) > PARK_IN ? 6'((ui_codes >> 1) - PARK_IN) : 6'd1;
+            park_late <= 7'(centre_step) + 7'(park) > 7'd63 ? 6'd63 : centre_step + park;
+            park_early <= centre_step > park ? centre_step - park : 6'd0;
         end
     end
 
@@ -303,61 +304,37 @@ module train (
     // Fit a straight line through the eight differences: with A their sum, Q the sum of their
     // running sums and B = 9 A - 2 Q their sum weighted by 2c - 7, the line at code x is
     // (2x - 7) B + 21 A over 168. Walk it over x = 0.5 to 6.5: the half-codes where a falling
-    // line is still above zero give the code. Each step adds one registered term, lined up the
-    // step before, and the first step waits for the last pair's sums.
+    // line is still above zero give the code. Each step adds, or loads, one signed term lined
+    // up the step before, so that a cycle holds one addition from registers; the first step
+    // waits for the last pair's sums.
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             slope <= '0;
             fitted <= '0;
             term <= '0;
+            loading <= 1'b0;
             above <= '0;
         end else if (choosing) begin
-            case (choice_step)
-                5'd1: ;
-                5'd2: begin
-                    fitted <= '0;
-                    term <= 21'(sum_diff) <<< 3;
-                end
-                5'd3: begin
-                    fitted <= fitted + term;
-                    term <= 21'(sum_diff);
-                end
-                5'd4: begin
-                    fitted <= fitted + term;
-                    term <= 21'(sum_running) <<< 1;
-                end
-                5'd5: fitted <= fitted - term;
-                5'd6: begin
-                    slope <= 18'(fitted);
-                    fitted <= '0;
-                    term <= 21'(sum_diff) <<< 4;
-                end
-                5'd7: begin
-                    fitted <= fitted + term;
-                    term <= 21'(sum_diff) <<< 2;
-                end
-                5'd8: begin
-                    fitted <= fitted + term;
-                    term <= 21'(sum_diff);
-                end
-                5'd9: begin
-                    fitted <= fitted + term;
-                    term <= 21'(slope) <<< 1;
-                end
-                5'd10: begin
-                    fitted <= fitted - term;
-                    term <= 21'(slope) <<< 2;
-                end
-                5'd11: begin
-                    fitted <= fitted - term;
-                    term <= 21'(slope) <<< 1;
-                    above <= '0;
-                end
-                default: begin
-                    fitted <= fitted + term;
-                    above <= above_next;
-                end
+            fitted <= loading ? term : fitted + term;
+            loading <= trim == LAST_TRIM + 6'd2 || trim == LAST_TRIM + 6'd6;
+            case (trim)
+                LAST_TRIM + 6'd2: term <= 21'(sum_diff) <<< 3;
+                LAST_TRIM + 6'd3: term <= 21'(sum_diff);
+                LAST_TRIM + 6'd4: term <= -(21'(sum_running) <<< 1);
+                LAST_TRIM + 6'd6: term <= 21'(sum_diff) <<< 4;
+                LAST_TRIM + 6'd7: term <= 21'(sum_diff) <<< 2;
+                LAST_TRIM + 6'd8: term <= 21'(sum_diff);
+                LAST_TRIM + 6'd9: term <= -(21'(slope) <<< 1);
+                LAST_TRIM + 6'd10: term <= -(21'(slope) <<< 2);
+                LAST_TRIM + 6'd11: term <= 21'(slope) <<< 1;
+                default: ;
             endcase
+            if (trim == LAST_TRIM + 6'd6)
+                slope <= 18'(fitted);
+            if (trim == LAST_TRIM + 6'd11)
+                above <= '0;
+            else if (trim > LAST_TRIM + 6'd11)
+                above <= above_next;
         end
     end
 
@@ -589,21 +566,19 @@ module train (
                                      && centre_step != 6'd63) begin
                                 centre_step <= centre_step + 6'd1;
                                 resweep <= 1'b1;
-                                trim <= 6'd1;
+                                trim <= '0;
                             end else if (!resweep && slope < 0 && above_next == 3'd0
                                          && centre_step != 6'd0) begin
                                 centre_step <= centre_step - 6'd1;
                                 resweep <= 1'b1;
-                                trim <= 6'd1;
+                                trim <= '0;
                             end else begin
                                 vernier_target <= slope < 0 ? above_next : VERNIER_MIDDLE;
                                 phase <= FINAL;
                             end
                         end else if (!pending) begin
                             centre_step <= trim_base;
-                            target <= trim == '0 ? trim_base :
-                                      (trim_late ? (park_late > 7'd63 ? 6'd63 : park_late[5:0])
-                                                 : park_early);
+                            target <= trim == '0 ? trim_base : (trim_late ? park_late : park_early);
                             vernier_target <= trim == '0 ? VERNIER_MIDDLE : trim_code;
                             go <= 1'b1;
                             seed_wanted <= trim == '0;
