@@ -224,11 +224,11 @@ machine, with training at about 22,000 to 24,000 ck250 cycles.
 
 | case | corner | disturbance | passes when | result | seconds |
 |---|---|---|---|---|---|
-| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 16, worked down to 14) | 40 |
-| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 16 |
-| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.3 ps) | 17 |
-| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (33 to 28, centre 28) | 43 |
-| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (94 to 101, centre 100) | 38 |
+| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 47, worked up to 51) | 42 |
+| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 17 |
+| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.8 ps) | 18 |
+| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (34 to 28, centre 28) | 28 |
+| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (95 to 100, centre 100) | 39 |
 
 The skew pair is judged after both cases have run, so you run them together:
 `python3 benches/logic.py --cases tt_skew_0 tt_skew_+10ps`.
