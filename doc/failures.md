@@ -642,4 +642,14 @@ out, about half the path.
 - **The -70 mV step after manual mode moved the instant only 0.070 UI at tt** and gave no
   wrong bits with the old firmware (the review had measured 650 on the long line). Fix: the
   case judges the firmware by returning ok only with mission mode running and bursts present.
+- **The logic on the rotator misses the slow corner** (flow on branch logic-rotator, d498dc7):
+  the placement between two gaps, the vernier's training and the pin flops grew the logic from
+  6,719 to 9,444 cells. The first flow congested in global routing (fix: 30 % utilisation,
+  placement density 0.45); the second missed setup at slow by 3.48 ns in the vernier's sums
+  (fix: the count is held and folded into the sums a stage a cycle); the third missed by
+  2.37 ns from ui_codes through the placement's fold and the park arithmetic to the delay
+  target. Its logic cases (32 of 32), firmware cases (13 of 13), gate-level pin check (144 of
+  144 steps) and a lane at tt on the trained vernier (0 errors, 0.598 UI) pass. Not merged:
+  the next step is to register the park offsets and the placed sample, which depend only on
+  ui_codes and the scan.
 
