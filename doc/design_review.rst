@@ -294,9 +294,10 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
 Review of the lane as built after the logic, model and layout, and of the clock path by phase rotation (R23 to R36)
 --------------------------------------------------------------------------------------------------------------------
 
-Rows R26 to R32 (the logic, firmware and flow on the rotator) and R33 and R35 (the slicer at ss
-cold, the DAC under its bank's three slicers) are answered by the next pieces of work, which the
-row says; the clock path's rows are answered here.
+Rows R33 and R35 (the slicer at ss cold, the DAC under its bank's three slicers) are answered by
+the next piece of work, which the row says; the clock path's rows and rows R29 to R32 (resets,
+modes, the firmware's limits and the flow's constraints) are answered here. Rows R26 to R28 are
+built on the branch logic-rotator, whose flow does not yet meet the slow corner.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +333,7 @@ row says; the clock path's rows are answered here.
        weights; the logic's placement between two gaps is the next piece of work's
      - ``clkrx`` bench prints harmonics and balance at every corner; ``dline`` bench prints
        step_ps (rows delay_step, delay_range) and the integral error; project row phase_inl
-     - met: third harmonic at most 2.6 % and balance within 0.1 % at tt, ss, ff and ss_cold (clkrx bench, 115bbbd); phase step at most 20.8 / 24.2 / 19.9 ps and range 983 / 984 / 984 ps (dline bench, 0a1b99a and 99c4909); integral error 8.0 / 11.2 / 6.2 ps (model, row phase_inl)
+     - met: third harmonic at most 2.6 % and balance within 0.1 % at tt, ss, ff and ss_cold (clkrx bench, 115bbbd); phase step at most 21.8 / 24.2 / 20.4 ps and range 984 / 983 / 984 ps (dline bench, CI of e79b3ac); integral error 8.0 / 8.6 / 6.6 ps (model, row phase_inl, CI of e79b3ac)
    * - R25
      - the jitter-transfer delay depends on the code
      - a I + b Q of a single-pole polyphase has a group delay of (RC/2)(1 - sin 2 theta), 0 to
@@ -351,15 +352,18 @@ row says; the clock path's rows are answered here.
      - medium
      - park the rotator half an eye each side and keep the vernier code that balances the two
        edges' counts
-     - the next piece of work (the logic on the rotator): a logic bench case with a 10 ps skew
-     - open: the vernier is built and held at its middle code (step 4) in the lane
+     - ``logic`` bench cases tt_skew_0 and tt_skew_+10ps (same seed)
+     - open: on the branch logic-rotator the vernier moves from code 5 to 4 with the rotator one
+       step on to balance a 10 ps skew, and a lane at tt trains vernier code 2 with 0 errors; not
+       merged (its flow misses the slow corner); the lane holds step 4
    * - R27
      - the walk crosses the wrap the long way
      - mission mode stepping from 63 to 0 walks 63 steps down and the word slips two symbols
      - high
      - no wrap; of two centred points 32 codes apart the one in codes 16 to 47 is kept
-     - the next piece of work: a logic bench case with a supply step toward an end
-     - open
+     - ``logic`` bench case ss_supply_to_end with a framing check on the payload words
+     - open: passes on the branch logic-rotator (trained step 47, 51 after a +60 mV step, payload
+       framed at one alignment); not merged
    * - R28
      - the delay pins can glitch
      - the Gray code is formed from the binary step without a register, so the pins can show 0
@@ -369,29 +373,38 @@ row says; the clock path's rows are answered here.
        unit a step and is checked at switch level
      - the next piece of work: a gate-level run of the synthesised logic; here
        ``tools/check_rotator_decoder.py`` (ternary check of every step) and ``dline_step``
-     - the rotator's decode: 64 codes and 126 steps both ways, 0 failures (tools/check_rotator_decoder.py); dline_step: 0 extra, missing or runt edges of ck_e and ck250 at tt, ss and ff with the bits skewed up to 100 ps (0a1b99a); the logic's flops are the next piece of work
+     - open for the logic: on the branch logic-rotator the pins are flops and the gate-level
+       check (``make logic-gates``) finds one pin toggle in 144 of 144 steps and 9 of 9 pins
+       from a flop; on main the pins still come from gates, and that check finds 1 of 6 pins
+       from a flop. The rotator's decode: 64 codes and 126 steps both ways, 0 failures
+       (tools/check_rotator_decoder.py); dline_step: 0 extra, missing or runt edges of ck_e and
+       ck250 at tt, ss and ff with the bits skewed up to 100 ps (0a1b99a)
    * - R29
      - a functional reset retrains with the wrong UI and reports success
      - rst_n resets ui_codes to 32 and firmware trains again without writing it
      - high
      - configuration resets only on por_n; firmware writes it before every training
-     - the next piece of work: firmware bench case with an rst_n pulse at ss and ff
-     - open
+     - ``logic`` cases rst_after_training_ss and rst_after_training_ff; ``firmware`` cases
+       rst_pulse_ss and rst_pulse_ff, with a configuration away from the reset values
+     - met (@CI@): the configuration survives rst_n and a START without writes trains and
+       locks; the firmware rewrites it before every training and retrains
    * - R30
      - leaving manual mode stops the lane while status reads healthy
      - manual then mission: no burst in 8192 cycles; after a -70 mV step 650 wrong bits
      - high
      - leaving manual returns to the trained state or clears trained and locked
-     - the next piece of work: logic and firmware bench case
-     - open
+     - ``logic`` case manual_mission_-70mv; ``firmware`` case manual_mission_-70mv_tt
+     - met (@CI@): leaving manual mode returns a trained sequencer to DONE and mission mode
+       re-centres after the step; the firmware returns ok only with mission mode running
    * - R31
      - firmware accepts a dwell that breaks mission mode
      - dwell 1024 with period 2048 leaves 2054 of 20000 cycles for payload; dwell 4092 outruns
        the poll budget
      - medium
      - refuse a dwell whose burst exceeds half the period; poll limits scale with dwell
-     - the next piece of work: firmware bench cases at dwell 1024 and 4092
-     - open
+     - ``firmware`` cases dwell_1024 and dwell_4092
+     - met (@CI@): the burst rule refuses dwell 1024 at period 2048 with no bus access; the poll
+       bound scales with dwell and timeout and covers a dwell-4092 training (493,004 cycles)
    * - R32
      - the flow's constraints flatter the slack
      - two cycles on every path to bus_rdata; slicer bits given 0.5 / 0.1 ns; no uncertainty
@@ -399,8 +412,9 @@ row says; the clock path's rows are answered here.
      - medium
      - register bus_rdata; input delays from the demultiplexers' window; one step of
        uncertainty
-     - the next piece of work: ``flow`` bench on the corrected constraints
-     - open
+     - ``flow`` bench on the corrected constraints (rows slack_slow, slack_fast,
+       route_violations, flow_derate)
+     - @FLOW@
    * - R33
      - the slicer's latch is slow at ss cold
      - regeneration time constant 43 / 64 / 91 ps at tt / ss / ss cold; 1 mV is left at 0.16 V

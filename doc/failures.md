@@ -652,4 +652,16 @@ out, about half the path.
   144 steps) and a lane at tt on the trained vernier (0 errors, 0.598 UI) pass. Not merged:
   the next step is to register the park offsets and the placed sample, which depend only on
   ui_codes and the scan.
+- **The vernier's training, first forms** (logic bench, branch wt-logic15): a 3-bit add
+  overflowed, so the eighth pair repeated code 4 and code 0 was never measured (fix: codes 0
+  to 7 in order); a vote of which side had more errors read +5.7 and +15.6 ps for a 10 ps skew
+  on some seeds (fix: a straight-line fit of the early-less-late counts, +10.2 ps on eight tt
+  seeds); the parking distance taken from the scan moved the balance by a code between
+  trainings (fix: from ui_codes).
+- **Mission mode never moved a threshold** (logic, outer slicer offset by 25 mV): the fixed
+  probe distance kept the probes inside the eye, so both sides counted zero. Fix: the probe
+  distance follows the eye's edges.
+- **Two logic bench processes starting together share build/logic_reset**, and one crashed at
+  the reset check (outer_e0_+25mv once; the rerun passed). Open: the bench's own folder per
+  process is the fix.
 
