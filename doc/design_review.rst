@@ -386,7 +386,7 @@ built on the branch logic-rotator, whose flow does not yet meet the slow corner.
      - configuration resets only on por_n; firmware writes it before every training
      - ``logic`` cases rst_after_training_ss and rst_after_training_ff; ``firmware`` cases
        rst_pulse_ss and rst_pulse_ff, with a configuration away from the reset values
-     - met (@CI@): the configuration survives rst_n and a START without writes trains and
+     - met (CI of 82a92a9): the configuration survives rst_n and a START without writes trains and
        locks; the firmware rewrites it before every training and retrains
    * - R30
      - leaving manual mode stops the lane while status reads healthy
@@ -394,7 +394,7 @@ built on the branch logic-rotator, whose flow does not yet meet the slow corner.
      - high
      - leaving manual returns to the trained state or clears trained and locked
      - ``logic`` case manual_mission_-70mv; ``firmware`` case manual_mission_-70mv_tt
-     - met (@CI@): leaving manual mode returns a trained sequencer to DONE and mission mode
+     - met (CI of 82a92a9): leaving manual mode returns a trained sequencer to DONE and mission mode
        re-centres after the step; the firmware returns ok only with mission mode running
    * - R31
      - firmware accepts a dwell that breaks mission mode
@@ -403,7 +403,7 @@ built on the branch logic-rotator, whose flow does not yet meet the slow corner.
      - medium
      - refuse a dwell whose burst exceeds half the period; poll limits scale with dwell
      - ``firmware`` cases dwell_1024 and dwell_4092
-     - met (@CI@): the burst rule refuses dwell 1024 at period 2048 with no bus access; the poll
+     - met (CI of 82a92a9): the burst rule refuses dwell 1024 at period 2048 with no bus access; the poll
        bound scales with dwell and timeout and covers a dwell-4092 training (493,004 cycles)
    * - R32
      - the flow's constraints flatter the slack
@@ -414,7 +414,9 @@ built on the branch logic-rotator, whose flow does not yet meet the slow corner.
        uncertainty
      - ``flow`` bench on the corrected constraints (rows slack_slow, slack_fast,
        route_violations, flow_derate)
-     - @FLOW@
+     - met: setup / hold slack +0.270 / +0.245 ns at slow and +0.867 / +0.121 ns at fast, 0
+       routing violations, derate 5 % (flow bench, CI of 82a92a9); the slicer bits are retimed
+       by one flop before the checkers
    * - R33
      - the slicer's latch is slow at ss cold
      - regeneration time constant 43 / 64 / 91 ps at tt / ss / ss cold; 1 mV is left at 0.16 V
