@@ -102,10 +102,10 @@ each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each s
 
 | figure | result | row | run |
 |---|---|---|---|
-| failed checks, 24 cases | 0 | logic_failures, 0 | logic |
+| failed checks, 27 cases | 0 | logic_failures, 0 | logic |
 | unknown output bits after a power-on reset (Icarus, 40 cycles, every register) | 0 | logic_reset, 0 | logic |
 | beyond-reach level: timed out, unreachable, the other five trained | 1 | logic_unreachable, 1 | logic |
-| failed checks of the firmware, 8 cases | 0 | firmware_failures, 0 | firmware |
+| failed checks of the firmware, 13 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
 | cells after yosys synthesis | 6,508 | | `make logic` |
 | ck250 cycles to train (tt, ss, ff) | 21,536 / 21,740 / 21,648 | | lane (training step), runs of the Lane section |
@@ -119,8 +119,12 @@ soft reset in the middle of training. Each case checks the trained codes against
 own centre for the same gain, offsets, line and supply: thresholds within 3 codes, the mean
 sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no slicer error,
 re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
-more than one code. Runs: the logic and firmware benches of the CI run of e79b3ac (logic: 24
-cases in 158 s on 4 workers, build 3b170a9d; firmware: 45 checks in 8 cases, 133 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
+more than one code. The register and firmware repairs added the logic cases
+rst_after_training_ss, rst_after_training_ff and manual_mission_-70mv, and the firmware cases
+rst_pulse_ss, rst_pulse_ff, manual_mission_-70mv_tt, dwell_1024 and dwell_4092
+(`doc/logic.md`, `doc/firmware.md`). Runs: the logic and firmware benches of the CI run of
+82a92a9 (logic: 27 cases in 254 s on 4 workers, build b8889e1d; firmware: 99 checks in 13
+cases, 219 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
 the corner's sensitivity: -183 mV at tt, which moves the instant 0.263 UI.
 
 | codes trained on the model of the corner | tt | ss | ff |
