@@ -381,6 +381,11 @@ def compare_codes(case, logic, model, skip=()):
                worst <= THRESHOLD_CODES, f"{codes} against {model['thresholds']}")
 
 
+def compare_polls(case, firmware):
+    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
+               f"{firmware.status_reads} of {firmware.poll_bound()}")
+
+
 def compare_instant(case, corner, logic, model, supply_mv=0.0, which="the model's centre"):
     step = logic.delay_step()
     error = instant_error_ui(corner, step, model, supply_mv)
@@ -447,8 +452,7 @@ def bring_up_case(case, corner, library, logic_library):
         f"status polls, status 0x{s.status:08x}, codes {list(s.thresholds)} step {s.delay}")
     case.check("returns ok", rc == OK, RESULTS.get(rc, rc))
     case.check("no slicer flagged", s.flagged == 0, f"0x{s.flagged:02x}")
-    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
-               f"{firmware.status_reads} of {firmware.poll_bound()}")
+    compare_polls(case, firmware)
     compare_codes(case, logic, model)
     compare_instant(case, corner, logic, model)
 
@@ -479,8 +483,7 @@ def beyond_reach_case(case, corner, library, logic_library):
     case.check("returns flagged", rc == FLAGGED, RESULTS.get(rc, rc))
     case.check(f"time-out seen and {name} reported", seen)
     case.check(f"{name} alone flagged", s.flagged == flag, f"0x{s.flagged:02x}")
-    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
-               f"{firmware.status_reads} of {firmware.poll_bound()}")
+    compare_polls(case, firmware)
     compare_codes(case, logic, model, skip=(BEYOND_REACH_SLICER,))
     stuck_code = logic.thresholds()[BEYOND_REACH_SLICER]
     case.check(f"{name} at an end code", stuck_code in (0, 127), f"code {stuck_code}")
@@ -587,8 +590,7 @@ def rst_pulse_case(case, previous):
     log(f"{case.name}: service {RESULTS.get(rc, rc)} after {firmware.waited} cycles of waiting, "
         f"status 0x{s.status:08x}, codes {list(s.thresholds)} step {s.delay}")
     case.check("service returns retrained", rc == RETRAINED, RESULTS.get(rc, rc))
-    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
-               f"{firmware.status_reads} of {firmware.poll_bound()}")
+    compare_polls(case, firmware)
     compare_configuration(case, firmware, loop)
     compare_codes(case, logic, model)
     compare_instant(case, corner, logic, model)
@@ -641,8 +643,7 @@ def accepted(case, firmware, target, label):
     case.row.update(rc=RESULTS.get(rc, rc), polls=firmware.status_reads,
                     bound=firmware.poll_bound(), cycles=firmware.waited)
     case.check(f"bring-up accepts {label} and returns ok", rc == OK, RESULTS.get(rc, rc))
-    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
-               f"{firmware.status_reads} of {firmware.poll_bound()}")
+    compare_polls(case, firmware)
     compare_configuration(case, firmware, target)
 
 
@@ -729,8 +730,7 @@ def dwell_4092_training_case(case, corner, library, logic_library):
     log(f"{case.name}: {RESULTS.get(rc, rc)} after {loop.cycles} cycles, training {training} "
         f"cycles, {firmware.status_reads} status polls of {firmware.poll_bound()}")
     case.check("returns ok", rc == OK, RESULTS.get(rc, rc))
-    case.check("polls within the bound", firmware.status_reads <= firmware.poll_bound(),
-               f"{firmware.status_reads} of {firmware.poll_bound()}")
+    compare_polls(case, firmware)
     compare_codes(case, logic, model)
     compare_instant(case, corner, logic, model)
 
