@@ -656,4 +656,21 @@ out, about half the path.
   middle slicers' counts, their saturation, the difference and both running sums in one
   cycle, 8.5 ns from the clock). Fix: a point's count is held, then folded into the sums a
   stage a cycle; the fit waits for the last stage.
+- **The placement and park arithmetic missed the slow corner by 2.37 ns** (flow on d498dc7,
+  slow library: ui_codes through the placement's fold and the park offsets to the delay
+  target in one cycle). Fix: the placement walker keeps gap ends and bounds as it walks and
+  finishes the middles, the lone-gap point and the fold in four registered cycles; the park
+  offsets and the fit's terms are registered, one addition a cycle.
+- **The vernier's training, first forms** (logic bench, branch wt-logic15): a 3-bit add
+  overflowed, so the eighth pair repeated code 4 and code 0 was never measured (fix: codes 0
+  to 7 in order); a vote of which side had more errors read +5.7 and +15.6 ps for a 10 ps skew
+  on some seeds (fix: a straight-line fit of the early-less-late counts, +10.2 ps on eight tt
+  seeds); the parking distance taken from the scan moved the balance by a code between
+  trainings (fix: from ui_codes).
+- **Mission mode never moved a threshold** (logic, outer slicer offset by 25 mV): the fixed
+  probe distance kept the probes inside the eye, so both sides counted zero. Fix: the probe
+  distance follows the eye's edges.
+- **Two logic bench processes starting together share build/logic_reset**, and one crashed at
+  the reset check (outer_e0_+25mv once; the rerun passed). Open: the bench's own folder per
+  process is the fix.
 
