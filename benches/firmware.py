@@ -79,8 +79,8 @@ LONGEST_DWELL = 4092
 LONGEST_DWELL_PERIOD = 20480
 OLD_POLL_BUDGET = 1024 * 256        # cycles that the firmware polled before it scaled its limit
 # Cycles that a training at dwell 4092 took on the tt lane (seed 11), measured by the optional
-# case dwell_4092_training on the logic sources of build key 9b6be8f89ac7a9d2.
-LONGEST_DWELL_TRAINING = 513_409
+# case dwell_4092_training on the logic sources of build key 1c5831300c4633f8.
+LONGEST_DWELL_TRAINING = 513_426
 REGISTER_FILE_CASES = ("stuck", "silent_zero", "silent_ones", "dwell_4092")
 
 

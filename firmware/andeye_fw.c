@@ -297,12 +297,16 @@ int andeye_service(struct andeye_slice *slice)
         return rc;
     read_results(slice);
 
-    /* retrain outside mission mode or on payload errors above the healthy window's */
+    /*
+     * Retrain outside mission mode or on payload errors above the healthy window's. The
+     * allowance grows by an eighth of the healthy count, the spread of a flagged slicer's rate.
+     */
     if (in_mission(slice)) {
         errors = count_window(slice);
         slice->window_errors = errors;
         if (errors <= slice->baseline_errors ||
-            errors - slice->baseline_errors <= slice->config.drift_errors)
+            errors - slice->baseline_errors <=
+                slice->config.drift_errors + slice->baseline_errors / 8)
             return ANDEYE_OK;
     }
     rc = train(slice);

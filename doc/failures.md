@@ -673,4 +673,10 @@ out, about half the path.
 - **Two logic bench processes starting together share build/logic_reset**, and one crashed at
   the reset check (outer_e0_+25mv once; the rerun passed). Open: the bench's own folder per
   process is the fix.
-
+- **The drift case's instant stayed 0.213 UI from the new centre** (firmware, drift_tt, on
+  the trained vernier): mission mode moves the vernier before the rotator, about a third of a
+  rotator step a burst, so four service periods moved the instant 2 of 10 codes; the lane kept
+  its lock with 11 payload errors in the first window, under the 32 the firmware allowed above
+  a healthy window of 0. Fix: the allowance is 4 errors plus an eighth of the healthy count
+  (a flagged slicer's rate keeps its spread), so the first service retrains; step 21 after it,
+  0.019 UI from the centre.

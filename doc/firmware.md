@@ -44,7 +44,7 @@ You fill a `struct andeye_slice` with the access functions (`io`) and the config
 | `ui_codes` | 32 | one UI in delay steps (1 to 63); you must set it from the corner's clock-path table |
 | `poll_cycles` | 256 | cycles waited before each status poll |
 | `watch_cycles` | 1024 | length of the window in which payload errors are counted |
-| `drift_errors` | 32 | payload errors a window may exceed the healthy window's by |
+| `drift_errors` | 4 | payload errors a window may exceed the healthy window's by, plus an eighth of the healthy count |
 
 The bench sets `ui_codes` as `model.training.ui_codes` gives it, 63 steps times 500 ps over the
 rising-edge table's range from step 0 to step 63. The rotator's 64 codes span one clock period,
@@ -160,13 +160,16 @@ The phase is read because leaving manual mode has been seen to park the sequence
 done and locked still set, and no burst runs from there. When mission mode is not running, the
 service call retrains at once. Otherwise it clears the counts, counts payload errors over
 `watch_cycles` cycles, and retrains when that count exceeds `baseline_errors` by more than
-`drift_errors`. A retrain writes the configuration, writes start, polls as in bring-up, and
+`drift_errors` plus an eighth of `baseline_errors`. A retrain writes the configuration, writes start, polls as in bring-up, and
 enters mission mode again with a new healthy window. A functional reset (rst_n) clears done, so
 the next service call retrains with the configuration written again.
 
 The healthy window is taken as a reference, and not zero, because a flagged slicer keeps making
 payload errors at a steady rate. Comparing against that rate keeps such a slicer from causing a
-retrain at every call.
+retrain at every call, and the eighth of it covers that rate's spread. On a lane with no
+flagged slicer the healthy count is 0, so five payload errors in a window retrain: mission
+mode moves the phase by one vernier step a burst, and a step in the supply that moves the
+instant by a quarter UI needs a training, not the loop.
 
 ## Flagged slicers
 

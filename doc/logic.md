@@ -148,9 +148,13 @@ its own phase. Training runs in five phases.
    kept, so that mission-mode drift of 16 codes (250 ps) either way needs no wrap. `ui_codes`
    is only a check here: the distance between the two gaps' middles is reported in the
    placement register, with a flag when it differs from `ui_codes` by more than 4 codes. With
-   a single gap the sample goes half a UI (`ui_codes` / 2) after its middle, and without a gap
-   to the middle of the longest open run, folded the same way; the placement register's
-   fallback bit says so. The coarse search is then repeated at the placed code to find each
+   a single gap the codes span less than a period, so the sample goes half a UI
+   (`ui_codes` / 2) after its middle, or before it where after runs past code 63, and never
+   wraps; without a gap it goes to the middle of the longest open run. A sample outside codes
+   16 to 47 then moves by `ui_codes` where that stays inside 0 to 63; the placement register's
+   fallback bit says that fewer than two gaps were seen. The walk keeps each gap's end and
+   bound as it goes, and four registered cycles after it finish the middles, the lone-gap
+   point and the fold, one addition a cycle. The coarse search is then repeated at the placed code to find each
    bank's good middle code.
 3. Thresholds, one slicer at a time in the order e1, o1, e0, o0, e2, o2. The checkers are
    seeded at the first point of each search and then run free. A search starts from the good
@@ -307,6 +311,6 @@ The skew pair is judged after both cases have run, so you run them together:
 `python3 benches/logic.py --cases tt_skew_0 tt_skew_+10ps`.
 
 The cases line_1.2ui and line_2.5ui stretch the clock table into a delay line's, which the
-rotator no longer has. The placement folds the sample by 32 codes, which is half a period of
-the rotator but not of such a line: line_2.5ui still passes, and line_1.2ui is a listed miss
-(the folded sample lands off the eye, every threshold search times out).
+rotator no longer has. Both pass: line_1.2ui sees one gap and trains at step 52, 22.6 ps from
+the model's centre; line_2.5ui sees two and trains at step 24, 2.8 ps from it.
+
