@@ -353,15 +353,17 @@ and flow's rows R26 to R32 are answered here.
        edges' counts
      - ``logic`` bench cases tt_skew_0 and tt_skew_+10ps (same seed); the lane runs on the
        trained vernier code
-     - met: the vernier moves to balance the skew in the logic bench (@CI@); the lane trains
-       vernier code 2 at tt and samples with 0 errors (lane, @LANE@)
+     - met: the trained phase follows a 10 ps skew by +10.2 ps, within one vernier step
+       (tt_skew_+10ps against tt_skew_0, logic, CI of 26e516b); the lanes train vernier codes
+       2 / 4 / 3 at tt / ss / ff and sample 128 symbols with 0 errors (lane, CI of 26e516b)
    * - R27
      - the walk crosses the wrap the long way
      - mission mode stepping from 63 to 0 walks 63 steps down and the word slips two symbols
      - high
      - no wrap; of two centred points 32 codes apart the one in codes 16 to 47 is kept
      - ``logic`` bench case ss_supply_to_end with a framing check on the payload words
-     - met (@CI@): trained step in codes 16 to 47, no wrap, payload framed at one alignment
+     - met (CI of 26e516b): trained at step 47, worked 47 to 51 after a +60 mV step, no wrap
+       or jump, re-centred from burst period 9 on, payload framed at one alignment
    * - R28
      - the delay pins can glitch
      - the Gray code is formed from the binary step without a register, so the pins can show 0
@@ -373,7 +375,7 @@ and flow's rows R26 to R32 are answered here.
        0 to 63 to 0 and the vernier 0 to 7 to 0, pins counted at every step, and each pin's
        driver a flop; ``tools/check_rotator_decoder.py`` and ``dline_step``
      - met: 144 of 144 steps toggle one pin and 9 of 9 pins come from a flop (make logic-gates,
-       @CI@); the rotator's decode: 64 codes and 126 steps both ways, 0 failures; dline_step: 0
+       CI of 26e516b); the rotator's decode: 64 codes and 126 steps both ways, 0 failures; dline_step: 0
        extra, missing or runt edges of ck_e and ck250 at tt, ss and ff with the bits skewed up
        to 100 ps (0a1b99a)
    * - R29
@@ -383,7 +385,7 @@ and flow's rows R26 to R32 are answered here.
      - configuration resets only on por_n; firmware writes it before every training
      - ``logic`` cases rst_after_training_ss and rst_after_training_ff; ``firmware`` cases
        rst_pulse_ss and rst_pulse_ff, with a configuration away from the reset values
-     - met (@CI@): the configuration survives rst_n and a START without writes trains and
+     - met (CI of 26e516b): the configuration survives rst_n and a START without writes trains and
        locks; the firmware rewrites it before every training and retrains
    * - R30
      - leaving manual mode stops the lane while status reads healthy
@@ -391,7 +393,7 @@ and flow's rows R26 to R32 are answered here.
      - high
      - leaving manual returns to the trained state or clears trained and locked
      - ``logic`` case manual_mission_-70mv; ``firmware`` case manual_mission_-70mv_tt
-     - met (@CI@): leaving manual mode returns a trained sequencer to DONE and mission mode
+     - met (CI of 26e516b): leaving manual mode returns a trained sequencer to DONE and mission mode
        re-centres after the step; the firmware returns ok only with mission mode running
    * - R31
      - firmware accepts a dwell that breaks mission mode
@@ -400,8 +402,9 @@ and flow's rows R26 to R32 are answered here.
      - medium
      - refuse a dwell whose burst exceeds half the period; poll limits scale with dwell
      - ``firmware`` cases dwell_1024 and dwell_4092
-     - met (@CI@): the burst rule refuses dwell 1024 at period 2048 with no bus access; the poll
-       bound scales with dwell and timeout and covers a dwell-4092 training
+     - met (CI of 26e516b): the burst rule refuses dwell 1024 at period 2048 with no bus
+       access; the poll bound scales with dwell and timeout and covers a dwell-4092 training
+       (513,426 cycles, firmware case dwell_4092_training on the logic of 26e516b)
    * - R32
      - the flow's constraints flatter the slack
      - two cycles on every path to bus_rdata; slicer bits given 0.5 / 0.1 ns; no uncertainty

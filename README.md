@@ -35,17 +35,17 @@ schematic (junction areas and estimated wire loads), the route model, or the mod
 statistical eye built from block runs of the same corner; its rates are estimates under the
 specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
 signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/andeye.toml` of
-`.ci/run` on a clean clone of commit e79b3ac, and every figure below is from that run.
+`.ci/run` on a clean clone of commit 26e516b, and every figure below is from that run.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.2 mV | 82.1 mV | 88.4 mV | lane, CI | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.580 UI | 0.526 UI | 0.594 UI | lane, CI | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.52 pJ/bit | 1.28 | 1.80 | lane, CI | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.3 mV | 82.6 mV | 87.4 mV | lane, CI | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.598 UI | 0.522 UI | 0.594 UI | lane, CI | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.51 pJ/bit | 1.28 | 1.79 | lane, CI | extracted slicer |
 | opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.305 UI | 0.252 UI | 0.329 UI | model, CI | model |
-| model against transistors, eye height (<= 20 %) | 13.0 % | 8.4 % | 13.4 % | lane, CI | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 4.5 % | 11.4 % | 5.1 % | lane, CI | model and extracted slicer |
+| model against transistors, eye height (<= 20 %) | 13.0 % | 8.4 % | 14.6 % | lane, CI | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 3.7 % | 11.9 % | 5.1 % | lane, CI | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
@@ -56,16 +56,18 @@ signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/an
 | threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
 | raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
 | slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
-| failed checks of the logic bench, loops closed around the model (0) | 0 of 27 cases (CI of 82a92a9) | | | logic, CI | RTL and model |
+| failed checks of the logic bench, loops closed around the model (0) | 0 of 32 cases | | | logic, CI | RTL and model |
 | unknown output bits after reset, Icarus (0) | 0 | | | logic, CI | RTL |
 | beyond-reach level timed out and flagged (1) | 1 | | | logic, CI | RTL and model |
-| failed checks of the firmware bench (0) | 0 of 13 cases (CI of 82a92a9) | | | firmware, CI | C, RTL and model |
+| failed checks of the firmware bench (0) | 0 of 13 cases | | | firmware, CI | C, RTL and model |
 | firmware saw the time-out flag (1) | 1 | | | firmware, CI | C, RTL and model |
 | routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.270 / +0.245 ns, fast +0.867 / +0.121 ns; 0; 5 % (CI of 82a92a9, on the corrected constraints) | | | flow, CI | routed logic, OpenRCX |
 
 The logic and firmware benches ran on the model's block runs of tt, ss and ff committed in
 `tests/cases/` (from `signoff sim signoff/andeye.toml model` at each corner on d2afd2c, the
-blocks of e79b3ac).
+blocks of 26e516b, with the vernier's table from its own bench at each corner). The logic's
+delay pins come from flops: on the kit's cells, 144 of 144 phase and vernier steps toggle one
+pin (`make logic-gates`, CI).
 
 The forwarded clock's path, which sets how much of the common jitter cancels. The pad clock
 reaches the rotator through clkrx's quadrature pair; the rotator's code moves the phase, and the
@@ -74,7 +76,7 @@ common jitter reaches ck_e after the path's group delay alone:
 | figure (project rows and figures) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
 | dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model, CI | model (block runs) |
-| dtau measured in the lane | 903 ps | 1081 ps | 761 ps | lane, CI | extracted slicer |
+| dtau measured in the lane | 903 ps | 1086 ps | 756 ps | lane, CI | extracted slicer |
 | opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.189 / 0.333 UI | 0.152 / 0.292 UI | 0.197 / 0.349 UI | model, CI and signoff sim on d2afd2c | model |
 | jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model, CI | model (block runs) |
 | sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 8.6 ps | 6.6 ps | model, CI | model (block runs) |
@@ -90,14 +92,14 @@ architecture's jitter-delay budget, but its even phase steps and its settled dut
 The lane's codes are found by the logic itself. Its SystemVerilog (`logic/`, described in
 `doc/logic.md`) is built by Verilator into a shared library and trained, one ck250 cycle at a
 time, on the model's virtual lane of the corner; the transistor lane then runs on the codes it
-found, with the vernier held at its middle step 4. The firmware (`firmware/`,
+found, the rotator's code and the vernier's trained code among them. The firmware (`firmware/`,
 `doc/firmware.md`) brings the slice up through the register map on the same harness.
 
 | trained codes (lane: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 31 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
-| rotator code (Gray pins) / vernier step | 31 (16) / 4 | 16 (24) / 4 | 11 (14) / 4 |
-| ck250 cycles to train | 21,536 | 21,102 | 21,648 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 94 / 34 63 95 | 32 63 97 / 31 64 97 | 36 64 92 / 36 63 93 |
+| rotator code (Gray pins) / vernier code (Gray pins) | 31 (16) / 2 (3) | 47 (56) / 4 (6) | 42 (63) / 3 (2) |
+| ck250 cycles to train | 22,566 | 22,670 | 25,645 |
 
 ![training and a mission-mode re-centring at tt](doc/training_trace.png)
 
