@@ -414,7 +414,9 @@ and flow's rows R26 to R32 are answered here.
        uncertainty
      - ``flow`` bench on the corrected constraints (rows slack_slow, slack_fast,
        route_violations, flow_derate)
-     - @FLOW@
+     - met: setup / hold slack +0.215 / +0.305 ns at slow and +0.965 / +0.119 ns at fast, 0
+       routing violations, derate 5 % (flow bench, CI of 26e516b, the logic on the rotator at
+       13,030 cells after synthesis); the slicer bits are retimed by one flop before the checkers
    * - R33
      - the slicer's latch is slow at ss cold
      - regeneration time constant 43 / 64 / 91 ps at tt / ss / ss cold; 1 mV is left at 0.16 V

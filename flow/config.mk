@@ -21,9 +21,9 @@ export SETUP_SLACK_MARGIN = 0.05
 export HOLD_SLACK_MARGIN = 0.1
 
 # floorplan
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.45
 
 # a site of room each side of every cell for Metal2 pin access
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1

@@ -61,7 +61,7 @@ signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/an
 | beyond-reach level timed out and flagged (1) | 1 | | | logic, CI | RTL and model |
 | failed checks of the firmware bench (0) | 0 of 13 cases | | | firmware, CI | C, RTL and model |
 | firmware saw the time-out flag (1) | 1 | | | firmware, CI | C, RTL and model |
-| routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.270 / +0.245 ns, fast +0.867 / +0.121 ns; 0; 5 % (CI of 82a92a9, on the corrected constraints) | | | flow, CI | routed logic, OpenRCX |
+| routed logic: setup / hold slack at the slow and fast corners (>= 0), violations (0), derate (>= 5 %) | slow +0.215 / +0.305 ns, fast +0.965 / +0.119 ns; 0; 5 % | | | flow, CI | routed logic, OpenRCX |
 
 The logic and firmware benches ran on the model's block runs of tt, ss and ff committed in
 `tests/cases/` (from `signoff sim signoff/andeye.toml model` at each corner on d2afd2c, the
@@ -153,14 +153,13 @@ plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` ju
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else. The present verdicts
-(`.ci/run` on a clean clone of 82a92a9 with an empty HOME, which passed in 34 minutes 59 s and
-168 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
+(`.ci/run` on a clean clone of 26e516b with an empty HOME, which passed in 37 minutes 24 s and
+219 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
 items, the two open being the project's jitter-delay rows; all three planted faults caught) and
-SIGNOFF PASS for the slicer's. The lane and model figures of the Results tables are from the CI
-run of e79b3ac, which had the same blocks; in the run of 82a92a9, whose logic reads its
-registers over two cycles and retimes the slicer bits, the lane trained slightly different
-codes and gave worst eyes of 82.1 / 82.2 / 88.4 mV and 0.598 / 0.544 / 0.594 UI at tt / ss / ff
-with 0 symbol errors. The release check (`--release`) is
+SIGNOFF PASS for the slicer's. The same work on the machine an hour later (a clean clone of
+bed27f1, which differed only in the flow's utilisation, since put back) took 40 minutes 15 s
+and 244 CPU minutes: the machine's speed moves CPU minutes by a tenth or more between runs.
+The release check (`--release`) is
 recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
 configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
 

@@ -2,8 +2,8 @@
 
 Every figure names its run: `signoff sim signoff/andeye.toml BENCH --corner C` on the commit
 given (written BENCH, C below), or "CI", the whole `signoff run signoff/andeye.toml` of `.ci/run`
-on a clean clone of the commit given (e79b3ac for the lane, model and clock path; 303683f in
-sections whose blocks the rotator clock path left unchanged). A figure
+on a clean clone of the commit given (26e516b for the lane, model, logic and clock path;
+303683f in sections whose blocks the rotator clock path left unchanged). A figure
 from the transistors is from the schematic blocks (junction areas and estimated wire loads)
 where it says schematic; in the lane and in the model's block runs the six slicers are the
 extraction of the drawn slicer (`layout/slicer.py`, `doc/slicer_layout.md`) and the other blocks
@@ -16,42 +16,42 @@ from the block runs of that corner, under the noise and jitter it states. Corner
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
 | lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane) |
-| worst inner eye height / width | 82.2 mV / 0.580 UI | 82.5 mV / 0.538 UI | 88.4 mV / 0.594 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane) |
-| opening of the worst eye at an estimated 1e-12 | 0.306 UI | 0.248 UI | 0.330 UI | >= 0.2 UI (stretch 0.3) | model (model) |
-| model against transistors, height / width | 13.0 / 4.5 % | 8.4 / 11.4 % | 13.4 / 5.1 % | <= 20 % each | model replay (lane) |
+| worst inner eye height / width | 82.3 mV / 0.598 UI | 82.6 mV / 0.522 UI | 87.4 mV / 0.594 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane) |
+| opening of the worst eye at an estimated 1e-12 | 0.305 UI | 0.252 UI | 0.329 UI | >= 0.2 UI (stretch 0.3) | model (model) |
+| model against transistors, height / width | 13.0 / 3.7 % | 8.4 / 11.9 % | 14.6 / 5.1 % | <= 20 % each | model replay (lane) |
 | slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
 | logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
 | dtau at the centred point | 900 ps | 1077 ps | 758 ps | budget: jitter delay less CTLE's <= 500 / 700 ps | model (model) |
 | sampling phase's step / range over the rotator's 64 codes | 21.8 / 984 ps | 24.2 / 983 ps | 20.4 / 984 ps | <= 40 ps / >= 500 ps | schematic (dline) |
 | clock path's sensitivity to supply, code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | <= 1.5 ps/mV at tt | model (block runs) |
-| energy per bit, the clock path charged to one wire | 1.52 pJ | 1.28 pJ | 1.80 pJ | <= 4 pJ at tt | extracted slicer (lane) |
+| energy per bit, the clock path charged to one wire | 1.51 pJ | 1.28 pJ | 1.79 pJ | <= 4 pJ at tt | extracted slicer (lane) |
 
-Runs: the CI run of e79b3ac (`.ci/run` on a clean clone, empty HOME), every bench at its corners.
+Runs: the CI run of 26e516b (`.ci/run` on a clean clone, empty HOME), every bench at its corners.
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
 The lane makes the block runs of its corner, builds the model, trains the Verilated logic on the
 model's virtual lane of that corner (`model/training.py`), runs every leaf as transistors on the
-codes that the logic found (the vernier held at step 4), and then replays the same stimulus
+codes that the logic found (rotator and vernier codes among them), and then replays the same stimulus
 through the model. With the extracted slicer in all six places:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 88.2 / 94.6 / 82.2 mV | 83.7 / 94.1 / 82.1 mV | 92.7 / 99.5 / 88.4 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.580 / 0.654 / 0.606 UI | 0.526 / 0.632 / 0.588 UI | 0.594 / 0.672 / 0.614 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 92.9 mV / 0.606 UI | 89.0 mV / 0.586 UI | 100.3 mV / 0.624 UI | |
-| height / width error of the replay against the transistors | 13.0 / 4.5 % | 8.4 / 11.4 % | 13.4 / 5.1 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.516 pJ | 1.284 pJ | 1.798 pJ | <= 4 pJ at tt |
-| dtau measured / expected from the trained code | 903 / 899 ps | 1081 / 1077 ps | 761 / 758 ps | |
-| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins) | 33 63 95 / 33 63 95; 31 (16) | 31 64 97 / 31 63 96; 16 (24) | 37 64 92 / 36 63 93; 11 (14) | |
-| time: block runs, model and training, transistor lane, replay | 535, 20, 1073, 2 s | 523, 16, 1064, 2 s | 522, 17, 1061, 2 s | |
+| inner eye heights low / mid / high at the sampling instant | 87.9 / 95.2 / 82.3 mV | 82.6 / 95.3 / 84.1 mV | 92.6 / 100.1 / 87.4 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.598 / 0.656 / 0.604 UI | 0.522 / 0.628 / 0.580 UI | 0.594 / 0.684 / 0.618 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 93.0 mV / 0.620 UI | 89.5 mV / 0.584 UI | 100.2 mV / 0.624 UI | |
+| height / width error of the replay against the transistors | 13.0 / 3.7 % | 8.4 / 11.9 % | 14.6 / 5.1 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.508 pJ | 1.284 pJ | 1.793 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained code | 903 / 898 ps | 1086 / 1082 ps | 756 / 753 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins); vernier code (Gray pins) | 34 64 94 / 34 63 95; 31 (16); 2 (3) | 32 63 97 / 31 64 97; 47 (56); 4 (6) | 36 64 92 / 36 63 93; 42 (63); 3 (2) | |
+| time: block runs, model and training, transistor lane, replay | 607, 23, 1111, 1 s | 606, 21, 1133, 1 s | 623, 31, 1115, 1 s | |
 
-Runs: the lane bench of the CI run of e79b3ac, the three corners side by side with the rest of
+Runs: the lane bench of the CI run of 26e516b, the three corners side by side with the rest of
 the sign-off on eight cores, which sets the times (the block runs are shared with the model
 bench of the same corner through the store of `model/blocks.py`). The eyes in
-`doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and `doc/lane_eye_ff.png` are from the lane runs
-of 0a1b99a (tt, ff) and 99c4909 (ss), with the same codes at tt and ff and rotator code 15 at ss. Bench jitter: 10 ps rms common with a 100 MHz
+`doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and `doc/lane_eye_ff.png` are replotted from
+the lane.raw of those runs (`benches/lane.py --from-raw`). Bench jitter: 10 ps rms common with a 100 MHz
 first-order low-pass on every wire and on the clock, 5 ps rms independent on each; clock duty
 48/52. A lane run compares 128 symbols (256 bits) after 28 ns of start-up, which the limiter's
 trim needs: it shows a working lane, not an error rate. The eye is read at the sampling instant:
@@ -81,14 +81,14 @@ trim and half the slicer's memory come off each eye.
 | jitter-transfer delay less the CTLE's, worst code | 925 ps | 1136 ps | 790 ps | project rows: <= 500 ps tt, <= 700 ps ss (unmet) |
 | phase integral error, settled / duty error held | 8.0 / 1.2 ps | 8.6 / 1.0 ps | 6.6 / 0.7 ps | project rows: <= 20 ps / <= 5 ps |
 
-Runs: the model bench of the CI run of e79b3ac. The bathtub of the worst slicer at each corner
+Runs: the model bench of the CI run of 26e516b. The bathtub of the worst slicer at each corner
 is `doc/bathtub.png`; the pulse responses of an inner wire to itself and to its neighbours are
 `doc/channel_pulses.png` (both from `python3 -m model.plot` on the model runs of 0a1b99a and
 99c4909, part of `make plots`; the openings there are 0.306 / 0.248 / 0.330 UI). The long delay line that the rotator replaced gave 0.252 / 0.163 / 0.271 UI at tt /
 ss / ff (CI of 303683f).
 
 The planted fault `tests/faults/ctle_zero_tenfold.patch` (the CTLE's zero at 4.3 GHz instead of
-430 MHz) is judged by the row opening in CI: the patched copy opens 0.100 to 0.136 UI, under 0.2 at all three corners, so the fault is caught (CI of e79b3ac; the copy takes the block runs that its patch leaves unchanged from the store, and runs the CTLE's own).
+430 MHz) is judged by the row opening in CI: the patched copy opens 0.100 to 0.136 UI, under 0.2 at all three corners, so the fault is caught (CI of 26e516b; the copy takes the block runs that its patch leaves unchanged from the store, and runs the CTLE's own).
 
 ## Logic and firmware (logic/, firmware/, the `logic` and `firmware` benches)
 
@@ -96,19 +96,21 @@ The logic is described in `doc/logic.md` (ports, registers, training and mission
 firmware in `doc/firmware.md`. Both benches run the Verilated logic around the model's virtual
 lane, one ck250 cycle at a time, with the block parameters of `tests/cases/model_params_*.json`
 (the model bench's block runs at tt, ss and ff with the drawn slicer and the rotator clock
-path, committed: from `signoff sim` of the model bench on d2afd2c). The virtual lane
+path, committed: from `signoff sim` of the model bench on d2afd2c, with the vernier's table
+from `signoff sim signoff/andeye.toml vernier` at each corner). The virtual lane
 carries the bench's jitter (10 ps rms common with a 100 MHz first-order spectrum, 5 ps rms on
 each wire and on the clock, duty 48/52), the CTLE's noise and 1 mV rms on each slicer.
 
 | figure | result | row | run |
 |---|---|---|---|
-| failed checks, 27 cases | 0 | logic_failures, 0 | logic |
+| failed checks, 32 cases | 0 | logic_failures, 0 | logic |
 | unknown output bits after a power-on reset (Icarus, 40 cycles, every register) | 0 | logic_reset, 0 | logic |
 | beyond-reach level: timed out, unreachable, the other five trained | 1 | logic_unreachable, 1 | logic |
 | failed checks of the firmware, 13 cases | 0 | firmware_failures, 0 | firmware |
 | the firmware saw the time-out flag and left that slicer alone | 1 | firmware_unreachable, 1 | firmware |
-| cells after yosys synthesis | 6,508 | | `make logic` |
-| ck250 cycles to train (tt, ss, ff) | 21,536 / 21,740 / 21,648 | | lane (training step), runs of the Lane section |
+| cells after yosys synthesis | 9,308 | | `make logic` |
+| delay pins from a flop / steps that toggle one pin, phase 0 to 63 to 0 and vernier 0 to 7 to 0, on the kit's cells | 9 of 9 / 144 of 144 | | `make logic-gates` |
+| ck250 cycles to train (tt, ss, ff) | 22,566 / 22,670 / 25,645 | | lane (training step), runs of the Lane section |
 
 The logic bench's cases: the tt, ss and ff block parameters, gain 0.8 and 1.2, lines of 1.2 and
 2.5 UI and the ff corner's own 1.2 UI line, a 66 mV (3 sigma) offset on e1 and on e2 (also at
@@ -121,22 +123,25 @@ sampling instant within 0.1 UI modulo one UI, 2,000 cycles of payload with no sl
 re-centring within 16 burst periods, 4 clean cycles after every burst, and no delay step of
 more than one code. The register and firmware repairs added the logic cases
 rst_after_training_ss, rst_after_training_ff and manual_mission_-70mv, and the firmware cases
-rst_pulse_ss, rst_pulse_ff, manual_mission_-70mv_tt, dwell_1024 and dwell_4092
-(`doc/logic.md`, `doc/firmware.md`). Runs: the logic and firmware benches of the CI run of
-82a92a9 (logic: 27 cases in 254 s on 4 workers, build b8889e1d; firmware: 99 checks in 13
-cases, 219 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
+rst_pulse_ss, rst_pulse_ff, manual_mission_-70mv_tt, dwell_1024 and dwell_4092; the logic on
+the rotator added ss_supply_to_end, tt_skew_0, tt_skew_+10ps, outer_e0_+25mv and
+outer_o2_-25mv (`doc/logic.md`, `doc/firmware.md`). Runs: the logic and firmware benches of
+the CI run of 26e516b (logic: 32 cases in 307 s on 4 workers, build 1c583130; firmware: 99
+checks in 13 cases, 253 s). The firmware's drift case steps the supply by what moves the clock path 157 ps at
 the corner's sensitivity: -183 mV at tt, which moves the instant 0.263 UI.
 
 | codes trained on the model of the corner | tt | ss | ff |
 |---|---|---|---|
-| lane runs of the Lane section: thresholds e0 e1 e2 / o0 o1 o2 | 33 63 95 / 33 63 95 | 32 64 97 / 31 63 96 | 37 64 92 / 36 63 93 |
-| the same runs: rotator codes | 31 | 15 | 11 |
-| logic bench, case tt / ss / ff_own_line: thresholds | 34 64 94 / 33 63 95 | 32 63 96 / 31 65 97 | 36 64 91 / 37 63 91 |
-| the same run: rotator codes | 31 | 15 | 10 |
+| lane runs of the Lane section: thresholds e0 e1 e2 / o0 o1 o2 | 34 64 94 / 34 63 95 | 32 63 97 / 31 64 97 | 36 64 92 / 36 63 93 |
+| the same runs: rotator / vernier codes | 31 / 2 | 47 / 4 | 42 / 3 |
+| logic bench, case tt / ss / ff_own_line: thresholds | 33 63 94 / 34 63 94 | 32 63 97 / 32 63 97 | 37 63 93 / 36 64 92 |
+| the same run: rotator / vernier codes | 31 / 2 | 16 / 1 | 42 / 4 |
 | the model's own centre | 34 64 94, 32 | 31 64 97, 16 | 36 64 92, 11 |
 
-After a -60 mV supply step at tt, mission mode moved the rotator from code 30 to code 28, the
-model's centre at that supply, 3.5 ps away, and the thresholds stayed within 3 codes. The training trace of the tt case is `doc/training_trace.png`.
+The model's centre is one of two points a UI apart; the logic keeps the one in codes 16 to 47,
+so 47 at ss and 42 at ff sit 31 codes, about one UI (32 codes), from the model's 16 and 11. After a -60 mV supply step at tt, mission mode moved the rotator from code 31 to code 28,
+the model's centre at that supply, 9.3 ps away once settled, and the thresholds stayed within
+3 codes. The training trace of the tt case is `doc/training_trace.png`.
 
 ## Slicer layout (layout/slicer.py, signoff/slicer.toml)
 
@@ -165,19 +170,17 @@ arrival, a 5 % derate early and late) and OpenRCX's parasitics.
 
 | figure | value | row |
 |---|---|---|
-| setup / hold slack at the slow corner | +0.305 / +0.280 ns | slack_slow (>= 0) |
-| setup / hold slack at the fast corner | +1.932 / +0.155 ns | slack_fast (>= 0) |
+| setup / hold slack at the slow corner | +0.215 / +0.305 ns | slack_slow (>= 0) |
+| setup / hold slack at the fast corner | +0.965 / +0.119 ns | slack_fast (>= 0) |
 | detailed-routing violations left | 0 | route_violations (0) |
 | derate early and late | 5 % | flow_derate (>= 5 %) |
-| cells after synthesis (slow library) / core utilisation | about 8,950 / 38 % | |
-| run time, four threads | 15 minutes | |
+| cells after synthesis (slow library) / utilisation of the core, final | 13,030 / 35 % (placed at 30 %, placement density 0.45) | |
+| run time, four threads | 933 s, routing 494 s | |
 
-Figures from the bench's own timing of the third attempt's run (`flow/run.sh`, four threads;
-`doc/failures.md`, The logic through the stock flow); the flow bench gave the same four figures
-in the CI runs of 303683f and 7c42379 (837 to 873 s there). The bench counts detailed-routing
-violations only: the antennas that the run's own step repairs are not a figure, and no bench
-reads the ORFS antenna report afterwards. A read takes two cycles: hold bus_addr
-over two rising edges (`doc/logic.md`); the constraints give the read data two cycles.
+Figures from the flow bench of the CI run of 26e516b, the logic on the rotator. The bench
+counts detailed-routing violations only: the antennas that the run's own step repairs are not a
+figure, and no bench reads the ORFS antenna report afterwards. A read takes two cycles: hold
+bus_addr over two rising edges (`doc/logic.md`); the constraints give the read data two cycles.
 
 ## Release check
 
@@ -191,7 +194,7 @@ You cut a release only when `signoff run CONFIG --release` passes; it admits not
 
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
 
-Runs: the dline and model benches of the CI run of e79b3ac (`.ci/run`, clean clone); `signoff
+Runs: the dline and model benches of the CI run of 26e516b (`.ci/run`, clean clone); `signoff
 sim signoff/andeye.toml BENCH --corner tt,ss,ff` of the dline_step and limiter benches on
 commit 0a1b99a (the same blocks); the clkrx bench on
 115bbbd (the clkrx of today), and at ss_cold through `benches/crossed.toml`; the rotator and

@@ -660,13 +660,13 @@ out, about half the path.
   slow library: ui_codes through the placement's fold and the park offsets to the delay
   target in one cycle). Fix: the placement walker keeps gap ends and bounds as it walks and
   finishes the middles, the lone-gap point and the fold in four registered cycles; the park
-  offsets and the fit's terms are registered, one addition a cycle. Slow setup then +0.215 ns
-  at 30 % utilisation (CI of 26e516b), but the flow took 2,124 CPU seconds against 1,395 for
-  the smaller logic (CI of 82a92a9), most in detailed routing. With the timing repair's buffers
-  gone, 35 % utilisation at density 0.50 routes with 0 violations and +0.231 ns at slow in
-  about a fifth less CPU (two-thread runs with other benches beside them: 1,849 CPU seconds
-  against 2,377 at 30 %);
-  40 % at 0.55 needed a second route after the antenna repair and took longer.
+  offsets and the fit's terms are registered, one addition a cycle. Slow setup +0.215 ns at
+  30 % utilisation (CI of 26e516b). That flow took 2,124 CPU seconds against 1,395 for the
+  smaller logic (CI of 82a92a9), most in detailed routing. Tried: 35 % at density 0.50 and
+  40 % at 0.55 with the timing repair's buffers gone. 40 % needed a second route after the
+  antenna repair. 35 % routed clean (+0.231 ns at slow), but run side by side with 30 % on
+  four threads each it took 2,077 CPU seconds against 2,005, no saving, so the floorplan stays
+  at 30 %.
 - **The vernier's training, first forms** (logic bench, branch wt-logic15): a 3-bit add
   overflowed, so the eighth pair repeated code 4 and code 0 was never measured (fix: codes 0
   to 7 in order); a vote of which side had more errors read +5.7 and +15.6 ps for a 10 ps skew

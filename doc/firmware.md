@@ -228,9 +228,9 @@ reset values in every register, so a reset of the old kind would change nothing 
 
 ## Results
 
-With the logic sources whose build key is `3b170a9d2f1f0e00`, all 98 checks of the 13 cases
-passed in 143 s (`python3 benches/firmware.py`, this machine shared with other runs). The
-table gives the last call's return code and status polls against the bound, the cycles that
+With the logic sources whose build key is `1c5831300c4633f8`, all 99 checks of the 13 cases
+passed in 253 s (the firmware bench of the CI run of 26e516b, beside the rest of the sign-off).
+The table gives the last call's return code and status polls against the bound, the cycles that
 each case ran or waited (for the cases that continue, their own), the largest threshold error,
 the sampling instant's distance from the model's centre and the seconds.
 
@@ -239,28 +239,29 @@ the sampling instant's distance from the model's centre and the seconds.
 | stuck | stuck | 470 / 477 | 120,320 | | | 0 |
 | silent_zero | no_answer | 1 / 477 | 256 | | | 0 |
 | silent_ones | no_answer | 1 / 477 | 256 | | | 0 |
-| dwell_4092 | ok | 1940 / 6244 | 497,664 | | | 0 |
-| bring_up_tt | ok | 85 / 477 | 22,793 | 1 | 0.020 | 19 |
-| bring_up_ss | ok | 82 / 477 | 22,025 | 1 | 0.048 | 18 |
-| bring_up_ff | ok | 86 / 477 | 23,049 | 1 | 0.002 | 14 |
-| beyond_reach_tt | flagged, then service ok | 113 / 477 | 29,961 | 2 | 0.020 | 19 |
-| drift_tt | ok (one retrain) | 1 / 477 | 59,668 | 1 | 0.030 | 26 |
-| rst_pulse_ss | retrained | 93 / 596 | 28,687 | 1 | 0.015 | 13 |
-| rst_pulse_ff | retrained | 91 / 596 | 28,175 | 1 | 0.002 | 13 |
-| manual_mission_-70mv_tt | ok (one retrain) | 1 / 477 | 38,029 | 1 | 0.020 | 17 |
-| dwell_1024 | ok on the register file | 2 / 1851 | 7534 | | | 3 |
-| dwell_4092_training (run on its own) | ok | 1940 / 6244 | 497,673 | 1 | 0.020 | 269 |
+| dwell_4092 | ok | 2007 / 6244 | 514,816 | | | 0 |
+| bring_up_tt | ok | 94 / 477 | 25,418 | 1 | 0.041 | 25 |
+| bring_up_ss | ok | 91 / 477 | 24,641 | 1 | 0.042 | 28 |
+| bring_up_ff | ok | 90 / 477 | 24,382 | 1 | 0.025 | 25 |
+| beyond_reach_tt | flagged, then service ok | 121 / 477 | 32,411 | 1 | 0.041 | 33 |
+| drift_tt | ok (one retrain) | 1 / 477 | 66,205 | 1 | 0.019 | 61 |
+| rst_pulse_ss | retrained | 97 / 596 | 30,092 | 1 | 0.042 | 30 |
+| rst_pulse_ff | retrained | 106 / 596 | 32,423 | 0 | 0.025 | 30 |
+| manual_mission_-70mv_tt | ok | 1 / 477 | 16,946 | 1 | 0.029 | 16 |
+| dwell_1024 | ok on the register file | 2 / 1851 | 7549 | | | 5 |
+| dwell_4092_training (run on its own, before the CI) | ok | 1984 / 6244 | 514,928 | | 0.030 | 364 |
 
-In the beyond-reach case o0 timed out at code 0, and the service call counted 2063 payload
-errors in its window against 2058 in the healthy window, so it did not retrain. In the drift
-case the first service call found the lock lost and retrained, and the delay moved from step 31
-to step 20 (the model's step 21 at the new supply). After the rst_n pulse the sequencer read
-idle with done clear, the service call retrained with the host's configuration written again,
-and the delay came back to the model's step (16 at ss, 11 at ff). Leaving manual mode left this
-logic idle (phase 0) with done and locked set, the first service call retrained, and the three
-after it returned ok with mission mode running. The logic's bursts took 492 to 494 cycles at dwell 64
-(estimate 582), 531 with the rst_pulse configuration (estimate 620), and 2652 and 2654 at dwell
-1024 (estimate 2742).
+In the beyond-reach case o0 timed out at code 0, and the service call counted 1976 payload
+errors in its window against 2064 in the healthy window, so it did not retrain. In the drift
+case the lane kept its lock, but the first service window counted 11 payload errors against a
+healthy 0, so the call retrained, and the delay moved from step 31 to step 21 (the model's step
+21 at the new supply). After the rst_n pulse the sequencer read idle with done clear, the
+service call retrained with the host's configuration written again, and the delay came back to
+the model's centre (step 16 at ss, step 42 at ff, one UI from the model's 11). After manual
+mode the sequencer read phase 7 with trained and locked set, and every service call returned ok
+with mission mode running. The logic's bursts took 489 to 493 cycles at dwell 64 (estimate
+582), 527 and 531 with the rst_pulse configuration (estimate 620), and 2653 at dwell 1024
+(estimate 2742).
 
 The new cases were also run against copies of the firmware with each repair taken out. With
 train() not writing the configuration, rst_pulse_ss missed on the registers (dwell 64, timeout

@@ -269,16 +269,16 @@ output delays count from the registers' mean clock arrival once the clock tree i
 The slicer bits pass one register before the checkers. Without it, the symbol check behind the
 bits did not fit the demultiplexers' window at the slow corner.
 
-The flow on this logic (`signoff sim signoff/andeye.toml flow`, two threads, 880 s of which
-routing took 625 s) gave these figures and left no routing violation.
+The flow on this logic (the flow bench of the CI run of 26e516b: four threads, 933 s, of
+which routing took 494 s; 30 % utilisation, placement density 0.45) gave these figures and left
+no routing violation. The slack from q is read again from that run's routed database.
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 0.270 ns | 0.867 ns |
-| worst hold slack | 0.245 ns | 0.120 ns |
-| setup slack from q | 0.62 ns | 0.87 ns |
-| hold slack from q | 0.64 ns | 0.80 ns |
-| mean clock arrival at the registers | 1.06 ns | 0.48 ns |
+| worst setup slack | 0.215 ns | 0.965 ns |
+| worst hold slack | 0.305 ns | 0.119 ns |
+| setup slack from q | 0.83 ns | 0.97 ns |
+| hold slack from q | 0.41 ns | 0.69 ns |
 
 ## Checks
 
@@ -296,16 +296,17 @@ routing took 625 s) gave these figures and left no routing violation.
 Each case below trains the logic on the virtual lane with the fixtures' block parameters and
 then runs only as long as its check needs. A payload word counts as framed when it equals 16
 consecutive sent symbols of the victim, and a run is framed when every word outside the bursts
-is, at one alignment throughout. The seconds are those of one run of each case on the shared
-machine, with training at about 22,000 to 24,000 ck250 cycles.
+is, at one alignment throughout. The results and seconds are those of the logic bench of the CI
+run of 26e516b (4 workers beside the rest of the sign-off), with training at about 22,000 to
+24,000 ck250 cycles.
 
 | case | corner | disturbance | passes when | result | seconds |
 |---|---|---|---|---|---|
-| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 47, worked up to 51) | 42 |
-| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 17 |
-| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.8 ps) | 18 |
-| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (34 to 28, centre 28) | 28 |
-| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (95 to 100, centre 100) | 39 |
+| ss_supply_to_end | ss | a 60 mV supply step after training, its sign chosen to move the centre toward the nearer end code | trained rotator code in 16 to 47; no delay jump; working code within 16 codes of the trained one and never at 0 or 63; re-centred to the bench's tolerances within 16 burst periods; payload framed before and after the step; no wrong bit after re-centring | pass (code 47, worked up to 51) | 54 |
+| tt_skew_0 | tt | none (the pair's reference) | the usual training checks | pass | 21 |
+| tt_skew_+10ps | tt | the victim wire 10 ps later, same seed | the trained phase (rotator and vernier, both banks' mean) moves 10 ps the right way, within one vernier step, against tt_skew_0 | pass (+10.2 ps) | 18 |
+| outer_e0_+25mv | tt | e0's offset moved by +25 mV after training | e0 within one code of the model's new centre within 16 burst periods, its probes see errors, payload framed and clean afterwards | pass (33 to 29, centre 28) | 46 |
+| outer_o2_-25mv | tt | o2's offset moved by -25 mV after training | as outer_e0_+25mv for o2 | pass (95 to 101, centre 100) | 50 |
 
 The skew pair is judged after both cases have run, so you run them together:
 `python3 benches/logic.py --cases tt_skew_0 tt_skew_+10ps`.
