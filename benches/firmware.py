@@ -136,7 +136,7 @@ class Slice(ctypes.Structure):
     _fields_ = [("io", Io), ("config", Config), ("status", ctypes.c_uint32),
                 ("thresholds", ctypes.c_uint32 * 6)] + [
         (name, ctypes.c_uint32) for name in (
-            "delay", "unreachable", "timed_out", "clipped", "flagged", "baseline_errors",
+            "delay", "vernier", "unreachable", "timed_out", "clipped", "flagged", "baseline_errors",
             "window_errors", "polls", "trainings")]
 
 
@@ -450,7 +450,8 @@ def bring_up_case(case, corner, library, logic_library):
     case.row.update(rc=RESULTS.get(rc, rc), flagged=s.flagged, polls=firmware.status_reads,
                     bound=firmware.poll_bound(), cycles=loop.cycles)
     log(f"{case.name}: {RESULTS.get(rc, rc)} after {loop.cycles} cycles, {firmware.status_reads} "
-        f"status polls, status 0x{s.status:08x}, codes {list(s.thresholds)} step {s.delay}")
+        f"status polls, status 0x{s.status:08x}, codes {list(s.thresholds)} step {s.delay} "
+        f"vernier {s.vernier}")
     case.check("returns ok", rc == OK, RESULTS.get(rc, rc))
     case.check("no slicer flagged", s.flagged == 0, f"0x{s.flagged:02x}")
     compare_polls(case, firmware)

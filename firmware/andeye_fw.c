@@ -172,6 +172,7 @@ static int soft_reset(struct andeye_slice *slice)
 static void read_results(struct andeye_slice *slice)
 {
     unsigned s;
+    uint32_t delay;
 
     slice->unreachable = field(slice->status, 5);
     slice->timed_out = field(slice->status, 11);
@@ -179,7 +180,11 @@ static void read_results(struct andeye_slice *slice)
     slice->flagged |= slice->unreachable | slice->timed_out;
     for (s = 0; s < ANDEYE_SLICERS; s++)
         slice->thresholds[s] = get(slice, THRESHOLD0 + 4 * s) & 0x7Fu;
-    slice->delay = get(slice, DELAY) & 0x3Fu;
+
+    /* rotator code in bits 5:0, vernier code in bits 10:8 */
+    delay = get(slice, DELAY);
+    slice->delay = delay & 0x3Fu;
+    slice->vernier = (delay >> 8) & 0x7u;
 }
 
 static uint32_t count_window(struct andeye_slice *slice)

@@ -54,6 +54,7 @@ struct andeye_slice {
     uint32_t status;
     uint32_t thresholds[ANDEYE_SLICERS];
     uint32_t delay;
+    uint32_t vernier;
     uint32_t unreachable;
     uint32_t timed_out;
     uint32_t clipped;

@@ -9,6 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import firmware  # noqa: E402
 
+DELAY = 0x08                        # rotator code bits 5:0, vernier code bits 10:8
+
 
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
@@ -80,3 +82,11 @@ def test_service_retrains_on_a_changed_configuration(library):
     rc = fw.call("service")
     assert rc == firmware.RETRAINED, firmware.RESULTS.get(rc, rc)
     assert fw.target.read(firmware.UI_CODES) == fw.slice.config.ui_codes
+
+
+def test_results_hold_the_rotator_and_vernier_codes(library):
+    target = firmware.ReadyLogic(5000)
+    target.write(DELAY, 5 << 8 | 37)
+    fw = firmware.Firmware(library, target)
+    assert fw.call("bring_up") == firmware.OK
+    assert (fw.slice.delay, fw.slice.vernier) == (37, 5)

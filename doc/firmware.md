@@ -53,7 +53,7 @@ so this is 32 at tt, ss and ff with the parameters in `tests/cases/`.
 | result in the slice | meaning |
 |---|---|
 | `status` | the last status word read |
-| `thresholds[6]`, `delay` | codes of e0 e1 e2 o0 o1 o2 and the delay step, as last read at the end of a training or at a service call |
+| `thresholds[6]`, `delay`, `vernier` | codes of e0 e1 e2 o0 o1 o2, the rotator code and the vernier code, as last read at the end of a training or at a service call |
 | `unreachable`, `timed_out`, `clipped` | the status fields of the last training, one bit a slicer |
 | `flagged` | slicers left alone (unreachable or timed out), kept until the next bring-up |
 | `baseline_errors` | payload errors in the window taken right after training |
@@ -249,7 +249,7 @@ the sampling instant's distance from the model's centre and the seconds.
 | rst_pulse_ff | retrained | 106 / 596 | 32,423 | 0 | 0.025 | 30 |
 | manual_mission_-70mv_tt | ok | 1 / 477 | 16,946 | 1 | 0.029 | 16 |
 | dwell_1024 | ok on the register file | 2 / 1851 | 7549 | | | 5 |
-| dwell_4092_training (run on its own, before the CI) | ok | 1984 / 6244 | 514,928 | | 0.030 | 364 |
+| dwell_4092_training (run on its own on the logic of 26e516b, build 1c583130) | ok | 1984 / 6244 | 514,928 | | 0.030 | 364 |
 
 In the beyond-reach case o0 timed out at code 0, and the service call counted 1976 payload
 errors in its window against 2064 in the healthy window, so it did not retrain. In the drift
