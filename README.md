@@ -156,9 +156,11 @@ slicer alone against `signoff/slicer.limits.toml`. The last line of each is the 
 (`.ci/run` on a clean clone of 26e516b with an empty HOME, which passed in 37 minutes 24 s and
 219 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
 items, the two open being the project's jitter-delay rows; all three planted faults caught) and
-SIGNOFF PASS for the slicer's. The same work on the machine an hour later (a clean clone of
-bed27f1, which differed only in the flow's utilisation, since put back) took 40 minutes 15 s
-and 244 CPU minutes: the machine's speed moves CPU minutes by a tenth or more between runs.
+SIGNOFF PASS for the slicer's. The same work took 40 minutes 15 s and 244 CPU minutes an hour
+later (a clean clone of bed27f1, which differed only in the flow's utilisation, since put back),
+and 33 minutes 40 s and 194 CPU minutes on a clean clone of cccabd3 (the firmware also reads
+the vernier code; every figure the same): the machine's speed moves CPU minutes by a tenth or
+more between runs.
 The release check (`--release`) is
 recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
 configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
