@@ -717,12 +717,12 @@ def _run(entry, checks, result, trace_path):
         print(f"{name}: trace of {len(rows)} cycles in {trace_path}", flush=True)
 
 
-def reset_unknowns():
+def reset_unknowns(out):
     if not os.path.exists(RESET_SCRIPT):
         raise SystemExit(f"logic: {os.path.relpath(RESET_SCRIPT, ROOT)} is missing, so "
                          "reset_unknowns cannot be measured")
-    done = subprocess.run([sys.executable, RESET_SCRIPT], cwd=ROOT, capture_output=True,
-                          text=True)
+    done = subprocess.run([sys.executable, RESET_SCRIPT, os.path.join(out, "logic_reset")],
+                          cwd=ROOT, capture_output=True, text=True)
     found = [line.split("=", 1)[1].strip() for line in done.stdout.splitlines()
              if line.replace(" ", "").startswith("reset_unknowns=")]
     if done.returncode != 0 or len(found) != 1:
@@ -806,7 +806,7 @@ def main():
     except rtl.BuildError as e:
         raise SystemExit(f"logic: the RTL does not build:\n{e}")
     print(f"logic: RTL {version}", flush=True)
-    unknowns = reset_unknowns()
+    unknowns = reset_unknowns(out)
     print(f"logic: benches/logic_reset.py counts {unknowns} unknown outputs after reset",
           flush=True)
 

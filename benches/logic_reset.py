@@ -9,13 +9,14 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
-BUILD = os.path.join(ROOT, "build", "logic_reset")
 
 
 def main():
-    os.makedirs(BUILD, exist_ok=True)
+    # use the folder given, so that benches started together do not share one image
+    build = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "logic_reset")
+    os.makedirs(build, exist_ok=True)
     sources = sorted(glob.glob(os.path.join(ROOT, "logic", "*.sv")))
-    image = os.path.join(BUILD, "logic_reset.vvp")
+    image = os.path.join(build, "logic_reset.vvp")
 
     # compile the logic and the testbench
     print(f"logic_reset: compiling {len(sources)} logic files with iverilog -g2012", flush=True)
@@ -29,7 +30,7 @@ def main():
 
     # run it and read the count
     print("logic_reset: running vvp", flush=True)
-    done = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=BUILD)
+    done = subprocess.run(["vvp", "-n", image], capture_output=True, text=True, cwd=build)
     sys.stdout.write(done.stdout + done.stderr)
     found = re.search(r"^unknown bits (\d+)$", done.stdout, re.M)
     if done.returncode != 0 or found is None:

@@ -121,9 +121,9 @@ def test_pins_are_flops_that_step_one_pin_at_a_time(tt):
 def test_missing_reset_script_stops_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "RESET_SCRIPT", str(tmp_path / "absent.py"))
     with pytest.raises(SystemExit, match="missing"):
-        bench.reset_unknowns()
+        bench.reset_unknowns(str(tmp_path))
     broken = tmp_path / "broken.py"
     broken.write_text("print('reset_unknowns = ')\nraise SystemExit(3)\n")
     monkeypatch.setattr(bench, "RESET_SCRIPT", str(broken))
     with pytest.raises(SystemExit, match="failed"):
-        bench.reset_unknowns()
+        bench.reset_unknowns(str(tmp_path))

@@ -677,8 +677,8 @@ out, about half the path.
   probe distance kept the probes inside the eye, so both sides counted zero. Fix: the probe
   distance follows the eye's edges.
 - **Two logic bench processes starting together share build/logic_reset**, and one crashed at
-  the reset check (outer_e0_+25mv once; the rerun passed). Open: the bench's own folder per
-  process is the fix.
+  the reset check (outer_e0_+25mv once; the rerun passed). Fix: benches/logic.py hands
+  benches/logic_reset.py a folder inside its own output folder.
 - **The drift case's instant stayed 0.213 UI from the new centre** (firmware, drift_tt, on
   the trained vernier): mission mode moves the vernier before the rotator, about a third of a
   rotator step a burst, so four service periods moved the instant 2 of 10 codes; the lane kept
