@@ -70,6 +70,8 @@ alter vcn dc = $&hh
 * Bisect the time of a data step at which the decision flips
 let thr = dthv[0]
 let aperture_ps = 0
+let latch_tau_ps = 0
+let resolve_1mv_ps = 0
 let ap_rise_ps = 0
 let ap_fall_ps = 0
 let apm = vector(4)
@@ -213,6 +215,79 @@ let e2 = ap_fall_ps
 let e3 = (hir - lor) * 1e12
 echo slicer aperture: rising step $&e1 ps, falling step $&e2 ps, after clk at vdd/2 at its pin, bracket $&e3 ps
 
+* Resolve 1 mV and 10 mV, each after a decision of the other sign, in cycles 1 to 4
+* The time constant is the difference of the mean resolve times at 1 mV and at 10 mV over ln 10.
+let mv1 = 0.5e-3
+let mv1n = -0.5e-3
+let mv10 = 5e-3
+let mv10n = -5e-3
+alter @vsp[pwl] = [ 0 $&mv10 1.0e-9 $&mv10 1.02e-9 $&mv1n 2.0e-9 $&mv1n 2.02e-9 $&mv1 3.0e-9 $&mv1 3.02e-9 $&mv10n 4.0e-9 $&mv10n 4.02e-9 $&mv10 ]
+alter @vsn[pwl] = [ 0 $&mv10 1.0e-9 $&mv10 1.02e-9 $&mv1n 2.0e-9 $&mv1n 2.02e-9 $&mv1 3.0e-9 $&mv1 3.02e-9 $&mv10n 4.0e-9 $&mv10n 4.02e-9 $&mv10 ]
+tran $&dts 5.5n 0 5p
+linearize v(q) v(clk) v(xs.lq) v(xs.lqb)
+
+* Time lq and lqb apart by vdd/2 within the high phase, at most 450 ps
+let tres = vector(4)
+let resbad = 0
+let kk = 0
+while kk < 4
+  let k1 = kk + 1
+  let ia = floor((k1 + 0.45) * 1e-9 / dts + 0.5)
+  let ib = floor((k1 + 0.65) * 1e-9 / dts + 0.5)
+  let ckw = v(clk)[ia,ib]
+  let nlow = mean(ckw lt hv) * length(ckw)
+  if nlow = 0
+    let resbad = resbad + 1
+  end
+  if nlow = length(ckw)
+    let resbad = resbad + 1
+  end
+  let tcr = (k1 + 0.45) * 1e-9 + nlow * dts
+  let ia = floor((k1 + 0.9) * 1e-9 / dts + 0.5)
+  let ib = floor((k1 + 1.2) * 1e-9 / dts + 0.5)
+  let ckw = v(clk)[ia,ib]
+  let tcf = (k1 + 0.9) * 1e-9 + mean(ckw gt hv) * length(ckw) * dts
+  if tcf > tcr + 450e-12
+    let tcf = tcr + 450e-12
+  end
+  let ia = floor(tcr / dts + 0.5)
+  let ib = floor(tcf / dts + 0.5)
+  let dw = abs(v(xs.lq)[ia,ib] - v(xs.lqb)[ia,ib])
+  let nopen = mean(dw lt hv) * length(dw)
+  if nopen = length(dw)
+    let resbad = resbad + 1
+  end
+  let tres[kk] = nopen * dts
+
+  * Check q before the next rising edge, 0 after the negative inputs
+  let iq = floor((k1 + 1.45) * 1e-9 / dts + 0.5)
+  if kk % 2 = 0
+    if v(q)[iq] > hv
+      let resbad = resbad + 1
+    end
+  else
+    if v(q)[iq] < hv
+      let resbad = resbad + 1
+    end
+  end
+  let kk = kk + 1
+end
+let r1 = tres[0] * 1e12
+let r2 = tres[1] * 1e12
+let r3 = tres[2] * 1e12
+let r4 = tres[3] * 1e12
+echo slicer resolve: -1 mV $&r1 ps, +1 mV $&r2 ps, -10 mV $&r3 ps, +10 mV $&r4 ps after clk at vdd/2 at its pin
+if resbad > 0
+  echo slicer bench: ERROR a 1 mV or 10 mV decision wrong or not resolved within 450 ps of high phase, or a clock edge not found ($&resbad)
+  quit 1
+end
+let resolve_1mv_ps = r1
+if r2 > r1
+  let resolve_1mv_ps = r2
+end
+let latch_tau_ps = ((r1 + r2) - (r3 + r4)) / 2 / ln(10)
+destroy all
+
 * Restore the toggling data
 alter @vap[pulse] = [ 2.5e-3 -2.5e-3 1.0e-9 20e-12 20e-12 980e-12 2e-9 ]
 alter @van[pulse] = [ 2.5e-3 -2.5e-3 1.0e-9 20e-12 20e-12 980e-12 2e-9 ]
@@ -220,8 +295,10 @@ alter @vsp[pwl] = [ 0 0 1 0 ]
 alter @vsn[pwl] = [ 0 0 1 0 ]
 
 * Run eight toggling decisions
-tran $&dts 10.5n
-linearize v(q) v(clk) v(xs.on) v(xs.op) i(vdds) i(vckp)
+* Read at 1 ps with steps of at most 5 ps, because steps of 1 ps gave the same times and power
+* within 0.1 % at twice the CPU (tt).
+tran $&dts 10.5n 0 5p
+linearize v(q) v(clk) v(xs.lq) v(xs.lqb) i(vdds) i(vckp)
 
 * Count wrong decisions, 1 expected at even k and 0 at odd k
 let errors = 0
@@ -258,14 +335,14 @@ let tck2 = 7.45e-9 + mean(ckw lt hv) * length(ckw) * dts
 let qw = v(q)[ia,ic]
 let tq2 = 7.45e-9 + mean(qw gt hv) * length(qw) * dts
 
-* Time on and op apart by vdd/2 for both decisions
+* Time lq and lqb apart by vdd/2 for both decisions
 let ia = floor(6.45e-9 / dts + 0.5)
 let ib = floor(6.98e-9 / dts + 0.5)
-let dw = abs(v(xs.on)[ia,ib] - v(xs.op)[ia,ib])
+let dw = abs(v(xs.lq)[ia,ib] - v(xs.lqb)[ia,ib])
 let tr1 = 6.45e-9 + mean(dw lt hv) * length(dw) * dts
 let ia = floor(7.45e-9 / dts + 0.5)
 let ib = floor(7.98e-9 / dts + 0.5)
-let dw = abs(v(xs.on)[ia,ib] - v(xs.op)[ia,ib])
+let dw = abs(v(xs.lq)[ia,ib] - v(xs.lqb)[ia,ib])
 let tr2 = 7.45e-9 + mean(dw lt hv) * length(dw) * dts
 let resolve_ps = (tr1 - tck1) * 1e12
 if (tr2 - tck2) * 1e12 > resolve_ps
@@ -308,5 +385,7 @@ print clk_cap_ff
 print clk_power_uw
 print errors
 print aperture_ps
+print latch_tau_ps
+print resolve_1mv_ps
 .endc
 .end
