@@ -22,31 +22,30 @@ L = {name: ly.layer(n, d) for name, (n, d) in {
     "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1pin": (8, 2), "m1txt": (8, 25), "m3pin": (30, 2), "m3txt": (30, 25)}.items()}
 
-# Core rows, devices turned (name, kind, w, inner active edge, row), right half
-# The left half is the mirror, with each net exchanged for its partner (xp and xn, op and on).
-Y_TAIL, Y_IN, Y_N, Y_P = 1.6, 2.7, 3.75, 5.45
+# Lower tier: the integrator, devices turned (name, kind, w, inner active edge, row), right half
+# The left half is the mirror, with each net exchanged for its partner (xp and xn, lqb and lq).
+Y_TAIL, Y_IN, Y_P = 1.6, 2.7, 4.4
 GATE = 0.405
-CORE = [("xmi2", "nmos", 2, 0.65, Y_IN), ("xmt1", "nmos", 2, 3.19, Y_IN),
-        ("xmn2", "nmos", 3, 0.65, Y_N),
-        ("xmp2", "pmos", 1, 0.65, Y_P), ("xmr2", "pmos", 1.2, 2.19, Y_P), ("xmr4", "pmos", 1, 3.60, Y_P)]
-# Latch crossing, risers and clock
-Y1, Y2 = 4.8, 5.2
-OP_STUB, OP_RISER = 0.75, 3.3
+CORE = [("xmi2", "nmos", 2, 0.65, Y_IN), ("xmt1", "nmos", 2, 3.19, Y_IN), ("xmr2", "pmos", 1, 3.60, Y_P)]
 XP_RISER = 4.1
 CLK_X = 6.0
 
-# Buffer and latch columns above the vdd rail (name, x, pmos w and l, nmos w and l), right half
-VDD_RAIL = (6.6, 7.6)
-P_TOP = 10.05
-# Bands 2 and 3 sit 0.3 um higher, so that the pads of rn and sn are equally far from the
-# pull-up pads. At an even 0.5 um pitch rn had 0.23 fF more than sn.
-BAND = [P_TOP + 0.35 + 0.5 * k + 0.3 * (k > 1) for k in range(4)]
-N_BOT = BAND[3] + 0.35
-VSS_TOP = (13.8, 14.8)
-COLS = [("keep", 0.3, (0.3, 0.26), (0.3, 0.26)), ("out", 1.6, (2, 0.13), (1, 0.13)),
-        ("inv1", 2.73, (0.8, 0.13), (0.5, 0.13)), ("inv2", 4.0, (1.2, 0.13), (0.8, 0.13))]
-HALF = 6.8
-VSS_STRAP = 6.55
+# Upper tier: upright columns (name, x, pmos w and l, nmos w and l), right half, from the axis out
+# B holds the supply cut and the cross-coupled nmos, A the pull-up and the reset, C and D the
+# buffers, E the output drives and F the keeper.
+VDD_RAIL = (Y_P + 1.15, Y_P + 2.15)
+P_TOP = VDD_RAIL[1] + 2.45
+COLS = [("B", 0.6, (1.5, 0.13), (1.5, 0.13)), ("A", 1.8, (1, 0.13), (0.5, 0.13)),
+        ("C", 3.1, (0.6, 0.13), (0.4, 0.13)), ("D", 4.3, (0.8, 0.13), (0.5, 0.13)),
+        ("E", 5.55, (1.2, 0.13), (0.8, 0.13)), ("F", 6.8, (0.3, 0.26), (0.3, 0.26))]
+BAND = [P_TOP + 0.35 + 0.5 * k for k in range(7)]
+N_BOT = BAND[6] + 0.35
+VSS_TOP = (N_BOT + 1.75, N_BOT + 2.75)
+HALF = 8.3
+VSS_STRAP = 8.05
+XP_UP = 2.04
+HOP = 0.55
+BAL_R, BAL_L, BAL_Q = 0.6, 0.29, 0
 
 
 def um(v):
@@ -116,49 +115,30 @@ def label(text, layer, x, y):
     top.shapes(L[txt]).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 
-print("slicer layout: core")
+print("slicer layout: integrator")
 
-# Place the core devices turned, so their strips run along x and the stack is short
+# Place the integrator devices turned, so their strips run along x and the stack is short
 for name, kind, w, x0, y0 in CORE:
     place(kind, w, 0.13, db.Trans(db.Trans.R90, um(x0 + w), um(y0)))
 
-# Contact the core gates at the active ends, the data and latch gates near the axis
+# Contact the data gates near the axis and the threshold gates at the outer ends
 box("poly", 0.30, Y_IN + GATE - 0.065, 0.50, Y_IN + GATE + 0.065)
 box("poly", 5.34, Y_IN + GATE - 0.065, 5.54, Y_IN + GATE + 0.065)
 pad(0.30, Y_IN + GATE)
 pad(5.54, Y_IN + GATE)
-for y in (Y_N, Y_P):
-    box("poly", 0.30, y + GATE - 0.065, 0.50, y + GATE + 0.065)
-    pad(0.30, y + GATE)
 box("poly", 4.75, Y_P + GATE - 0.065, 4.80, Y_P + GATE + 0.065)
 pad(4.95, Y_P + GATE)
 
-# Join xp, from the input drains to the latch source, in one Metal1 plate
-box("m1", 0.65, Y_IN + 0.58, 3.65, Y_N + 0.23)
-box("m1", 3.65, Y_IN + 0.58, 5.19, Y_IN + 0.74)
+# Join xp across the input drains in one Metal1 plate
+box("m1", 0.65, Y_IN + 0.58, 5.19, Y_IN + 0.74)
 
-# Join op from the latch drain to the pull-up and reset drains
-box("m1", 1.65, Y_P + 0.07, 2.19, Y_P + 0.23)
-box("m1", OP_STUB - 0.08, Y_N + 0.58, OP_STUB + 0.08, Y_P + 0.23)
+# Join the precharge source to the vdd rail
+box("m1", 3.60, Y_P + 0.58, 4.60, VDD_RAIL[0] + 0.1)
 
-# Join the pull-up sources to the vdd rail
-box("m1", 0.65, Y_P + 0.58, 4.60, VDD_RAIL[0] + 0.1)
-
-# Lift xp to its reset device
+# Lift xp to its precharge device
 via("v1", XP_RISER, Y_IN + 0.66, along="x")
 via("v1", XP_RISER, Y_P + 0.15, along="x")
 vwire("m2", XP_RISER, Y_IN + 0.66, Y_P + 0.15)
-
-# Tie each latch gate pair, on at +x and op at -x
-vwire("m2", 0.30, Y_N + GATE, Y_P + GATE)
-via("v1", 0.30, Y_N + GATE)
-via("v1", 0.30, Y_P + GATE)
-
-# Cross the latch: on from its drains at -x to the gates at +x, op the other way round
-hwire("m1", Y1, -OP_STUB, 0.30 - 0.145, mirror=False)
-via("v1", 0.30, Y1, mirror=False, along="x")
-hwire("m1", Y2, OP_STUB, -0.30 + 0.145, mirror=False)
-via("v1", -0.30, Y2, mirror=False, along="x")
 
 # Draw the tail on the axis, turned so that both halves see it alike
 tail = ly.create_cell("nmos", "SG13_dev", {"w": "8u", "l": "0.13u", "ng": "1"})
@@ -177,7 +157,7 @@ for x in (1.65, 3.6):
     via("v1", x, Y_IN + 0.15)
     via("v1", x, Y_TAIL + 0.66)
 
-# Route the clock outside the core, from the tail gate to the reset gates
+# Route the clock outside the core, from the tail gate to the precharge gates
 via("v1", 4.95, Y_P + GATE)
 hwire("m2", yg, 4.35, CLK_X)
 hwire("m2", Y_P + GATE, 4.95, CLK_X)
@@ -185,68 +165,121 @@ vwire("m2", CLK_X, 0.5, Y_P + GATE)
 via("v2", CLK_X, 0.5)
 hwire("m3", 0.5, -CLK_X, CLK_X, mirror=False)
 
-print("slicer layout: buffers and output latch")
+print("slicer layout: latch, buffers and outputs")
 
 # Place the upright columns, pmos hanging from P_TOP and nmos standing on N_BOT
-DRAIN = {}
+# Every column has its sources on the left strip and its drains on the right one, except the
+# keeper F, whose drain faces the output column.
+STRIP, GATE_X = {}, {}
 for name, x0, (wp, lp), (wn, ln) in COLS:
-    flip = name == "out"
-    trans = db.Trans(db.Trans.M90, um(x0 + (0.81 if lp < 0.2 else 0.94)), 0) if flip else db.Trans(um(x0), 0)
-    pcell = place("pmos", wp, lp, db.Trans(0, um(P_TOP - wp)) * trans)
-    place("nmos", wn, ln, db.Trans(0, um(N_BOT)) * trans)
+    pcell = place("pmos", wp, lp, db.Trans(um(x0), um(P_TOP - wp)))
+    place("nmos", wn, ln, db.Trans(um(x0), um(N_BOT)))
     (s1, s2), (g1, g2) = geometry(pcell)
-    if flip:
-        s1, s2, g1, g2 = 0.81 - s2, 0.81 - s1, 0.81 - g2, 0.81 - g1
-    source, drain = (x0 + s2, x0 + s1) if flip else (x0 + s1, x0 + s2)
-    DRAIN[name] = drain
+    STRIP[name] = (x0 + s1, x0 + s2)
+    GATE_X[name] = (x0 + g1, x0 + g2)
 
-    # Take the sources to the rails and join the drains across the channel
-    box("m1", source - 0.08, VDD_RAIL[1] - 0.1, source + 0.08, P_TOP - wp + 0.01)
-    box("m1", source - 0.08, N_BOT + wn - 0.01, source + 0.08, VSS_TOP[0] + 0.1)
-    box("m1", drain - 0.08, P_TOP - 0.01, drain + 0.08, N_BOT + 0.01)
 
-    # Run the gate into the channel, in two parts for the output column
-    if flip:
-        box("poly", x0 + g1, P_TOP, x0 + g2, BAND[1] + 0.155)
-        box("poly", x0 + g1, BAND[2] - 0.155, x0 + g2, N_BOT)
-    else:
-        box("poly", x0 + g1, P_TOP - wp, x0 + g2, N_BOT)
+def rail_sources(name, wp, wn, left=True, pmos=True, nmos=True):
+    # Take a column's source strips to the vdd rail below and the vss rail above
+    x = STRIP[name][0 if left else 1]
+    if pmos:
+        box("m1", x - 0.08, VDD_RAIL[1] - 0.1, x + 0.08, P_TOP - wp + 0.01)
+    if nmos:
+        box("m1", x - 0.08, N_BOT + wn - 0.01, x + 0.08, VSS_TOP[0] + 0.1)
 
-x_keep, x_out, x_inv1, x_inv2 = (c[1] for c in COLS)
-gate_keep, gate_out = x_keep + 0.30, x_out + 0.57
-gate_inv1, gate_inv2 = x_inv1 + 0.57, x_inv2 + 0.24
-gate_low = P_TOP - COLS[2][2][0] - 0.35
 
-# Contact the first inverter's gate under its pmos, the second one's on band 0, and take rn on
-box("poly", x_inv1 + 0.34, gate_low, x_inv1 + 0.47, P_TOP)
-pad(gate_inv1, gate_low)
-pad(gate_inv2, BAND[0])
-box("m1", DRAIN["inv1"] - 0.08, BAND[0] - 0.08, gate_inv2, BAND[0] + 0.08)
+def drain_through(name, left=False):
+    # Join a column's pmos and nmos drains across the channel
+    x = STRIP[name][0 if left else 1]
+    box("m1", x - 0.08, P_TOP - 0.01, x + 0.08, N_BOT + 0.01)
 
-# Lift op from the core to the first inverter
-via("v1", OP_RISER, Y_P + 0.15)
-vwire("m2", OP_RISER, Y_P + 0.15, gate_low)
-via("v1", gate_inv1, gate_low)
 
-# Take rnb to the output pull-up gate on band 1
-pad(gate_out, BAND[1])
-via("v1", DRAIN["inv2"], BAND[1])
-via("v1", gate_out, BAND[1])
-hwire("m2", BAND[1], gate_out, DRAIN["inv2"])
+def gate_through(name, wp):
+    x1, x2 = GATE_X[name]
+    box("poly", x1, P_TOP - wp, x2, N_BOT)
 
-# Cross the keepers in Metal1, qb on band 1 to the gate at -x and q on band 2 to the gate at +x
-pad(-gate_keep, BAND[1], mirror=False)
-pad(gate_keep, BAND[2], mirror=False)
-hwire("m1", BAND[1], -gate_keep, DRAIN["out"] - 0.065, mirror=False)
-hwire("m1", BAND[2], gate_keep, -DRAIN["out"] + 0.065, mirror=False)
 
-# Cross sn and rn in Metal2 to the output pull-down gates, rn on band 2 and sn on band 3
-pad(-gate_out, BAND[2], mirror=False)
-pad(gate_out, BAND[3], mirror=False)
-for y, x_from, x_to in ((BAND[2], DRAIN["inv1"], -gate_out), (BAND[3], -DRAIN["inv1"], gate_out)):
-    via("v1", x_from, y, mirror=False)
-    via("v1", x_to, y, mirror=False)
-    hwire("m2", y, x_from, x_to, mirror=False)
+WIDTH = {name: (wp, wn) for name, x0, (wp, lp), (wn, ln) in COLS}
+for name in "BCDEF":
+    rail_sources(name, *WIDTH[name], left=name != "F")
+rail_sources("A", *WIDTH["A"], pmos=False)
+for name in "ACDEF":
+    drain_through(name, left=name == "F")
+for name in "ACDF":
+    gate_through(name, WIDTH[name][0])
+
+# Pad each gate towards its source side, clear of the drain strip in the channel
+PAD = {name: x0 + (0.60 if name == "F" else 0.24) for name, x0, p, n in COLS}
+
+# Join the supply cut's drain to the pull-up's source
+b_right, a_left = STRIP["B"][1], STRIP["A"][0]
+box("m1", b_right - 0.08, P_TOP - 0.58, a_left + 0.08, P_TOP - 0.42)
+
+# Take the cross-coupled nmos drain down to band 6 and over to the latch node
+box("m1", b_right - 0.08, BAND[6], b_right + 0.08, N_BOT + 0.01)
+hwire("m1", BAND[6], b_right, STRIP["A"][1])
+
+# Lift xp from the input drains to the pull-up and reset gate on band 0
+pad(PAD["A"], BAND[0])
+via("v1", XP_UP, Y_IN + 0.66, along="x")
+vwire("m2", XP_UP, Y_IN + 0.66, BAND[0])
+via("v1", PAD["A"], BAND[0])
+
+# Take lqb on to the first buffer on band 3, dqb on to the second on band 0
+pad(PAD["C"], BAND[3])
+hwire("m1", BAND[3], STRIP["A"][1], PAD["C"])
+pad(PAD["D"], BAND[0])
+hwire("m1", BAND[0], STRIP["C"][1], PAD["D"])
+
+# Take dqb to the output pull-up gate in Metal2 on band 0
+pad(PAD["E"], BAND[0])
+via("v1", STRIP["C"][1], BAND[0])
+via("v1", PAD["E"], BAND[0])
+hwire("m2", BAND[0], STRIP["C"][1], PAD["E"])
+
+# Join the output drains to the keeper's drain on band 3
+hwire("m1", BAND[3], STRIP["E"][1], STRIP["F"][0])
+
+print("slicer layout: crossings")
+
+# Split the gates of B (cut on band 1, cross-coupled nmos from band 3) and E (pull-up on band 0,
+# pull-down from band 1)
+for name, band_p, band_n in (("B", 1, 3), ("E", 0, 1)):
+    x1, x2 = GATE_X[name]
+    box("poly", x1, P_TOP, x2, BAND[band_p] + 0.155)
+    box("poly", x1, BAND[band_n] - 0.155, x2, N_BOT)
+for x, band in ((PAD["B"], 1), (PAD["B"], 3), (PAD["E"], 1)):
+    pad(x, BAND[band])
+    via("v1", x, BAND[band])
+
+
+def cross(start, ends, band_out, band_in, balance):
+    # Cross a pair on the axis, each net on band_out on its own side and on band_in on the other
+    # The net from the left jogs down in Metal2 on the axis; its partner hops over it in Metal3.
+    # Both run 0.15 um past their last gate, so that the short end keeps the Metal2 area. The net
+    # from the left starts a balance further out, which matches the capacitance of the hop.
+    via("v1", -start, BAND[band_out], mirror=False)
+    hwire("m2", BAND[band_out], -start - balance, 0, mirror=False)
+    vwire("m2", 0, BAND[band_out], BAND[band_in], mirror=False)
+    hwire("m2", BAND[band_in], 0, max(ends) + 0.15, mirror=False)
+    via("v1", start, BAND[band_out], mirror=False)
+    hwire("m2", BAND[band_out], start, HOP, mirror=False)
+    via("v2", HOP, BAND[band_out], mirror=False)
+    hwire("m3", BAND[band_out], HOP, -HOP, mirror=False)
+    vwire("m3", -HOP, BAND[band_out], BAND[band_in], mirror=False)
+    via("v2", -HOP, BAND[band_in], mirror=False)
+    hwire("m2", BAND[band_in], -HOP, -max(ends) - 0.15, mirror=False)
+
+
+# Cross rq and rqb from the second buffers to the cut and output gates, lq and lqb from the
+# latch nodes to the cross-coupled gates, q and qb from the output drains to the keeper gates
+# Each net of a pair runs on both bands, half its length each, so that the pair sees its
+# neighbours alike.
+cross(STRIP["D"][1], (PAD["B"], PAD["E"]), 2, 1, BAL_R)
+cross(STRIP["A"][1], (PAD["B"],), 4, 3, BAL_L)
+pad(PAD["F"], BAND[5])
+via("v1", PAD["F"], BAND[5])
+cross(STRIP["E"][1], (PAD["F"],), 6, 5, BAL_Q)
 
 print("slicer layout: rails, wells and ports")
 
@@ -254,14 +287,14 @@ print("slicer layout: rails, wells and ports")
 box("m1", -HALF, 0.0, HALF, 1.0, mirror=False)
 box("m1", -HALF, VDD_RAIL[0], HALF, VDD_RAIL[1], mirror=False)
 box("m1", -HALF, VSS_TOP[0], HALF, VSS_TOP[1], mirror=False)
-box("nwell", -HALF, 5.0, HALF, P_TOP + 0.6, mirror=False)
-box("psd", -COLS[-1][1] - 0.99, P_TOP - 2.3, COLS[-1][1] + 0.99, P_TOP + 0.3, mirror=False)
+box("nwell", -HALF, Y_P - 0.45, HALF, P_TOP + 0.6, mirror=False)
+box("psd", -(COLS[-1][1] + 1.12), P_TOP - 1.8, COLS[-1][1] + 1.12, P_TOP + 0.3, mirror=False)
 for y in (0.5, sum(VSS_TOP) / 2):
     via("v1", VSS_STRAP, y)
 vwire("m2", VSS_STRAP, 0.5, sum(VSS_TOP) / 2)
 ptap = ly.create_cell("ptap1", "SG13_dev", {"w": "1u", "l": "1u"})
 ntap = ly.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-for x in (-5.8, 5.8):
+for x in (-HALF + 1.0, HALF - 1.0):
     top.insert(db.CellInstArray(ptap.cell_index(), db.Trans(um(x - 0.5), 0)))
     top.insert(db.CellInstArray(ptap.cell_index(), db.Trans(um(x - 0.5), um(VSS_TOP[0]))))
     top.insert(db.CellInstArray(ntap.cell_index(), db.Trans(um(x - 0.5), um(VDD_RAIL[0]))))
@@ -273,7 +306,7 @@ label("vss", "m1", 0, 0.5)
 label("vdd", "m1", 0, sum(VDD_RAIL) / 2)
 label("clk", "m3", 0, 0.5)
 for text, x, y in (("inn", 0.30, Y_IN + GATE), ("inp", -0.30, Y_IN + GATE), ("thp", 5.54, Y_IN + GATE),
-                   ("thn", -5.54, Y_IN + GATE), ("qb", DRAIN["out"], BAND[0]), ("q", -DRAIN["out"], BAND[0])):
+                   ("thn", -5.54, Y_IN + GATE), ("qb", STRIP["E"][1], BAND[4]), ("q", -STRIP["E"][1], BAND[4])):
     port(text, x, y)
 
 # Write the GDS and the picture
