@@ -26,7 +26,7 @@ xmd2 lqb xp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u 
 * loser's supply cut
 * Cut the losing side's pull-up once the other side has decided, because the cross-coupled nmos
 * would otherwise hold it low against a fully-on pmos for the rest of the high phase (about
-* 40 uW at tt). rq and rqb stay low while lq and lqb sit at the metastable point.
+* 30 uW at tt). rq and rqb stay low while lq and lqb sit at the metastable point.
 xms1 sq rqb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ 1.5u, wider than xmu1 so it drops little
 xms2 sqb rq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ equal to xms1
 
