@@ -686,3 +686,34 @@ out, about half the path.
   a healthy window of 0. Fix: the allowance is 4 errors plus an eighth of the healthy count
   (a flagged slicer's rate keeps its spread), so the first service retrains; step 21 after it,
   0.019 UI from the centre.
+
+## The two-stage slicer (ip/slicer.sp, layout/slicer.py)
+
+- **The StrongARM's latch regenerated too slowly at ss cold** (slicer bench, ss_cold: time
+  constant 91 ps, 5 mV resolved at 454 ps against the 450 ps evaluation, 1 mV left at 0.16 V;
+  design-review R33). Cause: its cross-coupled inverters regenerate from 0.54 to 0.61 V, where
+  Vtn + |Vtp| nearly fills the 1.14 V supply. Fix: an integrator and an nmos latch reset low,
+  pulled up by pmos gated from the integrator's falling nodes, so that the nmos regenerate at
+  the common mode where they carry that current (0.6 to 0.75 V). Time constant 22.6 / 33.9 /
+  17.2 / 26.7 ps at tt / ss / ff / ss_cold, 1 mV resolved within 361 ps at every corner
+  (slicer bench on the extracted slicer, 75fab7f).
+- **The integrator and nmos latch with no supply cut burned 224 uW at tt** (scratch deck,
+  against 87 uW for the StrongARM). Cause: the cross-coupled nmos held the losing side low
+  against a fully-on pmos for the rest of the high phase. Fix: a pmos in series with each
+  pull-up, cut by the other side's second buffer; 108 uW in the same deck.
+- **A pmos that boosted each latch node from its own buffer lost decisions** (scratch, ss;
+  wrong at +-1 mV at 0.5u, every decision wrong at 1u). Dropped. A first buffer whose nmos
+  source sat on the other latch node was slower (507 against 424 ps at ss). Dropped.
+- **Every +2.5 mV decision of the first drawing came out 0** (slicer_decisions, extracted, 3
+  wrong at tt, ss and ff). Cause: each crossing pair ran one band per net and left lq 0.05 fF
+  above lqb; the latch turns a capacitance difference on lq and lqb into about 60 mV of input
+  offset per fF. Fix: each pair runs half its length on each of two bands and crosses on the
+  axis with a Metal3 hop, balanced by a Metal2 extension; lq / lqb 3.500 / 3.499 fF.
+- **DRC M2.d on the short crossing stub**, fixed by running it 0.15 um past its last gate;
+  **LVS shorted q to vss** where q's balancing extension ran into the vss strap, fixed by
+  moving the extension to the start of the route (q and qb 0.08 fF apart).
+- **The two-stage slicer's power and clock-to-q** (slicer bench, extracted, 75fab7f): 145 / 129
+  / 165 uW at tt / ss / ff against 102 / 94 / 124 uW, because the latch draws pull-up current
+  on both sides until it decides; clock-to-q at ss 503 ps against 463 ps (ss_cold 496 against
+  575 ps), because the winning node climbs slowly from the metastable point. Resizing the
+  output stage gained 10 to 17 ps and was left.
