@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import shlex
 import subprocess
 import sys
@@ -36,6 +37,33 @@ def gray(n):
 
 # ---- the deck --------------------------------------------------------------------------------
 
+def driver_source(line):
+    """A driver's PWL line from benches/stimulus.py as a B source through the same corners.
+    A PWL source sets a time-step breakpoint at each of its corners, which cuts the step to a
+    tenth there (about 1,500 corners in the lane); the B source's corners are met by the
+    time-step control like any other edge."""
+    match = re.fullmatch(r"V(\w+) (\S+) 0 PWL\((.*)\)", " ".join(line.replace("\n+", " ").split()))
+    if not match:
+        fail(f"driver line not understood: {line[:60]!r}")
+    name, node, body = match.groups()
+    words = body.split()
+    if len(words) < 4 or len(words) % 2:
+        fail(f"driver {name}: odd PWL body")
+    points = []
+    for t, v in zip(words[0::2], words[1::2]):
+        if not t.endswith("n"):
+            fail(f"driver {name}: time {t!r} not in ns")
+        points.append((float(t[:-1]) * 1e-9, float(v)))
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        fail(f"driver {name}: PWL times do not increase")
+
+    # Hold the last level, because pwl() carries its last segment's slope on past its end
+    points.append((points[-1][0] + 1e-6, points[-1][1]))
+    rows = [", ".join(f"{t:.9e}, {v:.6f}" for t, v in points[k:k + 4])
+            for k in range(0, len(points), 4)]
+    return f"B{name} {node} 0 V=pwl(time,\n+ " + ",\n+ ".join(rows) + ")"
+
+
 def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
     """Write the lane's ngspice deck: drivers, route, slice, held codes and loads."""
     L = []
@@ -46,9 +74,11 @@ def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
     A(f".include {os.path.join(ROOT, 'channel', 'route1.sp')}")
     A(f".include {os.path.join(ROOT, 'ip', 'rx_slice.sp')}")
     A(f"Vdd vdd 0 {vdd}")
-    A("* bench drivers: open-circuit PWL sources from benches/stimulus.py, 40 ohm source,")
-    A("* the transmitting die's 200 fF as a bench capacitor (the ladder ends at the bumps, R2)")
-    A(src["netlist"])
+    A("* bench drivers: open-circuit sources with the corners of benches/stimulus.py, 40 ohm")
+    A("* source, the transmitting die's 200 fF as a bench capacitor (the ladder ends at the")
+    A("* bumps, R2)")
+    for w in ("a", "v", "b", "c"):
+        A(driver_source(src["lines"][w]))
     for w in ("a", "v", "b", "c"):
         A(f"Rtx_{w} tx_{w}_oc tx_{w} 40")
         A(f"Ctx_{w} tx_{w} 0 200f")
@@ -87,7 +117,8 @@ def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
         saves += [f"xs.thp_{s}", f"xs.thn_{s}", f"xs.sq_{s}"]
     A(".save " + " ".join(f"v({n})" for n in saves) + " i(vdd)")
     A("* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.")
-    A(".options method=gear rshunt=1e12")
+    A("* Factor with KLU, which takes the lane's 6,900 equations in half the time of Sparse.")
+    A(".options method=gear rshunt=1e12 klu")
     A(f".tran 1p {tstop_ns}n 0 10p")
     A(".control")
     A("set filetype=binary")

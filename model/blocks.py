@@ -955,9 +955,10 @@ def report(params, notes):
 def run(rundir, header, netlist, corner_env, jobs=None):
     """Run the block decks at one corner through signoff's header and leaf cells, write
     RUNDIR/params.json and return its contents. corner_env holds signoff's SIGNOFF_CORNER,
-    _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench)."""
+    _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench). jobs: decks at a
+    time, else ANDEYE_BLOCK_JOBS, else up to eight."""
     corner = corner_of(corner_env)
-    jobs = jobs or min(8, os.cpu_count() or 1)
+    jobs = jobs or int(os.environ.get("ANDEYE_BLOCK_JOBS") or min(8, os.cpu_count() or 1))
     folder = os.path.join(rundir, "blocks")
     print(f"blocks: corner {corner['name']} ({corner['process']}, {corner['vdd']} V, "
           f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}), decks in {folder}, "

@@ -56,3 +56,31 @@ def test_ladder_far_ports_carry_no_die_capacitor():
         for e in elements(os.path.join(ROOT, "channel", f)):
             if e[0][0].lower() == "c":
                 assert not set(e[1:3]) & set(ports), (f, e)
+
+
+def test_drivers_are_b_sources_through_the_same_corners(tmp_path):
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import lane
+    import stimulus
+    src = stimulus.lane_sources(vdd=1.2, symbols=40)
+    for w in ("a", "v", "b", "c"):
+        pwl = src["lines"][w].replace("\n+", " ").split("PWL(")[1].rstrip(" )").split()
+        corners = [(float(t[:-1]) * 1e-9, float(v)) for t, v in zip(pwl[0::2], pwl[1::2])]
+        line = lane.driver_source(src["lines"][w])
+        assert line.startswith(f"Btx_{w} tx_{w} 0 V=pwl(time,")
+        body = line.split("pwl(time,")[1].replace("\n+", " ").rstrip(")").split(",")
+        values = [float(x) for x in body]
+        points = list(zip(values[0::2], values[1::2]))
+        # the same corners, then the last level held past the run
+        assert len(points) == len(corners) + 1
+        for (t, v), (tc, vc) in zip(points, corners):
+            assert abs(t - tc) < 1e-14 and abs(v - vc) < 1e-6
+        assert points[-1][1] == points[-2][1] and points[-1][0] > points[-2][0] + 1e-7
+
+
+def test_lane_deck_has_no_pwl_breakpoints(tmp_path):
+    deck = lane_deck(tmp_path)
+    names = [e[0] for e in elements(deck)]
+    assert not [n for n in names if n.lower().startswith("vtx")]
+    assert sorted(n for n in names if n.lower().startswith("btx")) == ["Btx_a", "Btx_b", "Btx_c",
+                                                                       "Btx_v"]
