@@ -102,13 +102,25 @@ pending:
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slicer.py
 
-# CI: build, synthesis of the logic, the slicer's layout, own tests, both sign-offs (the lane
-# and the slicer alone), the pending list; fails unless each ends PASS or OPEN.
+# CI: build, the slicer's layout, both sign-offs (the lane and the slicer alone), synthesis of
+# the logic, the gate-level check and own tests, the pending list; fails unless the checks pass
+# and each sign-off ends PASS or OPEN. The three checks run beside the first sign-off, whose
+# critical path is the transistor lanes, and print their output after it.
+# The checks' make is named through RUN_CHECKS, so that `make -n test` prints the sign-off
+# rather than running it (make runs a recipe line that names $$(MAKE) even under -n).
 SLICER_CONFIG := signoff/slicer.toml
-test: generated logic logic-gates layout pytest
-	rm -rf build/blocks
+CHECKS := logic logic-gates pytest
+RUN_CHECKS = $(MAKE) --no-print-directory $(CHECKS)
+test: generated layout
+	rm -rf build/blocks build/checks.log build/checks.status
 	mkdir -p build
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; test $${PIPESTATUS[0]} -eq 0
+	@echo "test: $(CHECKS) beside the sign-off (their output follows it)"
+	@( $(RUN_CHECKS) > build/checks.log 2>&1; echo $$? > build/checks.status ) & \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	wait; echo "---- $(CHECKS) ----"; cat build/checks.log; \
+	checks=$$(cat build/checks.status 2>/dev/null || echo missing); \
+	echo "test: $(CHECKS) exit status $$checks"; \
+	test "$$checks" = 0 && test $$status -eq 0
 	signoff run $(SLICER_CONFIG) 2>&1 | tee build/signoff-slicer.log; test $${PIPESTATUS[0]} -eq 0
 	@$(MAKE) --no-print-directory pending
 	@for log in build/signoff.log build/signoff-slicer.log; do \

@@ -30,12 +30,13 @@ MODULATION_HZ = 100e6
 JITTER_LEAD_S = 30e-9
 JITTER_FIT_S = 100e-9
 
-# Decks in the order they start: the longest first, so the short ones share the other slots.
-DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
-         + [("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp"),
+# Decks in the order they start: the longest first, so the short ones share the other slots
+# (CPU seconds at tt: clock path stepping 84, clock jitter 60, slicer 46, clock_vdd 39).
+DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp")]
+         + [(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
+         + [("slicer", "benches/slicer.sp"),
             ("clock_vdd", "benches/blocks/clock_vdd.sp"),
             ("vernier", "benches/vernier.sp"),
-            ("slicer", "benches/slicer.sp"),
             ("thdac_table", "benches/blocks/thdac_table.sp"),
             ("thdac_tau", "benches/blocks/thdac_tau.sp"),
             ("ctle", "benches/blocks/ctle_ac.sp"),
