@@ -30,12 +30,13 @@ MODULATION_HZ = 100e6
 JITTER_LEAD_S = 30e-9
 JITTER_FIT_S = 100e-9
 
-# Decks in the order they start: the longest first, so the short ones share the other slots.
-DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
-         + [("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp"),
+# Decks in the order they start: the longest first, so the short ones share the other slots
+# (CPU seconds at tt: clock path stepping 84, clock jitter 60, slicer 46, clock_vdd 39).
+DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp")]
+         + [(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
+         + [("slicer", "benches/slicer.sp"),
             ("clock_vdd", "benches/blocks/clock_vdd.sp"),
             ("vernier", "benches/vernier.sp"),
-            ("slicer", "benches/slicer.sp"),
             ("thdac_table", "benches/blocks/thdac_table.sp"),
             ("thdac_tau", "benches/blocks/thdac_tau.sp"),
             ("ctle", "benches/blocks/ctle_ac.sp"),
@@ -955,9 +956,10 @@ def report(params, notes):
 def run(rundir, header, netlist, corner_env, jobs=None):
     """Run the block decks at one corner through signoff's header and leaf cells, write
     RUNDIR/params.json and return its contents. corner_env holds signoff's SIGNOFF_CORNER,
-    _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench)."""
+    _PROCESS, _VDD, _TEMP, _RES and _CAP (os.environ of a command bench). jobs: decks at a
+    time, else ANDEYE_BLOCK_JOBS, else up to eight."""
     corner = corner_of(corner_env)
-    jobs = jobs or min(8, os.cpu_count() or 1)
+    jobs = jobs or int(os.environ.get("ANDEYE_BLOCK_JOBS") or min(8, os.cpu_count() or 1))
     folder = os.path.join(rundir, "blocks")
     print(f"blocks: corner {corner['name']} ({corner['process']}, {corner['vdd']} V, "
           f"{corner['temp']:g} C, res {corner['res']}, cap {corner['cap']}), decks in {folder}, "
