@@ -24,7 +24,9 @@ from model.response import UI_PS  # noqa: E402
 PARAMS = os.path.join(ROOT, "tests", "cases", "model_params_{}.json")
 RESET_SCRIPT = os.path.join(HERE, "logic_reset.py")
 SLICERS = centre.SLICERS
-WORKERS = 4
+# Take up to eight cores: the planted logic fault runs this bench alone after the sign-off's
+# other benches, where four workers left half the machine idle for six minutes.
+WORKERS = max(1, min(8, os.cpu_count() or 1))
 ROW_WIDTH = 18                      # codes, step, status, burst, six error counts, vernier, word
 
 # tolerances
