@@ -717,3 +717,32 @@ out, about half the path.
   on both sides until it decides; clock-to-q at ss 503 ps against 463 ps (ss_cold 496 against
   575 ps), because the winning node climbs slowly from the metastable point. Resizing the
   output stage gained 10 to 17 ps and was left.
+
+## CI's time (benches/lane.py, model/blocks.py, Makefile)
+
+- **The transistor lane spent 82 % of its 924 CPU s loading devices, 3.4 iterations a step**
+  (lane at tt alone, ngspice's rusage, CI deck of cccabd3: 17,552 steps, 2,815 of them under
+  1 ps). Cause: each of the 1,536 corners of the PWL drivers is a breakpoint, where ngspice
+  cuts the step to a tenth, and 39 % of the steps sat at the 10 ps limit. Fix: the drivers as
+  B sources through the same corners (-13 % CPU), KLU (-9 %), a 15 ps step limit (-13 %
+  iterations); side by side at the same load 1,103 to 743 CPU s, eye within 0.3 mV, the lane's
+  own phase reading 2.0 to 2.7 ps later.
+- **A 20 ps step limit read the lane's clock phase 4.3 ps late and its eye 1.2 mV high** (lane
+  at tt). Fix: 15 ps, which moves them 2.6 ps and 0.3 mV.
+- **A B source's `pwl()` continues its last segment's slope past the last point** (test deck),
+  so a driver would ramp away after its last edge. Fix: a hold point 1 us after the last
+  corner, checked by a test.
+- **Starting the clock path from its settled state did not shorten the lead-in** (lane with
+  26 receiver and limiter nodes set by .ic, counting from 12 ns). Cause: the lane's clock idles
+  for 1.2 ns and its first ck_e pulses are malformed, so the limiter's trim is pushed whatever
+  its start (-3.3 mV from the operating point, +55 mV with the trim alone set). Fix: none; the
+  28 ns lead-in stays (signoff/pending: limiter_startup).
+- **A 50 ps step limit and gear integration made the jitter block runs slower** (clock_jitter
+  deck at tt: 1,563 rejected steps against 266; gear 34,634 iterations against 22,937), and
+  the 50 ps limit moved the mean jitter delay from 915.2 to 921.9 ps. Not kept.
+- **Held DAC and rotator codes leave their devices in every iteration** (ngspice 45 evaluates
+  every OSDI device each iteration; there is no bypass for them). Taking them out of the
+  netlist would put ideal sources between blocks, so they stay.
+- **`make -n test` ran the sign-off for ten minutes** (first draft of the checks beside the
+  sign-off). Cause: make runs a recipe line that names `$(MAKE)` even under -n. Fix: the
+  checks' make is named through RUN_CHECKS.
