@@ -59,14 +59,17 @@ creach oreach 0 13f
 
 .control
 * hold the still limiter's sense at each rail: the trim's reach at xa, the operating point
+* Take each operating point as the first point of a 1 ps transient, which holds the dividers at
+* their .ic. A plain op leaves their dynamic nodes floating, and at -20 C their leakage is too
+* small to tie them, so it does not converge. xreach's reach does not depend on their state.
 echo "limiter bench: trim reach at the operating point"
 alter vreach dc = $&vdc
-op
-let reach = (v(xreach.xa) - v(xreach.vq))*1e3
+tran 1p 1p
+let reach = (v(xreach.xa)[0] - v(xreach.vq)[0])*1e3
 set reachhi = "$&reach"
 alter vreach dc = 0
-op
-let reach = (v(xreach.xa) - v(xreach.vq))*1e3
+tran 1p 1p
+let reach = (v(xreach.xa)[0] - v(xreach.vq)[0])*1e3
 set reachlo = "$&reach"
 
 echo "limiter bench: transient of 360 ns, eight phases of the second harmonic, then the modulation"
