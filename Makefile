@@ -55,11 +55,12 @@ blocks:
 
 # Each block's shortest bench at the crossed corners of benches/crossed.toml (slow and cold,
 # fast and hot at low supply, passives against transistors, skewed NMOS and PMOS), outside CI;
-# the results are recorded in doc/datasheet.md.
+# the results are recorded in doc/datasheet.md. The clock path runs whole in dline_step, the
+# shorter of its two benches; demux carries clkgen. Two ngspice at a time, as the machine is shared.
 CROSSED_CORNERS := ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc,sf_hot_low,fs_hot_low
-CROSSED_BENCHES := pad ctle thdac slicer clkrx dline demux
-crossed:
-	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 4 --out build/crossed
+CROSSED_BENCHES := pad ctle thdac slicer clkrx rotator limiter vernier dline_step demux
+crossed: layout
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 --out build/crossed
 
 # Small PNG plots for doc/ (each names the run that made it).
 plots: channel
