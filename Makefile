@@ -55,10 +55,11 @@ blocks:
 
 # Each block's shortest bench at the crossed corners of benches/crossed.toml (slow and cold,
 # fast and hot at low supply, passives against transistors, skewed NMOS and PMOS), outside CI;
-# the results are recorded in doc/datasheet.md. The clock path runs whole in dline_step, the
-# shorter of its two benches; demux carries clkgen. Two ngspice at a time, as the machine is shared.
+# the results are recorded in doc/datasheet.md. The clock path runs whole in dline, which takes
+# about two thirds of dline_step's CPU time there; demux carries clkgen. Two ngspice at a time,
+# as the machine is shared.
 CROSSED_CORNERS := ss_cold,ff_hot_low,ss_fast_rc,ff_slow_rc,sf_hot_low,fs_hot_low
-CROSSED_BENCHES := pad ctle thdac slicer clkrx rotator limiter vernier dline_step demux
+CROSSED_BENCHES := pad ctle thdac slicer clkrx rotator limiter vernier dline demux
 crossed: layout
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 --out build/crossed
 
