@@ -521,12 +521,45 @@ out, about half the path.
   the trip and 1 after every down probe. The slicer resolves 5 mV in 454 ps there against a
   450 ps evaluation phase, so near the trip it keeps its last decision. Fix needs a faster
   slicer at slow and cold (signoff/pending: crossed_ss_cold_slicer, budget_slicer_timing).
-- **clkrx duty change 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (clkrx; 3.2 ps at ss;
-  open). The receiver was trimmed at tt, ss and ff only. Cause not found yet
-  (signoff/pending: crossed_clkrx_duty).
-- **Line duty error 17 ps at ss_fast_rc and fs_hot_low, clkgen skew 9.1 ps at sf_hot_low, CTLE
-  peaking 2.46 and 3.95 dB at ss_fast_rc and ff_slow_rc** (dline, demux, ctle; open budgets in
-  signoff/pending).
+- **clkrx duty change 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (clkrx; 3.2 ps at ss).
+  This was the receiver before the rotator; the quadrature receiver keeps its tails at 185 mV
+  or more and its balance within 0.23 % at every crossed corner (clkrx bench on 5b14ead).
+- **Line duty error 17 ps at ss_fast_rc and fs_hot_low** (dline). This was the long delay
+  line, which has left the product.
+
+### The rotator clock path at the crossed corners (`make crossed` on 5b14ead and dbfffcf)
+
+- **The limiter bench's operating point failed at ss_cold** (limiter, ss_cold). Cause: the
+  bench's two `op` runs ignore `.ic`, so clkgen's dividers had no start state; with the clock
+  stopped their internal nodes float, and at -20 C leakage is too small to tie them (scratch:
+  the deck without clkgen solves, vernier and clkgen alone fails). Fix: each reach operating
+  point is the first point of a 1 ps transient, which holds the dividers at the deck's `.ic`;
+  the 18 figures at tt are unchanged and the bench costs no more.
+- **The limiter settles 32.7 ns after power-on at ss_cold and overshoots 22.7 %** (limiter,
+  ss_cold; open). The bench then withholds its figures on its own 31 ns window; a copy of the
+  deck that runs on reads ck_e / ck_o duty 3.2 / 7.5 ps, code-step settling 30.7 ns and least
+  tail 174 mV. The trim loop has less phase margin at slow and cold (2.5 to 7 % overshoot at
+  the other corners).
+- **ck_o's duty 15.6 / 18.1 ps and clkgen's skew 9.1 / 6.4 ps at sf_hot_low / fs_hot_low**
+  (limiter and demux; open; 5.5 ps at ss_fast_rc and 7.5 ps at ss_cold). Cause, from edge
+  probes in copies of the demux deck: the trim holds ck_e at 50 %, so ck_o takes the imbalance
+  that clkgen's splitter and bank drivers leave, 0 to 2.5 ps at the other corners but +12.2 ps
+  at sf and -10.5 ps at fs; the pass gate does not follow an NMOS/PMOS skew and the O inverter
+  cancels about half of the drivers' skew. Attempt 1 (scratch): drivers 1.5 times wider, O
+  inverter NMOS 2.24u, pass gate retuned: ck_o 8.3 / 7.7 ps, but skew stayed 7.95 ps at sf (or
+  reached 7.85 ps at ss_cold with the other pass gate) and insertion grew 3 to 10 ps; dropped.
+- **The limiter's trim leaves ck_e 5.03 / 5.06 ps off at sf_hot_low / fs_hot_low** (limiter;
+  open). The residual follows the second harmonic's phase, so the trim integrator's finite
+  gain shows.
+- **The path's largest phase step is 26.4 / 26.2 ps at ss_cold / ss_fast_rc** (dline; 25 ps
+  budget, row delay_step met), at code 0 to 1 right after the lead-in (24.4 and 25.4 ps
+  without it); bank O less E, read 2.6 to 4 ns after each write, is 6.6 / 7.7 / 8.8 / 8.3 ps
+  at ss_cold / ss_fast_rc / sf_hot_low / fs_hot_low against 5 ps, before the trim settles.
+- **CTLE peaking 3.55 / 2.46 / 3.95 dB at ss_cold / ss_fast_rc / ff_slow_rc** (ctle; open;
+  the earlier table printed 3.55 dB at ss_cold without marking it). Estimated cause: peaking
+  is about 1 + gm Rs / 2 with gm from a fixed bias current and Rs from the rppd resistor's
+  corner; the crossed corners push them to opposite ends, a 1.49 dB span against the 1 dB
+  window, so no re-centring meets all six.
 
 ## The training logic (logic/, benches/logic.py)
 
