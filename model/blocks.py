@@ -431,6 +431,30 @@ def clock_table(data, vdd, settle_ps=CODE_SETTLE_PS, first=0, last=STEPS - 1):
             "repeat_ps": max(repeat) if repeat else None, "repeat_count": len(repeat)}
 
 
+def clock_path(runs, vdd):
+    """The stepped phase table of both banks at every code, joined from the clock-path runs of
+    CLOCK_SPANS ({name: raw data}), each span continued from the one before across the seam."""
+    path = {"rise_ps": [], "fall_ps": [], "duty_ps": [], "repeat_ps": [], "repeat_count": 0}
+    for name, (first, last) in CLOCK_SPANS.items():
+        if name not in runs:
+            raise BlockError(f"clock_path: the run {name} is missing")
+        span = clock_table(runs[name], vdd, CODE_SETTLE_PS, first, last)
+        if path["rise_ps"]:
+            # continue the first span's table across the seam
+            for key in ("rise_ps", "fall_ps"):
+                seam = span[key][0] - path[key][-1]
+                span[key] = list(np.subtract(span[key], PERIOD_PS * np.floor(seam / PERIOD_PS)))
+        for key in ("rise_ps", "fall_ps", "duty_ps"):
+            path[key] += list(span[key])
+        if span["repeat_ps"] is not None:
+            path["repeat_ps"].append(span["repeat_ps"])
+        path["repeat_count"] += span["repeat_count"]
+    path["repeat_ps"] = max(path["repeat_ps"]) if path["repeat_ps"] else None
+    if len(path["rise_ps"]) != STEPS:
+        raise BlockError(f"clock_path: {len(path['rise_ps'])} codes measured, {STEPS} wanted")
+    return path
+
+
 def check_phase_steps(table, name):
     """Fail unless a phase table rises at every code by less than a quarter period."""
     steps = np.diff(table)
@@ -550,7 +574,7 @@ def replace_line(text, source, old, new):
     return text.replace(old, new)
 
 
-def write_decks(folder, header, netlist):
+def write_decks(folder, header, netlist, decks=DECKS):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isdir(pdk):
         raise BlockError("PDK_ROOT is not set to the kit's folder")
@@ -559,7 +583,7 @@ def write_decks(folder, header, netlist):
     init += [f"osdi {pdk}/ihp-sg13g2/libs.tech/ngspice/osdi/{name}" for name in OSDI]
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("\n".join(init) + "\n")
-    for name, source in DECKS:
+    for name, source in decks:
         with open(os.path.join(ROOT, source)) as f:
             text = f.read()
 
@@ -714,18 +738,19 @@ def keep_run(store, key, folder, name):
         f.write(f"{name} finished in {folder}\n")
 
 
-def run_decks(folder, jobs, header, netlist):
-    """Run every deck in ngspice batch mode, at most `jobs` at a time, or take its finished run
-    from the store; return their seconds and the names taken. After a failure no deck starts,
+def run_decks(folder, jobs, header, netlist, decks=DECKS):
+    """Run the decks in ngspice batch mode, at most `jobs` at a time, or take each one's finished
+    run from the store; return their seconds and the names taken. After a failure no deck starts,
     and the running ones are stopped."""
     store = store_folder()
     os.makedirs(store, exist_ok=True)
-    keys = {name: deck_key(folder, name, header, netlist) for name, _ in DECKS}
-    waiting = list(DECKS)
+    keys = {name: deck_key(folder, name, header, netlist) for name, _ in decks}
+    waiting = list(decks)
     running = {}
     seconds = {}
     taken = set()
     failed = []
+    held = set()
     while running or (waiting and not failed):
         for entry in list(waiting):
             if failed or len(running) >= jobs:
@@ -738,6 +763,9 @@ def run_decks(folder, jobs, header, netlist):
                 fcntl.flock(lock, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
                 lock.close()
+                if name not in held:
+                    held.add(name)
+                    print(f"blocks: waiting for {name}, which another bench is running", flush=True)
                 continue
             waiting.remove(entry)
             if take_stored(store, keys[name], folder, name):
@@ -783,6 +811,30 @@ def run_decks(folder, jobs, header, netlist):
     return seconds, taken
 
 
+def named_decks(names):
+    """The entries of DECKS by name, in DECKS's order; an unknown or repeated name fails."""
+    known = dict(DECKS)
+    unknown = [name for name in names if name not in known]
+    if unknown or not names or len(set(names)) != len(names):
+        raise BlockError(f"block runs {', '.join(unknown or names) or '(none)'}: not a list of "
+                         f"distinct decks of {', '.join(known)}")
+    return [(name, source) for name, source in DECKS if name in names]
+
+
+def run_named(rundir, header, netlist, names, jobs=None):
+    """Run the named decks alone at one corner through the store, as run() would, in
+    RUNDIR/blocks; return that folder, each run's seconds and the names taken from the store.
+    A deck that another bench is running is waited for, so each runs once a corner."""
+    decks = named_decks(names)
+    jobs = jobs or int(os.environ.get("ANDEYE_BLOCK_JOBS") or min(8, os.cpu_count() or 1))
+    folder = os.path.join(rundir, "blocks")
+    print(f"blocks: {', '.join(name for name, _ in decks)} in {folder} through the store "
+          f"{store_folder()}, {jobs} at a time", flush=True)
+    write_decks(folder, header, netlist, decks)
+    seconds, taken = run_decks(folder, jobs, header, netlist, decks)
+    return folder, seconds, taken
+
+
 def read_log(folder, name):
     with open(os.path.join(folder, name + ".log"), errors="replace") as f:
         return f.read()
@@ -814,22 +866,7 @@ def measure(folder, vdd):
               "memory_mv": abs(1e3 * trips[64][1])}
 
     # phase table of both banks, from the two spans
-    path = {"rise_ps": [], "fall_ps": [], "duty_ps": [], "repeat_ps": [], "repeat_count": 0}
-    for name, (first, last) in CLOCK_SPANS.items():
-        span = clock_table(raw(name + ".raw"), vdd, CODE_SETTLE_PS, first, last)
-        if path["rise_ps"]:
-            # continue the first span's table across the seam
-            for key in ("rise_ps", "fall_ps"):
-                seam = span[key][0] - path[key][-1]
-                span[key] = list(np.subtract(span[key], PERIOD_PS * np.floor(seam / PERIOD_PS)))
-        for key in ("rise_ps", "fall_ps", "duty_ps"):
-            path[key] += list(span[key])
-        if span["repeat_ps"] is not None:
-            path["repeat_ps"].append(span["repeat_ps"])
-        path["repeat_count"] += span["repeat_count"]
-    path["repeat_ps"] = max(path["repeat_ps"]) if path["repeat_ps"] else None
-    if len(path["rise_ps"]) != STEPS:
-        raise BlockError(f"clock_path: {len(path['rise_ps'])} codes measured, {STEPS} wanted")
+    path = clock_path({name: raw(name + ".raw") for name in CLOCK_SPANS}, vdd)
 
     # jitter-transfer delay at codes 0 to 28, the mean of both banks
     transfer = {}

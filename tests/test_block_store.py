@@ -1,6 +1,11 @@
 """Store of finished block runs"""
+import fcntl
 import os
 import sys
+import threading
+import time
+
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -77,3 +82,55 @@ def test_stored_run_round_trip(tmp_path):
     assert blocks.take_stored(str(store), "k", str(other), "store_test")
     assert (other / "store_test.raw").read_bytes() == b"raw"
     assert (other / "store_test.log").read_text() == "log"
+
+
+def test_named_decks_keep_the_start_order():
+    names = ["clock_path_b", "clock_path_a"]
+    assert blocks.named_decks(names) == [("clock_path_a", "benches/dline.sp"),
+                                         ("clock_path_b", "benches/dline.sp")]
+
+
+@pytest.mark.parametrize("names", [[], ["clock_path_c"], ["clock_path_a", "clock_path_a"]])
+def test_named_decks_refuse_an_unknown_or_empty_list(names):
+    with pytest.raises(blocks.BlockError, match="not a list of distinct decks"):
+        blocks.named_decks(names)
+
+
+def test_named_runs_wait_for_another_bench(tmp_path, monkeypatch, capsys):
+    store = tmp_path / "store"
+    monkeypatch.setenv("ANDEYE_BLOCK_STORE", str(store))
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "cells.spice").write_text(CELLS)
+    header, netlist = str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")
+    names = list(blocks.CLOCK_SPANS)
+
+    # Write the decks as the other bench would, and hold their locks while it runs them
+    other = tmp_path / "other"
+    blocks.write_decks(str(other / "blocks"), header, netlist, blocks.named_decks(names))
+    store.mkdir()
+    held = {}
+    for name in names:
+        key = blocks.deck_key(str(other / "blocks"), name, header, netlist)
+        held[name] = (key, open(store / (key + ".lock"), "w"))
+        fcntl.flock(held[name][1], fcntl.LOCK_EX)
+
+    # Finish the other bench's runs a moment after this one starts waiting
+    def finish():
+        time.sleep(1.0)
+        for name, (key, lock) in held.items():
+            (other / "blocks" / (name + ".raw")).write_bytes(name.encode())
+            (other / "blocks" / (name + ".log")).write_text("finished\n")
+            blocks.keep_run(str(store), key, str(other / "blocks"), name)
+            lock.close()
+
+    print("block store: another bench holds both clock-path runs for a second")
+    worker = threading.Thread(target=finish)
+    worker.start()
+    folder, seconds, taken = blocks.run_named(str(tmp_path / "this"), header, netlist, names)
+    worker.join()
+    assert taken == set(names)
+    assert all(seconds[name] == 0.0 for name in names)
+    for name in names:
+        assert (tmp_path / "this" / "blocks" / (name + ".raw")).read_bytes() == name.encode()
+    out = capsys.readouterr().out
+    assert all(f"waiting for {name}" in out for name in names)

@@ -11,23 +11,61 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "tests"))
 import dline_figures  # noqa: E402
 import dline_step_figures  # noqa: E402
-from model import replay  # noqa: E402
+from model import blocks, replay  # noqa: E402
 from model.blocks import BlockError  # noqa: E402
 from test_blocks import square, synthetic_path  # noqa: E402
 
 
+def spans(**kw):
+    """The two clock-path runs of a synthetic path, codes 0 to 31 and 32 to 63."""
+    return {name: synthetic_path(first=first, last=last, **kw)
+            for name, (first, last) in blocks.CLOCK_SPANS.items()}
+
+
 def test_dline_figures_of_a_known_path():
-    table, found = dline_figures.figures(synthetic_path(), 1.2)
+    table = blocks.clock_path(spans(), 1.2)
+    found = dline_figures.figures(table)
     assert found["step_ps"] == pytest.approx(15.625, abs=0.5)
+    assert found["step_min_ps"] == pytest.approx(15.625, abs=0.5)
     assert found["range_ps"] == pytest.approx(63 * 15.625, abs=1.0)
     assert found["inl_ps"] == pytest.approx(0.0, abs=0.5)
     assert found["duty_ps"] == pytest.approx(3.0, abs=0.5)
 
 
+def test_dline_figures_of_two_spans_match_one_run():
+    whole = blocks.clock_table(synthetic_path(), 1.2)
+    joined = blocks.clock_path(spans(), 1.2)
+    for key in ("rise_ps", "fall_ps", "duty_ps"):
+        assert np.allclose(joined[key], whole[key], atol=0.01)
+
+
 def test_dline_figures_see_a_double_step():
-    data = synthetic_path(step_ps=31.25)
-    _, found = dline_figures.figures(data, 1.2)
+    found = dline_figures.figures(blocks.clock_path(spans(step_ps=31.25), 1.2))
     assert found["step_ps"] == pytest.approx(31.25, abs=0.5)
+
+
+def test_dline_figures_see_the_seam():
+    # Move the second run's phase so that code 32 comes 40 ps late, then 40 ps early
+    runs = spans()
+    runs["clock_path_b"] = synthetic_path(first=32, last=63, base_ps=660.0)
+    found = dline_figures.figures(blocks.clock_path(runs, 1.2))
+    assert found["step_ps"] == pytest.approx(55.625, abs=0.5)
+    runs["clock_path_b"] = synthetic_path(first=32, last=63, base_ps=580.0)
+    with pytest.raises(BlockError, match="from step 31 to 32"):
+        dline_figures.figures(blocks.clock_path(runs, 1.2))
+
+
+def test_dline_figures_fail_without_a_run():
+    runs = spans()
+    del runs["clock_path_b"]
+    with pytest.raises(BlockError, match="clock_path_b is missing"):
+        blocks.clock_path(runs, 1.2)
+
+
+def test_dline_figures_fail_on_a_short_table():
+    table = blocks.clock_table(synthetic_path(first=0, last=31), 1.2, first=0, last=31)
+    with pytest.raises(BlockError, match="32 / 32 codes"):
+        dline_figures.figures(table)
 
 
 def stepped_clock(vdd=1.2, extra_at=None):
