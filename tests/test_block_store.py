@@ -97,8 +97,10 @@ def test_named_decks_refuse_an_unknown_or_empty_list(names):
 
 
 def test_named_runs_wait_for_another_bench(tmp_path, monkeypatch, capsys):
+    # Point the kit at an empty folder, so that no deck of this test could simulate
     store = tmp_path / "store"
     monkeypatch.setenv("ANDEYE_BLOCK_STORE", str(store))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
     (tmp_path / "cells.spice").write_text(CELLS)
     header, netlist = str(tmp_path / "header.spice"), str(tmp_path / "cells.spice")
