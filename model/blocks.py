@@ -43,7 +43,8 @@ DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.
             ("pad", "benches/pad.sp")])
 
 # The phase table comes from two runs of the dline bench's deck, each counting its own half of
-# the codes while the clock runs, side by side.
+# the codes while the clock runs, side by side. The dline bench takes its figures from the same
+# two runs through the store.
 CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
 
 # A measured bank clock edge comes at least this long after its code moved. A code step turns
