@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/andeye.toml
 
 # Finished block runs, kept by the key of their deck, header and cells (model/blocks.py): the
-# model and lane benches of a corner and the planted faults' copies share one store.
+# model, lane and dline benches of a corner and the planted faults' copies share one store.
 export ANDEYE_BLOCK_STORE := $(CURDIR)/build/blocks
 
 .PHONY: all channel generated setup lane lane-quiet lane-behav blocks crossed plots test pytest signoff pending clean logic logic-gates flow layout

@@ -386,7 +386,7 @@ under Block benches.
 | thdac | DC table of all 128 codes, then trip points at six codes by transient bisection | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` trip at code 127; `reach_down_mv` magnitude of the trip at code 0; `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
 | slicer | code 64, data 5 mV each side of the threshold toggling every cycle; an aperture search | `ckq_rise_ps`, `ckq_fall_ps` from clk at vdd/2 to q at vdd/2; `ckq_ps` the larger; `resolve_ps` from clk at vdd/2 to on and op apart by vdd/2, the slower of two decisions; `power_uw` own supply at 1 GHz; `clk_cap_ff` charge from the clock over a rising half cycle over vdd; `clk_power_uw` = clk_cap_ff x vdd^2 x 1 GHz; `errors` wrong decisions among eight (must be 0); `aperture_ps` the effective sampling instant after clk crosses vdd/2 at the pin | none (datasheet and the slicer's budget) |
 | offset | six fixed-seed mismatch samples, one run each | `raw_mv` trip of inp - inn at code 64; `trim_error_mv` largest \|trip - target\| of the three trimmed codes; `code_lo`, `code_mid`, `code_hi` trimmed codes for -130, 0 and +130 mV; `err_lo_mv`, `err_mid_mv`, `err_hi_mv` trip less target, signed | trim_error (at most 12 mV), raw_offset (reported) |
-| dline | the forwarded clock at 48/52 through the route, pad, clkrx, rotator, limiter, the vernier at step 4 and clkgen (bank loads 145 fF); the rotator's code counts 0 to 63 in Gray code, one code every 2 ns after a 30 ns lead-in (`benches/dline_figures.py` reads the run) | `step_ps`, `step_min_ps` largest and smallest phase step of bank E between adjacent codes; `range_ps` code 63 less code 0; `inl_ps` integral error from a straight line; `duty_ps` worst duty error over the codes, 2 ns after each write | delay_step, delay_range |
+| dline | the forwarded clock at 48/52 through the route, pad, clkrx, rotator, limiter, the vernier at step 4 and clkgen (bank loads 145 fF); the rotator's code counts in Gray code, one code every 4 ns after a 30 ns lead-in, in two block runs of `benches/dline.sp` (codes 0 to 31 and 32 to 63) that the model and lane benches of the corner share through the block store; `benches/dline_figures.py` runs them or takes them from the store and joins the two halves | `step_ps`, `step_min_ps` largest and smallest phase step of bank E between adjacent codes; `range_ps` code 63 less code 0; `inl_ps` integral error from a straight line; `duty_ps` worst duty error over the codes, 2.6 to 4 ns after each write | delay_step, delay_range |
 | dline_step | the code steps 0 to 63 to 0 one code every 2 ns with its bits skewed 0 to 100 ps, while the clock runs (`benches/dline_step_figures.py`) | `ck_e_extra`, `ck_e_missing`, `ck_e_runts` and the same of ck250 (all must be 0); periods and shortest pulses; `ck250_count_error`; `errors` their sum | none (design-review R28) |
 | clkrx | the forwarded clock through one route and pad_esd into clkrx, loaded by the rotator | `h3_i_pct`, `h3_q_pct`, `h2_i_pct`, `h2_q_pct` harmonics at the rotator's input; `iq_phase_deg`, `iq_balance_pct`; `amp_i_mv`, `amp_q_mv`, `cm_mv`; `tail_a_mv`, `tail_b_mv`, `tail_i_mv`, `tail_q_mv` each tail's headroom; `group_delay_ps`; `power_mw`; `cin_ff` | none (R24, R34) |
 | rotator | ideal quadrature (then 3 % third harmonic and 5 % imbalance) into the rotator, its code swept while the clock runs, loaded by the limiter | `step_ps`, `step_min_ps`, `inl_ps`; `amp_min_mv`, `amp_max_mv`, `cm_mv`; `settle_ps`, `jump_ps`, `settle_step_ps` after a code write; `glitches`; `duty_change_ps`; `delay_ps`; `tail_min_mv`; `power_mw` | none (R24, R28) |

@@ -779,3 +779,9 @@ out, about half the path.
 - **`make -n test` ran the sign-off for ten minutes** (first draft of the checks beside the
   sign-off). Cause: make runs a recipe line that names `$(MAKE)` even under -n. Fix: the
   checks' make is named through RUN_CHECKS.
+- **The dline bench simulated the clock path's 64 codes a second time at every corner** (CI of
+  cccabd3, about 480 CPU s a corner). Cause: the bench ran `benches/dline.sp` over all 64 codes
+  itself, while the model and lane block runs already ran the same deck as clock_path_a and
+  clock_path_b. Fix: the dline bench takes those two runs through the block store and joins
+  them; delay_step is unchanged and delay_range moves at most 0.96 ps, because codes 32 to 63
+  now start from their own lead-in.
