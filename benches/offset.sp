@@ -4,14 +4,15 @@ andeye offset bench
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 
-* code bits through 1 kohm
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-vb6 b6 0 0
+* code bits from a code voltage, through 1 kohm
+.subckt codebits code d0 d1 d2 d3 d4 d5 d6
+bb0 b0 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 1) - 2 * floor(floor(v(code) + 0.5) / 2))
+bb1 b1 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
+bb2 b2 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
+bb3 b3 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
+bb4 b4 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
+bb5 b5 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 32) - 2 * floor(floor(v(code) + 0.5) / 64))
+bb6 b6 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 64) - 2 * floor(floor(v(code) + 0.5) / 128))
 rb0 b0 d0 1k
 rb1 b1 d1 1k
 rb2 b2 d2 1k
@@ -19,209 +20,407 @@ rb3 b3 d3 1k
 rb4 b4 d4 1k
 rb5 b5 d5 1k
 rb6 b6 d6 1k
+.ends codebits
 
-* DAC
+* a slicer of the slice at its trained code, with its DAC, wires and demux4 input
+.subckt trained code ck inp inn vdd
+xbits code d0 d1 d2 d3 d4 d5 d6 codebits
 xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
 cwp thp 0 5f
 cwn thn 0 5f
+xs inp inn thp thn ck q qb vdd 0 slicer
+cq q 0 8f
+cqb qb 0 8f
+.ends trained
 
-* slicer on its own supply, q and qb loaded as by a demux4
-xs inp inn thp thn clk q qb vdds 0 slicer
+* slicer under test (e1) and its DAC, the DAC alone on vdd
+vcode code 0 64
+xbits code d0 d1 d2 d3 d4 d5 d6 codebits
+xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
+cwp thp 0 5f
+cwn thn 0 5f
+xs inp inn thp thn ck_e q qb vdds 0 slicer
 cq q 0 8f
 cqb qb 0 8f
 
-* clock, decisions at 0.5 ns + k ns
-vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-rck ckx clk 100
+* the other five slicers on the same data, codes set by the control section
+* Bank O changes phase at this edge and takes back about two thirds of bank E's kick: the trip
+* span is 1.04 x the DAC's at tt with it and 1.14 without. Its share follows the level under test,
+* with no step where bank O's own decisions flip (codes 63 and 95).
+vce0 ce0 0 34
+vce2 ce2 0 94
+vco0 co0 0 34
+vco1 co1 0 63
+vco2 co2 0 95
+xe0 ce0 ck_e inp inn vdds trained
+xe2 ce2 ck_e inp inn vdds trained
+xo0 co0 ck_o inp inn vdds trained
+xo1 co1 ck_o inp inn vdds trained
+xo2 co2 ck_o inp inn vdds trained
 
-* data through 500 ohm, set by the control section
+* clock through clkgen's bank drivers, decisions near 0.5 ns + k ns
+* The source leads by clkgen's typical 160 ps, so that ck_e crosses vdd/2 near 0.525 ns + k ns
+* at every corner (0.49 to 0.59 ns).
+vck ckx 0 pulse(0 {vdd} 0.34n 50p 50p 450p 1n)
+rck ckx ckin 100
+xcg ckin ck_e ck_o ck2_e ck2_o ck4 ck250 vdds 0 clkgen
+.ic v(xcg.c2)=0 v(xcg.c4)=0
+* three demux4 clocks and wire on each bank clock, 145 fF less three slicers' 22 fF
+cle ck_e 0 79f
+clo ck_o 0 79f
+cl2e ck2_e 0 20f
+cl2o ck2_o 0 20f
+cl4 ck4 0 20f
+cl250 ck250 0 40f
+
+* data with the CTLE's output impedance, set by the control section
+* An AC run of ip/ctle.sp at vcm, a differential current into outp and outn, gives 629 / 698 /
+* 566 ohm a side at tt / ss / ff and 17 to 22 fF of its own from 1 to 2.5 GHz. Its load's rppd
+* 2u x 4.6u is 630 / 697 / 568 ohm at those corners, so it tracks the corner.
 vcm cm 0 {vcm}
-vhp ipx cm pwl(0 0 1 0)
-vhn cm inx pwl(0 0 1 0)
-rip ipx inp 500
-rin inx inn 500
+vhp ipx cm dc 0
+vhn cm inx dc 0
+xrip ipx inp 0 rppd w=2u l=4.6u b=0
+xrin inx inn 0 rppd w=2u l=4.6u b=0
+cop inp 0 20f
+con inn 0 20f
+* wire: CTLE to six slicers
 cwi inp 0 20f
 cwn2 inn 0 20f
 .control
 set noaskquit
 let hv = vddv/2
-let tstp = 25e-12
-let frc = 10e-3
-* Refer the threshold pair to the data pair as the thdac bench measures it.
-let g0 = 0.987
+
+* Set the other slicers' trained codes (lane runs of cccabd3)
+compose codes values 34 94 34 63 95
+if vddv < 1.17
+  compose codes values 32 97 31 64 97
+  echo offset: e0 e2 o0 o1 o2 at the ss lane codes 32 97 31 64 97
+else
+  if vddv > 1.23
+    compose codes values 36 92 36 63 93
+    echo offset: e0 e2 o0 o1 o2 at the ff lane codes 36 92 36 63 93
+  else
+    echo offset: e0 e2 o0 o1 o2 at the tt lane codes 34 94 34 63 95
+  end
+end
+let k = codes[0]
+alter vce0 dc = $&k
+let k = codes[1]
+alter vce2 dc = $&k
+let k = codes[2]
+alter vco0 dc = $&k
+let k = codes[3]
+alter vco1 dc = $&k
+let k = codes[4]
+alter vco2 dc = $&k
 
 * Measure thp - thn at codes 0, 64 and 127
-let dth3 = vector(3)
+let dth = vector(128) * 0
 compose dcodes values 0 64 127
 let j = 0
 while j < 3
-  let bb = dcodes[j]
-  let k = 0
-  while k < 7
-    let bit = (bb % 2) * vddv
-    alter vb$&k dc = $&bit
-    let bb = floor(bb / 2)
-    let k = k + 1
-  end
+  let c = dcodes[j]
+  alter vcode dc = $&c
   op
-  let dth3[j] = v(thp) - v(thn)
+  let dth[c] = v(thp) - v(thn)
   destroy all
   let j = j + 1
 end
-let dth64 = dth3[1]
 
-* Predict one code's step at the slicer input
-let st = g0 * (dth3[2] - dth3[0]) / 127
+* Predict one code's step at the slicer input from the DAC's, refined as codes are measured
+let st = (dth[127] - dth[0]) / 127
 
-* Mark every trip not measured yet with 9
+* Find the trip points at the slicer input
+* One transient a code holds two searches, for the trip after a 0 (up) and after a 1 (down),
+* as in the thdac bench, here to 0.1 mV.
+let frc = 10e-3
+let res = 0.1e-3
+let tstp = 25e-12
+let tfirst = 1.25e-9
+let tend = 80.5e-9
+let ecode = vector(128) * 0 + 9
 let trip = vector(128) * 0 + 9
 let hyst = vector(128) * 0
+let sl = vector(2) * 0
+let sh = vector(2) * 0
+let shl = vector(2) * 0
+let shh = vector(2) * 0
+let sg = vector(2) * 0
 compose targets values -130e-3 0 130e-3
-let tcode = vector(3)
-let terr = vector(3)
-let qs = vector(4)
+compose torder values 2 3 1
+let tcode = vector(3) * 0
+let terr = vector(3) * 0
 
-* Measure code 64 (stage 0), then each target (stages 1 to 3) at its predicted code (sub 0)
-* and at codes stepped towards it (sub 1)
+* Measure code 64, then each target at its predicted code, re-predicted while two codes or
+* more off, and at codes stepped towards it until two adjacent codes straddle it
 let stage = 0
 let sub = 0
+let npred = 0
 let c = 64
-let cen = g0 * dth64
-let brk = 80e-3
-let nbis = 10
-let cprev = 0
+let cprev = 64
 let dir = 0
 let nstep = 0
 while stage < 4
-  * Set the code bits
-  let bb = c
-  let k = 0
-  while k < 7
-    let bit = (bb % 2) * vddv
-    alter vb$&k dc = $&bit
-    let bb = floor(bb / 2)
-    let k = k + 1
-  end
-
   * Find the trip of a code not measured yet
   if trip[c] > 1
+    alter vcode dc = $&c
+    if dth[c] = 0
+      op
+      let dth[c] = v(thp) - v(thn)
+      destroy all
+    end
+
+    * Aim at the nearest measured code's referral, moved by the slope between the two nearest
+    let cen = dth[c]
+    let gal = 3.2e-3
+    let d1 = 200
+    let d2 = 200
+    let c1 = 0
+    let c2 = 0
+    let k = 0
+    while k < 128
+      if ecode[k] < 1
+        if abs(k - c) < d1
+          let d2 = d1
+          let c2 = c1
+          let d1 = abs(k - c)
+          let c1 = k
+        else
+          if abs(k - c) < d2
+            let d2 = abs(k - c)
+            let c2 = k
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if d1 < 200
+      let cen = dth[c] + ecode[c1]
+      let gal = 0.25e-3 + 0.01e-3 * d1
+    end
+    if d2 < 200
+      let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+    end
+
+    * Start with a forced 1
+    let sl[0] = cen
+    let sh[0] = cen
+    let shl[0] = 0
+    let shh[0] = 0
+    let sg[0] = gal
+    let sl[1] = cen
+    let sh[1] = cen
+    let shl[1] = 0
+    let shh[1] = 0
+    let sg[1] = gal
+    let ptype = 3
+    let lev = cen + frc
+    let ndec = 0
+    let nslow = 0
+    let hl = lev / 2
+    alter vhp dc = $&hl
+    alter vhn dc = $&hl
+    let tnext = tfirst
+    delete all
+    stop after 1
+    tran $&tstp $&tend
+    delete all
+    stop when time = $&tnext
+    resume
     let done = 0
-    let att = 0
     while done < 1
-      let lou = cen - brk
-      let hiu = cen + brk
-      let lod = cen - brk
-      let hid = cen + brk
-      let flo = (cen - brk - frc) / 2
-      let fhi = (cen + brk + frc) / 2
-      let wrong = 0
-      let it = 0
-      while it < nbis
-        let hu = (lou + hiu) / 4
-        let hd = (lod + hid) / 4
+      * Read the decision held on q
+      let nq = length(v(q))
+      let qv = v(q)[nq - 1]
+      let ndec = ndec + 1
+      if abs(qv - hv) < 0.3 * vddv
+        let nslow = nslow + 1
+      end
+      let dq = 0
+      if qv > hv
+        let dq = 1
+      end
 
-        * Hold a forced 0, the up probe, a forced 1 and the down probe
-        alter @vhp[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
-        alter @vhn[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
-        tran $&tstp 4.5e-9
-        linearize v(q)
-        let qs[0] = v(q)[floor(1.45e-9 / tstp + 0.5)]
-        let qs[1] = v(q)[floor(2.45e-9 / tstp + 0.5)]
-        let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
-        let qs[3] = v(q)[floor(4.45e-9 / tstp + 0.5)]
-        destroy all
-
-        if qs[0] > hv
-          let wrong = -1
-        end
-        if qs[2] < hv
-          let wrong = 1
-        end
-
-        * Stop the search when a forcing decision comes out wrong
-        if wrong <> 0
-          let it = nbis
-        end
-
-        * Narrow each bracket by its probe's decision
-        if qs[1] > hv
-          let hiu = 2 * hu
+      * Narrow the probed search
+      if ptype = 1 | ptype = 2
+        let s = ptype - 1
+        if dq = 1
+          let sh[s] = lev
+          let shh[s] = 1
         else
-          let lou = 2 * hu
+          let sl[s] = lev
+          let shl[s] = 1
         end
-        if qs[3] > hv
-          let hid = 2 * hd
-        else
-          let lod = 2 * hd
+        if shl[s] = 0 | shh[s] = 0
+          let sg[s] = 2 * sg[s]
         end
-        let it = it + 1
-      end
-      let att = att + 1
-
-      * Move the bracket when a search ends at its edge
-      let eps = 3 * brk / 2^nbis
-      if hiu < cen - brk + eps
-        let wrong = -1
-      end
-      if hid < cen - brk + eps
-        let wrong = -1
-      end
-      if lou > cen + brk - eps
-        let wrong = 1
-      end
-      if lod > cen + brk - eps
-        let wrong = 1
       end
 
-      * Keep the mean of both searches, or try the next bracket
-      if wrong = 0
-        let tu = (lou + hiu) / 2
-        let td = (lod + hid) / 2
-        let trip[c] = (tu + td) / 2
-        let hyst[c] = tu - td
-        let done = 1
-      else
-        let cen = cen + 1.5 * brk * wrong
-        if att >= 4
-          echo offset bench: ERROR code $&c no trip point found in 4 brackets; no figures printed
+      * Check a forced decision: a wrong one before any bound only moves the aim
+      let anyl = shl[0] + shl[1]
+      let anyh = shh[0] + shh[1]
+      if ptype = 0 & dq = 1
+        if anyl > 0
+          echo offset bench: ERROR code $&c a forced 0 came out 1; no figures printed
           quit 1
         end
+        let cen = lev - frc
+        let sl[0] = cen
+        let sh[0] = cen
+        let sl[1] = cen
+        let sh[1] = cen
+      end
+      if ptype = 3 & dq = 0
+        if anyh > 0
+          echo offset bench: ERROR code $&c a forced 1 came out 0; no figures printed
+          quit 1
+        end
+        let cen = lev + frc
+        let sl[0] = cen
+        let sh[0] = cen
+        let sl[1] = cen
+        let sh[1] = cen
+      end
+
+      * Mark the finished searches
+      let sdone = vector(2) * 0
+      let s = 0
+      while s < 2
+        if shl[s] = 1 & shh[s] = 1
+          if sh[s] - sl[s] <= res
+            let sdone[s] = 1
+          end
+        end
+        let s = s + 1
+      end
+      if sdone[0] = 1 & sdone[1] = 1
+        let done = 1
+      end
+
+      * Set the next slot's level: forced 0, up probe, forced 1, down probe
+      if done < 1
+        let slot = (ndec + 1) % 4
+        let flo = minimum(sl)
+        let fhi = maximum(sh)
+        if minimum(sh) < flo
+          let flo = minimum(sh)
+        end
+        if maximum(sl) > fhi
+          let fhi = maximum(sl)
+        end
+        let flo = flo - frc
+        let fhi = fhi + frc
+        let ptype = 0
+        let lev = flo
+        if slot = 0
+          let ptype = 3
+          let lev = fhi
+        end
+        if slot = 3 | slot = 1
+          let s = 0
+          if slot = 1
+            let s = 1
+          end
+          if sdone[s] = 1
+            let ptype = 3 * s
+            let lev = flo
+            if s = 1
+              let lev = fhi
+            end
+          else
+            let ptype = s + 1
+            let lev = (sl[s] + sh[s]) / 2
+            if shl[s] = 1 & shh[s] = 0
+              let lev = sl[s] + sg[s]
+            end
+            if shl[s] = 0 & shh[s] = 1
+              let lev = sh[s] - sg[s]
+            end
+          end
+        end
+        let hl = lev / 2
+        alter vhp dc = $&hl
+        alter vhn dc = $&hl
+        let tnext = tnext + 1e-9
+        if tnext > tend - 0.5e-9
+          echo offset bench: ERROR code $&c searches not done in $&ndec decisions; no figures printed
+          quit 1
+        end
+        delete all
+        stop when time = $&tnext
+        resume
       end
     end
 
-    * Echo the code's trip
+    * Keep the mean of both searches
+    let tu = (sl[0] + sh[0]) / 2
+    let td = (sl[1] + sh[1]) / 2
+    let trip[c] = (tu + td) / 2
+    let hyst[c] = tu - td
+    let ecode[c] = trip[c] - dth[c]
+    destroy all
     let e1 = trip[c] * 1e3
     let e2 = hyst[c] * 1e3
-    echo offset code $&c: trip at the slicer input $&e1 mV, after a 0 less after a 1 by $&e2 mV, $&att brackets
+    echo offset code $&c: trip at the slicer input $&e1 mV, after a 0 less after a 1 by $&e2 mV, $&ndec decisions, $&nslow of them still moving on q when read
+
+    * Refine the step from the two measured codes farthest apart
+    let clo = 127
+    let chi = 0
+    let k = 0
+    while k < 128
+      if ecode[k] < 1
+        if k < clo
+          let clo = k
+        end
+        if k > chi
+          let chi = k
+        end
+      end
+      let k = k + 1
+    end
+    if chi - clo >= 8
+      let st = (trip[chi] - trip[clo]) / (chi - clo)
+    end
   end
 
   * Choose the next job
+  let jump = -1
   if stage = 0
     let stage = 1
     let sub = 0
+    let npred = 0
   else
-    let tg = targets[stage - 1]
+    let tg = targets[torder[stage - 1] - 1]
     if sub = 0
-      * Step from the predicted code towards the target
-      let sub = 1
-      let nstep = 0
-      if trip[c] > tg
-        let dir = -1
+      * Re-predict from the measured code, or step from it towards the target
+      let cj = c + floor((tg - trip[c]) / st + 0.5)
+      if abs(cj - c) >= 2 & npred < 3
+        let jump = cj
+        let npred = npred + 1
       else
-        let dir = 1
+        let sub = 1
+        let nstep = 0
+        if trip[c] > tg
+          let dir = -1
+        else
+          let dir = 1
+        end
       end
     else
       let nstep = nstep + 1
       * Take the nearer of two adjacent codes that straddle the target
       if (trip[c] - tg) * (trip[cprev] - tg) <= 0
-        let tcode[stage - 1] = c
+        let ti = torder[stage - 1] - 1
+        let tcode[ti] = c
         if abs(trip[cprev] - tg) < abs(trip[c] - tg)
-          let tcode[stage - 1] = cprev
+          let tcode[ti] = cprev
         end
-        let ct = tcode[stage - 1]
-        let terr[stage - 1] = trip[ct] - tg
+        let ct = tcode[ti]
+        let terr[ti] = trip[ct] - tg
         let stage = stage + 1
         let sub = 0
+        let npred = 0
       else
         if nstep >= 6
           echo offset bench: ERROR no code within 6 steps brackets the target; no figures printed
@@ -231,34 +430,21 @@ while stage < 4
     end
   end
 
-  * Set the next code and its bracket
+  * Set the next code
   if stage < 4
-    let tg = targets[stage - 1]
+    let tg = targets[torder[stage - 1] - 1]
     if sub = 0
       let c = 64 + floor((tg - trip[64]) / st + 0.5)
-      if c < 0
-        let c = 0
+      if jump >= 0
+        let c = jump
       end
-      if c > 127
-        let c = 127
-      end
-      let cen = trip[64] + (c - 64) * st
-      let brk = 8e-3
-      let nbis = 7
     else
       let cprev = c
       let c = c + dir
-      if c < 0
-        echo offset bench: ERROR the target lies below code 0; no figures printed
-        quit 1
-      end
-      if c > 127
-        echo offset bench: ERROR the target lies above code 127; no figures printed
-        quit 1
-      end
-      let cen = trip[cprev] + dir * st
-      let brk = 3.2e-3
-      let nbis = 6
+    end
+    if c < 0 | c > 127
+      echo offset bench: ERROR a target lies beyond codes 0 to 127; no figures printed
+      quit 1
     end
   end
 end
@@ -273,7 +459,7 @@ let err_lo_mv = terr[0] * 1e3
 let err_mid_mv = terr[1] * 1e3
 let err_hi_mv = terr[2] * 1e3
 let e1 = st * 1e3
-echo offset: DC step of the DAC times 0.987, used to predict codes, $&e1 mV
+echo offset: step at the slicer input from the codes measured $&e1 mV
 print raw_mv
 print trim_error_mv
 print code_lo

@@ -4,14 +4,15 @@ andeye thdac bench
 vdd vdd 0 {vdd}
 vdds vdds 0 {vdd}
 
-* code bits through 1 kohm
-vb0 b0 0 0
-vb1 b1 0 0
-vb2 b2 0 0
-vb3 b3 0 0
-vb4 b4 0 0
-vb5 b5 0 0
-vb6 b6 0 0
+* code bits from a code voltage, through 1 kohm
+.subckt codebits code d0 d1 d2 d3 d4 d5 d6
+bb0 b0 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 1) - 2 * floor(floor(v(code) + 0.5) / 2))
+bb1 b1 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 2) - 2 * floor(floor(v(code) + 0.5) / 4))
+bb2 b2 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 4) - 2 * floor(floor(v(code) + 0.5) / 8))
+bb3 b3 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 8) - 2 * floor(floor(v(code) + 0.5) / 16))
+bb4 b4 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 16) - 2 * floor(floor(v(code) + 0.5) / 32))
+bb5 b5 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 32) - 2 * floor(floor(v(code) + 0.5) / 64))
+bb6 b6 0 v = {vdd} * (floor(floor(v(code) + 0.5) / 64) - 2 * floor(floor(v(code) + 0.5) / 128))
 rb0 b0 d0 1k
 rb1 b1 d1 1k
 rb2 b2 d2 1k
@@ -19,225 +20,403 @@ rb3 b3 d3 1k
 rb4 b4 d4 1k
 rb5 b5 d5 1k
 rb6 b6 d6 1k
+.ends codebits
 
-* DAC
+* a slicer of the slice at its trained code, with its DAC, wires and demux4 input
+.subckt trained code ck inp inn vdd
+xbits code d0 d1 d2 d3 d4 d5 d6 codebits
 xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
 cwp thp 0 5f
 cwn thn 0 5f
+xs inp inn thp thn ck q qb vdd 0 slicer
+cq q 0 8f
+cqb qb 0 8f
+.ends trained
 
-* slicer on its own supply, q and qb loaded as by a demux4
-xs inp inn thp thn clk q qb vdds 0 slicer
+* slicer under test (e1) and its DAC, the DAC alone on vdd
+vcode code 0 64
+xbits code d0 d1 d2 d3 d4 d5 d6 codebits
+xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
+cwp thp 0 5f
+cwn thn 0 5f
+xs inp inn thp thn ck_e q qb vdds 0 slicer
 cq q 0 8f
 cqb qb 0 8f
 
-* clock, decisions at 0.5 ns + k ns
-vck ckx 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-rck ckx clk 100
+* the other five slicers on the same data, codes set by the control section
+* Bank O changes phase at this edge and takes back about two thirds of bank E's kick: the trip
+* span is 1.04 x the DAC's at tt with it and 1.14 without. Its share follows the level under test,
+* with no step where bank O's own decisions flip (codes 63 and 95).
+vce0 ce0 0 34
+vce2 ce2 0 94
+vco0 co0 0 34
+vco1 co1 0 63
+vco2 co2 0 95
+xe0 ce0 ck_e inp inn vdds trained
+xe2 ce2 ck_e inp inn vdds trained
+xo0 co0 ck_o inp inn vdds trained
+xo1 co1 ck_o inp inn vdds trained
+xo2 co2 ck_o inp inn vdds trained
 
-* data through 500 ohm, set by the control section
+* clock through clkgen's bank drivers, decisions near 0.5 ns + k ns
+* The source leads by clkgen's typical 160 ps, so that ck_e crosses vdd/2 near 0.525 ns + k ns
+* at every corner (0.49 to 0.59 ns).
+vck ckx 0 pulse(0 {vdd} 0.34n 50p 50p 450p 1n)
+rck ckx ckin 100
+xcg ckin ck_e ck_o ck2_e ck2_o ck4 ck250 vdds 0 clkgen
+.ic v(xcg.c2)=0 v(xcg.c4)=0
+* three demux4 clocks and wire on each bank clock, 145 fF less three slicers' 22 fF
+cle ck_e 0 79f
+clo ck_o 0 79f
+cl2e ck2_e 0 20f
+cl2o ck2_o 0 20f
+cl4 ck4 0 20f
+cl250 ck250 0 40f
+
+* data with the CTLE's output impedance, set by the control section
+* An AC run of ip/ctle.sp at vcm, a differential current into outp and outn, gives 629 / 698 /
+* 566 ohm a side at tt / ss / ff and 17 to 22 fF of its own from 1 to 2.5 GHz. Its load's rppd
+* 2u x 4.6u is 630 / 697 / 568 ohm at those corners, so it tracks the corner.
 vcm cm 0 {vcm}
-vhp ipx cm pwl(0 0 1 0)
-vhn cm inx pwl(0 0 1 0)
-rip ipx inp 500
-rin inx inn 500
+vhp ipx cm dc 0
+vhn cm inx dc 0
+xrip ipx inp 0 rppd w=2u l=4.6u b=0
+xrin inx inn 0 rppd w=2u l=4.6u b=0
+cop inp 0 20f
+con inn 0 20f
+* wire: CTLE to six slicers
 cwi inp 0 20f
 cwn2 inn 0 20f
 .control
 set noaskquit
 let hv = vddv/2
 
-* Tabulate thp - thn over all codes at DC
-let dth = vector(128)
-let pdac = vector(128)
-let c = 0
-while c < 128
-  let bb = c
-  let k = 0
-  while k < 7
-    let bit = (bb % 2) * vddv
-    alter vb$&k dc = $&bit
-    let bb = floor(bb / 2)
-    let k = k + 1
+* Set the other slicers' trained codes (lane runs of cccabd3)
+compose codes values 34 94 34 63 95
+if vddv < 1.17
+  compose codes values 32 97 31 64 97
+  echo thdac: e0 e2 o0 o1 o2 at the ss lane codes 32 97 31 64 97
+else
+  if vddv > 1.23
+    compose codes values 36 92 36 63 93
+    echo thdac: e0 e2 o0 o1 o2 at the ff lane codes 36 92 36 63 93
+  else
+    echo thdac: e0 e2 o0 o1 o2 at the tt lane codes 34 94 34 63 95
   end
-  op
-  let dth[c] = v(thp) - v(thn)
-  let pdac[c] = -i(vdd) * vddv
-  destroy all
-  let c = c + 1
+end
+let k = codes[0]
+alter vce0 dc = $&k
+let k = codes[1]
+alter vce2 dc = $&k
+let k = codes[2]
+alter vco0 dc = $&k
+let k = codes[3]
+alter vco1 dc = $&k
+let k = codes[4]
+alter vco2 dc = $&k
+
+* Tabulate thp - thn over all codes at DC
+let dth = vector(128) * 0
+let pdac = vector(128) * 0
+dc vcode 0 127 1
+let nd = length(v(thp))
+if nd <> 128
+  echo thdac bench: ERROR the DC sweep gave $&nd codes, not 128; no figures printed
+  quit 1
+end
+let k = 0
+while k < 128
+  let dth[k] = v(thp)[k] - v(thn)[k]
+  let pdac[k] = -i(vdd)[k] * vddv
+  let k = k + 1
+end
+destroy all
+
+* List the table for the model's block run
+let k = 0
+while k < 128
+  let e1 = dth[k]
+  echo "dac $&k $&e1"
+  let k = k + 1
 end
 
 * Find the trip points at the slicer input
-let brk = 3.2e-3
-let nbis = 8
+* One transient a code holds two searches, for the trip after a 0 (up) and after a 1 (down).
+* Its decisions run in fours: a forced 0, an up probe, a forced 1 and a down probe, so that each
+* probe follows a full decision the same way and falls on the same phase of clkgen's dividers,
+* whose ck4 edge moves the bank's kick every fourth cycle. Each decision is read at a stop 0.75 ns
+* after its clock edge, and the next level is set there, in the clock's low phase. A search
+* probes at its aimed level, then steps out from it, doubling, until it holds a 0 below and a 1
+* above, then bisects to 50 uV. A forced level lies 10 mV past the searches' bounds.
 let frc = 10e-3
+let res = 50e-6
 let tstp = 25e-12
+let tfirst = 1.25e-9
+let tend = 80.5e-9
 compose tcodes values 64 63 96 127 32 0
 let ntc = length(tcodes)
 let trip = vector(ntc) * 0
 let hyst = vector(ntc) * 0
 let kick = vector(ntc) * 0
-let qs = vector(4)
-let kks = vector(2)
-let e64 = 0
-let rho = 0
-let rhod = 0
+let ecode = vector(128) * 0 + 9
+let sl = vector(2) * 0
+let sh = vector(2) * 0
+let shl = vector(2) * 0
+let shh = vector(2) * 0
+let sg = vector(2) * 0
 let j = 0
 while j < ntc
   let c = tcodes[j]
+  alter vcode dc = $&c
 
-  * Set the code bits
-  let bb = c
+  * Aim at the nearest measured code's referral, moved by the slope between the two nearest
+  let cen = dth[c]
+  let gal = 3.2e-3
+  let d1 = 200
+  let d2 = 200
+  let c1 = 0
+  let c2 = 0
   let k = 0
-  while k < 7
-    let bit = (bb % 2) * vddv
-    alter vb$&k dc = $&bit
-    let bb = floor(bb / 2)
+  while k < 128
+    if ecode[k] < 1
+      if abs(k - c) < d1
+        let d2 = d1
+        let c2 = c1
+        let d1 = abs(k - c)
+        let c1 = k
+      else
+        if abs(k - c) < d2
+          let d2 = abs(k - c)
+          let c2 = k
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if d1 < 200
+    let cen = dth[c] + ecode[c1]
+    let gal = 0.25e-3 + 0.01e-3 * d1
+  end
+  if d2 < 200
+    let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+  end
+
+  * Start with a forced 1
+  let sl[0] = cen
+  let sh[0] = cen
+  let shl[0] = 0
+  let shh[0] = 0
+  let sg[0] = gal
+  let sl[1] = cen
+  let sh[1] = cen
+  let shl[1] = 0
+  let shh[1] = 0
+  let sg[1] = gal
+  let ptype = 3
+  let lev = cen + frc
+  let ndec = 0
+  let nslow = 0
+  let hl = lev / 2
+  alter vhp dc = $&hl
+  alter vhn dc = $&hl
+  let kx = 0
+  let tnext = tfirst
+  delete all
+  stop after 1
+  tran $&tstp $&tend
+  delete all
+  stop when time = $&tnext
+  resume
+  let done = 0
+  while done < 1
+    * Read the decision held on q
+    let nq = length(v(q))
+    let qv = v(q)[nq - 1]
+    let ndec = ndec + 1
+    if abs(qv - hv) < 0.3 * vddv
+      let nslow = nslow + 1
+    end
+    let dq = 0
+    if qv > hv
+      let dq = 1
+    end
+
+    * Narrow the probed search
+    if ptype = 1 | ptype = 2
+      let s = ptype - 1
+      if dq = 1
+        let sh[s] = lev
+        let shh[s] = 1
+      else
+        let sl[s] = lev
+        let shl[s] = 1
+      end
+      if shl[s] = 0 | shh[s] = 0
+        let sg[s] = 2 * sg[s]
+      end
+    end
+
+    * Check a forced decision: a wrong one before any bound only moves the aim
+    let anyl = shl[0] + shl[1]
+    let anyh = shh[0] + shh[1]
+    if ptype = 0 & dq = 1
+      if anyl > 0
+        echo thdac bench: ERROR code $&c a forced 0 came out 1; no figures printed
+        quit 1
+      end
+      let cen = lev - frc
+      let sl[0] = cen
+      let sh[0] = cen
+      let sl[1] = cen
+      let sh[1] = cen
+    end
+    if ptype = 3 & dq = 0
+      if anyh > 0
+        echo thdac bench: ERROR code $&c a forced 1 came out 0; no figures printed
+        quit 1
+      end
+      let cen = lev + frc
+      let sl[0] = cen
+      let sh[0] = cen
+      let sl[1] = cen
+      let sh[1] = cen
+    end
+
+    * Mark the finished searches
+    let sdone = vector(2) * 0
+    let s = 0
+    while s < 2
+      if shl[s] = 1 & shh[s] = 1
+        if sh[s] - sl[s] <= res
+          let sdone[s] = 1
+        end
+      end
+      let s = s + 1
+    end
+    if sdone[0] = 1 & sdone[1] = 1
+      let done = 1
+    end
+
+    * Set the next slot's level: forced 0, up probe, forced 1, down probe
+    if done < 1
+      let slot = (ndec + 1) % 4
+      let flo = minimum(sl)
+      let fhi = maximum(sh)
+      if minimum(sh) < flo
+        let flo = minimum(sh)
+      end
+      if maximum(sl) > fhi
+        let fhi = maximum(sl)
+      end
+      let flo = flo - frc
+      let fhi = fhi + frc
+      let ptype = 0
+      let lev = flo
+      if slot = 0
+        let ptype = 3
+        let lev = fhi
+      end
+      if slot = 3 | slot = 1
+        let s = 0
+        if slot = 1
+          let s = 1
+        end
+        if sdone[s] = 1
+          let ptype = 3 * s
+          let lev = flo
+          if s = 1
+            let lev = fhi
+          end
+        else
+          let ptype = s + 1
+          let lev = (sl[s] + sh[s]) / 2
+          if shl[s] = 1 & shh[s] = 0
+            let lev = sl[s] + sg[s]
+          end
+          if shl[s] = 0 & shh[s] = 1
+            let lev = sh[s] - sg[s]
+          end
+        end
+      end
+      let hl = lev / 2
+      alter vhp dc = $&hl
+      alter vhn dc = $&hl
+      let tnext = tnext + 1e-9
+      if tnext > tend - 0.5e-9
+        echo thdac bench: ERROR code $&c searches not done in $&ndec decisions; no figures printed
+        quit 1
+      end
+      delete all
+      stop when time = $&tnext
+      resume
+    end
+  end
+
+  * Take the largest move of thp - thn at the deciding edges
+  let kx = 0
+  let k = 1
+  while k < ndec
+    let ik = floor(mean(time lt (k + 0.5) * 1e-9) * length(time) + 0.5)
+    let kv = v(thp)[ik] - v(thn)[ik] - dth[c]
+    if abs(kv) > abs(kx)
+      let kx = kv
+    end
     let k = k + 1
   end
 
-  * Bisect both probes from a bracket about the expected trip
-  let cen = dth[c] + e64 + rho * dth[c]
-  let done = 0
-  let att = 0
-  while done < 1
-    let lou = cen - brk
-    let hiu = cen + brk
-    let lod = cen - brk
-    let hid = cen + brk
-    let flo = (cen - brk - frc) / 2
-    let fhi = (cen + brk + frc) / 2
-    let wrong = 0
-    let it = 0
-    while it < nbis
-      let hu = (lou + hiu) / 4
-      let hd = (lod + hid) / 4
+  * Keep the mean of both searches
+  let tu = (sl[0] + sh[0]) / 2
+  let td = (sl[1] + sh[1]) / 2
+  let trip[j] = (tu + td) / 2
+  let hyst[j] = tu - td
+  let kick[j] = kx
+  let ecode[c] = trip[j] - dth[c]
+  destroy all
 
-      * Hold a forced 0, the up probe, a forced 1 and the down probe
-      alter @vhp[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
-      alter @vhn[pwl] = [ 0 $&flo 1.05e-9 $&flo 1.07e-9 $&hu 2.05e-9 $&hu 2.07e-9 $&fhi 3.05e-9 $&fhi 3.07e-9 $&hd ]
-      tran $&tstp 4.5e-9
-      linearize v(q) v(thp) v(thn)
-      let qs[0] = v(q)[floor(1.45e-9 / tstp + 0.5)]
-      let qs[1] = v(q)[floor(2.45e-9 / tstp + 0.5)]
-      let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
-      let qs[3] = v(q)[floor(4.45e-9 / tstp + 0.5)]
-      let ik = floor(1.5e-9 / tstp + 0.5)
-      let kks[0] = v(thp)[ik] - v(thn)[ik] - dth[c]
-      destroy all
-
-      if qs[0] > hv
-        let wrong = -1
-      end
-      if qs[2] < hv
-        let wrong = 1
-      end
-
-      * Stop the search when a forcing decision comes out wrong
-      if wrong <> 0
-        let it = nbis
-      end
-
-      * Narrow each bracket by its probe's decision
-      if qs[1] > hv
-        let hiu = 2 * hu
-      else
-        let lou = 2 * hu
-      end
-      if qs[3] > hv
-        let hid = 2 * hd
-      else
-        let lod = 2 * hd
-      end
-      let it = it + 1
-    end
-    let att = att + 1
-
-    * Move the bracket when a search ends at its edge
-    let eps = 3 * brk / 2^nbis
-    if hiu < cen - brk + eps
-      let wrong = -1
-    end
-    if hid < cen - brk + eps
-      let wrong = -1
-    end
-    if lou > cen + brk - eps
-      let wrong = 1
-    end
-    if lod > cen + brk - eps
-      let wrong = 1
-    end
-
-    * Keep the mean of both searches, or try the next bracket
-    if wrong = 0
-      let tu = (lou + hiu) / 2
-      let td = (lod + hid) / 2
-      let trip[j] = (tu + td) / 2
-      let hyst[j] = tu - td
-      let kick[j] = kks[0]
-      let done = 1
-    else
-      let cen = cen + 1.5 * brk * wrong
-      if att >= 4
-        echo thdac bench: ERROR code $&c no trip point found in 4 brackets; no figures printed
-        quit 1
-      end
-    end
-  end
-
-  * Take the referral slope from the largest threshold so far
-  if c = 64
-    let e64 = trip[j] - dth[c]
-  else
-    if abs(dth[c]) > rhod
-      let rho = (trip[j] - dth[c] - e64) / dth[c]
-      let rhod = abs(dth[c])
-    end
-  end
-
-  * Echo the code's trip
+  * Echo the code's trip, in volts for the model and in mV
+  let e1 = trip[j]
+  let e2 = hyst[j]
+  echo "trip $&c $&e1 $&e2 $&ndec"
   let e1 = dth[c] * 1e3
   let e2 = trip[j] * 1e3
   let e3 = kick[j] * 1e3
   let e4 = hyst[j] * 1e3
-  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&att brackets
+  let e5 = ecode[c] * 1e3
+  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, $&e5 mV from the dac, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&ndec decisions, $&nslow of them still moving on q when read
   let j = j + 1
 end
 
-* Interpolate the referral between measured codes
-* measured codes in ascending order, and their places in tcodes
-compose ac values 0 32 63 64 96 127
-compose ai values 5 4 1 0 2 3
-let na = length(ac)
-let atrip = vector(na)
-let j = 0
-while j < na
-  let atrip[j] = trip[ai[j]]
-  let j = j + 1
-end
-
-* Refer every code to the slicer input
-let thin = vector(128)
-let c = 0
-while c < 128
-  let j = 0
-  while j < na - 1
-    let ca = ac[j]
-    let cb = ac[j+1]
-    if c >= ca
-      if c <= cb
-        let ea = atrip[j] - dth[ca]
-        let eb = atrip[j+1] - dth[cb]
-        let ec = ea + (eb - ea) * (c - ca) / (cb - ca)
-        let thin[c] = dth[c] + ec
-      end
-    end
-    let j = j + 1
+* Refer every code to the slicer input, the referral interpolated between measured codes
+let mc = vector(128) * 0
+let nm = 0
+let k = 0
+while k < 128
+  if ecode[k] < 1
+    let mc[nm] = k
+    let nm = nm + 1
   end
-  let c = c + 1
+  let k = k + 1
+end
+if mc[0] > 0 | mc[nm - 1] < 127
+  echo thdac bench: ERROR codes 0 and 127 not both measured; no figures printed
+  quit 1
+end
+let thin = vector(128) * 0
+let m = 0
+while m < nm - 1
+  let ca = mc[m]
+  let cb = mc[m + 1]
+  let c = ca
+  while c <= cb
+    let ec = ecode[ca] + (ecode[cb] - ecode[ca]) * (c - ca) / (cb - ca)
+    let thin[c] = dth[c] + ec
+    let c = c + 1
+  end
+  let m = m + 1
 end
 
 * Take the steps between adjacent codes
-let st = vector(127)
+let st = vector(127) * 0
 let c = 0
 while c < 127
   let st[c] = thin[c+1] - thin[c]
@@ -247,15 +426,17 @@ end
 * Pick the figures
 let step_mv = maximum(st) * 1e3
 let step_min_mv = minimum(st) * 1e3
-let reach_up_mv = trip[3] * 1e3
-let reach_down_mv = -trip[5] * 1e3
-let zero_mv = trip[0] * 1e3
+let reach_up_mv = thin[127] * 1e3
+let reach_down_mv = -thin[0] * 1e3
+let zero_mv = thin[64] * 1e3
 let kick_max_mv = maximum(abs(kick)) * 1e3
 let hyst_max_mv = maximum(abs(hyst)) * 1e3
+let gain_dc = (thin[127] - thin[0]) / (dth[127] - dth[0])
 
-* Echo the largest kick and memory
+* Echo the largest kick, memory and the referral's gain
 echo thdac: largest move of thp - thn from its DC value at a deciding edge $&kick_max_mv mV
 echo thdac: largest memory of the last decision at a trip $&hyst_max_mv mV
+echo thdac: trip span over DAC span, codes 0 to 127, $&gain_dc
 
 * Print the figures
 let power_uw = mean(pdac) * 1e6

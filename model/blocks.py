@@ -36,7 +36,7 @@ DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in
             ("clock_vdd", "benches/blocks/clock_vdd.sp"),
             ("vernier", "benches/vernier.sp"),
             ("slicer", "benches/slicer.sp"),
-            ("thdac_table", "benches/blocks/thdac_table.sp"),
+            ("thdac_table", "benches/thdac.sp"),
             ("thdac_tau", "benches/blocks/thdac_tau.sp"),
             ("ctle", "benches/blocks/ctle_ac.sp"),
             ("pad", "benches/pad.sp")])
@@ -272,12 +272,15 @@ def dac_lines(log):
 
 
 def dac_thresholds(table, trips):
-    """Refer thp - thn to the slicer input by the line through the measured trips."""
+    """Refer thp - thn to the slicer input: the measured trips' distance from the DAC's value,
+    interpolated between measured codes, added to every code's value. The line through the
+    trips and their distance from it are returned for the report."""
     codes = sorted(trips)
     dac = np.array([table[c] for c in codes])
     trip = np.array([trips[c][0] for c in codes])
     factor, offset = np.polyfit(dac, trip, 1)
-    threshold = offset + factor * np.asarray(table)
+    referral = np.interp(np.arange(len(table)), codes, trip - dac)
+    threshold = np.asarray(table) + referral
     residual = trip - (offset + factor * dac)
     return 1e3 * threshold, factor, 1e3 * offset, 1e3 * residual
 
@@ -894,9 +897,10 @@ def report(params, notes):
         f"delay {ctle['delay_ps']:.1f} ps (rising {notes['ctle_edges'][0]:.1f}, falling "
         f"{notes['ctle_edges'][1]:.1f}), noise {ctle['noise_mv_rms']:.3f} mV rms to 20 GHz")
     residual = ", ".join(f"{r:+.3f}" for r in notes["dac_residual_mv"])
-    say(f"DAC referred to the slicer input as {notes['dac_factor']:.4f} x (thp - thn) "
-        f"{notes['dac_offset_mv']:+.3f} mV, through the trips at codes 0, 64, 127 "
-        f"(residuals {residual} mV)")
+    measured = ", ".join(str(c) for c in sorted(notes["trips"]))
+    say(f"DAC referred to the slicer input by its trips at codes {measured}, interpolated "
+        f"between them; the line through them is {notes['dac_factor']:.4f} x (thp - thn) "
+        f"{notes['dac_offset_mv']:+.3f} mV (residuals {residual} mV)")
     say(f"DAC largest step {thdac['step_mv_max']:.3f} mV, reach {thdac['threshold_mv'][-1]:.1f} "
         f"up and {-thdac['threshold_mv'][0]:.1f} down, settling {thdac['tau_ns']:.2f} ns "
         f"(a {notes['tau_start_mv']:.1f} mV step, fit spread {notes['tau_spread']:.3f})")

@@ -115,6 +115,20 @@ def test_dac_referral_through_trips():
     blocks.check_increasing(threshold, "table")
 
 
+def test_dac_referral_interpolated_between_trips():
+    # a referral that grows faster near the middle, as the bank's kick makes it
+    trips = ((64, 0.0001, 0.0), (63, -0.0053, 0.0), (96, 0.1693, 0.0), (127, 0.3317, 0.0),
+             (32, -0.1693, 0.0), (0, -0.3317, 0.0))
+    table, found = blocks.dac_lines(dac_log(trips=trips))
+    threshold, factor, offset, residual = blocks.dac_thresholds(table, found)
+    for code, volts, _ in trips:
+        assert threshold[code] == pytest.approx(1e3 * volts, abs=1e-6)
+    assert threshold[80] == pytest.approx(
+        1e3 * (table[80] + 0.0001 - table[64] + (0.1693 - table[96] - 0.0001 + table[64]) / 2),
+        abs=1e-6)
+    assert np.max(np.diff(threshold)) == pytest.approx(5.4, abs=1e-6)
+
+
 # ---- monotonic checks ------------------------------------------------------------------------
 
 def test_increasing_passes_unequal_steps():
