@@ -44,9 +44,9 @@ cq q 0 8f
 cqb qb 0 8f
 
 * the other five slicers on the same data, codes set by the control section
-* Bank O changes phase at this edge and takes back about two thirds of bank E's kick: the trip
-* span is 1.04 x the DAC's at tt with it and 1.14 without. Its share follows the level under test,
-* with no step where bank O's own decisions flip (codes 63 and 95).
+* Bank O changes phase at this edge and takes back part of bank E's kick (trip span 1.04 against
+* 1.14 x the DAC's at tt with the StrongARM slicer). Its share follows the level under test, with
+* no step where bank O's own decisions flip (codes 63 and 95).
 vce0 ce0 0 34
 vce2 ce2 0 94
 vco0 co0 0 34
@@ -78,8 +78,8 @@ cl250 ck250 0 40f
 * 566 ohm a side at tt / ss / ff and 17 to 22 fF of its own from 1 to 2.5 GHz. Its load's rppd
 * 2u x 4.6u is 630 / 697 / 568 ohm at those corners, so it tracks the corner.
 vcm cm 0 {vcm}
-vhp ipx cm dc 0
-vhn cm inx dc 0
+vhp ipx cm pwl(0 0 1 0)
+vhn cm inx pwl(0 0 1 0)
 xrip ipx inp 0 rppd w=2u l=4.6u b=0
 xrin inx inn 0 rppd w=2u l=4.6u b=0
 cop inp 0 20f
@@ -87,8 +87,15 @@ con inn 0 20f
 * wire: CTLE to six slicers
 cwi inp 0 20f
 cwn2 inn 0 20f
+* Solve with KLU, a fifth faster here than Sparse 1.3; this deck runs no .noise
+.option klu
+
 .control
 set noaskquit
+
+* Go straight to gmin stepping: clkgen's dividers hold nodes that no path sets at DC, so the
+* first Newton attempt of every operating point fails
+option noopiter
 let hv = vddv/2
 
 * Set the other slicers' trained codes (lane runs of cccabd3)
@@ -141,18 +148,17 @@ while k < 128
 end
 
 * Find the trip points at the slicer input
-* One transient a code holds two searches, for the trip after a 0 (up) and after a 1 (down).
-* Its decisions run in fours: a forced 0, an up probe, a forced 1 and a down probe, so that each
-* probe follows a full decision the same way and falls on the same phase of clkgen's dividers,
-* whose ck4 edge moves the bank's kick every fourth cycle. Each decision is read at a stop 0.75 ns
-* after its clock edge, and the next level is set there, in the clock's low phase. A search
-* probes at its aimed level, then steps out from it, doubling, until it holds a 0 below and a 1
-* above, then bisects to 50 uV. A forced level lies 10 mV past the searches' bounds.
+* Two searches run side by side, for the trip after a 0 (up) and after a 1 (down). Each run
+* holds four decisions: a forced 0, the up probe, a forced 1 and the down probe, so that each probe
+* follows a full decision the same way and falls on the same phase of clkgen's dividers, whose
+* ck4 edge comes with every fourth sampling edge. A search probes at its aimed level, then
+* steps out from it, doubling, until it holds a 0 below and a 1 above, then bisects to 50 uV.
+* A forced level lies 10 mV past every bound; a forced decision that comes out wrong before
+* that side holds a bound moves the aim past it.
 let frc = 10e-3
 let res = 50e-6
 let tstp = 25e-12
-let tfirst = 1.25e-9
-let tend = 80.5e-9
+let nrun = 30
 compose tcodes values 64 63 96 127 32 0
 let ntc = length(tcodes)
 let trip = vector(ntc) * 0
@@ -164,6 +170,7 @@ let sh = vector(2) * 0
 let shl = vector(2) * 0
 let shh = vector(2) * 0
 let sg = vector(2) * 0
+let qs = vector(4) * 0
 let j = 0
 while j < ntc
   let c = tcodes[j]
@@ -201,7 +208,7 @@ while j < ntc
     let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
   end
 
-  * Start with a forced 1
+  * Start both searches at the aim
   let sl[0] = cen
   let sh[0] = cen
   let shl[0] = 0
@@ -212,156 +219,115 @@ while j < ntc
   let shl[1] = 0
   let shh[1] = 0
   let sg[1] = gal
-  let ptype = 3
-  let lev = cen + frc
-  let ndec = 0
-  let nslow = 0
-  let hl = lev / 2
-  alter vhp dc = $&hl
-  alter vhn dc = $&hl
+  let sdone = vector(2) * 0
+  let pl = vector(2) * 0
+  let runs = 0
   let kx = 0
-  let tnext = tfirst
-  delete all
-  stop after 1
-  tran $&tstp $&tend
-  delete all
-  stop when time = $&tnext
-  resume
-  let done = 0
-  while done < 1
-    * Read the decision held on q
-    let nq = length(v(q))
-    let qv = v(q)[nq - 1]
-    let ndec = ndec + 1
-    if abs(qv - hv) < 0.3 * vddv
-      let nslow = nslow + 1
-    end
-    let dq = 0
-    if qv > hv
-      let dq = 1
-    end
-
-    * Narrow the probed search
-    if ptype = 1 | ptype = 2
-      let s = ptype - 1
-      if dq = 1
-        let sh[s] = lev
-        let shh[s] = 1
-      else
-        let sl[s] = lev
-        let shl[s] = 1
-      end
-      if shl[s] = 0 | shh[s] = 0
-        let sg[s] = 2 * sg[s]
-      end
-    end
-
-    * Check a forced decision: a wrong one before any bound only moves the aim
-    let anyl = shl[0] + shl[1]
-    let anyh = shh[0] + shh[1]
-    if ptype = 0 & dq = 1
-      if anyl > 0
-        echo thdac bench: ERROR code $&c a forced 0 came out 1; no figures printed
-        quit 1
-      end
-      let cen = lev - frc
-      let sl[0] = cen
-      let sh[0] = cen
-      let sl[1] = cen
-      let sh[1] = cen
-    end
-    if ptype = 3 & dq = 0
-      if anyh > 0
-        echo thdac bench: ERROR code $&c a forced 1 came out 0; no figures printed
-        quit 1
-      end
-      let cen = lev + frc
-      let sl[0] = cen
-      let sh[0] = cen
-      let sl[1] = cen
-      let sh[1] = cen
-    end
-
-    * Mark the finished searches
-    let sdone = vector(2) * 0
+  while sdone[0] + sdone[1] < 2
+    * Take each search's next level, and forced levels past every bound and probe
     let s = 0
     while s < 2
-      if shl[s] = 1 & shh[s] = 1
-        if sh[s] - sl[s] <= res
-          let sdone[s] = 1
-        end
+      let pl[s] = (sl[s] + sh[s]) / 2
+      if shl[s] = 1 & shh[s] = 0
+        let pl[s] = sl[s] + sg[s]
+      end
+      if shl[s] = 0 & shh[s] = 1
+        let pl[s] = sh[s] - sg[s]
       end
       let s = s + 1
     end
-    if sdone[0] = 1 & sdone[1] = 1
-      let done = 1
+    let flo = minimum(sl)
+    let fhi = maximum(sh)
+    if minimum(pl) < flo
+      let flo = minimum(pl)
+    end
+    if maximum(pl) > fhi
+      let fhi = maximum(pl)
+    end
+    let flo = (flo - frc) / 2
+    let fhi = (fhi + frc) / 2
+    let hu = pl[0] / 2
+    let hd = pl[1] / 2
+
+    * Hold a forced 0, the up probe, a forced 1 and the down probe
+    alter @vhp[pwl] = [ 0 $&flo 1.12e-9 $&flo 1.14e-9 $&hu 2.12e-9 $&hu 2.14e-9 $&fhi 3.12e-9 $&fhi 3.14e-9 $&hd ]
+    alter @vhn[pwl] = [ 0 $&flo 1.12e-9 $&flo 1.14e-9 $&hu 2.12e-9 $&hu 2.14e-9 $&fhi 3.12e-9 $&fhi 3.14e-9 $&hd ]
+    tran $&tstp 4.2e-9
+    linearize v(q) v(thp) v(thn)
+    let qs[0] = v(q)[floor(1.45e-9 / tstp + 0.5)]
+    let qs[1] = v(q)[floor(2.45e-9 / tstp + 0.5)]
+    let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
+    let qs[3] = v(q)[floor(4.2e-9 / tstp + 0.5)]
+    let k = 1
+    while k < 4
+      let ik = floor((k + 0.5e-9 / 1e-9) * 1e-9 / tstp + 0.5)
+      let kv = v(thp)[ik] - v(thn)[ik] - dth[c]
+      if abs(kv) > abs(kx)
+        let kx = kv
+      end
+      let k = k + 2
+    end
+    destroy all
+    let runs = runs + 1
+    if runs > nrun
+      echo thdac bench: ERROR code $&c searches not done in $&nrun runs; no figures printed
+      quit 1
     end
 
-    * Set the next slot's level: forced 0, up probe, forced 1, down probe
-    if done < 1
-      let slot = (ndec + 1) % 4
-      let flo = minimum(sl)
-      let fhi = maximum(sh)
-      if minimum(sh) < flo
-        let flo = minimum(sh)
-      end
-      if maximum(sl) > fhi
-        let fhi = maximum(sl)
-      end
-      let flo = flo - frc
-      let fhi = fhi + frc
-      let ptype = 0
-      let lev = flo
-      if slot = 0
-        let ptype = 3
-        let lev = fhi
-      end
-      if slot = 3 | slot = 1
-        let s = 0
-        if slot = 1
-          let s = 1
-        end
-        if sdone[s] = 1
-          let ptype = 3 * s
-          let lev = flo
-          if s = 1
-            let lev = fhi
-          end
-        else
-          let ptype = s + 1
-          let lev = (sl[s] + sh[s]) / 2
-          if shl[s] = 1 & shh[s] = 0
-            let lev = sl[s] + sg[s]
-          end
-          if shl[s] = 0 & shh[s] = 1
-            let lev = sh[s] - sg[s]
-          end
-        end
-      end
-      let hl = lev / 2
-      alter vhp dc = $&hl
-      alter vhn dc = $&hl
-      let tnext = tnext + 1e-9
-      if tnext > tend - 0.5e-9
-        echo thdac bench: ERROR code $&c searches not done in $&ndec decisions; no figures printed
+    * Check the forced decisions: a wrong one before that side holds a bound moves the aim
+    let wrong = 0
+    if qs[0] > hv
+      if shl[0] + shl[1] > 0
+        echo thdac bench: ERROR code $&c a forced 0 came out 1; no figures printed
         quit 1
       end
-      delete all
-      stop when time = $&tnext
-      resume
+      let wrong = -1
     end
-  end
-
-  * Take the largest move of thp - thn at the deciding edges
-  let kx = 0
-  let k = 1
-  while k < ndec
-    let ik = floor(mean(time lt (k + 0.5) * 1e-9) * length(time) + 0.5)
-    let kv = v(thp)[ik] - v(thn)[ik] - dth[c]
-    if abs(kv) > abs(kx)
-      let kx = kv
+    if qs[2] < hv
+      if shh[0] + shh[1] > 0
+        echo thdac bench: ERROR code $&c a forced 1 came out 0; no figures printed
+        quit 1
+      end
+      let wrong = 1
     end
-    let k = k + 1
+    if wrong <> 0
+      let cen = 2 * flo - frc
+      if wrong > 0
+        let cen = 2 * fhi + frc
+      end
+      let s = 0
+      while s < 2
+        let sl[s] = cen
+        let sh[s] = cen
+        let shl[s] = 0
+        let shh[s] = 0
+        let sg[s] = 2 * sg[s]
+        let s = s + 1
+      end
+    else
+      * Narrow each search by its probe
+      let s = 0
+      while s < 2
+        if sdone[s] = 0
+          if qs[2 * s + 1] > hv
+            let sh[s] = pl[s]
+            let shh[s] = 1
+          else
+            let sl[s] = pl[s]
+            let shl[s] = 1
+          end
+          if shl[s] = 0 | shh[s] = 0
+            let sg[s] = 2 * sg[s]
+          end
+          if shl[s] = 1 & shh[s] = 1
+            if sh[s] - sl[s] <= res
+              let sdone[s] = 1
+            end
+          end
+        end
+        let s = s + 1
+      end
+    end
   end
 
   * Keep the mean of both searches
@@ -371,18 +337,17 @@ while j < ntc
   let hyst[j] = tu - td
   let kick[j] = kx
   let ecode[c] = trip[j] - dth[c]
-  destroy all
 
   * Echo the code's trip, in volts for the model and in mV
   let e1 = trip[j]
   let e2 = hyst[j]
-  echo "trip $&c $&e1 $&e2 $&ndec"
+  echo "trip $&c $&e1 $&e2 $&runs"
   let e1 = dth[c] * 1e3
   let e2 = trip[j] * 1e3
   let e3 = kick[j] * 1e3
   let e4 = hyst[j] * 1e3
   let e5 = ecode[c] * 1e3
-  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, $&e5 mV from the dac, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&ndec decisions, $&nslow of them still moving on q when read
+  echo thdac code $&c: dac $&e1 mV, trip at the slicer input $&e2 mV, $&e5 mV from the dac, after a 0 less after a 1 by $&e4 mV, thp - thn at a deciding edge off its DC value by $&e3 mV, $&runs runs
   let j = j + 1
 end
 

@@ -89,10 +89,14 @@ xrbl6a thnc mbl6 vss rppd w=1u l=194.35u b=0  $ leg 2R of bit 6
 xrbl6b mbl6 dn6 vss rppd w=1u l=194.13u b=0  $ unit less 57 ohm
 
 * output dividers
-xrbp vdd thpc vss rppd w=1u l=96.31u b=0  $ Rb 24.81 kohm, with Rc sets the common mode at 0.625 vdd
-xrcp thpc vss vss rppd w=1u l=192.58u b=0  $ Rc 49.55 kohm
-xrbn vdd thnc vss rppd w=1u l=96.31u b=0  $ as xrbp
-xrcn thnc vss vss rppd w=1u l=192.58u b=0  $ as xrcp
+* Load the ladders so that a code steps 0.93 of the ladder's own share. The bank's other five
+* slicers kick the data against the level by about 7 %, which took the step at the slicer input to
+* 5.01 / 4.74 / 5.24 mV at tt / ss / ff with 24.8 and 49.6 kohm; 0.93 holds it under 5 mV at ff
+* and the reach over 270 mV at ss.
+xrbp vdd thpc vss rppd w=1u l=88.03u b=0  $ Rb 22.68 kohm, with Rc sets the common mode at 0.625 vdd
+xrcp thpc vss vss rppd w=1u l=173.03u b=0  $ Rc 44.53 kohm, with Rb and the ladder's 50 kohm sets the step
+xrbn vdd thnc vss rppd w=1u l=88.03u b=0  $ as xrbp
+xrcn thnc vss vss rppd w=1u l=173.03u b=0  $ as xrcp
 
 * Decouple against the slicer's kickback
 xcp thpc vss cap_cmim w=27u l=27u  $ 1.1 pF, one decision's 1 fC moves thp well under 1 mV

@@ -41,6 +41,11 @@ DECKS = ([(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in
             ("ctle", "benches/blocks/ctle_ac.sp"),
             ("pad", "benches/pad.sp")])
 
+# The DAC table's run measures the thdac bench's trips at three codes only, enough to refer the
+# table through the bank's kick, which grows near linearly with the level (the bench's six codes
+# cost twice the time).
+DAC_CODES = "compose tcodes values 64 0 127"
+
 # The phase table comes from two runs of the dline bench's deck, each counting its own half of
 # the codes while the clock runs, side by side.
 CLOCK_SPANS = {"clock_path_a": (0, 31), "clock_path_b": (32, 63)}
@@ -575,6 +580,9 @@ def write_decks(folder, header, netlist):
             code = int(name.rsplit("_", 1)[1])
             text = replace_line(text, source, ".param code=0", f".param code={code}")
             text = replace_line(text, source, "write clock_jitter.raw", f"write {name}.raw")
+
+        if name == "thdac_table":
+            text = replace_line(text, source, "compose tcodes values 64 63 96 127 32 0", DAC_CODES)
 
         # Reach the route's ladder from the run folder
         text = text.replace(".include channel/", f".include {ROOT}/channel/")

@@ -361,3 +361,12 @@ def test_vernier_garbled_or_falling_fails():
 
 def test_vernier_deck_is_a_block_run():
     assert ("vernier", "benches/vernier.sp") in blocks.DECKS
+
+
+def test_dac_table_run_measures_three_codes(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    folder = tmp_path / "blocks"
+    blocks.write_decks(str(folder), "header.spice", "cells.spice")
+    deck = (folder / "thdac_table.sp").read_text()
+    assert blocks.DAC_CODES in deck
+    assert "compose tcodes values 64 63 96 127 32 0" not in deck
