@@ -178,7 +178,7 @@ while j < ntc
 
   * Aim at the nearest measured code's referral, moved by the slope between the two nearest
   let cen = dth[c]
-  let gal = 3.2e-3
+  let gal = 0.8e-3
   let d1 = 200
   let d2 = 200
   let c1 = 0
