@@ -283,9 +283,9 @@ while stage < 4
         let wrong = 1
       end
       if wrong <> 0
-        let cen = 2 * flo - frc
+        let cen = 2 * flo - frc / 2
         if wrong > 0
-          let cen = 2 * fhi + frc
+          let cen = 2 * fhi + frc / 2
         end
         let s = 0
         while s < 2

@@ -154,7 +154,8 @@ end
 * ck4 edge comes with every fourth sampling edge. A search probes at its aimed level, then
 * steps out from it, doubling, until it holds a 0 below and a 1 above, then bisects to 50 uV.
 * A forced level lies 10 mV past every bound; a forced decision that comes out wrong before
-* that side holds a bound moves the aim past it.
+* that side holds a bound moves the aim 5 mV past it, not 10, so that the next forced decision on
+* the other side does not land on the same level.
 let frc = 10e-3
 let res = 50e-6
 let tstp = 25e-12
@@ -291,9 +292,9 @@ while j < ntc
       let wrong = 1
     end
     if wrong <> 0
-      let cen = 2 * flo - frc
+      let cen = 2 * flo - frc / 2
       if wrong > 0
-        let cen = 2 * fhi + frc
+        let cen = 2 * fhi + frc / 2
       end
       let s = 0
       while s < 2
