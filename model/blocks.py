@@ -31,16 +31,22 @@ JITTER_LEAD_S = 30e-9
 JITTER_FIT_S = 100e-9
 
 # Decks in the order they start: the longest first, so the short ones share the other slots
-# (CPU seconds at tt: clock path stepping 84, clock jitter 60, slicer 46, clock_vdd 39).
-DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp")]
+# (CPU seconds at tt: thdac table about 200, clock path stepping 84, clock jitter 60, slicer 46,
+# clock_vdd 39).
+DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.sp"),
+          ("thdac_table", "benches/thdac.sp")]
          + [(f"clock_jitter_{code}", "benches/blocks/clock_jitter.sp") for code in JITTER_CODES]
          + [("slicer", "benches/slicer.sp"),
             ("clock_vdd", "benches/blocks/clock_vdd.sp"),
             ("vernier", "benches/vernier.sp"),
-            ("thdac_table", "benches/blocks/thdac_table.sp"),
             ("thdac_tau", "benches/blocks/thdac_tau.sp"),
             ("ctle", "benches/blocks/ctle_ac.sp"),
             ("pad", "benches/pad.sp")])
+
+# The DAC table's run measures the thdac bench's trips at three codes only, enough to refer the
+# table through the bank's kick, which grows near linearly with the level (the bench's six codes
+# cost twice the time).
+DAC_CODES = "compose tcodes values 64 0 127"
 
 # The phase table comes from two runs of the dline bench's deck, each counting its own half of
 # the codes while the clock runs, side by side. The dline bench takes its figures from the same
@@ -274,12 +280,15 @@ def dac_lines(log):
 
 
 def dac_thresholds(table, trips):
-    """Refer thp - thn to the slicer input by the line through the measured trips."""
+    """Refer thp - thn to the slicer input: the measured trips' distance from the DAC's value,
+    interpolated between measured codes, added to every code's value. The line through the
+    trips and their distance from it are returned for the report."""
     codes = sorted(trips)
     dac = np.array([table[c] for c in codes])
     trip = np.array([trips[c][0] for c in codes])
     factor, offset = np.polyfit(dac, trip, 1)
-    threshold = offset + factor * np.asarray(table)
+    referral = np.interp(np.arange(len(table)), codes, trip - dac)
+    threshold = np.asarray(table) + referral
     residual = trip - (offset + factor * dac)
     return 1e3 * threshold, factor, 1e3 * offset, 1e3 * residual
 
@@ -598,6 +607,9 @@ def write_decks(folder, header, netlist, decks=DECKS):
             code = int(name.rsplit("_", 1)[1])
             text = replace_line(text, source, ".param code=0", f".param code={code}")
             text = replace_line(text, source, "write clock_jitter.raw", f"write {name}.raw")
+
+        if name == "thdac_table":
+            text = replace_line(text, source, "compose tcodes values 64 63 96 127 32 0", DAC_CODES)
 
         # Reach the route's ladder from the run folder
         text = text.replace(".include channel/", f".include {ROOT}/channel/")
@@ -933,9 +945,10 @@ def report(params, notes):
         f"delay {ctle['delay_ps']:.1f} ps (rising {notes['ctle_edges'][0]:.1f}, falling "
         f"{notes['ctle_edges'][1]:.1f}), noise {ctle['noise_mv_rms']:.3f} mV rms to 20 GHz")
     residual = ", ".join(f"{r:+.3f}" for r in notes["dac_residual_mv"])
-    say(f"DAC referred to the slicer input as {notes['dac_factor']:.4f} x (thp - thn) "
-        f"{notes['dac_offset_mv']:+.3f} mV, through the trips at codes 0, 64, 127 "
-        f"(residuals {residual} mV)")
+    measured = ", ".join(str(c) for c in sorted(notes["trips"]))
+    say(f"DAC referred to the slicer input by its trips at codes {measured}, interpolated "
+        f"between them; the line through them is {notes['dac_factor']:.4f} x (thp - thn) "
+        f"{notes['dac_offset_mv']:+.3f} mV (residuals {residual} mV)")
     say(f"DAC largest step {thdac['step_mv_max']:.3f} mV, reach {thdac['threshold_mv'][-1]:.1f} "
         f"up and {-thdac['threshold_mv'][0]:.1f} down, settling {thdac['tau_ns']:.2f} ns "
         f"(a {notes['tau_start_mv']:.1f} mV step, fit spread {notes['tau_spread']:.3f})")
