@@ -785,3 +785,24 @@ out, about half the path.
   clock_path_b. Fix: the dline bench takes those two runs through the block store and joins
   them; delay_step is unchanged and delay_range moves at most 0.96 ps, because codes 32 to 63
   now start from their own lead-in.
+
+## The DAC under its bank (benches/thdac.sp, benches/offset.sp, ip/thdac.sp)
+
+- **DAC step over 5 mV with the bank on the data nets** (thdac bench with the slicer under
+  test, its bank's two others and bank O's three at their lane codes, through the CTLE's output
+  impedance and clocked through clkgen; design-review R35). At the sampling edge the other
+  slicers' input pairs kick the data in proportion to its level, so the trip moves out 6 to 7 %
+  faster than thp - thn: 5.01 / 4.74 / 5.25 mV at tt / ss / ff on the two-stage slicer (4.88 /
+  4.65 / 5.14 mV on the StrongARM). Fix: the ladders loaded to 0.93 of their step; 4.635 /
+  4.395 / 4.874 mV and reach at least 276 mV each way (f45be52).
+- **Probes on changing clock phases gave trips up to 1.3 mV apart between searches** (thdac).
+  clkgen's divider edge comes with every fourth sampling edge. Fix: each run holds four
+  decisions on fixed phases (a forced 0, the up probe, a forced 1, the down probe).
+- **ngspice's pause and resume failed after an operating point that needed gmin stepping**
+  ("Too many iterations without convergence", which the model's block runs treat as fatal;
+  clkgen's divider nodes have no DC path). Fix: one run for each pair of probes.
+- **`vector(n)` holds 0 to n - 1, not zeros**, so a search's done flag read as set and one
+  search never ran. Fix: `vector(n) * 0`.
+- **A 50 ps time step gave 1.3 mV of false memory** (thdac); the bench keeps 25 ps.
+- **Forced decisions alternated on one level** when a wrong forced decision moved the aim by
+  exactly the forced margin. Fix: the aim moves 5 mV past its level (f45be52).
