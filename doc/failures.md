@@ -806,3 +806,31 @@ out, about half the path.
 - **A 50 ps time step gave 1.3 mV of false memory** (thdac); the bench keeps 25 ps.
 - **Forced decisions alternated on one level** when a wrong forced decision moved the aim by
   exactly the forced margin. Fix: the aim moves 5 mV past its level (f45be52).
+
+### The two-stage slicer's offset (budget_slicer_offset)
+
+- **The raw offset grew to 37.7 mV sigma** (offset bench, six samples at tt, extracted slicer of
+  75fab7f; 19.2 mV for the StrongARM on the same bench; 30.2 mV against 18.0 mV over 32 seeds of
+  the slicer alone, scratch). Cause: xn and xp fall to 0 before the nmos latch engages, so the
+  integrator's gain ahead of the latch is about 1 and the latch's nmos and pull-ups refer 0.98
+  and 0.93 of their threshold mismatch to the input (the StrongARM's latch referred 0.75 and
+  0.15). The trim still takes it out (trim_error at most 2.30 mV against 12), but every mV of
+  offset uses the DAC's reach.
+- **Attempt 1: a tail of 4u/0.26u with pull-ups of 2u/0.26u** (scratch, ss): 6.4 mV at the input
+  for 10 mV on the latch nmos, but time constant 46.5 ps at ss and the 1 mV case 437 ps at ss
+  on the extracted wiring, power 9 uW higher. Dropped.
+- **Attempt 2: a tail of 6u/0.18u** (52 ps at ss), **latch nmos of 3u** (14 mV per 10 mV) and
+  **longer latch nmos** (1.5u/0.26u, 2u/0.26u, 1.5u/0.16u: they refer up to 1.03 and tau at ss
+  went to 42.6 ps). Dropped.
+- **Attempt 3: a starved tail of 2u/0.26u with 1.5u pull-ups** (branch wt-slicer2-16, drawn and
+  signed off): the latch refers about 0.45, 21.4 mV sigma on the six samples (16.1 mV over 32
+  seeds; the four input devices alone leave about 16 mV), tau 33.0 ps at ss. But the longer
+  integration moves the sampling instant 30 to 50 ps later (aperture 100 ps at ss) and
+  clock-to-q to 541 ps at ss, the kick on the data reverses (the DAC's trip span 0.943 of
+  thp - thn at ss, which would need the ladder at about 1.07 of its step), and the lane at ss
+  trained a UI later and made 1 symbol error in 128 after the slicers (decisions at the
+  sampling instants all right). Not merged; the demultiplexers' timing at that phase and a
+  3u/0.26u tail are the next steps.
+- **Lumped wire capacitors on the schematic overestimated tau** (59.5 ps at ss against 33.9 ps
+  extracted). Fix: variants resized inside the drawn slicer's extraction, which matched the
+  bench within 1 ps.
