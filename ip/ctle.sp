@@ -10,7 +10,7 @@ xm2 outp ref s2 vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u p
 
 * tails
 * At ss the tails sit near triode (s1 at 0.20 V at vcm, lower at L0). This is most of the low
-* eye's 4 % compression, inside its 10 % budget.
+* eye's 4.5 % compression, inside its 10 % budget.
 xm3 s1 ibias vss vss sg13_lv_nmos w=28u l=0.3u ng=14 ad=5.32p as=5.92p pd=33.3u ps=37.9u  $ 7 x the mirror (0.30 mA at tt), wide for the least Vdsat
 xm4 s2 ibias vss vss sg13_lv_nmos w=28u l=0.3u ng=14 ad=5.32p as=5.92p pd=33.3u ps=37.9u  $ equal to xm3
 
@@ -22,14 +22,14 @@ cws2 s2 vss 4f
 * Take most of the degeneration from two triode NMOS, because their conductance follows the
 * pair's gm over process and temperature, so the peaking holds where an rppd alone does not.
 * Tie one gate to in and one to ref, so together they see the mean overdrive and stay linear.
-xrs s1 s2 vss rppd w=2u l=12u b=0  $ 1.6 kohm, 40 % of the degeneration; less leaves the DC gain under 0.8 at ss hot
-xmta s1 in s2 vss sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u  $ 0.38 mS, 46 % of the triode width balances the low and high eyes
-xmtb s1 ref s2 vss sg13_lv_nmos w=1.9u l=0.13u ng=1 ad=0.646p as=0.646p pd=4.48u ps=4.48u  $ 0.47 mS, with xmta 0.3 x the pair's gm at every corner
-xcs s1 s2 cap_cmim w=17.1u l=17.1u  $ 440 fF, zero near 540 MHz with the 680 ohm in parallel
+xrs s1 s2 vss rppd w=2u l=12u b=0  $ 1.6 kohm, a third of the degeneration; less leaves the DC gain under 0.8 at ss hot
+xmta s1 in s2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u  $ 0.41 mS, 40 % of the triode width balances the low and high eyes
+xmtb s1 ref s2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u  $ 0.68 mS, with xmta 0.39 x the pair's gm at every corner
+xcs s1 s2 cap_cmim w=19.2u l=19.2u  $ 550 fF, zero near 500 MHz with the 580 ohm in parallel
 
 * loads
-xrl1 vdd outn vss rppd w=2u l=6u b=0  $ 815 ohm, DC gain near 0.95, output pole near 3.2 GHz with about 60 fF
-xrl2 vdd outp vss rppd w=2u l=6u b=0  $ equal to xrl1
+xrl1 vdd outn vss rppd w=2u l=5.5u b=0  $ 750 ohm, output pole near 3.5 GHz with about 60 fF, more would add noise
+xrl2 vdd outp vss rppd w=2u l=5.5u b=0  $ equal to xrl1
 
 * common-mode bleeders
 xm7 outn cmc vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u  $ adds 0.1 to 0.35 mA so the loads drop 0.375 vdd, saturated at 0.6 V
