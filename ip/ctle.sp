@@ -27,7 +27,7 @@ xmta s1 gin s2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u
 * Feed xmta's gate through its own resistor, because the lane's operating point does not
 * converge with the gate on in. With about 2 fF of gate its pole sits near 200 GHz.
 xrgi in gin vss rppd w=0.5u l=0.5u b=0  $ 400 ohm, one square, the least cap on in
-xmtb s1 ref s2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u  $ 0.68 mS, with xmta 0.39 x the pair's gm at every corner
+xmtb s1 ref s2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u  $ 0.68 mS, with xmta 0.39 x the pair's gm at tt, ss and ff alike
 xcs s1 s2 cap_cmim w=19.2u l=19.2u  $ 550 fF, zero near 500 MHz with the 580 ohm in parallel
 
 * loads
