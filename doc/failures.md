@@ -834,3 +834,30 @@ out, about half the path.
 - **Lumped wire capacitors on the schematic overestimated tau** (59.5 ps at ss against 33.9 ps
   extracted). Fix: variants resized inside the drawn slicer's extraction, which matched the
   bench within 1 ps.
+
+## The CTLE's peaking over the crossed corners (ip/ctle.sp, budget_ctle_peaking)
+
+- **Attempt 1: a constant-gm bias (beta multiplier) for the tails** (ctle deck at the nine
+  corners, scratch): peaking 2.46 to 3.92 dB, a span of 1.46 dB against 1.49 before. Cause: the
+  bias's own gm x R still spread +-17 % (its current went as R^-1.1, where the pair needs about
+  R^-1.55 T^0.6), and Rs x Cs spreads +-21 % with rppd and cap_cmim at the same corner. Dropped.
+- **Attempt 2: the same bias with the zero lowered to 250 MHz** (Rs 350 ohm, Cs 1.84 pF): span
+  0.92 to 0.99 dB, but compression 10.5 % at ss and 15.5 % at ss_cold and 0.9 ps more delay at
+  tt. Dropped. Beta-multiplier variants (L 0.13 / 0.3 / 1 um, K 4 / 8) spread +-15 to +-44 %,
+  and a start-up device gated by ibias latched the loop in a wrong state. Dropped.
+- **Attempt 3: a triode NMOS degeneration with its gate at a resistive mid-point of in and
+  ref**: span 0.44 to 0.50 dB, but the low eye compressed 11 to 19 % and the divider loaded
+  ref. A single triode device gated at ref compressed the high eye by 37 %.
+- **Fix: two triode NMOS in the degeneration, one gated at in and one at ref** (ac7a771), whose
+  conductance is 0.38 to 0.39 of the pair's gm at tt, ss and ff, so gm x Rs no longer follows
+  process or temperature: peaking 2.70 to 3.30 dB at all nine corners (ctle bench), noise and
+  power unchanged, the CTLE's delay not longer at tt or ss, the model's opening at ss 0.278 UI
+  against 0.252. The thin margins are at crossed corners: DC gain 0.802 at ss_fast_rc (0.8) and
+  input capacitance 19.94 fF at ff_slow_rc (20 fF).
+- **The lane's operating point failed with the triode gate straight on in** (lane at tt:
+  "Timestep too small; initial timepoint" after gmin and source stepping). Copies of the lane
+  deck converged with the old CTLE, with the gate at ref, or with one square of rppd in the
+  gate's path; the cause is the solver's path to the operating point. Fix: one square of rppd
+  (400 ohm, pole near 200 GHz with the gate's 2 fF).
+- **The first sizing raised the noise 1.7 %** (815 ohm loads). Fix: the 750 ohm loads again
+  with wider triode devices and 550 fF.
