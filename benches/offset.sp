@@ -22,10 +22,17 @@ rb5 b5 d5 1k
 rb6 b6 d6 1k
 .ends codebits
 
-* a slicer of the slice at its trained code, with its DAC, wires and demux4 input
-.subckt trained code ck inp inn vdd
-xbits code d0 d1 d2 d3 d4 d5 d6 codebits
-xdac d0 d1 d2 d3 d4 d5 d6 thp thn vdd 0 thdac
+* a slicer of the slice at its trained code, its DAC's output network, wires and demux4 input
+* Stand a Thevenin source in for each static DAC's ladder, so that five ladders of 100 devices
+* leave the run. A 1 uA dc current into thpc of thdac at code 64 moves it by 11.56 / 12.91 /
+* 10.33 kohm at tt / ss / ff, and rppd 1u x 44.71u measures 11.56 / 12.90 / 10.34 kohm.
+.subckt trained vtp vtn ck inp inn vdd
+xrtp vtp thpc 0 rppd w=1u l=44.71u b=0
+xrtn vtn thnc 0 rppd w=1u l=44.71u b=0
+xcp thpc 0 cap_cmim w=27u l=27u
+xcn thnc 0 cap_cmim w=27u l=27u
+xrop thpc thp 0 rppd w=1u l=1.67u b=0
+xron thnc thn 0 rppd w=1u l=1.67u b=0
 cwp thp 0 5f
 cwn thn 0 5f
 xs inp inn thp thn ck q qb vdd 0 slicer
@@ -47,16 +54,22 @@ cqb qb 0 8f
 * Bank O changes phase at this edge and takes back part of bank E's kick (trip span 1.04 against
 * 1.14 x the DAC's at tt with the StrongARM slicer). Its share follows the level under test, with
 * no step where bank O's own decisions flip (codes 63 and 95).
-vce0 ce0 0 34
-vce2 ce2 0 94
-vco0 co0 0 34
-vco1 co1 0 63
-vco2 co2 0 95
-xe0 ce0 ck_e inp inn vdds trained
-xe2 ce2 ck_e inp inn vdds trained
-xo0 co0 ck_o inp inn vdds trained
-xo1 co1 ck_o inp inn vdds trained
-xo2 co2 ck_o inp inn vdds trained
+* The levels come from the DAC under test at each slicer's code, one operating point each.
+vte0p te0p 0 {vcm}
+vte0n te0n 0 {vcm}
+vte2p te2p 0 {vcm}
+vte2n te2n 0 {vcm}
+vto0p to0p 0 {vcm}
+vto0n to0n 0 {vcm}
+vto1p to1p 0 {vcm}
+vto1n to1n 0 {vcm}
+vto2p to2p 0 {vcm}
+vto2n to2n 0 {vcm}
+xe0 te0p te0n ck_e inp inn vdds trained
+xe2 te2p te2n ck_e inp inn vdds trained
+xo0 to0p to0n ck_o inp inn vdds trained
+xo1 to1p to1n ck_o inp inn vdds trained
+xo2 to2p to2n ck_o inp inn vdds trained
 
 * clock through clkgen's bank drivers, decisions near 0.5 ns + k ns
 * The source leads by clkgen's typical 160 ps, so that ck_e crosses vdd/2 near 0.525 ns + k ns
@@ -111,19 +124,46 @@ else
     echo offset: e0 e2 o0 o1 o2 at the tt lane codes 34 94 34 63 95
   end
 end
-let k = codes[0]
-alter vce0 dc = $&k
-let k = codes[1]
-alter vce2 dc = $&k
-let k = codes[2]
-alter vco0 dc = $&k
-let k = codes[3]
-alter vco1 dc = $&k
-let k = codes[4]
-alter vco2 dc = $&k
+
+* Set the other slicers' levels from the DAC under test at their codes
+let dth = vector(128) * 0
+let lvp = vector(5) * 0
+let lvn = vector(5) * 0
+let j = 0
+while j < 5
+  let c = codes[j]
+  alter vcode dc = $&c
+  op
+  let lvp[j] = v(thp)
+  let lvn[j] = v(thn)
+  let dth[c] = v(thp) - v(thn)
+  destroy all
+  let e1 = lvp[j]
+  let e2 = lvn[j]
+  if j = 0
+    alter vte0p dc = $&e1
+    alter vte0n dc = $&e2
+  end
+  if j = 1
+    alter vte2p dc = $&e1
+    alter vte2n dc = $&e2
+  end
+  if j = 2
+    alter vto0p dc = $&e1
+    alter vto0n dc = $&e2
+  end
+  if j = 3
+    alter vto1p dc = $&e1
+    alter vto1n dc = $&e2
+  end
+  if j = 4
+    alter vto2p dc = $&e1
+    alter vto2n dc = $&e2
+  end
+  let j = j + 1
+end
 
 * Measure thp - thn at codes 0, 64 and 127
-let dth = vector(128) * 0
 compose dcodes values 0 64 127
 let j = 0
 while j < 3
