@@ -188,8 +188,10 @@ end
 * ck4 edge comes with every fourth sampling edge. A search probes at its aimed level, then
 * steps out from it, doubling, until it holds a 0 below and a 1 above, then bisects to 50 uV.
 * A forced level lies 10 mV past every bound; a forced decision that comes out wrong before
-* that side holds a bound moves the aim 5 mV past it, not 10, so that the next forced decision on
-* the other side does not land on the same level.
+* that side holds a bound moves the aim 5 mV past it, not 10, and doubles the forced margin, so
+* that the next forced decisions do not land on the same two levels. With two bits crossed the
+* first decision after the operating point tripped over 5 mV from the third, and a fixed margin
+* swung the aim between two levels until the run limit.
 let frc = 10e-3
 let res = 50e-6
 let tstp = 25e-12
@@ -212,6 +214,8 @@ while j < ntc
   alter vcode dc = $&c
 
   * Aim at the nearest measured code's referral, moved by the slope between the two nearest
+  * Take the slope over the DAC's level, not its code: with two bits crossed, code 32 lies far
+  * from half way, and the aim at code 0 fell 10 mV off, on a forced level.
   let cen = dth[c]
   let gal = 0.8e-3
   let d1 = 200
@@ -240,7 +244,11 @@ while j < ntc
     let gal = 0.25e-3 + 0.01e-3 * d1
   end
   if d2 < 200
-    let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+    if abs(dth[c1] - dth[c2]) > 1e-3
+      let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (dth[c] - dth[c1]) / (dth[c1] - dth[c2])
+    else
+      let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+    end
   end
 
   * Start both searches at the aim
@@ -256,6 +264,7 @@ while j < ntc
   let sg[1] = gal
   let sdone = vector(2) * 0
   let pl = vector(2) * 0
+  let fm = frc
   let runs = 0
   let kx = 0
   while sdone[0] + sdone[1] < 2
@@ -279,8 +288,8 @@ while j < ntc
     if maximum(pl) > fhi
       let fhi = maximum(pl)
     end
-    let flo = (flo - frc) / 2
-    let fhi = (fhi + frc) / 2
+    let flo = (flo - fm) / 2
+    let fhi = (fhi + fm) / 2
     let hu = pl[0] / 2
     let hd = pl[1] / 2
 
@@ -331,10 +340,11 @@ while j < ntc
       let wrong = 1
     end
     if wrong <> 0
-      let cen = 2 * flo - frc / 2
+      let cen = 2 * flo - fm / 2
       if wrong > 0
-        let cen = 2 * fhi + frc / 2
+        let cen = 2 * fhi + fm / 2
       end
+      let fm = 2 * fm
       let s = 0
       while s < 2
         let sl[s] = cen
