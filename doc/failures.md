@@ -861,3 +861,29 @@ out, about half the path.
   (400 ohm, pole near 200 GHz with the gate's 2 fF).
 - **The first sizing raised the noise 1.7 %** (815 ohm loads). Fix: the 750 ohm loads again
   with wider triode devices and 550 fF.
+
+## The bank clocks at the skewed corners (ip/clkgen.sp, ip/limiter.sp; branch wt-duty16)
+
+- **Attempt 2 on the bank duty: the limiter trimmed on ck_e against ck_o** (limiter bench,
+  reverted). The reference arm took ck_o in place of a fixed 2/3 vdd, so that the trim held both
+  banks' high times equal: ck_e / ck_o at sf_hot_low / fs_hot_low went to 6.98 / 8.56 and
+  8.10 / 9.23 ps (from 5.03 / 15.6 and 5.06 / 18.1), but sensing the difference doubled the
+  loop gain and the loop rang: power-on settling 32.5 ns at tt (the bench stops), overshoot 16 %
+  at tt, 20 % at ss and 29 % at ff. Dropped.
+- **Attempt 3: the same with the trim integrator's tail halved** (2 uA, scratch copies): tt
+  power-on 24.5 ns but overshoot 13.9 %; ss_cold 40.7 ns and 47 %. Dropped. This is also the
+  second and third attempt at the limiter's start-up at ss_cold, both worse.
+- **clkgen's bank drivers twice as wide** (scratch copies): skew up to 22.5 ps, insertion
+  +17 ps at tt, power +15 %. Dropped. The same splitter with drivers 1.12 or 1.35 times: skew
+  10.5 ps at tt or 5.45 ps at ss_cold. Dropped.
+- **Attempt 4: a three-inverter splitter in clkgen** (86e8711 on wt-duty16, 40 devices as
+  before): each pair of complementary edges passes NMOS and PMOS for about equal times, so an
+  NMOS/PMOS skew moves both banks alike. demux bench: skew at most 3.48 ps at tt, ss, ff and the
+  crossed corners (1.15 / 3.42 ps at sf_hot_low / fs_hot_low, against 9.10 / 6.44), insertion
+  12 to 21 ps lower at every corner (145.6 / 201.8 / 108.5 ps at tt / ss / ff), clkgen power
+  +6 %, hold margin of the load flops at ss 94.7 against 109.5 ps. In the limiter bench ck_o
+  comes to 4.15 ps at sf_hot_low but 12.55 ps at fs_hot_low, with ck_e 5.30 / 6.58 ps, because
+  the balance was set with the demux deck's driver and the vernier drives clkgen differently at
+  fs. It finished after this session's CI had started and has not run in a lane, so it is not
+  merged; the next step is to balance it with the vernier as its driver, or a duty trim for
+  each bank.
