@@ -776,6 +776,11 @@ out, about half the path.
 - **Held DAC and rotator codes leave their devices in every iteration** (ngspice 45 evaluates
   every OSDI device each iteration; there is no bypass for them). Taking them out of the
   netlist would put ideal sources between blocks, so they stay.
+- **With KLU the lane's operating point failed at ss once the CTLE had its triode
+  degeneration** (CI of 1fdc70a, lane at ss: gmin and source stepping failed, "Transient op
+  failed, timestep too small", singular at the slicers' outputs). Copies of the deck converged
+  with Sparse and the new CTLE, or with KLU and the old CTLE. Fix: the lane factors with Sparse
+  again, giving back the 9 % that KLU had saved.
 - **`make -n test` ran the sign-off for ten minutes** (first draft of the checks beside the
   sign-off). Cause: make runs a recipe line that names `$(MAKE)` even under -n. Fix: the
   checks' make is named through RUN_CHECKS.
