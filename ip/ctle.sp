@@ -5,12 +5,12 @@
 xm0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u  $ 12.5 uA/um keeps Vdsat near 0.1 V
 
 * input pair
-xm1 outn in s1 vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u  $ gm near 2.8 mS sets the shelf with the degeneration, most of the input's 18 fF
+xm1 outn in s1 vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u  $ gm about 2 mS sets the peaking plateau, input near 17 fF
 xm2 outp ref s2 vss sg13_lv_nmos w=12u l=0.13u ng=6 ad=2.28p as=2.88p pd=14.3u ps=18.9u  $ equal to xm1
 
 * tails
-* At ss the tails sit near triode (s1 at 0.20 V at vcm, lower at L0). This is most of the low
-* eye's 4.5 % compression, inside its 10 % budget.
+* At ss the tails sit near triode (s1 at 0.20 V at vcm, lower at L0). This is the low eye's
+* 6 % compression, inside its 10 % budget.
 xm3 s1 ibias vss vss sg13_lv_nmos w=28u l=0.3u ng=14 ad=5.32p as=5.92p pd=33.3u ps=37.9u  $ 7 x the mirror (0.30 mA at tt), wide for the least Vdsat
 xm4 s2 ibias vss vss sg13_lv_nmos w=28u l=0.3u ng=14 ad=5.32p as=5.92p pd=33.3u ps=37.9u  $ equal to xm3
 
@@ -19,19 +19,11 @@ cws1 s1 vss 4f
 cws2 s2 vss 4f
 
 * degeneration
-* Take most of the degeneration from two triode NMOS, because their conductance follows the
-* pair's gm over process and temperature, so the peaking holds where an rppd alone does not.
-* Tie one gate to in and one to ref, so together they see the mean overdrive and stay linear.
-xrs s1 s2 vss rppd w=2u l=12u b=0  $ 1.6 kohm, a third of the degeneration; less leaves the DC gain under 0.8 at ss hot
-xmta s1 gin s2 vss sg13_lv_nmos w=1.7u l=0.13u ng=1 ad=0.578p as=0.578p pd=4.08u ps=4.08u  $ 0.41 mS, 40 % of the triode width balances the low and high eyes
-* Feed xmta's gate through its own resistor, because the lane's operating point does not
-* converge with the gate on in. With about 2 fF of gate its pole sits near 200 GHz.
-xrgi in gin vss rppd w=0.5u l=0.5u b=0  $ 400 ohm, one square, the least cap on in
-xmtb s1 ref s2 vss sg13_lv_nmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u  $ 0.68 mS, with xmta 0.39 x the pair's gm at tt, ss and ff alike
-xcs s1 s2 cap_cmim w=19.2u l=19.2u  $ 550 fF, zero near 500 MHz with the 580 ohm in parallel
+xrs s1 s2 vss rppd w=2u l=4u b=0  $ 555 ohm sets the DC gain near 1 with the loads
+xcs s1 s2 cap_cmim w=21u l=21u  $ 660 fF puts the zero near 430 MHz, 1 GHz on the shelf
 
 * loads
-xrl1 vdd outn vss rppd w=2u l=5.5u b=0  $ 750 ohm, output pole near 3.5 GHz with about 60 fF, more would add noise
+xrl1 vdd outn vss rppd w=2u l=5.5u b=0  $ 750 ohm, output pole near 3.5 GHz with about 60 fF
 xrl2 vdd outp vss rppd w=2u l=5.5u b=0  $ equal to xrl1
 
 * common-mode bleeders
