@@ -776,11 +776,13 @@ out, about half the path.
 - **Held DAC and rotator codes leave their devices in every iteration** (ngspice 45 evaluates
   every OSDI device each iteration; there is no bypass for them). Taking them out of the
   netlist would put ideal sources between blocks, so they stay.
-- **With KLU the lane's operating point failed at ss once the CTLE had its triode
-  degeneration** (CI of 1fdc70a, lane at ss: gmin and source stepping failed, "Transient op
-  failed, timestep too small", singular at the slicers' outputs). Copies of the deck converged
-  with Sparse and the new CTLE, or with KLU and the old CTLE. Fix: the lane factors with Sparse
-  again, giving back the 9 % that KLU had saved.
+- **The lane's operating point failed with the CTLE's triode degeneration** (CI of 1fdc70a with
+  KLU: at ss, gmin and source stepping failed, "Transient op failed, timestep too small",
+  singular at the slicers' outputs; CI of c572c66 with Sparse: the same at ff). Copies of the
+  decks converged at tt, ss and ff with KLU and the CTLE as before (ff only by source
+  stepping). Fix for now: the triode degeneration was taken out again (the branch wt-ctle16
+  keeps it) and the lane keeps KLU; the operating point's fragility with the new slicer and
+  the bank's DACs is open.
 - **`make -n test` ran the sign-off for ten minutes** (first draft of the checks beside the
   sign-off). Cause: make runs a recipe line that names `$(MAKE)` even under -n. Fix: the
   checks' make is named through RUN_CHECKS.
@@ -853,7 +855,9 @@ out, about half the path.
 - **Attempt 3: a triode NMOS degeneration with its gate at a resistive mid-point of in and
   ref**: span 0.44 to 0.50 dB, but the low eye compressed 11 to 19 % and the divider loaded
   ref. A single triode device gated at ref compressed the high eye by 37 %.
-- **Fix: two triode NMOS in the degeneration, one gated at in and one at ref** (ac7a771), whose
+- **Attempt 4: two triode NMOS in the degeneration, one gated at in and one at ref** (ac7a771 on
+  branch wt-ctle16, merged and taken out again because the lane's operating point failed with
+  it at ss and ff, see CI's time), whose
   conductance is 0.38 to 0.39 of the pair's gm at tt, ss and ff, so gm x Rs no longer follows
   process or temperature: peaking 2.70 to 3.30 dB at all nine corners (ctle bench), noise and
   power unchanged, the CTLE's delay not longer at tt or ss, the model's opening at ss 0.278 UI
