@@ -294,9 +294,9 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
 Review of the lane as built after the logic, model and layout, and of the clock path by phase rotation (R23 to R36)
 --------------------------------------------------------------------------------------------------------------------
 
-Rows R33 and R35 (the slicer at ss cold, the DAC under its bank's three slicers) are answered by
-the next piece of work, which the row says; the clock path's rows and the logic's, firmware's
-and flow's rows R26 to R32 are answered here.
+The clock path's rows and the logic's, firmware's and flow's rows R26 to R32 are answered by
+the CI run of 26e516b; rows R33 and R35 (the slicer at ss cold, the DAC under its bank's
+slicers) by the two-stage slicer and the bank benches, in the runs each row names.
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +423,14 @@ and flow's rows R26 to R32 are answered here.
        after the evaluation
      - high
      - another latch topology with time constant <= 50 ps at ss and ss cold
-     - a later piece of work (margins at the crossed corners): slicer bench with a 1 mV case
-       at ss cold
-     - open (signoff/pending crossed_ss_cold_slicer)
+     - ``slicer`` bench, which prints the latch's time constant and fails unless a 1 mV input
+       decides right within 450 ps of high phase, at tt, ss, ff and the six crossed corners;
+       ``signoff/slicer.toml`` on the drawn slicer
+     - met: a two-stage slicer (integrator and an nmos latch reset low); time constant 22.6 /
+       33.9 / 17.2 ps at tt / ss / ff and 26.7 ps at ss_cold, 1 mV resolved within 361 ps at
+       every corner, 0 wrong decisions (slicer bench on the extracted slicer of 75fab7f);
+       signoff/slicer.toml SIGNOFF PASS with the layout fault caught (75fab7f); the raw offset
+       grew (budget_slicer_offset)
    * - R34
      - the clock receiver's tails sit in triode
      - second-stage tail 109 / 82 / 56 mV at tt / ss / ss cold; duty change 28.5 ps at
@@ -435,7 +440,7 @@ and flow's rows R26 to R32 are answered here.
        matching devices
      - ``clkrx`` and ``limiter`` benches print every tail's headroom at every corner and
        crossed corner
-     - clkrx: least tail 233 mV at ss and 185 mV at ss_cold (clkrx bench, 115bbbd); limiter: 259 mV at ss (limiter bench, 0a1b99a); the limiter bench does not solve its operating point at ss_cold (signoff/pending crossed_limiter_ss_cold)
+     - clkrx: least tail 233 mV at ss and 185 mV at ss_cold (clkrx bench, 115bbbd); limiter: 259 mV at ss (limiter bench, 0a1b99a); at the crossed corners the least tails are 185 mV (clkrx), 273 mV (rotator) and 174 mV (limiter, ss_cold, a copy of its deck; the bench now solves there but stops on its power-on window, signoff/pending crossed_limiter_ss_cold) (crossed runs on dbfffcf and 5b14ead)
    * - R35
      - the DAC rows are measured with one slicer on the data nets
      - with the bank's other two slicers the trip at code 127 moves from 284.5 to 334.5 mV and
@@ -443,8 +448,15 @@ and flow's rows R26 to R32 are answered here.
      - high
      - measure the DAC rows and the model's DAC table with the bank's three slicers on the
        CTLE; rescale the ladder or cancel the kickback
-     - a later piece of work (margins): ``thdac`` bench on the bank's three slicers
-     - open
+     - ``thdac`` and ``offset`` benches and the model's DAC table drive the slicer under test
+       with its bank's two others and bank O's three at their lane codes, through the CTLE's
+       output impedance, clocked through clkgen (rows dac_step, dac_reach, trim_error)
+     - met after a fix: with the bank on the data the step reached 5.01 / 4.74 / 5.25 mV at tt /
+       ss / ff; the ladders loaded to 0.93 of their step give 4.634 / 4.394 / 4.874 mV, reach at least
+       276.3 mV, trim error at most 2.37 mV (thdac and offset benches in the CI run of c572c66,
+       which was stopped at a lane); the DAC
+       rows are not measured at ss_cold, where the bank bench's operating point does not solve
+       (signoff/pending crossed_ss_cold_dac)
    * - R36
      - the slicer benches clock with an ideal 50 ps edge
      - ck_e's 20-80 % edge is 75 / 104 / 56 ps, and a 170 ps edge moves the aperture 46.5 to
@@ -453,4 +465,4 @@ and flow's rows R26 to R32 are answered here.
      - the slicer bench, which the model's block runs use for the aperture, clocks the slicer
        through clkgen's bank driver with its 145 fF
      - ``slicer`` bench (block run of ``model`` and ``lane``) at tt, ss and ff
-     - done: the slicer bench clocks the slicer through clkgen's bank driver with its 145 fF; the model's aperture comes from it at every corner (model bench)
+     - done: the slicer bench clocks the slicer through clkgen's bank driver with its 145 fF; the model's aperture comes from it at every corner (model bench); the thdac and offset benches clock all six slicers through clkgen too (c572c66)

@@ -145,17 +145,18 @@ the model's centre at that supply, 9.3 ps away once settled, and the thresholds 
 
 ## Slicer layout (layout/slicer.py, signoff/slicer.toml)
 
-The StrongARM slicer and its latch are drawn by `layout/slicer.py` (`make layout`) with the
-kit's PCells, mirror-symmetric about the input pairs' axis. `doc/slicer_layout.md` gives the
-floorplan and every net's wiring; `doc/slicer_layout.png` is the drawing.
+The two-stage slicer (an integrator and an nmos latch reset low, with its buffers and output
+latch) is drawn by `layout/slicer.py` (`make layout`) with the kit's PCells, mirror-symmetric
+about the input pairs' axis, in two tiers. `doc/slicer_layout.md` gives the floorplan and every
+net's wiring; `doc/slicer_layout.png` is the drawing.
 
 | figure | tt | ss | ff | row | run |
 |---|---|---|---|---|---|
-| DRC / LVS / extraction | clean / 29 devices match / runs | | | | signoff run signoff/slicer.toml |
-| size, area | 13.60 x 14.86 um, 202 um^2 | | | | the same |
-| wiring capacitance, all nets / on, op / xn, xp | 23.0 fF / 2.98, 2.98 fF / 1.37, 1.37 fF | | | | the same |
-| wrong or late decisions at +-2.5 mV after full-scale decisions of the other sign | 0 | 0 | 0 | 0 | slicer (slicer.toml) |
-| slowest settling past vdd/2 at q and qb after the sampling edge | 331 ps | 488 ps | 224 ps | within 800 ps | the same |
+| DRC / LVS / extraction | clean / 31 devices match / runs | | | | signoff run signoff/slicer.toml on 75fab7f |
+| size, area | 16.60 x 15.51 um, 257 um^2 | | | | the same |
+| wiring capacitance, all nets / lq, lqb / xn, xp | 31.6 fF / 3.500, 3.499 fF / 2.139, 2.139 fF | | | | the same |
+| wrong or late decisions at +-2.5 mV after full-scale decisions of the other sign | 0 | 0 | 0 | 0 | the same |
+| slowest settling past vdd/2 at q and qb after the sampling edge | 355 ps | 505 ps | 254 ps | within 800 ps | the same |
 
 The planted fault `tests/faults/slicer_layout_tail_via.patch` leaves out the Via1 that joins the
 input pairs' sources to the tail; LVS finds the tail net split.
@@ -246,8 +247,9 @@ to 8 (`doc/failures.md`); the logic waits 80 ns after a write before it counts.
 ## Crossed corners (benches/crossed.toml, `make crossed`, outside CI)
 
 Each block's shortest bench at the crossings that the specification's ranges allow. The locked
-corners stay tt, ss and ff; these runs show where a block leaves its budget between them. Run:
-`signoff sim benches/crossed.toml pad ctle thdac slicer clkrx dline demux --corner C -j 3`.
+corners stay tt, ss and ff; these runs show where a block leaves its budget between them. You
+run them all with `make crossed`, which calls `signoff sim benches/crossed.toml pad ctle thdac
+slicer clkrx rotator limiter vernier dline demux --corner C -j 2` for the six corners.
 
 | corner | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -258,41 +260,105 @@ corners stay tt, ss and ff; these runs show where a block leaves its budget betw
 | sf_hot_low | sf | 1.14 V | 105 C | typ |
 | fs_hot_low | fs | 1.14 V | 105 C | typ |
 
-| figure | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc | sf_hot_low | fs_hot_low | row or budget |
-|---|---|---|---|---|---|---|---|
-| pad capacitance at 1 GHz | 198.8 fF | 202.0 fF | 201.0 fF | 199.3 fF | 201.8 fF | 202.3 fF | row 180 to 220 |
-| pad series R x C | 7.4 ps | 6.5 ps | 6.4 ps | 7.4 ps | 6.9 ps | 6.9 ps | < 10 ps |
-| CTLE peaking at 1 GHz | 3.55 dB | 2.68 dB | **2.46 dB** | **3.95 dB** | 2.99 dB | 3.12 dB | 2.5 to 3.5 dB |
-| CTLE DC gain | 0.25 dB | -1.18 dB | -1.34 dB | 0.42 dB | -0.81 dB | -0.72 dB | 0.8 to 1.2 (-1.9 to 1.6 dB) |
-| CTLE compression, worst eye | 8.0 % | 6.6 % | 8.4 % | 4.4 % | 6.0 % | 5.1 % | <= 10 % |
-| DAC step / reach up / reach down | **no figures** | 4.40 / 276.9 / 281.3 mV | 4.42 / 278.4 / 282.8 mV | 4.79 / 297.8 / 302.5 mV | 4.39 / 276.7 / 281.1 mV | 4.38 / 275.6 / 279.9 mV | rows <= 5 mV, >= 150 mV |
-| slicer clock-to-q / resolve 5 mV | **583 / 454 ps** | 258 / 232 ps | 463 / 392 ps | 220 / 190 ps | 345 / 302 ps | 338 / 291 ps | 300 / 250 ps at ss |
-| slicer aperture | 55.4 ps | 28.5 ps | 48.5 ps | 25.5 ps | 42.5 ps | 32.6 ps | |
-| clkrx delay / duty change | 170 / **28.7 ps** | 100 / 2.6 ps | 169 / **28.5 ps** | 68 / 1.3 ps | 134 / **6.4 ps** | 122 / 2.4 ps | 150 ps / 5 ps |
-| delay step / range | 25.2 / 1472 ps | 13.7 / 769 ps | 21.2 / 1252 ps | 13.4 / 742 ps | 19.6 / 1070 ps | 19.1 / 1101 ps | rows <= 40 ps, >= 500 ps |
-| line's duty error / path's | **7.1 / 43.5 ps** | **8.7** / 2.3 ps | **17.1 / 28.5 ps** | **5.8** / 4.6 ps | 5.0 / 8.0 ps | **17.4** / 9.4 ps | 5 ps (R9) |
-| clock path at code 0 / excess | 1091 / 1090 ps | 714 / 714 ps | 1114 / 1111 ps | 564 / 568 ps | 878 / 877 ps | 889 / 889 ps | excess <= 450 ps at ss (R6) |
-| clock path's sensitivity to supply | 4.44 ps/mV | 1.73 ps/mV | 3.45 ps/mV | 1.46 ps/mV | 2.53 ps/mV | 2.57 ps/mV | |
-| demux errors / clkgen skew | 0 / 3.7 ps | 0 / 2.0 ps | 0 / 1.8 ps | 0 / 1.7 ps | 0 / **9.1 ps** | 0 / **6.4 ps** | 0 / 5 ps |
-| clkgen insertion / load setup slack | 215 / 157 ps | 150 / 152 ps | 222 / 192 ps | 121 / 109 ps | 178 / 141 ps | 186 / 168 ps | 100 ps / >= 100 ps |
+The runs behind the table, each `signoff sim benches/crossed.toml BENCH --corner C`:
 
-Bold marks a miss. What failed:
+| bench | commit | what was simulated |
+|---|---|---|
+| pad, ctle | 5b14ead | the CTLE as in the product |
+| thdac | d69a39b | the DAC under test with its bank's five other slicers and their DACs on the data nets |
+| slicer | 75fab7f | the two-stage slicer as extracted from its layout |
+| clkrx, rotator, limiter, vernier, dline, dline_step, demux | dbfffcf and 5b14ead | the rotator clock path as merged |
 
-- **The thdac bench gives no figures at ss_cold.** It finds no trip at code 64 in four brackets.
-  A copy of the run that printed each decision read q between 0.2 and 0.9 V after the up probe
-  near the trip, and 1 after every down probe. This points to a slicer that does not decide
-  within its 450 ps evaluation phase near the trip (it resolves 5 mV in 454 ps there), so its
-  output latch keeps the last decision and the searches meet a dead band of a few mV. The DAC itself is unchanged; the slicer is too slow at slow and
-  cold. Listed in signoff/pending (crossed_ss_cold_slicer), with the slicer's timing budget.
-- **clkrx's duty change reaches 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (3.2 ps at ss).
-  The receiver was trimmed at tt, ss and ff only; the cause at these two corners is not found
-  yet. With it the path's duty error reaches
-  43.5 ps, against the 35 ps that R9 budgets for the whole clock. Listed (crossed_clkrx_duty).
-- The line's duty error reaches 17 ps at ss_fast_rc and fs_hot_low, clkgen's skew 9.1 ps at
-  sf_hot_low, and the CTLE's peaking leaves 2.5 to 3.5 dB at ss_fast_rc and ff_slow_rc: budgets,
-  listed with R9 and the CTLE's peaking in signoff/pending.
+The limiter bench stops at ss_cold on its own check (power-on settling 32.7 ns against its 31 ns
+window); the values marked "(copy)" come from a copy of that deck which runs on past the check,
+not from the bench. The model's block runs and the lane were not run at the crossed corners.
+Bold marks a miss against the row or budget in the last column.
+
+| bench | figure | ss_cold | ff_hot_low | ss_fast_rc | ff_slow_rc | sf_hot_low | fs_hot_low | row or budget |
+|---|---|---|---|---|---|---|---|---|
+| pad | capacitance at 1 GHz (fF) | 198.8 | 202.0 | 201.0 | 199.3 | 201.8 | 202.3 | row pad_cap 180 to 220 |
+| pad | series R x C (ps) | 7.41 | 6.45 | 6.42 | 7.43 | 6.87 | 6.88 | < 10 (budget) |
+| ctle | DC gain (dB) | 0.254 | -1.18 | -1.34 | 0.418 | -0.815 | -0.719 | 0.8 to 1.2 (-1.94 to +1.58 dB) |
+| ctle | peaking at 1 GHz (dB) | **3.55** | 2.68 | **2.46** | **3.95** | 2.99 | 3.12 | 2.5 to 3.5 (R5) |
+| ctle | compression, low eye (%) | 7.96 | 4.69 | 8.45 | 4.4 | 6.01 | 4.48 | <= 10 |
+| ctle | compression, middle eye (%) | 0.218 | 0.369 | 0.365 | 0.286 | 0.299 | 0.31 | <= 10 |
+| ctle | compression, high eye (%) | 3.23 | 6.64 | 3.1 | 4.38 | 3.63 | 5.14 | <= 10 |
+| ctle | output common mode (V) | 0.72 | 0.707 | 0.724 | 0.779 | 0.714 | 0.716 | reported (0.625 vdd target) |
+| ctle | input capacitance (fF) | 16.9 | 15.9 | 15.0 | 18.0 | 15.7 | 16.2 | <= 20 |
+| ctle | power (mW) | 1.29 | 1.57 | 1.51 | 1.62 | 1.4 | 1.4 | <= 3 |
+| thdac | DAC step / reach up / reach down, bank on the data (mV) | **no figures** | 4.39 / 276.0 / 280.3 | 4.38 / 275.3 / 279.6 | 4.86 / 302.9 / 307.5 | 4.39 / 275.6 / 279.9 | 4.41 / 277.7 / 281.9 | rows <= 5, >= 150; goal 270 |
+| slicer | latch time constant (ps) | 26.7 | 25.2 | 33.9 | 17.2 | 29.7 | 28.9 | <= 50 (R33) |
+| slicer | 1 mV resolved / 5 mV resolved (ps) | 333 / **290** | 250 / 208 | 361 / **305** | 184 / 156 | 301 / **252** | 304 / **256** | < 450; 250 budget |
+| slicer | clock-to-q (ps) | **496** | **317** | **503** | 247 | **397** | **404** | 300 budget |
+| slicer | aperture (ps) | 69.9 | 24.4 | 51.5 | 22.9 | 40.8 | 29.7 | reported |
+| slicer | wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| clkrx | third harmonic at I (%) | 0.987 | 2.15 | 2.19 | 0.888 | 1.86 | 1.83 | <= 3 (R24) |
+| clkrx | third harmonic at Q (%) | 2.12 | 2.69 | 2.7 | 2.07 | 2.4 | 2.4 | <= 3 (R24) |
+| clkrx | Q against I phase (deg) | 89.8 | 90.0 | 89.9 | 89.8 | 90.7 | 90.7 | 90 +- 3 |
+| clkrx | I/Q amplitude balance (%) | 0.0773 | -0.0385 | -0.116 | 0.229 | -0.0175 | 0.0258 | +-5 (R24) |
+| clkrx | least tail headroom (mV) | 185.1 | 321.0 | 235.3 | 345.8 | 255.9 | 298.5 | >= 150 (R34) |
+| clkrx | group delay (ps) | **323.0** | **293.7** | **292.5** | **320.3** | **306.5** | **306.1** | 150 aimed (budget_clkrx_delay, open) |
+| clkrx | input capacitance (fF) | 5.36 | 5.6 | 5.3 | 5.67 | 5.33 | 5.48 | <= 10 |
+| clkrx | power (mW) | 1.13 | 1.35 | 1.22 | 1.47 | 1.24 | 1.3 | <= 1.5 |
+| rotator | largest step, clean quadrature (ps) | 16.3 | 16.6 | 16.4 | 16.1 | 16.6 | 16.6 | path <= 25 (budget), row 40 |
+| rotator | integral error, clean (ps) | 1.97 | 1.94 | 1.7 | 1.31 | 1.78 | 1.67 | path <= 20 |
+| rotator | largest step, 3 % H3 and 5 % imbalance (ps) | 17.6 | 16.8 | 16.7 | 17.5 | 16.7 | 16.7 | path <= 25 |
+| rotator | integral error, distorted (ps) | 5.79 | 5.11 | 4.84 | 5.79 | 4.94 | 4.93 | path <= 20 |
+| rotator | glitches over the sweep, clean | 0 | 0 | 0 | 0 | 0 | 0 | 0 (R28) |
+| rotator | glitches, distorted | 0 | 0 | 0 | 0 | 0 | 0 | 0 (R28) |
+| rotator | least output amplitude (mV) | 209.6 | 194.9 | 180.7 | 237.2 | 193.5 | 200.7 | reported |
+| rotator | least tail headroom (mV) | 273.5 | 391.7 | 314.1 | 449.7 | 332.9 | 371.4 | >= 150 (R34) |
+| rotator | power (mW) | 0.326 | 0.439 | 0.373 | 0.469 | 0.383 | 0.415 | <= 1.5 |
+| limiter | duty error of ck_e, trim settled (ps) | stops; 3.21 (copy) | 4.71 | 2.88 | 2.15 | **5.03** | **5.06** | <= 5 (R23) |
+| limiter | duty error of ck_o, trim settled (ps) | stops; **7.5** (copy) | 4.01 | **5.51** | 3.36 | **15.6** | **18.1** | <= 5 (R23) |
+| limiter | settling after a second-harmonic step (ns) | stops; 30.7 (copy) | 20.4 | 18.7 | 12.4 | 19.5 | 18.5 | <= 80, 20 ck250 cycles (R23) |
+| limiter | settling after power-on (ns) | stops; **32.7** (copy) | 16.4 | 16.7 | 25.4 | 17.5 | 18.5 | <= 31, the bench's first window |
+| limiter | trim overshoot (%) | stops; 22.7 (copy) | 2.49 | 6 | 4.76 | 7 | 7 | reported |
+| limiter | limiter least tail headroom (mV) | stops; 174.3 (copy) | 382.1 | 259.6 | 398.0 | 318.4 | 305.5 | >= 150 (R34) |
+| limiter | limiter group delay (ps) | stops; 209.9 (copy) | 171.2 | 201.9 | 160.9 | 190.9 | 190.7 | reported |
+| limiter | limiter power (mW) | stops; 0.332 (copy) | 0.536 | 0.372 | 0.607 | 0.437 | 0.442 | reported |
+| vernier | largest step (ps) | 5.9 | 4.51 | 6.19 | 3.6 | 5 | 5.64 | <= 10 (at ss) |
+| vernier | range (ps) | 33.7 | 28.5 | 37.9 | 22.8 | 31.8 | 33.9 | >= 1.2 rotator steps (at ff) |
+| vernier | code-0 delay (ps) | 107.4 | 73.2 | 112.4 | 57.9 | 89.5 | 92.0 | <= 120 (at ss) |
+| vernier | duty error (ps) | 1.54 | 0.596 | 0.682 | 0.42 | 1.06 | 0.796 | <= 2 |
+| vernier | and clkgen, duty error at ck_e, no trim (ps) | 3.46 | 5.73 | 4.71 | 3.58 | 3.49 | 6.55 | reported (the limiter trims ck_e) |
+| dline | largest phase step between adjacent rotator codes, either bank (ps) | **26.4** | 20.7 | **26.2** | 19.0 | 22.7 | 21.8 | row delay_step <= 40; budget 25 |
+| dline | smallest phase step, either bank (ps) | 8.39 | 11.4 | 9.52 | 11.5 | 10.6 | 12.2 | reported |
+| dline | range over the 64 codes (ps) | 986.1 | 982.5 | 978.9 | 985.1 | 984.2 | 982.7 | row delay_range >= 500; one period |
+| dline | integral error, code stepped every 4 ns, either bank (ps) | 16.7 | 8.19 | 12.6 | 6.54 | 8.57 | 7.73 | <= 20 (budget; row phase_inl is the model's) |
+| dline | bank O less bank E less half a period, 2.6 to 4 ns after each write, worst code (ps) | **6.62** | 3.66 | **7.66** | 4.8 | **8.79** | **8.26** | 5 (R23; the row bank_duty holds each code) |
+| dline_step | clock path, code 0 to 63 to 0: extra, missing, runt edges of ck_e and ck250 | 0 | 0 | 0 | 0 | 0 | 0 | 0 (R28) |
+| demux | wrong samples | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| demux | samples that differ 1 ns about the edge | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| demux | clkgen ck_e against ck_o skew (ps) | 3.71 | 2.04 | 1.83 | 1.74 | **9.1** | **6.44** | <= 5 |
+| demux | clkgen duty error (ps) | 2.43 | 1.57 | 2.54 | 1.72 | 6.01 | 4.37 | reported |
+| demux | clkgen insertion, in to ck_e (ps) | **214.9** | **150.1** | **222.1** | **120.6** | **178.2** | **185.8** | 100 (budget_clkgen_insertion, open) |
+| demux | load flip-flops setup slack (ps) | 156.9 | 151.8 | 192.3 | 109.2 | 140.9 | 167.7 | >= 100 |
+| demux | load flip-flops hold margin (ps) | 122.6 | 234.6 | 109.5 | 289.2 | 174.6 | 180.3 | reported |
+| demux | retiming flip-flop setup slack (ps) | 599.6 | 667.9 | 628.4 | 663.1 | 630.7 | 635.2 | >= 100 |
+
+What fails, and why (doc/failures.md gives each attempt):
+
+- **The thdac bench gives no figures at ss_cold.** Its operating point does not solve: the bank
+  bench clocks its slicers through clkgen, whose dividers have no DC path and float at -20 C
+  (the limiter bench had the same failure and now starts from a 1 ps transient). The slicer
+  itself resolves 1 mV within 333 ps there, and the one-slicer bench of 75fab7f found every trip
+  (step 4.40 mV, reach 276.9 / 281.1 mV).
+- **The bank clocks' duty and skew at the skewed corners.** With the limiter's trim holding
+  ck_e at 50 %, ck_o carries what clkgen's splitter and bank drivers leave: 15.6 / 18.1 ps at
+  sf_hot_low / fs_hot_low, and clkgen's skew is 9.1 / 6.4 ps there.
+- **The limiter at ss_cold** settles 32.7 ns after power-on and overshoots 22.7 %.
+- **The path's largest phase step** is 26.4 / 26.2 ps at ss_cold / ss_fast_rc, at code 0 to 1
+  right after the lead-in (row delay_step met).
+- **clkrx's group delay, clkgen's insertion and the slicer's timing** stay over their open
+  budgets, as at tt, ss and ff.
+- **The CTLE's peaking** is 3.55 / 2.46 / 3.95 dB at ss_cold / ss_fast_rc / ff_slow_rc, outside
+  2.5 to 3.5 dB: its gm comes from a fixed bias and its degeneration from rppd, which the crossed
+  corners push apart. A triode degeneration that tracks the pair's gm (branch wt-ctle16) holds
+  2.70 to 3.30 dB at all nine corners, but the lane's operating point failed with it at ss and
+  ff, so it is not in the product yet.
 - Every locked row that these benches carry holds where measured: pad capacitance, delay step
-  and range at all six, the DAC rows at five of six. The lane was not run at the crossed corners.
+  and range at all six corners, the DAC rows at five of six.
 
 ## Channel (channel/route.toml, benches/channel.sp; the project's own model, tt)
 
@@ -335,11 +401,12 @@ leaves out the pad_esd copy, which needs the kit's models.
 | thdac | power | 80 uW | 65 uW | 99 uW | 150 uW | thdac |
 | thdac | DAC alone at DC, step of thp - thn over all 128 codes | 4.659 to 4.665 mV | 4.410 to 4.426 mV | 4.892 to 4.909 mV | | scratch DC deck |
 | thdac | DAC alone at DC, common mode over all 128 codes | 0.62497 vdd | 0.62502 vdd | 0.62493 vdd | 0.625 vdd | scratch DC deck |
-| slicer | clock-to-q rise / fall | 320 / 307 ps | 463 / 445 ps | 220 / 211 ps | 300 ps at ss | slicer |
-| slicer | resolve 5 mV | 272 ps | 392 ps | 190 ps | 250 ps at ss | slicer |
-| slicer | aperture delay after the clock's crossing | 35.6 ps | 49.5 ps | 25.5 ps | | slicer |
-| slicer | power at 1 GHz (own supply) | 108 uW | 94 uW | 124 uW | 150 uW | slicer |
-| slicer | clock pin load, and its power from the clock path at 1 GHz | 22.7 fF, 33 uW | 21.5 fF, 28 uW | 24.0 fF, 38 uW | | slicer |
+| slicer | clock-to-q rise / fall | 318 / 350 ps | 450 / 503 ps | 224 / 247 ps | 300 ps at ss | slicer |
+| slicer | resolve 5 mV / 1 mV (lq, lqb vdd/2 apart) | 215 / 252 ps | 305 / 361 ps | 156 / 184 ps | 250 ps at ss / 450 ps | slicer |
+| slicer | latch regeneration time constant | 22.6 ps | 33.9 ps | 17.2 ps | <= 50 ps (R33) | slicer |
+| slicer | aperture delay after the clock's crossing | 34.7 ps | 51.5 ps | 22.9 ps | | slicer |
+| slicer | power at 1 GHz (own supply) | 145 uW | 129 uW | **165 uW** | 150 uW | slicer |
+| slicer | clock pin load, and its power from the clock path at 1 GHz | 16.8 fF, 24 uW | 17.2 fF, 22 uW | 12.8 fF, 20 uW | | slicer |
 | slicer | memory of the last decision near the trip point, largest | 0.28 mV | 1.03 mV | 0.40 mV | | thdac |
 | slicer + thdac | threshold error after trim, worst of six samples | 2.15 mV | 2.02 mV | 2.41 mV | row <= 12 mV | offset |
 | slicer + thdac | raw offset, six samples (sigma) | -30.7 to +31.0 mV (22.2) | -31.2 to +30.4 mV (21.9) | -32.4 to +32.3 mV (23.4) | 8 mV sigma (budget) | offset |
@@ -350,9 +417,9 @@ leaves out the pad_esd copy, which needs the kit's models.
 The delay code is Gray-coded (c = k xor (k >> 1), c0 the least significant bit); the threshold
 code is binary, threshold = (code - 64) x step at the slicer input.
 
-Device count: pad_esd 3 (and a pad-metal capacitor), ctle 29, thdac 82 (x6), slicer 29 (x6),
-demux4 84 (x6), clkrx 53, rotator 163, limiter 41, dline 58, clkgen 44: 1,564 devices with
-both pads, 1,162 of them MOS (counted from the instance lines of `ip/`).
+Device count: pad_esd 3 (and a pad-metal capacitor), ctle 29, thdac 82 (x6), slicer 31 (x6),
+demux4 84 (x6), clkrx 53, rotator 163, limiter 41, dline 58, clkgen 44: 1,576 devices with
+both pads, 1,174 of them MOS (counted from the instance lines of `ip/`).
 
 ## demux4 timing (demux bench)
 
