@@ -35,7 +35,12 @@ schematic (junction areas and estimated wire loads), the route model, or the mod
 statistical eye built from block runs of the same corner; its rates are estimates under the
 specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
 signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/andeye.toml` of
-`.ci/run` on a clean clone of commit 26e516b, and every figure below is from that run.
+`.ci/run` on a clean clone of commit 26e516b, and every figure below is from that run unless
+it names another. The slicer is now a two-stage comparator and the DAC's rows are measured with
+the bank's six slicers on the data nets; those rows come from the sign-off's benches in a CI run
+of c572c66 that was stopped when a lane's operating point failed (`doc/failures.md`, CI's time),
+and the lane's rows have not been measured on the two-stage slicer at every corner in one CI run
+yet (one lane at ss on 75fab7f: 0 errors in 128 symbols, 81.5 mV and 0.526 UI).
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
@@ -49,12 +54,12 @@ signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/an
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
-| DAC step at the slicer input (<= 5 mV) | 4.652 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
-| DAC reach up / down (>= 150 mV) | 292.1 / 297.0 mV | 277.2 / 281.8 mV | 307.0 / 312.2 mV | thdac, CI | extracted slicer |
+| DAC step at the slicer input, the bank's six slicers on the data (<= 5 mV) | 4.634 mV | 4.394 mV | 4.874 mV | thdac, c572c66 | extracted slicer |
+| DAC reach up / down (>= 150 mV) | 290.7 / 295.1 mV | 276.3 / 280.7 mV | 304.6 / 309.3 mV | thdac, c572c66 | extracted slicer |
 | delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 21.8 ps | 24.2 ps | 20.4 ps | dline, CI | schematic |
 | delay range: the sampling phase over the 64 codes (>= 500 ps) | 984 ps | 983 ps | 984 ps | dline, CI | schematic |
-| threshold error after trim, six mismatch samples at tt (<= 12 mV) | 2.14 mV | | | offset, CI | extracted slicer |
-| raw offset, the same six samples (reported) | -27.3 to +20.5 mV, 19.2 mV sigma | | | offset, CI | extracted slicer |
+| threshold error after trim, mismatch samples at tt (<= 12 mV) | 2.37 mV (five of six samples) | | | offset, c572c66 | extracted slicer |
+| raw offset, six samples (reported) | -35.1 to +64.0 mV, 37.7 mV sigma | | | offset, 75fab7f | extracted slicer |
 | slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
 | failed checks of the logic bench, loops closed around the model (0) | 0 of 32 cases | | | logic, CI | RTL and model |
 | unknown output bits after reset, Icarus (0) | 0 | | | logic, CI | RTL |
@@ -161,7 +166,9 @@ later (a clean clone of bed27f1, which differed only in the flow's utilisation, 
 and 33 minutes 40 s and 194 CPU minutes on a clean clone of cccabd3 (the firmware also reads
 the vernier code; every figure the same): the machine's speed moves CPU minutes by a tenth or
 more between runs.
-The release check (`--release`) is
+The CI run of the present commit was started at the end of the last session and its result is
+not recorded here; the two runs before it failed at a lane's operating point (signoff/pending,
+budget_ci_runtime). The release check (`--release`) is
 recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
 configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
 
