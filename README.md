@@ -166,8 +166,8 @@ later (a clean clone of bed27f1, which differed only in the flow's utilisation, 
 and 33 minutes 40 s and 194 CPU minutes on a clean clone of cccabd3 (the firmware also reads
 the vernier code; every figure the same): the machine's speed moves CPU minutes by a tenth or
 more between runs.
-The CI run of the present commit was started at the end of the last session and its result is
-not recorded here; the two runs before it failed at a lane's operating point (signoff/pending,
+A CI run of fa794d3 (the code of the present commit) was started at the end of the session of
+2026-12-22 and its result is not recorded here; the two runs before it failed at a lane's operating point (signoff/pending,
 budget_ci_runtime). The release check (`--release`) is
 recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
 configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
