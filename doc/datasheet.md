@@ -193,6 +193,12 @@ You cut a release only when `signoff run CONFIG --release` passes; it admits not
 | signoff/andeye.toml | SIGNOFF FAIL (exit 1) | 29 of 31 items, 2197 s | 3 of 3 caught, 228 s | jitter_delay_tt (924.6 ps against 500), jitter_delay_ss (1136 ps against 700): the project's rows on the architecture's jitter-delay budget; every locked row met |
 | signoff/slicer.toml | SIGNOFF PASS (exit 0) | 2 of 2 | 1 of 1 caught | none |
 
+The two-stage slicer's release check, `signoff run signoff/slicer.toml --release` on fa794d3:
+SIGNOFF PASS (DRC, LVS, extraction, spec 2 of 2, the layout fault caught; area 257.47 um^2).
+The lane configuration's release check was not run again on it: a whole run takes over half an
+hour, and the session's last CI run of fa794d3 was still running; its rows still pending are
+listed in `signoff/pending`.
+
 ## Clock path (clkrx, rotator, limiter, dline as the vernier, clkgen)
 
 Runs: the dline and model benches of the CI run of 26e516b (`.ci/run`, clean clone); `signoff
