@@ -896,3 +896,7 @@ out, about half the path.
   fs. It finished after this session's CI had started and has not run in a lane, so it is not
   merged; the next step is to balance it with the vernier as its driver, or a duty trim for
   each bank.
+- **The logic and firmware benches' committed block parameters predate this work**
+  (tests/cases/model_params_*.json: the StrongARM's aperture and the one-slicer DAC table).
+  Open: they are to be made again from the model's runs of a green CI on the two-stage slicer
+  and the bank's DAC table.
