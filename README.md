@@ -39,8 +39,10 @@ signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/an
 it names another. The slicer is now a two-stage comparator and the DAC's rows are measured with
 the bank's six slicers on the data nets; those rows come from the sign-off's benches in a CI run
 of c572c66 that was stopped when a lane's operating point failed (`doc/failures.md`, CI's time),
-and the lane's rows have not been measured on the two-stage slicer at every corner in one CI run
-yet (one lane at ss on 75fab7f: 0 errors in 128 symbols, 81.5 mV and 0.526 UI).
+and in the CI run of fa794d3 the lanes on the two-stage slicer and the bank-loaded DACs gave 0
+errors in 128 symbols at tt / ss / ff, worst eye 80.4 / 81.6 / 86.0 mV and 0.634 / 0.564 /
+0.634 UI, energy 1.558 / 1.315 / 1.840 pJ/bit, model agreement in height 15.5 / 9.9 / 16.6 %
+and in width 1.6 / 4.3 / 1.0 % (the run's lane benches; the run itself had not ended).
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
