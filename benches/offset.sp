@@ -246,8 +246,13 @@ while stage < 4
       let cen = dth[c] + ecode[c1]
       let gal = 0.25e-3 + 0.01e-3 * d1
     end
+    * Take the slope over the DAC's level, not its code, as the thdac bench does
     if d2 < 200
-      let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+      if abs(dth[c1] - dth[c2]) > 1e-3
+        let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (dth[c] - dth[c1]) / (dth[c1] - dth[c2])
+      else
+        let cen = dth[c] + ecode[c1] + (ecode[c1] - ecode[c2]) * (c - c1) / (c1 - c2)
+      end
     end
 
     * Start both searches at the aim
@@ -263,6 +268,7 @@ while stage < 4
     let sg[1] = gal
     let sdone = vector(2) * 0
     let pl = vector(2) * 0
+    let fm = frc
     let runs = 0
     while sdone[0] + sdone[1] < 2
       * Take each search's next level, and forced levels past every bound and probe
@@ -285,8 +291,8 @@ while stage < 4
       if maximum(pl) > fhi
         let fhi = maximum(pl)
       end
-      let flo = (flo - frc) / 2
-      let fhi = (fhi + frc) / 2
+      let flo = (flo - fm) / 2
+      let fhi = (fhi + fm) / 2
       let hu = pl[0] / 2
       let hd = pl[1] / 2
 
@@ -322,11 +328,14 @@ while stage < 4
         end
         let wrong = 1
       end
+      * Double the forced margin after a wrong forced decision, so that the forced decisions do
+      * not swing between the same two levels until the run limit (sample 4, code 98).
       if wrong <> 0
-        let cen = 2 * flo - frc / 2
+        let cen = 2 * flo - fm / 2
         if wrong > 0
-          let cen = 2 * fhi + frc / 2
+          let cen = 2 * fhi + fm / 2
         end
+        let fm = 2 * fm
         let s = 0
         while s < 2
           let sl[s] = cen

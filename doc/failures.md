@@ -900,3 +900,10 @@ out, about half the path.
   (tests/cases/model_params_*.json: the StrongARM's aperture and the one-slicer DAC table).
   Open: they are to be made again from the model's runs of a green CI on the two-stage slicer
   and the bank's DAC table.
+- **The offset bench's search stalled at code 98 in mismatch sample 4** (CI run of fa794d3:
+  "searches not done in 30 runs"). The sample's slicer remembers its last decision by about
+  -7.3 mV (trip after a 0 less after a 1), so a forced decision with the fixed 10 mV margin came
+  out wrong and the aim swung between the same two levels, as the thdac bench's had with two
+  DAC bits crossed. Fix: the offset bench takes the thdac bench's two changes, an aim along the
+  DAC's level and a forced margin that doubles after a wrong forced decision. The memory of
+  7 mV in a mismatch sample is itself open (budget_slicer_offset).
