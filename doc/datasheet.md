@@ -389,6 +389,10 @@ leaves out the pad_esd copy, which needs the kit's models.
 
 ## Blocks
 
+Runs: each block's bench at tt, ss and ff (`signoff sim signoff/andeye.toml BENCH`); the slicer's rows on
+the extracted two-stage slicer of 75fab7f, the thdac rows from the CI run of c572c66 (the bank's six
+slicers on the data), the other rows from earlier runs named in `doc/design_review.rst`.
+
 | block | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|---|
 | pad_esd | capacitance at 1 GHz, seen from the pad with the CTLE's input on core | 199.7 fF | 202.1 fF | 198.0 fF | row 180 to 220 | pad |
@@ -400,12 +404,12 @@ leaves out the pad_esd copy, which needs the kit's models.
 | ctle | output common mode (target 0.625 vdd) | 0.7505 V | 0.7199 V | 0.7820 V | +-25 mV | ctle |
 | ctle | delay, L1 to L2 step | 15.0 ps | 17.2 ps | 13.9 ps | | ctle |
 | ctle | power, input capacitance | 1.57 mW, 16.3 fF | 1.27 mW, 16.0 fF | 1.93 mW, 16.7 fF | 3 mW, 20 fF | ctle |
-| thdac | largest step at the slicer input | 4.627 mV | 4.378 mV | 4.859 mV | row <= 5 mV (design 4.3 to 4.9) | thdac |
-| thdac | smallest step at the slicer input | 4.589 mV | 4.358 mV | 4.813 mV | design 4.3 to 4.9 | thdac |
-| thdac | reach up / down at the slicer input | 289.9 / 294.5 mV | 275.4 / 279.8 mV | 304.0 / 308.8 mV | row >= 150 mV, goal 270 mV | thdac |
-| thdac | threshold at code 64 | +0.003 mV | -0.008 mV | +0.008 mV | | thdac |
-| thdac | power | 80 uW | 65 uW | 99 uW | 150 uW | thdac |
-| thdac | DAC alone at DC, step of thp - thn over all 128 codes | 4.659 to 4.665 mV | 4.410 to 4.426 mV | 4.892 to 4.909 mV | | scratch DC deck |
+| thdac | largest step at the slicer input | 4.634 mV | 4.394 mV | 4.874 mV | row <= 5 mV (design 4.3 to 4.9) | thdac |
+| thdac | smallest step at the slicer input | 4.595 mV | 4.361 mV | 4.812 mV | design 4.3 to 4.9 | thdac |
+| thdac | reach up / down at the slicer input | 290.7 / 295.1 mV | 276.3 / 280.7 mV | 304.6 / 309.3 mV | row >= 150 mV, goal 270 mV | thdac |
+| thdac | threshold at code 64 | +0.053 mV | -0.020 mV | +0.058 mV | | thdac |
+| thdac | power | 85 uW | 68 uW | 104 uW | 150 uW | thdac |
+| thdac | DAC alone at DC, step of thp - thn over all 128 codes, before the ladders were loaded to 0.93 (not run since) | 4.659 to 4.665 mV | 4.410 to 4.426 mV | 4.892 to 4.909 mV | | scratch DC deck |
 | thdac | DAC alone at DC, common mode over all 128 codes | 0.62497 vdd | 0.62502 vdd | 0.62493 vdd | 0.625 vdd | scratch DC deck |
 | slicer | clock-to-q rise / fall | 318 / 350 ps | 450 / 503 ps | 224 / 247 ps | 300 ps at ss | slicer |
 | slicer | resolve 5 mV / 1 mV (lq, lqb vdd/2 apart) | 215 / 252 ps | 305 / 361 ps | 156 / 184 ps | 250 ps at ss / 450 ps | slicer |
@@ -413,9 +417,9 @@ leaves out the pad_esd copy, which needs the kit's models.
 | slicer | aperture delay after the clock's crossing | 34.7 ps | 51.5 ps | 22.9 ps | | slicer |
 | slicer | power at 1 GHz (own supply) | 145 uW | 129 uW | **165 uW** | 150 uW | slicer |
 | slicer | clock pin load, and its power from the clock path at 1 GHz | 16.8 fF, 24 uW | 17.2 fF, 22 uW | 12.8 fF, 20 uW | | slicer |
-| slicer | memory of the last decision near the trip point, largest | 0.28 mV | 1.03 mV | 0.40 mV | | thdac |
-| slicer + thdac | threshold error after trim, worst of six samples | 2.15 mV | 2.02 mV | 2.41 mV | row <= 12 mV | offset |
-| slicer + thdac | raw offset, six samples (sigma) | -30.7 to +31.0 mV (22.2) | -31.2 to +30.4 mV (21.9) | -32.4 to +32.3 mV (23.4) | 8 mV sigma (budget) | offset |
+| slicer | memory of the last decision near the trip point, largest | 1.28 mV | 0.61 mV | 0.35 mV | | thdac |
+| slicer + thdac | threshold error after trim, worst of the samples measured | 2.37 mV (five of six, c572c66) | not run | not run | row <= 12 mV | offset |
+| slicer + thdac | raw offset, six samples (sigma) | -35.1 to +64.0 mV (37.7, 75fab7f) | not run | not run | 8 mV sigma (budget) | offset |
 | demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 659 ps | 0 / 628 ps | 0 / 663 ps | 0 / >= 100 ps | demux |
 | clkgen + 2 demux4 | power | 0.98 mW | 0.85 mW | 1.12 mW | | demux |
 | clkrx, rotator, limiter, dline, clkgen | see Clock path above | | | | | |
