@@ -906,4 +906,6 @@ out, about half the path.
   out wrong and the aim swung between the same two levels, as the thdac bench's had with two
   DAC bits crossed. Fix: the offset bench takes the thdac bench's two changes, an aim along the
   DAC's level and a forced margin that doubles after a wrong forced decision. The memory of
-  7 mV in a mismatch sample is itself open (budget_slicer_offset).
+  7 mV in a mismatch sample is itself open (budget_slicer_offset): with the fix the sample's
+  search brackets every code, and its memory grows to 12.7 mV at code 100; trim_error is 1.09
+  to 2.39 mV over the six samples (offset bench on 4338529, 1,629 CPU s).
