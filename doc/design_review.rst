@@ -291,7 +291,7 @@ Review of the first lane as built, and of the plan's logic and model (R14 to R22
      - met: every probe count equals the lane's own count, and no slicer error in the cycles
        after each burst (logic)
 
-Review of the lane as built after the logic, model and layout, and of the clock path by phase rotation (R23 to R36)
+Review of the lane as built after the logic, model and layout, and of the clock path by phase rotation (R23 to R37)
 --------------------------------------------------------------------------------------------------------------------
 
 The clock path's rows and the logic's, firmware's and flow's rows R26 to R32 are answered by
@@ -392,7 +392,7 @@ slicers) by the two-stage slicer and the bank benches, in the runs each row name
      - manual then mission: no burst in 8192 cycles; after a -70 mV step 650 wrong bits
      - high
      - leaving manual returns to the trained state or clears trained and locked
-     - ``logic`` case manual_mission_-70mv; ``firmware`` case manual_mission_-70mv_tt
+     - ``logic`` case ``manual_mission_-70mv``; ``firmware`` case ``manual_mission_-70mv_tt``
      - met (CI of 26e516b): leaving manual mode returns a trained sequencer to DONE and mission mode
        re-centres after the step; the firmware returns ok only with mission mode running
    * - R31
@@ -440,7 +440,7 @@ slicers) by the two-stage slicer and the bank benches, in the runs each row name
        matching devices
      - ``clkrx`` and ``limiter`` benches print every tail's headroom at every corner and
        crossed corner
-     - clkrx: least tail 233 mV at ss and 185 mV at ss_cold (clkrx bench, 115bbbd); limiter: 259 mV at ss (limiter bench, 0a1b99a); at the crossed corners the least tails are 185 mV (clkrx), 273 mV (rotator) and 174 mV (limiter, ss_cold, a copy of its deck; the bench now solves there but stops on its power-on window, signoff/pending crossed_limiter_ss_cold) (crossed runs on dbfffcf and 5b14ead)
+     - clkrx: least tail 233 mV at ss and 185 mV at ss_cold (clkrx bench, 115bbbd); limiter: 259 mV at ss (limiter bench, 0a1b99a); at the crossed corners the least tails are 185 mV (clkrx), 273 mV (rotator) and 174 mV (limiter, ss_cold, a copy of its deck; the bench now solves there but stops on its start-up window, signoff/pending crossed_limiter_ss_cold) (crossed runs on dbfffcf and 5b14ead)
    * - R35
      - the DAC rows are measured with one slicer on the data nets
      - with the bank's other two slicers the trip at code 127 moves from 284.5 to 334.5 mV and
@@ -466,3 +466,10 @@ slicers) by the two-stage slicer and the bank benches, in the runs each row name
        through clkgen's bank driver with its 145 fF
      - ``slicer`` bench (block run of ``model`` and ``lane``) at tt, ss and ff
      - done: the slicer bench clocks the slicer through clkgen's bank driver with its 145 fF; the model's aperture comes from it at every corner (model bench); the thdac and offset benches clock all six slicers through clkgen too (c572c66)
+   * - R37
+     - limiter settling stated "after power-on"
+     - its benches start with the supply up
+     - low
+     - say "after the clock starts, supply already up"
+     - none (documents)
+     - corrected; after a supply ramp from zero the trim is not settled within 30 ns

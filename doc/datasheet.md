@@ -230,7 +230,7 @@ the CI run of 303683f (clkgen is unchanged). Every figure is from the schematic 
 | rotator: amplitude / common mode / least tail headroom / power | 209 to 239 mV / 0.95 V / 377 mV / 0.41 mW | 199 to 224 mV / 0.88 V / 313 mV / 0.36 mW | 216 to 248 mV / 1.01 V / 451 mV / 0.48 mW | | rotator |
 | rotator: glitches over the code sweep | 0 | 0 | 0 | 0 | rotator |
 | limiter: duty error of ck_e / ck_o, trim settled | 3.3 / 4.9 ps | 3.3 / 6.2 ps | 1.8 / 2.8 ps | 5 ps | limiter |
-| limiter: settling after a step of the input's second harmonic / after power-on | 14.5 / 25.5 ns | 18.7 / 19.7 ns | 25.4 / 20.4 ns | 80 ns after a code write (R23) | limiter |
+| limiter: settling after a step of the input's second harmonic / after the clock starts, supply already up | 14.5 / 25.5 ns | 18.7 / 19.7 ns | 25.4 / 20.4 ns | 80 ns after a code write (R23) | limiter |
 | limiter: group delay / least tail headroom / power | 186 ps / 314 mV / 0.46 mW | 208 ps / 259 mV / 0.37 mW | 157 ps / 399 mV / 0.62 mW | / >= 150 mV / | limiter |
 | vernier: step / range / code-0 delay / duty error | 4.7 / 28.6 / 79.6 / 0.94 ps | 6.2 / 37.9 / 112.4 / 0.68 ps | 3.6 / 22.8 / 57.9 / 0.42 ps | <= 10 ps ss / >= 1.2 rotator steps ff / <= 120 ps ss / <= 2 ps | vernier |
 | clkgen insertion, in to ck_e | 161 ps | 222 ps | 121 ps | 100 ps | demux, CI of 303683f |
@@ -245,7 +245,9 @@ the duty read 4 ns after a code write is not the duty the lane samples with: the
 from its block runs that hold codes 0 to 28 for 130 ns (repeated every 32 codes, where the
 rotator's weights repeat with the sign turned), and moves each bank's phase by half the
 difference. The limiter bench drives the limiter from a stand-in rotator (1 GHz, 200 mV, 4 %
-second harmonic whose phase steps every 40 ns) into the vernier and clkgen. ck_o's 6.0 ps at ss
+second harmonic whose phase steps every 40 ns) into the vernier and clkgen; it starts from its
+operating point, so its settling counts from the clock starting with the supply already up.
+After a supply ramp from zero the trim is not settled within 30 ns. ck_o's 6.0 ps at ss
 in that bench is over the 5 ps budget; in the whole path the model's held runs read 1.0 ps. Read
 0.8 to 2 ns after each write, as the bench did before, the phase at ss fell 0.4 ps from code 7
 to 8 (`doc/failures.md`); the logic waits 80 ns after a write before it counts.
@@ -275,8 +277,8 @@ The runs behind the table, each `signoff sim benches/crossed.toml BENCH --corner
 | slicer | 75fab7f | the two-stage slicer as extracted from its layout |
 | clkrx, rotator, limiter, vernier, dline, dline_step, demux | dbfffcf and 5b14ead | the rotator clock path as merged |
 
-The limiter bench stops at ss_cold on its own check (power-on settling 32.7 ns against its 31 ns
-window); the values marked "(copy)" come from a copy of that deck which runs on past the check,
+The limiter bench stops at ss_cold on its own check (settling 32.7 ns after the clock starts,
+against its 31 ns window); the values marked "(copy)" come from a copy of that deck which runs on past the check,
 not from the bench. The model's block runs and the lane were not run at the crossed corners.
 Bold marks a miss against the row or budget in the last column.
 
@@ -318,7 +320,7 @@ Bold marks a miss against the row or budget in the last column.
 | limiter | duty error of ck_e, trim settled (ps) | stops; 3.21 (copy) | 4.71 | 2.88 | 2.15 | **5.03** | **5.06** | <= 5 (R23) |
 | limiter | duty error of ck_o, trim settled (ps) | stops; **7.5** (copy) | 4.01 | **5.51** | 3.36 | **15.6** | **18.1** | <= 5 (R23) |
 | limiter | settling after a second-harmonic step (ns) | stops; 30.7 (copy) | 20.4 | 18.7 | 12.4 | 19.5 | 18.5 | <= 80, 20 ck250 cycles (R23) |
-| limiter | settling after power-on (ns) | stops; **32.7** (copy) | 16.4 | 16.7 | 25.4 | 17.5 | 18.5 | <= 31, the bench's first window |
+| limiter | settling after the clock starts, supply already up (ns) | stops; **32.7** (copy) | 16.4 | 16.7 | 25.4 | 17.5 | 18.5 | <= 31, the bench's first window |
 | limiter | trim overshoot (%) | stops; 22.7 (copy) | 2.49 | 6 | 4.76 | 7 | 7 | reported |
 | limiter | limiter least tail headroom (mV) | stops; 174.3 (copy) | 382.1 | 259.6 | 398.0 | 318.4 | 305.5 | >= 150 (R34) |
 | limiter | limiter group delay (ps) | stops; 209.9 (copy) | 171.2 | 201.9 | 160.9 | 190.9 | 190.7 | reported |
@@ -353,7 +355,8 @@ What fails, and why (doc/failures.md gives each attempt):
 - **The bank clocks' duty and skew at the skewed corners.** With the limiter's trim holding
   ck_e at 50 %, ck_o carries what clkgen's splitter and bank drivers leave: 15.6 / 18.1 ps at
   sf_hot_low / fs_hot_low, and clkgen's skew is 9.1 / 6.4 ps there.
-- **The limiter at ss_cold** settles 32.7 ns after power-on and overshoots 22.7 %.
+- **The limiter at ss_cold** settles 32.7 ns after the clock starts, with the supply already up,
+  and overshoots 22.7 %.
 - **The path's largest phase step** is 26.4 / 26.2 ps at ss_cold / ss_fast_rc, at code 0 to 1
   right after the lead-in (row delay_step met).
 - **clkrx's group delay, clkgen's insertion and the slicer's timing** stay over their open

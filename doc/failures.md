@@ -535,7 +535,7 @@ out, about half the path.
   the deck without clkgen solves, vernier and clkgen alone fails). Fix: each reach operating
   point is the first point of a 1 ps transient, which holds the dividers at the deck's `.ic`;
   the 18 figures at tt are unchanged and the bench costs no more.
-- **The limiter settles 32.7 ns after power-on at ss_cold and overshoots 22.7 %** (limiter,
+- **The limiter settles 32.7 ns after the clock starts at ss_cold and overshoots 22.7 %** (limiter,
   ss_cold; open). The bench then withholds its figures on its own 31 ns window; a copy of the
   deck that runs on reads ck_e / ck_o duty 3.2 / 7.5 ps, code-step settling 30.7 ns and least
   tail 174 mV. The trim loop has less phase margin at slow and cold (2.5 to 7 % overshoot at
@@ -877,10 +877,10 @@ out, about half the path.
   reverted). The reference arm took ck_o in place of a fixed 2/3 vdd, so that the trim held both
   banks' high times equal: ck_e / ck_o at sf_hot_low / fs_hot_low went to 6.98 / 8.56 and
   8.10 / 9.23 ps (from 5.03 / 15.6 and 5.06 / 18.1), but sensing the difference doubled the
-  loop gain and the loop rang: power-on settling 32.5 ns at tt (the bench stops), overshoot 16 %
+  loop gain and the loop rang: start-up settling 32.5 ns at tt (the bench stops), overshoot 16 %
   at tt, 20 % at ss and 29 % at ff. Dropped.
 - **Attempt 3: the same with the trim integrator's tail halved** (2 uA, scratch copies): tt
-  power-on 24.5 ns but overshoot 13.9 %; ss_cold 40.7 ns and 47 %. Dropped. This is also the
+  start-up 24.5 ns but overshoot 13.9 %; ss_cold 40.7 ns and 47 %. Dropped. This is also the
   second and third attempt at the limiter's start-up at ss_cold, both worse.
 - **clkgen's bank drivers twice as wide** (scratch copies): skew up to 22.5 ps, insertion
   +17 ps at tt, power +15 %. Dropped. The same splitter with drivers 1.12 or 1.35 times: skew

@@ -270,9 +270,10 @@ The limiter turns the rotator's output into a CMOS clock and trims its duty.
 A degenerated input pair with peaking, AC-coupled into an inverter biased at its replica's trip
 point, then a second inverter. The trim senses ck_e's average against 2/3 vdd, integrates the
 error and steers 5 uA between the coupled node and the replica, so it holds ck_e at half a
-period whatever the rotator, vernier and clkgen add. It settles within 30 ns of power-on at ss
-(dline bench) and within tens of ns of a code write; the logic writes a code no more often than
-that.
+period whatever the rotator, vernier and clkgen add. With the supply already up, it settles
+within 30 ns of the clock starting at ss (dline bench) and within tens of ns of a code write; the
+logic writes a code no more often than that. After a supply ramp from zero the trim is not
+settled within 30 ns: you let the clock run longer before you train the lane or compare bits.
 
 ### dline (the vernier)
 
