@@ -86,17 +86,16 @@ cl2o ck2_o 0 20f
 cl4 ck4 0 20f
 cl250 ck250 0 40f
 
-* data with the CTLE's output impedance, set by the control section
-* An AC run of ip/ctle.sp at vcm, a differential current into outp and outn, gives 629 / 698 /
-* 566 ohm a side at tt / ss / ff and 17 to 22 fF of its own from 1 to 2.5 GHz. Its load's rppd
-* 2u x 4.6u is 630 / 697 / 568 ohm at those corners, so it tracks the corner.
-vcm cm 0 {vcm}
-vhp ipx cm pwl(0 0 1 0)
-vhn cm inx pwl(0 0 1 0)
-xrip ipx inp 0 rppd w=2u l=4.6u b=0
-xrin inx inn 0 rppd w=2u l=4.6u b=0
-cop inp 0 20f
-con inn 0 20f
+* data from the pad through pad_esd and the CTLE, as rx_slice wires it, on their own supply
+* The driver holds the pad at 0.75 vdd plus a level that the control section sets, through
+* 40 ohm. The CTLE's common mode and its output impedance follow the corner.
+vddc vddc 0 {vdd}
+ibias vddc ibias dc 50u
+vdcm dcm 0 {0.75*vdd}
+vlev src dcm pwl(0 0 1 0)
+rsrc src pad 40
+xpad pad core vddc 0 pad_esd
+xctle core ref inp inn ibias vddc 0 ctle
 * wire: CTLE to six slicers
 cwi inp 0 20f
 cwn2 inn 0 20f
@@ -146,6 +145,27 @@ while k < 128
 end
 destroy all
 
+* Tabulate the CTLE's DC curve, outp - outn against the pad's level
+let nl = 181
+let lin = vector(nl) * 0
+let lout = vector(nl) * 0
+let cmo = 0
+dc vlev -0.45 0.45 0.005
+if length(v(inp)) <> nl
+  echo thdac bench: ERROR the CTLE's DC sweep gave the wrong number of points; no figures printed
+  quit 1
+end
+let k = 0
+while k < nl
+  let lin[k] = v(src)[k] - v(dcm)[k]
+  let lout[k] = v(inp)[k] - v(inn)[k]
+  let k = k + 1
+end
+let cmo = (v(inp)[90] + v(inn)[90]) / 2
+destroy all
+let g0 = (lout[91] - lout[89]) / (lin[91] - lin[89])
+echo thdac: CTLE output common mode $&cmo V, DC gain $&g0 at the pad's common mode
+
 * Set the other slicers' levels at their codes
 let k = codes[0]
 let e1 = vtp[k]
@@ -185,8 +205,9 @@ end
 * Two searches run side by side, for the trip after a 0 (up) and after a 1 (down). Each run
 * holds four decisions: a forced 0, the up probe, a forced 1 and the down probe, so that each probe
 * follows a full decision the same way and falls on the same phase of clkgen's dividers, whose
-* ck4 edge comes with every fourth sampling edge. A search probes at its aimed level, then
-* steps out from it, doubling, until it holds a 0 below and a 1 above, then bisects to 50 uV.
+* ck4 edge comes with every fourth sampling edge. A search probes the pad at its aimed level,
+* then steps out from it, doubling, until it holds a 0 below and a 1 above, then bisects to
+* 50 uV; the trip is outp - outn where ck_e crosses vdd/2, between its last 0 and its last 1.
 * A forced level lies 10 mV past every bound; a forced decision that comes out wrong before
 * that side holds a bound moves the aim 5 mV past it, not 10, and doubles the forced margin, so
 * that the next forced decisions do not land on the same two levels. With two bits crossed the
@@ -196,7 +217,7 @@ let frc = 10e-3
 let res = 50e-6
 let tstp = 25e-12
 let nrun = 30
-compose tcodes values 64 63 96 127 32 0
+compose tcodes values 64 63 96 112 32 16
 let ntc = length(tcodes)
 let trip = vector(ntc) * 0
 let hyst = vector(ntc) * 0
@@ -251,7 +272,21 @@ while j < ntc
     end
   end
 
-  * Start both searches at the aim
+  * Carry the aim back to the pad through the CTLE's DC curve
+  let cin = lin[0]
+  if cen > lout[nl - 1]
+    let cin = lin[nl - 1]
+  end
+  let k = 0
+  while k < nl - 1
+    if lout[k] <= cen & lout[k + 1] > cen
+      let cin = lin[k] + (cen - lout[k]) * (lin[k + 1] - lin[k]) / (lout[k + 1] - lout[k])
+    end
+    let k = k + 1
+  end
+  let cen = cin
+
+  * Start both searches at the aim, in the pad's level
   let sl[0] = cen
   let sh[0] = cen
   let shl[0] = 0
@@ -264,6 +299,9 @@ while j < ntc
   let sg[1] = gal
   let sdone = vector(2) * 0
   let pl = vector(2) * 0
+  let ol = vector(2) * 0
+  let oh = vector(2) * 0
+  let os = vector(2) * 0
   let fm = frc
   let runs = 0
   let kx = 0
@@ -290,14 +328,29 @@ while j < ntc
     end
     let flo = (flo - fm) / 2
     let fhi = (fhi + fm) / 2
-    let hu = pl[0] / 2
-    let hd = pl[1] / 2
+    let p0 = 2 * flo
+    let p1 = pl[0]
+    let p2 = 2 * fhi
+    let p3 = pl[1]
 
-    * Hold a forced 0, the up probe, a forced 1 and the down probe
-    alter @vhp[pwl] = [ 0 $&flo 1.12e-9 $&flo 1.14e-9 $&hu 2.12e-9 $&hu 2.14e-9 $&fhi 3.12e-9 $&fhi 3.14e-9 $&hd ]
-    alter @vhn[pwl] = [ 0 $&flo 1.12e-9 $&flo 1.14e-9 $&hu 2.12e-9 $&hu 2.14e-9 $&fhi 3.12e-9 $&fhi 3.14e-9 $&hd ]
+    * Hold a forced 0, the up probe, a forced 1 and the down probe at the pad
+    alter @vlev[pwl] = [ 0 $&p0 1.12e-9 $&p0 1.14e-9 $&p1 2.12e-9 $&p1 2.14e-9 $&p2 3.12e-9 $&p2 3.14e-9 $&p3 ]
     tran $&tstp 4.2e-9
-    linearize v(q) v(thp) v(thn)
+    linearize v(q) v(thp) v(thn) v(inp) v(inn) v(ck_e)
+
+    * Read outp - outn where ck_e crosses vdd/2 at each probe's edge
+    let dd = v(inp) - v(inn)
+    let cke = v(ck_e)
+    let s = 0
+    while s < 2
+      let kc = floor((1.3e-9 + 2e-9 * s) / tstp)
+      while cke[kc + 1] < hv & kc < floor((1.8e-9 + 2e-9 * s) / tstp)
+        let kc = kc + 1
+      end
+      let fr = (hv - cke[kc]) / (cke[kc + 1] - cke[kc])
+      let os[s] = dd[kc] + fr * (dd[kc + 1] - dd[kc])
+      let s = s + 1
+    end
     let qs[0] = v(q)[floor(1.45e-9 / tstp + 0.5)]
     let qs[1] = v(q)[floor(2.45e-9 / tstp + 0.5)]
     let qs[2] = v(q)[floor(3.45e-9 / tstp + 0.5)]
@@ -317,7 +370,9 @@ while j < ntc
     let e2 = pl[1] * 1e3
     let e3 = flo * 2e3
     let e4 = fhi * 2e3
-    echo thdac code $&c run $&runs: probes $&e1 $&e2 mV, forced $&e3 $&e4 mV, decisions $&qs
+    let e5 = os[0] * 1e3
+    let e6 = os[1] * 1e3
+    echo thdac code $&c run $&runs: probes $&e1 $&e2 mV at the pad, $&e5 $&e6 mV at the slicers, forced $&e3 $&e4 mV, decisions $&qs
     if runs > nrun
       echo thdac bench: ERROR code $&c searches not done in $&nrun runs; no figures printed
       quit 1
@@ -361,9 +416,11 @@ while j < ntc
         if sdone[s] = 0
           if qs[2 * s + 1] > hv
             let sh[s] = pl[s]
+            let oh[s] = os[s]
             let shh[s] = 1
           else
             let sl[s] = pl[s]
+            let ol[s] = os[s]
             let shl[s] = 1
           end
           if shl[s] = 0 | shh[s] = 0
@@ -380,9 +437,9 @@ while j < ntc
     end
   end
 
-  * Keep the mean of both searches
-  let tu = (sl[0] + sh[0]) / 2
-  let td = (sl[1] + sh[1]) / 2
+  * Keep the mean of both searches, as outp - outn at the probes' edges
+  let tu = (ol[0] + oh[0]) / 2
+  let td = (ol[1] + oh[1]) / 2
   let trip[j] = (tu + td) / 2
   let hyst[j] = tu - td
   let kick[j] = kx
@@ -402,6 +459,9 @@ while j < ntc
 end
 
 * Refer every code to the slicer input, the referral interpolated between measured codes
+* The trips of codes 0 and 127 lie beyond the CTLE's swing at fast and at slow cold corners, so
+* the referral beyond codes 16 and 112 continues the line of the last two measured codes; the
+* kick it carries grows near linearly with the level.
 let mc = vector(128) * 0
 let nm = 0
 let k = 0
@@ -412,11 +472,25 @@ while k < 128
   end
   let k = k + 1
 end
-if mc[0] > 0 | mc[nm - 1] < 127
-  echo thdac bench: ERROR codes 0 and 127 not both measured; no figures printed
+if nm < 3 | mc[0] > 16 | mc[nm - 1] < 112
+  echo thdac bench: ERROR codes 16 and 112 not both measured; no figures printed
   quit 1
 end
 let thin = vector(128) * 0
+let ca = mc[0]
+let cb = mc[1]
+let c = 0
+while c < ca
+  let thin[c] = dth[c] + ecode[ca] + (ecode[cb] - ecode[ca]) * (c - ca) / (cb - ca)
+  let c = c + 1
+end
+let ca = mc[nm - 2]
+let cb = mc[nm - 1]
+let c = cb + 1
+while c < 128
+  let thin[c] = dth[c] + ecode[cb] + (ecode[cb] - ecode[ca]) * (c - cb) / (cb - ca)
+  let c = c + 1
+end
 let m = 0
 while m < nm - 1
   let ca = mc[m]

@@ -46,7 +46,7 @@ DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.
 # The DAC table's run measures the thdac bench's trips at three codes only, enough to refer the
 # table through the bank's kick, which grows near linearly with the level (the bench's six codes
 # cost twice the time).
-DAC_CODES = "compose tcodes values 64 0 127"
+DAC_CODES = "compose tcodes values 64 16 112"
 
 # The phase table comes from two runs of the dline bench's deck, each counting its own half of
 # the codes while the clock runs, side by side. The dline bench takes its figures from the same
@@ -273,7 +273,7 @@ def dac_lines(log):
     if missing:
         raise BlockError(f"thdac_table: DAC value of code {missing[0]} missing "
                          f"({len(missing)} codes missing)")
-    for code in (0, 64, 127):
+    for code in (16, 64, 112):
         if code not in trips:
             raise BlockError(f"thdac_table: slicer trip at code {code} missing")
     return [table[c] for c in range(CODES)], trips
@@ -287,7 +287,14 @@ def dac_thresholds(table, trips):
     dac = np.array([table[c] for c in codes])
     trip = np.array([trips[c][0] for c in codes])
     factor, offset = np.polyfit(dac, trip, 1)
-    referral = np.interp(np.arange(len(table)), codes, trip - dac)
+    codes_all = np.arange(len(table))
+    referral = np.interp(codes_all, codes, trip - dac)
+    # Continue the end segments' lines beyond the outermost measured codes
+    low, high = codes_all < codes[0], codes_all > codes[-1]
+    slope_low = (trip - dac)[1] - (trip - dac)[0]
+    slope_high = (trip - dac)[-1] - (trip - dac)[-2]
+    referral[low] = (trip - dac)[0] + slope_low * (codes_all[low] - codes[0]) / (codes[1] - codes[0])
+    referral[high] = (trip - dac)[-1] + slope_high * (codes_all[high] - codes[-1]) / (codes[-1] - codes[-2])
     threshold = np.asarray(table) + referral
     residual = trip - (offset + factor * dac)
     return 1e3 * threshold, factor, 1e3 * offset, 1e3 * residual
@@ -609,7 +616,7 @@ def write_decks(folder, header, netlist, decks=DECKS):
             text = replace_line(text, source, "write clock_jitter.raw", f"write {name}.raw")
 
         if name == "thdac_table":
-            text = replace_line(text, source, "compose tcodes values 64 63 96 127 32 0", DAC_CODES)
+            text = replace_line(text, source, "compose tcodes values 64 63 96 112 32 16", DAC_CODES)
 
         # Reach the route's ladder from the run folder
         text = text.replace(".include channel/", f".include {ROOT}/channel/")

@@ -23,8 +23,8 @@ aperture_ps = 3.565000000e+01
 """
 
 
-def dac_log(values=None, trips=((64, 0.00002, 0.000025), (0, -0.2945, 0.0003),
-                               (127, 0.2899, -0.0001))):
+def dac_log(values=None, trips=((64, 0.00002, 0.000025), (16, -0.2230, 0.0003),
+                               (112, 0.2230, -0.0001))):
     if values is None:
         values = (np.arange(128) - 64) * 0.00466
     lines = [f"dac {c} {v:.6g}" for c, v in enumerate(values)]
@@ -82,7 +82,7 @@ def test_dac_lines_read():
     table, trips = blocks.dac_lines(dac_log())
     assert len(table) == 128
     assert table[64] == 0.0
-    assert trips[0] == [-0.2945, 0.0003, 1.0]
+    assert trips[16] == [-0.2230, 0.0003, 1.0]
 
 
 def test_dac_code_missing_fails():
@@ -92,8 +92,8 @@ def test_dac_code_missing_fails():
 
 
 def test_dac_trip_missing_fails():
-    log = "\n".join(line for line in dac_log().splitlines() if not line.startswith("trip 127"))
-    with pytest.raises(BlockError, match="trip at code 127 missing"):
+    log = "\n".join(line for line in dac_log().splitlines() if not line.startswith("trip 112"))
+    with pytest.raises(BlockError, match="trip at code 112 missing"):
         blocks.dac_lines(log)
 
 
@@ -110,15 +110,15 @@ def test_dac_garbled_line_fails(bad, good):
 def test_dac_referral_through_trips():
     table, trips = blocks.dac_lines(dac_log())
     threshold, factor, offset, residual = blocks.dac_thresholds(table, trips)
-    assert factor == pytest.approx((0.2899 + 0.2945) / (127 * 0.00466), rel=2e-3)
+    assert factor == pytest.approx(0.4460 / (96 * 0.00466), rel=2e-3)
     assert np.all(np.abs(residual) < 0.1)
     blocks.check_increasing(threshold, "table")
 
 
 def test_dac_referral_interpolated_between_trips():
     # a referral that grows faster near the middle, as the bank's kick makes it
-    trips = ((64, 0.0001, 0.0), (63, -0.0053, 0.0), (96, 0.1693, 0.0), (127, 0.3317, 0.0),
-             (32, -0.1693, 0.0), (0, -0.3317, 0.0))
+    trips = ((64, 0.0001, 0.0), (63, -0.0053, 0.0), (96, 0.1693, 0.0), (112, 0.2480, 0.0),
+             (32, -0.1693, 0.0), (16, -0.2480, 0.0))
     table, found = blocks.dac_lines(dac_log(trips=trips))
     threshold, factor, offset, residual = blocks.dac_thresholds(table, found)
     for code, volts, _ in trips:
@@ -127,6 +127,18 @@ def test_dac_referral_interpolated_between_trips():
         1e3 * (table[80] + 0.0001 - table[64] + (0.1693 - table[96] - 0.0001 + table[64]) / 2),
         abs=1e-6)
     assert np.max(np.diff(threshold)) == pytest.approx(5.4, abs=1e-6)
+
+
+def test_dac_referral_continued_beyond_trips():
+    # the outermost segments' lines carry the referral to codes 0 and 127
+    trips = ((64, 0.0001, 0.0), (16, -0.2360, 0.0), (112, 0.2380, 0.0))
+    table, found = blocks.dac_lines(dac_log(trips=trips))
+    threshold = blocks.dac_thresholds(table, found)[0]
+    e64, e16, e112 = 0.0001 - table[64], -0.2360 - table[16], 0.2380 - table[112]
+    assert threshold[127] == pytest.approx(1e3 * (table[127] + e112 + (e112 - e64) * 15 / 48),
+                                           abs=1e-6)
+    assert threshold[0] == pytest.approx(1e3 * (table[0] + e16 + (e16 - e64) * 16 / 48), abs=1e-6)
+    blocks.check_increasing(threshold, "table")
 
 
 # ---- monotonic checks ------------------------------------------------------------------------
