@@ -116,9 +116,11 @@ def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
     for s in SLICERS:
         saves += [f"xs.thp_{s}", f"xs.thn_{s}", f"xs.sq_{s}"]
     A(".save " + " ".join(f"v({n})" for n in saves) + " i(vdd)")
-    A("* Give every node 1 Tohm to ground: the line's switched-off load plates float at DC.")
+    A("* Give every node 1 Gohm to ground: the line's switched-off load plates and clkgen's")
+    A("* divider nodes float at DC. With 1 Tohm the operating point failed at ss and needed source")
+    A("* stepping at ff; 1 Gohm draws under 5 uA in all.")
     A("* Factor with KLU, which takes the lane's 6,900 equations in half the time of Sparse.")
-    A(".options method=gear rshunt=1e12 klu")
+    A(".options method=gear rshunt=1e9 klu")
     A("* Limit the step to 15 ps: most steps sat at a 10 ps limit between edges. 15 ps reads the")
     A("* clock path's phase 2.6 ps later and the eye 0.3 mV higher for 13 % fewer iterations;")
     A("* 20 ps moved them 4.3 ps and 1.2 mV.")

@@ -33,10 +33,12 @@ xm8 outp cmc vss vss sg13_lv_nmos w=8u l=0.3u ng=4 ad=1.52p as=2.12p pd=9.52u ps
 * common-mode sense
 xrsa outp cms vss rppd w=0.5u l=28.6u b=0  $ 15 kohm, 20 x the load, costs about 2.5 % of gain
 xrsb outn cms vss rppd w=0.5u l=28.6u b=0  $ equal to xrsa
+xrsc1 cms cmh vss rppd w=0.5u l=28.6u b=0  $ with xrsc2, 4 x xrsa || xrsb: cms at 0.8 of the common mode
+xrsc2 cmh vss vss rppd w=0.5u l=28.6u b=0  $ equal to xrsa, so heads match too
 
 * reference divider
-* Take ref (0.75 vdd) and r625 (0.625 vdd) from one string of eight equal units, so both are
-* ratios of rppd.
+* Take ref (0.75 vdd) and d4 (vdd/2) from one string of eight equal units, so both are ratios
+* of rppd.
 xd1 vdd d1 vss rppd w=0.5u l=9.35u b=0  $ 5 kohm unit, 30 uA through the string at tt
 xd2 d1 ref vss rppd w=0.5u l=9.35u b=0
 xd3 ref r625 vss rppd w=0.5u l=9.35u b=0
@@ -48,17 +50,23 @@ xd8 d7 vss vss rppd w=0.5u l=9.35u b=0
 
 * Bypass both references
 xcr ref vss cap_cmim w=26u l=26u  $ 1 pF, 21 MHz with 7.5 kohm, holds ref against xm2's gate kick
-xcr2 r625 vss cap_cmim w=18u l=18u  $ 0.5 pF
+xcr2 d4 vss cap_cmim w=18u l=18u  $ 0.5 pF
 
 * common-mode amplifier
-* Use L = 1 um in the amplifier, because its own gain sets the residual common-mode error
-* (L 0.3 um left -10 mV at ff).
-xma na cms ta vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u  $ NMOS pair, its inputs sit at 0.7 V and above
-xmb cmc r625 ta vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u  $ equal to xma
+* Compare the sensed common mode at four fifths against vdd/2, so that the pair's tail sits
+* 0.15 V lower and xmb stays saturated at fast and hot. Two stages, because one stage's gain of
+* about 25 left the common mode 17 mV low at ff, 1.26 V, 105 C, where the bleeders want cmc
+* 0.13 V below the mirror's diode.
+xma na d4 ta vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u  $ NMOS pair, its inputs sit at 0.57 V and above
+xmb o1 cms ta vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1u  $ equal to xma
 xmt ta ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA tail, half the mirror
 xmpa na na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load, L 1 um for gain
-xmpb cmc na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ equal to xmpa
+xmpb o1 na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ equal to xmpa
+xm2p cmc o1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 2.5 x xmpa for 2 x its current: xmt's short drain leaves o1 at na, residual within 1.2 mV
+xm2n cmc ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA, as xmt
 
 * Compensate the common-mode loop
-xcc cmc vss cap_cmim w=20u l=20u  $ 600 fF dominant pole, under 5 % undershoot (150 fF rang)
+* Split the poles with xcc across the second stage; xrz moves its zero into the left half.
+xcc o1 cz cap_cmim w=20u l=20u  $ 600 fF
+xrz cz cmc vss rppd w=0.5u l=11.2u b=0  $ 6 kohm: a 40 uA common-mode step settles without overshoot
 .ends ctle
