@@ -100,7 +100,8 @@ xctle core ref inp inn ibias vddc 0 ctle
 cwi inp 0 20f
 cwn2 inn 0 20f
 * Solve with KLU, a fifth faster here than Sparse 1.3; this deck runs no .noise
-.option klu
+* Integrate with gear: with the pad's diodes on the data, trapezoidal steps failed at ff_slow_rc
+.options method=gear klu
 
 .control
 set noaskquit
