@@ -36,28 +36,28 @@ statistical eye built from block runs of the same corner; its rates are estimate
 specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
 signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/andeye.toml` of
 `.ci/run` on a clean clone of commit 26e516b, and every figure below is from that run unless
-it names another. The slicer is now a two-stage comparator and the DAC's rows are measured with
-the bank's six slicers on the data nets; those rows come from the sign-off's benches in a CI run
-of c572c66 that was stopped when a lane's operating point failed (`doc/failures.md`, CI's time),
-and in the CI run of fa794d3 the lanes on the two-stage slicer and the bank-loaded DACs gave 0
-errors in 128 symbols at tt / ss / ff, worst eye 80.4 / 81.6 / 86.0 mV and 0.634 / 0.564 /
-0.634 UI, energy 1.558 / 1.315 / 1.840 pJ/bit, model agreement in height 15.5 / 9.9 / 16.6 %
-and in width 1.6 / 4.3 / 1.0 % (the run's lane benches; the run itself had not ended).
+it names another. The slicer is now a two-stage comparator, the DAC's rows are measured with
+the bank's six slicers on the data nets driven by pad_esd and the CTLE, and the CTLE holds its
+common mode to the DAC's with a two-stage amplifier. The DAC's rows come from the thdac bench of
+361c55b, and the lane's from the lane bench on 361c55b at each corner
+(`signoff sim signoff/andeye.toml lane --corner tt,ss,ff`): 0 errors in 128 symbols at tt / ss /
+ff, worst eye 80.4 / 81.6 / 86.2 mV and 0.636 / 0.564 / 0.634 UI, energy 1.565 / 1.327 /
+1.838 pJ/bit, model agreement in height 15.7 / 9.7 / 16.5 % and in width 2.5 / 3.6 / 1.0 %.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 82.3 mV | 82.6 mV | 87.4 mV | lane, CI | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.598 UI | 0.522 UI | 0.594 UI | lane, CI | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.51 pJ/bit | 1.28 | 1.79 | lane, CI | extracted slicer |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, 361c55b | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 80.4 mV | 81.6 mV | 86.2 mV | lane, 361c55b | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.636 UI | 0.564 UI | 0.634 UI | lane, 361c55b | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.565 pJ/bit | 1.327 | 1.838 | lane, 361c55b | extracted slicer |
 | opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.305 UI | 0.252 UI | 0.329 UI | model, CI | model |
-| model against transistors, eye height (<= 20 %) | 13.0 % | 8.4 % | 14.6 % | lane, CI | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 3.7 % | 11.9 % | 5.1 % | lane, CI | model and extracted slicer |
+| model against transistors, eye height (<= 20 %) | 15.7 % | 9.7 % | 16.5 % | lane, 361c55b | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 2.5 % | 3.6 % | 1.0 % | lane, 361c55b | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
-| DAC step at the slicer input, the bank's six slicers on the data (<= 5 mV) | 4.634 mV | 4.394 mV | 4.874 mV | thdac, c572c66 | extracted slicer |
-| DAC reach up / down (>= 150 mV) | 290.7 / 295.1 mV | 276.3 / 280.7 mV | 304.6 / 309.3 mV | thdac, c572c66 | extracted slicer |
+| DAC step at the slicer input, the bank's six slicers on the data, the CTLE driving (<= 5 mV) | 4.650 mV | 4.406 mV | 4.897 mV | thdac, 361c55b | extracted slicer |
+| DAC reach up / down (>= 150 mV) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | thdac, 361c55b | extracted slicer |
 | delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 21.8 ps | 24.2 ps | 20.4 ps | dline, CI | schematic |
 | delay range: the sampling phase over the 64 codes (>= 500 ps) | 984 ps | 983 ps | 984 ps | dline, CI | schematic |
 | threshold error after trim, mismatch samples at tt (<= 12 mV) | 2.37 mV (five of six samples) | | | offset, c572c66 | extracted slicer |
@@ -102,11 +102,11 @@ time, on the model's virtual lane of the corner; the transistor lane then runs o
 found, the rotator's code and the vernier's trained code among them. The firmware (`firmware/`,
 `doc/firmware.md`) brings the slice up through the register map on the same harness.
 
-| trained codes (lane: training on the model of the corner) | tt | ss | ff |
+| trained codes (lane bench on 361c55b: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
-| thresholds e0 e1 e2 / o0 o1 o2 | 34 64 94 / 34 63 95 | 32 63 97 / 31 64 97 | 36 64 92 / 36 63 93 |
-| rotator code (Gray pins) / vernier code (Gray pins) | 31 (16) / 2 (3) | 47 (56) / 4 (6) | 42 (63) / 3 (2) |
-| ck250 cycles to train | 22,566 | 22,670 | 25,645 |
+| thresholds e0 e1 e2 / o0 o1 o2 | 34 63 95 / 34 63 95 | 31 64 96 / 31 64 97 | 36 63 92 / 36 64 92 |
+| rotator code (Gray pins) / vernier code (Gray pins) | 31 (16) / 3 (2) | 16 (24) / 2 (3) | 43 (62) / 1 (1) |
+| ck250 cycles to train | 22,666 | 23,680 | 23,702 |
 
 ![training and a mission-mode re-centring at tt](doc/training_trace.png)
 

@@ -15,18 +15,19 @@ from the block runs of that corner, under the noise and jitter it states. Corner
 
 | figure | tt | ss | ff | row | from |
 |---|---|---|---|---|---|
-| lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane) |
-| worst inner eye height / width | 82.3 mV / 0.598 UI | 82.6 mV / 0.522 UI | 87.4 mV / 0.594 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane) |
+| lane symbol errors, on the logic's codes | 0 of 128 | 0 of 128 | 0 of 128 | 0 in >= 127 | extracted slicer (lane, 361c55b) |
+| worst inner eye height / width | 80.4 mV / 0.636 UI | 81.6 mV / 0.564 UI | 86.2 mV / 0.634 UI | >= 35 mV / >= 0.45 UI | extracted slicer (lane, 361c55b) |
 | opening of the worst eye at an estimated 1e-12 | 0.305 UI | 0.252 UI | 0.329 UI | >= 0.2 UI (stretch 0.3) | model (model) |
-| model against transistors, height / width | 13.0 / 3.7 % | 8.4 / 11.9 % | 14.6 / 5.1 % | <= 20 % each | model replay (lane) |
+| model against transistors, height / width | 15.7 / 2.5 % | 9.7 / 3.6 % | 16.5 / 1.0 % | <= 20 % each | model replay (lane, 361c55b) |
 | slicer alone, wrong or late decisions at +-2.5 mV | 0 | 0 | 0 | 0 | extracted slicer (slicer, signoff/slicer.toml) |
 | logic bench failures / firmware bench failures | 0 / 0 | | | 0 / 0 | RTL and model (logic, firmware) |
 | dtau at the centred point | 900 ps | 1077 ps | 758 ps | budget: jitter delay less CTLE's <= 500 / 700 ps | model (model) |
 | sampling phase's step / range over the rotator's 64 codes | 21.8 / 984 ps | 24.2 / 983 ps | 20.4 / 984 ps | <= 40 ps / >= 500 ps | schematic (dline) |
 | clock path's sensitivity to supply, code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | <= 1.5 ps/mV at tt | model (block runs) |
-| energy per bit, the clock path charged to one wire | 1.51 pJ | 1.28 pJ | 1.79 pJ | <= 4 pJ at tt | extracted slicer (lane) |
+| energy per bit, the clock path charged to one wire | 1.565 pJ | 1.327 pJ | 1.838 pJ | <= 4 pJ at tt | extracted slicer (lane, 361c55b) |
 
-Runs: the CI run of 26e516b (`.ci/run` on a clean clone, empty HOME), every bench at its corners.
+Runs: the CI run of 26e516b (`.ci/run` on a clean clone, empty HOME), every bench at its corners,
+except the rows marked 361c55b: the lane bench on 361c55b at each corner (`signoff sim`).
 
 ## Lane (benches/lane.py; PRBS7 Gray PAM4 through pads and the 5 mm route, two PRBS7 neighbours)
 
@@ -38,18 +39,18 @@ through the model. With the extracted slicer in all six places:
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
 | symbols compared / symbol errors | 128 / 0 | 128 / 0 | 128 / 0 | >= 127 / 0 |
-| inner eye heights low / mid / high at the sampling instant | 87.9 / 95.2 / 82.3 mV | 82.6 / 95.3 / 84.1 mV | 92.6 / 100.1 / 87.4 mV | worst >= 35 mV (stretch 50 at ss) |
-| inner eye widths low / mid / high at the thresholds in use | 0.598 / 0.656 / 0.604 UI | 0.522 / 0.628 / 0.580 UI | 0.594 / 0.684 / 0.618 UI | worst >= 0.45 UI |
-| the model's replay: worst height / width | 93.0 mV / 0.620 UI | 89.5 mV / 0.584 UI | 100.2 mV / 0.624 UI | |
-| height / width error of the replay against the transistors | 13.0 / 3.7 % | 8.4 / 11.9 % | 14.6 / 5.1 % | <= 20 % each |
-| energy per bit, clock path charged to this wire | 1.508 pJ | 1.284 pJ | 1.793 pJ | <= 4 pJ at tt |
-| dtau measured / expected from the trained code | 903 / 898 ps | 1086 / 1082 ps | 756 / 753 ps | |
-| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins); vernier code (Gray pins) | 34 64 94 / 34 63 95; 31 (16); 2 (3) | 32 63 97 / 31 64 97; 47 (56); 4 (6) | 36 64 92 / 36 63 93; 42 (63); 3 (2) | |
-| time: block runs, model and training, transistor lane, replay | 607, 23, 1111, 1 s | 606, 21, 1133, 1 s | 623, 31, 1115, 1 s | |
+| inner eye heights low / mid / high at the sampling instant | 86.8 / 93.9 / 80.4 mV | 81.6 / 94.8 / 82.3 mV | 91.6 / 98.6 / 86.2 mV | worst >= 35 mV (stretch 50 at ss) |
+| inner eye widths low / mid / high at the thresholds in use | 0.636 / 0.656 / 0.638 UI | 0.564 / 0.626 / 0.616 UI | 0.634 / 0.676 / 0.656 UI | worst >= 0.45 UI |
+| the model's replay: worst height / width | 93.0 mV / 0.620 UI | 89.5 mV / 0.584 UI | 100.4 mV / 0.628 UI | |
+| height / width error of the replay against the transistors | 15.7 / 2.5 % | 9.7 / 3.6 % | 16.5 / 1.0 % | <= 20 % each |
+| energy per bit, clock path charged to this wire | 1.565 pJ | 1.327 pJ | 1.838 pJ | <= 4 pJ at tt |
+| dtau measured / expected from the trained code | 904 / 899 ps | 1081 / 1077 ps | 762 / 758 ps | |
+| codes trained by the logic: thresholds e0 e1 e2 / o0 o1 o2; rotator code (Gray pins); vernier code (Gray pins) | 34 63 95 / 34 63 95; 31 (16); 3 (2) | 31 64 96 / 31 64 97; 16 (24); 2 (3) | 36 63 92 / 36 64 92; 43 (62); 1 (1) | |
+| time: block runs, model and training, transistor lane, replay | 62, 7, 311, 0 s | 52, 6, 316, 0 s | 75, 8, 334, 1 s | |
 
-Runs: the lane bench of the CI run of 26e516b, the three corners side by side with the rest of
-the sign-off on eight cores, which sets the times (the block runs are shared with the model
-bench of the same corner through the store of `model/blocks.py`). The eyes in
+Runs: the lane bench on 361c55b (`signoff sim signoff/andeye.toml lane --corner tt,ss,ff -j 3`),
+the three corners side by side on eight cores, with the block runs other than the DAC table taken
+from the store of `model/blocks.py` that an earlier lane run of the same circuits had filled. The eyes in
 `doc/lane_eye_tt.png`, `doc/lane_eye_ss.png` and `doc/lane_eye_ff.png` are replotted from
 the lane.raw of those runs (`benches/lane.py --from-raw`). Bench jitter: 10 ps rms common with a 100 MHz
 first-order low-pass on every wire and on the clock, 5 ps rms independent on each; clock duty
@@ -272,10 +273,17 @@ The runs behind the table, each `signoff sim benches/crossed.toml BENCH --corner
 
 | bench | commit | what was simulated |
 |---|---|---|
-| pad, ctle | 5b14ead | the CTLE as in the product |
-| thdac | d69a39b | the DAC under test with its bank's five other slicers and their DACs on the data nets |
+| pad | 5b14ead | the pad as in the product |
+| ctle | df2a780 | the CTLE with its two-stage common-mode amplifier |
+| thdac | 361c55b | the DAC under test with its bank's five other slicers and their DACs on the data nets, driven by pad_esd and the CTLE |
 | slicer | 75fab7f | the two-stage slicer as extracted from its layout |
 | clkrx, rotator, limiter, vernier, dline, dline_step, demux | dbfffcf and 5b14ead | the rotator clock path as merged |
+
+The thdac and ctle benches also run at a seventh corner, ff_hot_high (ff, 1.26 V, 105 C, bcs),
+which takes in fast transistors at the high supply and the hot end together (`signoff sim
+benches/crossed.toml thdac ctle --corner ff_hot_high`): DAC step 4.944 mV, reach 309.9 /
+310.5 mV (361c55b); CTLE common mode 0.7863 V, peaking 2.75 dB, DC gain -1.07 dB, compression
+4.0 / 0.36 / 6.7 %, power 1.92 mW (df2a780).
 
 The limiter bench stops at ss_cold on its own check (settling 32.7 ns after the clock starts,
 against its 31 ns window); the values marked "(copy)" come from a copy of that deck which runs on past the check,
@@ -286,15 +294,15 @@ Bold marks a miss against the row or budget in the last column.
 |---|---|---|---|---|---|---|---|---|
 | pad | capacitance at 1 GHz (fF) | 198.8 | 202.0 | 201.0 | 199.3 | 201.8 | 202.3 | row pad_cap 180 to 220 |
 | pad | series R x C (ps) | 7.41 | 6.45 | 6.42 | 7.43 | 6.87 | 6.88 | < 10 (budget) |
-| ctle | DC gain (dB) | 0.254 | -1.18 | -1.34 | 0.418 | -0.815 | -0.719 | 0.8 to 1.2 (-1.94 to +1.58 dB) |
+| ctle | DC gain (dB) | 0.249 | -1.15 | -1.36 | 0.452 | -0.810 | -0.722 | 0.8 to 1.2 (-1.94 to +1.58 dB) |
 | ctle | peaking at 1 GHz (dB) | **3.55** | 2.68 | **2.46** | **3.95** | 2.99 | 3.12 | 2.5 to 3.5 (R5) |
-| ctle | compression, low eye (%) | 7.96 | 4.69 | 8.45 | 4.4 | 6.01 | 4.48 | <= 10 |
-| ctle | compression, middle eye (%) | 0.218 | 0.369 | 0.365 | 0.286 | 0.299 | 0.31 | <= 10 |
-| ctle | compression, high eye (%) | 3.23 | 6.64 | 3.1 | 4.38 | 3.63 | 5.14 | <= 10 |
-| ctle | output common mode (V) | 0.72 | 0.707 | 0.724 | 0.779 | 0.714 | 0.716 | reported (0.625 vdd target) |
-| ctle | input capacitance (fF) | 16.9 | 15.9 | 15.0 | 18.0 | 15.7 | 16.2 | <= 20 |
-| ctle | power (mW) | 1.29 | 1.57 | 1.51 | 1.62 | 1.4 | 1.4 | <= 3 |
-| thdac | DAC step / reach up / reach down, bank on the data (mV) | **no figures** | 4.39 / 276.0 / 280.3 | 4.38 / 275.3 / 279.6 | 4.86 / 302.9 / 307.5 | 4.39 / 275.6 / 279.9 | 4.41 / 277.7 / 281.9 | rows <= 5, >= 150; goal 270 |
+| ctle | compression, low eye (%) | 8.00 | 4.78 | 8.51 | 4.46 | 6.05 | 4.55 | <= 10 |
+| ctle | compression, middle eye (%) | 0.218 | 0.361 | 0.370 | 0.280 | 0.300 | 0.312 | <= 10 |
+| ctle | compression, high eye (%) | 3.25 | 6.24 | 3.20 | 4.05 | 3.63 | 5.14 | <= 10 |
+| ctle | output common mode (V) | 0.7132 | 0.7116 | 0.7132 | 0.7870 | 0.7125 | 0.7118 | 0.625 vdd: 0.7125 / 0.7875 |
+| ctle | input capacitance (fF) | 16.4 | 15.7 | 14.7 | 17.6 | 15.4 | 16.0 | <= 20 |
+| ctle | power (mW) | 1.34 | 1.58 | 1.57 | 1.63 | 1.44 | 1.44 | <= 3 |
+| thdac | DAC step / reach up / reach down, bank on the data, the CTLE driving (mV) | 4.31 / 268.6 / 273.5 | 4.44 / 278.3 / 280.9 | 4.37 / 274.1 / 278.2 | 4.88 / 307.2 / 310.0 | 4.41 / 276.8 / 280.9 | 4.44 / 279.1 / 282.2 | rows <= 5, >= 150; goal 270 |
 | slicer | latch time constant (ps) | 26.7 | 25.2 | 33.9 | 17.2 | 29.7 | 28.9 | <= 50 (R33) |
 | slicer | 1 mV resolved / 5 mV resolved (ps) | 333 / **290** | 250 / 208 | 361 / **305** | 184 / 156 | 301 / **252** | 304 / **256** | < 450; 250 budget |
 | slicer | clock-to-q (ps) | **496** | **317** | **503** | 247 | **397** | **404** | 300 budget |
@@ -347,11 +355,9 @@ Bold marks a miss against the row or budget in the last column.
 
 What fails, and why (doc/failures.md gives each attempt):
 
-- **The thdac bench gives no figures at ss_cold.** Its operating point does not solve: the bank
-  bench clocks its slicers through clkgen, whose dividers have no DC path and float at -20 C
-  (the limiter bench had the same failure and now starts from a 1 ps transient). The slicer
-  itself resolves 1 mV within 333 ps there, and the one-slicer bench of 75fab7f found every trip
-  (step 4.40 mV, reach 276.9 / 281.1 mV).
+- **The DAC's reach up at ss_cold** is 268.6 mV, 1.4 mV short of the project's 270 mV goal
+  (second review, case 1); the rows hold. The threshold refers 1.04 times thp - thn there
+  against 1.07 at ss.
 - **The bank clocks' duty and skew at the skewed corners.** With the limiter's trim holding
   ck_e at 50 %, ck_o carries what clkgen's splitter and bank drivers leave: 15.6 / 18.1 ps at
   sf_hot_low / fs_hot_low, and clkgen's skew is 9.1 / 6.4 ps there.
@@ -393,8 +399,9 @@ leaves out the pad_esd copy, which needs the kit's models.
 ## Blocks
 
 Runs: each block's bench at tt, ss and ff (`signoff sim signoff/andeye.toml BENCH`); the slicer's rows on
-the extracted two-stage slicer of 75fab7f, the thdac rows from the CI run of c572c66 (the bank's six
-slicers on the data), the other rows from earlier runs named in `doc/design_review.rst`.
+the extracted two-stage slicer of 75fab7f, the thdac rows from the thdac bench of 361c55b (the bank's
+six slicers on the data, driven by pad_esd and the CTLE), the rows marked df2a780 from the ctle bench
+on that commit, the other rows from earlier runs named in `doc/design_review.rst`.
 
 | block | figure | tt | ss | ff | budget or row | run |
 |---|---|---|---|---|---|---|
@@ -404,15 +411,16 @@ slicers on the data), the other rows from earlier runs named in `doc/design_revi
 | ctle | DC gain | 0.96 (-0.35 dB) | 0.96 | 0.95 | 0.8 to 1.2 | ctle |
 | ctle | peaking at 1 GHz | 3.27 dB | 3.32 dB | 2.91 dB | 2.5 to 3.5 dB | ctle |
 | ctle | eye compression low / mid / high | 5.6 / 0.3 / 3.3 % | 6.1 / 0.3 / 3.4 % | 5.7 / 0.3 / 4.3 % | <= 10 % | ctle |
-| ctle | output common mode (target 0.625 vdd) | 0.7505 V | 0.7199 V | 0.7820 V | +-25 mV | ctle |
+| ctle | output common mode (target 0.625 vdd) | 0.7499 V | 0.7128 V | 0.7871 V | +-25 mV | ctle, df2a780 |
 | ctle | delay, L1 to L2 step | 15.0 ps | 17.2 ps | 13.9 ps | | ctle |
-| ctle | power, input capacitance | 1.57 mW, 16.3 fF | 1.27 mW, 16.0 fF | 1.93 mW, 16.7 fF | 3 mW, 20 fF | ctle |
-| thdac | largest step at the slicer input | 4.634 mV | 4.394 mV | 4.874 mV | row <= 5 mV (design 4.3 to 4.9) | thdac |
-| thdac | smallest step at the slicer input | 4.595 mV | 4.361 mV | 4.812 mV | design 4.3 to 4.9 | thdac |
-| thdac | reach up / down at the slicer input | 290.7 / 295.1 mV | 276.3 / 280.7 mV | 304.6 / 309.3 mV | row >= 150 mV, goal 270 mV | thdac |
-| thdac | threshold at code 64 | +0.053 mV | -0.020 mV | +0.058 mV | | thdac |
+| ctle | power, input capacitance | 1.60 mW, 16.0 fF | 1.32 mW, 15.8 fF | 1.94 mW, 16.2 fF | 3 mW, 20 fF | ctle, df2a780 |
+| thdac | largest step at the slicer input, the CTLE driving the data | 4.650 mV | 4.406 mV | 4.897 mV | row <= 5 mV (design 4.3 to 4.95) | thdac, 361c55b |
+| thdac | smallest step at the slicer input | 4.616 mV | 4.331 mV | 4.844 mV | design 4.3 to 4.95 | thdac, 361c55b |
+| thdac | reach up / down at the slicer input (from codes 16 and 112) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | row >= 150 mV, goal 270 mV | thdac, 361c55b |
+| thdac | threshold at code 64 | +0.088 mV | -0.024 mV | +0.178 mV | | thdac, 361c55b |
+| thdac | threshold over thp - thn, codes 0 to 127 | 1.068 | 1.066 | 1.069 | | thdac, 361c55b |
 | thdac | power | 85 uW | 68 uW | 104 uW | 150 uW | thdac |
-| thdac | DAC alone at DC, step of thp - thn over all 128 codes, before the ladders were loaded to 0.93 (not run since) | 4.659 to 4.665 mV | 4.410 to 4.426 mV | 4.892 to 4.909 mV | | scratch DC deck |
+| thdac | DAC alone at DC, step of thp - thn at code 63 to 64 | 4.336 mV | 4.108 mV | 4.557 mV | | thdac, 361c55b |
 | thdac | DAC alone at DC, common mode over all 128 codes | 0.62497 vdd | 0.62502 vdd | 0.62493 vdd | 0.625 vdd | scratch DC deck |
 | slicer | clock-to-q rise / fall | 318 / 350 ps | 450 / 503 ps | 224 / 247 ps | 300 ps at ss | slicer |
 | slicer | resolve 5 mV / 1 mV (lq, lqb vdd/2 apart) | 215 / 252 ps | 305 / 361 ps | 156 / 184 ps | 250 ps at ss / 450 ps | slicer |
@@ -420,7 +428,7 @@ slicers on the data), the other rows from earlier runs named in `doc/design_revi
 | slicer | aperture delay after the clock's crossing | 34.7 ps | 51.5 ps | 22.9 ps | | slicer |
 | slicer | power at 1 GHz (own supply) | 145 uW | 129 uW | **165 uW** | 150 uW | slicer |
 | slicer | clock pin load, and its power from the clock path at 1 GHz | 16.8 fF, 24 uW | 17.2 fF, 22 uW | 12.8 fF, 20 uW | | slicer |
-| slicer | memory of the last decision near the trip point, largest | 1.28 mV | 0.61 mV | 0.35 mV | | thdac |
+| slicer | memory of the last decision near the trip point, largest | 0.47 mV | 0.66 mV | 0.20 mV | | thdac, 361c55b |
 | slicer + thdac | threshold error after trim, worst of the samples measured | 2.37 mV (five of six, c572c66) | not run | not run | row <= 12 mV | offset |
 | slicer + thdac | raw offset, six samples (sigma) | -35.1 to +64.0 mV (37.7, 75fab7f) | not run | not run | 8 mV sigma (budget) | offset |
 | demux4 | samples wrong at ck250 / setup slack of the retiming flop | 0 / 659 ps | 0 / 628 ps | 0 / 663 ps | 0 / >= 100 ps | demux |
@@ -430,9 +438,9 @@ slicers on the data), the other rows from earlier runs named in `doc/design_revi
 The delay code is Gray-coded (c = k xor (k >> 1), c0 the least significant bit); the threshold
 code is binary, threshold = (code - 64) x step at the slicer input.
 
-Device count: pad_esd 3 (and a pad-metal capacitor), ctle 29, thdac 82 (x6), slicer 31 (x6),
-demux4 84 (x6), clkrx 53, rotator 163, limiter 41, dline 58, clkgen 44: 1,576 devices with
-both pads, 1,174 of them MOS (counted from the instance lines of `ip/`).
+Device count: pad_esd 3 (and a pad-metal capacitor), ctle 34, thdac 82 (x6), slicer 31 (x6),
+demux4 84 (x6), clkrx 53, rotator 163, limiter 41, dline 58, clkgen 44: 1,581 devices with
+both pads, 1,176 of them MOS (counted from the instance lines of `ip/`).
 
 ## demux4 timing (demux bench)
 
@@ -463,7 +471,7 @@ under Block benches.
 | channel | `.ac` at 1 Hz (the DC reference, where the die capacitors and the dielectric branch are open) and at 1 GHz, from the open-circuit source to the far pad | `loss_db` = -20 log10 \|H(1 GHz) / H(DC)\| with the victim driven; `fext_db` = 20 log10 (\|V_far,victim(1 GHz)\| / \|H(DC)\|) with aggressor a driven and the other sources at 0 behind their 40 ohm; `loss_pad_esd_db` as `loss_db` with pad_esd at the receiving dies | channel_loss, channel_fext |
 | pad | operating point, then `.ac` at 1 GHz | `cap_ff` = Im(Y_pad) / (2 pi f) at 1 GHz; `series_r_ohm` = 10 mV over the current of the second pad; `rc_ps` = the two multiplied, the strictest reading of the 10 ps limit | pad_cap |
 | ctle | operating point at vcm; DC sweep over the seven level offsets from -200 to +200 mV; `.ac` at 1 kHz and 1 GHz; transient L1 to L2 step | `cm_v` output common mode at vcm; `power_mw` from vdd, bias included; `gain_db` small-signal (outp - outn) / (in - ref) at DC; `peaking_db` = \|H(1 GHz)\| / \|H(DC)\|; `cin_ff` CTLE input at 1 GHz; `comp_low_pct`, `comp_mid_pct`, `comp_high_pct` = 100 (1 - output eye step / (G_small x input eye step)); `delay_ps` from the pad's 50 % to the zero crossing of outp - outn | none |
-| thdac | DC table of all 128 codes, then trip points at six codes by transient bisection | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` trip at code 127; `reach_down_mv` magnitude of the trip at code 0; `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
+| thdac | DC table of all 128 codes, then trip points at six codes by transient bisection, the CTLE driving the data | `step_mv` and `step_min_mv` largest and smallest difference of adjacent codes at the slicer input; `reach_up_mv` threshold at code 127; `reach_down_mv` magnitude of the threshold at code 0 (both carried from codes 112 and 16); `zero_mv` trip at code 64; `power_uw` the DAC's own supply, mean over the 128 codes at DC | dac_step, dac_reach_up, dac_reach_down |
 | slicer | code 64, data 5 mV each side of the threshold toggling every cycle; an aperture search | `ckq_rise_ps`, `ckq_fall_ps` from clk at vdd/2 to q at vdd/2; `ckq_ps` the larger; `resolve_ps` from clk at vdd/2 to on and op apart by vdd/2, the slower of two decisions; `power_uw` own supply at 1 GHz; `clk_cap_ff` charge from the clock over a rising half cycle over vdd; `clk_power_uw` = clk_cap_ff x vdd^2 x 1 GHz; `errors` wrong decisions among eight (must be 0); `aperture_ps` the effective sampling instant after clk crosses vdd/2 at the pin | none (datasheet and the slicer's budget) |
 | offset | six fixed-seed mismatch samples, one run each | `raw_mv` trip of inp - inn at code 64; `trim_error_mv` largest \|trip - target\| of the three trimmed codes; `code_lo`, `code_mid`, `code_hi` trimmed codes for -130, 0 and +130 mV; `err_lo_mv`, `err_mid_mv`, `err_hi_mv` trip less target, signed | trim_error (at most 12 mV), raw_offset (reported) |
 | dline | the forwarded clock at 48/52 through the route, pad, clkrx, rotator, limiter, the vernier at step 4 and clkgen (bank loads 145 fF); the rotator's code counts in Gray code, one code every 4 ns after a 30 ns lead-in, in two block runs of `benches/dline.sp` (codes 0 to 31 and 32 to 63) that the model and lane benches of the corner share through the block store; `benches/dline_figures.py` runs them or takes them from the store and joins the two halves | `step_ps`, `step_min_ps` largest and smallest phase step of bank E between adjacent codes; `range_ps` code 63 less code 0; `inl_ps` integral error from a straight line; `duty_ps` worst duty error over the codes, 2.6 to 4 ns after each write | delay_step, delay_range |
@@ -477,20 +485,25 @@ under Block benches.
 | lane | a command (`benches/lane.py`): the same block runs, the model's codes, the transistor lane, the replay | `symbol_errors`, `symbols`, `eye_height_mv`, `eye_width_ui`, `energy_pj_per_bit`, `dtau_ps` from the transistors; `model_eye_height_mv`, `model_eye_width_ui`, `model_dtau_ps` from the replay; `height_error_pct`, `width_error_pct` the replay against the transistors | lane_prbs, eye_height, eye_width, energy, model_height_agreement, model_width_agreement |
 
 The thdac bench first tabulates thp - thn at all 128 codes at DC, loaded by the slicer's
-threshold gates in precharge. It then finds the trip at the slicer input at codes 64, 63, 96,
-127, 32 and 0 only, because a transient search of all 128 codes does not fit in a minute. Each
-transient holds four decisions: a value 10 mV below the search bracket (which must decide 0),
-the up-search's probe, a value 10 mV above the bracket (which must decide 1) and the
-down-search's probe. The two bisections run side by side from a bracket of +-3.2 mV about the
-expected trip (the DC value plus the referral error predicted from the codes already measured)
-down to 0.025 mV. The trip is the mean of the two, and their difference, the slicer's memory of
-its last decision, is echoed per code. A search that ends at an edge of its bracket, or a
-forcing decision that comes out wrong, moves the bracket by 1.5 brackets towards the trip and
-starts again, at most four times. Between the measured codes the referral error trip - (thp -
-thn) is interpolated linearly, which gives the table at the slicer input. The step 63 to 64 (the
-MSB carry) is measured directly, and the carries 31 to 32 and 95 to 96 are the DC step plus the
-interpolated referral. The bench writes `thdac_table.txt` (code, thp - thn and threshold at the
-slicer input, in mV) in its run folder.
+threshold gates, and the CTLE's DC curve from the pad's level to outp - outn. The data nets are
+driven as in the slice: 40 ohm into pad_esd and the CTLE at 0.75 vdd plus the search's level, with
+its bank's two other slicers and bank O's three on the same nets at their lane codes, and all six
+clocked through clkgen. It then finds the trip at the slicer input at codes 64, 63, 96, 112, 32
+and 16 only, because a transient search of all 128 codes does not fit in a minute, and because the
+trips of codes 0 and 127 lie beyond the CTLE's swing at fast and at slow cold corners. Each
+transient holds four decisions: a level 10 mV below every bound (which must decide 0), the
+up-search's probe, a level 10 mV above every bound (which must decide 1) and the down-search's
+probe. Each search starts at the level aimed through the CTLE's DC curve, steps out from it,
+doubling, until it holds a 0 below and a 1 above, and bisects to 50 uV at the pad. The trip is
+outp - outn where ck_e crosses vdd/2, midway between each search's last 0 and last 1, and the
+mean of the two searches; their difference, the slicer's memory of its last decision, is echoed
+per code. A forced decision that comes out wrong moves the aim 5 mV past it and doubles the
+forced margin; a search not done in 30 runs fails the bench. Between the measured codes the
+referral trip - (thp - thn) is interpolated linearly, and beyond codes 16 and 112 it continues
+the line of the last two measured codes, which gives the table at the slicer input. The step 63
+to 64 (the MSB carry) is measured directly, and the carries 31 to 32 and 95 to 96 are the DC step
+plus the interpolated referral. The bench writes `thdac_table.txt` (code, thp - thn and
+threshold at the slicer input, in mV) in its run folder.
 
 The slicer bench's aperture search steps the data at the slicer input by 40 mV, from 20 mV below
 the DAC's DC threshold to 20 mV above it, with a 20 ps linear edge at the source, at a time dr
@@ -509,7 +522,7 @@ The offset bench runs once per mismatch sample, with the kit's mismatch sections
 cap) and the sample's seed, so every transistor and rppd of the slicer and its DAC carries its
 own draw in every analysis of one run. `raw_mv` comes from a bracket of +-80 mV about zero in
 ten bisections (0.16 mV). For each target T of -130, 0 and +130 mV the bench predicts a code
-from the raw trip and the DAC's DC slope (codes 0 and 127, times the referral 0.987) and
+from the raw trip and the DAC's DC slope (codes 0 and 127), refined as codes are measured, and
 measures its trip (bracket +-8 mV, seven bisections, 0.13 mV). It then steps one code at a time
 towards T (bracket +-3.2 mV about the last trip plus one DC step, six bisections, 0.1 mV) until
 two adjacent codes' trips lie on either side of T, and keeps the one nearer T. The trip search

@@ -516,11 +516,11 @@ out, about half the path.
 
 ## Crossed corners (benches/crossed.toml, `make crossed`)
 
-- **No DAC figures at ss_cold** (thdac, ss_cold; open). The search found no trip at code 64 in
-  four brackets; a copy of the run that printed each decision read q between 0.2 and 0.9 V near
-  the trip and 1 after every down probe. The slicer resolves 5 mV in 454 ps there against a
-  450 ps evaluation phase, so near the trip it keeps its last decision. Fix needs a faster
-  slicer at slow and cold (signoff/pending: crossed_ss_cold_slicer, budget_slicer_timing).
+- **No DAC figures at ss_cold** (thdac, ss_cold). The search found no trip at code 64 in
+  four brackets with the StrongARM slicer, which resolved 5 mV in 454 ps there against a 450 ps
+  evaluation phase; with the two-stage slicer the bank bench's operating point failed instead.
+  Driven through pad_esd and the CTLE, the bench solves there and meets the rows: step 4.311 mV,
+  reach 268.6 / 273.5 mV (361c55b); the reach up is 1.4 mV short of the project's 270 mV goal.
 - **clkrx duty change 28.7 ps at ss_cold and 28.5 ps at ss_fast_rc** (clkrx; 3.2 ps at ss).
   This was the receiver before the rotator; the quadrature receiver keeps its tails at 185 mV
   or more and its balance within 0.23 % at every crossed corner (clkrx bench on 5b14ead).
@@ -813,6 +813,32 @@ out, about half the path.
 - **A 50 ps time step gave 1.3 mV of false memory** (thdac); the bench keeps 25 ps.
 - **Forced decisions alternated on one level** when a wrong forced decision moved the aim by
   exactly the forced margin. Fix: the aim moves 5 mV past its level (f45be52).
+- **DAC step over 5 mV with the CTLE itself on the data nets** (thdac bench, ff and a corner of
+  fast transistors at 1.26 V and 105 C, ff_hot_high in benches/crossed.toml). The bench drove
+  the data nets from a resistor at exactly 0.625 vdd and read a referral of about 1.06 at every
+  corner. Driven through pad_esd and the CTLE, as rx_slice wires them, the trip at code 96 sat
+  1.14 times thp - thn at ff_hot_high, and dac_step read 5.024 mV at ff. Cause: the CTLE's
+  common mode was 17 mV low there (7.4 mV high at ss, 5.5 mV low at ff), and the slicer's data
+  pair at a lower common mode has less gain than its threshold pair, about 3.7 % per 10 mV.
+  The one-stage common-mode amplifier had a gain of about 25 at hot, and at ff_hot_high its
+  output pair sat 0.11 V from triode. Fix: the amplifier compares four fifths of the common
+  mode with vdd/2 (its tail 0.15 V lower) and has a second stage, with its Miller capacitor's
+  zero in the left half-plane; the common mode lies within 1.2 mV of 0.625 vdd at all ten
+  corners (operating-point decks), and the step is 4.650 / 4.406 / 4.897 mV at tt / ss / ff
+  and 4.944 mV at ff_hot_high (thdac bench of 361c55b). Before the fix: one stage with its pair and mirror at L = 3 um
+  reached a gain of only 25 to 28 (6.9 mV left at ff_hot_high), and the four-fifths sense alone
+  left 9.9 mV.
+- **The trips at codes 0 and 127 lie beyond the CTLE's swing** (thdac with the CTLE). At
+  ff_hot_high the CTLE's output stops near 300 mV, short of code 127's trip, and at ss_cold a
+  forced 0 below code 0 came out 1. Fix: the bench and the model's DAC table measure codes 16
+  and 112 and continue the last segment's referral line to codes 0 and 127.
+- **Trapezoidal steps failed with the pad on the data** (thdac, ff_slow_rc: 'Timestep too small'
+  at code 63; once at ff on the old CTLE, at the pad's ESD diode). Fix: the bench integrates
+  with gear, as the lane does; the figures moved by 0.1 to 1 % (4.627 to 4.650 mV at tt).
+- **The lane's operating point failed at ss with the two-stage common-mode amplifier** (gmin
+  and source stepping failed, then a singular matrix at clkgen's ck4), and needed source
+  stepping at ff. Fix: 1 Gohm from every node to ground in place of 1 Tohm; dynamic gmin
+  stepping now solves tt, ss and ff.
 
 ### The two-stage slicer's offset (budget_slicer_offset)
 

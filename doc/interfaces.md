@@ -22,8 +22,8 @@ record the change here.
 | din_pad | channel far bump | vcm = 0.75 vdd, levels vcm + (-200, -66.7, +66.7, +200) mV x channel, 2 GBd | pad_esd |
 | pad core -> ctle.in | pad_esd (series R x C < 10 ps) | as above | ctle input <= 20 fF |
 | ctle.ref | inside ctle: rppd divider at 0.75 vdd with cap_cmim | DC | brought out for probing only |
-| ctle.outp/outn | ctle | outp - outn = G (in - ref), G 0.8 to 1.2 at DC, +2.5 to +3.5 dB at 1 GHz; **common mode 0.625 vdd +-25 mV at every corner** (it must equal the thdac's, see below) | six slicer data gates each side + 20 fF wire each |
-| thp/thn | thdac | thp - thn sets the threshold: the slicer decides 1 when (inp - inn) > threshold, threshold = (code - 64) x step at the slicer input; **common mode 0.625 vdd**, the same as the data's, so that the threshold pair and the data pair refer 1:1; step 4.3 to 4.9 mV at every corner (second review, case 1: reach >= 270 mV; the row is <= 5 mV) | one slicer's threshold gates + 5 fF wire |
+| ctle.outp/outn | ctle | outp - outn = G (in - ref), G 0.8 to 1.2 at DC, +2.5 to +3.5 dB at 1 GHz; **common mode 0.625 vdd +-25 mV at every corner** (it must equal the thdac's, see below; within 1.2 mV at every corner and crossed corner) | six slicer data gates each side + 20 fF wire each |
+| thp/thn | thdac | thp - thn sets the threshold: the slicer decides 1 when (inp - inn) > threshold, threshold = (code - 64) x step at the slicer input; **common mode 0.625 vdd**, the same as the data's, so that the slicer's threshold pair and data pair have the same gain; step 4.27 to 4.95 mV at the slicer input at every corner and crossed corner (second review, case 1: reach >= 270 mV; the row is <= 5 mV) | one slicer's threshold gates + 5 fF wire |
 | slicer.q/qb | slicer (output stage driven one gate per edge, with a weak keeper) | full CMOS; q = 1 when inp - inn > threshold at the rising edge of clk; valid one clock-to-q after the clk rising edge (budget 300 ps at ss), held until the next decision | one demux4 input + 5 fF |
 
 Thresholds in the lane: slicers e0/o0 sit between L0 and L1 (code below 64), e1/o1 between L1
@@ -98,10 +98,13 @@ The NMOS pair xm1 (in) and xm2 (ref) each sit on their own mirrored tail of 7 x 
 carries 0.30 mA at tt rather than 0.35 mA, because it runs at a lower drain voltage than the
 mirror's diode. Source degeneration is an rppd in parallel with a cap_cmim between the two
 sources, and the loads are rppd. The loads also carry a bleeder current (xm7, xm8) set by a
-common-mode feedback. Two 15 kohm rppd sense the output common mode, a five-transistor amplifier
-compares it with 0.625 vdd from the same rppd divider as ref, and the amplifier drives the
-bleeders' gates. The output common mode is therefore a ratio of rppd at every corner, while the
-pair's own bias (and so its gm, peaking and input range) stays fixed.
+common-mode feedback. Two 15 kohm rppd sense the output common mode, and 30 kohm to vss takes
+four fifths of it to a two-stage amplifier, which compares it with vdd/2 from the same rppd
+divider as ref and drives the bleeders' gates. The output common mode is therefore a ratio of
+rppd at every corner, within 1.2 mV of 0.625 vdd at the ten corners of the sign-off and the
+crossed corners, while the pair's own bias (and so its gm, peaking and input range) stays
+fixed. The slicer's data pair and threshold pair share that common mode: 10 mV between them
+moves the threshold at the slicer input by about 3.7 %.
 
 ### thdac
 
@@ -113,7 +116,7 @@ construction.
 | port | connects to | level / timing | load |
 |---|---|---|---|
 | d0..d6 | the logic | CMOS code bits, static during a decision | one driver inverter each, 12 um nmos and 64 um pmos of gate |
-| thp, thn | one slicer's threshold gates | common mode 0.625 vdd, source 12.4 kohm with 1.1 pF, then 500 ohm | threshold gates + 5 fF of wire each |
+| thp, thn | one slicer's threshold gates | common mode 0.625 vdd, source 11.6 kohm at tt with 1.1 pF, then 500 ohm | threshold gates + 5 fF of wire each |
 | vdd, vss | supply | | |
 
 Two voltage-mode R-2R ladders of 50 kohm rppd units are driven rail to rail by the code bits'
@@ -125,19 +128,21 @@ terminating leg to vss, and ladder B takes the complement, with its terminating 
     VA - VB = vdd (code - 64) / 64,   (VA + VB) / 2 = vdd / 2
 
 Each ladder output (a Thevenin resistance of 50 kohm at every code) meets a divider of Rb to vdd
-and Rc to vss at thp, and likewise at thn. The conductances G_ladder : G_b : G_c are 0.2485 :
-0.5008 : 0.2508, which gives
+and Rc to vss at thp, and likewise at thn. The conductances G_ladder : G_b : G_c are 0.2311 :
+0.5095 : 0.2594, which gives
 
-    thp - thn = 0.2485 (VA - VB) = (code - 64) x 4.66 mV at 1.2 V
-    (thp + thn) / 2 = 0.2485 x vdd / 2 + 0.5008 vdd = 0.625 vdd
+    thp - thn = 0.2311 (VA - VB) = (code - 64) x 4.33 mV at 1.2 V
+    (thp + thn) / 2 = 0.2311 x vdd / 2 + 0.5095 vdd = 0.625 vdd
 
-Every value is a ratio of rppd of equal width and of vdd, so the step scales with vdd (4.42 mV
-at 1.14 V, 4.89 mV at 1.26 V) and not with the sheet resistance. At the slicer input the
-threshold is 0.987 of thp - thn at every corner (thdac bench), because the clock edge's kickback
-reaches the data gates and the threshold gates through different networks. The ratio 0.2485 is
-1.3 % above the 0.2453 that would give exactly 4.60 mV at 1.2 V. It places the step at the
-slicer input in the middle of the 4.3 to 4.9 mV window between ss (1.14 V) and ff (1.26 V),
-where the supply alone spans 10.5 % of the 14 % window.
+Every value is a ratio of rppd of equal width and of vdd, so the step of thp - thn scales with
+vdd (4.34 mV at 1.2 V, 4.11 mV at 1.14 V, 4.56 mV at 1.26 V; the thdac bench's DC table) and not
+with the sheet resistance. At the slicer input the threshold is 1.04 to 1.07 times thp - thn
+over codes 0 to 127 (thdac bench at tt, ss, ff, ss_cold and ff_hot_high): at the sampling edge
+the other slicers' input pairs kick the data nets in proportion to the level, and the threshold
+gates sit behind 1.1 pF. That referral grows with the level, so the largest step lies at the
+outer codes: 4.65 / 4.41 / 4.90 mV at tt / ss / ff and 4.94 mV at fast transistors, 1.26 V and
+105 C. The ratio 0.2311 keeps that step under 5 mV while the reach at ss stays over 270 mV;
+the supply alone spans 10.5 % of the window between them.
 
 Every 2R is a unit in series with a unit less 57 ohm, so that legs and series resistors carry
 heads and contacts in the ratio 2:1 at every corner. The 57 ohm are the driver's on-resistance
@@ -165,7 +170,8 @@ next decision.
 Four equal NMOS inputs share one tail. inp and thn pull node xn (under output on), inn and thp
 pull node xp (under op). The side with the larger gate sum discharges first, so on falls when
 inp + thn > inn + thp, that is when inp - inn > thp - thn. The two pairs are equal and share the
-common mode, so at DC the threshold refers 1:1 to the input at any amplitude. on and op each
+common mode, so at DC the threshold would refer 1:1; the bank's kick at the sampling edge makes
+it refer 1.04 to 1.07 times (see thdac). on and op each
 drive one equal inverter (sn, rn), whose loads do not depend on the held state and which reset
 to 0 in precharge, and a second inverter (snb, rnb) follows each. q is pulled up by snb and down
 by rn, qb up by rnb and down by sn, each directly, and a weak keeper holds both outputs while
