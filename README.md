@@ -160,17 +160,13 @@ plus the planted faults of `tests/faults/`; `signoff run signoff/slicer.toml` ju
 slicer alone against `signoff/slicer.limits.toml`. The last line of each is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`; `make test` accepts PASS or OPEN and fails on anything else. The present verdicts
-(`.ci/run` on a clean clone of 26e516b with an empty HOME, which passed in 37 minutes 24 s and
-219 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
-items, the two open being the project's jitter-delay rows; all three planted faults caught) and
-SIGNOFF PASS for the slicer's. The same work took 40 minutes 15 s and 244 CPU minutes an hour
-later (a clean clone of bed27f1, which differed only in the flow's utilisation, since put back),
-and 33 minutes 40 s and 194 CPU minutes on a clean clone of cccabd3 (the firmware also reads
-the vernier code; every figure the same): the machine's speed moves CPU minutes by a tenth or
-more between runs.
-A CI run of fa794d3 (the code of the present commit) was started at the end of the session of
-2026-12-22 and its result is not recorded here; the two runs before it failed at a lane's operating point (signoff/pending,
-budget_ci_runtime). The release check (`--release`) is
+(`.ci/run` on a clean clone of a516872 with an empty HOME, which passed in 23 minutes 21 s and
+134 CPU minutes on eight cores) are SIGNOFF OPEN for the lane's configuration (spec 29 of 31
+items, the two open being the project's jitter-delay rows; goals 2 of 2; all three planted
+faults caught) and SIGNOFF PASS for the slicer's. Earlier runs took 33 minutes 40 s and 194 CPU
+minutes (cccabd3) and 37 minutes 24 s and 219 CPU minutes (26e516b); the machine's speed moves
+CPU minutes by a tenth or more between runs.
+The release check (`--release`) is
 recorded in `doc/datasheet.md` with the run it was made on; it ends SIGNOFF FAIL for the lane's
 configuration on jitter_delay_tt and jitter_delay_ss alone. No release is cut.
 

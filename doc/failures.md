@@ -792,6 +792,11 @@ out, about half the path.
   clock_path_b. Fix: the dline bench takes those two runs through the block store and joins
   them; delay_step is unchanged and delay_range moves at most 0.96 ps, because codes 32 to 63
   now start from their own lead-in.
+- **Result.** The CI run of a516872 (clean clone, empty HOME, eight cores) took 23 minutes
+  21 s and 134 CPU minutes, against 30 minutes and about 200 CPU minutes; its transistor lanes
+  took 455 / 439 / 463 s at tt / ss / ff (926 to 951 s in the CI of cccabd3), within the
+  architecture's 10 minutes. The operating point's fragility above is closed by 1 Gohm from
+  every node to ground (The DAC under its bank, the lane's operating point at ss).
 
 ## The DAC under its bank (benches/thdac.sp, benches/offset.sp, ip/thdac.sp)
 
