@@ -35,33 +35,30 @@ schematic (junction areas and estimated wire loads), the route model, or the mod
 statistical eye built from block runs of the same corner; its rates are estimates under the
 specification's noise and jitter, listed in `doc/model.md`). A run is `signoff sim
 signoff/andeye.toml BENCH --corner C`; "CI" is the whole `signoff run signoff/andeye.toml` of
-`.ci/run` on a clean clone of commit 26e516b, and every figure below is from that run unless
+`.ci/run` on a clean clone of commit a516872, and every figure below is from that run unless
 it names another. The slicer is now a two-stage comparator, the DAC's rows are measured with
 the bank's six slicers on the data nets driven by pad_esd and the CTLE, and the CTLE holds its
-common mode to the DAC's with a two-stage amplifier. The DAC's rows come from the thdac bench of
-361c55b, and the lane's from the lane bench on 361c55b at each corner
-(`signoff sim signoff/andeye.toml lane --corner tt,ss,ff`): 0 errors in 128 symbols at tt / ss /
-ff, worst eye 80.4 / 81.6 / 86.2 mV and 0.636 / 0.564 / 0.634 UI, energy 1.565 / 1.327 /
-1.838 pJ/bit, model agreement in height 15.7 / 9.7 / 16.5 % and in width 2.5 / 3.6 / 1.0 %.
+common mode to the DAC's with a two-stage amplifier. The thdac and lane benches on 361c55b
+(`signoff sim`) gave the same figures as the CI run.
 
 | row (locked limit) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, 361c55b | extracted slicer |
-| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 80.4 mV | 81.6 mV | 86.2 mV | lane, 361c55b | extracted slicer |
-| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.636 UI | 0.564 UI | 0.634 UI | lane, 361c55b | extracted slicer |
-| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.565 pJ/bit | 1.327 | 1.838 | lane, 361c55b | extracted slicer |
-| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.305 UI | 0.252 UI | 0.329 UI | model, CI | model |
-| model against transistors, eye height (<= 20 %) | 15.7 % | 9.7 % | 16.5 % | lane, 361c55b | model and extracted slicer |
-| model against transistors, eye width (<= 20 %) | 2.5 % | 3.6 % | 1.0 % | lane, 361c55b | model and extracted slicer |
+| lane symbol errors, 127 symbols or more, on the logic's codes (0) | 0 of 128 | 0 of 128 | 0 of 128 | lane, CI | extracted slicer |
+| worst inner eye height at the slicer input (>= 35 mV; stretch 50 at ss) | 80.4 mV | 81.6 mV | 86.2 mV | lane, CI | extracted slicer |
+| worst inner eye width at the thresholds in use (>= 0.45 UI) | 0.636 UI | 0.564 UI | 0.634 UI | lane, CI | extracted slicer |
+| energy, clock path charged to one wire (<= 4 pJ/bit at tt) | 1.565 pJ/bit | 1.327 | 1.838 | lane, CI | extracted slicer |
+| opening of the worst eye at an estimated 1e-12 (>= 0.2 UI) | 0.305 UI | 0.255 UI | 0.329 UI | model, CI | model |
+| model against transistors, eye height (<= 20 %) | 15.7 % | 9.7 % | 16.5 % | lane, CI | model and extracted slicer |
+| model against transistors, eye width (<= 20 %) | 2.5 % | 3.6 % | 1.0 % | lane, CI | model and extracted slicer |
 | channel loss at 1 GHz (2.9 to 3.1 dB) | 3.000 dB | | | channel, CI | route model |
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
-| pad capacitance at 1 GHz (180 to 220 fF) | 199.7 fF | 202.1 fF | 197.9 fF | pad, CI | schematic |
-| DAC step at the slicer input, the bank's six slicers on the data, the CTLE driving (<= 5 mV) | 4.650 mV | 4.406 mV | 4.897 mV | thdac, 361c55b | extracted slicer |
-| DAC reach up / down (>= 150 mV) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | thdac, 361c55b | extracted slicer |
+| pad capacitance at 1 GHz (180 to 220 fF) | 199.3 fF | 201.8 fF | 197.5 fF | pad, CI | schematic |
+| DAC step at the slicer input, the bank's six slicers on the data, the CTLE driving (<= 5 mV) | 4.650 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
+| DAC reach up / down (>= 150 mV) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | thdac, CI | extracted slicer |
 | delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 21.8 ps | 24.2 ps | 20.4 ps | dline, CI | schematic |
-| delay range: the sampling phase over the 64 codes (>= 500 ps) | 984 ps | 983 ps | 984 ps | dline, CI | schematic |
-| threshold error after trim, mismatch samples at tt (<= 12 mV) | 2.37 mV (five of six samples) | | | offset, c572c66 | extracted slicer |
-| raw offset, six samples (reported) | -35.1 to +64.0 mV, 37.7 mV sigma | | | offset, 75fab7f | extracted slicer |
+| delay range: the sampling phase over the 64 codes (>= 500 ps) | 983 ps | 983 ps | 983 ps | dline, CI | schematic |
+| threshold error after trim, mismatch samples at tt (<= 12 mV) | 2.39 mV (worst of six samples) | | | offset, CI | extracted slicer |
+| raw offset, six samples (reported) | -36.0 to +65.7 mV, 39.0 mV sample sigma | | | offset, CI | extracted slicer |
 | slicer alone: wrong or late decisions at +-2.5 mV (0) | 0 | 0 | 0 | slicer (signoff/slicer.toml) | extracted slicer |
 | failed checks of the logic bench, loops closed around the model (0) | 0 of 32 cases | | | logic, CI | RTL and model |
 | unknown output bits after reset, Icarus (0) | 0 | | | logic, CI | RTL |
@@ -82,12 +79,12 @@ common jitter reaches ck_e after the path's group delay alone:
 
 | figure (project rows and figures) | tt | ss | ff | run | from |
 |---|---|---|---|---|---|
-| dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1077 ps | 758 ps | model, CI | model (block runs) |
-| dtau measured in the lane | 903 ps | 1086 ps | 756 ps | lane, CI | extracted slicer |
-| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.189 / 0.333 UI | 0.152 / 0.292 UI | 0.197 / 0.349 UI | model, CI and signoff sim on d2afd2c | model |
+| dtau at the centred point: clock edge to the data edge it samples | 900 ps | 1089 ps | 758 ps | model, CI | model (block runs) |
+| dtau measured in the lane | 904 ps | 1081 ps | 762 ps | lane, CI | extracted slicer |
+| opening with the jitter's 10 ps terms independent / at dtau = 1 UI | 0.189 / 0.333 UI | 0.155 / 0.295 UI | 0.197 / 0.349 UI | model, CI | model |
 | jitter-transfer delay less the CTLE's, worst of codes 0 to 28 (project rows: <= 500 ps tt, <= 700 ps ss) | 925 ps, unmet | 1136 ps, unmet | 790 ps | model, CI | model (block runs) |
 | sampling phase's integral error, settled (project row phase_inl, <= 20 ps) | 8.0 ps | 8.6 ps | 6.6 ps | model, CI | model (block runs) |
-| bank duty error with the code held (project row bank_duty, <= 5 ps) | 1.2 ps | 1.0 ps | 0.7 ps | model, CI | model (block runs) |
+| bank duty error with the code held (project row bank_duty, <= 5 ps) | 1.2 ps | 1.0 ps | 0.65 ps | model, CI | model (block runs) |
 | sampling phase's sensitivity to supply at code 32 | 0.86 ps/mV | 1.33 ps/mV | 0.55 ps/mV | model, CI | model (block runs) |
 
 The long switched-load line that this path replaces sampled at dtau = 2 / 3 / 2 UI and left
@@ -102,7 +99,7 @@ time, on the model's virtual lane of the corner; the transistor lane then runs o
 found, the rotator's code and the vernier's trained code among them. The firmware (`firmware/`,
 `doc/firmware.md`) brings the slice up through the register map on the same harness.
 
-| trained codes (lane bench on 361c55b: training on the model of the corner) | tt | ss | ff |
+| trained codes (lane, CI: training on the model of the corner) | tt | ss | ff |
 |---|---|---|---|
 | thresholds e0 e1 e2 / o0 o1 o2 | 34 63 95 / 34 63 95 | 31 64 96 / 31 64 97 | 36 63 92 / 36 64 92 |
 | rotator code (Gray pins) / vernier code (Gray pins) | 31 (16) / 3 (2) | 16 (24) / 2 (3) | 43 (62) / 1 (1) |
