@@ -118,7 +118,7 @@ def write_deck(path, args, vdd, src, dac, dcode, vcode, header_lines, tstop_ns):
     A(".save " + " ".join(f"v({n})" for n in saves) + " i(vdd)")
     A("* Give every node 1 Gohm to ground: the line's switched-off load plates and clkgen's")
     A("* divider nodes float at DC. With 1 Tohm the operating point failed at ss and needed source")
-    A("* stepping at ff; 1 Gohm draws under 5 uA in all.")
+    A("* stepping at ff; 1 Gohm draws at most about 9 uA in all (6,900 nodes at up to 1.26 V).")
     A("* Factor with KLU, which takes the lane's 6,900 equations in half the time of Sparse.")
     A(".options method=gear rshunt=1e9 klu")
     A("* Limit the step to 15 ps: most steps sat at a 10 ps limit between edges. 15 ps reads the")

@@ -86,7 +86,8 @@ cl2o ck2_o 0 20f
 cl4 ck4 0 20f
 cl250 ck250 0 40f
 
-* data from the pad through pad_esd and the CTLE, as rx_slice wires it, on their own supply
+* data from the pad through pad_esd and the CTLE, as rx_slice wires it, on their own supply so
+* that power_uw stays the DAC's
 * The driver holds the pad at 0.75 vdd plus a level that the control section sets, through
 * 40 ohm. The CTLE's common mode and its output impedance follow the corner.
 vddc vddc 0 {vdd}
@@ -347,6 +348,10 @@ while j < ntc
       let kc = floor((1.3e-9 + 2e-9 * s) / tstp)
       while cke[kc + 1] < hv & kc < floor((1.8e-9 + 2e-9 * s) / tstp)
         let kc = kc + 1
+      end
+      if cke[kc + 1] < hv
+        echo thdac bench: ERROR code $&c no ck_e edge near its probe; no figures printed
+        quit 1
       end
       let fr = (hv - cke[kc]) / (cke[kc + 1] - cke[kc])
       let os[s] = dd[kc] + fr * (dd[kc + 1] - dd[kc])

@@ -62,11 +62,11 @@ xmb o1 cms ta vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.1
 xmt ta ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA tail, half the mirror
 xmpa na na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load, L 1 um for gain
 xmpb o1 na vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ equal to xmpa
-xm2p cmc o1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 2.5 x xmpa for 2 x its current: xmt's short drain leaves o1 at na, residual within 1.2 mV
+xm2p cmc o1 vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u  $ 2.5 x xmpa for 2 x its current: xmt at its low drain voltage carries less than xm2n, so 2.5 puts o1 at na
 xm2n cmc ibias vss vss sg13_lv_nmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 25 uA, as xmt
 
 * Compensate the common-mode loop
 * Split the poles with xcc across the second stage; xrz moves its zero into the left half.
-xcc o1 cz cap_cmim w=20u l=20u  $ 600 fF
-xrz cz cmc vss rppd w=0.5u l=11.2u b=0  $ 6 kohm: a 40 uA common-mode step settles without overshoot
+xcc o1 cz cap_cmim w=20u l=20u  $ 600 fF Miller, the former pole capacitor's area
+xrz cz cmc vss rppd w=0.5u l=11.2u b=0  $ 6 kohm: a 40 uA common-mode step overshoots at most 2.7 % (ff); 3 kohm gave 25 %
 .ends ctle

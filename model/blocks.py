@@ -45,7 +45,8 @@ DECKS = ([("clock_path_a", "benches/dline.sp"), ("clock_path_b", "benches/dline.
 
 # The DAC table's run measures the thdac bench's trips at three codes only, enough to refer the
 # table through the bank's kick, which grows near linearly with the level (the bench's six codes
-# cost twice the time).
+# cost twice the time). Codes 16 and 112, as in the bench: the trips of codes 0 and 127 lie beyond
+# the CTLE's swing at fast and at slow cold corners.
 DAC_CODES = "compose tcodes values 64 16 112"
 
 # The phase table comes from two runs of the dline bench's deck, each counting its own half of

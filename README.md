@@ -54,7 +54,7 @@ common mode to the DAC's with a two-stage amplifier. The thdac and lane benches 
 | channel far-end crosstalk at 1 GHz (-30.5 to -29.5 dB) | -30.00 dB | | | channel, CI | route model |
 | pad capacitance at 1 GHz (180 to 220 fF) | 199.3 fF | 201.8 fF | 197.5 fF | pad, CI | schematic |
 | DAC step at the slicer input, the bank's six slicers on the data, the CTLE driving (<= 5 mV) | 4.650 mV | 4.406 mV | 4.897 mV | thdac, CI | extracted slicer |
-| DAC reach up / down (>= 150 mV) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | thdac, CI | extracted slicer |
+| DAC reach up / down, carried from the trips of codes 112 and 16 (>= 150 mV) | 292.0 / 296.0 mV | 276.3 / 280.7 mV | 307.6 / 310.3 mV | thdac, CI | extracted slicer |
 | delay step: the sampling phase's largest step between rotator codes (<= 40 ps) | 21.8 ps | 24.2 ps | 20.4 ps | dline, CI | schematic |
 | delay range: the sampling phase over the 64 codes (>= 500 ps) | 983 ps | 983 ps | 983 ps | dline, CI | schematic |
 | threshold error after trim, mismatch samples at tt (<= 12 mV) | 2.39 mV (worst of six samples) | | | offset, CI | extracted slicer |

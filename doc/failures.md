@@ -828,11 +828,14 @@ out, about half the path.
   The one-stage common-mode amplifier had a gain of about 25 at hot, and at ff_hot_high its
   output pair sat 0.11 V from triode. Fix: the amplifier compares four fifths of the common
   mode with vdd/2 (its tail 0.15 V lower) and has a second stage, with its Miller capacitor's
-  zero in the left half-plane; the common mode lies within 1.2 mV of 0.625 vdd at all ten
-  corners (operating-point decks), and the step is 4.650 / 4.406 / 4.897 mV at tt / ss / ff
+  zero in the left half-plane; the common mode lies within 1.2 mV of 0.625 vdd at tt, ss, ff
+  and the seven crossed corners (ctle bench on df2a780), and the step is 4.650 / 4.406 / 4.897 mV at tt / ss / ff
   and 4.944 mV at ff_hot_high (thdac bench of 361c55b). Before the fix: one stage with its pair and mirror at L = 3 um
   reached a gain of only 25 to 28 (6.9 mV left at ff_hot_high), and the four-fifths sense alone
   left 9.9 mV.
+  A 40 uA common-mode step into both outputs overshoots at most 2.7 % (0.7 mV at ff, under
+  0.2 mV at the other nine corners; step decks of the CTLE alone); df2a780's message says no
+  overshoot at ff, which it had not run.
 - **The trips at codes 0 and 127 lie beyond the CTLE's swing** (thdac with the CTLE). At
   ff_hot_high the CTLE's output stops near 300 mV, short of code 127's trip, and at ss_cold a
   forced 0 below code 0 came out 1. Fix: the bench and the model's DAC table measure codes 16

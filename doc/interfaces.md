@@ -101,10 +101,11 @@ sources, and the loads are rppd. The loads also carry a bleeder current (xm7, xm
 common-mode feedback. Two 15 kohm rppd sense the output common mode, and 30 kohm to vss takes
 four fifths of it to a two-stage amplifier, which compares it with vdd/2 from the same rppd
 divider as ref and drives the bleeders' gates. The output common mode is therefore a ratio of
-rppd at every corner, within 1.2 mV of 0.625 vdd at the ten corners of the sign-off and the
-crossed corners, while the pair's own bias (and so its gm, peaking and input range) stays
-fixed. The slicer's data pair and threshold pair share that common mode: 10 mV between them
-moves the threshold at the slicer input by about 3.7 %.
+rppd at every corner, within 1.2 mV of 0.625 vdd at tt, ss, ff and the seven crossed corners
+(ctle bench on df2a780), while the pair's own bias (and so its gm, peaking and input range)
+stays fixed. The slicer's data pair and threshold pair must share that common mode: at
+ff_hot_high a data common mode 16.8 mV low made the threshold refer 1.13 instead of 1.06 times
+thp - thn (a copy of the thdac bench with its resistor stand-in moved to that common mode).
 
 ### thdac
 
